@@ -51,6 +51,8 @@ XMS2N  bn2  on2  VSS  VSS  sg13_lv_nmos  w=30u  l=0.13u  ng=15  m=4
 * ============================================================================
 * Varactor
 * ============================================================================
+* Inversion-mode devices (sg13_lv_nmos, bulk on VSS, rfmode=1) stand in for an
+* accumulation varactor, because the kit's svaricap stops a transient above 50 C.
 * low third, gates at the tank common mode
 * Short fingers keep the inverted channel from loading the tank at slow.
 XVLP  VCTRL  TP  VCTRL  VSS  sg13_lv_nmos  w=5u  l=0.25u  ng=1  m=9   rfmode=1

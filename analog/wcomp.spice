@@ -10,7 +10,8 @@ XMPB PB    PB    VDD   VDD sg13_lv_pmos w=1u    l=0.5u  ng=1 m=4 ; 5 uA a unit
 * reference
 * The references hang on the threshold of XMNR scaled by the rppd divider, so
 * they do not follow VDD. At the three corners the process and temperature
-* shifts of that threshold nearly cancel, but at ss cold or ff hot they do not.
+* shifts of that threshold nearly cancel. At ss cold and ff hot they do not,
+* and the inverter thresholds behind each pair take up most of the rest.
 XMPR VTOP  PB    VDD   VDD sg13_lv_pmos w=1u    l=0.5u  ng=1 m=4
 XMNR VTOP  VBN   VSS   VSS sg13_lv_nmos w=1u    l=1u    ng=1 m=6 ; low density, near weak inversion
 XR1  VTOP  VBN   VSS rppd w=0.5u l=194u  b=0 m=1
@@ -27,24 +28,25 @@ XMHH XH    VBN   WHI   VSS sg13_lv_nmos w=1u    l=6u    ng=1 m=1 ; hysteresis, a
 * high output
 XMAP XB    XH    VDD   VDD sg13_lv_pmos w=1u    l=0.13u ng=1 m=1
 XMAE XB    EN    VDD   VDD sg13_lv_pmos w=1u    l=0.13u ng=1 m=1
-XMAN XB    XH    NA    VSS sg13_lv_nmos w=0.5u  l=0.13u ng=1 m=1
+XMAN XB    XH    NA    VSS sg13_lv_nmos w=0.5u  l=0.26u ng=1 m=1 ; long, centers the trip at ss cold
 XMAS NA    EN    VSS   VSS sg13_lv_nmos w=0.5u  l=0.13u ng=1 m=1
 XMOP WHI   XB    VDD   VDD sg13_lv_pmos w=1u    l=0.13u ng=1 m=1
 XMON WHI   XB    VSS   VSS sg13_lv_nmos w=0.5u  l=0.13u ng=1 m=1
 
 * low comparator
-XM1L DL    VCTRL SL    VDD sg13_lv_pmos w=4u    l=1u    ng=1 m=1 ; drain on a quiet node against kickback
-XMDL DL    EN    VSS   VSS sg13_lv_nmos w=1u    l=0.13u ng=1 m=1 ; breaks the path from XMLE through the pair
+XM1L VSS   VCTRL SL    VDD sg13_lv_pmos w=4u    l=1u    ng=1 m=1 ; drain on VSS against kickback
 XM2L XL    VLO   SL    VDD sg13_lv_pmos w=4u    l=1u    ng=1 m=1
 XMTL SL    PB    VDD   VDD sg13_lv_pmos w=1u    l=0.5u  ng=1 m=2
 XMLL XL    VBN   VSS   VSS sg13_lv_nmos w=1u    l=1u    ng=1 m=2
 XMHS XL    WLO   NH    VSS sg13_lv_nmos w=0.3u  l=0.13u ng=1 m=1
 XMHL NH    VBN   VSS   VSS sg13_lv_nmos w=1u    l=10u   ng=1 m=1 ; hysteresis, about 10 mV
-XMLE XL    EN    VDD   VDD sg13_lv_pmos w=0.3u  l=0.13u ng=1 m=1
 
 * low output
-XMQP WLO   XL    VDD   VDD sg13_lv_pmos w=0.3u  l=0.13u ng=1 m=1 ; low threshold, XL only rises to about SL
-XMQN WLO   XL    VSS   VSS sg13_lv_nmos w=1.5u  l=0.13u ng=1 m=1
+* XMQP takes its supply from EN, so WLO sits at 0 with EN low and XL needs no
+* pull-up. EN must come from a logic driver, which then carries the switching
+* current of this inverter.
+XMQP WLO   XL    EN    VDD sg13_lv_pmos w=0.3u  l=0.13u ng=1 m=1 ; low threshold, XL only rises to about SL
+XMQN WLO   XL    VSS   VSS sg13_lv_nmos w=4u    l=0.13u ng=1 m=1 ; holds the release below 275 mV at ff hot
 
 CWPB   PB   VSS 2f ; wire
 CWVTOP VTOP VSS 2f ; wire
@@ -53,9 +55,8 @@ CWVLO  VLO  VSS 2f ; wire
 CWSH   SH   VSS 2f ; wire
 CWXH   XH   VSS 2f ; wire
 CWXB   XB   VSS 2f ; wire
-CWNA   NA   VSS 2f ; wire
 CWSL   SL   VSS 2f ; wire
-CWDL   DL   VSS 2f ; wire
 CWXL   XL   VSS 2f ; wire
+CWNA   NA   VSS 2f ; wire
 CWNH   NH   VSS 2f ; wire
 .ends wcomp

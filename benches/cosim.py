@@ -20,7 +20,17 @@ import ngspice  # noqa: E402
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "rtl" / "trim_cosim.sv", ROOT / "rtl" / "trim.sv"]
 IMAGE = "trim_cosim.vvp"
-LIBRARY = pathlib.Path("/usr/local/lib/ngspice")
+
+
+def library():
+    """ngspice's code-model folder, beside the installed ngspice binary."""
+    binary = shutil.which("ngspice")
+    if binary is None:
+        raise ngspice.SimulationError("ngspice is not installed")
+    folder = pathlib.Path(binary).resolve().parent.parent / "lib" / "ngspice"
+    if not (folder / "ivlng.so").is_file() or not (folder / "ivlng.vpi").is_file():
+        raise ngspice.SimulationError(f"ivlng.so or ivlng.vpi is missing from {folder}")
+    return folder
 
 
 def build(run_dir, sources=SOURCES):
@@ -31,8 +41,7 @@ def build(run_dir, sources=SOURCES):
     for source in sources:
         if not pathlib.Path(source).is_file():
             raise ngspice.SimulationError(f"RTL source {source} is missing")
-    if not (LIBRARY / "ivlng.so").is_file() or not (LIBRARY / "ivlng.vpi").is_file():
-        raise ngspice.SimulationError(f"ivlng.so or ivlng.vpi is missing from {LIBRARY}")
+    library()
     run_dir.mkdir(parents=True, exist_ok=True)
     image = run_dir / IMAGE
     image.unlink(missing_ok=True)

@@ -21,14 +21,13 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import loop     # noqa: E402
 import ngspice  # noqa: E402
+import solver   # noqa: E402
 from model import measure  # noqa: E402
 
 PHASE_ERROR = 30e-12
 CYCLES = 10
 CODE = 8
 
-# filter capacitors for the net charge (nominal; only its sign is judged)
-C1, C2, C3 = 40e-12, 0.6e-12, 0.6e-12
 
 
 def closed_deck(band, vctrl, t_ref):
@@ -49,11 +48,17 @@ def main():
     started = time.time()
     run_dir = ngspice.prepare(args.dir, args.corner, ngspice.CELLS)
     vdd, _ = ngspice.corner_vdd_temp(args.corner)
+    print(f"solver: {solver.describe()}")
 
     # band and lock voltage from the loaded oscillator
     result, _ = loop.find_lock_point(run_dir)
     print(f"band = {result.band}")
     print(f"search_vctrl_v = {result.lock_voltage:.4f}")
+
+    # filter values and the oscillator's VCTRL load for the stored charge
+    filt = loop.fitted_filter(run_dir)
+    load = loop.varactor_load(run_dir, result.band, result.lock_voltage)
+    print(f"vctrl_load_ff = {load * 1e15:.0f}")
     vctrl, fb_edges, f_vco = loop.preset_lock(run_dir, result.band, result.lock_voltage,
                                               result.kvco, code=CODE)
     print(f"preset_vctrl_v = {vctrl:.4f}")
@@ -82,9 +87,8 @@ def main():
 
     # sign: net filter charge of each cycle, sampled halfway between REF edges
     middles = ref_edges[:CYCLES + 1] - loop.T_REF / 2
-    charge = C1 * np.interp(middles, times, zero) + C2 * np.interp(middles, times, vcp) \
-        + C3 * np.interp(middles, times, vctl)
-    charges = np.diff(charge)
+    charges = measure.stored_charges(times, [zero, vcp, vctl],
+                                     [filt.c1, filt.c2, filt.c3 + load], middles)
     print("charges_fc: " + " ".join(f"{q * 1e15:.2f}" for q in charges))
     expected = measure.correction_sign(errors[0])
 

@@ -3,10 +3,11 @@
 # lock.py  Whole transistor loop locking with the trim acting
 # ----------------------------------------------------------------------------
 """The whole loop in transistors at one corner, with the trim logic acting
-through d_cosim, from a preset start: filter at the lock voltage of the band
-that the search picks on the loaded oscillator's own tuning curves, REF
-leading FB by 300 ps, and the DAC two codes below the code where the pump's
-net charge at zero skew changes sign.
+through d_cosim, from a preset start. The band is the one the search picks
+on the loaded oscillator's own tuning curves. REF leads FB by 275 ps, and
+the filter starts below the lock voltage by the offset that the
+phase-domain model gives to cancel the loop's slow mode. The DAC starts two
+codes off the code where the pump's net charge at zero skew changes sign.
 
 Prints lock_us, power_mw over the last 64 locked cycles, the DAC code
 sequence and the wall time. Run by signoff (bench lock) or alone:
@@ -23,20 +24,32 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import loop     # noqa: E402
 import ngspice  # noqa: E402
-from model import measure  # noqa: E402
+import solver   # noqa: E402
+from model import measure, phase_domain  # noqa: E402
 
-PHASE_ERROR = 300e-12
+PHASE_ERROR = 275e-12
 LOCK_BAND = 20e-12
 HOLD_CYCLES = 64
 BLOCK_LENGTH = 8
-CODE_OFFSET = -2
-RUN_TIME = 0.9e-6
+CODE_OFFSET = 2
+RUN_TIME = 0.70e-6
+ICP = 150e-6
+
+# free runs for the preset
+FREE_TIME = 32e-9
+FREE_WINDOW = 8e-9
+START_AFTER = 16e-9
+PRESET_TOLERANCE = 5e-5
+
 
 
 # ---- pump charge at zero skew, code by code
 
 CODE_CYCLES = 4
 LEAD_IN = 30e-9
+
+
+VARACTOR_STAND_IN = 250e-15
 
 
 def zero_skew_deck(vctrl):
@@ -62,17 +75,19 @@ def zero_skew_deck(vctrl):
              "Xcp  vdda 0 en icp up upb dn dnb pup vbp vcp cp",
              "Xdac vdda 0 vbp d0 d1 d2 d3 pup dac",
              "Xlpf 0 vcp vctrl lpf",
-             "Cwup up 0 10f", "Cwdn dn 0 10f", "Cvar vctrl 0 250f",
+             "Cwup up 0 10f", "Cwdn dn 0 10f", f"Cvar vctrl 0 {VARACTOR_STAND_IN:.4e}",
              f".ic v(vctrl)={vctrl:.4f} v(vcp)={vctrl:.4f} v(xlpf.zero)={vctrl:.4f}"]
     return loop.deck("pump charge at zero skew, code by code", body, LEAD_IN + 16 * t_code,
-                     ["v(xlpf.zero)", "v(vcp)", "v(vctrl)"], "zero.dat", step=20e-12), t_code
+                     ["v(xlpf.zero)", "v(vcp)", "v(vctrl)"], "zero.dat",
+                     step=solver.CHARGE_STEP), t_code
 
 
-def zero_code(run_dir, vctrl):
+def zero_code(run_dir, vctrl, filt):
+    """Zero-skew code, with the filter's charge from its fitted values."""
     text, t_code = zero_skew_deck(vctrl)
     ngspice.run(text, run_dir, "zero")
     times, (zero, vcp, vctl) = measure.read_wrdata(run_dir / "zero.dat", 3)
-    charge = 40e-12 * zero + 0.6e-12 * vcp + 0.85e-12 * vctl
+    charge = filt.c1 * zero + filt.c2 * vcp + (filt.c3 + VARACTOR_STAND_IN) * vctl
     charges = []
     for code in range(16):
         # skip the first cycle of each code, where the DAC settles
@@ -80,21 +95,50 @@ def zero_code(run_dir, vctrl):
         stop = LEAD_IN + (code + 1) * t_code - 0.5 * loop.T_REF
         cycles = (stop - start) / loop.T_REF
         charges.append((np.interp(stop, times, charge) - np.interp(start, times, charge)) / cycles)
-    charges = np.array(charges)
     print("zero_skew_charge_fc: " + " ".join(f"{q * 1e15:.2f}" for q in charges))
-    if np.any(np.diff(charges) <= 0):
-        raise loop.BenchError("the pump's net charge does not rise with the DAC code")
-    above = np.flatnonzero(charges > 0)
-    if above.size == 0 or above[0] == 0:
-        raise loop.BenchError("the net charge does not change sign inside the DAC range")
-    code = int(above[0])
-    return code if abs(charges[code]) < abs(charges[code - 1]) else code - 1
+    return measure.zero_skew_code(charges)
 
 
-def preset_code(settled):
-    """Two codes below the settled code, or above it where that leaves the range."""
-    preset = settled + CODE_OFFSET
-    return preset if 0 <= preset <= 15 else settled - CODE_OFFSET
+def preset_code(settled, offset=CODE_OFFSET):
+    """`offset` codes from the settled code, or the other way where that
+    leaves the range."""
+    preset = settled + offset
+    return preset if 0 <= preset <= 15 else settled - offset
+
+
+# ---- preset from free runs with the closed deck's parts and options
+
+def preset_start(run_dir, band, v_search, kvco, offset, logic):
+    """Lock voltage to PRESET_TOLERANCE and the free run at the start voltage.
+
+    The first run sits at the search's lock voltage and the second near the
+    start, `offset` below the lock voltage; the line through both gives the
+    lock voltage. A third run is made at the start when the second missed it."""
+    def run(vctrl, name):
+        return loop.free_run(run_dir, band, vctrl, tstop=FREE_TIME, logic=logic,
+                             window=FREE_WINDOW, name=name)
+
+    _, f_search = run(v_search, "free_search")
+    v_start = v_search - (f_search - loop.F_TARGET) / kvco - offset
+    fb_edges, f_start = run(v_start, "free_start")
+    slope = (f_search - f_start) / (v_search - v_start)
+    if slope <= 0:
+        raise loop.BenchError(f"the oscillator does not rise with VCTRL between "
+                              f"{v_start:.4f} and {v_search:.4f} V")
+    v_lock = v_start + (loop.F_TARGET - f_start) / slope
+    if abs(slope * (v_lock - offset - v_start)) / loop.F_TARGET > PRESET_TOLERANCE:
+        v_start = v_lock - offset
+        fb_edges, f_start = run(v_start, "free_start")
+    return v_lock, v_start, fb_edges, f_start, slope
+
+
+def window_frequency(times, tp, tn, start, stop):
+    rises = measure.edges(times, tp - tn, 0.0, "rise")
+    rises = rises[(rises > start) & (rises < stop)]
+    if len(rises) < 10:
+        raise loop.BenchError(f"fewer than 10 oscillator cycles between {start * 1e9:.1f} "
+                              f"and {stop * 1e9:.1f} ns")
+    return (len(rises) - 1) / (rises[-1] - rises[0])
 
 
 # ---- closed loop
@@ -105,7 +149,7 @@ def closed_deck(run_dir, band, vctrl, t_ref, preset, run_time):
     logic = loop.trim_lines(run_dir, BLOCK_LENGTH, release=t_ref - 1e-9, preset=preset)
     body = loop.loop_body(band, vctrl, enables, ref=(t_ref, cycles), logic=logic)
     vectors = ["v(REF)", "v(FB)", "v(VCTRL)", "i(VDDA)", "v(D0)", "v(D1)", "v(D2)", "v(D3)",
-               "v(ARB)", "v(INWIN)"]
+               "v(ARB)", "v(INWIN)", "v(xpll.TP)", "v(xpll.TN)"]
     text = loop.deck(f"lock band {band} at {vctrl:.4f} V", body, t_ref + run_time, vectors,
                      "lock.dat")
     return text, len(vectors)
@@ -121,39 +165,69 @@ def main():
     run_dir = ngspice.prepare(args.dir, args.corner, ngspice.CELLS)
     vdd, _ = ngspice.corner_vdd_temp(args.corner)
     run_time = args.run_us * 1e-6
+    print(f"solver: {solver.describe()}")
 
     # band, lock voltage and settled code
     result, _ = loop.find_lock_point(run_dir)
     print(f"band = {result.band}")
     print(f"search_vctrl_v = {result.lock_voltage:.4f}")
     print(f"kvco_mhz_per_v = {result.kvco / 1e6:.1f}")
-    settled = zero_code(run_dir, result.lock_voltage)
+    filt = loop.fitted_filter(run_dir)
+    settled = zero_code(run_dir, result.lock_voltage, filt)
     preset = preset_code(settled)
     print(f"zero_skew_code = {settled}")
     print(f"preset_code = {preset}")
 
-    # preset start
-    # The logic holds code 8 in reset and loads the preset a few CLK75 cycles
-    # after REF starts, so the free-running pass holds code 8 as well.
-    vctrl, fb_edges, f_vco = loop.preset_lock(run_dir, result.band, result.lock_voltage,
-                                              result.kvco, code=8)
-    print(f"preset_vctrl_v = {vctrl:.4f}")
-    print(f"free_running_ghz = {f_vco / 1e9:.5f}")
-    delay = loop.ref_driver_delay(run_dir)
+    # slow-mode offset from the phase-domain model
+    load = loop.varactor_load(run_dir, result.band, result.lock_voltage)
+    loaded = filt.loaded(load)
+    offset = phase_domain.slow_mode_offset(loaded, ICP, result.kvco, PHASE_ERROR)
+    bandwidth, margin = phase_domain.margins(loaded, ICP, result.kvco)
+    print(f"vctrl_load_ff = {load * 1e15:.0f}")
+    print(f"filter_fit: R1 {filt.r1 / 1e3:.2f} kohm, C1 {filt.c1 * 1e12:.2f} pF, "
+          f"C2 {filt.c2 * 1e12:.3f} pF, R2 {filt.r2 / 1e3:.2f} kohm, C3 {filt.c3 * 1e12:.3f} pF")
+    print(f"model_bw_mhz = {bandwidth / 1e6:.3f}")
+    print(f"model_pm_deg = {margin:.1f}")
+    print(f"model_offset_mv = {offset * 1e3:.2f}")
+
+    # preset start from free runs with the logic in reset
+    free_logic = loop.trim_lines(run_dir, BLOCK_LENGTH, release=None)
+    v_lock, v_start, fb_edges, f_start, slope = preset_start(
+        run_dir, result.band, result.lock_voltage, result.kvco, offset, free_logic)
+    print(f"preset_vctrl_v = {v_lock:.5f}")
+    print(f"start_vctrl_v = {v_start:.5f}")
+    print(f"start_offset_mv = {(v_lock - v_start) * 1e3:.2f}")
+    print(f"free_kvco_mhz_per_v = {slope / 1e6:.1f}")
+    print(f"free_running_ghz = {f_start / 1e9:.6f}")
+    delay = loop.ref_driver_delay(run_dir, "free_search")
     print(f"ref_driver_delay_ps = {delay * 1e12:.1f}")
-    t_ref = loop.first_ref_edge(fb_edges, PHASE_ERROR, delay=delay)
+    t_ref = loop.first_ref_edge(fb_edges, PHASE_ERROR, after=START_AFTER, delay=delay)
 
     # closed loop
-    text, count = closed_deck(run_dir, result.band, vctrl, t_ref, preset, run_time)
+    text, count = closed_deck(run_dir, result.band, v_start, t_ref, preset, run_time)
     log = ngspice.run(text, run_dir, "lock", timeout=4 * 3600)
-    print(f"cosim_reversals = {ngspice.cosim_reversals(log)}")
+    ngspice.check_reversals(log)
     times, waves = measure.read_wrdata(run_dir / "lock.dat", count)
-    ref, fb, vctl, idd, d0, d1, d2, d3, arb, inwin = waves
+    ref, fb, vctl, idd, d0, d1, d2, d3, arb, inwin, tp, tn = waves
+
+    # the preset holds in the closed deck
+    free_times, (_, free_tp, free_tn, _) = measure.read_wrdata(run_dir / "free_start.dat", 4)
+    window = (t_ref - 2e-9 - FREE_WINDOW, t_ref - 2e-9)
+    f_free = window_frequency(free_times, free_tp, free_tn, *window)
+    f_closed = window_frequency(times, tp, tn, *window)
+    mismatch = f_closed / f_free - 1
+    print(f"preset_first_cycles_ghz = {f_free / 1e9:.6f}")
+    print(f"closed_first_cycles_ghz = {f_closed / 1e9:.6f}")
+    print(f"preset_mismatch_ppm = {mismatch * 1e6:.2f}")
+    if abs(mismatch) > PRESET_TOLERANCE:
+        raise loop.BenchError(f"the closed run's first cycles differ from its preset run by "
+                              f"{mismatch * 1e6:.1f} ppm")
 
     ref_edges = measure.edges(times, ref, vdd / 2, "rise")
     fb_edges = measure.edges(times, fb, vdd / 2, "rise")
     errors = measure.phase_errors(ref_edges, fb_edges, period=loop.T_REF)
     print(f"start_error_ps = {errors[0] * 1e12:.1f}")
+    print(f"least_error_ps = {np.min(errors) * 1e12:.1f}")
     print(f"final_error_ps = {np.mean(errors[-8:]) * 1e12:.2f}")
     np.savetxt(run_dir / "phase_error.csv", np.column_stack([ref_edges, errors]),
                delimiter=",", header="ref_edge_s,phase_error_s", comments="")
@@ -161,6 +235,14 @@ def main():
     # DAC code at every REF edge
     loop.print_codes(ref_edges, times, (d0, d1, d2, d3), vdd)
     print(f"inwin_last_64 = {np.mean(np.interp(ref_edges[-HOLD_CYCLES:], times, inwin) > vdd / 2):.3f}")
+
+    # model beside the run
+    predicted = phase_domain.response(loaded, ICP, result.kvco, errors[0], v_lock - v_start,
+                                      ref_edges - ref_edges[0])
+    outside = np.flatnonzero(np.abs(predicted) > LOCK_BAND)
+    model_lock = ref_edges[outside[-1] + 1] if outside.size else ref_edges[0]
+    print(f"model_least_error_ps = {np.min(predicted) * 1e12:.1f}")
+    print(f"model_lock_us = {(model_lock - ref_edges[0]) * 1e6:.3f}")
 
     # lock and power
     lock_at = measure.lock_time(ref_edges, errors, LOCK_BAND, hold=HOLD_CYCLES)
@@ -174,6 +256,8 @@ def main():
     if start < lock_at:
         print("lock: fewer than 64 locked cycles to measure power", file=sys.stderr)
         return 1
+    held = (times >= start) & (times <= stop)
+    print(f"lock_vctrl_v = {np.mean(vctl[held]):.5f}")
     power = measure.average_power(times, -idd, vdd, start, stop)
     print(f"lock_us = {(lock_at - ref_edges[0]) * 1e6:.3f}")
     print(f"power_mw = {power * 1e3:.2f}")

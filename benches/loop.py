@@ -17,18 +17,13 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import ngspice                      # noqa: E402
-from model import measure, search  # noqa: E402
+import solver                       # noqa: E402
+from model import measure, phase_domain, search  # noqa: E402
 
 F_REF = 150e6
 RATIO = 32
 F_TARGET = F_REF * RATIO
 T_REF = 1 / F_REF
-VCO_STEP = 8e-12                    # the tank's own truncation error holds about 4 ps
-
-# Looser trtol or reltol cut the time points by up to half, but the tank's
-# start from its initial kick then stops on "timestep too small" in some
-# runs, so the loop decks keep ngspice's default tolerances.
-LOOP_OPTIONS = ""
 FIXTURES = ROOT / "benches" / "fixtures"
 PLL = ROOT / "analog" / "pll.spice"
 
@@ -99,13 +94,12 @@ def preset_lines(vctrl, c1_node):
             ".ic v(xpll.TP)=0.75 v(xpll.TN)=0.65"]
 
 
-def deck(title, body, tstop, vectors, data_file, step=VCO_STEP, options=LOOP_OPTIONS):
-    control = [".control",
-               f"tran {step:.3e} {tstop:.6e} 0 {step:.3e}",
+def deck(title, body, tstop, vectors, data_file, step=solver.TANK_STEP):
+    control = [".control", *solver.control_lines(tstop, step),
                f"wrdata {data_file} " + " ".join(vectors),
                ".endc"]
     return "\n".join([f"* {title}", ".include header.spice", ".include cells.spice",
-                      f".option method=trap {options}".rstrip()] + body + control + [".end", ""])
+                      solver.option_line()] + body + control + [".end", ""])
 
 
 def read_vectors(path, names):
@@ -164,16 +158,15 @@ def tuning_point(run_dir, band, vctrl):
 
 
 def find_lock_point(run_dir, voltages=(0.25, 0.45, 0.65, 0.85)):
-    """Tuning curves of the bands the search visits, then the search itself."""
+    """The search on the tuning curves of the bands it visits, each measured
+    when the search first asks for it."""
     curves = {}
 
     def curve(band):
-        if band not in curves:
-            curves[band] = [tuning_point(run_dir, band, v) for v in voltages]
+        curves[band] = [tuning_point(run_dir, band, v) for v in voltages]
         return curves[band]
 
-    frequencies = [curve(band) for band in range(search.BANDS)]
-    result = search.band_search(list(voltages), frequencies, target=F_TARGET)
+    result = search.band_search(list(voltages), curve, target=F_TARGET)
     if result.search_failed:
         raise BenchError(f"band search failed, bands visited {result.visited}")
     return result, curves
@@ -196,19 +189,20 @@ def loop_body(band, vctrl, enables, ref=None, code=None, logic=()):
 REF_PROBE = 1e-9
 
 
-def free_run(run_dir, band, vctrl, tstop=40e-9, code=8, logic=()):
-    """The loop with the PFD held off: FB edges and the oscillator frequency at
-    the preset control voltage. REF runs from REF_PROBE, so that its driver's
-    delay can be read from the same run (ref_driver_delay)."""
+def free_run(run_dir, band, vctrl, tstop=40e-9, code=8, logic=(), window=10e-9, name="free"):
+    """The loop with the PFD held off: FB edges and the oscillator frequency
+    over the last `window` of the run at the preset control voltage. REF runs
+    from REF_PROBE, so that its driver's delay can be read from the same run
+    (ref_driver_delay)."""
     body = loop_body(band, vctrl, RUN_ENABLES, ref=(REF_PROBE, 0),
                      code=None if logic else code, logic=logic)
     vectors = ["v(FB)", "v(xpll.TP)", "v(xpll.TN)", "v(REF)"]
-    text = deck(f"free run band {band} at {vctrl:.4f} V", body, tstop, vectors, "free.dat")
-    ngspice.run(text, run_dir, "free")
-    time, (fb, tp, tn, _) = measure.read_wrdata(pathlib.Path(run_dir) / "free.dat", 4)
+    text = deck(f"free run band {band} at {vctrl:.4f} V", body, tstop, vectors, f"{name}.dat")
+    ngspice.run(text, run_dir, name)
+    time, (fb, tp, tn, _) = measure.read_wrdata(pathlib.Path(run_dir) / f"{name}.dat", 4)
     vdd, _ = ngspice.corner_vdd_temp()
     fb_edges = measure.edges(time, fb, vdd / 2, "rise")
-    late = time > tstop - 10e-9
+    late = time > tstop - window
     rises = measure.edges(time[late], (tp - tn)[late], 0.0, "rise")
     if len(rises) < 10 or len(fb_edges) < 3:
         raise BenchError("the oscillator or the divider did not start in the free run")
@@ -235,9 +229,9 @@ def preset_lock(run_dir, band, vctrl, kvco, code=8, logic=(), tries=4, tolerance
                      f"{vctrl:.3f} V did not reach {F_TARGET / 1e9:.3f} GHz")
 
 
-def ref_driver_delay(run_dir):
-    """Delay from the REF source's mid-edge to the REF pin in the last free run."""
-    time, (_, _, _, ref) = measure.read_wrdata(pathlib.Path(run_dir) / "free.dat", 4)
+def ref_driver_delay(run_dir, name="free"):
+    """Delay from the REF source's mid-edge to the REF pin in a free run."""
+    time, (_, _, _, ref) = measure.read_wrdata(pathlib.Path(run_dir) / f"{name}.dat", 4)
     vdd, _ = ngspice.corner_vdd_temp()
     pins = measure.edges(time, ref, vdd / 2, "rise")
     sources = REF_PROBE + T_REF * np.round((pins - REF_PROBE) / T_REF)
@@ -272,13 +266,20 @@ def print_codes(ref_edges, times, bits, vdd):
 
 # ---- trim logic through d_cosim
 
+BRIDGE_DELAY = 0.5e-9
+
+
 def trim_lines(run_dir, block_length, release, enable=True, fallback=False, preset=8):
-    """The trim logic (rtl/trim.sv) on CLK75 and ARB, driving D0..D3 through
-    gate drivers. rst_n is released at `release`; the preset code loads then."""
+    """The trim logic (rtl/trim.sv) on CLK75 and ARB, driving D0..D3. rst_n
+    is released at `release` (None: held in reset, code 8); the preset code
+    loads then."""
     import cosim
     cosim.build(run_dir)
     inputs = {"enable": int(enable), "fallback": int(fallback), "restart": 0}
-    lines = [f"Vrst lg_rst 0 pwl(0 0 {release:.6e} 0 {release + 100e-12:.6e} {{vdd}})"]
+    if release is None:
+        lines = ["Vrst lg_rst 0 0"]
+    else:
+        lines = [f"Vrst lg_rst 0 pwl(0 0 {release:.6e} 0 {release + 100e-12:.6e} {{vdd}})"]
     for name, value in inputs.items():
         lines.append(f"V{name} lg_{name} 0 {'{vdd}' if value else '0'}")
     for bit in range(8):
@@ -290,15 +291,21 @@ def trim_lines(run_dir, block_length, release, enable=True, fallback=False, pres
     digital = [f"lgd_{k}" for k in range(len(analog))]
     lines += [
         f"Alogic_in [{' '.join(analog)}] [{' '.join(digital)}] lg_in",
-        ".model lg_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p",
+        # The inputs reach Icarus 0.5 ns after their analog edge, once the arbiter and the
+        # reference divider have switched. An event at a busy time point that ngspice then
+        # rejects would step d_cosim back in time, and Icarus cannot follow it back.
+        f".model lg_in adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} "
+        f"rise_delay={BRIDGE_DELAY:.3e} fall_delay={BRIDGE_DELAY:.3e}",
         # ivlng maps the node lists from the top bit down
         f"Alogic [{' '.join(reversed(digital))}] [lgq_6 lgq_5 lgq_4 lgq_3 lgq_2 lgq_1 lgq_0] lg_trim",
         '.model lg_trim d_cosim simulation="ivlng" sim_args=["trim_cosim.vvp"] delay=10p',
         "Alogic_out [lgq_0 lgq_1 lgq_2 lgq_3 lgq_4 lgq_5] [lg_d0 lg_d1 lg_d2 lg_d3 lg_sat lg_set] lg_out",
         ".model lg_out dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p",
     ]
+    # a bridge output is a logic level, so each bit reaches its pin through
+    # 1 kohm, the output resistance of a gate
     for bit in range(4):
-        lines.append(f"Xdd{bit} vddl 0 lg_d{bit} D{bit} driver")
+        lines.append(f"Rdd{bit} lg_d{bit} D{bit} 1k")
     return lines
 
 
@@ -321,3 +328,31 @@ def varactor_load(run_dir, band, vctrl, step=0.02, source_ohm=1e3):
     if not 0 < charge / step < 5e-12:
         raise BenchError(f"VCTRL load of {charge / step * 1e15:.0f} fF is not plausible")
     return charge / step
+
+
+# ---- filter values at the corner
+
+FILTER_GUESS = phase_domain.Filter(r1=11e3, c1=40e-12, c2=0.6e-12, r2=5e3, c3=0.6e-12)
+
+
+def fitted_filter(run_dir):
+    return phase_domain.fit_filter(*filter_impedance(run_dir), FILTER_GUESS)
+
+
+def filter_impedance(run_dir, bias=0.55):
+    """Z11 = V(VCP)/I and Z21 = V(VCTRL)/I of the lpf cell for a current into
+    VCP, by an AC run at the corner; returns frequencies, Z11 and Z21."""
+    text = "\n".join([
+        "* loop filter impedance", ".include header.spice", ".include cells.spice",
+        "Xlpf 0 vcp vctrl lpf",
+        "Idrv 0 vcp dc 0 ac 1",
+        f"Vbias bias 0 {bias}", "Rhold vcp bias 1G",
+        ".control", "ac dec 10 10k 1G", "wrdata filter.dat v(vcp) v(vctrl)", ".endc", ".end", ""])
+    ngspice.run(text, run_dir, "filter")
+    path = pathlib.Path(run_dir) / "filter.dat"
+    if not path.is_file():
+        raise BenchError(f"no filter impedance file {path}")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 6 or len(data) < 20:
+        raise BenchError(f"{path} holds {data.shape} values, not two complex vectors")
+    return data[:, 0], data[:, 1] + 1j * data[:, 2], data[:, 4] + 1j * data[:, 5]

@@ -19,6 +19,9 @@ import subprocess
 import sys
 import tomllib
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import solver  # noqa: E402
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "pll.limits.toml"
 BEHAVIOURAL = ROOT / "benches" / "fixtures" / "behavioural"
@@ -28,10 +31,11 @@ CELLS = ["bias", "pfd", "cp", "dac", "lpf", "vco", "coil", "cml_div2", "cml2cmos
 
 
 # When ngspice rejects a time point after d_cosim has already advanced Icarus,
-# the shim reports a time reversal of a few femtoseconds to picoseconds and
-# carries on. The benches count these lines (cosim_reversals) and do not
-# treat them as a failed run; every other error line still fails it.
-COSIM_REVERSAL = re.compile(r"^Error: time reversal \(.*\) in Icarus Shim VPI!$")
+# the shim reports the step back and carries on. A step back of femtoseconds
+# moves no CLK75 decision, so reversals up to REVERSAL_LIMIT pass and are
+# counted; a larger one fails the run.
+COSIM_REVERSAL = re.compile(r"^Error: time reversal \(([-+\d.eE]+)->([-+\d.eE]+)\) in Icarus Shim VPI!$")
+REVERSAL_LIMIT = 1e-12
 
 
 class SimulationError(RuntimeError):
@@ -39,7 +43,20 @@ class SimulationError(RuntimeError):
 
 
 def cosim_reversals(text):
-    return sum(1 for line in text.splitlines() if COSIM_REVERSAL.search(line))
+    """Count and largest size (s) of the d_cosim time reversals in a log."""
+    sizes = [float(match.group(1)) - float(match.group(2))
+             for match in map(COSIM_REVERSAL.search, text.splitlines()) if match]
+    return len(sizes), max(sizes, default=0.0)
+
+
+def check_reversals(text):
+    """Print the reversal count and the largest; raise above REVERSAL_LIMIT."""
+    count, largest = cosim_reversals(text)
+    print(f"cosim_reversals = {count}")
+    print(f"cosim_reversal_max_ps = {largest * 1e12:.4f}")
+    if largest > REVERSAL_LIMIT:
+        raise SimulationError(f"d_cosim stepped back by {largest * 1e12:.3f} ps, "
+                              f"over the {REVERSAL_LIMIT * 1e12:.0f} ps allowed")
 
 
 def pdk_models():
@@ -82,7 +99,8 @@ def corner_header(name, seed=1):
 
 def spiceinit():
     osdi = pdk_models() / "osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
+             f"set xtrtol={solver.XTRTOL}"]
     for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"):
         lines.append(f"osdi {osdi / name}")
     return "\n".join(lines) + "\n"

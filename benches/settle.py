@@ -24,15 +24,16 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import lock     # noqa: E402
 import loop     # noqa: E402
 import ngspice  # noqa: E402
+import solver   # noqa: E402
 from model import measure  # noqa: E402
 
 PHASE_ERROR = 1e-9
 LOCK_BAND = 20e-12
 HOLD_CYCLES = 64
-BLOCK_LENGTH = 64
-RUN_TIME = 6e-6
+BLOCK_LENGTH = 32
+RUN_TIME = 4e-6
 FIT_SPAN = 0.05
-MAX_STEP = 50e-12
+PRESET_OFFSET = -2
 
 
 def fit_oscillator(run_dir, band, vctrl):
@@ -91,6 +92,7 @@ def main():
     run_dir = ngspice.prepare(args.dir, args.corner, cells)
     vdd, _ = ngspice.corner_vdd_temp(args.corner)
     run_time = args.run_us * 1e-6
+    print(f"solver: {solver.describe(solver.PUMP_STEP)}")
 
     # oscillator fitted at the corner
     result, _ = loop.find_lock_point(run_dir)
@@ -103,21 +105,22 @@ def main():
     print(f"vctrl_load_ff = {cvar * 1e15:.0f}")
 
     # preset code and start
-    settled = lock.zero_code(run_dir, result.lock_voltage)
-    preset = lock.preset_code(settled)
+    filt = loop.fitted_filter(run_dir)
+    settled = lock.zero_code(run_dir, result.lock_voltage, filt)
+    preset = lock.preset_code(settled, PRESET_OFFSET)
     print(f"zero_skew_code = {settled}")
     print(f"preset_code = {preset}")
     t_ref = 10e-9
     logic = loop.trim_lines(run_dir, BLOCK_LENGTH, release=t_ref - 1e-9, preset=preset)
     body = settle_body(t_ref, result.lock_voltage, f0, kvco, cvar, logic)
     vectors = ["v(REF)", "v(FB)", "v(VCTRL)", "v(D0)", "v(D1)", "v(D2)", "v(D3)", "v(INWIN)",
-               "v(REFOK)", "v(WHI)", "v(WLO)"]
+               "v(REFOK)", "v(WHI)", "v(WLO)", "v(lg_sat)"]
     text = loop.deck(f"settle band {result.band}", body, t_ref + run_time, vectors,
-                     "settle.dat", step=MAX_STEP)
+                     "settle.dat", step=solver.PUMP_STEP)
     log = ngspice.run(text, run_dir, "settle", timeout=3 * 3600)
-    print(f"cosim_reversals = {ngspice.cosim_reversals(log)}")
+    ngspice.check_reversals(log)
     times, waves = measure.read_wrdata(run_dir / "settle.dat", len(vectors))
-    ref, fb, vctl, d0, d1, d2, d3, inwin, refok, whi, wlo = waves
+    ref, fb, vctl, d0, d1, d2, d3, inwin, refok, whi, wlo, saturated = waves
 
     ref_edges = measure.edges(times, ref, vdd / 2, "rise")
     fb_edges = measure.edges(times, fb, vdd / 2, "rise")
@@ -125,7 +128,10 @@ def main():
     print(f"start_error_ps = {errors[0] * 1e12:.1f}")
     print(f"final_error_ps = {np.mean(errors[-8:]) * 1e12:.2f}")
 
-    loop.print_codes(ref_edges, times, (d0, d1, d2, d3), vdd)
+    codes = loop.print_codes(ref_edges, times, (d0, d1, d2, d3), vdd)
+    held_code = bool(np.all(codes[-HOLD_CYCLES:] == codes[-1]))
+    print(f"code_held_last_64 = {int(held_code)}")
+    print(f"saturated_end = {int(saturated[-1] > vdd / 2)}")
     inwin_end = np.interp(ref_edges[-HOLD_CYCLES:], times, inwin) > vdd / 2
     print(f"inwin_start = {int(np.interp(ref_edges[1], times, inwin) > vdd / 2)}")
     print(f"inwin_last_64 = {np.mean(inwin_end):.3f}")
@@ -138,6 +144,18 @@ def main():
     if lock_at is None:
         print("settle: the loop did not settle within 20 ps of its final error and hold it "
               f"for {HOLD_CYCLES} cycles", file=sys.stderr)
+        return 1
+
+    # lock window held, trim at rest
+    problems = []
+    if not np.all(inwin_end):
+        problems.append("INWIN did not hold over the last 64 cycles")
+    if saturated[-1] > vdd / 2:
+        problems.append("the trim saturated")
+    if not held_code:
+        problems.append("the trim was still stepping in the last 64 cycles")
+    if problems:
+        print("settle: " + ", ".join(problems), file=sys.stderr)
         return 1
     print(f"lock_us = {(lock_at - ref_edges[0]) * 1e6:.3f}")
     return 0

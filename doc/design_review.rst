@@ -171,3 +171,176 @@ held is entered below.
      - The settle bench compares its phase response with the model's at the same corner
        and fails beyond 20 % of the initial error.
      - The model is not built yet. The comparison stands in signoff/pending.
+
+3. Review of the first transistor loop
+======================================
+
+The landed first loop was read as its netlists, benches and logs stood, with short runs of
+single blocks and slices of the deck. Each finding below gives the failing case, its
+severity, the fix and the test or run that covers it. A finding whose fix is not built yet
+says so, and its item stands in signoff/pending.
+
+The findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and where it stands
+   * - L1
+     - The lock run undershot to -118 ps, because its XSPICE parts ran the deck at trtol 1
+       while the free run that preset VCTRL ran at trtol 7, so the closed run started
+       5.4 MHz fast.
+     - High
+     - One solver setting (benches/solver.py, trap, xtrtol 7, a step of a fiftieth of
+       the oscillator cycle) for every loop deck, printed by each run. The lock preset
+       comes from two free runs with the closed deck's parts (trim logic held in reset)
+       and options, and the line through them sets the lock voltage.
+     - Bench lock prints the preset run's frequency beside the closed run's first cycles
+       and fails beyond 5e-5 (preset_mismatch_ppm). Row loop_lock.
+   * - L2
+     - The filter misses 50 deg at slow with the measured Kvco and varactor load, and no
+       one filter holds 1.2 to 3.0 MHz over Kvco 173 to 356 MHz/V.
+     - High
+     - Kvco back within 220 to 285 MHz/V, the filter re-sized from the measured load, and
+       a model sweep over every lock point.
+     - Not built yet (listed). model/phase_domain.py gives the margin and bandwidth at the
+       lock point, and bench lock prints them with the measured load (model_pm_deg,
+       model_bw_mhz).
+   * - L3
+     - The lock run cost 65 min for 0.9 us.
+     - High
+     - xtrtol 7 and a step of a fiftieth of the cycle, DAC bits through 1 kohm from the
+       bridge, only the bands the search visits measured, and a start below the lock
+       voltage by the offset that model/phase_domain.py computes to cancel the slow mode,
+       so a 0.70 us run holds 64 locked cycles. A leaner lockwin missed its window budget
+       (doc/failures/lockwin-overlap-sample.md).
+     - Bench lock prints its wall time. The run is still over 30 minutes on one thread
+       (listed as lock-runtime).
+   * - L4
+     - At slow the pump loses current at both ends of the window (UP 137 uA at 0.85 V,
+       DN 136 uA at 0.25 V).
+     - High
+     - Lower current density and switch drop, and a cp row over every code.
+     - Not built yet (listed).
+   * - L5
+     - Band 0 at 0.25 V does not start at slow with I_VCO 20 % low and the real divider,
+       and the divider bench drove stage 1 at 1.6 V where the tank gives 0.53 V.
+     - High
+     - A start-up row at every corner and band, benches on the real stage 1 and swing.
+     - Not built yet (listed).
+   * - L6
+     - The varactor is inversion mode, and nothing in the project said so.
+     - Low
+     - The substitution is stated in README and the cell, with a run that shows the
+       kit's svaricap stopping above 50 C.
+     - Stated in README and analog/vco.spice. The svaricap run is not built yet
+       (listed).
+   * - L7
+     - The divider tails mirror wide single fingers, so stage 1 draws 1.05 mA.
+     - Medium
+     - Tails of fingers equal to the diode's.
+     - Not built yet (listed).
+   * - L8
+     - The PFD reset resistor sets only a fifth of T_D, and T_D spreads by 88 ps over the
+       corners.
+     - High
+     - A delay dominated by a bias-fed current-starved stage or a dominant RC.
+     - Not built yet (listed).
+   * - L9
+     - Figures came from earlier commits, scratch decks and unrun crossings, and the
+       varactor load had three values.
+     - Medium
+     - Every figure from a bench in the project, naming its run.
+     - README and signoff/pending give the sign-off run of each figure. The varactor load
+       is the one printed by the loop benches (vctrl_load_ff).
+   * - L10
+     - d_cosim time reversals were ignored whatever their size, which turned a failed
+       settle run into a met row.
+     - High
+     - The runner parses each reversal and fails above 1 ps, printing the count and the
+       largest.
+     - benches/ngspice.py check_reversals with tests/test_reversals.py. Benches lock and
+       settle print cosim_reversals and cosim_reversal_max_ps.
+   * - L11
+     - CI installed only make, and the d_cosim library folder was a fixed path.
+     - Medium
+     - CI installs every Debian package it uses, and the folder is found beside ngspice.
+     - .ci/run installs make and iverilog. benches/cosim.py finds the folder from the
+       ngspice binary and fails when ivlng is missing.
+   * - L12
+     - The cycles bench judged the sign from nominal capacitors without the varactor load,
+       and the zero-skew code and the rule that a zero charge counts as wrong had no test.
+     - Medium
+     - The measurements move into model/measure.py with known-answer tests and the
+       measured load.
+     - model/measure.py stored_charges, zero_skew_code and wrong_sign_cycles with
+       tests/test_measure.py. Bench cycles fits the filter at its corner and adds the
+       measured VCTRL load.
+   * - L13
+     - lock_time accepted a final error under half the start, and INWIN and the trim
+       state decided nothing in settle.
+     - High
+     - Settle fails unless INWIN holds for the last 64 cycles, the error ends near zero and
+       the trim is neither saturated nor stepping.
+     - Bench settle fails unless INWIN holds over the last 64 cycles, the trim is not
+       saturated and its code is unchanged over them. The bound on the final error from
+       the pump's static error is not built yet (listed).
+   * - L14
+     - The trim's zero moved by four codes with the solver setting alone.
+     - High
+     - A convergence study of the zero-skew deck and the in-loop trim, and every bench at
+       the setting where the code stops moving.
+     - Not built yet (listed). The zero-skew deck moved from code 9 to 12 at tt between a
+       20 ps and a 50 ps step in this work, so it keeps 20 ps.
+   * - L15
+     - The settle run at tt took 40 min against its 40 minutes.
+     - Medium
+     - A shorter settle run.
+     - Bench settle runs 4 us with a block length of 32 and prints its wall time.
+
+4. Review of the revised loop plan
+==================================
+
+The revised loop plan was read once more, by recomputing its budgets. The findings are
+listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and where it stands
+   * - V1
+     - The filter meets 1.2 to 3.0 MHz only as the open-loop unity-gain frequency, and its
+       closed-loop -3 dB bandwidth is 1.84 to 3.94 MHz.
+     - Low
+     - Bandwidth is the unity-gain frequency, and the model prints the -3 dB figure beside
+       it.
+     - model/phase_domain.py margins gives the unity-gain frequency. The model bench and
+       its -3 dB figure are not built yet (listed).
+   * - V2
+     - Icp +-10 % had no block budget, and at Icp 120 uA the unity-gain frequency is
+       1.175 MHz.
+     - High
+     - Icp 150 uA +-10 % at every corner with the bias included, as a cp budget.
+     - Not built yet (listed).
+   * - V3
+     - The solver rule covered only the oscillator decks, and the loop decks used 8 ps.
+     - Medium
+     - One solver setting for every transient deck from one shared place, printed by each
+       run.
+     - benches/solver.py sets every loop deck and prints its setting, and every run folder
+       sets xtrtol 7. The block decks in benches/blocks keep their own steps (listed).
+   * - V4
+     - The DAC's upward range is thin, so a seed with over 5.3 % random mismatch saturates.
+     - High
+     - Random UP against DN mismatch within 3 % at 3 sigma as a pump budget.
+     - Not built yet (listed).

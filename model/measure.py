@@ -263,6 +263,30 @@ def lock_time(times, errors, band, final=None, hold=HOLD_SAMPLES,
 
 
 # ----------------------------------------------------------------------------
+# Zero-skew code
+# ----------------------------------------------------------------------------
+
+def zero_skew_code(charges):
+    """DAC code whose net pump charge per cycle at zero skew lies nearest zero.
+
+    `charges` holds the charge of codes 0 to 15 (positive into the filter).
+    ValueError is raised unless the charge rises with every code and changes
+    sign inside the DAC range."""
+    charges = _vector(charges, "charges")
+    if charges.size != 16:
+        raise ValueError(f"{charges.size} charges given, one for each of 16 codes needed")
+    if not np.all(np.isfinite(charges)):
+        raise ValueError("charges hold a non-finite value")
+    if np.any(np.diff(charges) <= 0):
+        raise ValueError("the net charge does not rise with the DAC code")
+    above = np.flatnonzero(charges > 0)
+    if above.size == 0 or above[0] == 0:
+        raise ValueError("the net charge does not change sign inside the DAC range")
+    code = int(above[0])
+    return code if abs(charges[code]) < abs(charges[code - 1]) else code - 1
+
+
+# ----------------------------------------------------------------------------
 # Cycle counts
 # ----------------------------------------------------------------------------
 
@@ -313,6 +337,26 @@ def cycle_charges(time, current, reference_edges):
 
     return np.array([_integral(time, current, bounds[k], bounds[k + 1])
                      for k in range(reference.size)])
+
+
+def stored_charges(time, voltages, capacitances, samples):
+    """Change of the charge held by the filter capacitors, sum of C V, between
+    successive sample times. `voltages` holds one waveform a capacitor."""
+    if voltages is None or capacitances is None or len(voltages) != len(capacitances) \
+            or len(voltages) == 0:
+        raise ValueError("need one waveform for each capacitor")
+    caps = _vector(capacitances, "capacitances")
+    if not np.all(np.isfinite(caps)) or np.any(caps <= 0):
+        raise ValueError(f"capacitances {caps.tolist()} must be positive")
+    samples = _increasing(samples, "sample times")
+    if samples.size < 2:
+        raise ValueError("stored charges need at least two sample times")
+    charge = np.zeros(samples.size)
+    for cap, values in zip(caps, voltages):
+        node_time, node = _waveform(time, values, "node voltage")
+        _window(node_time, samples[0], samples[-1])
+        charge += cap * np.interp(samples, node_time, node)
+    return np.diff(charge)
 
 
 def correction_sign(phase_error):

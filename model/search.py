@@ -150,8 +150,17 @@ def band_search(voltages, frequencies, wlo_trip=WLO_TRIP_V, whi_trip=WHI_TRIP_V,
     neither set. It fails after `max_steps` steps or when it would leave the
     bands, and the failed result holds the last band tried with no lock point.
     Kvco is the local slope at the lock voltage in Hz/V.
+
+    `frequencies` is an 8-by-points array, or a function of the band that
+    returns that band's curve, so that a bench measures only the bands the
+    search visits. Each visited curve must rise and lie above the visited
+    band below it.
     """
-    voltages, frequencies = check_curves(voltages, frequencies)
+    if callable(frequencies):
+        voltages, curve_of = _visited_curves(voltages, frequencies)
+    else:
+        voltages, frequencies = check_curves(voltages, frequencies)
+        curve_of = frequencies.__getitem__
     for name, value in (("WLO trip", wlo_trip), ("WHI trip", whi_trip), ("target", target)):
         if value is None or not math.isfinite(value):
             raise ValueError(f"{name} {value!r} is not a finite number")
@@ -163,13 +172,14 @@ def band_search(voltages, frequencies, wlo_trip=WLO_TRIP_V, whi_trip=WHI_TRIP_V,
     band = start
     visited = [band]
     for step in range(max_steps + 1):
-        lock_voltage, rail = settle(voltages, frequencies[band], target)
+        curve = curve_of(band)
+        lock_voltage, rail = settle(voltages, curve, target)
 
         # comparators
         high = rail == "high" or (rail is None and lock_voltage > whi_trip)
         low = rail == "low" or (rail is None and lock_voltage < wlo_trip)
         if not (high or low):
-            kvco = local_kvco(voltages, frequencies[band], lock_voltage)
+            kvco = local_kvco(voltages, curve, lock_voltage)
             return SearchResult(band, lock_voltage, kvco, tuple(visited), False)
 
         # next band
@@ -180,3 +190,36 @@ def band_search(voltages, frequencies, wlo_trip=WLO_TRIP_V, whi_trip=WHI_TRIP_V,
         visited.append(band)
 
     return SearchResult(band, None, None, tuple(visited), True)
+
+
+def _visited_curves(voltages, measure_band):
+    """Voltages and a caching curve lookup that checks each curve it measures."""
+    if voltages is None:
+        raise ValueError("control voltages are missing")
+    try:
+        voltages = np.asarray(voltages, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"control voltages are not numeric ({error})") from None
+    if voltages.ndim != 1 or voltages.size < 2 or not np.all(np.isfinite(voltages)) \
+            or np.any(np.diff(voltages) <= 0):
+        raise ValueError("need at least two finite, strictly increasing control voltages")
+    curves = {}
+
+    def curve_of(band):
+        if band not in curves:
+            try:
+                curve = np.asarray(measure_band(band), dtype=float)
+            except (TypeError, ValueError) as error:
+                raise ValueError(f"band {band} curve is not numeric ({error})") from None
+            if curve.shape != voltages.shape or not np.all(np.isfinite(curve)):
+                raise ValueError(f"band {band} curve has shape {curve.shape} or a non-finite value")
+            if np.any(np.diff(curve) <= 0):
+                raise ValueError(f"band {band} does not rise with VCTRL")
+            for other, sign in ((band - 1, 1), (band + 1, -1)):
+                if other in curves and np.any(sign * (curve - curves[other]) <= 0):
+                    raise ValueError(f"bands {min(band, other)} and {max(band, other)} "
+                                     "are not in order at every voltage")
+            curves[band] = curve
+        return curves[band]
+
+    return voltages, curve_of

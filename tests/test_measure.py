@@ -410,3 +410,59 @@ def test_edges_bad_input(time, value, message):
 def test_other_bad_inputs(call):
     with pytest.raises(ValueError):
         call()
+
+
+# ----------------------------------------------------------------------------
+# Zero-skew code
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("zero, code", [(8.3, 8), (8.7, 9), (2.49, 2)])
+def test_zero_skew_code(zero, code):
+    charges = 0.44e-15 * (np.arange(16) - zero)
+    assert measure.zero_skew_code(charges) == code
+
+
+@pytest.mark.parametrize("charges", [
+    0.44e-15 * (np.arange(15) - 8.3),
+    0.44e-15 * (np.arange(16) + 1.0),
+    0.44e-15 * (np.arange(16) - 20.0),
+    np.r_[0.44e-15 * (np.arange(15) - 8.3), -1e-15],
+    np.r_[np.nan, 0.44e-15 * (np.arange(15) - 8.3)],
+], ids=["short", "all_positive", "all_negative", "not_rising", "nan"])
+def test_zero_skew_code_bad_inputs(charges):
+    with pytest.raises(ValueError):
+        measure.zero_skew_code(charges)
+
+
+# ----------------------------------------------------------------------------
+# Charge stored on the filter
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("slope", [2e6, -3e6], ids=["rising", "falling"])
+def test_stored_charges(slope):
+    time = np.linspace(0, 100e-9, 1001)
+    zero = 0.5 + slope * time
+    vcp = 0.5 + 2 * slope * time
+    caps = [40e-12, 0.6e-12]
+    samples = np.array([10e-9, 30e-9, 70e-9])
+    charges = measure.stored_charges(time, [zero, vcp], caps, samples)
+    expected = (40e-12 + 2 * 0.6e-12) * slope * np.diff(samples)
+    assert charges == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("call", [
+    lambda: measure.stored_charges(GOOD_TIME, [GOOD_WAVE], [1e-12, 1e-12], [0.0, 1e-9]),
+    lambda: measure.stored_charges(GOOD_TIME, [GOOD_WAVE], [-1e-12], [0.0, 1e-9]),
+    lambda: measure.stored_charges(GOOD_TIME, [GOOD_WAVE], [1e-12], [1e-9]),
+    lambda: measure.stored_charges(GOOD_TIME, [GOOD_WAVE], [1e-12], [1e-9, 0.0]),
+    lambda: measure.stored_charges(GOOD_TIME, [GOOD_WAVE], [1e-12], [0.0, 1.0]),
+    lambda: measure.stored_charges(GOOD_TIME, None, [1e-12], [0.0, 1e-9]),
+], ids=["count", "negative_cap", "one_sample", "order", "outside", "missing"])
+def test_stored_charges_bad_inputs(call):
+    with pytest.raises(ValueError):
+        call()
+
+
+def test_zero_charge_counts_as_wrong_sign():
+    assert measure.wrong_sign_cycles([1e-15, 0.0, 2e-15], 1) == 1
+    assert measure.wrong_sign_cycles([-1e-15, 0.0, -2e-15], -1) == 1

@@ -199,3 +199,33 @@ def test_bad_csv_raises(tmp_path, edit, message):
 def test_missing_csv_raises(tmp_path):
     with pytest.raises(ValueError, match="cannot read"):
         search.read_tuning_csv(tmp_path / "absent.csv")
+
+
+# ----------------------------------------------------------------------------
+# Curves measured on demand
+# ----------------------------------------------------------------------------
+
+def test_search_measures_only_visited_bands():
+    frequencies = linear_curves(6, 0.55)
+    asked = []
+
+    def measure_band(band):
+        asked.append(band)
+        return frequencies[band]
+
+    result = search.band_search(VOLTAGES, measure_band)
+    assert result == search.band_search(VOLTAGES, frequencies)
+    assert asked == [4, 5, 6]
+
+
+def test_search_refuses_visited_bands_out_of_order():
+    frequencies = linear_curves(6, 0.55)
+    frequencies[5] = frequencies[4] - 1e6
+    with pytest.raises(ValueError, match="not in order"):
+        search.band_search(VOLTAGES, lambda band: frequencies[band])
+
+
+def test_search_refuses_falling_visited_curve():
+    frequencies = linear_curves(4, 0.55)
+    with pytest.raises(ValueError, match="does not rise"):
+        search.band_search(VOLTAGES, lambda band: frequencies[band][::-1])

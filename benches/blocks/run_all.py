@@ -23,7 +23,7 @@ DECKS = {
     "wcomp":      ["bias", "wcomp"],
     "pfd":        ["pfd"],
     "refdiv":     ["refdiv"],
-    "lockwin":    ["lockwin"],
+    "lockwin":    ["pfd", "lockwin"],
     "sarb":       ["sarb"],
     "cp":         ["cp", "dac"],
     "lpf":        ["lpf"],

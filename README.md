@@ -22,7 +22,9 @@ REF ──┬──► pfd ──UP,DN──► cp ◄── dac ──VCP──
 
 Every analog block is a hand-written SPICE subcircuit in analog/ on sg13_lv devices, rppd and
 cap_cmim. analog/pll.spice connects them with the block-to-block wire loads. The coil is a pi
-model and is never drawn.
+model and is never drawn. The varactor is an inversion-mode sg13_lv_nmos with rfmode=1 in
+place of the specification's accumulation varactor, because the kit's svaricap stops a
+transient above 50 C. The accumulation varactor stays an open item in signoff/pending.
 
 ## 2 Results
 

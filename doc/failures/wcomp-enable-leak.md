@@ -15,3 +15,8 @@ XL through the tail node to ground.
 
 The drain of XM1L now returns to VSS through XMDL, an NMOS switch on EN. The same bench then
 printed 2.3 nA at tt, 24 nA at slow and 1.4 nA at fast.
+
+XMDL and XMLE were removed later, when the WLO inverter's pull-up was put on EN (see
+wcomp-enable-powered-high-output.md for the attempt that failed on the WHI side). With EN low
+the inverter has no supply, so WLO sits at 0 and XL needs no pull-up, and XM1L drains straight
+to VSS. The same bench printed 1.3 nA at tt, 19 nA at slow and 0.3 nA at fast.
