@@ -27,6 +27,7 @@ from model import measure  # noqa: E402
 PHASE_ERROR = 30e-12
 CYCLES = 10
 CODE = 8
+VCP_WIRE = 5e-15
 
 
 
@@ -55,10 +56,8 @@ def main():
     print(f"band = {result.band}")
     print(f"search_vctrl_v = {result.lock_voltage:.4f}")
 
-    # filter values and the oscillator's VCTRL load for the stored charge
+    # filter values for the pump's charge
     filt = loop.fitted_filter(run_dir)
-    load = loop.varactor_load(run_dir, result.band, result.lock_voltage)
-    print(f"vctrl_load_ff = {load * 1e15:.0f}")
     vctrl, fb_edges, f_vco = loop.preset_lock(run_dir, result.band, result.lock_voltage,
                                               result.kvco, code=CODE)
     print(f"preset_vctrl_v = {vctrl:.4f}")
@@ -85,10 +84,10 @@ def main():
     counts = measure.cycle_counts(fb_paired, vco_edges)
     print("counts: " + " ".join(str(int(c)) for c in counts))
 
-    # sign: net filter charge of each cycle, sampled halfway between REF edges
+    # sign: pump charge of each cycle, between the midpoints of the REF cycles
     middles = ref_edges[:CYCLES + 1] - loop.T_REF / 2
-    charges = measure.stored_charges(times, [zero, vcp, vctl],
-                                     [filt.c1, filt.c2, filt.c3 + load], middles)
+    charges = measure.pump_charges(times, vcp, zero, vctl, filt.r1, filt.c2 + VCP_WIRE, filt.r2,
+                                   middles)
     print("charges_fc: " + " ".join(f"{q * 1e15:.2f}" for q in charges))
     expected = measure.correction_sign(errors[0])
 

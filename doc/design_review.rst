@@ -278,9 +278,12 @@ The findings are listed in the following table.
      - Medium
      - The measurements move into model/measure.py with known-answer tests and the
        measured load.
-     - model/measure.py stored_charges, zero_skew_code and wrong_sign_cycles with
-       tests/test_measure.py. Bench cycles fits the filter at its corner and adds the
-       measured VCTRL load.
+     - model/measure.py pump_charges, zero_skew_code and wrong_sign_cycles with
+       tests/test_measure.py. Bench cycles takes each cycle's pump charge by the current
+       law at VCP with the filter fitted at its corner. The varactor lies beyond R2, so
+       its load drops out. Adding the measured load to C3 in the stored-charge sum
+       instead turned late cycles negative at slow and fast while the pump still pushed
+       UP charge.
    * - L13
      - lock_time accepted a final error under half the start, and INWIN and the trim
        state decided nothing in settle.

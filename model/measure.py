@@ -339,24 +339,25 @@ def cycle_charges(time, current, reference_edges):
                      for k in range(reference.size)])
 
 
-def stored_charges(time, voltages, capacitances, samples):
-    """Change of the charge held by the filter capacitors, sum of C V, between
-    successive sample times. `voltages` holds one waveform a capacitor."""
-    if voltages is None or capacitances is None or len(voltages) != len(capacitances) \
-            or len(voltages) == 0:
-        raise ValueError("need one waveform for each capacitor")
-    caps = _vector(capacitances, "capacitances")
-    if not np.all(np.isfinite(caps)) or np.any(caps <= 0):
-        raise ValueError(f"capacitances {caps.tolist()} must be positive")
-    samples = _increasing(samples, "sample times")
-    if samples.size < 2:
-        raise ValueError("stored charges need at least two sample times")
-    charge = np.zeros(samples.size)
-    for cap, values in zip(caps, voltages):
-        node_time, node = _waveform(time, values, "node voltage")
-        _window(node_time, samples[0], samples[-1])
-        charge += cap * np.interp(samples, node_time, node)
-    return np.diff(charge)
+def pump_charges(time, vcp, zero, vctrl, r1, c_vcp, r2, bounds):
+    """Net pump charge into VCP between successive `bounds`, from the current
+    law at VCP: the charge on the capacitance there plus the currents through
+    R1 to the zero node and through R2 to VCTRL. The oscillator's load on
+    VCTRL lies beyond R2, so it drops out."""
+    for name, value in (("r1", r1), ("c_vcp", c_vcp), ("r2", r2)):
+        if value is None or not (math.isfinite(value) and value > 0):
+            raise ValueError(f"{name} {value!r} is not a positive number")
+    time, vcp = _waveform(time, vcp, "VCP")
+    _, zero = _waveform(time, zero, "zero node")
+    _, vctrl = _waveform(time, vctrl, "VCTRL")
+    bounds = _increasing(bounds, "window bounds")
+    if bounds.size < 2:
+        raise ValueError("pump charges need at least two window bounds")
+    _window(time, bounds[0], bounds[-1])
+    current = (vcp - zero) / r1 + (vcp - vctrl) / r2
+    stored = c_vcp * np.diff(np.interp(bounds, time, vcp))
+    return stored + np.array([_integral(time, current, bounds[k], bounds[k + 1])
+                              for k in range(bounds.size - 1)])
 
 
 def correction_sign(phase_error):

@@ -435,34 +435,74 @@ def test_zero_skew_code_bad_inputs(charges):
 
 
 # ----------------------------------------------------------------------------
-# Charge stored on the filter
+# Wrong sign
 # ----------------------------------------------------------------------------
-
-@pytest.mark.parametrize("slope", [2e6, -3e6], ids=["rising", "falling"])
-def test_stored_charges(slope):
-    time = np.linspace(0, 100e-9, 1001)
-    zero = 0.5 + slope * time
-    vcp = 0.5 + 2 * slope * time
-    caps = [40e-12, 0.6e-12]
-    samples = np.array([10e-9, 30e-9, 70e-9])
-    charges = measure.stored_charges(time, [zero, vcp], caps, samples)
-    expected = (40e-12 + 2 * 0.6e-12) * slope * np.diff(samples)
-    assert charges == pytest.approx(expected, rel=1e-9)
-
-
-@pytest.mark.parametrize("call", [
-    lambda: measure.stored_charges(GOOD_TIME, [GOOD_WAVE], [1e-12, 1e-12], [0.0, 1e-9]),
-    lambda: measure.stored_charges(GOOD_TIME, [GOOD_WAVE], [-1e-12], [0.0, 1e-9]),
-    lambda: measure.stored_charges(GOOD_TIME, [GOOD_WAVE], [1e-12], [1e-9]),
-    lambda: measure.stored_charges(GOOD_TIME, [GOOD_WAVE], [1e-12], [1e-9, 0.0]),
-    lambda: measure.stored_charges(GOOD_TIME, [GOOD_WAVE], [1e-12], [0.0, 1.0]),
-    lambda: measure.stored_charges(GOOD_TIME, None, [1e-12], [0.0, 1e-9]),
-], ids=["count", "negative_cap", "one_sample", "order", "outside", "missing"])
-def test_stored_charges_bad_inputs(call):
-    with pytest.raises(ValueError):
-        call()
-
 
 def test_zero_charge_counts_as_wrong_sign():
     assert measure.wrong_sign_cycles([1e-15, 0.0, 2e-15], 1) == 1
     assert measure.wrong_sign_cycles([-1e-15, 0.0, -2e-15], -1) == 1
+
+
+# ----------------------------------------------------------------------------
+# Pump charge by the current law at VCP
+# ----------------------------------------------------------------------------
+
+def filter_response(charges, r1=11e3, c1=40e-12, c2=0.6e-12, r2=5e3, c3=1.8e-12,
+                    width=200 * PS, step=2 * PS):
+    """Filter nodes driven by one current pulse a REF cycle, each carrying the
+    given charge, integrated by the trapezoidal rule on a fine grid."""
+    count = len(charges)
+    time = np.arange(0.0, (count + 1) * REF_PERIOD, step)
+    current = np.zeros_like(time)
+    for k, charge in enumerate(charges):
+        start = (k + 0.5) * REF_PERIOD
+        current[(time >= start) & (time < start + width)] = charge / width
+    matrix = np.array([[-1 / (r1 * c1), 1 / (r1 * c1), 0.0],
+                       [1 / (r1 * c2), -(1 / r1 + 1 / r2) / c2, 1 / (r2 * c2)],
+                       [0.0, 1 / (r2 * c3), -1 / (r2 * c3)]])
+    ahead = np.linalg.inv(np.eye(3) - step / 2 * matrix)
+    behind = np.eye(3) + step / 2 * matrix
+    state = np.full(3, 0.5)
+    nodes = [state]
+    for k in range(1, time.size):
+        drive = np.array([0.0, (current[k] + current[k - 1]) / 2 / c2, 0.0]) * step
+        state = ahead @ (behind @ state + drive)
+        nodes.append(state)
+    zero, vcp, vctrl = np.array(nodes).T
+    bounds = np.arange(count + 1) * REF_PERIOD + 0.25 * REF_PERIOD
+    return time, vcp, zero, vctrl, bounds
+
+
+@pytest.mark.parametrize("charges", [
+    [4.5e-15, 3.0e-15, -2.0e-15, -5.5e-15],
+    [-5.5e-15, -2.0e-15, 3.0e-15, 4.5e-15],
+], ids=["up_then_down", "down_then_up"])
+def test_pump_charges_recover_pulses(charges):
+    time, vcp, zero, vctrl, bounds = filter_response(charges)
+    found = measure.pump_charges(time, vcp, zero, vctrl, 11e3, 0.6e-12, 5e3, bounds)
+    assert found == pytest.approx(charges, abs=0.02e-15)
+
+
+def test_pump_charges_ignore_vctrl_load():
+    # a larger capacitor beyond R2 changes the waveforms but not the pump's charge
+    charges = [4.5e-15, -2.0e-15, 3.0e-15]
+    time, vcp, zero, vctrl, bounds = filter_response(charges, c3=3.0e-12)
+    found = measure.pump_charges(time, vcp, zero, vctrl, 11e3, 0.6e-12, 5e3, bounds)
+    assert found == pytest.approx(charges, abs=0.02e-15)
+
+
+@pytest.mark.parametrize("call", [
+    lambda: measure.pump_charges(GOOD_TIME, GOOD_WAVE, GOOD_WAVE, GOOD_WAVE, 0.0, 1e-12, 5e3,
+                                 [0.0, 1e-9]),
+    lambda: measure.pump_charges(GOOD_TIME, GOOD_WAVE, GOOD_WAVE[:5], GOOD_WAVE, 1e4, 1e-12, 5e3,
+                                 [0.0, 1e-9]),
+    lambda: measure.pump_charges(GOOD_TIME, GOOD_WAVE, GOOD_WAVE, GOOD_WAVE, 1e4, 1e-12, 5e3,
+                                 [0.0, 2e-9]),
+    lambda: measure.pump_charges(GOOD_TIME, GOOD_WAVE, GOOD_WAVE, None, 1e4, 1e-12, 5e3,
+                                 [0.0, 1e-9]),
+    lambda: measure.pump_charges(GOOD_TIME, GOOD_WAVE, GOOD_WAVE, GOOD_WAVE, 1e4, 1e-12, 5e3,
+                                 [1e-9]),
+], ids=["zero_r1", "short_node", "outside", "missing", "one_bound"])
+def test_pump_charges_bad_inputs(call):
+    with pytest.raises(ValueError):
+        call()

@@ -13,3 +13,11 @@ above the code the loop settles at (the settle runs end near code 3 at tt), beca
 comes from a zero-skew pump run that reads code 9. Not fixed yet: the filter must be
 re-budgeted with the measured varactor load, and the preset must come from the loop's own
 settled code. The rows loop_lock and power stand in signoff/pending.
+
+Fixed. The undershoot came mostly from the preset rather than the margin. The free run that set
+VCTRL had no XSPICE part and ran at trtol 7, while the closed deck with d_cosim ran at trtol 1,
+so the tank started 5.4 MHz fast. Every loop deck now takes one solver setting
+(benches/solver.py), and the preset comes from free runs that carry the trim logic in reset.
+The filter also starts 12.4 mV below the lock voltage, the offset that model/phase_domain.py
+gives to cancel the slow mode. The bench lock then pulled in from 276 ps, undershot to about
+-55 ps against a final error near -31 ps, and held lock from about 0.22 us.

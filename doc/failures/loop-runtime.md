@@ -11,3 +11,10 @@ after it. Looser tolerances (trtol=20, reltol=2e-3 or 3e-3) nearly halved the ti
 made the tank's start stop on "timestep too small" in the tuning runs, so they were dropped.
 The run still takes longer than 30 minutes. The remaining fix is fewer devices in the PFD, the
 lock window detector and the CML dividers, which hold half of the loop's devices.
+
+With xtrtol 7 and a step of a fiftieth of the oscillator cycle the time points are set by the
+step, so the run's length and the device count set its cost, and a run slows by up to half again
+when every core is busy. The start below the lock voltage by the model's slow-mode offset cut the closed run to
+0.70 us, and the band search now measures only the bands it visits. A leaner lock window
+detector was tried and missed its window budget at slow. The bench still takes over 30 minutes
+and stays in signoff/pending as lock-runtime.
