@@ -162,8 +162,9 @@ held is entered below.
      - Medium
      - Transistor lockwin and wcomp in the settle bench, and the model bench measures the
        window and REFOK at every corner.
-     - The settle bench carries transistor lockwin and wcomp and prints INWIN, REFOK, WHI
-       and WLO. The model bench is not built yet.
+     - The settle bench carries transistor lockwin and wcomp, prints INWIN, REFOK, WHI
+       and WLO, and fails unless INWIN holds over the last 64 cycles. At slow it saw REFOK
+       fall while the loop acquired (listed). The model bench is not built yet.
    * - S4
      - The model is compared with transistors at tt only, although the rows at slow and
        fast rest on it.

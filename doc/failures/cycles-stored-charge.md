@@ -12,5 +12,5 @@ oscillator's own charge into the pump's.
 
 The bench now takes the pump's charge from the current law at VCP: the charge on C2 and the VCP
 wire plus the currents through R1 and R2, with the filter fitted at the corner
-(measure.pump_charges). The varactor lies beyond R2 and drops out. The same waveforms then give
-positive charges in all ten cycles at every corner.
+(measure.pump_charges). The varactor lies beyond R2 and drops out. The next clean-clone run of
+.ci/run read positive charges in all ten cycles at every corner.
