@@ -50,7 +50,7 @@ slow mode. REF starts 276 ps ahead of FB. The loop undershot to -55.5 ps and set
 -31.4 ps, the static error at the pins, while the model with the same start reaches -11.1 ps
 and locks at 0.160 us around zero. The trim loaded its preset code 11 and stepped 11 12 11.
 The closed run's first cycles ran 6.2 ppm from its preset run, no d_cosim reversal was seen,
-and the bench took 2836 s on one thread, over the 30 minutes aimed at (lock-runtime in
+and the bench took 2551 s on one thread, over the 30 minutes aimed at (lock-runtime in
 signoff/pending). At tt the model gives 53.1 deg and 2.12 MHz at the lock point.
 
 The settle runs start 1 ns out, outside the lock window, with the DAC two codes below the
@@ -111,7 +111,7 @@ Other targets run one bench while designing (`make lock`, `make cycles CORNER=sl
 `make settle CORNER=fast`), every block bench at one corner (`make blocks CORNER=slow`) and
 the swap study from the behavioural loop to transistors (`make swap`). Every loop deck takes
 its transient setting from benches/solver.py and prints it. CI runs .ci/run, which checks the
-tools, runs both commands and prints signoff/pending. Its last clean-clone run took 48 minutes
+tools, runs both commands and prints signoff/pending. Its last clean-clone run took 43 minutes
 on 8 cores, set by the lock bench.
 
 ## 4 Layout of the repository
