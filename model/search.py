@@ -140,6 +140,20 @@ def local_kvco(voltages, curve, lock_voltage):
     return float(np.interp(lock_voltage, voltages, slope))
 
 
+def next_band(band, high, low, steps, max_steps=MAX_STEPS):
+    """One decision of the search after `steps` steps: (band, failed).
+
+    WHI raises the band and WLO lowers it. With neither set the band is
+    kept and the search ends. A step past band 0 or 7, or a step after
+    `max_steps`, fails and keeps the band."""
+    if not (high or low):
+        return band, False
+    stepped = band + 1 if high else band - 1
+    if steps >= max_steps or not 0 <= stepped < BANDS:
+        return band, True
+    return stepped, False
+
+
 def band_search(voltages, frequencies, wlo_trip=WLO_TRIP_V, whi_trip=WHI_TRIP_V,
                 target=TARGET_HZ, start=START_BAND, max_steps=MAX_STEPS):
     """Apply the closed-loop search to the tuning curves and comparator trips.
@@ -182,11 +196,9 @@ def band_search(voltages, frequencies, wlo_trip=WLO_TRIP_V, whi_trip=WHI_TRIP_V,
             kvco = local_kvco(voltages, curve, lock_voltage)
             return SearchResult(band, lock_voltage, kvco, tuple(visited), False)
 
-        # next band
-        next_band = band + 1 if high else band - 1
-        if step == max_steps or not 0 <= next_band < BANDS:
+        band, failed = next_band(band, high, low, step, max_steps)
+        if failed:
             break
-        band = next_band
         visited.append(band)
 
     return SearchResult(band, None, None, tuple(visited), True)

@@ -1,0 +1,207 @@
+# ----------------------------------------------------------------------------
+# test_time_domain.py  Time-domain loop against known answers
+# ----------------------------------------------------------------------------
+import dataclasses
+
+import numpy as np
+import pytest
+
+from model import phase_domain, search, time_domain
+from model.phase_domain import Filter
+from model.sequencer import Controller
+from model.time_domain import Enables, LoopParameters, Plant
+
+VOLTAGES        = np.linspace(0.25, 0.85, 7)
+KVCO            = 250e6
+BAND_STEP       = 80e6
+ICP             = 150e-6
+LSB             = 0.025 * ICP
+RESET_PULSE     = 150e-12
+LOAD            = 1.2e-12
+FILTER          = Filter(r1=11e3, c1=40e-12, c2=0.6e-12, r2=5e3, c3=0.6e-12)
+ALL_ON          = Enables(*[True] * 7)
+
+
+def curves(target_band=4, lock_voltage=0.55):
+    bands = np.arange(search.BANDS)[:, None]
+    return 4.8e9 + (bands - target_band) * BAND_STEP + KVCO * (VOLTAGES - lock_voltage)
+
+
+def parameters(**changes):
+    base = LoopParameters(VOLTAGES, curves(), ICP, LSB, RESET_PULSE, FILTER, LOAD)
+    return dataclasses.replace(base, **changes)
+
+
+def settled_error(params, cycles=3000, code=8):
+    plant = Plant(params)
+    time_domain.preset(plant, 4, 0.55, 100e-12)
+    for _ in range(cycles):
+        plant.period(4, code, ALL_ON)
+    return float(np.mean(plant.errors[-100:]))
+
+
+# ----------------------------------------------------------------------------
+# Linear loop
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("slow_mode", [False, True])
+def test_phase_step_follows_linear_model(slow_mode):
+    error = 300e-12
+    loaded = FILTER.loaded(LOAD)
+    offset = phase_domain.slow_mode_offset(loaded, ICP, KVCO, error) if slow_mode else 0.0
+    plant = Plant(parameters())
+    time_domain.preset(plant, 4, 0.55, error, offset)
+    for _ in range(600):
+        plant.period(4, 8, ALL_ON)
+
+    times = np.arange(600) * time_domain.T_REF
+    expected = phase_domain.response(loaded, ICP, KVCO, error, offset, times)
+    # the charge reaches the oscillator a period late, which costs a few degrees
+    assert np.max(np.abs(np.array(plant.errors) - expected)) < 0.10 * error
+
+
+def test_doubled_pump_current_misses_linear_model():
+    error = 300e-12
+    plant = Plant(parameters(icp=2 * ICP, dac_lsb=2 * LSB))
+    time_domain.preset(plant, 4, 0.55, error)
+    for _ in range(600):
+        plant.period(4, 8, ALL_ON)
+    times = np.arange(600) * time_domain.T_REF
+    expected = phase_domain.response(FILTER.loaded(LOAD), ICP, KVCO, error, 0.0, times)
+    assert np.max(np.abs(np.array(plant.errors) - expected)) > 0.2 * error
+
+
+# ----------------------------------------------------------------------------
+# Static error
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("mismatch", [0.10, -0.10])
+def test_mismatch_static_error(mismatch):
+    # a strong UP is balanced by a longer DN (FB early), a weak one by a longer UP
+    if mismatch > 0:
+        expected = -mismatch * RESET_PULSE
+    else:
+        expected = (1 / (1 + mismatch) - 1) * RESET_PULSE
+    assert settled_error(parameters(mismatch=mismatch)) == pytest.approx(expected, rel=0.02)
+
+
+def test_dac_code_moves_static_error_by_one_lsb_each():
+    errors = [settled_error(parameters(), code=code) for code in (8, 12)]
+    assert errors[0] == pytest.approx(0.0, abs=0.05e-12)
+    assert errors[1] == pytest.approx(-4 * LSB / ICP * RESET_PULSE, rel=0.02)
+
+
+def test_leak_static_error():
+    # a leak to VSS must be made up by UP, so FB comes late
+    leak = 100e-9
+    assert settled_error(parameters(leak=leak)) == pytest.approx(
+        leak * time_domain.T_REF / ICP, rel=0.05)
+
+
+# ----------------------------------------------------------------------------
+# Search, lock and trim
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("target_band, lock_voltage", [(6, 0.55), (1, 0.40), (4, 0.70)])
+def test_closed_loop_search_matches_search_rule(target_band, lock_voltage):
+    frequencies = curves(target_band, lock_voltage)
+    expected = search.band_search(VOLTAGES, frequencies)
+    plant = Plant(parameters(frequencies=frequencies))
+    controller = Controller()
+    outputs = time_domain.Outputs(False, False, False, True, False)
+    for _ in range(3000):
+        controller.step(outputs)
+        if controller.lock:
+            break
+        outputs = plant.clock(controller.band, controller.code, controller.enables)
+    assert controller.lock
+    assert tuple(controller.visited) == expected.visited
+    assert plant.vctrl == pytest.approx(expected.lock_voltage, abs=0.01)
+
+
+@pytest.mark.parametrize("mismatch, codes", [(-2.3 * 0.025, {10, 11}), (0.07, {5, 6})])
+def test_trim_settles_next_to_its_zero(mismatch, codes):
+    plant = Plant(parameters(mismatch=mismatch))
+    controller = Controller()
+    outputs = time_domain.Outputs(False, False, False, True, False)
+    for _ in range(6000):
+        controller.step(outputs)
+        outputs = plant.clock(controller.band, controller.code, controller.enables)
+    assert controller.lock and controller.settled and not controller.saturated
+    assert controller.code in codes
+
+
+def test_lock_and_trim_times_count_the_search():
+    near, far = (time_domain.lock_and_trim_times(parameters(frequencies=curves(band, 0.55)))
+                 for band in (4, 7))
+    # three more search steps of 128 cycles each
+    assert far[0] - near[0] == pytest.approx(3 * 128 * time_domain.CLK75, abs=1e-6)
+    assert 1.0e-6 < near[0] < 6e-6
+    assert 0 < near[1] < 20e-6
+
+
+def test_search_off_the_bands_raises():
+    with pytest.raises(RuntimeError, match="search failed"):
+        time_domain.lock_and_trim_times(parameters(frequencies=curves(9, 0.55)))
+
+
+def test_mismatch_beyond_the_dac_saturates():
+    plant = Plant(parameters(mismatch=-0.30))
+    controller = Controller()
+    outputs = time_domain.Outputs(False, False, False, True, False)
+    for _ in range(8000):
+        controller.step(outputs)
+        outputs = plant.clock(controller.band, controller.code, controller.enables)
+    assert controller.saturated and controller.code == 8 and controller.lock
+
+
+# ----------------------------------------------------------------------------
+# Reference loss and slips
+# ----------------------------------------------------------------------------
+
+def test_stopped_reference_drops_refok_and_vctrl():
+    plant = Plant(parameters())
+    time_domain.preset(plant, 4, 0.55, 50e-12)
+    for _ in range(200):
+        plant.period(4, 8, ALL_ON)
+    assert plant.refok
+    plant.period(4, 8, ALL_ON, reference=False)
+    plant.period(4, 8, ALL_ON, reference=False)
+    assert plant.refok
+    plant.period(4, 8, ALL_ON, reference=False)
+    assert not plant.refok
+    for _ in range(150):
+        plant.period(4, 8, ALL_ON, reference=False)
+    assert plant.vctrl < 0.1
+
+
+def test_frequency_offset_slips_cycles():
+    # 2 % fast with the pump off: FB gains one edge every 50 REF periods
+    plant = Plant(parameters())
+    time_domain.preset(plant, 4, 0.55 + 0.02 * 4.8e9 / KVCO, 1e-9)
+    pump_off = Enables(bias=True, vco=True, div=True, pfd=True, cmp=True)
+    for _ in range(200):
+        plant.period(4, 8, pump_off)
+    assert plant.fb_edges - plant.ref_edges == 4
+    errors = [error for error in plant.errors if error is not None]
+    # the PFD keeps the sign of the frequency error through each slip
+    assert min(errors) > -time_domain.T_REF and min(errors) < -6e-9
+    assert max(errors[10:]) < 0
+
+
+# ----------------------------------------------------------------------------
+# Bad parameters
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("changes, message", [
+    ({"frequencies": None}, "missing"),
+    ({"frequencies": curves()[:7]}, "shape"),
+    ({"icp": -1e-6}, "icp"),
+    ({"reset_pulse": float("nan")}, "reset_pulse"),
+    ({"load": -1e-12}, "load"),
+    ({"filt": (1, 2, 3, 4, 5)}, "Filter"),
+    ({"wlo_trip": 0.9}, "not below"),
+], ids=["missing", "seven_bands", "icp", "reset_nan", "load", "filter", "trips"])
+def test_bad_parameters_raise(changes, message):
+    with pytest.raises(ValueError, match=message):
+        Plant(parameters(**changes))
