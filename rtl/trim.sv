@@ -12,6 +12,7 @@ module trim #(
     input  logic       fallback,
     input  logic       restart,
     input  logic [7:0] block_len,
+    input  logic [1:0] probe_select,
     input  logic [3:0] preset_code,
     input  logic       arb,
     output logic [3:0] code,
@@ -94,6 +95,12 @@ module trim #(
   logic [PROBE_LOG2-1:0] probe_count_next;
 
   logic                  clear, at_end, away, take_step;
+  logic [PROBE_LOG2-1:0] probe_mask;
+  logic                  probe_due;
+
+  // probe every 2^(PROBE_LOG2 - 2 probe_select) settled blocks
+  assign probe_mask = {PROBE_LOG2{1'b1}} >> {probe_select, 1'b0};
+  assign probe_due  = &(probe_count | ~probe_mask);
 
   always_comb begin
     code_next          = code;
@@ -155,7 +162,7 @@ module trim #(
         code_next      = MID_CODE;
         clear          = 1'b1;
 
-      end else if (settled && (&probe_count)) begin
+      end else if (settled && probe_due) begin
         // probe: trim afresh from the held code, which lets one step toward
         // c' happen, because a sign taken at c cannot show the zero moving there
         settled_next     = 1'b0;

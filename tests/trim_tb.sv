@@ -10,6 +10,7 @@ module trim_tb;
   logic       clk = 1'b0;
   logic       rst_n, enable, fallback, restart, arb;
   logic [7:0] block_len;
+  logic [1:0] probe_select = 2'd0;
   logic [3:0] preset_code;
   logic [3:0] code;
   logic       saturated, settled, stepped;
