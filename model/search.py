@@ -65,7 +65,8 @@ def check_curves(voltages, frequencies):
 
 
 def read_tuning_csv(path):
-    """Read rows of band, vctrl and freq_hz (an optional header line first).
+    """Read rows of band, vctrl and freq_hz (an optional header line first,
+    comment lines starting with # anywhere).
 
     Returns the voltages and an 8-by-points frequency array. Every band 0 to 7
     must hold the same voltages, and a missing point or band, a duplicate or
@@ -81,12 +82,15 @@ def read_tuning_csv(path):
 
     # rows
     points = {}
+    first = True
     for number, row in enumerate(csv.reader(text.splitlines()), start=1):
         fields = [field.strip() for field in row]
-        if not any(fields):
+        if not any(fields) or fields[0].startswith("#"):
             continue
-        if number == 1 and tuple(field.lower() for field in fields) == CSV_HEADER:
+        if first and tuple(field.lower() for field in fields) == CSV_HEADER:
+            first = False
             continue
+        first = False
         if len(fields) != 3:
             raise ValueError(f"{path}:{number}: {len(fields)} fields, expected band, vctrl, freq_hz")
         try:

@@ -86,7 +86,6 @@ module pll_ctrl #(
   logic [3:0] dac_ovr;
   logic [7:0] trim_cfg;
   logic [7:0] lol_count;
-  logic       lol_clear;
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
@@ -95,10 +94,8 @@ module pll_ctrl #(
       band_ovr  <= START_BAND;
       dac_ovr   <= MID_CODE;
       trim_cfg  <= 8'h10;
-      lol_clear <= 1'b0;
     end else begin
       restart   <= 1'b0;
-      lol_clear <= 1'b0;
       if (wr)
         case (addr)
           3'd0: begin
@@ -108,7 +105,6 @@ module pll_ctrl #(
           3'd1:    band_ovr  <= wdata[2:0];
           3'd2:    dac_ovr   <= wdata[3:0];
           3'd3:    trim_cfg  <= wdata;
-          3'd7:    lol_clear <= 1'b1;
           default: ;
         endcase
     end
@@ -175,7 +171,7 @@ module pll_ctrl #(
     wlo_run_next      = 8'd0;
     window_next       = window;
     failed_next       = search_failed;
-    lol_count_next    = lol_clear ? 8'd0 : lol_count;
+    lol_count_next    = (wr && addr == 3'd7) ? 8'd0 : lol_count;
     lock_set          = 1'b0;
     lock_clear        = 1'b0;
     trim_restart_next = restart;
@@ -230,7 +226,8 @@ module pll_ctrl #(
         else if (inwin_run == LOCK_LAST) begin
           lock_set    = 1'b1;
           window_next = '1;
-          state_next  = fallback ? HOLD : TRIM;
+          if (fallback) state_next = HOLD;
+          else          state_next = TRIM;
         end else inwin_run_next = inwin_run + 8'd1;
 
       default: begin
