@@ -8,11 +8,11 @@ CORNER    ?= tt
 export PYTHONPATH := $(CURDIR)/$(PYLIB):$(CURDIR)
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: setup test signoff lock cycles settle swap blocks clean
+.PHONY: setup test signoff lock cycles settle swap blocks logic tuning-cases clean
 
 # ---- set-up
 setup: $(PYLIB)/.done
-$(PYLIB)/.done:
+$(PYLIB)/.done: tools/setup.py
 	$(PYTHON) tools/setup.py $(PYLIB)
 	touch $@
 
@@ -27,6 +27,14 @@ signoff: setup
 # ---- single benches while designing
 lock cycles settle: setup
 	signoff sim signoff/pll.toml $@ --corner $(CORNER)
+
+# ---- logic bench, pll_ctrl in Icarus around the loop model
+logic: setup
+	$(PYTHON) benches/logic.py --dir $(BUILD)/logic
+
+# ---- tuning curves of the logic bench, one tuning.py run a corner
+tuning-cases: setup
+	$(PYTHON) tools/tuning_cases.py --dir $(BUILD)/tuning
 
 # ---- behavioural loop, then one block at a time in transistors
 swap: setup

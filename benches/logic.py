@@ -59,6 +59,23 @@ def results(xml_path):
     return outcome
 
 
+def summarise(cases, outcome, details):
+    """One line a case and the count of failed cases; a case with no result
+    counts as failed, and a result for a case not asked for is an error."""
+    stray = sorted(set(outcome) - set(cases))
+    if stray:
+        raise BenchError(f"results for cases not listed: {', '.join(stray)}")
+    lines, failures = [], 0
+    for name in cases:
+        result = outcome.get(name, "did not run")
+        if result is None:
+            lines.append(f"pass  {name}: {details.get(name, '')}")
+        else:
+            failures += 1
+            lines.append(f"FAIL  {name}: {result}")
+    return lines, failures
+
+
 def run(run_dir, cases):
     try:
         from cocotb_tools.runner import get_runner
@@ -88,10 +105,12 @@ def run(run_dir, cases):
     for folder in (str(ROOT), str(CASE_FOLDER)):
         if folder not in sys.path:
             sys.path.insert(0, folder)
-    runner.test(test_module=CASE_MODULE, hdl_toplevel=TOP, build_dir=run_dir / "sim_build",
-                test_dir=run_dir, results_xml=str(xml_path), testcase=cases, seed=1,
-                extra_env={"LOGIC_REPORT": str(report)},
-                log_file=run_dir / "sim.log")
+    try:
+        runner.test(test_module=CASE_MODULE, hdl_toplevel=TOP, build_dir=run_dir / "sim_build",
+                    test_dir=run_dir, results_xml=str(xml_path), testcase=cases, seed=1,
+                    extra_env={"LOGIC_REPORT": str(report)}, log_file=run_dir / "sim.log")
+    except Exception as error:
+        raise BenchError(f"Icarus run failed ({error}); see {run_dir / 'sim.log'}") from None
     details = {}
     if report.is_file():
         for line in report.read_text().splitlines():
@@ -114,23 +133,11 @@ def main():
     began = time.monotonic()
     try:
         outcome, details = run(pathlib.Path(args.dir).resolve(), cases)
+        lines, failures = summarise(cases, outcome, details)
     except BenchError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-
-    # a case that did not run counts as failed
-    failures = 0
-    for name in cases:
-        result = outcome.get(name, "did not run")
-        if result is None:
-            print(f"pass  {name}: {details.get(name, '')}")
-        else:
-            failures += 1
-            print(f"FAIL  {name}: {result}")
-    stray = sorted(set(outcome) - set(cases))
-    if stray:
-        print(f"error: results for cases not listed: {', '.join(stray)}", file=sys.stderr)
-        return 1
+    print("\n".join(lines))
     print(f"wall_s = {time.monotonic() - began:.1f}")
     print(f"failures = {failures}")
     return 0

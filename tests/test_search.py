@@ -229,3 +229,30 @@ def test_search_refuses_falling_visited_curve():
     frequencies = linear_curves(4, 0.55)
     with pytest.raises(ValueError, match="does not rise"):
         search.band_search(VOLTAGES, lambda band: frequencies[band][::-1])
+
+
+def test_csv_comment_lines_are_skipped(tmp_path):
+    path = write_csv(tmp_path / "curves.csv", VOLTAGES, linear_curves(4, 0.55))
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(["# generated", "# twice"] + lines[:5] + ["# between"] + lines[5:]) + "\n")
+
+    voltages, frequencies = search.read_tuning_csv(path)
+
+    assert frequencies == pytest.approx(linear_curves(4, 0.55), rel=1e-6)
+
+
+# ----------------------------------------------------------------------------
+# One search decision
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("band, high, low, steps, expected", [
+    (4, False, False, 0, (4, False)),
+    (4, True, False, 0, (5, False)),
+    (4, False, True, 3, (3, False)),
+    (7, True, False, 3, (7, True)),
+    (0, False, True, 4, (0, True)),
+    (2, True, False, 8, (2, True)),
+    (2, True, False, 7, (3, False)),
+], ids=["neither", "whi", "wlo", "past_top", "past_bottom", "ninth_step", "eighth_step"])
+def test_next_band(band, high, low, steps, expected):
+    assert search.next_band(band, high, low, steps) == expected

@@ -6,7 +6,8 @@ import pathlib
 import subprocess
 import sys
 
-PACKAGES = {"numpy": "numpy", "scipy": "scipy", "matplotlib": "matplotlib", "pytest": "pytest"}
+PACKAGES = {"numpy": "numpy", "scipy": "scipy", "matplotlib": "matplotlib", "pytest": "pytest",
+            "cocotb": "cocotb"}
 
 
 def main():
