@@ -19,7 +19,7 @@ import numpy as np
 from scipy import linalg
 
 from model import search
-from model.phase_domain import F_REF, RATIO, Filter
+from model.phase_domain import F_REF, RATIO, Filter, state_matrix
 from model.trim_rule import MID_CODE
 
 T_REF = 1 / F_REF
@@ -98,13 +98,9 @@ def filter_matrices(filt, load, period=T_REF):
     Returns (phi, gamma, integral) with x' = phi x + gamma u after the period
     and the integral of VCTRL over it equal to integral . (x, u). Pump charge
     enters VCP at the start of the period."""
-    r1, c1, c2, r2, c3 = filt.loaded(load).values()
-    a = np.array([
-        [-1 / (r1 * c1), 1 / (r1 * c1),              0.0],
-        [1 / (r1 * c2),  -(1 / r1 + 1 / r2) / c2,    1 / (r2 * c2)],
-        [0.0,            1 / (r2 * c3),              -1 / (r2 * c3)],
-    ])
-    b = np.array([0.0, 0.0, -1 / c3])
+    loaded = filt.loaded(load)
+    a = state_matrix(loaded, icp=0.0, kvco=0.0)[1:, 1:]
+    b = np.array([0.0, 0.0, -1 / loaded.c3])
 
     # Van Loan: one exponential gives the step and its integral
     z = np.zeros((4, 4))

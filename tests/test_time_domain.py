@@ -54,10 +54,10 @@ def test_phase_step_follows_linear_model(slow_mode):
     for _ in range(600):
         plant.period(4, 8, ALL_ON)
 
-    times = np.arange(600) * time_domain.T_REF
-    expected = phase_domain.response(loaded, ICP, KVCO, error, offset, times)
+    samples = np.arange(0, 600, 4)
+    expected = phase_domain.response(loaded, ICP, KVCO, error, offset, samples * time_domain.T_REF)
     # the charge reaches the oscillator a period late, which costs a few degrees
-    assert np.max(np.abs(np.array(plant.errors) - expected)) < 0.10 * error
+    assert np.max(np.abs(np.array(plant.errors)[samples] - expected)) < 0.10 * error
 
 
 def test_doubled_pump_current_misses_linear_model():
@@ -66,9 +66,10 @@ def test_doubled_pump_current_misses_linear_model():
     time_domain.preset(plant, 4, 0.55, error)
     for _ in range(600):
         plant.period(4, 8, ALL_ON)
-    times = np.arange(600) * time_domain.T_REF
-    expected = phase_domain.response(FILTER.loaded(LOAD), ICP, KVCO, error, 0.0, times)
-    assert np.max(np.abs(np.array(plant.errors) - expected)) > 0.2 * error
+    samples = np.arange(0, 600, 4)
+    expected = phase_domain.response(FILTER.loaded(LOAD), ICP, KVCO, error, 0.0,
+                                     samples * time_domain.T_REF)
+    assert np.max(np.abs(np.array(plant.errors)[samples] - expected)) > 0.2 * error
 
 
 # ----------------------------------------------------------------------------

@@ -12,7 +12,7 @@ from cocotb.triggers import FallingEdge, Timer
 
 from model import search
 from model.phase_domain import Filter
-from model.time_domain import T_REF, Enables, LoopParameters, Outputs, Plant
+from model.time_domain import T_REF, Enables, LoopParameters, Outputs, Plant, lock_and_trim_times
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -231,23 +231,28 @@ async def cold_start(dut, corner):
     params = corner_parameters(corner)
     expected = search.band_search(params.voltages, params.frequencies,
                                   params.wlo_trip, params.whi_trip)
+    model_lock, model_trim = lock_and_trim_times(params)
     loop = await start(dut, params)
+    enabled = loop.cycle
     lock_cycle, trim_cycles = await lock_and_settle(loop)
+    lock_time = (lock_cycle - enabled) * CLK75
     visited = [band for n, band in enumerate(loop.bands) if n == 0 or band != loop.bands[n - 1]]
 
     value, state = await loop.status()
     assert not expected.search_failed
     assert visited[-1] == expected.band, f"band {visited[-1]}, search rule {expected.band}"
     assert tuple(visited) == expected.visited, f"visited {visited}, rule {expected.visited}"
-    assert lock_cycle * CLK75 < 30e-6
-    assert not value & SAT_BIT and state in (TRIM, LOCKED)
+    assert lock_time < 30e-6, f"lock {lock_time * 1e6:.2f} us after enable"
+    assert abs(lock_time - model_lock) < 0.2e-6, \
+        f"lock {lock_time * 1e6:.2f} us, model/sequencer.py {model_lock * 1e6:.2f} us"
+    assert not value & SAT_BIT and state in (TRIM, LOCKED), f"status {value:#x}"
     zero = CORNERS[corner][6]
     assert abs(loop.codes[-1] - zero) <= 1, f"code {loop.codes[-1]}, zero {zero}"
-    assert vctrl_inside(loop)
+    assert vctrl_inside(loop), f"VCTRL {loop.plant.vctrl:.3f} V outside the window"
     record(f"cold_start_{corner}",
            f"band {visited[-1]} via {visited}, VCTRL {loop.plant.vctrl:.3f} V, lock "
-           f"{lock_cycle * CLK75 * 1e6:.2f} us, trim settled {trim_cycles * CLK75 * 1e6:.2f} us "
-           f"later on code {loop.codes[-1]}")
+           f"{lock_time * 1e6:.2f} us (model {model_lock * 1e6:.2f} us), trim settled "
+           f"{trim_cycles * CLK75 * 1e6:.2f} us later on code {loop.codes[-1]}")
 
 
 @cocotb.test()
@@ -321,11 +326,11 @@ async def reference_stopped(dut):
 
     relocked = await loop.run(6000, until=locked)
     assert relocked, "no relock after REF returned"
-    assert loop.bands[-1] == band
-    assert await loop.register(LOL_COUNT) == 1
-    record("reference_stopped", f"LOCK low {first_low + 1} cycle after REF stopped, VCTRL fell "
-           f"to {vctrl_low:.3f} V, relocked on band {band} "
-           f"{(len(loop.locks) - loop.locks[::-1].index(0)) * 0 + 1} time, LOL_COUNT 1")
+    assert loop.bands[-1] == band, f"band {loop.bands[-1]} after relock, {band} before"
+    count = await loop.register(LOL_COUNT)
+    assert count == 1, f"LOL_COUNT {count}"
+    record("reference_stopped", f"LOCK low {(first_low + 1) * PERIOD_PS / 1e3:.1f} ns after REF "
+           f"stopped, VCTRL fell to {vctrl_low:.3f} V in 2 us, relocked on band {band}, LOL_COUNT 1")
 
 
 @cocotb.test()
@@ -405,8 +410,8 @@ async def saturated_then_reband(dut):
 @cocotb.test()
 async def mismatch_beyond_dac(dut):
     loop = await start(dut, corner_parameters("tt", mismatch=-0.30))
-    assert await loop.run(6000, until=locked)
-    assert await loop.run(8000, until=saturated)
+    assert await loop.run(6000, until=locked), "no LOCK"
+    assert await loop.run(8000, until=saturated), "no SAT"
     top = max(loop.codes)
     saturated_cycle = loop.cycle
     await loop.run(50 * 64)
@@ -421,7 +426,7 @@ async def mismatch_beyond_dac(dut):
 @cocotb.test()
 async def fallback(dut):
     loop = await start(dut, corner_parameters("tt", zero=12), ctrl=ENABLE | FALLBACK)
-    assert await loop.run(6000, until=locked)
+    assert await loop.run(6000, until=locked), "no LOCK"
     await loop.run(30 * 64)
     value, state = await loop.status()
     assert state == HOLD and value & LOCK_BIT and set(loop.codes) == {8}
@@ -499,7 +504,7 @@ async def register_writes_every_state(dut):
 @cocotb.test()
 async def reset_in_mid_trim(dut):
     loop = await start(dut, corner_parameters("tt", zero=12))
-    assert await loop.run(6000, until=locked)
+    assert await loop.run(6000, until=locked), "no LOCK"
     assert await loop.run(3000, until=lambda loop: loop.codes[-1] == 10)
     await Timer(3, unit="ns")
     dut.rst_n.value = 0
@@ -568,7 +573,7 @@ async def r1_zero_10p3_holds(dut):
 @cocotb.test()
 async def r1_zero_8p05_noise_settles(dut):
     loop = await start(dut, corner_parameters("tt", zero=8.05, arbiter_noise=1e-12))
-    assert await loop.run(6000, until=locked)
+    assert await loop.run(6000, until=locked), "no LOCK"
     lock_cycle = loop.cycle
     done = await loop.run(16 * 64 + 64,
                           until=lambda loop: loop.dut.trim_core.settled.value == 1)
