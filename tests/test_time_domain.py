@@ -190,6 +190,36 @@ def test_frequency_offset_slips_cycles():
     assert max(errors[10:]) < 0
 
 
+@pytest.mark.parametrize("error, offset, inwin, arb", [
+    (0.4e-9, 0.0, True, True), (0.6e-9, 0.0, False, True), (5e-12, 0.0, True, True),
+    (5e-12, -8e-12, True, False), (-5e-12, 0.0, True, False), (-5e-12, 8e-12, True, True),
+    (-0.6e-9, 0.0, False, False),
+], ids=["inside_late", "outside_late", "late", "late_offset", "early", "early_offset",
+        "outside_early"])
+def test_window_and_arbiter_sign(error, offset, inwin, arb):
+    # pump off, so the error holds; an early FB edge falls in the period before
+    plant = Plant(parameters(arbiter_offset=offset))
+    if error > 0:
+        time_domain.preset(plant, 4, 0.55, error)
+    else:
+        time_domain.preset(plant, 4, 0.55, time_domain.T_REF + error)
+        plant.dn, plant.dn_since = True, plant.time + error
+    pump_off = Enables(bias=True, vco=True, div=True, pfd=True, cmp=True)
+    outputs = plant.clock(4, 8, pump_off)
+    assert plant.errors[-1] == pytest.approx(error, abs=1e-15)
+    assert (outputs.inwin, outputs.arb) == (inwin, arb)
+    assert not outputs.whi and not outputs.wlo and outputs.refok
+
+
+@pytest.mark.parametrize("vctrl, whi, wlo", [(0.86, True, False), (0.84, False, False),
+                                              (0.24, False, True), (0.26, False, False)])
+def test_comparator_trips(vctrl, whi, wlo):
+    plant = Plant(parameters())
+    time_domain.preset(plant, 4, vctrl, 1e-9)
+    outputs = plant.clock(4, 8, Enables(bias=True, cmp=True))
+    assert (outputs.whi, outputs.wlo) == (whi, wlo)
+
+
 # ----------------------------------------------------------------------------
 # Bad parameters
 # ----------------------------------------------------------------------------
