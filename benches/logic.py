@@ -2,12 +2,6 @@
 # ----------------------------------------------------------------------------
 # logic.py  Logic bench: pll_ctrl in Icarus around the loop model
 # ----------------------------------------------------------------------------
-"""cocotb runs rtl/pll_ctrl.sv in Icarus with the cases of tests/logic/cases.py,
-which close the search and trim loops around model/time_domain.py.
-
-Prints one line a case and `failures = N`. Run by signoff (bench logic) or:
-    python3 benches/logic.py --dir build/logic [--case NAME]
-"""
 import argparse
 import os
 import pathlib
@@ -25,7 +19,8 @@ TOP = "pll_ctrl"
 CASES = [
     "cold_start_tt", "cold_start_slow", "cold_start_fast",
     "search_top_band", "search_bottom_band", "search_failed",
-    "reference_stopped", "loss_of_lock_and_relock", "temperature_drift", "saturated_then_reband",
+    "reference_stopped", "loss_of_lock_and_relock",
+    "temperature_drift_warming", "temperature_drift_cooling", "saturated_then_reband",
     "mismatch_beyond_dac", "fallback", "register_writes_every_state", "reset_in_mid_trim",
     "reset_outputs_known", "r1_zero_10p3_holds", "r1_zero_8p05_noise_settles", "r1_drifting_zero",
 ]
@@ -120,7 +115,7 @@ def run(run_dir, cases):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(description="Logic bench: pll_ctrl in Icarus around the loop model")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build" / "logic")))
     parser.add_argument("--case", action="append", help="run only this case (repeatable)")
     args = parser.parse_args()

@@ -1,11 +1,6 @@
 # ----------------------------------------------------------------------------
 # sequencer.py  Controller of rtl/pll_ctrl.sv, cycle by cycle
 # ----------------------------------------------------------------------------
-"""The start-up sequencer, closed-loop band search, lock detector, re-band
-rule and trim of rtl/pll_ctrl.sv, one CLK75 edge a step, without the
-register port. The band search takes its steps from model/search.py and
-the trim is model/trim_rule.py.
-"""
 from model import search
 from model.time_domain import Enables
 from model.trim_rule import MID_CODE, PROBE_LOG2, TrimRule

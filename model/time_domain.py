@@ -1,19 +1,9 @@
 # ----------------------------------------------------------------------------
 # time_domain.py  Loop stepped once a reference cycle
 # ----------------------------------------------------------------------------
-"""Time-domain loop: start-up, band search, acquisition with cycle slips, lock
-detection and the trim, one reference cycle at a time.
-
-Plant is the analog side. Each REF period it runs the PFD on the REF edge and
-the FB edges that fall inside it, delivers the pump's charge to the filter
-and advances the oscillator and divider. Plant.clock() takes one CLK75 cycle
-(two REF periods) with the logic's BAND, DAC and enables and returns WHI, WLO,
-INWIN, REFOK and ARB, so the same plant serves the logic bench and the
-Python controller of model/sequencer.py.
-"""
 import bisect
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import numpy as np
 from scipy import linalg
@@ -44,6 +34,7 @@ class LoopParameters:
     leak: float = 0.0         # current drawn from VCTRL to VSS (A)
     arbiter_noise: float = 0.0
     supply: float = 1.2
+    up_headroom: float = 0.0  # VDD - VCP below which UP falls in proportion (V)
 
     def check(self):
         """The curves as arrays; raise ValueError on a value that cannot be run."""
@@ -55,7 +46,7 @@ class LoopParameters:
             value = getattr(self, name)
             if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
                 raise ValueError(f"{name} {value!r} must be a positive number")
-        for name in ("load", "arbiter_noise"):
+        for name in ("load", "arbiter_noise", "up_headroom"):
             value = getattr(self, name)
             if not (isinstance(value, (int, float)) and math.isfinite(value) and value >= 0):
                 raise ValueError(f"{name} {value!r} must be a number not below zero")
@@ -172,7 +163,11 @@ class Plant:
         return self.x[2]
 
     def up_current(self, code):
-        return self.params.icp * (1 + self.mismatch) + (code - MID_CODE) * self.params.dac_lsb
+        p = self.params
+        current = p.icp * (1 + self.mismatch) + (code - MID_CODE) * p.dac_lsb
+        if p.up_headroom > 0:
+            current *= min(max(p.supply - self.x[1], 0.0) / p.up_headroom, 1.0)
+        return current
 
     # ---- one reference period
 
@@ -280,17 +275,17 @@ CLK75 = 2 * T_REF
 TIME_LIMIT_CYCLES = 30000     # 400 us of CLK75
 
 
-def lock_and_trim_times(params, seed=1, block_length=64):
+def lock_and_trim_times(params, seed=1):
     """Time from enable to LOCK, band search included, and from LOCK to the
-    trim's first settled state, both in seconds, from the controller of
-    model/sequencer.py closed around Plant.
+    trim's first settled or saturated state, both in microseconds, from the
+    controller of model/sequencer.py closed around Plant with blocks of 64.
 
     Raises RuntimeError when the search fails or either event does not come
     within TIME_LIMIT_CYCLES of CLK75."""
     from model.sequencer import Controller
 
     plant = Plant(params, seed)
-    controller = Controller(block_length=block_length)
+    controller = Controller()
     outputs = Outputs(whi=False, wlo=False, inwin=False, refok=True, arb=False)
     lock_cycle = trim_cycle = None
     for cycle in range(TIME_LIMIT_CYCLES):
@@ -309,7 +304,7 @@ def lock_and_trim_times(params, seed=1, block_length=64):
                            f"(state {controller.state_name}, band {controller.band})")
     if trim_cycle is None:
         raise RuntimeError(f"trim not settled within {TIME_LIMIT_CYCLES} CLK75 cycles of enable")
-    return lock_cycle * CLK75, (trim_cycle - lock_cycle) * CLK75
+    return lock_cycle * CLK75 * 1e6, (trim_cycle - lock_cycle) * CLK75 * 1e6
 
 
 def preset(plant, band, vctrl, error, offset=0.0):

@@ -153,7 +153,9 @@ module pll_ctrl #(
   logic [4:0]  misses;
   logic        in_lock, after_search;
 
-  // REFOK sets the flag with CLK75 stopped, because REF drives CLK75
+  // REFOK sets the flag with CLK75 stopped, because REF drives CLK75. The
+  // set is released asynchronously, which is safe because the flag holds
+  // until REFOK has passed the synchroniser.
   logic lost_set_n;
   assign lost_set_n = reset_n & refok;
 

@@ -136,9 +136,9 @@ def test_lock_and_trim_times_count_the_search():
     near, far = (time_domain.lock_and_trim_times(parameters(frequencies=curves(band, 0.55)))
                  for band in (4, 7))
     # three more search steps of 128 cycles each
-    assert far[0] - near[0] == pytest.approx(3 * 128 * time_domain.CLK75, abs=1e-6)
-    assert 1.0e-6 < near[0] < 6e-6
-    assert 0 < near[1] < 20e-6
+    assert far[0] - near[0] == pytest.approx(3 * 128 * time_domain.CLK75 * 1e6, abs=1.0)
+    assert 1.0 < near[0] < 6.0
+    assert 0 < near[1] < 20.0
 
 
 def test_search_off_the_bands_raises():
@@ -154,6 +154,33 @@ def test_mismatch_beyond_the_dac_saturates():
         controller.step(outputs)
         outputs = plant.clock(controller.band, controller.code, controller.enables)
     assert controller.saturated and controller.code == 8 and controller.lock
+
+
+@pytest.mark.parametrize("vcp, share", [(0.55, 1.0), (1.0, 0.7), (1.1, 0.2), (1.3, 0.0)])
+def test_up_current_falls_without_headroom(vcp, share):
+    plant = Plant(parameters(supply=1.14, up_headroom=0.2))
+    plant.x[1] = vcp
+    assert plant.up_current(8) == pytest.approx(share * ICP, rel=1e-9, abs=1e-12)
+    assert plant.up_current(10) == pytest.approx(share * (ICP + 2 * LSB), rel=1e-9, abs=1e-12)
+
+
+@pytest.mark.parametrize("change, band", [(-0.01, 5), (0.01, 3)], ids=["warming", "cooling"])
+def test_drift_after_lock_steps_the_band(change, band):
+    # locked 20 mV inside a trip, then the tank moves by 1 %
+    lock_voltage = 0.83 if change < 0 else 0.27
+    plant = Plant(parameters(frequencies=curves(4, lock_voltage), supply=1.14, up_headroom=0.2))
+    controller = Controller()
+    outputs = time_domain.Outputs(False, False, False, True, False)
+    for cycle in range(12000):
+        if cycle >= 4000:
+            plant.frequency_scale = 1 + change * min(cycle - 4000, 3000) / 3000
+        controller.step(outputs)
+        if cycle == 3999:
+            assert controller.band == 4 and controller.lock and controller.settled
+        outputs = plant.clock(controller.band, controller.code, controller.enables)
+    assert controller.band == band and controller.lock and not controller.saturated
+    assert controller.lol_count == 1
+    assert 0.25 < plant.vctrl < 0.85
 
 
 # ----------------------------------------------------------------------------

@@ -2,16 +2,6 @@
 # ----------------------------------------------------------------------------
 # tuning_cases.py  Tuning curves of the logic bench from tuning.py runs
 # ----------------------------------------------------------------------------
-"""Runs benches/blocks/tuning.py at each corner and writes the measured
-frequency of every band against its settled VCTRL into
-tests/cases/tuning_CORNER.csv, the curves of the logic bench.
-
-    python3 tools/tuning_cases.py --dir build/tuning [--corner tt] [--no-run]
-
-Each band is interpolated onto one set of voltages that every band covers,
-because model/search.py reads curves on shared voltages. --no-run takes the
-vco.log already in DIR/CORNER.
-"""
 import argparse
 import pathlib
 import subprocess
@@ -39,6 +29,8 @@ def curves_from_log(log):
         vctrl = np.array(tuning.table(figures, "vc"))
     except KeyError as error:
         raise ValueError(f"{log} has no figure {error}") from None
+    # search.py takes every band on one set of voltages, so the bands are
+    # interpolated onto the range that all of them cover
     low = np.ceil(vctrl.min(axis=1).max() * 1e3) / 1e3
     high = np.floor(vctrl.max(axis=1).min() * 1e3) / 1e3
     voltages = np.linspace(low, high, POINTS)
@@ -58,7 +50,7 @@ def write_csv(path, corner, voltages, frequencies):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(description="Tuning curves of the logic bench from tuning.py runs")
     parser.add_argument("--dir", default=str(ROOT / "build" / "tuning"))
     parser.add_argument("--corner", action="append", choices=CORNERS)
     parser.add_argument("--no-run", action="store_true")

@@ -18,6 +18,9 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent.parent
 CASES = ROOT / "tests" / "cases"
 
 PERIOD_PS       = 13334
+DRIFT_CYCLES    = 3000
+TANK_DRIFT      = 0.01      # tank frequency change from -40 to 125 C
+UP_HEADROOM     = 0.2       # VDD - VCP that the UP source and switch need (V)
 CLK75           = 2 * T_REF
 ICP             = 150e-6
 FILTER          = Filter(r1=11e3, c1=40e-12, c2=0.6e-12, r2=5e3, c3=0.6e-12)
@@ -243,15 +246,15 @@ async def cold_start(dut, corner):
     assert visited[-1] == expected.band, f"band {visited[-1]}, search rule {expected.band}"
     assert tuple(visited) == expected.visited, f"visited {visited}, rule {expected.visited}"
     assert lock_time < 30e-6, f"lock {lock_time * 1e6:.2f} us after enable"
-    assert abs(lock_time - model_lock) < 0.2e-6, \
-        f"lock {lock_time * 1e6:.2f} us, model/sequencer.py {model_lock * 1e6:.2f} us"
+    assert abs(lock_time * 1e6 - model_lock) < 0.2, \
+        f"lock {lock_time * 1e6:.2f} us, model/sequencer.py {model_lock:.2f} us"
     assert not value & SAT_BIT and state in (TRIM, LOCKED), f"status {value:#x}"
     zero = CORNERS[corner][6]
     assert abs(loop.codes[-1] - zero) <= 1, f"code {loop.codes[-1]}, zero {zero}"
     assert vctrl_inside(loop), f"VCTRL {loop.plant.vctrl:.3f} V outside the window"
     record(f"cold_start_{corner}",
            f"band {visited[-1]} via {visited}, VCTRL {loop.plant.vctrl:.3f} V, lock "
-           f"{lock_time * 1e6:.2f} us (model {model_lock * 1e6:.2f} us), trim settled "
+           f"{lock_time * 1e6:.2f} us (model {model_lock:.2f} us), trim settled "
            f"{trim_cycles * CLK75 * 1e6:.2f} us later on code {loop.codes[-1]}")
 
 
@@ -352,27 +355,52 @@ async def loss_of_lock_and_relock(dut):
            f"{(loop.cycle - lost_cycle) * CLK75 * 1e6:.2f} us later, LOL_COUNT 1 then cleared")
 
 
-@cocotb.test()
-async def temperature_drift(dut):
-    # cold curves, then the tank falls as the die warms toward 125 C
-    loop = await start(dut, corner_parameters("fast"))
-    await lock_and_settle(loop)
-    band_cold = loop.bands[-1]
-    vctrl_cold = loop.plant.vctrl
+def curves_locking_at(corner, band, vctrl):
+    """A corner's curves moved so that `band` runs at 4.8 GHz at `vctrl`."""
+    voltages, frequencies = search.read_tuning_csv(CASES / f"tuning_{corner}.csv")
+    return frequencies - (np.interp(vctrl, voltages, frequencies[band]) - search.TARGET_HZ)
 
-    drift_cycles = 3000
-    fall = 0.03
-    for n in range(drift_cycles):
-        loop.plant.frequency_scale = 1 - fall * (n + 1) / drift_cycles
+
+async def temperature_drift(dut, name, corner, vctrl_start, change, step):
+    """Lock on band 4 at `vctrl_start`, then scale the tank by 1 + `change`
+    over DRIFT_CYCLES, with UP losing current near the supply."""
+    params = corner_parameters(corner, frequencies=curves_locking_at(corner, 4, vctrl_start),
+                               supply=1.14, up_headroom=UP_HEADROOM)
+    loop = await start(dut, params)
+    await lock_and_settle(loop)
+    band_start, vctrl_locked = loop.bands[-1], loop.plant.vctrl
+    assert band_start == 4, f"search ended on band {band_start}"
+
+    for n in range(DRIFT_CYCLES):
+        loop.plant.frequency_scale = 1 + change * (n + 1) / DRIFT_CYCLES
         await loop.run(1)
-    await loop.run(3000, until=lambda loop: locked(loop) and vctrl_inside(loop))
-    await loop.run(500)
+    await loop.run(6000, until=lambda loop: locked(loop) and vctrl_inside(loop))
+    await loop.run(40 * 64)
 
     value, state = await loop.status()
-    assert loop.bands[-1] > band_cold, f"band {loop.bands[-1]} after drift, {band_cold} cold"
-    assert value & LOCK_BIT and state in (TRIM, LOCKED) and vctrl_inside(loop)
-    record("temperature_drift", f"band {band_cold} at {vctrl_cold:.3f} V, tank 3 % lower: "
-           f"band {loop.bands[-1]} at {loop.plant.vctrl:.3f} V, locked")
+    zero = CORNERS[corner][6]
+    assert loop.bands[-1] == band_start + step, \
+        f"band {loop.bands[-1]} after the drift, {band_start} before"
+    assert value & LOCK_BIT and state in (TRIM, LOCKED), f"status {value:#x}"
+    assert not value & SAT_BIT, f"SAT set at VCTRL {loop.plant.vctrl:.3f} V"
+    assert vctrl_inside(loop), f"VCTRL {loop.plant.vctrl:.3f} V outside the window"
+    assert abs(loop.codes[-1] - zero) <= 1, f"code {loop.codes[-1]}, zero {zero}"
+    assert await loop.register(LOL_COUNT) == 1
+    record(name, f"band {band_start} at {vctrl_locked:.3f} V, tank {change * 100:+.0f} %: "
+                 f"band {loop.bands[-1]} at {loop.plant.vctrl:.3f} V, code {loop.codes[-1]}, "
+                 f"LOL_COUNT 1, no SAT")
+
+
+@cocotb.test()
+async def temperature_drift_warming(dut):
+    # cold die locked just under the WHI trip, then warmed to 125 C
+    await temperature_drift(dut, "temperature_drift_warming", "fast", 0.83, -TANK_DRIFT, 1)
+
+
+@cocotb.test()
+async def temperature_drift_cooling(dut):
+    # hot die locked just over the WLO trip, then cooled to -40 C
+    await temperature_drift(dut, "temperature_drift_cooling", "slow", 0.26, TANK_DRIFT, -1)
 
 
 @cocotb.test()
