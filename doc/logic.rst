@@ -137,8 +137,9 @@ in ``failures``, which the row logic_bench holds at zero.
 The drift cases take the tank 1 % lower at 125 C than at -40 C, the change being spread over 3000
 cycles after lock. They run at a 1.14 V supply, where the UP source loses current in proportion
 once VDD - VCP falls below 0.2 V. With the re-band held off, the Python controller of
-model/sequencer.py on the same warming case stays on band 4 at 1.02 V with 76 ps of static
-error, and its settled trim does not move before the next probe.
+model/sequencer.py on the warming case stays on band 4 above 1.0 V with more than 50 ps of static
+error, and its settled trim does not move before the next probe
+(test_warming_without_reband_leaves_static_error in tests/test_time_domain.py).
 
 8. Results
 ==========

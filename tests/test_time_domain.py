@@ -2,11 +2,12 @@
 # test_time_domain.py  Time-domain loop against known answers
 # ----------------------------------------------------------------------------
 import dataclasses
+import pathlib
 
 import numpy as np
 import pytest
 
-from model import phase_domain, search, time_domain
+from model import phase_domain, search, sequencer, time_domain
 from model.phase_domain import Filter
 from model.sequencer import Controller
 from model.time_domain import Enables, LoopParameters, Plant
@@ -20,6 +21,7 @@ RESET_PULSE     = 150e-12
 LOAD            = 1.2e-12
 FILTER          = Filter(r1=11e3, c1=40e-12, c2=0.6e-12, r2=5e3, c3=0.6e-12)
 ALL_ON          = Enables(*[True] * 7)
+CASES           = pathlib.Path(__file__).resolve().parent / "cases"
 
 
 def curves(target_band=4, lock_voltage=0.55):
@@ -181,6 +183,25 @@ def test_drift_after_lock_steps_the_band(change, band):
     assert controller.band == band and controller.lock and not controller.saturated
     assert controller.lol_count == 1
     assert 0.25 < plant.vctrl < 0.85
+
+
+def test_warming_without_reband_leaves_static_error(monkeypatch):
+    # fast curves locked at 0.83 V with the re-band held off, then 1 % warmer
+    monkeypatch.setattr(sequencer, "PERSIST_CYCLES", 10**9)
+    voltages, frequencies = search.read_tuning_csv(CASES / "tuning_fast.csv")
+    frequencies = frequencies - (np.interp(0.83, voltages, frequencies[4]) - 4.8e9)
+    plant = Plant(parameters(voltages=voltages, frequencies=frequencies, supply=1.14,
+                             up_headroom=0.2, mismatch=-4 * LSB / ICP))
+    controller = Controller()
+    outputs = time_domain.Outputs(False, False, False, True, False)
+    for cycle in range(10000):
+        if cycle >= 4000:
+            plant.frequency_scale = 1 - 0.01 * min(cycle - 4000, 3000) / 3000
+        controller.step(outputs)
+        outputs = plant.clock(controller.band, controller.code, controller.enables)
+    error = np.mean([e for e in plant.errors[-200:] if e is not None])
+    assert controller.band == 4 and controller.settled and not controller.saturated
+    assert plant.vctrl > 1.0 and error > 50e-12
 
 
 # ----------------------------------------------------------------------------
