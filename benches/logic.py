@@ -18,7 +18,8 @@ TOP = "pll_ctrl"
 
 CASES = [
     "cold_start_tt", "cold_start_slow", "cold_start_fast",
-    "search_top_band", "search_bottom_band", "search_failed",
+    "search_top_band", "search_bottom_band", "search_failed", "search_failed_low",
+    "search_gap_fails",
     "reference_stopped", "loss_of_lock_and_relock",
     "temperature_drift_warming", "temperature_drift_cooling", "saturated_then_reband",
     "mismatch_beyond_dac", "fallback", "register_writes_every_state", "reset_in_mid_trim",

@@ -273,22 +273,26 @@ async def cold_start_fast(dut):
     await cold_start(dut, "fast")
 
 
-async def search_to(dut, name, band, end, margin):
-    params = corner_parameters("tt", frequencies=shifted_curves("tt", band, end, margin))
+async def search_to(dut, name, frequencies):
+    params = corner_parameters("tt", frequencies=frequencies)
     expected = search.band_search(params.voltages, params.frequencies,
                                   params.wlo_trip, params.whi_trip)
     loop = await start(dut, params)
     got_lock = await loop.run(6000, until=locked)
     value, state = await loop.status()
     band = loop.bands[-1]
+    visited = [band for n, band in enumerate(loop.bands) if n == 0 or band != loop.bands[n - 1]]
     if expected.search_failed:
         assert not got_lock and value & FAILED_BIT and state == SEARCH
         assert band == expected.band, f"band {band}, search rule {expected.band}"
+        assert tuple(visited) == expected.visited, f"visited {visited}, rule {expected.visited}"
         assert await loop.register(BAND) == band
-        record(name, f"search failed on band {band}, LOCK never set")
+        record(name, f"search failed on band {band} after {len(visited) - 1} steps, "
+                     f"LOCK never set")
     else:
         assert got_lock and not value & FAILED_BIT
         assert band == expected.band and band in (0, 7), f"band {band}, rule {expected.band}"
+        assert tuple(visited) == expected.visited, f"visited {visited}, rule {expected.visited}"
         record(name, f"band {band} after {len(expected.visited) - 1} steps, "
                      f"lock {loop.cycle * CLK75 * 1e6:.2f} us")
 
@@ -296,19 +300,34 @@ async def search_to(dut, name, band, end, margin):
 @cocotb.test()
 async def search_top_band(dut):
     # band 6 ends 10 MHz short of the target
-    await search_to(dut, "search_top_band", 6, -1, -10e6)
+    await search_to(dut, "search_top_band", shifted_curves("tt", 6, -1, -10e6))
 
 
 @cocotb.test()
 async def search_bottom_band(dut):
     # band 1 starts 10 MHz above the target
-    await search_to(dut, "search_bottom_band", 1, 0, 10e6)
+    await search_to(dut, "search_bottom_band", shifted_curves("tt", 1, 0, 10e6))
 
 
 @cocotb.test()
 async def search_failed(dut):
     # band 7 ends 50 MHz short of the target
-    await search_to(dut, "search_failed", 7, -1, -50e6)
+    await search_to(dut, "search_failed", shifted_curves("tt", 7, -1, -50e6))
+
+
+@cocotb.test()
+async def search_failed_low(dut):
+    # band 0 starts 50 MHz above the target
+    await search_to(dut, "search_failed_low", shifted_curves("tt", 0, 0, 50e6))
+
+
+@cocotb.test()
+async def search_gap_fails(dut):
+    # band 4 ends 30 MHz under the target and band 5 starts 30 MHz over it
+    voltages, frequencies = search.read_tuning_csv(CASES / "tuning_tt.csv")
+    frequencies = frequencies - (frequencies[4, -1] - search.TARGET_HZ + 30e6)
+    frequencies[5:] += search.TARGET_HZ + 30e6 - frequencies[5, 0]
+    await search_to(dut, "search_gap_fails", frequencies)
 
 
 # ----------------------------------------------------------------------------
