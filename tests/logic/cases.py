@@ -466,8 +466,15 @@ async def mismatch_beyond_dac(dut):
     held = loop.codes[saturated_cycle + 1:]
     assert top == 15 and value & SAT_BIT and value & LOCK_BIT and state == LOCKED
     assert set(held) == {8}, f"codes {sorted(set(held))} after SAT"
+
+    # restart clears SAT and runs the sequence again
+    await loop.register(CTRL, ENABLE | RESTART)
+    await loop.run(3)
+    value, state = await loop.status()
+    assert not value & (SAT_BIT | LOCK_BIT) and state == BIAS, f"status {value:#x} after restart"
+    assert await loop.register(CTRL) == ENABLE
     record("mismatch_beyond_dac", f"UP 30 % weak: code reached {top}, SAT set, code 8 held "
-           f"for {len(held) // 64} blocks with LOCK")
+           f"for {len(held) // 64} blocks with LOCK, SAT cleared by restart")
 
 
 @cocotb.test()
