@@ -144,10 +144,9 @@ error, and its settled trim does not move before the next probe
 8. Results
 ==========
 
-The cases and their results from ``python3 benches/logic.py --dir build/logic`` are listed in the
-following table. Every case passed (``failures = 0``) in 53.5 s of wall time on one thread. The
-run ``signoff sim signoff/pll.toml logic`` gave the same count in 50.2 s. With the band-bit fault
-of tests/faults/logic_band_bit.patch applied, 17 of the 19 cases failed.
+The cases and their results from ``signoff sim signoff/pll.toml logic`` are listed in the
+following table. Every case passed (``failures = 0``) in 48.4 s of wall time on one thread. With
+the band-bit fault of tests/faults/logic_band_bit.patch applied to a copy, all 21 cases failed.
 
 =========================== ==================================================== ==================================
 Case                        Stimulus                                             Result
@@ -157,13 +156,15 @@ cold_start_slow             Same on the slow curves, zero at code 7             
 cold_start_fast             Same on the fast curves, zero at code 12             bands 4 3 2, lock 7.91 us, code 11
 search_top_band             Target reached only in band 7                        band 7 after 3 steps
 search_bottom_band          Target reached only in band 0                        band 0 after 4 steps
-search_failed               Target 50 MHz above band 7                           search failed, no LOCK
+search_failed               Target 50 MHz above band 7                           search failed on band 7
+search_failed_low           Target 50 MHz below band 0                           search failed on band 0
+search_gap_fails            Target in a 60 MHz gap between bands 4 and 5         search failed after 8 steps
 reference_stopped           REF and CLK75 stopped for 2 us                       LOCK low after 26.7 ns, relock
 loss_of_lock_and_relock     FB phase jump of 2 ns                                relock 1.72 us later
 temperature_drift_warming   Fast curves locked at 0.83 V, tank 1 % lower         band 4 to 5, no SAT
 temperature_drift_cooling   Slow curves locked at 0.26 V, tank 1 % higher        band 4 to 3, no SAT
 saturated_then_reband       UP 30 % weak, then tank 3 % lower                    SAT cleared by re-band
-mismatch_beyond_dac         UP 30 % weak                                         code 15, SAT, code 8 held
+mismatch_beyond_dac         UP 30 % weak, then restart                           code 15, SAT, code 8 held
 fallback                    Fallback with the zero at code 12                    HOLD at code 8
 register_writes_every_state Writes and reads in all eight states                 pass
 reset_in_mid_trim           rst_n asserted at code 10                            reset values at once
