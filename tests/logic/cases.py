@@ -18,12 +18,12 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent.parent
 CASES = ROOT / "tests" / "cases"
 
 PERIOD_PS       = 13334
-DRIFT_CYCLES    = 3000
-TANK_DRIFT      = 0.01      # tank frequency change from -40 to 125 C
-UP_HEADROOM     = 0.2       # VDD - VCP that the UP source and switch need (V)
 CLK75           = 2 * T_REF
 ICP             = 150e-6
 FILTER          = Filter(r1=11e3, c1=40e-12, c2=0.6e-12, r2=5e3, c3=0.6e-12)
+DRIFT_CYCLES    = 3000
+TANK_DRIFT      = 0.01      # tank frequency change from -40 to 125 C
+UP_HEADROOM     = 0.2       # VDD - VCP that the UP source and switch need (V)
 
 # Block figures at each corner: reset pulse, DAC LSB, comparator trips and
 # lock window from the block benches (make blocks), VCTRL load and zero-skew
