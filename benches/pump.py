@@ -1,0 +1,192 @@
+# ----------------------------------------------------------------------------
+# pump.py  Pump and trim DAC statics with the bias and filter
+# ----------------------------------------------------------------------------
+"""Static currents of the pump with its own bias cell and trim DAC, over the
+control window, at one corner and mismatch sample.
+
+    python3 benches/pump.py --corner slow --dir build/pump [--seed 3]
+"""
+import argparse
+import os
+import pathlib
+import sys
+import time
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import ngspice                 # noqa: E402
+from model import measure, pump  # noqa: E402
+
+CELLS = ["bias", "cp", "dac", "lpf"]
+CODE_VCP = (0.25, 0.55, 0.85)
+
+# The bias cell's other outputs sink into 0.6 V, about where their own loads
+# hold them, so that every sink sits in saturation as in the chip.
+DECK = """* pump and trim DAC statics
+.include header.spice
+.include cells.spice
+
+VDD   vdd   0 {vdd}
+VLOAD load  0 0.6
+VEN   en_s  0 {vdd}
+REN   en_s  en 1k
+Xbias vdd 0 en icp load load load load load load load bias
+Xcp   vdd 0 en icp up upb dn dnb pup vbp vcp cp
+Xdac  vdd 0 vbp d0 d1 d2 d3 pup dac
+Xlpf  0 vcp vctrl lpf
+
+* logic levels through a gate's output resistance
+VUP   up_s  0 0
+VUPB  upb_s 0 {vdd}
+VDN   dn_s  0 0
+VDNB  dnb_s 0 {vdd}
+RUP   up_s  up  1k
+RUPB  upb_s upb 1k
+RDN   dn_s  dn  1k
+RDNB  dnb_s dnb 1k
+CUP   up  0 10f
+CUPB  upb 0 5f
+CDN   dn  0 10f
+CDNB  dnb 0 5f
+VCODE code 0 8
+BD0   d0_s 0 V = {vdd}*(floor(v(code)+0.25) - 2*floor((v(code)+0.25)/2))
+BD1   d1_s 0 V = {vdd}*(floor((v(code)+0.25)/2) - 2*floor((v(code)+0.25)/4))
+BD2   d2_s 0 V = {vdd}*(floor((v(code)+0.25)/4) - 2*floor((v(code)+0.25)/8))
+BD3   d3_s 0 V = {vdd}*floor((v(code)+0.25)/8)
+RD0   d0_s d0 1k
+RD1   d1_s d1 1k
+RD2   d2_s d2 1k
+RD3   d3_s d3 1k
+
+* VCP held through a 1 ohm sense, the filter hanging on it
+VHOLD hold 0 0.55
+RSNS  vcp hold 1
+.nodeset v(xcp.vbn)=0.3 v(xcp.vcn)=0.45 v(xcp.nref)=0.15 v(vbp)=0.75 v(icp)=0.75
+
+.csparam vddc = {vdd}
+.control
+set wr_singlescale
+
+* UP at code 8
+alter vup dc = vddc
+alter vupb dc = 0
+dc vhold 0.25 0.85 0.05
+let current = i(vhold)
+wrdata up.dat current
+
+* DN
+alter vup dc = 0
+alter vupb dc = vddc
+alter vdn dc = vddc
+alter vdnb dc = 0
+dc vhold 0.25 0.85 0.05
+let current = -i(vhold)
+wrdata dn.dat current
+
+* dummy buffer, both switches to the dummy branch
+alter vdn dc = 0
+alter vdnb dc = vddc
+dc vhold 0.25 0.85 0.05
+let offset = v(xcp.dummy) - v(vcp)
+wrdata offset.dat offset
+
+* UP over the codes
+alter vup dc = vddc
+alter vupb dc = 0
+CODE_SWEEPS
+.endc
+.end
+"""
+
+CODE_SWEEP = """alter vhold dc = {vcp}
+dc vcode 0 15 1
+let current = i(vhold)
+wrdata codes_{mv}.dat current
+"""
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def deck_text():
+    sweeps = "".join(CODE_SWEEP.format(vcp=vcp, mv=round(vcp * 1000)) for vcp in CODE_VCP)
+    return DECK.replace("CODE_SWEEPS\n", sweeps)
+
+
+def read(run_dir, name):
+    sweep, (values,) = measure.read_wrdata(run_dir / f"{name}.dat", 1)
+    return sweep, values
+
+
+def figures(run_dir):
+    vcp_up, up = read(run_dir, "up")
+    vcp_dn, dn = read(run_dir, "dn")
+    vcp_off, offset = read(run_dir, "offset")
+
+    # flatness and Icp
+    icp_up = pump.current_at(vcp_up, up, "UP")
+    icp_dn = pump.current_at(vcp_dn, dn, "DN")
+    up_dev = pump.deviation_pct(vcp_up, up, "UP")
+    dn_dev = pump.deviation_pct(vcp_dn, dn, "DN")
+    out = {"icp_up_ua": icp_up * 1e6, "icp_dn_ua": icp_dn * 1e6,
+           "up_dev_pct": up_dev, "dn_dev_pct": dn_dev,
+           "current_dev_pct": max(abs(up_dev), abs(dn_dev)),
+           "mismatch_pct": pump.mismatch_pct(icp_up, icp_dn)}
+
+    # dummy buffer
+    vcp_off = measure._increasing(vcp_off, "offset VCP")
+    if vcp_off[0] > pump.VCP_LOW + 1e-6 or vcp_off[-1] < pump.VCP_HIGH - 1e-6:
+        raise BenchError("the offset sweep does not cover the control window")
+    out["buffer_offset_mv"] = float(max(abs(offset))) * 1e3
+
+    # DAC at each VCP
+    reversals, dnl, low, high, lsb = 0, 0.0, [], [], []
+    for vcp in CODE_VCP:
+        codes, currents = read(run_dir, f"codes_{round(vcp * 1000)}")
+        if len(codes) != pump.CODES or abs(codes[0]) > 1e-9 or abs(codes[-1] - 15) > 1e-9:
+            raise BenchError(f"the code sweep at {vcp} V does not run over codes 0 to 15")
+        reversals += pump.dac_reversals(currents)
+        dnl = max(dnl, abs(pump.dac_dnl_lsb(currents)))
+        code_low, code_high, code_lsb = pump.dac_range_pct(currents)
+        low.append(code_low)
+        high.append(code_high)
+        lsb.append(code_lsb)
+        out[f"dac_lsb_ua_{round(vcp * 1000)}"] = pump.dac_lsb(currents) * 1e6
+    out["dac_reversals"] = reversals
+    out["dac_dnl_lsb"] = dnl
+    out["dac_code0_pct"] = max(low)
+    out["dac_code15_pct"] = min(high)
+    out["dac_lsb_pct"] = lsb[CODE_VCP.index(pump.VCP_REFERENCE)]
+    return out
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--seed", type=int, default=int(os.environ.get("SIGNOFF_SEED") or 1))
+    args = parser.parse_args()
+    if not args.dir:
+        print("error: no run folder (--dir or SIGNOFF_DIR)", file=sys.stderr)
+        return 1
+
+    start = time.monotonic()
+    try:
+        run_dir = ngspice.prepare(args.dir, args.corner, CELLS, args.seed)
+        ngspice.run(deck_text(), run_dir, "pump", timeout=600)
+        out = figures(run_dir)
+    except (ngspice.SimulationError, BenchError, ValueError) as err:
+        print(f"error: {err}", file=sys.stderr)
+        return 1
+
+    for name, value in out.items():
+        print(f"{name} = {value:.6g}")
+    print(f"wall_s = {time.monotonic() - start:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

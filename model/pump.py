@@ -1,0 +1,96 @@
+# ----------------------------------------------------------------------------
+# pump.py  Pump and trim DAC figures from swept currents
+# ----------------------------------------------------------------------------
+
+import numpy as np
+
+from model.measure import _increasing, _vector
+
+VCP_REFERENCE   = 0.55   # V, where Icp and the flatness reference are taken
+VCP_LOW         = 0.25   # V, control window
+VCP_HIGH        = 0.85   # V
+GRID_TOLERANCE  = 1e-6   # V
+CODES           = 16
+
+
+def _point(vcp, value):
+    hits = np.flatnonzero(np.abs(vcp - value) <= GRID_TOLERANCE)
+    if hits.size == 0:
+        raise ValueError(f"the sweep has no point at VCP {value} V")
+    return int(hits[0])
+
+
+def _sweep(vcp, current, name):
+    vcp = _increasing(vcp, f"{name} VCP")
+    current = _vector(current, name)
+    if current.size != vcp.size:
+        raise ValueError(f"{name} has {current.size} currents against {vcp.size} VCP points")
+    if vcp[0] > VCP_LOW + GRID_TOLERANCE or vcp[-1] < VCP_HIGH - GRID_TOLERANCE:
+        raise ValueError(f"{name} covers {vcp[0]:.3f} to {vcp[-1]:.3f} V, "
+                         f"not {VCP_LOW} to {VCP_HIGH} V")
+    if np.any(current <= 0):
+        raise ValueError(f"{name} holds a current that is not positive")
+    return vcp, current
+
+
+def current_at(vcp, current, name="current"):
+    """Current at the reference point of VCP."""
+    vcp, current = _sweep(vcp, current, name)
+    return float(current[_point(vcp, VCP_REFERENCE)])
+
+
+def deviation_pct(vcp, current, name="current"):
+    """Largest deviation from the current at VCP 0.55 V over the window, signed."""
+    vcp, current = _sweep(vcp, current, name)
+    inside = (vcp >= VCP_LOW - GRID_TOLERANCE) & (vcp <= VCP_HIGH + GRID_TOLERANCE)
+    deviation = 100 * (current[inside] / current[_point(vcp, VCP_REFERENCE)] - 1)
+    return float(deviation[np.argmax(np.abs(deviation))])
+
+
+def mismatch_pct(up, down):
+    """UP against DN, as a share of their mean."""
+    up, down = float(up), float(down)
+    if not (np.isfinite(up) and np.isfinite(down)) or up <= 0 or down <= 0:
+        raise ValueError(f"UP {up!r} and DN {down!r} must be positive currents")
+    return 200 * (up - down) / (up + down)
+
+
+def _codes(currents, name):
+    currents = _vector(currents, name)
+    if currents.size != CODES:
+        raise ValueError(f"{name} holds {currents.size} codes, not {CODES}")
+    return currents
+
+
+def dac_steps(currents, name="codes"):
+    """Current step into each code from the one below, codes 1 to 15."""
+    return np.diff(_codes(currents, name))
+
+
+def dac_lsb(currents, name="codes"):
+    """End-point LSB, (I15 - I0) / 15."""
+    currents = _codes(currents, name)
+    lsb = (currents[-1] - currents[0]) / (CODES - 1)
+    if lsb <= 0:
+        raise ValueError(f"{name}: code 15 does not exceed code 0")
+    return float(lsb)
+
+
+def dac_reversals(currents, name="codes"):
+    """Codes whose current does not exceed the code below."""
+    return int(np.count_nonzero(dac_steps(currents, name) <= 0))
+
+
+def dac_dnl_lsb(currents, name="codes"):
+    """Largest differential non-linearity, signed, in end-point LSB."""
+    steps = dac_steps(currents, name)
+    dnl = steps / dac_lsb(currents, name) - 1
+    return float(dnl[np.argmax(np.abs(dnl))])
+
+
+def dac_range_pct(currents, name="codes"):
+    """Codes 0 and 15 against code 8, and the LSB against code 8, in percent."""
+    currents = _codes(currents, name)
+    middle = currents[8]
+    return (float(100 * (currents[0] / middle - 1)), float(100 * (currents[-1] / middle - 1)),
+            float(100 * dac_lsb(currents, name) / middle))
