@@ -139,10 +139,7 @@ def figures(run_dir):
            "mismatch_pct": pump.mismatch_pct(icp_up, icp_dn)}
 
     # dummy buffer
-    vcp_off = measure._increasing(vcp_off, "offset VCP")
-    if vcp_off[0] > pump.VCP_LOW + 1e-6 or vcp_off[-1] < pump.VCP_HIGH - 1e-6:
-        raise BenchError("the offset sweep does not cover the control window")
-    out["buffer_offset_mv"] = float(max(abs(offset))) * 1e3
+    out["buffer_offset_mv"] = pump.buffer_offset(vcp_off, offset) * 1e3
 
     # DAC at each VCP
     reversals, dnl, low, high, lsb = 0, 0.0, [], [], []

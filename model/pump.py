@@ -20,17 +20,26 @@ def _point(vcp, value):
     return int(hits[0])
 
 
-def _sweep(vcp, current, name):
+def _window(vcp, values, name):
     vcp = _increasing(vcp, f"{name} VCP")
-    current = _vector(current, name)
-    if current.size != vcp.size:
-        raise ValueError(f"{name} has {current.size} currents against {vcp.size} VCP points")
+    values = _vector(values, name)
+    if values.size != vcp.size:
+        raise ValueError(f"{name} has {values.size} values against {vcp.size} VCP points")
     if vcp[0] > VCP_LOW + GRID_TOLERANCE or vcp[-1] < VCP_HIGH - GRID_TOLERANCE:
         raise ValueError(f"{name} covers {vcp[0]:.3f} to {vcp[-1]:.3f} V, "
                          f"not {VCP_LOW} to {VCP_HIGH} V")
+    return vcp, values
+
+
+def _sweep(vcp, current, name):
+    vcp, current = _window(vcp, current, name)
     if np.any(current <= 0):
         raise ValueError(f"{name} holds a current that is not positive")
     return vcp, current
+
+
+def _inside(vcp):
+    return (vcp >= VCP_LOW - GRID_TOLERANCE) & (vcp <= VCP_HIGH + GRID_TOLERANCE)
 
 
 def current_at(vcp, current, name="current"):
@@ -42,9 +51,14 @@ def current_at(vcp, current, name="current"):
 def deviation_pct(vcp, current, name="current"):
     """Largest deviation from the current at VCP 0.55 V over the window, signed."""
     vcp, current = _sweep(vcp, current, name)
-    inside = (vcp >= VCP_LOW - GRID_TOLERANCE) & (vcp <= VCP_HIGH + GRID_TOLERANCE)
-    deviation = 100 * (current[inside] / current[_point(vcp, VCP_REFERENCE)] - 1)
+    deviation = 100 * (current[_inside(vcp)] / current[_point(vcp, VCP_REFERENCE)] - 1)
     return float(deviation[np.argmax(np.abs(deviation))])
+
+
+def buffer_offset(vcp, offset, name="offset"):
+    """Largest size of the dummy node's offset from VCP over the window."""
+    vcp, offset = _window(vcp, offset, name)
+    return float(np.max(np.abs(offset[_inside(vcp)])))
 
 
 def mismatch_pct(up, down):

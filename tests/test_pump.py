@@ -76,6 +76,37 @@ def test_bad_mismatch_inputs_fail():
 
 
 # ----------------------------------------------------------------------------
+# Dummy buffer offset
+# ----------------------------------------------------------------------------
+
+def ramp(at_low, at_high):
+    return at_low + (at_high - at_low) * (VCP - 0.25) / 0.60
+
+
+def test_offset_picks_the_larger_end_in_both_orders():
+    assert pump.buffer_offset(VCP, ramp(6e-3, -3e-3)) == pytest.approx(6e-3)
+    assert pump.buffer_offset(VCP, ramp(-3e-3, 6e-3)) == pytest.approx(6e-3)
+    assert pump.buffer_offset(VCP, ramp(-6e-3, 3e-3)) == pytest.approx(6e-3)
+
+
+def test_offset_ignores_points_outside_the_window():
+    vcp = np.concatenate(([0.2], VCP, [0.9]))
+    offset = np.concatenate(([50e-3], ramp(2e-3, -1e-3), [-50e-3]))
+    assert pump.buffer_offset(vcp, offset) == pytest.approx(2e-3)
+
+
+@pytest.mark.parametrize("vcp, offset", [
+    (VCP[:-1], ramp(1e-3, 1e-3)[:-1]),                 # window not covered
+    (VCP, ramp(1e-3, 1e-3)[1:]),                       # lengths differ
+    (VCP, np.where(VCP == 0.5, np.nan, 1e-3)),         # garbled
+    (VCP, None),                                       # missing
+])
+def test_bad_offsets_fail(vcp, offset):
+    with pytest.raises(ValueError):
+        pump.buffer_offset(vcp, offset)
+
+
+# ----------------------------------------------------------------------------
 # DAC codes
 # ----------------------------------------------------------------------------
 
