@@ -8,7 +8,7 @@ CORNER    ?= tt
 export PYTHONPATH := $(CURDIR)/$(PYLIB):$(CURDIR)
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: setup test signoff lock cycles settle pump swap blocks clean
+.PHONY: setup test signoff lock cycles settle pump zero-skew swap blocks clean
 
 # ---- set-up
 setup: $(PYLIB)/.done
@@ -27,6 +27,10 @@ signoff: setup
 # ---- single benches while designing
 lock cycles settle pump: setup
 	signoff sim signoff/pll.toml $@ --corner $(CORNER)
+
+# ---- pump charge at zero skew over the control window, one corner
+zero-skew: setup
+	$(PYTHON) benches/zero_skew.py --corner $(CORNER) --dir $(BUILD)/zero_skew
 
 # ---- behavioural loop, then one block at a time in transistors
 swap: setup

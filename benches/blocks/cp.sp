@@ -79,6 +79,11 @@ CHOLD hold_cap 0 1n
 VHT   holdt 0 0.55
 RBLD  hold_cap holdt 1G
 
+* The folded buffer's inner nodes are preset, because the operating point can
+* otherwise stop on a singular matrix.
+.nodeset v(xcp.left)=0.27 v(xcp.amp)=0.45 v(xcp.vpc)=0.38 v(xcp.fap)=0.9 v(xcp.fop)=0.9 v(xcp.fan)=0.13 v(xcp.fon)=0.14 v(xcp.vbn)=0.27 v(xcp.vcn)=0.4 v(xcp.dummy)=0.55
+.nodeset v(xcpt.left)=0.27 v(xcpt.amp)=0.45 v(xcpt.vpc)=0.38 v(xcpt.fap)=0.9 v(xcpt.fop)=0.9 v(xcpt.fan)=0.13 v(xcpt.fon)=0.14 v(xcpt.vbn)=0.27 v(xcpt.vcn)=0.4 v(xcpt.dummy)=0.55
+
 .csparam vddc = {vdd}
 
 .control
