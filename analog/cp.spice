@@ -47,7 +47,7 @@ XMSDD  dummy DNB   sink  VSS sg13_lv_nmos w=8u    l=0.13u ng=1 m=1
 * triode at the window's ends (0.85 V at slow, 0.25 V at fast).
 XMNA   fap   dummy tailn VSS sg13_lv_nmos w=8u    l=2u    ng=1 m=1
 XMNO   fop   VCP   tailn VSS sg13_lv_nmos w=8u    l=2u    ng=1 m=1
-XMNT   tailn vbn   VSS   VSS sg13_lv_nmos w=8u    l=2u    ng=1 m=4  ; 18 uA
+XMNT   tailn vbn   VSS   VSS sg13_lv_nmos w=8u    l=2u    ng=1 m=4  ; 17 uA
 XMPA   fan   dummy tailp VDD sg13_lv_pmos w=16u   l=2u    ng=1 m=2
 XMPO   fon   VCP   tailp VDD sg13_lv_pmos w=16u   l=2u    ng=1 m=2
 XMPT   tailp VBP   VDD   VDD sg13_lv_pmos w=8u    l=2u    ng=1 m=16 ; 18 uA
@@ -64,13 +64,13 @@ XMKO   fon   left  VSS   VSS sg13_lv_nmos w=4u    l=1u    ng=1 m=2
 
 * PMOS cascode bias
 XMQP   vpc   vpc   VDD   VDD sg13_lv_pmos w=2u    l=4u    ng=1 m=1  ; puts fap and fop about 0.25 V below VDD
-XMQN   vpc   vbn   VSS   VSS sg13_lv_nmos w=8u    l=2u    ng=1 m=1  ; 4.5 uA
+XMQN   vpc   vbn   VSS   VSS sg13_lv_nmos w=8u    l=2u    ng=1 m=1  ; 4.4 uA
 
 * dummy buffer output stage
 * The 3 kohm nulling resistor moves the Miller zero out of the right half
 * plane. Without it the loop had under 20 degrees of margin at tt.
 XMCS   dummy amp   VDD   VDD sg13_lv_pmos w=24u   l=0.5u  ng=1 m=1
-XMCL   sinkc vbn   VSS   VSS sg13_lv_nmos w=8u    l=2u    ng=1 m=16 ; 72 uA
+XMCL   sinkc vbn   VSS   VSS sg13_lv_nmos w=8u    l=2u    ng=1 m=16 ; 70 uA
 XMCLC  dummy vcn   sinkc VSS sg13_lv_nmos w=16u   l=0.5u  ng=1 m=16
 XRZ    amp   ccn   VSS       rppd         w=1u    l=12u   b=0  m=1  ; 3.1 kohm
 XCC    ccn   dummy       cap_cmim     w=28u   l=28u   m=1   ; Miller, 1.2 pF

@@ -142,11 +142,12 @@ def figures(run_dir):
     out["buffer_offset_mv"] = pump.buffer_offset(vcp_off, offset) * 1e3
 
     # DAC at each VCP
-    reversals, dnl, low, high, lsb = 0, 0.0, [], [], []
+    reversals, dnl, low, high, lsb, sweeps = 0, 0.0, [], [], [], []
     for vcp in CODE_VCP:
         codes, currents = read(run_dir, f"codes_{round(vcp * 1000)}")
         if len(codes) != pump.CODES or abs(codes[0]) > 1e-9 or abs(codes[-1] - 15) > 1e-9:
             raise BenchError(f"the code sweep at {vcp} V does not run over codes 0 to 15")
+        sweeps.append(currents)
         reversals += pump.dac_reversals(currents)
         dnl = max(dnl, abs(pump.dac_dnl_lsb(currents)))
         code_low, code_high, code_lsb = pump.dac_range_pct(currents)
@@ -154,6 +155,8 @@ def figures(run_dir):
         high.append(code_high)
         lsb.append(code_lsb)
         out[f"dac_lsb_ua_{round(vcp * 1000)}"] = pump.dac_lsb(currents) * 1e6
+    out["code_dev_pct"] = pump.code_deviation_pct(*sweeps)
+    out["current_dev_pct"] = max(out["current_dev_pct"], abs(out["code_dev_pct"]))
     out["dac_reversals"] = reversals
     out["dac_dnl_lsb"] = dnl
     out["dac_code0_pct"] = max(low)

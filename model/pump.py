@@ -76,6 +76,17 @@ def _codes(currents, name):
     return currents
 
 
+def code_deviation_pct(low, middle, high, name="codes"):
+    """Largest deviation of any code's current at VCP 0.25 or 0.85 V from the
+    same code at 0.55 V, signed, in percent."""
+    low, middle, high = (_codes(values, f"{name} at {where}")
+                         for values, where in ((low, "0.25 V"), (middle, "0.55 V"), (high, "0.85 V")))
+    if np.any(middle <= 0):
+        raise ValueError(f"{name} at 0.55 V holds a current that is not positive")
+    deviation = 100 * (np.concatenate((low, high)) / np.tile(middle, 2) - 1)
+    return float(deviation[np.argmax(np.abs(deviation))])
+
+
 def dac_steps(currents, name="codes"):
     """Current step into each code from the one below, codes 1 to 15."""
     return np.diff(_codes(currents, name))

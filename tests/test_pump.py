@@ -127,6 +127,24 @@ def test_dnl_picks_the_larger_step_error_in_both_orders():
     assert abs(pump.dac_dnl_lsb(codes(errors={3: 0.3, 8: -0.1}))) == pytest.approx(0.3, rel=0.02)
 
 
+def test_code_deviation_picks_the_larger_end_in_both_orders():
+    middle = codes()
+    low, high = middle * 1.01, middle * 0.98
+    high[15] = middle[15] * 0.97
+    assert pump.code_deviation_pct(low, middle, high) == pytest.approx(-3.0)
+    assert pump.code_deviation_pct(high, middle, low) == pytest.approx(-3.0)
+    assert pump.code_deviation_pct(middle * 1.02, middle, middle) == pytest.approx(2.0)
+
+
+def test_bad_code_deviation_inputs_fail():
+    with pytest.raises(ValueError):
+        pump.code_deviation_pct(codes()[:15], codes(), codes())
+    with pytest.raises(ValueError):
+        pump.code_deviation_pct(codes(), -codes(), codes())
+    with pytest.raises(ValueError):
+        pump.code_deviation_pct(codes(), codes(), None)
+
+
 def test_reversal_is_counted():
     # a midscale drop of 1.4 LSB makes code 8 fall below code 7
     currents = codes(errors={8: -1.4, 9: -1.4, 10: -1.4, 11: -1.4,

@@ -18,7 +18,7 @@ capacitor left a right-half-plane zero near 90 MHz.
 ## 3 Fix
 
 The summing mirror was cut to 2 x 4/1 um a side. A 3.1 kohm rppd resistor is placed in series
-with the Miller capacitor, which grew to 1.2 pF. The output sink doubled to 72 uA.
+with the Miller capacitor, which grew to 1.2 pF. The output sink doubled to 70 uA.
 
 ## 4 Results
 
