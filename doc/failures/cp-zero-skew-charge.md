@@ -43,9 +43,11 @@ bench for the DN current flatness at slow (limit 3 %). The net charge is for bot
 | 2   | Cascode 4 units, vcn diode 1.5/2 um, DN switches 12 um        | -4.83       | -3.70       | +0.34       | -2.81 %           |
 | 3   | Switches below separate cascodes (source switching)           | -14.33      | -14.21      | -13.01      | -5.63 %           |
 | 4   | Switches of the first pump (UP 4.5 um, DN 3 um)               | +0.67       | +2.87       | +3.67       | -3.92 %           |
+| 5   | Cascodes drawn as two fingers with a shared drain             | -4.16       | +1.43       | +6.09       | -1.85 %           |
 
 A smaller sink node flattens the DN charge (attempt 2 moves by 5.2 fC instead of 9.1 fC) but
 adds 4 to 6 fC of DN charge, which the DAC cannot take back. Source switching makes the DN
 charge flat with VCP but charges the floating cascode source from VCP each cycle, and costs
-flatness. Narrow switches halve the slope and miss the flatness limit at slow. No attempt
+flatness. Narrow switches halve the slope and miss the flatness limit at slow. Shared drains trim
+the slope by only 0.7 fC, because the cascode's own gate overlap stays on the node. No attempt
 was taken into the pump, and the zero-skew budget stays open.
