@@ -48,6 +48,6 @@ bench for the DN current flatness at slow (limit 3 %). The net charge is for bot
 A smaller sink node flattens the DN charge (attempt 2 moves by 5.2 fC instead of 9.1 fC) but
 adds 4 to 6 fC of DN charge, which the DAC cannot take back. Source switching makes the DN
 charge flat with VCP but charges the floating cascode source from VCP each cycle, and costs
-flatness. Narrow switches halve the slope and miss the flatness limit at slow. Shared drains trim
-the slope by only 0.7 fC, because the cascode's own gate overlap stays on the node. No attempt
+flatness. Narrow switches halve the slope and miss the flatness limit at slow. Shared drains leave
+the DN slope nearly as it was (8.2 fC against 8.6 fC across the window). No attempt
 was taken into the pump, and the zero-skew budget stays open.
