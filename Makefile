@@ -8,7 +8,7 @@ CORNER    ?= tt
 export PYTHONPATH := $(CURDIR)/$(PYLIB):$(CURDIR)
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: setup test signoff lock cycles settle swap blocks logic tuning-cases clean
+.PHONY: setup test signoff lock cycles settle swap blocks logic tuning-cases pump zero-skew clean
 
 # ---- set-up
 setup: $(PYLIB)/.done
@@ -25,7 +25,7 @@ signoff: setup
 	signoff run signoff/pll.toml -j 8
 
 # ---- single benches while designing
-lock cycles settle: setup
+lock cycles settle pump: setup
 	signoff sim signoff/pll.toml $@ --corner $(CORNER)
 
 # ---- logic bench, pll_ctrl in Icarus around the loop model
@@ -35,6 +35,10 @@ logic: setup
 # ---- tuning curves of the logic bench, one tuning.py run a corner
 tuning-cases: setup
 	$(PYTHON) tools/tuning_cases.py --dir $(BUILD)/tuning
+
+# ---- pump charge at zero skew over the control window, one corner
+zero-skew: setup
+	$(PYTHON) benches/zero_skew.py --corner $(CORNER) --dir $(BUILD)/zero_skew
 
 # ---- behavioural loop, then one block at a time in transistors
 swap: setup
