@@ -147,3 +147,62 @@ def response(filt, icp, kvco, phase_error, offset, times, ratio=RATIO, f_ref=F_R
     matrix = state_matrix(filt, icp, kvco, ratio, f_ref)
     start = np.array([phase_error, -offset, -offset, -offset])
     return np.array([(linalg.expm(matrix * t) @ start)[0] for t in np.asarray(times, dtype=float)])
+
+
+# ----------------------------------------------------------------------------
+# Closed loop
+# ----------------------------------------------------------------------------
+
+def closed_loop(freqs, filt, icp, kvco, ratio=RATIO, f_ref=F_REF):
+    """T/(1+T), the output phase over N times the reference phase."""
+    gain = open_loop(freqs, filt, icp, kvco, ratio, f_ref)
+    return gain / (1 + gain)
+
+
+def closed_loop_bandwidth(filt, icp, kvco, ratio=RATIO, f_ref=F_REF, points=2000):
+    """Highest frequency (Hz) at which |T/(1+T)| falls through -3 dB."""
+    for name, value in (("icp", icp), ("kvco", kvco)):
+        if not (math.isfinite(value) and value > 0):
+            raise ValueError(f"{name} {value!r} is not a positive number")
+    level = 1 / math.sqrt(2)
+
+    def excess(log_f):
+        return abs(closed_loop([math.exp(log_f)], filt, icp, kvco, ratio, f_ref)[0]) - level
+
+    grid = np.linspace(math.log(1e3), math.log(f_ref / 2), points)
+    above = np.flatnonzero([excess(value) > 0 for value in grid])
+    if above.size == 0 or above[0] != 0 or above[-1] == grid.size - 1:
+        raise ValueError("the closed-loop gain does not fall through -3 dB below half the reference")
+    last = above[-1]
+    return math.exp(optimize.brentq(excess, grid[last], grid[last + 1], xtol=1e-9))
+
+
+# ----------------------------------------------------------------------------
+# Reference spur
+# ----------------------------------------------------------------------------
+
+def spur_dbc(times, current, filt, kvco, f_ref=F_REF):
+    """Sideband at f_ref from the pump current of one locked cycle.
+
+    `times` spans exactly one reference period. The peak amplitude of the
+    current's Fourier term at f_ref passes through Z21 to VCTRL and
+    modulates the oscillator, giving 20 log10(Kvco |V1| / 2 f_ref)."""
+    times = np.asarray(times, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if times.ndim != 1 or times.size < 16 or current.shape != times.shape:
+        raise ValueError("need at least 16 samples of time and current of one shape")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(current))):
+        raise ValueError("pump current holds a non-finite value")
+    if np.any(np.diff(times) <= 0):
+        raise ValueError("time is not strictly increasing")
+    span = times[-1] - times[0]
+    if abs(span * f_ref - 1) > 1e-3:
+        raise ValueError(f"the record spans {span * f_ref:.4f} reference periods, not one")
+    if not (math.isfinite(kvco) and kvco > 0):
+        raise ValueError(f"kvco {kvco!r} is not a positive number")
+    phasor = current * np.exp(-2j * math.pi * f_ref * (times - times[0]))
+    term = 2 * f_ref * np.sum(0.5 * (phasor[1:] + phasor[:-1]) * np.diff(times))
+    if term == 0:
+        raise ValueError("the pump current has no component at the reference frequency")
+    _, z21 = impedances(filt, [f_ref])
+    return 20 * math.log10(kvco * abs(term * z21[0]) / (2 * f_ref))

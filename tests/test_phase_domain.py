@@ -111,3 +111,85 @@ def test_offset_near_charge_estimate():
 def test_offset_bad_error():
     with pytest.raises(ValueError):
         phase_domain.slow_mode_offset(FILTER, ICP, KVCO, math.inf)
+
+
+# ----------------------------------------------------------------------------
+# Closed-loop bandwidth
+# ----------------------------------------------------------------------------
+
+def test_closed_loop_bandwidth_of_second_order_loop():
+    # R1 and C1 alone, no sampling delay: s^2 + 2 zeta wn s + wn^2
+    bare = phase_domain.Filter(r1=11e3, c1=40e-12, c2=1e-21, r2=1e-6, c3=1e-21)
+    gain = ICP * KVCO / phase_domain.RATIO
+    natural = math.sqrt(gain / bare.c1)
+    zeta = gain * bare.r1 / (2 * natural)
+    term = 1 + 2 * zeta**2
+    omega = natural * math.sqrt(term + math.sqrt(term**2 + 1))
+    bandwidth = phase_domain.closed_loop_bandwidth(bare, ICP, KVCO, f_ref=1e15)
+    assert bandwidth == pytest.approx(omega / (2 * math.pi), rel=1e-4)
+
+
+def test_closed_loop_bandwidth_above_unity_gain():
+    unity, _ = phase_domain.margins(FILTER, ICP, KVCO)
+    closed = phase_domain.closed_loop_bandwidth(FILTER, ICP, KVCO)
+    assert 1.2 * unity < closed < 2.5 * unity
+    assert phase_domain.closed_loop_bandwidth(FILTER, 2 * ICP, KVCO) > 1.5 * closed
+
+
+def test_closed_loop_bandwidth_bad_gain():
+    with pytest.raises(ValueError):
+        phase_domain.closed_loop_bandwidth(FILTER, 0.0, KVCO)
+
+
+# ----------------------------------------------------------------------------
+# Reference spur
+# ----------------------------------------------------------------------------
+
+def _pulse_cycle(pulses, points=20001):
+    """One reference cycle of rectangular current pulses (start, width, amps)."""
+    times = np.linspace(0, 1 / phase_domain.F_REF, points)
+    current = np.zeros(points)
+    for start, width, amps in pulses:
+        current[(times >= start) & (times < start + width)] += amps
+    return times, current
+
+
+def _expected_dbc(amplitude):
+    _, z21 = phase_domain.impedances(FILTER, [phase_domain.F_REF])
+    return 20 * math.log10(KVCO * amplitude * abs(z21[0]) / (2 * phase_domain.F_REF))
+
+
+def test_spur_of_single_pulse():
+    # Fourier term of a pulse of I for w: (2 I / pi) sin(pi f w)
+    amps, width = 10e-6, 100e-12
+    times, current = _pulse_cycle([(0.0, width, amps)])
+    amplitude = 2 * amps / math.pi * math.sin(math.pi * phase_domain.F_REF * width)
+    assert phase_domain.spur_dbc(times, current, FILTER, KVCO) == pytest.approx(
+        _expected_dbc(amplitude), abs=0.1)
+
+
+def test_spur_doubles_with_current():
+    times, current = _pulse_cycle([(1e-9, 150e-12, 5e-6)])
+    single = phase_domain.spur_dbc(times, current, FILTER, KVCO)
+    double = phase_domain.spur_dbc(times, 2 * current, FILTER, KVCO)
+    assert double - single == pytest.approx(20 * math.log10(2), abs=0.01)
+
+
+@pytest.mark.parametrize("first, second", [(1.10, 1.0), (1.0, 1.10)], ids=["up_strong", "dn_strong"])
+def test_spur_of_mismatch_in_both_orders(first, second):
+    # UP then DN of unequal size: the spur follows the difference, whatever its sign
+    width = 150e-12
+    times, current = _pulse_cycle([(1e-9, width, first * ICP), (1e-9, width, -second * ICP)])
+    amplitude = 2 * abs(first - second) * ICP / math.pi * math.sin(math.pi * phase_domain.F_REF * width)
+    assert phase_domain.spur_dbc(times, current, FILTER, KVCO) == pytest.approx(
+        _expected_dbc(amplitude), abs=0.1)
+
+
+def test_spur_refuses_other_span_and_silence():
+    times, current = _pulse_cycle([(0.0, 100e-12, 1e-6)])
+    with pytest.raises(ValueError, match="periods"):
+        phase_domain.spur_dbc(times[: times.size // 2], current[: times.size // 2], FILTER, KVCO)
+    with pytest.raises(ValueError):
+        phase_domain.spur_dbc(times, np.zeros(times.size), FILTER, KVCO)
+    with pytest.raises(ValueError):
+        phase_domain.spur_dbc(times, np.full(times.size, np.nan), FILTER, KVCO)
