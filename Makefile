@@ -8,7 +8,7 @@ CORNER    ?= tt
 export PYTHONPATH := $(CURDIR)/$(PYLIB):$(CURDIR)
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: setup test signoff lock cycles settle swap blocks clean
+.PHONY: setup test signoff lock cycles settle model model-sweep plots swap blocks clean
 
 # ---- set-up
 setup: $(PYLIB)/.done
@@ -25,8 +25,17 @@ signoff: setup
 	signoff run signoff/pll.toml -j 8
 
 # ---- single benches while designing
-lock cycles settle: setup
+lock cycles settle model: setup
 	signoff sim signoff/pll.toml $@ --corner $(CORNER)
+
+# ---- loop model at every oscillator point of every corner, recorded
+model-sweep: setup
+	$(PYTHON) benches/model_sweep.py --dir $(BUILD)/model-sweep --out doc/model_sweep.txt
+
+# ---- phase noise plot from a model run at tt
+plots: setup
+	$(PYTHON) benches/model.py --corner tt --dir $(BUILD)/model/tt
+	$(PYTHON) tools/plots.py --run $(BUILD)/model/tt --out doc/plots/phase_noise.png
 
 # ---- behavioural loop, then one block at a time in transistors
 swap: setup

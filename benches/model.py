@@ -1,0 +1,572 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# model.py  Blocks measured at the corner, then the loop model
+# ----------------------------------------------------------------------------
+"""Measures every block at one corner and runs the phase-domain model on
+the figures. Run by signoff (bench model) or alone:
+    python3 benches/model.py --corner tt --dir build/model/tt
+"""
+import argparse
+import math
+import os
+import pathlib
+import re
+import sys
+import time
+
+import numpy as np
+
+# This script shares its name with the model package, so the package is
+# imported from the project root before the benches folder joins the path.
+HERE = pathlib.Path(__file__).resolve().parent
+sys.path[:] = [entry for entry in sys.path if pathlib.Path(entry or ".").resolve() != HERE]
+sys.path.insert(0, str(HERE.parent))
+from model import blocks, measure, noise, phase_domain, search  # noqa: E402
+sys.path.append(str(HERE))
+import loop     # noqa: E402
+import ngspice  # noqa: E402
+import solver   # noqa: E402
+
+DECKS = HERE / "model"
+
+TUNING_VOLTAGES = (0.25, 0.45, 0.65, 0.85)
+KVCO_SPAN       = 0.025
+
+BIAS_NOMINAL    = 20e-6
+BIAS_SPREAD     = 0.20
+BIAS_SETTLE     = 0.05
+BIAS_START      = 640e-9
+BIAS_RISES      = (50e-9, 1100e-9)
+BIAS_RAMP_END   = 1e-6
+
+WINDOW_BUDGET   = (0.35e-9, 0.65e-9)
+WINDOW_STEPS    = 3
+REFOK_FALL      = 25e-9
+ARBITER_SKEW    = 10e-12
+ARBITER_STEPS   = 5
+
+KICKS           = 24
+KICK_GAP        = 13        # oscillator cycles from one kick to the next
+KICK_CHARGE     = 10e-15
+KICK_WIDTH      = 4e-12
+KICK_START      = 12e-9
+ISF_STEPS       = 200       # time steps an oscillator cycle
+NOISE_POINTS    = 16
+
+OFFSETS         = (1e5, 1e6, 1e7)
+
+CELLS = ["bias", "pfd", "cp", "dac", "lpf", "vco", "coil", "cml_div2", "sarb", "lockwin",
+         "wcomp", "outbuf"]
+
+
+class BlockFailure(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+def deck_text(name, **values):
+    text = (DECKS / f"{name}.sp").read_text()
+    values.setdefault("DRIVER", loop.FIXTURES / "driver.spice")
+    for key, value in values.items():
+        text = text.replace(f"@{key}@", str(value))
+    left = re.findall(r"@[A-Z]+@", text)
+    if left:
+        raise BlockFailure(f"deck {name} has no value for {', '.join(sorted(set(left)))}")
+    return text
+
+
+def run_deck(run_dir, name, log_name=None, **values):
+    return ngspice.run(deck_text(name, **values), run_dir, log_name or name)
+
+
+def single_vector(run_dir, name):
+    scale, (values,) = measure.read_wrdata(pathlib.Path(run_dir) / name, 1)
+    return scale, values
+
+
+# ----------------------------------------------------------------------------
+# Bias
+# ----------------------------------------------------------------------------
+
+def bias_block(run_dir):
+    run_deck(run_dir, "bias")
+    time_axis, currents = measure.read_wrdata(pathlib.Path(run_dir) / "bias.dat", 16)
+    stepped, ramped = currents[:8], currents[8:]
+
+    # EN steps at full supply, then a supply ramp
+    start, finals = blocks.worst_settle(time_axis, stepped, BIAS_RISES[0], (900e-9, 1000e-9),
+                                        BIAS_SETTLE)
+    restart, again = blocks.worst_settle(time_axis, stepped, BIAS_RISES[1], (1700e-9, 1800e-9),
+                                         BIAS_SETTLE)
+    ramp_start, ramp = blocks.worst_settle(time_axis, ramped, BIAS_RAMP_END, (1700e-9, 1800e-9),
+                                           BIAS_SETTLE)
+    finals = finals + again + ramp
+    for name, value in (("bias_start_ns", start), ("bias_restart_ns", restart),
+                        ("bias_ramp_start_ns", ramp_start)):
+        if math.isfinite(value):
+            print(f"{name} = {value * 1e9:.1f}")
+    print(f"bias_min_ua = {min(finals) * 1e6:.2f}")
+    print(f"bias_max_ua = {max(finals) * 1e6:.2f}")
+
+    problems = []
+    for label, value in (("after EN rose", start), ("after EN rose again", restart),
+                         ("after the supply ramp", ramp_start)):
+        if not value <= BIAS_START:
+            problems.append(f"an output is not within 5 % of its final value "
+                            f"{BIAS_START * 1e9:.0f} ns {label}")
+    low, high = BIAS_NOMINAL * (1 - BIAS_SPREAD), BIAS_NOMINAL * (1 + BIAS_SPREAD)
+    if not low <= min(finals) <= max(finals) <= high:
+        problems.append(f"outputs {min(finals) * 1e6:.2f} to {max(finals) * 1e6:.2f} uA "
+                        f"leave 20 uA +-20 %")
+    if problems:
+        raise BlockFailure("bias: " + "; ".join(problems))
+
+
+# ----------------------------------------------------------------------------
+# Window comparator, lock window, arbiter
+# ----------------------------------------------------------------------------
+
+def comparator_trips(run_dir):
+    found = ngspice.figures(run_deck(run_dir, "wcomp"))
+    names = ("whi_set_mv", "whi_clear_mv", "wlo_set_mv", "wlo_clear_mv")
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BlockFailure(f"wcomp: no trip found for {', '.join(missing)}")
+    for name in names:
+        print(f"{name} = {found[name]:.1f}")
+    return found["wlo_set_mv"] * 1e-3, found["whi_set_mv"] * 1e-3
+
+
+def lockwin_run(run_dir, skew=0.0, ref_stop=1.0, ref_period=loop.T_REF, stop=22e-9, step=5e-12):
+    run_deck(run_dir, "lockwin", SKEW=f"{skew:.4e}", REFSTOP=f"{ref_stop:.4e}",
+             REFPER=f"{ref_period:.5e}", TSTOP=f"{stop:.4e}", STEP=f"{step:.2e}")
+    return measure.read_wrdata(pathlib.Path(run_dir) / "lockwin.dat", 3)
+
+
+def inwin_at(run_dir, skew, vdd):
+    time_axis, (_, inwin, _) = lockwin_run(run_dir, skew=skew)
+    return float(np.interp(20.8e-9, time_axis, inwin)) > vdd / 2
+
+
+def window_edge(run_dir, sign, vdd):
+    """Skew (s) at which INWIN falls, REF leading (sign +1) or lagging (-1)."""
+    inner, outer = WINDOW_BUDGET
+    if not inwin_at(run_dir, sign * inner, vdd):
+        raise BlockFailure(f"lockwin: INWIN is low at {sign * inner * 1e9:+.2f} ns, "
+                           f"inside the 0.35 to 0.65 ns budget")
+    if inwin_at(run_dir, sign * outer, vdd):
+        raise BlockFailure(f"lockwin: INWIN is high at {sign * outer * 1e9:+.2f} ns, "
+                           f"outside the 0.35 to 0.65 ns budget")
+    for _ in range(WINDOW_STEPS):
+        middle = 0.5 * (inner + outer)
+        if inwin_at(run_dir, sign * middle, vdd):
+            inner = middle
+        else:
+            outer = middle
+    return 0.5 * (inner + outer)
+
+
+def lock_window(run_dir, vdd):
+    lead = window_edge(run_dir, 1, vdd)
+    lag = window_edge(run_dir, -1, vdd)
+    print(f"window_lead_ns = {lead * 1e9:.3f}")
+    print(f"window_lag_ns = {lag * 1e9:.3f}")
+
+    # REF stopped after its third edge
+    time_axis, (ref, _, refok) = lockwin_run(run_dir, ref_stop=20e-9, stop=60e-9, step=10e-12)
+    last_ref = measure.edges(time_axis, ref, vdd / 2, "rise")[-1]
+    if np.interp(last_ref, time_axis, refok) < vdd / 2:
+        raise BlockFailure("lockwin: REFOK is low while REF runs")
+    falls = measure.edges(time_axis, refok, vdd / 2, "fall") if np.min(refok) < vdd / 2 else []
+    falls = [edge for edge in falls if edge > last_ref]
+    if not falls:
+        raise BlockFailure("lockwin: REFOK never fell after REF stopped")
+    print(f"refok_fall_ns = {(falls[0] - last_ref) * 1e9:.2f}")
+    if falls[0] - last_ref > REFOK_FALL:
+        raise BlockFailure(f"lockwin: REFOK fell {(falls[0] - last_ref) * 1e9:.1f} ns after "
+                           f"the last REF edge, over {REFOK_FALL * 1e9:.0f} ns")
+
+    # REF 10 % slow for 30 cycles
+    time_axis, (_, _, refok) = lockwin_run(run_dir, ref_period=1.1 * loop.T_REF, stop=230e-9,
+                                     step=10e-12)
+    held = (time_axis > 5e-9) & (time_axis < 225e-9)
+    lowest = float(np.min(refok[held]))
+    print(f"refok_slow_ref_min_v = {lowest:.3f}")
+    if lowest < vdd / 2:
+        raise BlockFailure("lockwin: REFOK fell with REF 10 % slow")
+    return min(lead, lag)
+
+
+def arbiter_decision(run_dir, skew):
+    found = ngspice.figures(run_deck(run_dir, "sarb", SKEW=f"{skew:.4e}",
+                                     PRESET="1m" if skew >= 0 else "-1m"))
+    if "arb_level" not in found:
+        raise BlockFailure("sarb: no decision printed")
+    return found["arb_level"] > 0.5
+
+
+def arbiter_offset(run_dir):
+    """Skew (UP ahead of DN) at which ARB changes, by bisection."""
+    low, high = -ARBITER_SKEW, ARBITER_SKEW
+    if arbiter_decision(run_dir, low) or not arbiter_decision(run_dir, high):
+        raise BlockFailure("sarb: the decision does not follow the first edge at 10 ps")
+    for _ in range(ARBITER_STEPS):
+        middle = 0.5 * (low + high)
+        if arbiter_decision(run_dir, middle):
+            high = middle
+        else:
+            low = middle
+    offset = 0.5 * (low + high)
+    print(f"arbiter_offset_ps = {offset * 1e12:.2f}")
+    return offset
+
+
+# ----------------------------------------------------------------------------
+# Pump, DAC and PFD
+# ----------------------------------------------------------------------------
+
+def pump_block(run_dir, vctrl):
+    run_deck(run_dir, "pump", VCTRL=f"{vctrl:.4f}")
+    voltages, up = single_vector(run_dir, "pump_up.dat")
+    _, down = single_vector(run_dir, "pump_dn.dat")
+    _, codes = single_vector(run_dir, "pump_code.dat")
+    freqs, spectrum = single_vector(run_dir, "pump_noise.dat")
+    if codes.size != 16 or voltages.size < 5:
+        raise BlockFailure(f"pump: {codes.size} codes and {voltages.size} voltages read")
+
+    icp = float(np.interp(vctrl, voltages, down))
+    up8 = float(np.interp(vctrl, voltages, up))
+    steps = np.diff(codes)
+    lsb = (codes[-1] - codes[0]) / 15
+    if not (icp > 0 and up8 > 0 and np.all(steps > 0)):
+        raise BlockFailure("pump: a current is not positive or the DAC is not monotonic")
+    for index, voltage in enumerate(voltages):
+        print(f"iup_ua_{voltage * 1e3:.0f}mv = {up[index] * 1e6:.2f}")
+        print(f"idn_ua_{voltage * 1e3:.0f}mv = {down[index] * 1e6:.2f}")
+    print(f"icp_ua = {icp * 1e6:.2f}")
+    print(f"iup_code8_ua = {up8 * 1e6:.2f}")
+    print(f"mismatch_pct = {(up8 / icp - 1) * 100:.2f}")
+    print(f"dac_lsb_ua = {lsb * 1e6:.3f}")
+    print(f"dac_dnl_lsb = {np.max(np.abs(steps / lsb - 1)):.3f}")
+    print(f"pump_noise_pa_rthz_1mhz = {np.interp(1e6, freqs, spectrum) * 1e12:.2f}")
+    return {"icp": icp, "up": up8, "lsb": lsb, "mismatch": up8 / icp - 1,
+            "up_curve": (voltages, up), "down_curve": (voltages, down),
+            "noise": (freqs, spectrum ** 2)}
+
+
+def pump_cycle(run_dir, vctrl, vdd):
+    """Reset pulse and the pump current of one cycle at zero skew, code 8."""
+    run_deck(run_dir, "cycle", VCTRL=f"{vctrl:.4f}")
+    time_axis, (ref, up, down, current) = measure.read_wrdata(
+        pathlib.Path(run_dir) / "cycle.dat", 4)
+    ref_edges = measure.edges(time_axis, ref, vdd / 2, "rise")
+    if ref_edges.size < 4:
+        raise BlockFailure(f"cycle: {ref_edges.size} REF edges, at least 4 needed")
+    edge = ref_edges[-2]
+
+    def first_after(values, direction):
+        found = measure.edges(time_axis, values, vdd / 2, direction)
+        found = found[(found > edge - 0.5e-9) & (found < edge + 2e-9)]
+        if found.size == 0:
+            raise BlockFailure(f"cycle: no {direction} of UP or DN near the REF edge")
+        return found[0]
+
+    up_rise, up_fall = first_after(up, "rise"), first_after(up, "fall")
+    down_rise, down_fall = first_after(down, "rise"), first_after(down, "fall")
+    reset_pulse = blocks.reset_pulse(up_rise, up_fall, down_rise, down_fall)
+    if reset_pulse > 1e-9:
+        raise BlockFailure(f"cycle: reset pulse of {reset_pulse * 1e12:.0f} ps")
+    print(f"reset_pulse_ps = {reset_pulse * 1e12:.1f}")
+
+    start = edge - 1e-9
+    grid = np.linspace(start, start + loop.T_REF, 6001)
+    cycle = np.interp(grid, time_axis, current)
+    charge = float(np.sum(0.5 * (cycle[1:] + cycle[:-1]) * np.diff(grid)))
+    print(f"zero_skew_charge_fc = {charge * 1e15:.3f}")
+    return reset_pulse, grid, cycle
+
+
+# ----------------------------------------------------------------------------
+# Oscillator
+# ----------------------------------------------------------------------------
+
+def tuning_curves(run_dir):
+    return np.array([[loop.tuning_point(run_dir, band, voltage) for voltage in TUNING_VOLTAGES]
+                     for band in range(search.BANDS)])
+
+
+def oscillator_body(band, vctrl, source_ohm=5e3):
+    """The loaded oscillator of loop.tuning_deck, without its control block."""
+    text = loop.tuning_deck(band, vctrl, source_ohm=source_ohm)
+    return text.split("\n.control")[0]
+
+
+def isf_run(run_dir, band, vctrl, frequency, vdd):
+    """Charge kicks into TP, one every KICK_GAP cycles, stepping through
+    the cycle; returns the ISF, the bias points of one clean cycle and the
+    mean current into the VCTRL pin."""
+    period = 1 / frequency
+    kicks = np.array([KICK_START + index * KICK_GAP * period + index / KICKS * period
+                      for index in range(KICKS)])
+    peak = 2 * KICK_CHARGE / KICK_WIDTH
+    points = ["0 0"]
+    for kick in kicks:
+        points.append(f"{kick - KICK_WIDTH / 2:.6e} 0 {kick:.6e} {peak:.6e} "
+                      f"{kick + KICK_WIDTH / 2:.6e} 0")
+    stop = kicks[-1] + (KICK_GAP + 1) * period
+    step = period / ISF_STEPS
+    lines = [oscillator_body(band, vctrl),
+             f"Ikick 0 tp pwl({' '.join(points)})",
+             ".control", *solver.control_lines(stop, step),
+             "wrdata isf.dat v(tp) v(tn) v(ct) i(vtune)", ".endc", ".end", ""]
+    ngspice.run("\n".join(lines), run_dir, "isf")
+    time_axis, (tp, tn, ct, tune) = measure.read_wrdata(pathlib.Path(run_dir) / "isf.dat", 4)
+    crossings = measure.edges(time_axis, tp - tn, 0.0, "rise")
+    phases, sensitivity = noise.isf_from_kicks(crossings, kicks, KICK_CHARGE)
+
+    # bias points of the last clean cycle before the first kick
+    clean = crossings[crossings < kicks[0]]
+    if clean.size < 3:
+        raise BlockFailure("oscillator: fewer than three cycles before the first kick")
+    cycle_start, cycle_stop = clean[-2], clean[-1]
+    samples = cycle_start + np.arange(NOISE_POINTS) / NOISE_POINTS * (cycle_stop - cycle_start)
+    bias = [(float(np.interp(t, time_axis, tp)), float(np.interp(t, time_axis, tn)),
+             float(np.interp(t, time_axis, ct))) for t in samples]
+
+    # pin current over whole cycles after start-up
+    settled = crossings[crossings > KICK_START]
+    window = (time_axis >= settled[0]) & (time_axis <= settled[-1])
+    pin = -float(np.trapezoid(tune[window], time_axis[window]) / (settled[-1] - settled[0]))
+    return phases, sensitivity, bias, pin
+
+
+def quiet_coil(run_dir):
+    """The coil cell from the run's netlist with noiseless resistors."""
+    text = (pathlib.Path(run_dir) / "cells.spice").read_text()
+    match = re.search(r"^\.subckt\s+coil\s.*?^\.ends\b[^\n]*", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not match:
+        raise BlockFailure("the netlist holds no coil cell")
+    lines = []
+    for line in match.group(0).splitlines():
+        if re.match(r"^\s*r", line, re.IGNORECASE):
+            line = line.split(";")[0].rstrip() + " noisy=0"
+        lines.append(line)
+    lines[0] = re.sub(r"\bcoil\b", "coil_quiet", lines[0], count=1, flags=re.IGNORECASE)
+    return "\n".join(lines)
+
+
+def oscillator_noise(run_dir, band, vctrl, bias, frequency):
+    """Noise currents into TP and CT, both held at each bias point, by .noise.
+
+    The coil's own noise leaves TP and enters TN at once, so its low
+    frequency part moves no phase. The coil in the oscillator is therefore
+    made noiseless, and a lone coil with both ends held gives its current
+    noise at the carrier. Returns the frequencies, the TP and CT densities
+    (one row a bias point) and the coil's density at the carrier."""
+    body = oscillator_body(band, vctrl)
+    body = "\n".join(line for line in body.splitlines() if not line.lower().startswith(".ic"))
+    body = body.replace("Xcoil tp tn ct 0 coil", "Xcoil tp tn ct 0 coil_quiet")
+    if "coil_quiet" not in body:
+        raise BlockFailure("the oscillator deck has no coil line to replace")
+    tp, tn, ct = bias[0]
+    lines = [body, quiet_coil(run_dir),
+             f"Vhp tp 0 dc {tp:.5f} ac 1", f"Vhn tn 0 dc {tn:.5f}", f"Vhc ct 0 dc {ct:.5f}",
+             "Hsense sense 0 Vhp 1", "Htail tail 0 Vhc 1",
+             "Xlone cp cn cct 0 coil", "Vcp cp 0 dc 0 ac 1", "Vcn cn 0 dc 0",
+             "Rct cct 0 1g noisy=0", "Hlone lone 0 Vcp 1",
+             ".control"]
+    for index, (tp, tn, ct) in enumerate(bias):
+        lines += [f"alter vhp dc = {tp:.5f}", f"alter vhn dc = {tn:.5f}", f"alter vhc dc = {ct:.5f}"]
+        for output, name in (("sense", "tpnoise"), ("tail", "ctnoise")):
+            lines += [f"noise v({output}) vhp dec 10 1k 1g", "setplot previous",
+                      f"wrdata {name}{index}.dat onoise_spectrum"]
+    lines += [f"noise v(lone) vcp lin 3 {0.99 * frequency:.6e} {1.01 * frequency:.6e}",
+              "setplot previous", "wrdata coilnoise.dat onoise_spectrum", ".endc", ".end", ""]
+    ngspice.run("\n".join(lines), run_dir, "oscnoise")
+
+    spectra = {"tpnoise": [], "ctnoise": []}
+    for index in range(len(bias)):
+        for name in spectra:
+            freqs, spectrum = single_vector(run_dir, f"{name}{index}.dat")
+            spectra[name].append(spectrum ** 2)
+    _, coil = single_vector(run_dir, "coilnoise.dat")
+    if coil.size != 3:
+        raise BlockFailure(f"coil noise has {coil.size} points, 3 expected")
+    return freqs, np.array(spectra["tpnoise"]), np.array(spectra["ctnoise"]), float(coil[1] ** 2)
+
+
+# ----------------------------------------------------------------------------
+# Filter noise
+# ----------------------------------------------------------------------------
+
+def filter_noise(run_dir, vctrl, load):
+    """Noise at VCTRL with the pump open, the oscillator's load on VCTRL."""
+    text = "\n".join([
+        "* loop filter noise", ".include header.spice", ".include cells.spice",
+        "Xlpf 0 vcp vctrl lpf", f"Cload vctrl 0 {load:.4e}",
+        "Idrv 0 vcp dc 0 ac 1",
+        f"Vbias bias 0 {vctrl:.4f}", "Rhold vcp bias 1G noisy=0",
+        ".control", "noise v(vctrl) idrv dec 10 1k 100meg", "setplot previous",
+        "wrdata filternoise.dat onoise_spectrum", ".endc", ".end", ""])
+    ngspice.run(text, run_dir, "filternoise")
+    freqs, spectrum = single_vector(run_dir, "filternoise.dat")
+    return freqs, spectrum ** 2
+
+
+# ----------------------------------------------------------------------------
+# Lock and trim times from the time-domain model
+# ----------------------------------------------------------------------------
+
+def lock_and_trim(figures, started):
+    print(f"wall_s = {time.time() - started:.0f}")
+    try:
+        from model import time_domain
+    except ImportError as err:
+        raise BlockFailure(f"lock_us and trim_us: the time-domain model "
+                           f"(model/time_domain.py) is not in the project ({err})") from None
+    params = time_domain.LoopParameters(**figures)
+    lock_s, trim_s = time_domain.lock_and_trim_times(params, seed=1)
+    for name, value in (("lock", lock_s), ("trim", trim_s)):
+        if value is None or not (math.isfinite(value) and value > 0):
+            raise BlockFailure(f"the time-domain model gives no {name} time ({value!r})")
+    print(f"lock_us = {lock_s * 1e6:.3f}")
+    print(f"trim_us = {trim_s * 1e6:.3f}")
+
+
+# ----------------------------------------------------------------------------
+# Model
+# ----------------------------------------------------------------------------
+
+def loop_figures(loaded, bare, icp, kvco):
+    bandwidth, margin = phase_domain.margins(loaded, icp, kvco)
+    closed = phase_domain.closed_loop_bandwidth(loaded, icp, kvco)
+    bare_bandwidth, bare_margin = phase_domain.margins(bare, icp, kvco)
+    print(f"pm_deg = {margin:.2f}")
+    print(f"bw_mhz = {bandwidth / 1e6:.3f}")
+    print(f"bw3db_mhz = {closed / 1e6:.3f}")
+    print(f"pm_unloaded_deg = {bare_margin:.2f}")
+    print(f"bw_unloaded_mhz = {bare_bandwidth / 1e6:.3f}")
+
+
+def phase_noise(run_dir, loaded, icp, kvco, reset_pulse, frequency, pump, vctrl_noise,
+                osc_phases, osc_sensitivity, osc_noise):
+    freqs = np.geomspace(1e4, 1e8, 161)
+    pump_psd = noise.interpolate_psd(freqs, *pump)
+    vctrl_psd = noise.interpolate_psd(freqs, *vctrl_noise)
+
+    # free-running oscillator from its ISF and the noise at the bias points
+    noise_freqs, tp_spectra, ct_spectra, coil = osc_noise
+    points = 2 * math.pi * np.arange(NOISE_POINTS) / NOISE_POINTS
+    sensitivity = noise.periodic_interp(points, osc_phases, osc_sensitivity)
+    opposite = np.roll(sensitivity, -NOISE_POINTS // 2)
+
+    def on_grid(spectra):
+        return np.array([noise.interpolate_psd(freqs, noise_freqs, row) for row in spectra])
+
+    # Each tank node carries its own pair device's noise. The tail's noise
+    # reaches both nodes in phase, and the coil's in opposition.
+    pair = noise.oscillator_phase(freqs, sensitivity, on_grid(tp_spectra), tp_spectra[:, -1])
+    tail = noise.oscillator_phase(freqs, 0.5 * (sensitivity + opposite), on_grid(ct_spectra),
+                                  ct_spectra[:, -1], nodes=1)
+    coil_rows = np.full((NOISE_POINTS, freqs.size), coil)
+    winding = noise.oscillator_phase(freqs, sensitivity - opposite, coil_rows,
+                                     np.full(NOISE_POINTS, coil), nodes=1)
+    free = pair + tail + winding
+    for name, values in (("pair", pair), ("tail", tail), ("coil", winding)):
+        print(f"free_{name}_1m_dbc = {10 * math.log10(np.interp(1e6, freqs, values) / 2):.1f}")
+
+    sources = noise.output_phase_noise(freqs, loaded, icp, kvco, reset_pulse, pump_psd,
+                                       vctrl_psd, free)
+    total = sum(sources.values())
+
+    def dbc(values):
+        return 10 * np.log10(values / 2)
+
+    columns = [freqs, dbc(total)] + [dbc(sources[name]) for name in sources] + [dbc(free)]
+    np.savetxt(pathlib.Path(run_dir) / "phase_noise.csv", np.column_stack(columns), delimiter=",",
+               header="offset_hz,total_dbc,reference_dbc,pump_dbc,filter_dbc,oscillator_dbc,"
+                      "free_oscillator_dbc", comments="", fmt="%.6g")
+    for offset in OFFSETS:
+        label = f"{offset / 1e6:g}m".replace(".", "p") if offset >= 1e6 else f"{offset / 1e3:g}k"
+        print(f"pn_{label}_dbc = {np.interp(math.log(offset), np.log(freqs), dbc(total)):.1f}")
+    print(f"free_oscillator_1m_dbc = {np.interp(math.log(1e6), np.log(freqs), dbc(free)):.1f}")
+    for name, values in sources.items():
+        print(f"jitter_{name}_ps = {noise.jitter(freqs, values, frequency) * 1e12:.4f}")
+    print("jitter: an estimate from device noise (.noise at the bias points) and the stated "
+          "reference of -135 dBc/Hz at 10 kHz, -150 at 100 kHz and -155 from 1 MHz; "
+          "the dividers and the buffer are not in it")
+    print(f"jitter_ps = {noise.jitter(freqs, total, frequency) * 1e12:.4f}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "build/model"))
+    args = parser.parse_args()
+    started = time.time()
+    run_dir = ngspice.prepare(args.dir, args.corner, CELLS)
+    vdd, _ = ngspice.corner_vdd_temp(args.corner)
+    print(f"solver: {solver.describe()}")
+
+    # blocks that the model cannot carry
+    bias_block(run_dir)
+    window = lock_window(run_dir, vdd)
+    wlo_trip, whi_trip = comparator_trips(run_dir)
+    offset = arbiter_offset(run_dir)
+
+    # band and lock point on the loaded oscillator
+    curves = tuning_curves(run_dir)
+    result = search.band_search(TUNING_VOLTAGES, curves, wlo_trip=wlo_trip, whi_trip=whi_trip)
+    if result.search_failed:
+        raise BlockFailure(f"the band search failed, bands visited {result.visited}")
+    vctrl = result.lock_voltage
+    below = loop.tuning_point(run_dir, result.band, vctrl - KVCO_SPAN)
+    above = loop.tuning_point(run_dir, result.band, vctrl + KVCO_SPAN)
+    kvco = (above - below) / (2 * KVCO_SPAN)
+    frequency = 0.5 * (above + below)
+    load = loop.varactor_load(run_dir, result.band, vctrl)
+    print(f"band = {result.band}")
+    print(f"lock_vctrl_v = {vctrl:.4f}")
+    print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
+    print(f"vctrl_load_ff = {load * 1e15:.0f}")
+
+    # pump, DAC, PFD and filter
+    pump = pump_block(run_dir, vctrl)
+    reset_pulse, cycle_times, cycle_current = pump_cycle(run_dir, vctrl, vdd)
+    filt = loop.fitted_filter(run_dir)
+    loaded = filt.loaded(load)
+    print(f"filter_fit: R1 {filt.r1 / 1e3:.2f} kohm, C1 {filt.c1 * 1e12:.2f} pF, "
+          f"C2 {filt.c2 * 1e12:.3f} pF, R2 {filt.r2 / 1e3:.2f} kohm, C3 {filt.c3 * 1e12:.3f} pF")
+    print(f"spur_zero_skew_code8_dbc = "
+          f"{phase_domain.spur_dbc(cycle_times, cycle_current, loaded, kvco):.1f}")
+
+    # oscillator noise
+    phases, sensitivity, bias, leak = isf_run(run_dir, result.band, vctrl, frequency, vdd)
+    print(f"isf_kicks = {phases.size}")
+    print(f"isf_rms_rad_per_fc = {math.sqrt(np.mean(sensitivity ** 2)) * 1e-15:.5f}")
+    print(f"isf_mean_rad_per_fc = {np.mean(sensitivity) * 1e-15:.6f}")
+    print(f"vctrl_leak_na = {leak * 1e9:.2f}")
+    osc_noise = oscillator_noise(run_dir, result.band, vctrl, bias, frequency)
+    vctrl_noise = filter_noise(run_dir, vctrl, load)
+
+    # loop model
+    loop_figures(loaded, filt, pump["icp"], kvco)
+    phase_noise(run_dir, loaded, pump["icp"], kvco, reset_pulse, frequency, pump["noise"],
+                vctrl_noise, phases, sensitivity, osc_noise)
+    lock_and_trim(dict(
+        voltages=np.array(TUNING_VOLTAGES), frequencies=curves, icp=pump["icp"],
+        dac_lsb=pump["lsb"], reset_pulse=reset_pulse, filt=filt, load=load,
+        wlo_trip=wlo_trip, whi_trip=whi_trip, window=window, arbiter_offset=offset,
+        mismatch=pump["mismatch"], leak=leak), started)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BlockFailure, loop.BenchError, ngspice.SimulationError, ValueError) as err:
+        print(f"model: {err}", file=sys.stderr)
+        sys.exit(1)
