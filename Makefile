@@ -8,7 +8,7 @@ CORNER    ?= tt
 export PYTHONPATH := $(CURDIR)/$(PYLIB):$(CURDIR)
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: setup test signoff lock cycles settle model model-sweep plots swap blocks logic tuning-cases clean
+.PHONY: setup test signoff lock cycles settle model model-sweep noise-plot swap blocks logic tuning-cases clean
 
 # ---- set-up
 setup: $(PYLIB)/.done
@@ -38,11 +38,11 @@ tuning-cases: setup
 
 # ---- loop model at every oscillator point of every corner, recorded
 model-sweep: setup
-	$(PYTHON) benches/model_sweep.py --dir $(BUILD)/model-sweep --out doc/model_sweep.txt
+	$(PYTHON) benches/model_sweep.py --dir $(BUILD)/model-sweep
 
-# ---- phase noise plot from a model run at tt
-plots: setup
-	$(PYTHON) benches/model.py --corner tt --dir $(BUILD)/model/tt
+# ---- phase noise by source from a model run at tt
+noise-plot: setup
+	$(PYTHON) benches/model_bench.py --corner tt --dir $(BUILD)/model/tt
 	$(PYTHON) tools/plots.py --run $(BUILD)/model/tt --out doc/plots/phase_noise.png
 
 # ---- behavioural loop, then one block at a time in transistors

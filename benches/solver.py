@@ -38,3 +38,15 @@ def control_lines(tstop, max_step=TANK_STEP):
 def describe(max_step=TANK_STEP):
     return (f"method {METHOD}, xtrtol {XTRTOL}, step and maximum step "
             f"{max_step * 1e12:.4f} ps")
+
+
+# ---- block decks of the model bench
+# The ISF run takes 100 steps an oscillator cycle, because a charge kick
+# moves the edges by well under a fiftieth of the cycle.
+BIAS_STEP       = 0.5e-9
+RAMP_STEP       = 1e-9
+WINDOW_STEP     = 5e-12
+LOSS_STEP       = 20e-12
+CYCLE_STEP      = 2e-12
+ARBITER_STEP    = 0.5e-12
+ISF_STEP        = 1 / (F_VCO * 100)

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import math
+from pathlib import Path
 
 import numpy as np
 
@@ -33,6 +34,43 @@ def _spectrum(values, freqs, name):
     if array.shape != freqs.shape or not np.all(np.isfinite(array)) or np.any(array < 0):
         raise ValueError(f"{name} must hold one finite, non-negative value a frequency")
     return array
+
+
+# ----------------------------------------------------------------------------
+# .noise output
+# ----------------------------------------------------------------------------
+
+def read_spectrum(path, least=8):
+    """Frequencies and density (unit/rtHz) from `wrdata FILE onoise_spectrum`.
+
+    A missing file, a non-numeric row, a column count other than two, too few
+    rows, frequencies that do not rise or a negative or non-finite density
+    raise ValueError."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise ValueError(f"{path}: cannot read the noise output ({error.strerror})") from None
+    rows = []
+    for number, line in enumerate(lines, start=1):
+        if not line.strip():
+            continue
+        try:
+            row = [float(field) for field in line.split()]
+        except ValueError:
+            raise ValueError(f"{path}:{number}: not a numeric row: {line.strip()!r}") from None
+        if len(row) != 2:
+            raise ValueError(f"{path}:{number}: {len(row)} columns, a noise output has 2")
+        rows.append(row)
+    if len(rows) < least:
+        raise ValueError(f"{path}: {len(rows)} noise points, at least {least} needed")
+    data = np.array(rows)
+    freqs, density = data[:, 0], data[:, 1]
+    if not (np.all(np.isfinite(data)) and np.all(freqs > 0)) or np.any(np.diff(freqs) <= 0):
+        raise ValueError(f"{path}: frequencies are not positive and rising")
+    if np.any(density < 0):
+        raise ValueError(f"{path}: a noise density is negative")
+    return freqs, density
 
 
 # ----------------------------------------------------------------------------
@@ -109,6 +147,32 @@ def isf_from_kicks(crossings, kick_times, charge, skip=KICK_SKIP, fit=KICK_FIT):
         phases.append(2 * math.pi * ((kick - before[-1]) / period % 1.0))
         sensitivities.append(step / charge)
     return np.array(phases), np.array(sensitivities)
+
+
+def drift_free_crossings(kicked, reference):
+    """Crossings of a kicked copy with the drift of an unkicked twin removed.
+
+    Both copies start together, so crossing k of one matches crossing k of
+    the other. Each kicked crossing keeps its offset from the twin's crossing
+    and moves onto a uniform grid at the twin's mean period."""
+    kicked = np.asarray(kicked, dtype=float)
+    reference = np.asarray(reference, dtype=float)
+    count = min(kicked.size, reference.size)
+    if kicked.ndim != 1 or reference.ndim != 1 or count < 3:
+        raise ValueError("need at least three crossings of each copy")
+    if abs(kicked.size - reference.size) > 1:
+        raise ValueError(f"{kicked.size} crossings against {reference.size}: the copies "
+                         f"do not run together")
+    kicked, reference = kicked[:count], reference[:count]
+    if not (np.all(np.isfinite(kicked)) and np.all(np.isfinite(reference))) \
+            or np.any(np.diff(reference) <= 0):
+        raise ValueError("crossings must be finite and strictly increasing")
+    period = (reference[-1] - reference[0]) / (count - 1)
+    offsets = kicked - reference
+    if np.max(np.abs(offsets)) > period / 4:
+        raise ValueError(f"the copies drift apart by {np.max(np.abs(offsets)) / period:.2f} "
+                         f"of a cycle")
+    return reference[0] + period * np.arange(count) + offsets
 
 
 def periodic_interp(phases, known_phases, known_values):

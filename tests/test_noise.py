@@ -194,3 +194,54 @@ def test_jitter_of_one_over_f_squared():
 def test_jitter_refuses_short_spectrum():
     with pytest.raises(ValueError, match="span"):
         noise.jitter(FREQS[FREQS < 1e7], np.ones(np.sum(FREQS < 1e7)), 4.8e9)
+
+
+# ----------------------------------------------------------------------------
+# .noise output and kicked twins
+# ----------------------------------------------------------------------------
+
+def _write(path, rows):
+    path.write_text("".join(f" {row}\n" for row in rows))
+    return path
+
+
+def test_read_spectrum(tmp_path):
+    rows = [f"{f:.6e} {1e-11 * (1 + k):.6e}" for k, f in enumerate(np.geomspace(1e3, 1e8, 9))]
+    freqs, density = noise.read_spectrum(_write(tmp_path / "good.dat", rows))
+    assert freqs[0] == pytest.approx(1e3) and density[-1] == pytest.approx(9e-11)
+
+
+@pytest.mark.parametrize("rows, message", [
+    (["1e3 1e-11", "1e4 nan?"] + [f"{1e5 * k} 1e-11" for k in range(1, 9)], "not a numeric"),
+    ([f"{1e3 * k} 1e-11 0" for k in range(1, 10)], "columns"),
+    (["1e3 1e-11", "1e4 1e-11"], "noise points"),
+    ([f"{1e3 * (10 - k)} 1e-11" for k in range(9)], "rising"),
+    ([f"{1e3 * (1 + k)} -1e-11" for k in range(9)], "negative"),
+], ids=["text", "columns", "short", "falling", "negative"])
+def test_read_spectrum_refuses_garbled(tmp_path, rows, message):
+    with pytest.raises(ValueError, match=message):
+        noise.read_spectrum(_write(tmp_path / "bad.dat", rows))
+
+
+def test_read_spectrum_refuses_missing(tmp_path):
+    with pytest.raises(ValueError, match="cannot read"):
+        noise.read_spectrum(tmp_path / "none.dat")
+
+
+def test_twin_removes_common_drift():
+    # both copies slow down together; the kicked one jumps 1 ps early at edge 10
+    count = np.arange(40)
+    reference = 1e-9 + count * PERIOD * (1 + 1e-4 * count)
+    kicked = reference - np.where(count >= 10, 1e-12, 0.0)
+    found = noise.drift_free_crossings(kicked, reference)
+    steps = np.diff(found)
+    assert steps[9] == pytest.approx(steps[0] - 1e-12, abs=1e-16)
+    assert np.delete(steps, 9) == pytest.approx(np.full(38, steps[0]), abs=1e-16)
+
+
+def test_twin_refuses_copies_apart():
+    reference = np.arange(20) * PERIOD
+    with pytest.raises(ValueError, match="drift apart"):
+        noise.drift_free_crossings(reference + 0.3 * PERIOD, reference)
+    with pytest.raises(ValueError, match="run together"):
+        noise.drift_free_crossings(reference[:15], reference)

@@ -62,7 +62,7 @@ def main():
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7, loc="lower left")
     figure.text(0.01, 0.005, f"Made by tools/plots.py from {run.name}/phase_noise.csv of "
-                f"benches/model.py, commit {commit}. Shaded: jitter band 10 kHz to 40 MHz.",
+                f"benches/model_bench.py, commit {commit}. Shaded: jitter band 10 kHz to 40 MHz.",
                 fontsize=6)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     out = pathlib.Path(args.out)

@@ -5,7 +5,7 @@ bias start-up from an EN step and from a supply ramp
 .include header.spice
 .include cells.spice
 .include @DRIVER@
-.option method=trap
+@OPTION@
 
 * receiving diode loads
 .subckt load PIN VDD
@@ -60,7 +60,8 @@ XLR7 R7 LR7 load
 XLR8 R8 LR8 load
 
 .control
-tran 0.5n 1800n 0 0.5n
+set num_threads=1
+@TRAN@
 wrdata bias.dat i(vm1) i(vm2) i(vm3) i(vm4) i(vm5) i(vm6) i(vm7) i(vm8) i(vr1) i(vr2) i(vr3) i(vr4) i(vr5) i(vr6) i(vr7) i(vr8)
 .endc
 .end

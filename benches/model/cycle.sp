@@ -5,7 +5,7 @@ pump current of one cycle at zero skew for the model bench
 .include header.spice
 .include cells.spice
 .include @DRIVER@
-.option method=trap
+@OPTION@
 
 VDDA vdda 0 {vdd}
 VDDL vddl 0 {vdd}
@@ -47,7 +47,8 @@ VHOLD hold 0 @VCTRL@
 VSNS  vcp hold 0
 
 .control
-tran 2p 28n 0 2p
+set num_threads=1
+@TRAN@
 wrdata cycle.dat v(ref) v(up) v(dn) i(vsns)
 .endc
 .end

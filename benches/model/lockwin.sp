@@ -5,7 +5,7 @@ lock window and reference loss for the model bench
 .include header.spice
 .include cells.spice
 .include @DRIVER@
-.option method=trap
+@OPTION@
 
 VDD  vdd  0 {vdd}
 VDDL vddl 0 {vdd}
@@ -31,7 +31,8 @@ CIN   inwin 0 5f
 COK   refok 0 5f
 
 .control
-tran @STEP@ @TSTOP@ 0 @STEP@
+set num_threads=1
+@TRAN@
 wrdata lockwin.dat v(ref) v(inwin) v(refok)
 .endc
 .end

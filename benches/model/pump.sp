@@ -4,7 +4,6 @@ pump currents, DAC steps and noise for the model bench
 * ----------------------------------------------------------------------------
 .include header.spice
 .include cells.spice
-.option method=trap
 
 * receiving diode loads
 .subckt load PIN VDD
@@ -56,6 +55,7 @@ RSNS  vcp  hold 1 noisy=0
 .csparam vddc = {vdd}
 
 .control
+set num_threads=1
 * UP at code 8, then DN, over the window
 alter vup dc = vddc
 alter vupb dc = 0

@@ -5,7 +5,7 @@ arbiter decision at one skew for the model bench
 .include header.spice
 .include cells.spice
 .include @DRIVER@
-.option method=trap
+@OPTION@
 
 VDRV vdrv 0 {vdd}
 VDUT vdut 0 {vdd}
@@ -30,7 +30,8 @@ CARB arb 0 10f
 IPRE arb 0 pulse(0 @PRESET@ 0.2n 10p 10p 0.2n 100n)
 
 .control
-tran 0.5p 5.0137n 0 0.5p
+set num_threads=1
+@TRAN@
 let last = length(time) - 1
 let arb_level = v(arb)[last]/v(vdut)[last]
 print arb_level

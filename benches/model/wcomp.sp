@@ -4,7 +4,7 @@ window comparator trips for the model bench
 * ----------------------------------------------------------------------------
 .include header.spice
 .include cells.spice
-.option method=trap
+@OPTION@
 
 * receiving diode loads
 .subckt load PIN VDD
@@ -39,7 +39,8 @@ XSH WHI VDDC 0 sink
 XSL WLO VDDC 0 sink
 
 .control
-tran 1n 16.5u 0 1n
+set num_threads=1
+@TRAN@
 let half = v(VDDC)[0]/2
 meas tran whi_set  find v(VCTRL) when v(WHI)=$&half rise=1
 meas tran whi_clear find v(VCTRL) when v(WHI)=$&half fall=1

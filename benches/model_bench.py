@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# model.py  Blocks measured at the corner, then the loop model
+# model_bench.py  Blocks measured at the corner, then the loop model
 # ----------------------------------------------------------------------------
-"""Measures every block at one corner and runs the phase-domain model on
-the figures. Run by signoff (bench model) or alone:
-    python3 benches/model.py --corner tt --dir build/model/tt
+"""Blocks measured at one corner, then the phase-domain model.
+
+    python3 benches/model_bench.py --corner tt --dir build/model/tt
 """
 import argparse
 import math
@@ -16,21 +16,26 @@ import time
 
 import numpy as np
 
-# This script shares its name with the model package, so the package is
-# imported from the project root before the benches folder joins the path.
-HERE = pathlib.Path(__file__).resolve().parent
-sys.path[:] = [entry for entry in sys.path if pathlib.Path(entry or ".").resolve() != HERE]
-sys.path.insert(0, str(HERE.parent))
-from model import blocks, measure, noise, phase_domain, search  # noqa: E402
-sys.path.append(str(HERE))
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
 import loop     # noqa: E402
 import ngspice  # noqa: E402
 import solver   # noqa: E402
+from model import blocks, measure, noise, phase_domain, search  # noqa: E402
 
-DECKS = HERE / "model"
+DECKS = ROOT / "benches" / "model"
 
 TUNING_VOLTAGES = (0.25, 0.45, 0.65, 0.85)
 KVCO_SPAN       = 0.025
+TUNE_OHM        = 100
+TUNE_START      = 14e-9
+TUNE_HOLD       = 5e-9
+TUNE_WINDOW     = 1.5e-9
+TUNE_RAMP       = 50e-12
+LOCK_STEP_AT    = 15e-9
+LOCK_STOP       = 30e-9
 
 BIAS_NOMINAL    = 20e-6
 BIAS_SPREAD     = 0.20
@@ -45,12 +50,13 @@ REFOK_FALL      = 25e-9
 ARBITER_SKEW    = 10e-12
 ARBITER_STEPS   = 5
 
-KICKS           = 24
-KICK_GAP        = 13        # oscillator cycles from one kick to the next
+KICKS           = 20
+KICK_GAP        = 9         # oscillator cycles from one kick to the next
+KICK_SKIP       = 3
+KICK_FIT        = 4
 KICK_CHARGE     = 10e-15
 KICK_WIDTH      = 4e-12
-KICK_START      = 12e-9
-ISF_STEPS       = 200       # time steps an oscillator cycle
+KICK_START      = 4e-9
 NOISE_POINTS    = 16
 
 OFFSETS         = (1e5, 1e6, 1e7)
@@ -63,13 +69,34 @@ class BlockFailure(RuntimeError):
     pass
 
 
+class Report:
+    """Figures and notes, printed together once every block has passed."""
+
+    def __init__(self):
+        self.lines = []
+
+    def figure(self, name, value, digits=3):
+        if not math.isfinite(value):
+            raise BlockFailure(f"{name} is {value!r}, not a number")
+        self.lines.append(f"{name} = {value:.{digits}f}")
+
+    def note(self, text):
+        self.lines.append(text)
+
+
+REPORT = Report()
+
+
 # ----------------------------------------------------------------------------
 # Decks
 # ----------------------------------------------------------------------------
 
-def deck_text(name, **values):
+def deck_text(name, transient=None, **values):
     text = (DECKS / f"{name}.sp").read_text()
     values.setdefault("DRIVER", loop.FIXTURES / "driver.spice")
+    values["OPTION"] = solver.option_line()
+    if transient:
+        values["TRAN"] = "\n".join(solver.control_lines(*transient))
     for key, value in values.items():
         text = text.replace(f"@{key}@", str(value))
     left = re.findall(r"@[A-Z]+@", text)
@@ -78,8 +105,8 @@ def deck_text(name, **values):
     return text
 
 
-def run_deck(run_dir, name, log_name=None, **values):
-    return ngspice.run(deck_text(name, **values), run_dir, log_name or name)
+def run_deck(run_dir, name, transient=None, **values):
+    return ngspice.run(deck_text(name, transient, **values), run_dir, name)
 
 
 def single_vector(run_dir, name):
@@ -87,12 +114,24 @@ def single_vector(run_dir, name):
     return scale, values
 
 
+def spectrum(run_dir, name):
+    return noise.read_spectrum(pathlib.Path(run_dir) / name)
+
+
+def corner_files():
+    """The header and netlist that signoff names must exist."""
+    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        path = os.environ.get(variable)
+        if path is not None and not pathlib.Path(path).is_file():
+            raise BlockFailure(f"{variable} names {path}, which does not exist")
+
+
 # ----------------------------------------------------------------------------
 # Bias
 # ----------------------------------------------------------------------------
 
 def bias_block(run_dir):
-    run_deck(run_dir, "bias")
+    run_deck(run_dir, "bias", (1800e-9, solver.BIAS_STEP))
     time_axis, currents = measure.read_wrdata(pathlib.Path(run_dir) / "bias.dat", 16)
     stepped, ramped = currents[:8], currents[8:]
 
@@ -104,12 +143,6 @@ def bias_block(run_dir):
     ramp_start, ramp = blocks.worst_settle(time_axis, ramped, BIAS_RAMP_END, (1700e-9, 1800e-9),
                                            BIAS_SETTLE)
     finals = finals + again + ramp
-    for name, value in (("bias_start_ns", start), ("bias_restart_ns", restart),
-                        ("bias_ramp_start_ns", ramp_start)):
-        if math.isfinite(value):
-            print(f"{name} = {value * 1e9:.1f}")
-    print(f"bias_min_ua = {min(finals) * 1e6:.2f}")
-    print(f"bias_max_ua = {max(finals) * 1e6:.2f}")
 
     problems = []
     for label, value in (("after EN rose", start), ("after EN rose again", restart),
@@ -123,6 +156,11 @@ def bias_block(run_dir):
                         f"leave 20 uA +-20 %")
     if problems:
         raise BlockFailure("bias: " + "; ".join(problems))
+    REPORT.figure("bias_start_ns", start * 1e9, 1)
+    REPORT.figure("bias_restart_ns", restart * 1e9, 1)
+    REPORT.figure("bias_ramp_start_ns", ramp_start * 1e9, 1)
+    REPORT.figure("bias_min_ua", min(finals) * 1e6, 2)
+    REPORT.figure("bias_max_ua", max(finals) * 1e6, 2)
 
 
 # ----------------------------------------------------------------------------
@@ -130,19 +168,20 @@ def bias_block(run_dir):
 # ----------------------------------------------------------------------------
 
 def comparator_trips(run_dir):
-    found = ngspice.figures(run_deck(run_dir, "wcomp"))
+    found = ngspice.figures(run_deck(run_dir, "wcomp", (16.5e-6, solver.RAMP_STEP)))
     names = ("whi_set_mv", "whi_clear_mv", "wlo_set_mv", "wlo_clear_mv")
     missing = [name for name in names if name not in found]
     if missing:
         raise BlockFailure(f"wcomp: no trip found for {', '.join(missing)}")
     for name in names:
-        print(f"{name} = {found[name]:.1f}")
+        REPORT.figure(name, found[name], 1)
     return found["wlo_set_mv"] * 1e-3, found["whi_set_mv"] * 1e-3
 
 
-def lockwin_run(run_dir, skew=0.0, ref_stop=1.0, ref_period=loop.T_REF, stop=22e-9, step=5e-12):
-    run_deck(run_dir, "lockwin", SKEW=f"{skew:.4e}", REFSTOP=f"{ref_stop:.4e}",
-             REFPER=f"{ref_period:.5e}", TSTOP=f"{stop:.4e}", STEP=f"{step:.2e}")
+def lockwin_run(run_dir, skew=0.0, ref_stop=1.0, ref_period=loop.T_REF, stop=22e-9,
+                step=solver.WINDOW_STEP):
+    run_deck(run_dir, "lockwin", (stop, step), SKEW=f"{skew:.4e}", REFSTOP=f"{ref_stop:.4e}",
+             REFPER=f"{ref_period:.5e}")
     return measure.read_wrdata(pathlib.Path(run_dir) / "lockwin.dat", 3)
 
 
@@ -172,11 +211,12 @@ def window_edge(run_dir, sign, vdd):
 def lock_window(run_dir, vdd):
     lead = window_edge(run_dir, 1, vdd)
     lag = window_edge(run_dir, -1, vdd)
-    print(f"window_lead_ns = {lead * 1e9:.3f}")
-    print(f"window_lag_ns = {lag * 1e9:.3f}")
+    REPORT.figure("window_lead_ns", lead * 1e9)
+    REPORT.figure("window_lag_ns", lag * 1e9)
 
     # REF stopped after its third edge
-    time_axis, (ref, _, refok) = lockwin_run(run_dir, ref_stop=20e-9, stop=60e-9, step=10e-12)
+    time_axis, (ref, _, refok) = lockwin_run(run_dir, ref_stop=20e-9, stop=60e-9,
+                                             step=solver.LOSS_STEP)
     last_ref = measure.edges(time_axis, ref, vdd / 2, "rise")[-1]
     if np.interp(last_ref, time_axis, refok) < vdd / 2:
         raise BlockFailure("lockwin: REFOK is low while REF runs")
@@ -184,25 +224,25 @@ def lock_window(run_dir, vdd):
     falls = [edge for edge in falls if edge > last_ref]
     if not falls:
         raise BlockFailure("lockwin: REFOK never fell after REF stopped")
-    print(f"refok_fall_ns = {(falls[0] - last_ref) * 1e9:.2f}")
     if falls[0] - last_ref > REFOK_FALL:
         raise BlockFailure(f"lockwin: REFOK fell {(falls[0] - last_ref) * 1e9:.1f} ns after "
                            f"the last REF edge, over {REFOK_FALL * 1e9:.0f} ns")
+    REPORT.figure("refok_fall_ns", (falls[0] - last_ref) * 1e9, 2)
 
     # REF 10 % slow for 30 cycles
     time_axis, (_, _, refok) = lockwin_run(run_dir, ref_period=1.1 * loop.T_REF, stop=230e-9,
-                                     step=10e-12)
+                                           step=solver.LOSS_STEP)
     held = (time_axis > 5e-9) & (time_axis < 225e-9)
     lowest = float(np.min(refok[held]))
-    print(f"refok_slow_ref_min_v = {lowest:.3f}")
     if lowest < vdd / 2:
         raise BlockFailure("lockwin: REFOK fell with REF 10 % slow")
+    REPORT.figure("refok_slow_ref_min_v", lowest)
     return min(lead, lag)
 
 
 def arbiter_decision(run_dir, skew):
-    found = ngspice.figures(run_deck(run_dir, "sarb", SKEW=f"{skew:.4e}",
-                                     PRESET="1m" if skew >= 0 else "-1m"))
+    found = ngspice.figures(run_deck(run_dir, "sarb", (5.0137e-9, solver.ARBITER_STEP),
+                                     SKEW=f"{skew:.4e}", PRESET="1m" if skew >= 0 else "-1m"))
     if "arb_level" not in found:
         raise BlockFailure("sarb: no decision printed")
     return found["arb_level"] > 0.5
@@ -220,7 +260,7 @@ def arbiter_offset(run_dir):
         else:
             low = middle
     offset = 0.5 * (low + high)
-    print(f"arbiter_offset_ps = {offset * 1e12:.2f}")
+    REPORT.figure("arbiter_offset_ps", offset * 1e12, 2)
     return offset
 
 
@@ -228,12 +268,12 @@ def arbiter_offset(run_dir):
 # Pump, DAC and PFD
 # ----------------------------------------------------------------------------
 
-def pump_block(run_dir, vctrl):
+def pump_block(run_dir, vctrl, report=True):
     run_deck(run_dir, "pump", VCTRL=f"{vctrl:.4f}")
     voltages, up = single_vector(run_dir, "pump_up.dat")
     _, down = single_vector(run_dir, "pump_dn.dat")
     _, codes = single_vector(run_dir, "pump_code.dat")
-    freqs, spectrum = single_vector(run_dir, "pump_noise.dat")
+    freqs, density = spectrum(run_dir, "pump_noise.dat")
     if codes.size != 16 or voltages.size < 5:
         raise BlockFailure(f"pump: {codes.size} codes and {voltages.size} voltages read")
 
@@ -243,29 +283,32 @@ def pump_block(run_dir, vctrl):
     lsb = (codes[-1] - codes[0]) / 15
     if not (icp > 0 and up8 > 0 and np.all(steps > 0)):
         raise BlockFailure("pump: a current is not positive or the DAC is not monotonic")
-    for index, voltage in enumerate(voltages):
-        print(f"iup_ua_{voltage * 1e3:.0f}mv = {up[index] * 1e6:.2f}")
-        print(f"idn_ua_{voltage * 1e3:.0f}mv = {down[index] * 1e6:.2f}")
-    print(f"icp_ua = {icp * 1e6:.2f}")
-    print(f"iup_code8_ua = {up8 * 1e6:.2f}")
-    print(f"mismatch_pct = {(up8 / icp - 1) * 100:.2f}")
-    print(f"dac_lsb_ua = {lsb * 1e6:.3f}")
-    print(f"dac_dnl_lsb = {np.max(np.abs(steps / lsb - 1)):.3f}")
-    print(f"pump_noise_pa_rthz_1mhz = {np.interp(1e6, freqs, spectrum) * 1e12:.2f}")
+    if report:
+        for index, voltage in enumerate(voltages):
+            REPORT.figure(f"iup_ua_{voltage * 1e3:.0f}mv", up[index] * 1e6, 2)
+            REPORT.figure(f"idn_ua_{voltage * 1e3:.0f}mv", down[index] * 1e6, 2)
+        REPORT.figure("icp_ua", icp * 1e6, 2)
+        REPORT.figure("iup_code8_ua", up8 * 1e6, 2)
+        REPORT.figure("mismatch_pct", (up8 / icp - 1) * 100, 2)
+        REPORT.figure("dac_lsb_ua", lsb * 1e6)
+        REPORT.figure("dac_dnl_lsb", np.max(np.abs(steps / lsb - 1)))
+        REPORT.figure("pump_noise_pa_rthz_1mhz", np.interp(1e6, freqs, density) * 1e12, 2)
     return {"icp": icp, "up": up8, "lsb": lsb, "mismatch": up8 / icp - 1,
             "up_curve": (voltages, up), "down_curve": (voltages, down),
-            "noise": (freqs, spectrum ** 2)}
+            "noise": (freqs, density ** 2)}
 
 
 def pump_cycle(run_dir, vctrl, vdd):
     """Reset pulse and the pump current of one cycle at zero skew, code 8."""
-    run_deck(run_dir, "cycle", VCTRL=f"{vctrl:.4f}")
+    run_deck(run_dir, "cycle", (20.2e-9, solver.CYCLE_STEP), VCTRL=f"{vctrl:.4f}")
     time_axis, (ref, up, down, current) = measure.read_wrdata(
         pathlib.Path(run_dir) / "cycle.dat", 4)
     ref_edges = measure.edges(time_axis, ref, vdd / 2, "rise")
-    if ref_edges.size < 4:
-        raise BlockFailure(f"cycle: {ref_edges.size} REF edges, at least 4 needed")
-    edge = ref_edges[-2]
+    if ref_edges.size < 3:
+        raise BlockFailure(f"cycle: {ref_edges.size} REF edges, at least 3 needed")
+    edge = ref_edges[2]
+    if edge - 1e-9 + loop.T_REF > time_axis[-1]:
+        raise BlockFailure("cycle: the run ends inside the measured cycle")
 
     def first_after(values, direction):
         found = measure.edges(time_axis, values, vdd / 2, direction)
@@ -279,13 +322,13 @@ def pump_cycle(run_dir, vctrl, vdd):
     reset_pulse = blocks.reset_pulse(up_rise, up_fall, down_rise, down_fall)
     if reset_pulse > 1e-9:
         raise BlockFailure(f"cycle: reset pulse of {reset_pulse * 1e12:.0f} ps")
-    print(f"reset_pulse_ps = {reset_pulse * 1e12:.1f}")
+    REPORT.figure("reset_pulse_ps", reset_pulse * 1e12, 1)
 
     start = edge - 1e-9
     grid = np.linspace(start, start + loop.T_REF, 6001)
     cycle = np.interp(grid, time_axis, current)
     charge = float(np.sum(0.5 * (cycle[1:] + cycle[:-1]) * np.diff(grid)))
-    print(f"zero_skew_charge_fc = {charge * 1e15:.3f}")
+    REPORT.figure("zero_skew_charge_fc", charge * 1e15)
     return reset_pulse, grid, cycle
 
 
@@ -293,9 +336,94 @@ def pump_cycle(run_dir, vctrl, vdd):
 # Oscillator
 # ----------------------------------------------------------------------------
 
+def oscillator_cell(band):
+    """The loaded oscillator of loop.tuning_deck as a cell driven at its tune
+    pin, so that one deck can hold several copies."""
+    text = loop.tuning_deck(band, 0.5, tune="0", source_ohm=TUNE_OHM)
+    lines = [line for line in text.split("\n.control")[0].splitlines()[1:]
+             if not line.lower().startswith((".include", ".option", ".ic", "vtune"))]
+    return [f".subckt osc_band{band} tune kick", *lines, "Vkick kick tp 0",
+            f".ends osc_band{band}"]
+
+
+def oscillator_run(run_dir, name, band, sources, stop, extra=(), step=solver.TANK_STEP):
+    """Copies of the loaded oscillator, copy k tuned by sources[k]. Returns
+    the time and, for each copy, the tank voltage, the pin current and CT."""
+    lines = [f"* {name}", ".include header.spice", ".include cells.spice",
+             f".include {loop.FIXTURES / 'driver.spice'}", solver.option_line(),
+             *oscillator_cell(band)]
+    vectors = []
+    for index, source in enumerate(sources):
+        lines += [f"Vtune{index} tune{index} 0 {source}",
+                  f"Xosc{index} tune{index} kick{index} osc_band{band}",
+                  f".ic v(xosc{index}.tp)=0.75 v(xosc{index}.tn)=0.65"]
+        vectors += [f"v(xosc{index}.tp)", f"v(xosc{index}.tn)", f"v(tune{index})",
+                    f"v(xosc{index}.vctrl)", f"v(xosc{index}.ct)"]
+    lines += [*extra, ".control", "set num_threads=1", *solver.control_lines(stop, step),
+              f"wrdata {name}.dat " + " ".join(vectors), ".endc", ".end", ""]
+    ngspice.run("\n".join(lines), run_dir, name)
+    time_axis, columns = measure.read_wrdata(pathlib.Path(run_dir) / f"{name}.dat",
+                                             len(vectors))
+    copies = []
+    for index in range(len(sources)):
+        tp, tn, source, node, ct = columns[5 * index:5 * index + 5]
+        copies.append((tp - tn, (source - node) / TUNE_OHM, tp, tn, ct))
+    return time_axis, copies
+
+
+def stepped_tuning(run_dir, band, voltages, hold=TUNE_HOLD, name="tune"):
+    """VCTRL held at each voltage in turn behind TUNE_OHM. Returns the
+    frequency at each voltage, the load between neighbours and the steady
+    current drawn at each voltage."""
+    ends = TUNE_START + hold * np.arange(len(voltages))
+    pairs = [(0.0, voltages[0])]
+    for index, end in enumerate(ends[:-1]):
+        pairs += [(end, voltages[index]), (end + TUNE_RAMP, voltages[index + 1])]
+    source = "pwl(" + " ".join(f"{t:.5e} {v:.5f}" for t, v in pairs) + ")"
+    time_axis, ((tank, current, *_),) = oscillator_run(run_dir, name, band, [source], ends[-1])
+    try:
+        freqs, firsts, lasts = blocks.point_cycles(time_axis, tank, ends, TUNE_WINDOW)
+    except ValueError as err:
+        raise BlockFailure(f"oscillator band {band}: {err}") from None
+    charges, means = blocks.point_charges(time_axis, current, firsts, lasts)
+    loads = blocks.step_loads(voltages, charges, means, lasts)
+    return freqs, loads, means
+
+
 def tuning_curves(run_dir):
-    return np.array([[loop.tuning_point(run_dir, band, voltage) for voltage in TUNING_VOLTAGES]
+    return np.array([stepped_tuning(run_dir, band, TUNING_VOLTAGES)[0]
                      for band in range(search.BANDS)])
+
+
+def lock_point(run_dir, band, vctrl):
+    """Kvco, frequency, VCTRL load and pin current at the lock voltage.
+
+    Two copies start together below the lock voltage and one steps above it,
+    so that the slow settling of the oscillator's coupled varactor bias is
+    common to both and drops out of the differences."""
+    low, high = vctrl - KVCO_SPAN, vctrl + KVCO_SPAN
+    step = (f"pwl(0 {low:.5f} {LOCK_STEP_AT:.5e} {low:.5f} "
+            f"{LOCK_STEP_AT + TUNE_RAMP:.5e} {high:.5f})")
+    time_axis, copies = oscillator_run(run_dir, "lockpoint", band, [f"{low:.5f}", step],
+                                       LOCK_STOP)
+    ends = np.array([LOCK_STEP_AT, LOCK_STOP])
+    results = []
+    for tank, current, *_ in copies:
+        try:
+            freqs, firsts, lasts = blocks.point_cycles(time_axis, tank, ends, TUNE_WINDOW)
+        except ValueError as err:
+            raise BlockFailure(f"oscillator band {band} at {vctrl:.3f} V: {err}") from None
+        charges, means = blocks.point_charges(time_axis, current, firsts, lasts)
+        results.append((freqs[-1], charges[-1] - charges[0], means[-1]))
+    (f_low, q_low, i_low), (f_high, q_high, i_high) = results
+    try:
+        kvco = blocks.tuning_gain((low, high), (f_low, f_high))
+    except ValueError as err:
+        raise BlockFailure(f"oscillator band {band} at {vctrl:.3f} V: {err}") from None
+    load = (q_high - q_low) / (high - low)
+    if not load > 0:
+        raise BlockFailure(f"oscillator band {band}: VCTRL load of {load * 1e15:.0f} fF")
+    return kvco, 0.5 * (f_low + f_high), load, 0.5 * (i_low + i_high)
 
 
 def oscillator_body(band, vctrl, source_ohm=5e3):
@@ -304,10 +432,11 @@ def oscillator_body(band, vctrl, source_ohm=5e3):
     return text.split("\n.control")[0]
 
 
-def isf_run(run_dir, band, vctrl, frequency, vdd):
-    """Charge kicks into TP, one every KICK_GAP cycles, stepping through
-    the cycle; returns the ISF, the bias points of one clean cycle and the
-    mean current into the VCTRL pin."""
+def isf_run(run_dir, band, vctrl, frequency):
+    """Charge kicks into TP of one copy, one every KICK_GAP cycles, stepping
+    through the cycle, beside an unkicked twin whose crossings take out the
+    slow drift of the start. Returns the ISF and the bias points of one clean
+    cycle of the twin."""
     period = 1 / frequency
     kicks = np.array([KICK_START + index * KICK_GAP * period + index / KICKS * period
                       for index in range(KICKS)])
@@ -317,36 +446,33 @@ def isf_run(run_dir, band, vctrl, frequency, vdd):
         points.append(f"{kick - KICK_WIDTH / 2:.6e} 0 {kick:.6e} {peak:.6e} "
                       f"{kick + KICK_WIDTH / 2:.6e} 0")
     stop = kicks[-1] + (KICK_GAP + 1) * period
-    step = period / ISF_STEPS
-    lines = [oscillator_body(band, vctrl),
-             f"Ikick 0 tp pwl({' '.join(points)})",
-             ".control", *solver.control_lines(stop, step),
-             "wrdata isf.dat v(tp) v(tn) v(ct) i(vtune)", ".endc", ".end", ""]
-    ngspice.run("\n".join(lines), run_dir, "isf")
-    time_axis, (tp, tn, ct, tune) = measure.read_wrdata(pathlib.Path(run_dir) / "isf.dat", 4)
-    crossings = measure.edges(time_axis, tp - tn, 0.0, "rise")
-    phases, sensitivity = noise.isf_from_kicks(crossings, kicks, KICK_CHARGE)
+    source = f"{vctrl:.5f}"
+    time_axis, copies = oscillator_run(run_dir, "isf", band, [source, source], stop,
+                                       extra=[f"Ikick 0 kick0 pwl({' '.join(points)})"],
+                                       step=solver.ISF_STEP)
+    kicked = blocks.rising_crossings(time_axis, copies[0][0])
+    reference = blocks.rising_crossings(time_axis, copies[1][0])
+    crossings = noise.drift_free_crossings(kicked, reference)
+    phases, sensitivity = noise.isf_from_kicks(crossings, kicks, KICK_CHARGE, KICK_SKIP,
+                                               KICK_FIT)
 
-    # bias points of the last clean cycle before the first kick
-    clean = crossings[crossings < kicks[0]]
+    # bias points of the twin's last clean cycle before the first kick
+    clean = reference[reference < kicks[0]]
     if clean.size < 3:
         raise BlockFailure("oscillator: fewer than three cycles before the first kick")
+    _, _, tp, tn, ct = copies[1]
     cycle_start, cycle_stop = clean[-2], clean[-1]
     samples = cycle_start + np.arange(NOISE_POINTS) / NOISE_POINTS * (cycle_stop - cycle_start)
     bias = [(float(np.interp(t, time_axis, tp)), float(np.interp(t, time_axis, tn)),
              float(np.interp(t, time_axis, ct))) for t in samples]
-
-    # pin current over whole cycles after start-up
-    settled = crossings[crossings > KICK_START]
-    window = (time_axis >= settled[0]) & (time_axis <= settled[-1])
-    pin = -float(np.trapezoid(tune[window], time_axis[window]) / (settled[-1] - settled[0]))
-    return phases, sensitivity, bias, pin
+    return phases, sensitivity, bias
 
 
 def quiet_coil(run_dir):
     """The coil cell from the run's netlist with noiseless resistors."""
     text = (pathlib.Path(run_dir) / "cells.spice").read_text()
-    match = re.search(r"^\.subckt\s+coil\s.*?^\.ends\b[^\n]*", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    match = re.search(r"^\.subckt\s+coil\s.*?^\.ends\b[^\n]*", text,
+                      re.MULTILINE | re.DOTALL | re.IGNORECASE)
     if not match:
         raise BlockFailure("the netlist holds no coil cell")
     lines = []
@@ -377,7 +503,7 @@ def oscillator_noise(run_dir, band, vctrl, bias, frequency):
              "Hsense sense 0 Vhp 1", "Htail tail 0 Vhc 1",
              "Xlone cp cn cct 0 coil", "Vcp cp 0 dc 0 ac 1", "Vcn cn 0 dc 0",
              "Rct cct 0 1g noisy=0", "Hlone lone 0 Vcp 1",
-             ".control"]
+             ".control", "set num_threads=1"]
     for index, (tp, tn, ct) in enumerate(bias):
         lines += [f"alter vhp dc = {tp:.5f}", f"alter vhn dc = {tn:.5f}", f"alter vhc dc = {ct:.5f}"]
         for output, name in (("sense", "tpnoise"), ("tail", "ctnoise")):
@@ -390,9 +516,9 @@ def oscillator_noise(run_dir, band, vctrl, bias, frequency):
     spectra = {"tpnoise": [], "ctnoise": []}
     for index in range(len(bias)):
         for name in spectra:
-            freqs, spectrum = single_vector(run_dir, f"{name}{index}.dat")
-            spectra[name].append(spectrum ** 2)
-    _, coil = single_vector(run_dir, "coilnoise.dat")
+            freqs, density = spectrum(run_dir, f"{name}{index}.dat")
+            spectra[name].append(density ** 2)
+    _, coil = noise.read_spectrum(pathlib.Path(run_dir) / "coilnoise.dat", least=3)
     if coil.size != 3:
         raise BlockFailure(f"coil noise has {coil.size} points, 3 expected")
     return freqs, np.array(spectra["tpnoise"]), np.array(spectra["ctnoise"]), float(coil[1] ** 2)
@@ -409,46 +535,26 @@ def filter_noise(run_dir, vctrl, load):
         "Xlpf 0 vcp vctrl lpf", f"Cload vctrl 0 {load:.4e}",
         "Idrv 0 vcp dc 0 ac 1",
         f"Vbias bias 0 {vctrl:.4f}", "Rhold vcp bias 1G noisy=0",
-        ".control", "noise v(vctrl) idrv dec 10 1k 100meg", "setplot previous",
-        "wrdata filternoise.dat onoise_spectrum", ".endc", ".end", ""])
+        ".control", "set num_threads=1", "noise v(vctrl) idrv dec 10 1k 100meg",
+        "setplot previous", "wrdata filternoise.dat onoise_spectrum", ".endc", ".end", ""])
     ngspice.run(text, run_dir, "filternoise")
-    freqs, spectrum = single_vector(run_dir, "filternoise.dat")
-    return freqs, spectrum ** 2
+    freqs, density = spectrum(run_dir, "filternoise.dat")
+    return freqs, density ** 2
 
 
 # ----------------------------------------------------------------------------
-# Lock and trim times from the time-domain model
-# ----------------------------------------------------------------------------
-
-def lock_and_trim(figures, started):
-    print(f"wall_s = {time.time() - started:.0f}")
-    try:
-        from model import time_domain
-    except ImportError as err:
-        raise BlockFailure(f"lock_us and trim_us: the time-domain model "
-                           f"(model/time_domain.py) is not in the project ({err})") from None
-    params = time_domain.LoopParameters(**figures)
-    lock_s, trim_s = time_domain.lock_and_trim_times(params, seed=1)
-    for name, value in (("lock", lock_s), ("trim", trim_s)):
-        if value is None or not (math.isfinite(value) and value > 0):
-            raise BlockFailure(f"the time-domain model gives no {name} time ({value!r})")
-    print(f"lock_us = {lock_s * 1e6:.3f}")
-    print(f"trim_us = {trim_s * 1e6:.3f}")
-
-
-# ----------------------------------------------------------------------------
-# Model
+# Loop model
 # ----------------------------------------------------------------------------
 
 def loop_figures(loaded, bare, icp, kvco):
     bandwidth, margin = phase_domain.margins(loaded, icp, kvco)
     closed = phase_domain.closed_loop_bandwidth(loaded, icp, kvco)
     bare_bandwidth, bare_margin = phase_domain.margins(bare, icp, kvco)
-    print(f"pm_deg = {margin:.2f}")
-    print(f"bw_mhz = {bandwidth / 1e6:.3f}")
-    print(f"bw3db_mhz = {closed / 1e6:.3f}")
-    print(f"pm_unloaded_deg = {bare_margin:.2f}")
-    print(f"bw_unloaded_mhz = {bare_bandwidth / 1e6:.3f}")
+    REPORT.figure("pm_deg", margin, 2)
+    REPORT.figure("bw_mhz", bandwidth / 1e6)
+    REPORT.figure("bw3db_mhz", closed / 1e6)
+    REPORT.figure("pm_unloaded_deg", bare_margin, 2)
+    REPORT.figure("bw_unloaded_mhz", bare_bandwidth / 1e6)
 
 
 def phase_noise(run_dir, loaded, icp, kvco, reset_pulse, frequency, pump, vctrl_noise,
@@ -476,7 +582,7 @@ def phase_noise(run_dir, loaded, icp, kvco, reset_pulse, frequency, pump, vctrl_
                                      np.full(NOISE_POINTS, coil), nodes=1)
     free = pair + tail + winding
     for name, values in (("pair", pair), ("tail", tail), ("coil", winding)):
-        print(f"free_{name}_1m_dbc = {10 * math.log10(np.interp(1e6, freqs, values) / 2):.1f}")
+        REPORT.figure(f"free_{name}_1m_dbc", 10 * math.log10(np.interp(1e6, freqs, values) / 2), 1)
 
     sources = noise.output_phase_noise(freqs, loaded, icp, kvco, reset_pulse, pump_psd,
                                        vctrl_psd, free)
@@ -490,26 +596,44 @@ def phase_noise(run_dir, loaded, icp, kvco, reset_pulse, frequency, pump, vctrl_
                header="offset_hz,total_dbc,reference_dbc,pump_dbc,filter_dbc,oscillator_dbc,"
                       "free_oscillator_dbc", comments="", fmt="%.6g")
     for offset in OFFSETS:
-        label = f"{offset / 1e6:g}m".replace(".", "p") if offset >= 1e6 else f"{offset / 1e3:g}k"
-        print(f"pn_{label}_dbc = {np.interp(math.log(offset), np.log(freqs), dbc(total)):.1f}")
-    print(f"free_oscillator_1m_dbc = {np.interp(math.log(1e6), np.log(freqs), dbc(free)):.1f}")
+        label = f"{offset / 1e6:g}m" if offset >= 1e6 else f"{offset / 1e3:g}k"
+        REPORT.figure(f"pn_{label}_dbc",
+                      np.interp(math.log(offset), np.log(freqs), dbc(total)), 1)
+    REPORT.figure("free_oscillator_1m_dbc", np.interp(math.log(1e6), np.log(freqs), dbc(free)), 1)
     for name, values in sources.items():
-        print(f"jitter_{name}_ps = {noise.jitter(freqs, values, frequency) * 1e12:.4f}")
-    print("jitter: an estimate from device noise (.noise at the bias points) and the stated "
-          "reference of -135 dBc/Hz at 10 kHz, -150 at 100 kHz and -155 from 1 MHz; "
-          "the dividers and the buffer are not in it")
-    print(f"jitter_ps = {noise.jitter(freqs, total, frequency) * 1e12:.4f}")
+        REPORT.figure(f"jitter_{name}_ps", noise.jitter(freqs, values, frequency) * 1e12, 4)
+    REPORT.note("jitter: an estimate from device noise (.noise at the bias points, the "
+                "oscillator's ISF from charge kicks) and the stated reference of -135 dBc/Hz "
+                "at 10 kHz, -150 at 100 kHz and -155 from 1 MHz; the dividers and the buffer "
+                "are not in it")
+    REPORT.figure("jitter_ps", noise.jitter(freqs, total, frequency) * 1e12, 4)
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "build/model"))
-    args = parser.parse_args()
-    started = time.time()
-    run_dir = ngspice.prepare(args.dir, args.corner, CELLS)
-    vdd, _ = ngspice.corner_vdd_temp(args.corner)
-    print(f"solver: {solver.describe()}")
+def lock_and_trim(figures):
+    try:
+        from model import time_domain
+    except ImportError as err:
+        raise BlockFailure(f"lock_us and trim_us: the time-domain model cannot be "
+                           f"imported ({err})") from None
+    params = time_domain.LoopParameters(**figures)
+    try:
+        lock_s, trim_s = time_domain.lock_and_trim_times(params, seed=1)
+    except RuntimeError as err:
+        raise BlockFailure(f"time-domain model: {err}") from None
+    for name, value in (("lock", lock_s), ("trim", trim_s)):
+        if value is None or not (math.isfinite(value) and value > 0):
+            raise BlockFailure(f"the time-domain model gives no {name} time ({value!r})")
+    REPORT.figure("lock_us", lock_s * 1e6)
+    REPORT.figure("trim_us", trim_s * 1e6)
+
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+
+def run_blocks(run_dir, vdd):
+    REPORT.note(f"solver: {solver.describe()} for the tank decks; block decks take "
+                f"their own steps from benches/solver.py")
 
     # blocks that the model cannot carry
     bias_block(run_dir)
@@ -519,36 +643,36 @@ def main():
 
     # band and lock point on the loaded oscillator
     curves = tuning_curves(run_dir)
+    for band in range(search.BANDS):
+        REPORT.note(f"band {band}: " + " ".join(f"{f / 1e9:.4f}" for f in curves[band]) +
+                    " GHz at " + " ".join(f"{v:.2f}" for v in TUNING_VOLTAGES) + " V")
     result = search.band_search(TUNING_VOLTAGES, curves, wlo_trip=wlo_trip, whi_trip=whi_trip)
     if result.search_failed:
         raise BlockFailure(f"the band search failed, bands visited {result.visited}")
     vctrl = result.lock_voltage
-    below = loop.tuning_point(run_dir, result.band, vctrl - KVCO_SPAN)
-    above = loop.tuning_point(run_dir, result.band, vctrl + KVCO_SPAN)
-    kvco = (above - below) / (2 * KVCO_SPAN)
-    frequency = 0.5 * (above + below)
-    load = loop.varactor_load(run_dir, result.band, vctrl)
-    print(f"band = {result.band}")
-    print(f"lock_vctrl_v = {vctrl:.4f}")
-    print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
-    print(f"vctrl_load_ff = {load * 1e15:.0f}")
+    kvco, frequency, load, leak = lock_point(run_dir, result.band, vctrl)
+    REPORT.figure("band", result.band, 0)
+    REPORT.figure("lock_vctrl_v", vctrl, 4)
+    REPORT.figure("kvco_mhz_per_v", kvco / 1e6, 1)
+    REPORT.figure("vctrl_load_ff", load * 1e15, 0)
+    REPORT.figure("vctrl_leak_na", leak * 1e9, 2)
 
     # pump, DAC, PFD and filter
     pump = pump_block(run_dir, vctrl)
     reset_pulse, cycle_times, cycle_current = pump_cycle(run_dir, vctrl, vdd)
     filt = loop.fitted_filter(run_dir)
     loaded = filt.loaded(load)
-    print(f"filter_fit: R1 {filt.r1 / 1e3:.2f} kohm, C1 {filt.c1 * 1e12:.2f} pF, "
-          f"C2 {filt.c2 * 1e12:.3f} pF, R2 {filt.r2 / 1e3:.2f} kohm, C3 {filt.c3 * 1e12:.3f} pF")
-    print(f"spur_zero_skew_code8_dbc = "
-          f"{phase_domain.spur_dbc(cycle_times, cycle_current, loaded, kvco):.1f}")
+    REPORT.note(f"filter_fit: R1 {filt.r1 / 1e3:.2f} kohm, C1 {filt.c1 * 1e12:.2f} pF, "
+                f"C2 {filt.c2 * 1e12:.3f} pF, R2 {filt.r2 / 1e3:.2f} kohm, "
+                f"C3 {filt.c3 * 1e12:.3f} pF")
+    REPORT.figure("spur_zero_skew_code8_dbc",
+                  phase_domain.spur_dbc(cycle_times, cycle_current, loaded, kvco), 1)
 
     # oscillator noise
-    phases, sensitivity, bias, leak = isf_run(run_dir, result.band, vctrl, frequency, vdd)
-    print(f"isf_kicks = {phases.size}")
-    print(f"isf_rms_rad_per_fc = {math.sqrt(np.mean(sensitivity ** 2)) * 1e-15:.5f}")
-    print(f"isf_mean_rad_per_fc = {np.mean(sensitivity) * 1e-15:.6f}")
-    print(f"vctrl_leak_na = {leak * 1e9:.2f}")
+    phases, sensitivity, bias = isf_run(run_dir, result.band, vctrl, frequency)
+    REPORT.figure("isf_kicks", phases.size, 0)
+    REPORT.figure("isf_rms_rad_per_fc", math.sqrt(np.mean(sensitivity ** 2)) * 1e-15, 5)
+    REPORT.figure("isf_mean_rad_per_fc", np.mean(sensitivity) * 1e-15, 6)
     osc_noise = oscillator_noise(run_dir, result.band, vctrl, bias, frequency)
     vctrl_noise = filter_noise(run_dir, vctrl, load)
 
@@ -560,13 +684,36 @@ def main():
         voltages=np.array(TUNING_VOLTAGES), frequencies=curves, icp=pump["icp"],
         dac_lsb=pump["lsb"], reset_pulse=reset_pulse, filt=filt, load=load,
         wlo_trip=wlo_trip, whi_trip=whi_trip, window=window, arbiter_offset=offset,
-        mismatch=pump["mismatch"], leak=leak), started)
+        mismatch=pump["mismatch"], leak=leak, supply=vdd))
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "build/model"))
+    args = parser.parse_args()
+    started = time.time()
+    run_dir = pathlib.Path(args.dir)
+    try:
+        corner_files()
+        if args.corner not in ngspice.corner_table():
+            raise BlockFailure(f"corner {args.corner} is not in the limits file")
+        run_dir = ngspice.prepare(run_dir, args.corner, CELLS)
+        vdd, _ = ngspice.corner_vdd_temp(args.corner)
+        run_blocks(run_dir, vdd)
+    except (RuntimeError, ValueError, OSError) as err:
+        # Figures of the blocks that passed go to a file only, so that a
+        # failed run prints none.
+        run_dir.mkdir(parents=True, exist_ok=True)
+        (run_dir / "partial_figures.txt").write_text("\n".join(REPORT.lines) + "\n")
+        print(f"model: {err}", file=sys.stderr)
+        print(f"model: no figures; those measured before the failure are in "
+              f"{run_dir / 'partial_figures.txt'}", file=sys.stderr)
+        return 1
+    print("\n".join(REPORT.lines))
+    print(f"wall_s = {time.time() - started:.0f}")
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (BlockFailure, loop.BenchError, ngspice.SimulationError, ValueError) as err:
-        print(f"model: {err}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(main())
