@@ -169,3 +169,10 @@ def test_bench_refuses_unknown_corner(tmp_path):
     assert result.returncode == 1
     assert "corner nokit is not in the limits file" in result.stderr
     assert " = " not in result.stdout
+
+
+def test_sweep_point_loads_average_neighbouring_steps():
+    sys.path.insert(0, str(ROOT / "benches"))
+    import model_sweep
+    assert model_sweep.point_loads([1e-12, 3e-12, 2e-12]) == pytest.approx(
+        [1e-12, 2e-12, 2.5e-12, 2e-12])

@@ -1,0 +1,112 @@
+.. ----------------------------------------------------------------------------
+.. model.rst  Phase-domain model and its bench
+.. ----------------------------------------------------------------------------
+
+=====================
+Phase-domain model
+=====================
+
+1. Design
+=========
+
+The model takes every parameter from schematic blocks simulated at the corner in hand.
+benches/model_bench.py runs the blocks through the header and netlist that signoff writes, applies
+the band search of model/search.py to the measured tuning curves and comparator trips, and
+evaluates the loop at the lock point that the search picks. The open-loop gain is::
+
+    T(s) = Icp/2pi * Z21(s) * 2pi Kvco/s * 1/N * exp(-s T_ref/2)
+
+where Z21 comes from the lpf cell fitted by an AC run, with the oscillator's VCTRL load added to
+C3. bw_mhz is the unity-gain frequency of T and pm_deg the margin there. bw3db_mhz is the -3 dB
+frequency of T/(1+T) and is reported only.
+
+The output phase noise is the sum of four sources. The stated reference is shaped by N T/(1+T).
+The pump noise is read by .noise with UP and DN both on at code 8 and scaled by T_D/T_ref. The
+filter noise is read by .noise at VCTRL with the pump open. The free-running oscillator noise is
+built from its impulse sensitivity function and from the noise currents that .noise gives at 16
+bias points of one cycle. jitter_ps integrates the total from 10 kHz to 40 MHz. It is an estimate
+from device noise, because ngspice has no periodic noise analysis, and the dividers and the output
+buffer are not in it.
+
+lock_us and trim_us come from model/time_domain.py, which steps the controller of
+model/sequencer.py through start-up, band search, acquisition and trim, one reference cycle at a
+time, with the measured curves, currents, reset pulse, window, trips, arbiter offset and leak.
+
+2. Block Measurements
+=====================
+
+Each block is measured as listed in the following table. A measurement outside its budget stops
+the bench with a message and no figures.
+
+============== ================================================= ================================
+Block          Run                                               Budget checked
+============== ================================================= ================================
+bias           EN step at full VDD, EN low for 100 ns, VDD ramp  every output within 5 % by 640 ns,
+                                                                 20 uA +-20 %
+lockwin        REF against FB skew, bisected on each side        INWIN edge within 0.35 to 0.65 ns
+lockwin        REF stopped after its third edge                  REFOK low within 25 ns
+lockwin        REF 10 % slow for 30 cycles                       REFOK never low
+wcomp          VCTRL ramp 0.1 to 1.0 V and back over 16 us       all four trips found
+sarb           UP against DN skew, bisected within 10 ps         decision follows the first edge
+vco, coil      eight bands at 0.25, 0.45, 0.65 and 0.85 V        curves rise, bands in order
+vco, coil      twin copies at the lock voltage +-25 mV           Kvco and load positive
+cp, dac        DC sweep of UP and DN, 16 codes, .noise           currents positive, DAC monotonic
+pfd, cp        one cycle at zero skew, code 8                    reset pulse found
+vco, coil      20 charge kicks of 10 fC beside a twin            every kick resolved
+============== ================================================= ================================
+
+The loaded oscillator carries cml_div2 stage 1, outbuf with the ADC load and the top-level wires.
+Its AC-coupled varactor bias settles with a time constant near 4 ns, so the tuning curves start
+after 14 ns and hold each voltage for 5 ns. Kvco, the load and the ISF are taken as differences
+against an identical copy in the same deck, which cancels that drift.
+
+3. Results
+==========
+
+The figures below come from ``signoff sim signoff/pll.toml model --corner CORNER`` on the schematic
+at commit 7bac6c3 (tt and slow in build/signoff/pll.sim.model, fast with --out build/signoff/model-fast).
+Each run took under 6 minutes on one thread with the other cores busy.
+
+The loop figures at the three corners are listed in the following table.
+
+======================== ========= ========= ========= =========
+Figure                   tt        slow      fast      Unit
+======================== ========= ========= ========= =========
+band                     4         6         2
+lock_vctrl_v             0.5108    0.5723    0.3939    V
+kvco_mhz_per_v           265.7     295.8     279.3     MHz/V
+vctrl_load_ff            749       652       918       fF
+icp_ua                   152.53    160.08    169.41    uA
+reset_pulse_ps           152.4     203.3     113.7     ps
+pm_deg                   58.30     54.15     56.98     deg
+pm_unloaded_deg          65.75     62.08     65.70     deg
+bw_mhz                   2.031     2.534     2.123     MHz
+bw3db_mhz                3.428     4.422     3.595     MHz
+jitter_ps                0.6175    0.7263    0.3833    ps
+lock_us                  4.480     7.893     7.893     us
+trim_us                  2.133     2.133     2.133     us
+window_lead_ns           0.481     0.631     0.369     ns
+window_lag_ns            0.481     0.594     0.369     ns
+refok_fall_ns            20.44     20.79     20.26     ns
+wall_s                   346       326       338       s
+======================== ========= ========= ========= =========
+
+Note that the reset pulse at slow and at fast lies outside 120 to 200 ps, which the PFD's own row
+judges, and that Icp at fast is 13 % above 150 uA, outside the pump's budget of +-10 %. lock_us is set by the sequencer's counted waits, 128 cycles of CLK75 for each band step
+of the search, so two steps give the same time at slow and fast.
+
+4. Sweep of Lock Points
+=======================
+
+``make model-sweep`` runs the model with the lock forced to every point of every band at 0.25 to
+0.85 V in steps of 0.1 V, at every corner. Each band is one stepped run that holds each voltage for
+10 ns. Kvco is the slope of the curve at the point, the load is the mean of the charge steps on
+either side, and Icp is the DN current at that voltage. The table of bandwidth and phase margin is
+written to build/model-sweep/results.txt and a summary is printed.
+
+5. Bias Fault
+=============
+
+tests/faults/bias_startup.patch removes the start-up device XMSU of the bias cell. With EN raised
+at full VDD the outputs then stay near zero, the bias measurement stops the bench, and row
+phase_margin fails at every corner.
