@@ -57,6 +57,7 @@ KICK_FIT        = 4
 KICK_CHARGE     = 10e-15
 KICK_WIDTH      = 4e-12
 KICK_START      = 4e-9
+PUSH_CURRENT    = 40e-6
 NOISE_POINTS    = 16
 
 OFFSETS         = (1e5, 1e6, 1e7)
@@ -342,8 +343,8 @@ def oscillator_cell(band):
     text = loop.tuning_deck(band, 0.5, tune="0", source_ohm=TUNE_OHM)
     lines = [line for line in text.split("\n.control")[0].splitlines()[1:]
              if not line.lower().startswith((".include", ".option", ".ic", "vtune"))]
-    return [f".subckt osc_band{band} tune kick", *lines, "Vkick kick tp 0",
-            f".ends osc_band{band}"]
+    return [f".subckt osc_band{band} tune kick push", *lines, "Vkick kick tp 0",
+            "Vpush push ct 0", f".ends osc_band{band}"]
 
 
 def oscillator_run(run_dir, name, band, sources, stop, extra=(), step=solver.TANK_STEP):
@@ -355,7 +356,7 @@ def oscillator_run(run_dir, name, band, sources, stop, extra=(), step=solver.TAN
     vectors = []
     for index, source in enumerate(sources):
         lines += [f"Vtune{index} tune{index} 0 {source}",
-                  f"Xosc{index} tune{index} kick{index} osc_band{band}",
+                  f"Xosc{index} tune{index} kick{index} push{index} osc_band{band}",
                   f".ic v(xosc{index}.tp)=0.75 v(xosc{index}.tn)=0.65"]
         vectors += [f"v(xosc{index}.tp)", f"v(xosc{index}.tn)", f"v(tune{index})",
                     f"v(xosc{index}.vctrl)", f"v(xosc{index}.ct)"]
@@ -424,6 +425,23 @@ def lock_point(run_dir, band, vctrl):
     if not load > 0:
         raise BlockFailure(f"oscillator band {band}: VCTRL load of {load * 1e15:.0f} fF")
     return kvco, 0.5 * (f_low + f_high), load, 0.5 * (i_low + i_high)
+
+
+def tail_pushing(run_dir, band, vctrl):
+    """Phase drift per unit of steady current into CT (rad/C), from twin
+    copies at the lock voltage with PUSH_CURRENT out of and into CT."""
+    source = f"{vctrl:.5f}"
+    extra = [f"Ipush0 push0 0 dc {PUSH_CURRENT:.4e}", f"Ipush1 0 push1 dc {PUSH_CURRENT:.4e}"]
+    time_axis, copies = oscillator_run(run_dir, "push", band, [source, source], LOCK_STOP,
+                                       extra=extra)
+    freqs = []
+    for tank, *_ in copies:
+        try:
+            found, _, _ = blocks.point_cycles(time_axis, tank, [LOCK_STOP], TUNE_WINDOW)
+        except ValueError as err:
+            raise BlockFailure(f"oscillator band {band} with its tail pushed: {err}") from None
+        freqs.append(found[0])
+    return 2 * math.pi * (freqs[1] - freqs[0]) / (2 * PUSH_CURRENT)
 
 
 def oscillator_body(band, vctrl, source_ohm=5e3):
@@ -558,7 +576,7 @@ def loop_figures(loaded, bare, icp, kvco):
 
 
 def phase_noise(run_dir, loaded, icp, kvco, reset_pulse, frequency, pump, vctrl_noise,
-                osc_phases, osc_sensitivity, osc_noise):
+                osc_phases, osc_sensitivity, osc_noise, pushing):
     freqs = np.geomspace(1e4, 1e8, 161)
     pump_psd = noise.interpolate_psd(freqs, *pump)
     vctrl_psd = noise.interpolate_psd(freqs, *vctrl_noise)
@@ -573,10 +591,13 @@ def phase_noise(run_dir, loaded, icp, kvco, reset_pulse, frequency, pump, vctrl_
         return np.array([noise.interpolate_psd(freqs, noise_freqs, row) for row in spectra])
 
     # Each tank node carries its own pair device's noise. The tail's noise
-    # reaches both nodes in phase, and the coil's in opposition.
+    # reaches both nodes in phase, and the coil's in opposition. The tail's
+    # noise near DC takes the measured pushing, because the mean of the
+    # kicked ISF is a small difference of large values and moves by more
+    # than itself with the time step.
     pair = noise.oscillator_phase(freqs, sensitivity, on_grid(tp_spectra), tp_spectra[:, -1])
     tail = noise.oscillator_phase(freqs, 0.5 * (sensitivity + opposite), on_grid(ct_spectra),
-                                  ct_spectra[:, -1], nodes=1)
+                                  ct_spectra[:, -1], nodes=1, dc_gain=pushing)
     coil_rows = np.full((NOISE_POINTS, freqs.size), coil)
     winding = noise.oscillator_phase(freqs, sensitivity - opposite, coil_rows,
                                      np.full(NOISE_POINTS, coil), nodes=1)
@@ -603,7 +624,8 @@ def phase_noise(run_dir, loaded, icp, kvco, reset_pulse, frequency, pump, vctrl_
     for name, values in sources.items():
         REPORT.figure(f"jitter_{name}_ps", noise.jitter(freqs, values, frequency) * 1e12, 4)
     REPORT.note("jitter: an estimate from device noise (.noise at the bias points, the "
-                "oscillator's ISF from charge kicks) and the stated reference of -135 dBc/Hz "
+                "oscillator's ISF from charge kicks, its tail pushing from twin copies) and "
+                "the stated reference of -135 dBc/Hz "
                 "at 10 kHz, -150 at 100 kHz and -155 from 1 MHz; the dividers and the buffer "
                 "are not in it")
     REPORT.figure("jitter_ps", noise.jitter(freqs, total, frequency) * 1e12, 4)
@@ -673,13 +695,16 @@ def run_blocks(run_dir, vdd):
     REPORT.figure("isf_kicks", phases.size, 0)
     REPORT.figure("isf_rms_rad_per_fc", math.sqrt(np.mean(sensitivity ** 2)) * 1e-15, 5)
     REPORT.figure("isf_mean_rad_per_fc", np.mean(sensitivity) * 1e-15, 6)
+    pushing = tail_pushing(run_dir, result.band, vctrl)
+    REPORT.figure("tail_pushing_mhz_per_ma", pushing / (2 * math.pi) * 1e-9, 2)
+    REPORT.figure("tail_dc_gain_rad_per_fc", pushing * 1e-15, 6)
     osc_noise = oscillator_noise(run_dir, result.band, vctrl, bias, frequency)
     vctrl_noise = filter_noise(run_dir, vctrl, load)
 
     # loop model
     loop_figures(loaded, filt, pump["icp"], kvco)
     phase_noise(run_dir, loaded, pump["icp"], kvco, reset_pulse, frequency, pump["noise"],
-                vctrl_noise, phases, sensitivity, osc_noise)
+                vctrl_noise, phases, sensitivity, osc_noise, pushing)
     lock_and_trim(dict(
         voltages=np.array(TUNING_VOLTAGES), frequencies=curves, icp=pump["icp"],
         dac_lsb=pump["lsb"], reset_pulse=reset_pulse, filt=filt, load=load,

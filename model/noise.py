@@ -186,7 +186,7 @@ def periodic_interp(phases, known_phases, known_values):
                      period=2 * math.pi)
 
 
-def oscillator_phase(freqs, sensitivity, psd, white_psd, nodes=2):
+def oscillator_phase(freqs, sensitivity, psd, white_psd, nodes=2, dc_gain=None):
     """Open-loop phase noise S_phi(f) (rad^2/Hz, one-sided) of the oscillator.
 
     `sensitivity` (rad/C) and the rows of `psd` (A^2/Hz of the noise current
@@ -194,7 +194,10 @@ def oscillator_phase(freqs, sensitivity, psd, white_psd, nodes=2):
     of the cycle. Noise near DC reaches the phase through the mean of the
     sensitivity weighted by the noise amplitude, and the white noise near
     the harmonics through the rest of its mean square. `nodes` counts the
-    tank nodes that carry the same noise half a cycle apart."""
+    tank nodes that carry the same noise half a cycle apart. A measured
+    `dc_gain` (rad/C, the phase drift per unit of steady current) replaces
+    the mean of the sensitivity near DC, with the noise averaged over the
+    cycle."""
     freqs = _positive(freqs, "frequencies")
     sensitivity = np.asarray(sensitivity, dtype=float)
     psd = np.asarray(psd, dtype=float)
@@ -210,7 +213,12 @@ def oscillator_phase(freqs, sensitivity, psd, white_psd, nodes=2):
     if not (isinstance(nodes, int) and nodes >= 1):
         raise ValueError(f"node count {nodes!r} must be a whole number of at least 1")
 
-    baseband = np.mean(sensitivity[:, None] * np.sqrt(psd), axis=0) ** 2
+    if dc_gain is None:
+        baseband = np.mean(sensitivity[:, None] * np.sqrt(psd), axis=0) ** 2
+    elif math.isfinite(dc_gain):
+        baseband = dc_gain ** 2 * np.mean(psd, axis=0)
+    else:
+        raise ValueError(f"DC gain {dc_gain!r} is not a finite number")
     harmonics = np.mean(sensitivity**2 * white_psd) - np.mean(sensitivity * np.sqrt(white_psd))**2
     return nodes * (baseband + harmonics) / (2 * math.pi * freqs) ** 2
 

@@ -245,3 +245,16 @@ def test_twin_refuses_copies_apart():
         noise.drift_free_crossings(reference + 0.3 * PERIOD, reference)
     with pytest.raises(ValueError, match="run together"):
         noise.drift_free_crossings(reference[:15], reference)
+
+
+def test_oscillator_measured_dc_gain_replaces_mean():
+    # zero-mean ISF, so only the measured gain carries the flicker to the phase
+    phases = 2 * math.pi * np.arange(16) / 16
+    sensitivity = 1e12 * np.cos(phases)
+    psd = np.full((16, FREQS.size), 1e-22)
+    found = noise.oscillator_phase(FREQS, sensitivity, psd, np.zeros(16), nodes=1, dc_gain=2e11)
+    assert found == pytest.approx(4e22 * 1e-22 / (2 * math.pi * FREQS) ** 2, rel=1e-9)
+    without = noise.oscillator_phase(FREQS, sensitivity, psd, np.zeros(16), nodes=1)
+    assert np.max(without) < 1e-12 * np.max(found)
+    with pytest.raises(ValueError, match="DC gain"):
+        noise.oscillator_phase(FREQS, sensitivity, psd, np.zeros(16), dc_gain=math.nan)
