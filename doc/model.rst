@@ -24,7 +24,9 @@ The output phase noise is the sum of four sources. The stated reference is shape
 The pump noise is read by .noise with UP and DN both on at code 8 and scaled by T_D/T_ref. The
 filter noise is read by .noise at VCTRL with the pump open. The free-running oscillator noise is
 built from its impulse sensitivity function and from the noise currents that .noise gives at 16
-bias points of one cycle. jitter_ps integrates the total from 10 kHz to 40 MHz. It is an estimate
+bias points of one cycle. For the tail's noise near DC the mean of the kicked ISF is replaced by
+the measured pushing, the frequency change per unit of steady current into CT, because that mean
+is not resolved by the kicks. jitter_ps integrates the total from 10 kHz to 40 MHz. It is an estimate
 from device noise, because ngspice has no periodic noise analysis, and the dividers and the output
 buffer are not in it.
 
@@ -53,12 +55,13 @@ vco, coil      twin copies at the lock voltage +-25 mV           Kvco and load p
 cp, dac        DC sweep of UP and DN, 16 codes, .noise           currents positive, DAC monotonic
 pfd, cp        one cycle at zero skew, code 8                    reset pulse found
 vco, coil      20 charge kicks of 10 fC beside a twin            every kick resolved
+vco, coil      twin copies with 40 uA out of and into CT         both copies oscillate
 ============== ================================================= ================================
 
 The loaded oscillator carries cml_div2 stage 1, outbuf with the ADC load and the top-level wires.
 Its AC-coupled varactor bias settles with a time constant near 4 ns, so the tuning curves start
-after 14 ns and hold each voltage for 5 ns. Kvco, the load and the ISF are taken as differences
-against an identical copy in the same deck, which cancels that drift.
+after 14 ns and hold each voltage for 5 ns. Kvco, the load, the ISF and the pushing are taken as
+differences against an identical copy in the same deck, which cancels that drift.
 
 3. Results
 ==========

@@ -196,8 +196,7 @@ def oscillator_phase(freqs, sensitivity, psd, white_psd, nodes=2, dc_gain=None):
     the harmonics through the rest of its mean square. `nodes` counts the
     tank nodes that carry the same noise half a cycle apart. A measured
     `dc_gain` (rad/C, the phase drift per unit of steady current) replaces
-    the mean of the sensitivity near DC, with the noise averaged over the
-    cycle."""
+    the mean of the sensitivity near DC."""
     freqs = _positive(freqs, "frequencies")
     sensitivity = np.asarray(sensitivity, dtype=float)
     psd = np.asarray(psd, dtype=float)
@@ -213,12 +212,12 @@ def oscillator_phase(freqs, sensitivity, psd, white_psd, nodes=2, dc_gain=None):
     if not (isinstance(nodes, int) and nodes >= 1):
         raise ValueError(f"node count {nodes!r} must be a whole number of at least 1")
 
-    if dc_gain is None:
-        baseband = np.mean(sensitivity[:, None] * np.sqrt(psd), axis=0) ** 2
-    elif math.isfinite(dc_gain):
-        baseband = dc_gain ** 2 * np.mean(psd, axis=0)
-    else:
-        raise ValueError(f"DC gain {dc_gain!r} is not a finite number")
+    near_dc = sensitivity
+    if dc_gain is not None:
+        if not (isinstance(dc_gain, (int, float)) and math.isfinite(dc_gain)):
+            raise ValueError(f"DC gain {dc_gain!r} is not a finite number")
+        near_dc = sensitivity - np.mean(sensitivity) + dc_gain
+    baseband = np.mean(near_dc[:, None] * np.sqrt(psd), axis=0) ** 2
     harmonics = np.mean(sensitivity**2 * white_psd) - np.mean(sensitivity * np.sqrt(white_psd))**2
     return nodes * (baseband + harmonics) / (2 * math.pi * freqs) ** 2
 

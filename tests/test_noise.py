@@ -258,3 +258,14 @@ def test_oscillator_measured_dc_gain_replaces_mean():
     assert np.max(without) < 1e-12 * np.max(found)
     with pytest.raises(ValueError, match="DC gain"):
         noise.oscillator_phase(FREQS, sensitivity, psd, np.zeros(16), dc_gain=math.nan)
+
+
+def test_oscillator_dc_gain_keeps_modulated_part():
+    # sqrt(S) = s0 (1 + cos), ISF = A cos + mean: near DC the phase sees s0 (A/2 + gain)
+    phases = 2 * math.pi * np.arange(64) / 64
+    amplitude, gain, s0 = 1e12, 2e11, 1e-11
+    psd = np.tile((s0 * (1 + np.cos(phases))) ** 2, (FREQS.size, 1)).T
+    found = noise.oscillator_phase(FREQS, amplitude * np.cos(phases) + 5e11, psd,
+                                   np.zeros(64), nodes=1, dc_gain=gain)
+    expected = (s0 * (amplitude / 2 + gain)) ** 2 / (2 * math.pi * FREQS) ** 2
+    assert found == pytest.approx(expected, rel=1e-9)

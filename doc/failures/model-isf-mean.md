@@ -25,6 +25,7 @@ values of both signs, so this error is larger than the mean itself.
 
 The bench measures the DC path directly. Two copies at the lock voltage run with 40 uA drawn from and
 fed into CT, and the difference of their frequencies after 30 ns gives the phase drift per unit of
-steady tail current (4.53e10 rad/C, 7.2 MHz/mA at tt). That gain carries the tail's noise near DC to
-the phase. The kicked ISF still gives the white noise near the harmonics and the pair's terms, and its
-mean is printed (isf_mean_rad_per_fc) but not used for the tail.
+steady tail current (4.7e10 rad/C, 7.44 MHz/mA at tt). That gain takes the place of the kicked ISF's
+mean for the tail's noise near DC, while the ISF's swing about its mean still weights the part of the
+noise that the cycle modulates. The kicked ISF also gives the white noise near the harmonics and the
+pair's terms. Its mean is printed (isf_mean_rad_per_fc) but not used for the tail.
