@@ -107,6 +107,23 @@ of the search, so two steps give the same time at slow and fast.
 either side, and Icp is the DN current at that voltage. The table of bandwidth and phase margin is
 written to build/model-sweep/results.txt and a summary is printed.
 
+The sweep at commit 7bac6c3 took 807 s on one thread and gave the ranges in the following table,
+over the 56 points of each corner and over those between 4.70 and 4.90 GHz.
+
+====== ================= ================= ======================= =======================
+Corner bw_mhz, all       pm_deg, all       bw_mhz, 4.70-4.90 GHz   pm_deg, 4.70-4.90 GHz
+====== ================= ================= ======================= =======================
+tt     1.30 to 2.42      54.0 to 62.1      1.32 to 2.32            54.5 to 62.0
+slow   0.99 to 2.81      49.1 to 62.9      1.19 to 2.81            49.1 to 62.9
+fast   1.51 to 2.61      54.8 to 60.9      1.51 to 2.27            56.1 to 60.8
+====== ================= ================= ======================= =======================
+
+At slow, 4 of the 16 points between 4.70 and 4.90 GHz miss. Band 4 at 0.85 V gives 1.192 MHz with
+Kvco 124.9 MHz/V, and bands 6 and 7 at 0.25 and 0.35 V give 49.1 to 49.7 degrees with Kvco 347 to
+361 MHz/V. The oscillator's Kvco there lies outside its budget of 220 to 285 MHz/V, and the lpf
+cell still fits to R1 10.94 kohm and C1 40.03 pF at tt rather than the revised loop plan's values,
+so the sweep must be repeated once both are re-sized.
+
 5. Bias Fault
 =============
 
