@@ -66,9 +66,10 @@ differences against an identical copy in the same deck, which cancels that drift
 3. Results
 ==========
 
-The figures below come from ``signoff sim signoff/pll.toml model --corner CORNER`` on the schematic
-at commit 7bac6c3 (tt and slow in build/signoff/pll.sim.model, fast with --out build/signoff/model-fast).
-Each run took under 6 minutes on one thread with the other cores busy.
+The figures below come from the bench as of commit 9e32bf8 on the schematic. tt was run by
+``make noise-plot`` (benches/model_bench.py in build/model/tt), and slow and fast by
+``signoff sim signoff/pll.toml model --corner CORNER --out build/signoff/model-CORNER``. Each run
+took under 7.5 minutes on one thread with the other cores busy.
 
 The loop figures at the three corners are listed in the following table.
 
@@ -81,22 +82,24 @@ kvco_mhz_per_v           265.7     295.8     279.3     MHz/V
 vctrl_load_ff            749       652       918       fF
 icp_ua                   152.53    160.08    169.41    uA
 reset_pulse_ps           152.4     203.3     113.7     ps
+tail_pushing_mhz_per_ma  7.44      8.27      -4.76     MHz/mA
 pm_deg                   58.30     54.15     56.98     deg
 pm_unloaded_deg          65.75     62.08     65.70     deg
 bw_mhz                   2.031     2.534     2.123     MHz
 bw3db_mhz                3.428     4.422     3.595     MHz
-jitter_ps                0.6175    0.7263    0.3833    ps
+jitter_ps                0.4529    0.5320    0.3340    ps
 lock_us                  4.480     7.893     7.893     us
 trim_us                  2.133     2.133     2.133     us
 window_lead_ns           0.481     0.631     0.369     ns
 window_lag_ns            0.481     0.594     0.369     ns
 refok_fall_ns            20.44     20.79     20.26     ns
-wall_s                   346       326       338       s
+wall_s                   411       427       372       s
 ======================== ========= ========= ========= =========
 
 Note that the reset pulse at slow and at fast lies outside 120 to 200 ps, which the PFD's own row
-judges, and that Icp at fast is 13 % above 150 uA, outside the pump's budget of +-10 %. lock_us is set by the sequencer's counted waits, 128 cycles of CLK75 for each band step
-of the search, so two steps give the same time at slow and fast.
+judges, and that Icp at fast is 13 % above 150 uA, outside the pump's budget of +-10 %. lock_us is
+set by the sequencer's counted waits, 128 cycles of CLK75 for each band step of the search, so two
+steps give the same time at slow and fast.
 
 4. Sweep of Lock Points
 =======================
