@@ -8,7 +8,7 @@ CORNER    ?= tt
 export PYTHONPATH := $(CURDIR)/$(PYLIB):$(CURDIR)
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: setup test signoff lock cycles settle swap blocks logic tuning-cases pump zero-skew clean
+.PHONY: setup test signoff lock cycles settle swap blocks logic tuning-cases pump zero-skew model model-sweep noise-plot clean
 
 # ---- set-up
 setup: $(PYLIB)/.done
@@ -25,7 +25,7 @@ signoff: setup
 	signoff run signoff/pll.toml -j 8
 
 # ---- single benches while designing
-lock cycles settle pump: setup
+lock cycles settle pump model: setup
 	signoff sim signoff/pll.toml $@ --corner $(CORNER)
 
 # ---- logic bench, pll_ctrl in Icarus around the loop model
@@ -39,6 +39,15 @@ tuning-cases: setup
 # ---- pump charge at zero skew over the control window, one corner
 zero-skew: setup
 	$(PYTHON) benches/zero_skew.py --corner $(CORNER) --dir $(BUILD)/zero_skew
+
+# ---- loop model at every oscillator point of every corner, recorded
+model-sweep: setup
+	$(PYTHON) benches/model_sweep.py --dir $(BUILD)/model-sweep
+
+# ---- phase noise by source from a model run at tt
+noise-plot: setup
+	$(PYTHON) benches/model_bench.py --corner tt --dir $(BUILD)/model/tt
+	$(PYTHON) tools/plots.py --run $(BUILD)/model/tt --out doc/plots/phase_noise.png
 
 # ---- behavioural loop, then one block at a time in transistors
 swap: setup
