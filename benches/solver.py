@@ -24,6 +24,9 @@ TANK_STEP = 1 / (F_VCO * STEPS_PER_CYCLE)
 PUMP_STEP = 50e-12
 CHARGE_STEP = 20e-12
 
+# PFD edge timing: the path match is judged to 2 ps.
+EDGE_STEP = 1e-12
+
 
 def option_line():
     return f".option method={METHOD}"

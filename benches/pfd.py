@@ -1,0 +1,143 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# pfd.py  PFD reset pulse and path match in the loop's loads
+# ----------------------------------------------------------------------------
+"""PFD reset pulse and path match at zero skew, in the loop's own loads.
+
+    python3 benches/pfd.py --corner slow --dir build/pfd/slow
+"""
+import argparse
+import math
+import os
+import pathlib
+import sys
+import time
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import ngspice  # noqa: E402
+import solver   # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+DRIVER = ROOT / "benches" / "fixtures" / "driver.spice"
+CELLS = ["pfd", "cp", "dac", "lpf", "refdiv", "sarb", "lockwin"]
+
+T_REF = 1 / 150e6
+FIRST_EDGE = 1e-9
+ENABLE = 0.2e-9
+MEASURED = (2, 3)
+VCP = 0.55
+CODE = 8
+FIGURES = ("reset_pulse_ps", "path_mismatch_ps", "ref_to_up_ps", "fb_to_dn_ps",
+           "upb_lead_ps", "dnb_lead_ps")
+
+
+def deck():
+    tstop = FIRST_EDGE + (MEASURED[-1] - 1) * T_REF + 1.5e-9
+    lines = ["* pfd reset pulse and path match", ".include header.spice",
+             ".include cells.spice", f".include {DRIVER}", solver.option_line(), ""]
+
+    # supplies, enables and code
+    # Static levels reach the pins through 1 kohm, a gate's output resistance.
+    # EN rises after the operating point, so the run starts from reset
+    lines += ["VDDA vdda 0 {vdd}", "VDDL vddl 0 {vdd}",
+              f"Ven ensrc 0 pwl(0 0 {ENABLE:.4e} 0 {ENABLE + 50e-12:.4e} {{vdd}})", "Ren ensrc EN 1k",
+              "Icp I_CP 0 20u"]
+    for bit in range(4):
+        level = "{vdd}" if CODE >> bit & 1 else "0"
+        lines += [f"Vd{bit} d{bit}src 0 {level}", f"Rd{bit} d{bit}src D{bit} 1k"]
+
+    # REF and FB at zero skew
+    for name in ("REF", "FB"):
+        lines += [f"V{name} {name}src 0 pulse(0 {{vdd}} {FIRST_EDGE - 15e-12:.6e} 30p 30p "
+                  f"{T_REF / 2 - 30e-12:.6e} {T_REF:.6e})",
+                  f"Xd{name} vddl 0 {name}src {name} driver"]
+
+    # PFD and the stages it drives
+    lines += ["Xpfd vdda 0 EN REF FB UP UPB DN DNB pfd",
+              "Xcp vdda 0 EN I_CP UP UPB DN DNB PUP VBP VCP cp",
+              "Xdac vdda 0 VBP D0 D1 D2 D3 PUP dac",
+              "Xlpf 0 VCP VCTRL lpf",
+              "Xrefdiv vdda 0 REF CLK75 refdiv",
+              "Xsarb vdda 0 CLK75 UP DN ARB sarb",
+              "Xlock vdda 0 REF FB UP DN INWIN REFOK lockwin",
+              f".ic v(VCP)={VCP} v(VCTRL)={VCP} v(xlpf.zero)={VCP}"]
+
+    # top-level wires
+    lines += ["CWup UP 0 10f", "CWdn DN 0 10f", "CWupb UPB 0 5f", "CWdnb DNB 0 5f",
+              "CWfb FB 0 10f", "CWref REF 0 10f", "CWclk CLK75 0 5f",
+              "CWvcp VCP 0 5f", "CWvctrl VCTRL 0 5f", "CWpup PUP 0 5f", "CWvbp VBP 0 5f", ""]
+
+    control = [".control", *solver.control_lines(tstop, solver.EDGE_STEP),
+               "let half = v(vdda)[0]/2"]
+    for cycle in MEASURED:
+        suffix = f"_{cycle}"
+        start = FIRST_EDGE + (cycle - 1) * T_REF - 0.5e-9
+        for signal, edge in (("ref", "rise"), ("fb", "rise"), ("up", "rise"), ("up", "fall"),
+                             ("dn", "rise"), ("dn", "fall"), ("upb", "rise"), ("dnb", "rise")):
+            control.append(f"meas tran {signal}_{edge}{suffix} when v({signal})=$&half "
+                           f"{edge}=1 td={start:.4e}")
+        control += [
+            f"let reset_pulse = 1e12*(min(up_fall{suffix}, dn_fall{suffix})"
+            f" - max(up_rise{suffix}, dn_rise{suffix}))",
+            f"let ref_to_up = 1e12*(up_rise{suffix} - ref_rise{suffix})",
+            f"let fb_to_dn = 1e12*(dn_rise{suffix} - fb_rise{suffix})",
+            "let path_mismatch = ref_to_up - fb_to_dn",
+            f"let upb_lead = 1e12*(up_fall{suffix} - upb_rise{suffix})",
+            f"let dnb_lead = 1e12*(dn_fall{suffix} - dnb_rise{suffix})",
+            f"echo cycle {cycle}",
+            "print reset_pulse path_mismatch ref_to_up fb_to_dn upb_lead dnb_lead"]
+    control += [".endc", ".end", ""]
+    return "\n".join(lines + control)
+
+
+def cycle_figures(text):
+    """The printed figures of each measured cycle, in order."""
+    found, current = [], None
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == ["cycle"]:
+            current = {}
+            found.append(current)
+        elif current is not None and len(words) == 3 and words[1] == "=":
+            current[words[0]] = float(words[2])
+    return found
+
+
+def checked_cycles(text):
+    """Figures of every measured cycle, named as printed; raises on a gap."""
+    cycles = cycle_figures(text)
+    if len(cycles) != len(MEASURED):
+        raise ValueError(f"{len(cycles)} of {len(MEASURED)} cycles were printed")
+    checked = []
+    for cycle, values in zip(MEASURED, cycles):
+        named = {figure: values.get(figure.removesuffix("_ps"), math.nan) for figure in FIGURES}
+        missing = [figure for figure, value in named.items() if not math.isfinite(value)]
+        if missing:
+            raise ValueError(f"cycle {cycle} printed no {', '.join(missing)}")
+        checked.append(named)
+    return checked
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "build/pfd"))
+    args = parser.parse_args()
+    started = time.time()
+    run_dir = ngspice.prepare(args.dir, args.corner, CELLS)
+    print(f"solver: {solver.describe(solver.EDGE_STEP)}")
+
+    text = ngspice.run(deck(), run_dir, "pfd")
+    for values in checked_cycles(text):
+        for figure, value in values.items():
+            print(f"{figure} = {value:.2f}")
+    print(f"wall_s = {time.time() - started:.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (ngspice.SimulationError, ValueError) as err:
+        print(f"pfd: {err}", file=sys.stderr)
+        sys.exit(1)
