@@ -28,6 +28,11 @@ signoff: setup
 lock cycles settle: setup
 	signoff sim signoff/pll.toml $@ --corner $(CORNER)
 
+# ---- PFD reset pulse and arbiter offset at one corner
+.PHONY: pfd sarb
+pfd sarb: setup
+	signoff sim signoff/pll.toml $@ --corner $(CORNER)
+
 # ---- behavioural loop, then one block at a time in transistors
 swap: setup
 	$(PYTHON) benches/swap.py --dir $(BUILD)/swap

@@ -31,6 +31,26 @@ FIGURES = ("reset_pulse_ps", "path_mismatch_ps", "ref_to_up_ps", "fb_to_dn_ps",
            "upb_lead_ps", "dnb_lead_ps")
 
 
+def measure_lines(cycle, start):
+    """Control lines that print one cycle's figures, edges taken after start."""
+    suffix = f"_{cycle}"
+    lines = ["let half = v(vdda)[0]/2"]
+    for signal, edge in (("ref", "rise"), ("fb", "rise"), ("up", "rise"), ("up", "fall"),
+                         ("dn", "rise"), ("dn", "fall"), ("upb", "rise"), ("dnb", "rise")):
+        lines.append(f"meas tran {signal}_{edge}{suffix} when v({signal})=$&half "
+                     f"{edge}=1 td={start:.4e}")
+    return lines + [
+        f"let reset_pulse = 1e12*(min(up_fall{suffix}, dn_fall{suffix})"
+        f" - max(up_rise{suffix}, dn_rise{suffix}))",
+        f"let ref_to_up = 1e12*(up_rise{suffix} - ref_rise{suffix})",
+        f"let fb_to_dn = 1e12*(dn_rise{suffix} - fb_rise{suffix})",
+        "let path_mismatch = ref_to_up - fb_to_dn",
+        f"let upb_lead = 1e12*(up_fall{suffix} - upb_rise{suffix})",
+        f"let dnb_lead = 1e12*(dn_fall{suffix} - dnb_rise{suffix})",
+        f"echo cycle {cycle}",
+        "print reset_pulse path_mismatch ref_to_up fb_to_dn upb_lead dnb_lead"]
+
+
 def deck():
     tstop = FIRST_EDGE + (MEASURED[-1] - 1) * T_REF + 1.5e-9
     lines = ["* pfd reset pulse and path match", ".include header.spice",
@@ -38,7 +58,7 @@ def deck():
 
     # supplies, enables and code
     # Static levels reach the pins through 1 kohm, a gate's output resistance.
-    # EN rises after the operating point, so the run starts from reset
+    # EN rises after the operating point, so the run starts from reset.
     lines += ["VDDA vdda 0 {vdd}", "VDDL vddl 0 {vdd}",
               f"Ven ensrc 0 pwl(0 0 {ENABLE:.4e} 0 {ENABLE + 50e-12:.4e} {{vdd}})", "Ren ensrc EN 1k",
               "Icp I_CP 0 20u"]
@@ -67,25 +87,9 @@ def deck():
               "CWfb FB 0 10f", "CWref REF 0 10f", "CWclk CLK75 0 5f",
               "CWvcp VCP 0 5f", "CWvctrl VCTRL 0 5f", "CWpup PUP 0 5f", "CWvbp VBP 0 5f", ""]
 
-    control = [".control", *solver.control_lines(tstop, solver.EDGE_STEP),
-               "let half = v(vdda)[0]/2"]
+    control = [".control", *solver.control_lines(tstop, solver.EDGE_STEP)]
     for cycle in MEASURED:
-        suffix = f"_{cycle}"
-        start = FIRST_EDGE + (cycle - 1) * T_REF - 0.5e-9
-        for signal, edge in (("ref", "rise"), ("fb", "rise"), ("up", "rise"), ("up", "fall"),
-                             ("dn", "rise"), ("dn", "fall"), ("upb", "rise"), ("dnb", "rise")):
-            control.append(f"meas tran {signal}_{edge}{suffix} when v({signal})=$&half "
-                           f"{edge}=1 td={start:.4e}")
-        control += [
-            f"let reset_pulse = 1e12*(min(up_fall{suffix}, dn_fall{suffix})"
-            f" - max(up_rise{suffix}, dn_rise{suffix}))",
-            f"let ref_to_up = 1e12*(up_rise{suffix} - ref_rise{suffix})",
-            f"let fb_to_dn = 1e12*(dn_rise{suffix} - fb_rise{suffix})",
-            "let path_mismatch = ref_to_up - fb_to_dn",
-            f"let upb_lead = 1e12*(up_fall{suffix} - upb_rise{suffix})",
-            f"let dnb_lead = 1e12*(dn_fall{suffix} - dnb_rise{suffix})",
-            f"echo cycle {cycle}",
-            "print reset_pulse path_mismatch ref_to_up fb_to_dn upb_lead dnb_lead"]
+        control += measure_lines(cycle, FIRST_EDGE + (cycle - 1) * T_REF - 0.5e-9)
     control += [".endc", ".end", ""]
     return "\n".join(lines + control)
 

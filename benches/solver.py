@@ -27,6 +27,23 @@ CHARGE_STEP = 20e-12
 # PFD edge timing: the path match is judged to 2 ps.
 EDGE_STEP = 1e-12
 
+# ---- block decks
+# Every deck in benches/blocks includes solver.spice from its run folder and
+# passes these vectors to tran as its step and maximum step. The arbiter decks
+# resolve a fraction of a picosecond of skew, and the bias and comparator decks
+# follow microsecond ramps. The cosim deck reads its code on the cosim_grid.
+BLOCK_STEPS = {
+    "tank_step":    TANK_STEP,
+    "edge_step":    EDGE_STEP,
+    "arbiter_step": 0.5e-12,
+    "switch_step":  3e-12,
+    "gate_step":    5e-12,
+    "window_step":  10e-12,
+    "cosim_grid":   20e-12,
+    "cosim_step":   100e-12,
+    "ramp_step":    0.5e-9,
+}
+
 
 def option_line():
     return f".option method={METHOD}"
@@ -41,3 +58,10 @@ def control_lines(tstop, max_step=TANK_STEP):
 def describe(max_step=TANK_STEP):
     return (f"method {METHOD}, xtrtol {XTRTOL}, step and maximum step "
             f"{max_step * 1e12:.4f} ps")
+
+
+def block_include():
+    """solver.spice for the block decks: the method and one vector a step."""
+    lines = [option_line()]
+    lines += [f".csparam {name}={step:.4e}" for name, step in BLOCK_STEPS.items()]
+    return "\n".join(lines) + "\n"

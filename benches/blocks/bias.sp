@@ -4,7 +4,7 @@ bias block testbench
 * ----------------------------------------------------------------------------
 .include header.spice
 .include cells.spice
-.option method=trap
+.include solver.spice
 
 * receiving diode loads
 .subckt load PIN VDD
@@ -102,7 +102,7 @@ let idd_off_na  = -i(VDDL)*1e9
 let iout_off_na = i(VMK1)*1e9
 print idd_off_na iout_off_na
 
-tran 0.5n 3000n
+tran $&ramp_step 3000n 0 $&ramp_step
 
 * final currents and settling
 let first_rise  = 100n

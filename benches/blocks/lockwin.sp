@@ -5,7 +5,7 @@
 * ----------------------------------------------------------------------------
 * lockwin.sp  Lock window and reference-loss testbench
 * ----------------------------------------------------------------------------
-.option method=trap
+.include solver.spice
 
 .param period=6.6667n refper=6.6667n skew=0 tstop=1
 
@@ -51,7 +51,7 @@ let lag_out = 0
 foreach s 0.2n 0.25n 0.3n 0.35n 0.4n 0.45n 0.5n 0.55n 0.6n 0.65n 0.7n 0.75n 0.8n 0.9n 1.0n
   alterparam skew = $s
   reset
-  tran 5p 22n
+  tran $&gate_step 22n 0 $&gate_step
   let half = v(vdd)[1]/2
   meas tran level find v(inwin) at=21n
   if level > half
@@ -67,7 +67,7 @@ end
 foreach s 0.2n 0.25n 0.3n 0.35n 0.4n 0.45n 0.5n 0.55n 0.6n 0.65n 0.7n 0.75n 0.8n 0.9n 1.0n
   alterparam skew = -$s
   reset
-  tran 5p 22n
+  tran $&gate_step 22n 0 $&gate_step
   let half = v(vdd)[1]/2
   meas tran level find v(inwin) at=21n
   if level > half
@@ -94,7 +94,7 @@ print window_lead_ns window_lag_ns
 * REF edge is not checked because every latch node idles at the in-window value.
 alterparam skew = 1n
 reset
-tran 5p 30n
+tran $&gate_step 30n 0 $&gate_step
 let half = v(vdd)[1]/2
 let inwin_start_high = 0
 foreach edge 7.65n 14.32n 20.98n 27.65n
@@ -110,7 +110,7 @@ print inwin_start_high
 alterparam skew = 0
 alterparam tstop = 20n
 reset
-tran 5p 60n
+tran $&gate_step 60n 0 $&gate_step
 let half = v(vdd)[1]/2
 meas tran ref_last when v(ref)=$&half rise=3
 meas tran refok_low when v(refok)=$&half fall=1
@@ -121,7 +121,7 @@ print refok_fall_ns
 alterparam tstop = 1
 alterparam refper = 7.3333n
 reset
-tran 10p 230n
+tran $&window_step 230n 0 $&window_step
 let half = v(vdd)[1]/2
 meas tran refok_min_v min v(refok) from=5n to=225n
 let refok_false_drops = refok_min_v lt half

@@ -5,7 +5,7 @@
 * ----------------------------------------------------------------------------
 * pfd.sp  Phase-frequency detector testbench
 * ----------------------------------------------------------------------------
-.option method=trap
+.include solver.spice
 
 .param period=6.6667n skew=0
 
@@ -42,7 +42,7 @@ CDNB dnb 0 8f
 * zero skew
 alterparam skew = 0
 reset
-tran 2p 42n
+tran $&edge_step 42n 0 $&edge_step
 let half = v(vdd)[1]/2
 meas tran ref_rise when v(ref)=$&half rise=4
 meas tran fb_rise  when v(fb)=$&half  rise=4
@@ -73,7 +73,7 @@ print upb_lead_set_ps upb_lead_reset_ps supply_current_ua
 * REF leads by 20 ps
 alterparam skew = 20p
 reset
-tran 2p 30n
+tran $&edge_step 30n 0 $&edge_step
 let half = v(vdd)[1]/2
 meas tran up_rise when v(up)=$&half rise=3
 meas tran up_fall when v(up)=$&half fall=3
@@ -87,7 +87,7 @@ print up_width_p20_ps dn_width_p20_ps net_p20_ps
 * FB leads by 20 ps
 alterparam skew = -20p
 reset
-tran 2p 30n
+tran $&edge_step 30n 0 $&edge_step
 let half = v(vdd)[1]/2
 meas tran up_rise when v(up)=$&half rise=3
 meas tran up_fall when v(up)=$&half fall=3
@@ -102,7 +102,7 @@ print up_width_m20_ps dn_width_m20_ps net_m20_ps
 alterparam skew = 0
 reset
 alter ven = 0
-tran 2p 30n
+tran $&edge_step 30n 0 $&edge_step
 meas tran up_off max v(up) from=5n to=30n
 meas tran dn_off max v(dn) from=5n to=30n
 meas tran i_off avg i(vdd) from=10n to=30n

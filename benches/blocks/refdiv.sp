@@ -5,7 +5,7 @@
 * ----------------------------------------------------------------------------
 * refdiv.sp  Reference divider testbench
 * ----------------------------------------------------------------------------
-.option method=trap
+.include solver.spice
 
 * ---------------------------------------------------------------- bench driver
 .subckt driver VDD VSS IN OUT
@@ -29,7 +29,7 @@ CHIGH clkhigh 0 25f
 .ic v(xlow.slv)=0 v(xlow.mast)={vdd} v(xhigh.slv)={vdd} v(xhigh.mast)=0
 
 .control
-tran 5p 70n uic
+tran $&gate_step 70n 0 $&gate_step uic
 let half = v(vdd)[1]/2
 
 * start states

@@ -5,7 +5,7 @@
 .include header.spice
 .include cells.spice
 
-.option method=trap
+.include solver.spice
 .param vd={vdd}
 
 * ----------------------------------------------------------------------------
@@ -87,7 +87,7 @@ foreach skew -10 -9 -8 -7 -6 -5 -4 -3 -2 -1 0 1 2 3 4 5 6 7 8 9 10
   else
     alter @ipre[pulse] = [ 0 1m 0.2n 10p 10p 0.2n 100n ]
   end
-  tran 0.5p 5.0137n 0 0.5p
+  tran $&arbiter_step 5.0137n 0 $&arbiter_step
   let last = length(time) - 1
   let level = v(arb)[last] gt $vhalf
   let split = abs(v(xdut.su)[last] - v(xdut.sd)[last]) gt $vhalf
@@ -150,7 +150,7 @@ while $count lt 4
   let tdn = 4n + middle*1p
   alter @vdn[pulse] = [ 0 $vsup $&tdn 20p 20p 120p 6.6667n ]
   alter @ipre[pulse] = [ 0 1m 0.2n 10p 10p 0.2n 100n ]
-  tran 0.5p 5.0137n 0 0.5p
+  tran $&arbiter_step 5.0137n 0 $&arbiter_step
   let level = v(arb)[length(time) - 1] gt $vhalf
   set level = "$&level"
   destroy $curplot
@@ -173,7 +173,7 @@ let offset = (lower + upper)/2
 let tdn = 4n + 1p
 alter @vdn[pulse] = [ 0 $vsup $&tdn 20p 20p 120p 6.6667n ]
 alter @ipre[pulse] = [ 0 1m 0.2n 10p 10p 0.2n 100n ]
-tran 0.5p 14.5137n 0 0.5p
+tran $&arbiter_step 14.5137n 0 $&arbiter_step
 meas tran tu1r when v(up)=$vhalf rise=1
 meas tran tu1f when v(up)=$vhalf fall=1
 meas tran tu2r when v(up)=$vhalf rise=2
@@ -253,7 +253,7 @@ foreach skew 1 -1
   else
     alter @ipre[pulse] = [ 0 1m 0.2n 10p 10p 0.2n 100n ]
   end
-  tran 0.5p 8.7137n 0 0.5p
+  tran $&arbiter_step 8.7137n 0 $&arbiter_step
   meas tran sustart find v(xdut.su) at=1.3n
   meas tran sumin min v(xdut.su) from=1.3n to=7.65n
   meas tran sdmin min v(xdut.sd) from=1.3n to=7.65n

@@ -17,7 +17,7 @@ Trim logic co-simulated with Icarus through d_cosim
 .param trst   = {4*tclk}
 .param tturn  = {45*tclk}
 
-.option method=trap
+.include solver.spice
 
 * ============================================================================
 * Stimulus
@@ -76,7 +76,7 @@ BCODE code  0 V = (v(c0) + 2*v(c1) + 4*v(c2) + 8*v(c3)) / {vdd}
 BPRE  preset 0 V = (v(pre0) + 2*v(pre1) + 4*v(pre2) + 8*v(pre3)) / {vdd}
 
 .control
-tran 20p 3.07u 0 100p
+tran $&cosim_grid 3.07u 0 $&cosim_step
 linearize code sat set preset
 
 * code once a cycle, a quarter cycle after the falling edge

@@ -4,7 +4,7 @@ wcomp block testbench
 * ----------------------------------------------------------------------------
 .include header.spice
 .include cells.spice
-.option method=trap
+.include solver.spice
 
 * receiving diode loads
 .subckt load PIN VDD
@@ -57,7 +57,7 @@ let whi_off_mv  = v(WHIOFF)*1e3
 let wlo_off_mv  = v(WLOOFF)*1e3
 print idd_off_na whi_off_mv wlo_off_mv
 
-tran 0.5n 41u 0 0.5n
+tran $&ramp_step 41u 0 $&ramp_step
 let half = v(VDDC)[0]/2
 
 * trip points
