@@ -107,13 +107,13 @@ def cycle_figures(text):
     return found
 
 
-def checked_cycles(text):
+def checked_cycles(text, measured=MEASURED):
     """Figures of every measured cycle, named as printed; raises on a gap."""
     cycles = cycle_figures(text)
-    if len(cycles) != len(MEASURED):
-        raise ValueError(f"{len(cycles)} of {len(MEASURED)} cycles were printed")
+    if len(cycles) != len(measured):
+        raise ValueError(f"{len(cycles)} of {len(measured)} cycles were printed")
     checked = []
-    for cycle, values in zip(MEASURED, cycles):
+    for cycle, values in zip(measured, cycles):
         named = {figure: values.get(figure.removesuffix("_ps"), math.nan) for figure in FIGURES}
         missing = [figure for figure, value in named.items() if not math.isfinite(value)]
         if missing:

@@ -36,7 +36,7 @@ BLOCK_STEPS = {
     "tank_step":    TANK_STEP,
     "edge_step":    EDGE_STEP,
     "arbiter_step": 0.5e-12,
-    "switch_step":  3e-12,
+    "switch_step":  2e-12,
     "gate_step":    5e-12,
     "window_step":  10e-12,
     "cosim_grid":   20e-12,
@@ -55,13 +55,13 @@ def control_lines(tstop, max_step=TANK_STEP):
             f"tran {max_step:.4e} {tstop:.6e} 0 {max_step:.4e}"]
 
 
+def spice_lines():
+    """solver.spice for the plain block decks, which read their steps in control."""
+    lines = [option_line()]
+    lines += [f".csparam {name}={step:.6e}" for name, step in BLOCK_STEPS.items()]
+    return "\n".join(lines) + "\n"
+
+
 def describe(max_step=TANK_STEP):
     return (f"method {METHOD}, xtrtol {XTRTOL}, step and maximum step "
             f"{max_step * 1e12:.4f} ps")
-
-
-def block_include():
-    """solver.spice for the block decks: the method and one vector a step."""
-    lines = [option_line()]
-    lines += [f".csparam {name}={step:.4e}" for name, step in BLOCK_STEPS.items()]
-    return "\n".join(lines) + "\n"

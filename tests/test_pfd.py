@@ -37,11 +37,7 @@ def measured(tmp_path, **edges):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed")
     text = pfd.ngspice.run(synthetic_deck(**edges), tmp_path, "edges")
-    pfd.MEASURED = (1,)
-    try:
-        return pfd.checked_cycles(text)[0]
-    finally:
-        pfd.MEASURED = (2, 3)
+    return pfd.checked_cycles(text, measured=(1,))[0]
 
 
 def test_dn_later_on_both_edges(tmp_path):

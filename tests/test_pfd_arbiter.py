@@ -53,8 +53,8 @@ def test_block_deck_takes_the_shared_steps(name):
             assert word.startswith("$&") and word[2:] in solver.BLOCK_STEPS, line
 
 
-def test_block_include_lists_every_step():
-    text = solver.block_include()
+def test_solver_include_lists_every_step():
+    text = solver.spice_lines()
     assert text.startswith(f".option method={solver.METHOD}\n")
     for name, step in solver.BLOCK_STEPS.items():
         value = float(re.search(rf"^\.csparam {name}=(\S+)$", text, re.MULTILINE).group(1))

@@ -92,7 +92,7 @@ end
 * ARB preset low, so an undecided run counts as DN first
 alter @ipre[pulse] = [ 0 1m 0.2n 10p 10p 0.2n 100n ]
 set count = 0
-while $count lt 7
+while $count lt 8
   let middle = (lower + upper)/2
   let tdn = 1n + middle*1p
   alter @vdn[pulse] = [ 0 $vfull $&tdn 20p 20p 150p 6.6667n ]
