@@ -30,7 +30,9 @@ cycle at a 2 ps step. Attempt 3 was dropped, because the two buffer stages cost 
 starving saved. Attempt 4 is the design, and its figures are those of the pfd bench run by
 signoff sim (both measured cycles). Attempt 3 was read with the reworked pump (9u and 8u
 switches) in place of the pump on this branch. With that pump, attempt 4 read 164, 180 and
-147 ps in the same short deck.
+147 ps in the same short deck. After the arbiter's input pair was widened (sarb-random-offset.md),
+the pfd bench read 164.1 to 176.4 ps at tt, 170.4 to 180.0 ps at slow and 142.0 to 142.7 ps at
+fast.
 
 ## 4 Fix
 
@@ -51,7 +53,7 @@ reference was also first switched off with EN low. After EN rose it did not star
 
 The compensation pairs temperature against process and supply, so it fails at the crossings.
 The pfd bench read 327 to 354 ps at ss, 1.14 V and -40 C and 94.6 to 95.6 ps at ff, 1.14 V and
-125 C (signoff sim with --at on the slow and fast corners). The crossing of passives against
+125 C (signoff sim with --at on the slow and fast corners, before the arbiter was widened). The crossing of passives against
 transistors was not run with the bench. A delay that tracks process and supply as well as
 temperature is still needed.
 
