@@ -10,7 +10,7 @@ XMRCN refb REF VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 
 * master, D tied high
 XMRAP rarm REF rfeed VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1   ; input gate without its NMOS half, which cannot pass VDD
-XMRAQ rfeed RST VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1   ; opens the feed during reset, so EN low draws no current
+XMRAQ rfeed RST VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1   ; opens the feed during reset, so EN low draws no current here
 XMRAR rarm RST VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1   ; master cleared before the slave releases RSTB
 * A NAND on RSTB instead of an inverter lets the master release the slave without a fight.
 XMRHP rhold rarm VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1
@@ -41,7 +41,7 @@ XMFCN fbb FB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 
 * master, D tied high
 XMFAP farm FB ffeed VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1   ; input gate without its NMOS half, which cannot pass VDD
-XMFAQ ffeed RST VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1   ; opens the feed during reset, so EN low draws no current
+XMFAQ ffeed RST VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1   ; opens the feed during reset, so EN low draws no current here
 XMFAR farm RST VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1   ; master cleared before the slave releases RSTB
 * A NAND on RSTB instead of an inverter lets the master release the slave without a fight.
 XMFHP fhold farm VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1
