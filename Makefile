@@ -49,6 +49,11 @@ noise-plot: setup
 	$(PYTHON) benches/model_bench.py --corner tt --dir $(BUILD)/model/tt
 	$(PYTHON) tools/plots.py --run $(BUILD)/model/tt --out doc/plots/phase_noise.png
 
+# ---- PFD reset pulse and arbiter offset at one corner
+.PHONY: pfd sarb
+pfd sarb: setup
+	signoff sim signoff/pll.toml $@ --corner $(CORNER)
+
 # ---- behavioural loop, then one block at a time in transistors
 swap: setup
 	$(PYTHON) benches/swap.py --dir $(BUILD)/swap

@@ -24,6 +24,26 @@ TANK_STEP = 1 / (F_VCO * STEPS_PER_CYCLE)
 PUMP_STEP = 50e-12
 CHARGE_STEP = 20e-12
 
+# PFD edge timing: the path match is judged to 2 ps.
+EDGE_STEP = 1e-12
+
+# ---- block decks
+# Every deck in benches/blocks includes solver.spice from its run folder and
+# passes these vectors to tran as its step and maximum step. The arbiter decks
+# resolve a fraction of a picosecond of skew, and the bias and comparator decks
+# follow microsecond ramps. The cosim deck reads its code on the cosim_grid.
+BLOCK_STEPS = {
+    "tank_step":    TANK_STEP,
+    "edge_step":    EDGE_STEP,
+    "arbiter_step": 0.5e-12,
+    "switch_step":  2e-12,
+    "gate_step":    5e-12,
+    "window_step":  10e-12,
+    "cosim_grid":   20e-12,
+    "cosim_step":   100e-12,
+    "ramp_step":    0.5e-9,
+}
+
 
 def option_line():
     return f".option method={METHOD}"
@@ -33,6 +53,13 @@ def control_lines(tstop, max_step=TANK_STEP):
     """Commands that run the transient to tstop with the shared setting."""
     return [f"set xtrtol={XTRTOL}",
             f"tran {max_step:.4e} {tstop:.6e} 0 {max_step:.4e}"]
+
+
+def spice_lines():
+    """solver.spice for the plain block decks, which read their steps in control."""
+    lines = [option_line()]
+    lines += [f".csparam {name}={step:.6e}" for name, step in BLOCK_STEPS.items()]
+    return "\n".join(lines) + "\n"
 
 
 def describe(max_step=TANK_STEP):
