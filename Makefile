@@ -28,6 +28,24 @@ signoff: setup
 lock cycles settle: setup
 	signoff sim signoff/pll.toml $@ --corner $(CORNER)
 
+# ---- loaded oscillator at one corner, the kit's svaricap over temperature, tuning plot
+.PHONY: osc svaricap osc-curves tuning-plot
+osc: setup
+	signoff sim signoff/pll.toml osc --corner $(CORNER)
+
+svaricap: setup
+	$(PYTHON) benches/blocks/svaricap.py --dir $(BUILD)/svaricap
+
+osc-curves: setup
+	for corner in tt slow fast; do \
+	    $(PYTHON) benches/osc.py --corner $$corner --dir $(BUILD)/osc/$$corner || exit 1; \
+	    cp $(BUILD)/osc/$$corner/tuning.csv doc/plots/tuning_$$corner.csv; done
+
+tuning-plot: setup
+	$(PYTHON) doc/plots/tuning_curves.py tt=doc/plots/tuning_tt.csv \
+	    slow=doc/plots/tuning_slow.csv fast=doc/plots/tuning_fast.csv \
+	    --out doc/plots/tuning_curves.png
+
 # ---- behavioural loop, then one block at a time in transistors
 swap: setup
 	$(PYTHON) benches/swap.py --dir $(BUILD)/swap

@@ -332,7 +332,7 @@ def varactor_load(run_dir, band, vctrl, step=0.02, source_ohm=1e3):
 
 # ---- filter values at the corner
 
-FILTER_GUESS = phase_domain.Filter(r1=11e3, c1=40e-12, c2=0.6e-12, r2=5e3, c3=0.6e-12)
+FILTER_GUESS = phase_domain.Filter(r1=10e3, c1=50e-12, c2=0.3e-12, r2=2.5e3, c3=0.3e-12)
 
 
 def fitted_filter(run_dir):

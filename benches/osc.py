@@ -1,0 +1,300 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# osc.py  Loaded oscillator tuning, swing and start-up
+# ----------------------------------------------------------------------------
+"""Tuning curves of the eight bands on the loaded oscillator at one corner.
+
+    python3 benches/osc.py --corner tt --dir RUN
+"""
+import argparse
+import pathlib
+import sys
+import time
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import loop                     # noqa: E402
+import ngspice                  # noqa: E402
+import solver                   # noqa: E402
+from model import measure, search  # noqa: E402
+
+BANDS       = 8
+VOLTAGES    = np.round(np.linspace(0.25, 0.85, 7), 4)
+TARGET_GHZ  = (4.70, 4.90)
+LOCK_GHZ    = loop.F_TARGET / 1e9
+FIRST_NS    = 20.0       # first point, start-up included
+HOLD_NS     = 5.0        # every later point
+WINDOW_NS   = 2.0        # measured at the end of each point
+RAMP_NS     = 0.2
+TUNE_OHM    = 1e3
+START_UA    = 16.0       # the bias budget's -20 %
+START_NS    = 24.0       # start-up copy, from power-up
+MIN_EDGES   = 5
+
+CELLS         = ["bias", "vco", "coil", "cml_div2", "outbuf"]
+VECTORS       = ["v(tp)", "v(tn)", "v(outp)", "v(outn)"]
+START_VECTORS = ["v(stp)", "v(stn)"]
+
+
+class OscError(RuntimeError):
+    pass
+
+
+# ============================================================================
+# Deck
+# ============================================================================
+
+def point_ends():
+    """End time (s) of every VCTRL point."""
+    return np.array([FIRST_NS + HOLD_NS * k for k in range(len(VOLTAGES))]) * 1e-9
+
+
+def tune_source():
+    pairs = [(0.0, VOLTAGES[0])]
+    for k, end in enumerate(point_ends()[:-1]):
+        pairs += [(end, VOLTAGES[k]), (end + RAMP_NS * 1e-9, VOLTAGES[k + 1])]
+    return "pwl(" + " ".join(f"{t:.4e} {v:.4f}" for t, v in pairs) + ")"
+
+
+def band_lines(band):
+    body = ["VDDA vdda 0 {vdd}", "Ven ensrc 0 {vdd}", "Ren ensrc en 1k"]
+    for bit in range(3):
+        level = "{vdd}" if band >> bit & 1 else "0"
+        body += [f"Vb{bit} b{bit}src 0 {level}", f"Rb{bit} b{bit}src b{bit} 1k"]
+    return body
+
+
+def loaded_oscillator(prefix, ivco, vctrl):
+    """The oscillator with its real loads: stage 1 of the divider, the output
+    buffer into the ADC load and the top-level wires, fed by the bias cell."""
+    p = prefix
+    return [
+        f"X{p}bias vdda 0 en {p}icp {p}ivcob {p}idiv1 {p}idiv2 {p}idiv3 {p}ic2c {p}ibuf {p}icmp bias",
+        f"X{p}vco  vdda 0 en {ivco} {vctrl} b0 b1 b2 {p}tp {p}tn {p}ct vco",
+        f"X{p}coil {p}tp {p}tn {p}ct 0 coil",
+        f"X{p}buf  vdda 0 en {p}ibuf {p}tp {p}tn {p}outp {p}outn outbuf",
+        f"X{p}div1 vdda 0 {p}idiv1 {p}tp {p}tn {p}d1p {p}d1n cml_div2 k=2",
+        f"C{p}wtp  {p}tp 0 40f", f"C{p}wtn {p}tn 0 40f",
+        f"C{p}wd1p {p}d1p 0 5f", f"C{p}wd1n {p}d1n 0 5f",
+        f"C{p}wop  {p}outp 0 50f", f"C{p}won {p}outn 0 50f",
+        f"R{p}adcp {p}outp {p}adcp 20", f"C{p}adcp {p}adcp 0 250f",
+        f"R{p}adcn {p}outn {p}adcn 20", f"C{p}adcn {p}adcn 0 250f",
+        f".ic v({p}tp)=0.75 v({p}tn)=0.65",
+    ]
+
+
+def band_deck(band):
+    """One band swept over the seven VCTRL points."""
+    body = band_lines(band) + [f"Vtune tune 0 {tune_source()}", f"Rtune tune vctrl {TUNE_OHM:.0f}"]
+    body += loaded_oscillator("", "ivcob", "vctrl")
+    return loop.deck(f"osc band {band}", body, point_ends()[-1], VECTORS, f"osc_b{band}.dat")
+
+
+def start_deck(band):
+    """A copy of the loaded oscillator with I_VCO 20 % low, from power-up at
+    the bottom of the window, where the inverted varactor channels and the
+    band switches load the tank most."""
+    body = band_lines(band)
+    body += [f"Vtune tune 0 {VOLTAGES[0]:.4f}", f"Isvco sivco 0 {START_UA:.1f}u"]
+    body += loaded_oscillator("s", "sivco", "tune")
+    return loop.deck(f"osc start-up band {band}", body, START_NS * 1e-9, START_VECTORS,
+                     f"start_b{band}.dat")
+
+
+# ============================================================================
+# Measurements
+# ============================================================================
+
+def point_figures(time, wave):
+    """Frequency (GHz) and swings (mV p-p) at the end of every point."""
+    tank = wave["tp"] - wave["tn"]
+    out = wave["outp"] - wave["outn"]
+    freq, tank_mv, out_mv = [], [], []
+    for k, end in enumerate(point_ends()):
+        keep = (time >= end - WINDOW_NS * 1e-9) & (time <= end)
+        if np.count_nonzero(keep) < 20:
+            raise OscError(f"point {k} holds {np.count_nonzero(keep)} samples")
+        try:
+            rises = measure.edges(time[keep], tank[keep], 0.0, "rise")
+        except ValueError:
+            rises = []
+        if len(rises) < MIN_EDGES:
+            raise OscError(f"point {k} at {VOLTAGES[k]:.2f} V: the oscillator did not run "
+                           f"({len(rises)} rising crossings)")
+        freq.append((len(rises) - 1) / (rises[-1] - rises[0]) / 1e9)
+        tank_mv.append(np.ptp(tank[keep]) * 1e3)
+        out_mv.append(np.ptp(out[keep]) * 1e3)
+    return np.array(freq), np.array(tank_mv), np.array(out_mv)
+
+
+def start_swing(time, wave, stop=START_NS * 1e-9):
+    """Tank swing (mV p-p) of the start-up copy over the last WINDOW_NS.
+
+    A dead tank still rings down through this window, so the figure is the
+    swing itself and not a frequency."""
+    keep = (time >= stop - WINDOW_NS * 1e-9) & (time <= stop)
+    if np.count_nonzero(keep) < 20:
+        raise OscError(f"start-up window holds {np.count_nonzero(keep)} samples")
+    return float(np.ptp((wave["stp"] - wave["stn"])[keep]) * 1e3)
+
+
+def slopes(voltages, freq):
+    """Kvco (MHz/V) between adjacent points of every band."""
+    return np.diff(freq, axis=1) / np.diff(voltages) * 1e3
+
+
+def coverage(freq, centre=LOCK_GHZ):
+    """Gap-free range (GHz) of the bands around `centre`, 0, 0 if none holds it."""
+    low, high = freq.min(axis=1), freq.max(axis=1)
+    inside = [b for b in range(len(freq)) if low[b] <= centre <= high[b]]
+    if not inside:
+        return 0.0, 0.0
+    bottom = top = inside[0]
+    while bottom > 0 and high[bottom - 1] >= low[bottom]:
+        bottom -= 1
+    while top < len(freq) - 1 and low[top + 1] <= high[top]:
+        top += 1
+    return float(low[bottom]), float(high[top])
+
+
+def overlaps(freq):
+    """Overlap of each pair of adjacent bands, % of the narrower band."""
+    low, high = freq.min(axis=1), freq.max(axis=1)
+    width = high - low
+    return (high[:-1] - low[1:]) / np.minimum(width[:-1], width[1:]) * 100
+
+
+def ordered(freq):
+    """True when every band lies above the band below it at every point."""
+    return bool(np.all(np.diff(freq, axis=0) > 0))
+
+
+def lock_bands(freq, target=TARGET_GHZ):
+    """Bands whose window reaches into the target range."""
+    return [b for b in range(len(freq)) if freq[b].max() >= target[0] and freq[b].min() <= target[1]]
+
+
+# ============================================================================
+# Bench
+# ============================================================================
+
+def run_bands(run_dir, bands=range(BANDS)):
+    freq, tank, out, start = [], [], [], []
+    for band in bands:
+        ngspice.run(band_deck(band), run_dir, f"osc_b{band}")
+        time, columns = measure.read_wrdata(pathlib.Path(run_dir) / f"osc_b{band}.dat",
+                                            len(VECTORS))
+        try:
+            figures = point_figures(time, dict(zip(["tp", "tn", "outp", "outn"], columns)))
+        except OscError as err:
+            raise OscError(f"band {band}: {err}") from None
+        for table, values in zip((freq, tank, out), figures):
+            table.append(values)
+
+        ngspice.run(start_deck(band), run_dir, f"start_b{band}")
+        time, columns = measure.read_wrdata(pathlib.Path(run_dir) / f"start_b{band}.dat",
+                                            len(START_VECTORS))
+        start.append(start_swing(time, dict(zip(["stp", "stn"], columns))))
+    return [np.array(table) for table in (freq, tank, out, start)]
+
+
+def write_curves(path, freq):
+    """Tuning curves as rows of band, vctrl and freq_hz (model.search reads them)."""
+    rows = [",".join(search.CSV_HEADER)]
+    rows += [f"{band},{voltage:.4f},{freq[band][k] * 1e9:.6e}"
+             for band in range(len(freq)) for k, voltage in enumerate(VOLTAGES)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def design_table(run_dir, bands):
+    freq, tank, out, start = run_bands(run_dir, bands)
+    kvco = slopes(VOLTAGES, freq)
+    for row, band in enumerate(bands):
+        print(f"band {band}: " + " ".join(f"{f:.4f}" for f in freq[row]) + " GHz")
+        print("  Kvco " + " ".join(f"{s:.0f}" for s in kvco[row]) + " MHz/V")
+        print("  tank " + " ".join(f"{s:.0f}" for s in tank[row]) + " mV, out "
+              + " ".join(f"{s:.0f}" for s in out[row]) + f" mV, start {start[row]:.0f} mV")
+    return 0
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--dir", default=None)
+    parser.add_argument("--bands", default=None,
+                        help="comma-separated bands: print their curves and stop (design aid)")
+    args = parser.parse_args()
+    began = time.monotonic()
+    run_dir = args.dir or pathlib.os.environ.get("SIGNOFF_DIR") or "build/osc"
+
+    try:
+        run_dir = ngspice.prepare(run_dir, args.corner, CELLS)
+        print(f"solver: {solver.describe()}")
+        if args.bands:
+            return design_table(run_dir, [int(b) for b in args.bands.split(",")])
+        freq, tank, out, start = run_bands(run_dir)
+        result = search.band_search(VOLTAGES, freq * 1e9, target=loop.F_TARGET)
+        if result.search_failed:
+            raise OscError(f"band search failed, bands visited {result.visited}")
+        load = loop.varactor_load(run_dir, result.band, result.lock_voltage)
+    except (ngspice.SimulationError, loop.BenchError, OscError, ValueError) as err:
+        print(f"error: {err}", file=sys.stderr)
+        return 1
+
+    # tuning table
+    write_curves(pathlib.Path(run_dir) / "tuning.csv", freq)
+    kvco = slopes(VOLTAGES, freq)
+    for band in range(BANDS):
+        print(f"band {band}: " + " ".join(f"{f:.4f}" for f in freq[band]) + " GHz, Kvco "
+              + " ".join(f"{s:.0f}" for s in kvco[band]) + " MHz/V")
+
+    # range and bands
+    f_low, f_high = coverage(freq)
+    spans = (freq[:, -1] - freq[:, 0]) * 1e3
+    steps = (freq[1:, len(VOLTAGES) // 2] - freq[:-1, len(VOLTAGES) // 2]) * 1e3
+    for band in range(1, BANDS):
+        print(f"step_b{band}_mhz = {steps[band - 1]:.1f}")
+    print(f"f_low_ghz = {f_low:.4f}")
+    print(f"f_high_ghz = {f_high:.4f}")
+    print(f"overlap_min_pct = {overlaps(freq).min():.1f}")
+    print(f"step_max_mhz = {steps.max():.1f}")
+    print(f"span_min_mhz = {spans.min():.1f}")
+
+    # gain over the window
+    used = lock_bands(freq)
+    print("lock_bands: " + " ".join(str(b) for b in used))
+    print(f"kvco_min = {kvco[used].min():.1f}")
+    print(f"kvco_max = {kvco[used].max():.1f}")
+    print(f"kvco_all_min = {kvco.min():.1f}")
+    print(f"kvco_all_max = {kvco.max():.1f}")
+
+    # lock point and VCTRL load
+    print(f"lock_band = {result.band}")
+    print(f"lock_vctrl_v = {result.lock_voltage:.4f}")
+    print(f"kvco_lock = {result.kvco / 1e6:.1f}")
+    print(f"vctrl_load_ff = {load * 1e15:.1f}")
+
+    # swings
+    in_target = (freq >= TARGET_GHZ[0]) & (freq <= TARGET_GHZ[1])
+    if not in_target.any():
+        print("error: no point lies inside 4.70 to 4.90 GHz", file=sys.stderr)
+        return 1
+    print(f"out_swing_mvpp = {out[in_target].min():.1f}")
+    print(f"tank_swing_min_mvpp = {tank.min():.1f}")
+    for band in range(BANDS):
+        print(f"start_b{band}_mvpp = {start[band]:.1f}")
+    print(f"start_swing_mvpp = {start.min():.1f}")
+    print(f"wall_s = {time.monotonic() - began:.0f}")
+
+    if not ordered(freq):
+        print("error: a band does not lie above the band below it", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,141 @@
+# ----------------------------------------------------------------------------
+# test_osc.py  Tuning and swing figures of the osc bench
+# ----------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from benches import osc
+from model import search
+
+VOLTAGES = osc.VOLTAGES
+KVCO     = 250e-3          # GHz/V
+STEP     = 0.08            # GHz a band
+
+
+def curves(low=4.50, step=STEP, kvco=KVCO):
+    bands = np.arange(osc.BANDS)[:, None]
+    return low + bands * step + kvco * (VOLTAGES - VOLTAGES[0])
+
+
+def point_waves(freqs_ghz, tank_v=0.5, out_v=0.35, step=1e-12):
+    """Sine waves that hold each point's frequency over the whole point."""
+    ends = osc.point_ends()
+    time = np.arange(0, ends[-1] + step / 2, step)
+    index = np.minimum(np.searchsorted(ends, time), len(ends) - 1)
+    freq = np.asarray(freqs_ghz)[index] * 1e9
+    phase = 2 * np.pi * np.cumsum(freq) * step
+    wave = {"tp": tank_v / 2 * np.sin(phase), "tn": -tank_v / 2 * np.sin(phase),
+            "outp": out_v / 2 * np.sin(phase), "outn": -out_v / 2 * np.sin(phase)}
+    return time, wave
+
+
+# ----------------------------------------------------------------------------
+# Gain, range and overlap
+# ----------------------------------------------------------------------------
+
+def test_slopes_in_mhz_per_volt():
+    freq = curves()
+    assert osc.slopes(VOLTAGES, freq) == pytest.approx(np.full((8, 6), 250.0))
+
+
+def test_slopes_follow_the_sign():
+    freq = curves(kvco=-KVCO)
+    assert np.all(osc.slopes(VOLTAGES, freq) == pytest.approx(-250.0))
+
+
+def test_coverage_spans_the_joined_bands():
+    low, high = osc.coverage(curves())
+    assert low == pytest.approx(4.50)
+    assert high == pytest.approx(4.50 + 7 * STEP + 0.15)
+
+
+def test_coverage_stops_at_a_gap():
+    freq = curves()
+    freq[6:] += 0.2
+    low, high = osc.coverage(freq)
+    assert low == pytest.approx(4.50)
+    assert high == pytest.approx(4.50 + 5 * STEP + 0.15)
+
+
+def test_coverage_without_the_centre():
+    assert osc.coverage(curves(low=5.0)) == (0.0, 0.0)
+
+
+def test_overlap_share_of_the_narrower_band():
+    freq = curves()
+    assert osc.overlaps(freq) == pytest.approx(np.full(7, (0.15 - STEP) / 0.15 * 100))
+
+
+def test_overlap_takes_the_narrower_band_in_both_orders():
+    lower_wide = curves()
+    lower_wide[0] = 4.50 + 2 * KVCO * (VOLTAGES - VOLTAGES[0])
+    assert osc.overlaps(lower_wide)[0] == pytest.approx((4.80 - 4.58) / 0.15 * 100)
+    upper_wide = curves()
+    upper_wide[1] = 4.58 + 2 * KVCO * (VOLTAGES - VOLTAGES[0])
+    assert osc.overlaps(upper_wide)[0] == pytest.approx((4.65 - 4.58) / 0.15 * 100)
+
+
+def test_order_fails_on_a_swapped_band():
+    freq = curves()
+    assert osc.ordered(freq)
+    freq[[3, 4]] = freq[[4, 3]]
+    assert not osc.ordered(freq)
+
+
+def test_lock_bands_reach_into_the_target():
+    assert osc.lock_bands(curves()) == [1, 2, 3, 4, 5]
+
+
+# ----------------------------------------------------------------------------
+# Waveforms
+# ----------------------------------------------------------------------------
+
+def test_point_frequencies_and_swings():
+    freqs = [4.60, 4.62, 4.65, 4.67, 4.70, 4.72, 4.75]
+    time, wave = point_waves(freqs)
+    freq, tank, out = osc.point_figures(time, wave)
+    assert freq == pytest.approx(freqs, rel=2e-4)
+    assert tank == pytest.approx(np.full(7, 1000.0), rel=1e-3)
+    assert out == pytest.approx(np.full(7, 700.0), rel=1e-3)
+
+
+def test_dead_point_fails():
+    time, wave = point_waves([4.7] * 7)
+    late = time > osc.point_ends()[2]
+    for name in wave:
+        wave[name][late] = 1e-3
+    with pytest.raises(osc.OscError, match="did not run"):
+        osc.point_figures(time, wave)
+
+
+def test_short_record_fails():
+    time, wave = point_waves([4.7] * 7)
+    keep = time < osc.point_ends()[3]
+    with pytest.raises(osc.OscError, match="samples"):
+        osc.point_figures(time[keep], {name: value[keep] for name, value in wave.items()})
+
+
+def test_start_swing_of_a_running_and_a_dead_copy():
+    time = np.arange(0, osc.START_NS * 1e-9, 1e-12)
+    carrier = np.sin(2 * np.pi * 4.8e9 * time)
+    running = {"stp": 0.2 * carrier, "stn": -0.2 * carrier}
+    dead = {"stp": 0.005 * carrier, "stn": -0.005 * carrier}
+    assert osc.start_swing(time, running) == pytest.approx(800.0, rel=1e-3)
+    assert osc.start_swing(time, dead) == pytest.approx(20.0, rel=1e-3)
+
+
+def test_start_swing_needs_the_whole_window():
+    time = np.arange(0, 0.5 * osc.START_NS * 1e-9, 1e-12)
+    wave = {"stp": np.zeros_like(time), "stn": np.zeros_like(time)}
+    with pytest.raises(osc.OscError, match="samples"):
+        osc.start_swing(time, wave)
+
+
+def test_curves_round_trip(tmp_path):
+    freq = curves()
+    path = tmp_path / "tuning.csv"
+    osc.write_curves(path, freq)
+    voltages, read = search.read_tuning_csv(path)
+    assert voltages == pytest.approx(VOLTAGES)
+    assert read == pytest.approx(freq * 1e9)
