@@ -7,6 +7,7 @@
     python3 benches/osc.py --corner tt --dir RUN
 """
 import argparse
+import os
 import pathlib
 import sys
 import time
@@ -148,11 +149,11 @@ def slopes(voltages, freq):
 
 
 def coverage(freq, centre=LOCK_GHZ):
-    """Gap-free range (GHz) of the bands around `centre`, 0, 0 if none holds it."""
+    """Gap-free range (GHz) of the bands around `centre`, None if none holds it."""
     low, high = freq.min(axis=1), freq.max(axis=1)
     inside = [b for b in range(len(freq)) if low[b] <= centre <= high[b]]
     if not inside:
-        return 0.0, 0.0
+        return None
     bottom = top = inside[0]
     while bottom > 0 and high[bottom - 1] >= low[bottom]:
         bottom -= 1
@@ -223,13 +224,13 @@ def design_table(run_dir, bands):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--dir", default=None)
     parser.add_argument("--bands", default=None,
                         help="comma-separated bands: print their curves and stop (design aid)")
     args = parser.parse_args()
     began = time.monotonic()
-    run_dir = args.dir or pathlib.os.environ.get("SIGNOFF_DIR") or "build/osc"
+    run_dir = args.dir or os.environ.get("SIGNOFF_DIR") or "build/osc"
 
     try:
         run_dir = ngspice.prepare(run_dir, args.corner, CELLS)
@@ -237,12 +238,21 @@ def main():
         if args.bands:
             return design_table(run_dir, [int(b) for b in args.bands.split(",")])
         freq, tank, out, start = run_bands(run_dir)
+        if not ordered(freq):
+            raise OscError("a band does not lie above the band below it")
+        if coverage(freq) is None:
+            raise OscError(f"no band reaches {LOCK_GHZ:.2f} GHz")
         result = search.band_search(VOLTAGES, freq * 1e9, target=loop.F_TARGET)
         if result.search_failed:
             raise OscError(f"band search failed, bands visited {result.visited}")
         load = loop.varactor_load(run_dir, result.band, result.lock_voltage)
     except (ngspice.SimulationError, loop.BenchError, OscError, ValueError) as err:
         print(f"error: {err}", file=sys.stderr)
+        return 1
+
+    in_target = (freq >= TARGET_GHZ[0]) & (freq <= TARGET_GHZ[1])
+    if not in_target.any():
+        print("error: no point lies inside 4.70 to 4.90 GHz", file=sys.stderr)
         return 1
 
     # tuning table
@@ -279,20 +289,12 @@ def main():
     print(f"vctrl_load_ff = {load * 1e15:.1f}")
 
     # swings
-    in_target = (freq >= TARGET_GHZ[0]) & (freq <= TARGET_GHZ[1])
-    if not in_target.any():
-        print("error: no point lies inside 4.70 to 4.90 GHz", file=sys.stderr)
-        return 1
     print(f"out_swing_mvpp = {out[in_target].min():.1f}")
     print(f"tank_swing_min_mvpp = {tank.min():.1f}")
     for band in range(BANDS):
         print(f"start_b{band}_mvpp = {start[band]:.1f}")
     print(f"start_swing_mvpp = {start.min():.1f}")
     print(f"wall_s = {time.monotonic() - began:.0f}")
-
-    if not ordered(freq):
-        print("error: a band does not lie above the band below it", file=sys.stderr)
-        return 1
     return 0
 
 

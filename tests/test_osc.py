@@ -59,7 +59,7 @@ def test_coverage_stops_at_a_gap():
 
 
 def test_coverage_without_the_centre():
-    assert osc.coverage(curves(low=5.0)) == (0.0, 0.0)
+    assert osc.coverage(curves(low=5.0)) is None
 
 
 def test_overlap_share_of_the_narrower_band():

@@ -49,7 +49,9 @@ def main():
             figures = ngspice.figures(ngspice.run(deck, run_dir, "svaricap"))
         except ngspice.SimulationError as err:
             finished[temp] = 0
-            print(f"svaricap at {temp} C: {str(err).splitlines()[-1].strip()}")
+            lines = str(err).splitlines()
+            reason = next((line for line in lines if "Timestep too small" in line), lines[-1])
+            print(f"svaricap at {temp} C: {reason.strip()}")
             print(f"svaricap_finished_{temp}c = 0")
             continue
         if "svaricap_freq_ghz" not in figures:
@@ -63,6 +65,8 @@ def main():
     if not finished[TEMPERATURES[0]]:
         print("error: the svaricap tank did not run even at 27 C", file=sys.stderr)
         return 1
+    running = [temp for temp in TEMPERATURES if finished[temp]]
+    print(f"svaricap_highest_running_c = {max(running)}")
     return 0
 
 

@@ -15,3 +15,14 @@ capacitors lost about a fifth of the tank swing to the pair's gate capacitance, 
 
 The coupling capacitors were raised to 600 fF, the pair to 64 um, the loads to about 160 ohm and the tail to
 4.1 mA. The slow run then gave just over 600 mV.
+
+## 4 Second failure
+
+The first osc bench run at slow gave 583 mV at the ADC load over 4.70 to 4.90 GHz, and the band-switched
+varactor lowered the tank swing of the low bands further (594 mV at the buffer output in band 0 at tt).
+
+## 5 Fix
+
+The buffer tail was raised to 5.0 mA (m=250) and the oscillator tail to 3.5 mA (m=175), because the buffer
+output still followed the tank swing. The osc bench now reads 717 mV at slow as the least swing over 4.70 to
+4.90 GHz.

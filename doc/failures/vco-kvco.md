@@ -17,3 +17,36 @@ apart, Kvco dips between the two transitions and falls at the top of the window.
 
 The varactor is split into three equal groups: gates at the tank common mode, at about 0.71 VDD and at about
 0.97 VDD, the last two AC coupled. A series NMOS on EN cuts the divider current while the oscillator is off.
+
+## 4 Second failure
+
+The first cut held Kvco at 191 to 318 MHz/V at tt, 173 to 356 at slow and 223 to 326 at fast over the bands in
+use, against the 220 to 285 MHz/V that the loop budget takes (benches/blocks/tuning.py). The bench read each
+band after a 5 ns hold, which also left the first segment low by up to 9 % because the AC-coupled gates had
+not recovered from start-up.
+
+## 5 Causes
+
+Kvco grows with the cube of the frequency for a fixed varactor, so band 6 ran about 17 % above band 2 at the
+same VCTRL. Within a band, each group's C-V step sits near its gate bias less one threshold, and that
+threshold moves with temperature. At slow (125 C) the high group's step moves above 0.85 V and the top of the
+window loses gain. At fast (-40 C) it moves down and the segment from 0.65 to 0.75 V gains.
+
+## 6 Attempts
+
+Every attempt kept the coverage, overlap and swing rows met. The figures are the least and greatest Kvco
+between adjacent points of the bands that reach into 4.70 to 4.90 GHz, from the osc bench unless named.
+
+| No. | Change | tt (MHz/V) | slow (MHz/V) | fast (MHz/V) |
+|-----|--------|------------|--------------|--------------|
+| 1 | First cut, three equal fixed groups (tuning.py) | 191 to 318 | 173 to 356 | 223 to 326 |
+| 2 | Varactor units switched with the band bits, low group m=2, middle group at 0.67 VDD, high group at VDD | 205 to 300 (bands 0, 3, 4 and 7, design table with a 14 ns first point) | not run | not run |
+| 3 | Low group m=3, high group at l=0.37 um, 20 ns first point, unit bias resistors scaled | 221 to 307 | 233 to 283 | 200 to 346 (band 1, design table) |
+| 4 | Low group m=4, middle group m=10 at 0.63 VDD, high group m=9 | 236 to 279 | 199 to 283 | 237 to 309 |
+
+## 7 Standing
+
+Attempt 4 is kept, because it has the least spread over the three corners together. The band-switched units
+hold the spread between bands to a few percent at every corner, so the spread left is the threshold's
+temperature shift at the ends of the window. A gate bias that tracks the threshold would cancel it, but the
+high group already sits at VDD and no higher bias is available, so the budget stays missed.
