@@ -12,7 +12,8 @@ CWzero zero VSS 2f ; wire
 XC2   VCP  VSS        cap_cmim w=14.1u l=14.1u  m=1      ; 0.30 pF
 
 * second pole at VCTRL
-* C3 is small because the running varactor adds 0.7 to 1.5 pF beside it.
+* C3 is small because the running varactor adds 0.76 to 1.44 pF beside it at
+* the lock points of the three corners.
 XR2   VCP  VCTRL VSS  rppd     w=1u    l=9.5u   b=0 m=1 ; 2.5 kohm
 XC3   VCTRL VSS       cap_cmim w=14.1u l=14.1u  m=1      ; 0.30 pF
 

@@ -33,7 +33,7 @@ XMI2N  on2  B2  VSS  VSS  sg13_lv_nmos  w=0.5u  l=0.13u
 XMI2P  on2  B2  VDD  VDD  sg13_lv_pmos  w=1u    l=0.13u
 
 * unit capacitors
-XCB0P  TP  bp0  cap_cmim  w=7u  l=7u  m=1  ; step under 80 MHz in band 7
+XCB0P  TP  bp0  cap_cmim  w=7u  l=7u  m=1  ; band steps of 58 to 81 MHz at tt
 XCB0N  TN  bn0  cap_cmim  w=7u  l=7u  m=1
 XCB1P  TP  bp1  cap_cmim  w=7u  l=7u  m=2
 XCB1N  TN  bn1  cap_cmim  w=7u  l=7u  m=2
@@ -68,15 +68,15 @@ XRB2  vmid   vfoot  VSS  rppd          w=2u  l=55.1u  b=0  m=1
 XMB   vfoot  EN     VSS  VSS  sg13_lv_nmos  w=4u  l=0.13u  ng=1  m=1  ; no divider current while off
 
 * middle group
-XCMP  TP   vmp   cap_cmim  w=16u  l=16u  m=1
+XCMP  TP   vmp   cap_cmim  w=16u  l=16u  m=1  ; coupling near four times the gate
 XCMN  TN   vmn   cap_cmim  w=16u  l=16u  m=1
 XRMP  vmp  vmid  VSS  rppd  w=0.5u  l=8u   b=0  m=1  ; 4 kohm, gate recovery near 3 ns
 XRMN  vmn  vmid  VSS  rppd  w=0.5u  l=8u   b=0  m=1
-XVMP  VCTRL  vmp  VCTRL  VSS  sg13_lv_nmos  w=5u  l=0.25u  ng=1  m=10  rfmode=1
+XVMP  VCTRL  vmp  VCTRL  VSS  sg13_lv_nmos  w=5u  l=0.25u  ng=1  m=10  rfmode=1  ; step centred in the window
 XVMN  VCTRL  vmn  VCTRL  VSS  sg13_lv_nmos  w=5u  l=0.25u  ng=1  m=10  rfmode=1
 
 * high group, gates biased at VDD
-XCHP  TP   vhp   cap_cmim  w=17u  l=17u  m=1
+XCHP  TP   vhp   cap_cmim  w=17u  l=17u  m=1  ; coupling near four times the gate
 XCHN  TN   vhn   cap_cmim  w=17u  l=17u  m=1
 XRHP  vhp  VDD   VSS  rppd  w=0.5u  l=8u   b=0  m=1
 XRHN  vhn  VDD   VSS  rppd  w=0.5u  l=8u   b=0  m=1
@@ -93,7 +93,7 @@ XVHN  VCTRL  vhn  VCTRL  VSS  sg13_lv_nmos  w=3.4u  l=0.37u  ng=1  m=9   rfmode=
 * the seven branches took enough Q to stop band 0 starting at slow.
 
 * mid-bias selectors, vmid when the bit is clear
-XMM0P  sel0  B0  vmid  VDD  sg13_lv_pmos  w=0.5u  l=0.13u
+XMM0P  sel0  B0  vmid  VDD  sg13_lv_pmos  w=0.5u  l=0.13u  ; passes a static bias, minimum size
 XMM0N  sel0  B0  VSS   VSS  sg13_lv_nmos  w=0.5u  l=0.13u
 XMM1P  sel1  B1  vmid  VDD  sg13_lv_pmos  w=0.5u  l=0.13u
 XMM1N  sel1  B1  VSS   VSS  sg13_lv_nmos  w=0.5u  l=0.13u
@@ -101,17 +101,17 @@ XMM2P  sel2  B2  vmid  VDD  sg13_lv_pmos  w=0.5u  l=0.13u
 XMM2N  sel2  B2  VSS   VSS  sg13_lv_nmos  w=0.5u  l=0.13u
 
 * bit 0, one device a side on the middle bias
-XCS0P  TP    vs0p  cap_cmim  w=7u  l=7u  m=1
+XCS0P  TP    vs0p  cap_cmim  w=7u  l=7u  m=1  ; smallest cap_cmim
 XCS0N  TN    vs0n  cap_cmim  w=7u  l=7u  m=1
-XRS0P  vs0p  sel0  VSS  rppd  w=0.5u  l=40u  b=0  m=1
+XRS0P  vs0p  sel0  VSS  rppd  w=0.5u  l=40u  b=0  m=1  ; 20 kohm, recovery near 2 ns
 XRS0N  vs0n  sel0  VSS  rppd  w=0.5u  l=40u  b=0  m=1
-XVS0P  VCTRL  vs0p  VCTRL  VSS  sg13_lv_nmos  w=5u  l=0.25u  ng=1  m=1  rfmode=1
+XVS0P  VCTRL  vs0p  VCTRL  VSS  sg13_lv_nmos  w=5u  l=0.25u  ng=1  m=1  rfmode=1  ; about 4 % of the band-7 slope
 XVS0N  VCTRL  vs0n  VCTRL  VSS  sg13_lv_nmos  w=5u  l=0.25u  ng=1  m=1  rfmode=1
 
 * bit 1, one middle and one high device a side
-XCS1MP  TP     vs1mp  cap_cmim  w=7u  l=7u  m=1
+XCS1MP  TP     vs1mp  cap_cmim  w=7u  l=7u  m=1  ; smallest cap_cmim
 XCS1MN  TN     vs1mn  cap_cmim  w=7u  l=7u  m=1
-XRS1MP  vs1mp  sel1   VSS  rppd  w=0.5u  l=40u  b=0  m=1
+XRS1MP  vs1mp  sel1   VSS  rppd  w=0.5u  l=40u  b=0  m=1  ; 20 kohm
 XRS1MN  vs1mn  sel1   VSS  rppd  w=0.5u  l=40u  b=0  m=1
 XVS1MP  VCTRL  vs1mp  VCTRL  VSS  sg13_lv_nmos  w=5u  l=0.25u  ng=1  m=1  rfmode=1
 XVS1MN  VCTRL  vs1mn  VCTRL  VSS  sg13_lv_nmos  w=5u  l=0.25u  ng=1  m=1  rfmode=1
@@ -123,9 +123,9 @@ XVS1HP  VCTRL  vs1hp  VCTRL  VSS  sg13_lv_nmos  w=3.4u  l=0.37u  ng=1  m=1  rfmo
 XVS1HN  VCTRL  vs1hn  VCTRL  VSS  sg13_lv_nmos  w=3.4u  l=0.37u  ng=1  m=1  rfmode=1
 
 * bit 2, two middle and two high devices a side
-XCS2MP  TP     vs2mp  cap_cmim  w=10u  l=10u  m=1
+XCS2MP  TP     vs2mp  cap_cmim  w=10u  l=10u  m=1  ; keeps the coupling ratio of bit 1
 XCS2MN  TN     vs2mn  cap_cmim  w=10u  l=10u  m=1
-XRS2MP  vs2mp  sel2   VSS  rppd  w=0.5u  l=22u  b=0  m=1
+XRS2MP  vs2mp  sel2   VSS  rppd  w=0.5u  l=22u  b=0  m=1  ; 11 kohm, recovery near 2 ns
 XRS2MN  vs2mn  sel2   VSS  rppd  w=0.5u  l=22u  b=0  m=1
 XVS2MP  VCTRL  vs2mp  VCTRL  VSS  sg13_lv_nmos  w=5u  l=0.25u  ng=1  m=2  rfmode=1
 XVS2MN  VCTRL  vs2mn  VCTRL  VSS  sg13_lv_nmos  w=5u  l=0.25u  ng=1  m=2  rfmode=1
