@@ -21,16 +21,17 @@ The varactor is split into three equal groups: gates at the tank common mode, at
 ## 4 Second failure
 
 The first cut held Kvco at 191 to 318 MHz/V at tt, 173 to 356 at slow and 223 to 326 at fast over the bands in
-use, against the 220 to 285 MHz/V that the loop budget takes (benches/blocks/tuning.py). The bench read each
-band after a 5 ns hold, which also left the first segment low by up to 9 % because the AC-coupled gates had
-not recovered from start-up.
+use, against the 220 to 285 MHz/V that the loop budget takes (benches/blocks/tuning.py). The osc bench first
+read its first point 14 ns after power-up, which left the first segment low by up to 9 % because the AC-coupled
+gates had not recovered from start-up. The first point now comes at 20 ns.
 
 ## 5 Causes
 
 Kvco grows with the cube of the frequency for a fixed varactor, so band 6 ran about 17 % above band 2 at the
-same VCTRL. Within a band, each group's C-V step sits near its gate bias less one threshold, and that
-threshold moves with temperature. At slow (125 C) the high group's step moves above 0.85 V and the top of the
-window loses gain. At fast (-40 C) it moves down and the segment from 0.65 to 0.75 V gains.
+same VCTRL. Within a band, each group's C-V step sits near its gate bias less one threshold. The gate biases
+follow VDD (1.14 V at slow, 1.26 V at fast) and the threshold follows process and temperature. At slow the
+steps sit lower in VCTRL and the top of the window loses gain. At fast they sit higher and the segment from
+0.65 to 0.75 V gains.
 
 ## 6 Attempts
 
@@ -47,6 +48,6 @@ between adjacent points of the bands that reach into 4.70 to 4.90 GHz, from the 
 ## 7 Standing
 
 Attempt 4 is kept, because it has the least spread over the three corners together. The band-switched units
-hold the spread between bands to a few percent at every corner, so the spread left is the threshold's
-temperature shift at the ends of the window. A gate bias that tracks the threshold would cancel it, but the
-high group already sits at VDD and no higher bias is available, so the budget stays missed.
+hold the spread between bands to a few percent at every corner, so the spread left comes from the shift of
+the C-V steps between corners at the ends of the window. A gate bias that tracks the threshold would cancel it, but at slow the
+high group would need a bias above its 1.14 V supply, so the budget stays missed.
