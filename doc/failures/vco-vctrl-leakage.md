@@ -57,3 +57,8 @@ therefore still see a decaying VCTRL offset over its first few reference cycles.
 tuning.py moved little. At tt the band step is at most 73.5 MHz, the span at least 144 MHz, the overlap at
 least 56 % and the Kvco of the bands in use 191 to 318 MHz/V. The VCTRL load is now 517 to 1014 fF at tt
 (484 to 1058 fF over the corners).
+
+## 6 After the band-switched varactor
+
+The tt run of benches/blocks/tuning.py on the band-switched varactor gave a settled VCTRL pin current of -14,
+36 and -15 nA at 0.25, 0.55 and 0.85 V (band 4). The early figure was not measured again.
