@@ -8,7 +8,7 @@ CORNER    ?= tt
 export PYTHONPATH := $(CURDIR)/$(PYLIB):$(CURDIR)
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: setup test signoff lock cycles settle swap blocks clean
+.PHONY: setup test signoff lock cycles settle step swap blocks clean
 
 # ---- set-up
 setup: $(PYLIB)/.done
@@ -25,7 +25,7 @@ signoff: setup
 	signoff run signoff/pll.toml -j 8
 
 # ---- single benches while designing
-lock cycles settle: setup
+lock cycles settle step: setup
 	signoff sim signoff/pll.toml $@ --corner $(CORNER)
 
 # ---- behavioural loop, then one block at a time in transistors

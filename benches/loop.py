@@ -356,3 +356,61 @@ def filter_impedance(run_dir, bias=0.55):
     if data.shape[1] != 6 or len(data) < 20:
         raise BenchError(f"{path} holds {data.shape} values, not two complex vectors")
     return data[:, 0], data[:, 1] + 1j * data[:, 2], data[:, 4] + 1j * data[:, 5]
+
+
+# ---- pump gain and offset at the lock voltage
+
+GAIN_SKEWS = (-100e-12, 0.0, 100e-12)
+GAIN_LEAD_IN = 30e-9
+GAIN_CYCLES = 6
+GAIN_STAND_IN = 250e-15
+
+
+def pump_gain_deck(vctrl, code, skews=GAIN_SKEWS, step=solver.CHARGE_STEP):
+    """One copy of bias, PFD, pump, DAC and filter for each REF to FB skew
+    (FB later for a positive skew), each driven by its own pair of drivers.
+    The DAC holds `code` through 1 kohm."""
+    tstop = GAIN_LEAD_IN + (GAIN_CYCLES + 1.5) * T_REF
+    body = [f".include {FIXTURES / 'driver.spice'}",
+            "VDDA vdda 0 {vdd}", "VDDL vddl 0 {vdd}",
+            "Ven ensrc 0 {vdd}", "Xden vddl 0 ensrc en driver",
+            f"Vref refsrc 0 pulse(0 {{vdd}} 1n 30p 30p {T_REF / 2 - 30e-12:.6e} {T_REF:.6e})"]
+    for bit in range(4):
+        level = "{vdd}" if code >> bit & 1 else "0"
+        body += [f"Vd{bit} d{bit}src 0 {level}", f"Rd{bit} d{bit}src d{bit} 1k"]
+    nodes = []
+    for k, skew in enumerate(skews):
+        body += [
+            f"Vfb{k} fbsrc{k} 0 pulse(0 {{vdd}} {1e-9 + skew:.6e} 30p 30p "
+            f"{T_REF / 2 - 30e-12:.6e} {T_REF:.6e})",
+            f"Xdref{k} vddl 0 refsrc ref{k} driver",
+            f"Xdfb{k}  vddl 0 fbsrc{k} fb{k} driver",
+            f"Xbias{k} vdda 0 en icp{k} ivco{k} idiv1{k} idiv2{k} idiv3{k} ic2c{k} ibuf{k} icmp{k} bias",
+            f"Xpfd{k}  vdda 0 en ref{k} fb{k} up{k} upb{k} dn{k} dnb{k} pfd",
+            f"Xcp{k}   vdda 0 en icp{k} up{k} upb{k} dn{k} dnb{k} pup{k} vbp{k} vcp{k} cp",
+            f"Xdac{k}  vdda 0 vbp{k} d0 d1 d2 d3 pup{k} dac",
+            f"Xlpf{k}  0 vcp{k} vctrl{k} lpf",
+            f"Cwup{k} up{k} 0 10f", f"Cwdn{k} dn{k} 0 10f",
+            f"Cvar{k} vctrl{k} 0 {GAIN_STAND_IN:.4e}",
+            f".ic v(vctrl{k})={vctrl:.4f} v(vcp{k})={vctrl:.4f} v(xlpf{k}.zero)={vctrl:.4f}"]
+        nodes += [f"v(xlpf{k}.zero)", f"v(vcp{k})", f"v(vctrl{k})"]
+    return deck(f"pump gain at code {code}", body, tstop, nodes, "gain.dat", step=step)
+
+
+def pump_gain(run_dir, vctrl, filt, code=8, skews=GAIN_SKEWS, step=solver.CHARGE_STEP):
+    """Pump gain Icp (A) as the slope of the net charge a cycle against the
+    skew, and the net charge a cycle at zero skew (C), at `code`."""
+    ngspice.run(pump_gain_deck(vctrl, code, skews, step), run_dir, "gain")
+    times, waves = measure.read_wrdata(pathlib.Path(run_dir) / "gain.dat", 3 * len(skews))
+    start = GAIN_LEAD_IN + 1e-9 - 0.5 * T_REF
+    stop = start + GAIN_CYCLES * T_REF
+    charges = []
+    for k in range(len(skews)):
+        zero, vcp, vctl = waves[3 * k:3 * k + 3]
+        stored = filt.c1 * zero + filt.c2 * vcp + (filt.c3 + GAIN_STAND_IN) * vctl
+        charges.append((np.interp(stop, times, stored) - np.interp(start, times, stored)) / GAIN_CYCLES)
+    print("pump_gain_charge_fc: " + " ".join(f"{q * 1e15:.2f}" for q in charges))
+    slope, offset = np.polyfit(np.array(skews), np.array(charges), 1)
+    if not 50e-6 < slope < 300e-6:
+        raise BenchError(f"pump gain of {slope * 1e6:.1f} uA is not plausible")
+    return float(slope), float(np.interp(0.0, skews, charges))

@@ -401,3 +401,74 @@ def average_power(time, supply_current, vdd, start, stop):
         raise ValueError(f"mean power {power:.4g} W is negative, so the supply current "
                          "sign is reversed (pass -i(vdd))")
     return power
+
+
+# ----------------------------------------------------------------------------
+# Comparison with the model
+# ----------------------------------------------------------------------------
+
+def final_error(errors, tail=TAIL_SAMPLES):
+    """Mean of the last `tail` phase errors, the run's own lock point."""
+    errors = _vector(errors, "phase errors")
+    if not isinstance(tail, int) or tail < 1 or errors.size < tail:
+        raise ValueError(f"{errors.size} errors cannot give a mean of the last {tail!r}")
+    return float(np.mean(errors[-tail:]))
+
+
+def fitted_lock_point(errors, unit, forced):
+    """Lock point e_s that best fits errors = e_s + (e_0 - e_s) unit + forced in
+    the least-squares sense, where e_0 is the first error, `unit` the model's
+    response to a unit phase step and `forced` its response to the start's
+    filter offset, all at the same REF edges."""
+    errors = _vector(errors, "phase errors")
+    unit = _vector(unit, "unit response")
+    forced = _vector(forced, "forced response")
+    if not errors.size == unit.size == forced.size:
+        raise ValueError(f"{errors.size} errors, {unit.size} unit and {forced.size} forced "
+                         "samples differ in number")
+    if errors.size < 2 or abs(unit[0] - 1) > 1e-9:
+        raise ValueError("the unit response must start at 1 and hold two samples or more")
+    weight = 1 - unit
+    if not np.any(weight):
+        raise ValueError("the unit response never leaves 1, so no lock point can be fitted")
+    residual = errors - errors[0] * unit - forced
+    return float(np.sum(weight * residual) / np.sum(weight * weight))
+
+
+def largest_difference(measured, predicted, step):
+    """Largest |measured - predicted| as a percentage of |step|, and its index.
+
+    Both responses are taken from the same lock point and sampled at the same
+    REF edges."""
+    measured = _vector(measured, "measured response")
+    predicted = _vector(predicted, "model response")
+    if measured.size != predicted.size:
+        raise ValueError(f"{measured.size} measured samples against {predicted.size} "
+                         "from the model")
+    if step is None or not math.isfinite(step) or step == 0:
+        raise ValueError(f"step {step!r} is not a non-zero number")
+    difference = np.abs(measured - predicted)
+    index = int(np.argmax(difference))
+    return float(100 * difference[index] / abs(step)), index
+
+
+def explained_error(charge, gain):
+    """Static phase error (s, FB later positive) at which a pump with `gain`
+    (A) cancels a net charge a cycle `charge` (C, into the filter) at zero skew."""
+    for name, value in (("charge", charge), ("gain", gain)):
+        if value is None or not math.isfinite(value):
+            raise ValueError(f"{name} {value!r} is not a finite number")
+    if gain <= 0:
+        raise ValueError(f"pump gain {gain!r} is not positive")
+    return -charge / gain
+
+
+def within_lock_band(final, band, explained):
+    """True when the final error lies within `band` of zero plus the size of
+    the static error that the pump explains."""
+    for name, value in (("final", final), ("band", band), ("explained", explained)):
+        if value is None or not math.isfinite(value):
+            raise ValueError(f"{name} {value!r} is not a finite number")
+    if band <= 0:
+        raise ValueError(f"band {band!r} is not positive")
+    return abs(final) <= band + abs(explained)
