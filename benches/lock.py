@@ -84,6 +84,11 @@ def zero_skew_deck(vctrl):
 
 def zero_code(run_dir, vctrl, filt):
     """Zero-skew code, with the filter's charge from its fitted values."""
+    return measure.zero_skew_code(zero_charges(run_dir, vctrl, filt))
+
+
+def zero_charges(run_dir, vctrl, filt):
+    """Net pump charge a cycle at zero skew for codes 0 to 15."""
     text, t_code = zero_skew_deck(vctrl)
     ngspice.run(text, run_dir, "zero")
     times, (zero, vcp, vctl) = measure.read_wrdata(run_dir / "zero.dat", 3)
@@ -96,7 +101,7 @@ def zero_code(run_dir, vctrl, filt):
         cycles = (stop - start) / loop.T_REF
         charges.append((np.interp(stop, times, charge) - np.interp(start, times, charge)) / cycles)
     print("zero_skew_charge_fc: " + " ".join(f"{q * 1e15:.2f}" for q in charges))
-    return measure.zero_skew_code(charges)
+    return np.array(charges)
 
 
 def preset_code(settled, offset=CODE_OFFSET):

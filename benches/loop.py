@@ -397,9 +397,8 @@ def pump_gain_deck(vctrl, code, skews=GAIN_SKEWS, step=solver.CHARGE_STEP):
     return deck(f"pump gain at code {code}", body, tstop, nodes, "gain.dat", step=step)
 
 
-def pump_gain(run_dir, vctrl, filt, code=8, skews=GAIN_SKEWS, step=solver.CHARGE_STEP):
-    """Pump gain Icp (A) as the slope of the net charge a cycle against the
-    skew, and the net charge a cycle at zero skew (C), at `code`."""
+def pump_charges(run_dir, vctrl, filt, code=8, skews=GAIN_SKEWS, step=solver.CHARGE_STEP):
+    """Net pump charge a cycle (C, into the filter) at each REF to FB skew."""
     ngspice.run(pump_gain_deck(vctrl, code, skews, step), run_dir, "gain")
     times, waves = measure.read_wrdata(pathlib.Path(run_dir) / "gain.dat", 3 * len(skews))
     start = GAIN_LEAD_IN + 1e-9 - 0.5 * T_REF
@@ -409,8 +408,21 @@ def pump_gain(run_dir, vctrl, filt, code=8, skews=GAIN_SKEWS, step=solver.CHARGE
         zero, vcp, vctl = waves[3 * k:3 * k + 3]
         stored = filt.c1 * zero + filt.c2 * vcp + (filt.c3 + GAIN_STAND_IN) * vctl
         charges.append((np.interp(stop, times, stored) - np.interp(start, times, stored)) / GAIN_CYCLES)
+    print("pump_gain_skews_ps: " + " ".join(f"{skew * 1e12:.0f}" for skew in skews))
     print("pump_gain_charge_fc: " + " ".join(f"{q * 1e15:.2f}" for q in charges))
-    slope, offset = np.polyfit(np.array(skews), np.array(charges), 1)
+    return np.array(charges)
+
+
+def pump_gain(run_dir, vctrl, filt, code=8, skews=GAIN_SKEWS, step=solver.CHARGE_STEP):
+    """Pump gain Icp (A) as the slope of the net charge a cycle against the
+    skew, and the net charge a cycle at zero skew (C), at `code`."""
+    charges = pump_charges(run_dir, vctrl, filt, code, skews, step)
+    slope = gain_of(skews, charges)
+    return slope, float(np.interp(0.0, skews, charges))
+
+
+def gain_of(skews, charges):
+    slope = float(np.polyfit(np.asarray(skews), np.asarray(charges), 1)[0])
     if not 50e-6 < slope < 300e-6:
         raise BenchError(f"pump gain of {slope * 1e6:.1f} uA is not plausible")
-    return float(slope), float(np.interp(0.0, skews, charges))
+    return slope

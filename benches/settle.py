@@ -9,6 +9,13 @@ oscillator's own tuning points and VCTRL load. The run starts outside the
 lock window (REF leading FB by 1 ns) with the DAC two codes below the code
 where the pump's net charge at zero skew changes sign.
 
+The phase-domain model runs from the same start (phase error and filter
+offset) with the fitted filter, the fixture's Kvco and load and the pump
+gain measured at the corner. The bench fails when the two differ by more
+than MODEL_SHARE of the step about the lock point that fits the run best,
+and when the final error lies outside the lock band of zero widened by the
+static error that the pump's zero-skew charge explains at the final code.
+
 Prints lock_us and the DAC code sequence. Run by signoff (bench settle) or:
     python3 benches/settle.py --corner slow --dir build/settle/slow
 """
@@ -25,7 +32,7 @@ import lock     # noqa: E402
 import loop     # noqa: E402
 import ngspice  # noqa: E402
 import solver   # noqa: E402
-from model import measure  # noqa: E402
+from model import measure, phase_domain  # noqa: E402
 
 PHASE_ERROR = 1e-9
 LOCK_BAND = 20e-12
@@ -34,6 +41,8 @@ BLOCK_LENGTH = 32
 RUN_TIME = 4e-6
 FIT_SPAN = 0.05
 PRESET_OFFSET = -2
+MODEL_SHARE = 20.0
+GAIN_SKEWS = (-500e-12, -250e-12, -20e-12, 0.0, 20e-12, 250e-12, 500e-12)
 
 
 def fit_oscillator(run_dir, band, vctrl):
@@ -106,10 +115,20 @@ def main():
 
     # preset code and start
     filt = loop.fitted_filter(run_dir)
-    settled = lock.zero_code(run_dir, result.lock_voltage, filt)
+    zero_charges = lock.zero_charges(run_dir, result.lock_voltage, filt)
+    settled = measure.zero_skew_code(zero_charges)
     preset = lock.preset_code(settled, PRESET_OFFSET)
     print(f"zero_skew_code = {settled}")
     print(f"preset_code = {preset}")
+
+    # pump gain over the start's span and about zero skew
+    skews = np.array(GAIN_SKEWS)
+    charges = loop.pump_charges(run_dir, result.lock_voltage, filt, preset, GAIN_SKEWS)
+    large = abs(skews) > 100e-12
+    icp = loop.gain_of(skews[large], charges[large])
+    small = loop.gain_of(skews[~large], charges[~large])
+    print(f"pump_gain_ua = {icp * 1e6:.1f}")
+    print(f"pump_gain_small_ua = {small * 1e6:.1f}")
     t_ref = 10e-9
     logic = loop.trim_lines(run_dir, BLOCK_LENGTH, release=t_ref - 1e-9, preset=preset)
     body = settle_body(t_ref, result.lock_voltage, f0, kvco, cvar, logic)
@@ -139,6 +158,28 @@ def main():
     print(f"whi_end = {int(whi[-1] > vdd / 2)}")
     print(f"wlo_end = {int(wlo[-1] > vdd / 2)}")
 
+    # model from the same start
+    loaded = filt.loaded(cvar)
+    since = ref_edges - ref_edges[0]
+    offset = (loop.F_TARGET - f0) / kvco
+    unit = phase_domain.response(loaded, icp, kvco, 1.0, 0.0, since)
+    forced = phase_domain.response(loaded, icp, kvco, 0.0, offset, since)
+    lock_point = measure.fitted_lock_point(errors, unit, forced)
+    step = errors[0] - lock_point
+    model_pct, worst = measure.largest_difference(errors - lock_point, step * unit + forced, step)
+    bandwidth, margin = phase_domain.margins(loaded, icp, kvco)
+    print(f"model_bw_mhz = {bandwidth / 1e6:.3f}")
+    print(f"model_pm_deg = {margin:.1f}")
+    print(f"model_offset_mv = {offset * 1e3:.2f}")
+    print(f"lock_point_ps = {lock_point * 1e12:.2f}")
+    print(f"model_worst_at_ns = {since[worst] * 1e9:.1f}")
+    print(f"model_error_pct = {model_pct:.2f}")
+
+    # final error against the static error the pump explains
+    final = measure.final_error(errors)
+    explained = measure.explained_error(zero_charges[codes[-1]], small)
+    print(f"explained_error_ps = {explained * 1e12:.2f}")
+
     lock_at = measure.lock_time(ref_edges, errors, LOCK_BAND, hold=HOLD_CYCLES)
     print(f"wall_s = {time.time() - started:.0f}")
     if lock_at is None:
@@ -146,8 +187,14 @@ def main():
               f"for {HOLD_CYCLES} cycles", file=sys.stderr)
         return 1
 
-    # lock window held, trim at rest
+    # lock window held, trim at rest, model followed
     problems = []
+    if model_pct > MODEL_SHARE:
+        problems.append(f"the model differs from the run by {model_pct:.1f} % of the step")
+    if not measure.within_lock_band(final, LOCK_BAND, explained):
+        problems.append(f"the final error of {final * 1e12:.1f} ps lies outside "
+                        f"{LOCK_BAND * 1e12:.0f} ps plus the {abs(explained) * 1e12:.1f} ps "
+                        "that the pump explains")
     if not np.all(inwin_end):
         problems.append("INWIN did not hold over the last 64 cycles")
     if saturated[-1] > vdd / 2:
