@@ -506,3 +506,90 @@ def test_pump_charges_ignore_vctrl_load():
 def test_pump_charges_bad_inputs(call):
     with pytest.raises(ValueError):
         call()
+
+
+# ----------------------------------------------------------------------------
+# Comparison with the model
+# ----------------------------------------------------------------------------
+
+SINCE   = np.arange(120) * REF_PERIOD
+UNIT    = np.exp(-SINCE / 150e-9) * np.cos(SINCE * 2 * math.pi * 1.5e6)
+FORCED  = 8 * PS * np.sin(SINCE * 2 * math.pi * 1.5e6) * np.exp(-SINCE / 300e-9)
+
+
+def test_final_error_is_tail_mean():
+    errors = np.concatenate((np.full(20, 50 * PS), np.full(8, -12 * PS)))
+    assert measure.final_error(errors) == pytest.approx(-12 * PS)
+    assert measure.final_error(errors, tail=16) == pytest.approx(19 * PS)
+
+
+@pytest.mark.parametrize("lock_point", [-31 * PS, 12 * PS])
+def test_fitted_lock_point(lock_point):
+    start = 100 * PS + lock_point
+    errors = lock_point + (start - lock_point) * UNIT + FORCED
+    found = measure.fitted_lock_point(errors, UNIT, FORCED)
+    assert found == pytest.approx(lock_point, abs=0.01 * PS)
+
+
+def test_fitted_lock_point_sees_forced_sign():
+    # the forced part taken with the wrong sign moves the fit
+    errors = -20 * PS + 120 * PS * UNIT + FORCED
+    found = measure.fitted_lock_point(errors, UNIT, -FORCED)
+    assert abs(found + 20 * PS) > 0.2 * PS
+
+
+@pytest.mark.parametrize("measured, predicted, step, share, index", [
+    ([100, 40, -20, -5], [100, 50, -15, -5], 100, 10.0, 1),
+    ([100, 50, -15, -5], [100, 40, -20, -5], 100, 10.0, 1),
+    ([100, 40, -20, -5], [100, 40, -40, -5], -50, 40.0, 2),
+    ([100, 40, -20, -5], [100, 40, -20, 15], 200, 10.0, 3),
+], ids=["below", "above", "negative_step", "last"])
+def test_largest_difference(measured, predicted, step, share, index):
+    found, at = measure.largest_difference(np.array(measured) * PS, np.array(predicted) * PS,
+                                           step * PS)
+    assert found == pytest.approx(share)
+    assert at == index
+
+
+def test_largest_difference_sees_a_factor_of_two():
+    found, _ = measure.largest_difference(100 * PS * UNIT, 50 * PS * UNIT, 100 * PS)
+    assert found == pytest.approx(50.0)
+
+
+@pytest.mark.parametrize("charge, gain, error", [
+    (1.5e-15, 150e-6, -10 * PS),
+    (-3.0e-15, 200e-6, 15 * PS),
+], ids=["up_charge", "down_charge"])
+def test_explained_error(charge, gain, error):
+    assert measure.explained_error(charge, gain) == pytest.approx(error)
+
+
+@pytest.mark.parametrize("final, explained, inside", [
+    (25 * PS, 10 * PS, True),
+    (-29 * PS, 10 * PS, True),
+    (31 * PS, -10 * PS, False),
+    (-25 * PS, 0.0, False),
+    (400 * PS, 27 * PS, False),
+])
+def test_within_lock_band(final, explained, inside):
+    assert measure.within_lock_band(final, 20 * PS, explained) is inside
+
+
+@pytest.mark.parametrize("call", [
+    lambda: measure.final_error(np.ones(4) * PS),
+    lambda: measure.final_error(None),
+    lambda: measure.fitted_lock_point(UNIT[:50], UNIT, FORCED),
+    lambda: measure.fitted_lock_point(UNIT, UNIT * 0.5, FORCED),
+    lambda: measure.fitted_lock_point(UNIT, np.ones(UNIT.size), FORCED),
+    lambda: measure.largest_difference(UNIT, UNIT[:-1], PS),
+    lambda: measure.largest_difference(UNIT, UNIT, 0.0),
+    lambda: measure.largest_difference(UNIT, [float("nan")] * UNIT.size, PS),
+    lambda: measure.explained_error(1e-15, 0.0),
+    lambda: measure.explained_error(None, 150e-6),
+    lambda: measure.within_lock_band(float("nan"), 20 * PS, 0.0),
+    lambda: measure.within_lock_band(0.0, -20 * PS, 0.0),
+], ids=["short_tail", "missing", "lengths", "unit_start", "flat_unit", "shapes", "zero_step",
+        "nan", "zero_gain", "no_charge", "nan_final", "negative_band"])
+def test_comparison_bad_inputs(call):
+    with pytest.raises(ValueError):
+        call()
