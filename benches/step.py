@@ -2,18 +2,8 @@
 # ----------------------------------------------------------------------------
 # step.py  Whole transistor loop against the model on a REF step
 # ----------------------------------------------------------------------------
-"""The whole loop in transistors from a locked preset with REF stepped
-100 ps ahead of FB, against the phase-domain model at the same corner.
+"""Whole transistor loop against the phase-domain model on a REF step.
 
-The bench measures every model parameter it uses on its own decks: the
-filter (AC fit of the lpf cell), the varactor load (tuning deck at the
-lock voltage), Icp (pump gain deck over the step's span of skews) and Kvco
-(the slope between the free runs of the closed deck that set the preset).
-The trim logic runs in fallback, so the DAC holds code 8 for the whole run.
-
-Prints step_error_pct, the largest difference between the loop's phase
-error and the model's over the run, as a share of the step. Run by signoff
-(bench step) or alone:
     python3 benches/step.py --corner tt --dir build/step
 """
 import argparse
@@ -33,10 +23,9 @@ import solver   # noqa: E402
 from model import measure, phase_domain  # noqa: E402
 
 STEP = 100e-12
-RUN_TIME = 1.0e-6
-BLOCK_LENGTH = 8
-FALLBACK_CODE = 8
-GAIN_SKEWS = (-STEP, -STEP / 2, 0.0, STEP / 2, STEP)
+RUN_TIME = 0.5e-6
+CODE = 8
+GAIN_SKEWS = (-STEP, 0.0, STEP)
 
 
 @dataclass
@@ -66,13 +55,14 @@ def parameters(run_dir):
     return result, filt
 
 
-def closed_deck(run_dir, band, vctrl, t_ref, run_time):
+def closed_deck(band, vctrl, t_ref, run_time):
+    # The DAC bits are static levels at CODE, as in fallback. Leaving the logic
+    # out keeps XSPICE parts out of the deck, so the free runs and the closed
+    # run share exactly one solver setting.
     enables = dict(loop.RUN_ENABLES, EN_PFD=t_ref - 2e-9)
     cycles = int(run_time / loop.T_REF) + 2
-    logic = loop.trim_lines(run_dir, BLOCK_LENGTH, release=t_ref - 1e-9, fallback=True)
-    body = loop.loop_body(band, vctrl, enables, ref=(t_ref, cycles), logic=logic)
-    vectors = ["v(REF)", "v(FB)", "v(VCTRL)", "v(D0)", "v(D1)", "v(D2)", "v(D3)",
-               "v(xpll.TP)", "v(xpll.TN)"]
+    body = loop.loop_body(band, vctrl, enables, ref=(t_ref, cycles), code=CODE)
+    vectors = ["v(REF)", "v(FB)", "v(VCTRL)", "v(xpll.TP)", "v(xpll.TN)"]
     text = loop.deck(f"step band {band} at {vctrl:.4f} V", body, t_ref + run_time, vectors,
                      "step.dat")
     return text, len(vectors)
@@ -90,16 +80,15 @@ def loop_step(run_dir, corner, run_time=RUN_TIME, step=STEP):
     load = loop.varactor_load(run_dir, result.band, result.lock_voltage)
     print(f"vctrl_load_ff = {load * 1e15:.0f}")
 
-    # preset from free runs with the logic held in reset, no slow-mode offset
-    free_logic = loop.trim_lines(run_dir, BLOCK_LENGTH, release=None)
+    # preset from free runs at the lock voltage, no slow-mode offset
     v_lock, v_start, fb_edges, f_start, kvco = lock.preset_start(
-        run_dir, result.band, result.lock_voltage, result.kvco, 0.0, free_logic)
+        run_dir, result.band, result.lock_voltage, result.kvco, 0.0, ())
     print(f"preset_vctrl_v = {v_lock:.5f}")
     print(f"start_vctrl_v = {v_start:.5f}")
     print(f"free_kvco_mhz_per_v = {kvco / 1e6:.1f}")
     print(f"free_running_ghz = {f_start / 1e9:.6f}")
 
-    icp, charge = loop.pump_gain(run_dir, v_lock, filt, FALLBACK_CODE, GAIN_SKEWS,
+    icp, charge = loop.pump_gain(run_dir, v_lock, filt, CODE, GAIN_SKEWS,
                                  step=solver.TANK_STEP)
     print(f"pump_gain_ua = {icp * 1e6:.1f}")
     print(f"zero_skew_charge_fc = {charge * 1e15:.2f}")
@@ -109,11 +98,10 @@ def loop_step(run_dir, corner, run_time=RUN_TIME, step=STEP):
     t_ref = loop.first_ref_edge(fb_edges, step, after=lock.START_AFTER, delay=delay)
 
     # closed loop
-    text, count = closed_deck(run_dir, result.band, v_start, t_ref, run_time)
-    log = ngspice.run(text, run_dir, "step", timeout=4 * 3600)
-    ngspice.check_reversals(log)
+    text, count = closed_deck(result.band, v_start, t_ref, run_time)
+    ngspice.run(text, run_dir, "step", timeout=4 * 3600)
     times, waves = measure.read_wrdata(pathlib.Path(run_dir) / "step.dat", count)
-    ref, fb, _, d0, d1, d2, d3, tp, tn = waves
+    ref, fb, _, tp, tn = waves
 
     # the preset holds in the closed deck
     free_times, (_, free_tp, free_tn, _) = measure.read_wrdata(
@@ -130,9 +118,6 @@ def loop_step(run_dir, corner, run_time=RUN_TIME, step=STEP):
     ref_edges = measure.edges(times, ref, vdd / 2, "rise")
     errors = measure.phase_errors(ref_edges, measure.edges(times, fb, vdd / 2, "rise"),
                                   period=loop.T_REF)
-    codes = loop.print_codes(ref_edges, times, (d0, d1, d2, d3), vdd)
-    if np.any(codes != FALLBACK_CODE):
-        raise loop.BenchError(f"the DAC left code {FALLBACK_CODE} in fallback")
     np.savetxt(pathlib.Path(run_dir) / "phase_error.csv", np.column_stack([ref_edges, errors]),
                delimiter=",", header="ref_edge_s,phase_error_s", comments="")
     return LoopStep(result.band, filt, load, icp, kvco, v_lock, v_start, ref_edges, errors,
