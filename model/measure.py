@@ -472,3 +472,47 @@ def within_lock_band(final, band, explained):
     if band <= 0:
         raise ValueError(f"band {band!r} is not positive")
     return abs(final) <= band + abs(explained)
+
+
+# ----------------------------------------------------------------------------
+# Leakage and in-loop offset
+# ----------------------------------------------------------------------------
+
+def mean_current(time, current, start, stop):
+    """Mean of a current over [start, stop], piecewise linear between samples."""
+    time, current = _waveform(time, current, "current")
+    _window(time, start, stop)
+    return _integral(time, current, start, stop) / (stop - start)
+
+
+def zero_crossing(skews, values):
+    """Skew at which a straight line fitted to values against skews crosses
+    zero, and the line's slope."""
+    skews = _vector(skews, "skews")
+    values = _vector(values, "values")
+    if skews.size != values.size:
+        raise ValueError(f"{skews.size} skews against {values.size} values")
+    if skews.size < 3 or np.ptp(skews) == 0:
+        raise ValueError("a line needs three or more points at different skews")
+    if np.ptp(values) == 0:
+        raise ValueError("the values do not change with the skew")
+    slope, intercept = np.polyfit(skews, values, 1)
+    return float(-intercept / slope), float(slope)
+
+
+def decision_threshold(skews, decisions):
+    """Largest skew decided low, smallest skew decided high and the middle of
+    the two, from one decision (true for high) at each skew. The first two
+    cross over when the decisions are noisy."""
+    skews = _vector(skews, "skews")
+    if decisions is None:
+        raise ValueError("decisions are missing")
+    decisions = np.asarray(decisions)
+    if decisions.shape != skews.shape or decisions.dtype != bool:
+        raise ValueError(f"decisions must be {skews.size} booleans, got "
+                         f"{decisions.dtype} of shape {decisions.shape}")
+    if decisions.all() or not decisions.any():
+        raise ValueError("the decisions never change, so no threshold lies in the span")
+    last_low = float(np.max(skews[~decisions]))
+    first_high = float(np.min(skews[decisions]))
+    return last_low, first_high, (last_low + first_high) / 2
