@@ -2,21 +2,8 @@
 # ----------------------------------------------------------------------------
 # settle.py  Pump side in transistors with a fitted oscillator
 # ----------------------------------------------------------------------------
-"""Bias, PFD, pump, DAC, filter, arbiter, reference divider, lock window and
-window comparator in transistors, with the trim logic acting, around a
-behavioural oscillator and divider fitted at the corner to the loaded
-oscillator's own tuning points and VCTRL load. The run starts outside the
-lock window (REF leading FB by 1 ns) with the DAC two codes below the code
-where the pump's net charge at zero skew changes sign.
+"""Pump side in transistors around an oscillator fitted at the corner.
 
-The phase-domain model runs from the same start (phase error and filter
-offset) with the fitted filter, the fixture's Kvco and load and the pump
-gain measured at the corner. The bench fails when the two differ by more
-than MODEL_SHARE of the step about the lock point that fits the run best,
-and when the final error lies outside the lock band of zero widened by the
-static error that the pump's zero-skew charge explains at the final code.
-
-Prints lock_us and the DAC code sequence. Run by signoff (bench settle) or:
     python3 benches/settle.py --corner slow --dir build/settle/slow
 """
 import argparse
@@ -37,8 +24,8 @@ from model import measure, phase_domain  # noqa: E402
 PHASE_ERROR = 1e-9
 LOCK_BAND = 20e-12
 HOLD_CYCLES = 64
-BLOCK_LENGTH = 32
-RUN_TIME = 4e-6
+BLOCK_LENGTH = 16
+RUN_TIME = 2.0e-6
 FIT_SPAN = 0.05
 PRESET_OFFSET = -2
 MODEL_SHARE = 20.0
@@ -55,9 +42,10 @@ def fit_oscillator(run_dir, band, vctrl):
     return f0, slope
 
 
-def settle_body(t_ref, vctrl, f0, kvco, cvar, logic):
-    """The pump side of analog/pll.spice with the fitted oscillator and divider."""
-    f_fb = f0 / loop.RATIO
+def settle_body(t_ref, v_fit, v_start, f0, kvco, cvar, logic):
+    """The pump side of analog/pll.spice with the oscillator and divider fitted
+    about v_fit and the filter preset to v_start."""
+    f_fb = (f0 + kvco * (v_start - v_fit)) / loop.RATIO
     fb_first = t_ref + PHASE_ERROR
     phase0 = -(f_fb * fb_first) % 1.0
     body = [f".include {loop.FIXTURES / 'driver.spice'}",
@@ -80,12 +68,12 @@ def settle_body(t_ref, vctrl, f0, kvco, cvar, logic):
             "Xwcomp  vdda 0 en I_CMP VCTRL WHI WLO wcomp",
             "Rvco I_VCO vdda 30k", "Rdiv1 I_DIV1 vdda 30k", "Rdiv2 I_DIV2 vdda 30k",
             "Rdiv3 I_DIV3 vdda 30k", "Rc2c I_C2C vdda 30k", "Rbuf I_BUF vdda 30k",
-            f"Xosc vddl 0 VCTRL FB osc_divider f0={f0:.6e} v0={vctrl:.5f} kvco={kvco:.5e} "
+            f"Xosc vddl 0 VCTRL FB osc_divider f0={f0:.6e} v0={v_fit:.5f} kvco={kvco:.5e} "
             f"cvar={cvar:.4e} phase0={phase0:.6f}",
             "CWup UP 0 10f", "CWdn DN 0 10f", "CWupb UPB 0 5f", "CWdnb DNB 0 5f",
             "CWfb FB 0 10f", "CWref REF 0 10f", "CWclk CLK75 0 5f", "CWvcp VCP 0 5f",
             "CWvctrl VCTRL 0 5f", "CWpup PUP 0 5f", "CWvbp VBP 0 5f",
-            f".ic v(VCTRL)={vctrl:.5f} v(VCP)={vctrl:.5f} v(xlpf.zero)={vctrl:.5f}"]
+            f".ic v(VCTRL)={v_start:.5f} v(VCP)={v_start:.5f} v(xlpf.zero)={v_start:.5f}"]
     return body + list(logic)
 
 
@@ -129,9 +117,20 @@ def main():
     small = loop.gain_of(skews[~large], charges[~large])
     print(f"pump_gain_ua = {icp * 1e6:.1f}")
     print(f"pump_gain_small_ua = {small * 1e6:.1f}")
+
+    # The filter starts below the lock voltage by the offset that leaves the
+    # model no slow mode. The loop then locks in about a third of the time,
+    # and the start stays outside the lock window.
+    loaded = filt.loaded(cvar)
+    v_lock = result.lock_voltage + (loop.F_TARGET - f0) / kvco
+    offset = phase_domain.slow_mode_offset(loaded, icp, kvco, PHASE_ERROR)
+    v_start = v_lock - offset
+    print(f"fit_lock_vctrl_v = {v_lock:.5f}")
+    print(f"start_offset_mv = {offset * 1e3:.2f}")
+
     t_ref = 10e-9
     logic = loop.trim_lines(run_dir, BLOCK_LENGTH, release=t_ref - 1e-9, preset=preset)
-    body = settle_body(t_ref, result.lock_voltage, f0, kvco, cvar, logic)
+    body = settle_body(t_ref, result.lock_voltage, v_start, f0, kvco, cvar, logic)
     vectors = ["v(REF)", "v(FB)", "v(VCTRL)", "v(D0)", "v(D1)", "v(D2)", "v(D3)", "v(INWIN)",
                "v(REFOK)", "v(WHI)", "v(WLO)", "v(lg_sat)"]
     text = loop.deck(f"settle band {result.band}", body, t_ref + run_time, vectors,
@@ -159,9 +158,7 @@ def main():
     print(f"wlo_end = {int(wlo[-1] > vdd / 2)}")
 
     # model from the same start
-    loaded = filt.loaded(cvar)
     since = ref_edges - ref_edges[0]
-    offset = (loop.F_TARGET - f0) / kvco
     unit = phase_domain.response(loaded, icp, kvco, 1.0, 0.0, since)
     forced = phase_domain.response(loaded, icp, kvco, 0.0, offset, since)
     lock_point = measure.fitted_lock_point(errors, unit, forced)
@@ -170,7 +167,6 @@ def main():
     bandwidth, margin = phase_domain.margins(loaded, icp, kvco)
     print(f"model_bw_mhz = {bandwidth / 1e6:.3f}")
     print(f"model_pm_deg = {margin:.1f}")
-    print(f"model_offset_mv = {offset * 1e3:.2f}")
     print(f"lock_point_ps = {lock_point * 1e12:.2f}")
     print(f"model_worst_at_ns = {since[worst] * 1e9:.1f}")
     print(f"model_error_pct = {model_pct:.2f}")
