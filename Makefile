@@ -8,7 +8,7 @@ CORNER    ?= tt
 export PYTHONPATH := $(CURDIR)/$(PYLIB):$(CURDIR)
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: setup test signoff lock cycles settle step swap blocks clean
+.PHONY: setup test signoff lock cycles settle step swap blocks leak offset clean
 
 # ---- set-up
 setup: $(PYLIB)/.done
@@ -35,6 +35,10 @@ swap: setup
 # ---- each block's own bench at one corner
 blocks: setup
 	$(PYTHON) benches/blocks/run_all.py --corner $(CORNER) --dir $(BUILD)/blocks
+
+# ---- leakage and in-loop offset at every corner
+leak offset: setup
+	signoff sim signoff/pll.toml $@ --corner tt,slow,fast -j 1
 
 clean:
 	rm -rf $(BUILD)
