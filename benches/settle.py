@@ -24,8 +24,8 @@ from model import measure, phase_domain  # noqa: E402
 PHASE_ERROR = 1e-9
 LOCK_BAND = 20e-12
 HOLD_CYCLES = 64
-BLOCK_LENGTH = 16
-RUN_TIME = 2.0e-6
+BLOCK_LENGTH = 8
+RUN_TIME = 1.8e-6
 FIT_SPAN = 0.05
 PRESET_OFFSET = -2
 MODEL_SHARE = 20.0
