@@ -11,6 +11,7 @@ import os
 import pathlib
 import sys
 import time
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -23,22 +24,48 @@ from model import measure  # noqa: E402
 DRIFT = 1e-12
 FIRST_SKEW = -60e-12
 CYCLES = 80
+SETTLED = 6
+NEAR = 15e-12
 CLOCK_START = 2e-9
+REF_DELAY = 72e-12
 VCP_WIRE = 5e-15
 CELLS = ["bias", "pfd", "cp", "dac", "lpf", "vco", "coil", "cml_div2", "outbuf", "tspc_div4",
          "refdiv", "sarb", "lockwin", "wcomp"]
 
 
-def offset_deck(vctrl, code, first_ref, cycles, load, step, name):
-    """REF from `first_ref` (None: held low) and FB from the divider."""
-    clock = (loop.T_REF + DRIFT) / 4
+@dataclass
+class Sweep:
+    span: tuple
+    gain: float
+    gain_near: float
+    zero_skew: float
+    last_down: float
+    first_up: float
+    arb_zero: float
+
+
+def feedback_lines(first_fb, drift, fixture):
+    """FB from the TSPC divider on a clock a quarter of the FB period, or
+    from the settle bench's fitted divider at a fixed frequency."""
+    period = loop.T_REF + drift
+    if fixture:
+        phase0 = -(first_fb / period) % 1.0
+        return [f".include {loop.FIXTURES / 'osc_divider.spice'}",
+                f"Xosc vddl 0 VCTRL FB osc_divider f0={loop.RATIO / period:.6e} kvco=0 "
+                f"cvar=1e-18 phase0={phase0:.6f}"]
+    clock = period / 4
+    return [f"Vclk clksrc 0 pulse(0 {{vdd}} {CLOCK_START:.6e} 30p 30p {clock / 2 - 30e-12:.6e} "
+            f"{clock:.6e})",
+            "Xdclk vddl 0 clksrc C2C driver", "CWc2c C2C 0 5f",
+            "Xdiv4 vdda 0 en C2C FB tspc_div4"]
+
+
+def offset_deck(vctrl, code, first_ref, cycles, load, step, name, fb_lines):
+    """REF from `first_ref` (None: held low) and FB from `fb_lines`."""
     stop = 30e-9 if first_ref is None else first_ref + (cycles + 0.5) * loop.T_REF
     body = [f".include {loop.FIXTURES / 'driver.spice'}",
             "VDDA vdda 0 {vdd}", "VDDL vddl 0 {vdd}",
-            "Ven ensrc 0 {vdd}", "Ren ensrc en 1k",
-            f"Vclk clksrc 0 pulse(0 {{vdd}} {CLOCK_START:.6e} 30p 30p {clock / 2 - 30e-12:.6e} "
-            f"{clock:.6e})",
-            "Xdclk vddl 0 clksrc C2C driver"]
+            "Ven ensrc 0 {vdd}", "Ren ensrc en 1k"] + list(fb_lines)
     if first_ref is None:
         body += ["Vref refsrc 0 0", "Venpfd enpfdsrc 0 0", "Renpfd enpfdsrc en_pfd 1k"]
     else:
@@ -54,7 +81,6 @@ def offset_deck(vctrl, code, first_ref, cycles, load, step, name):
         body += [f"Vd{bit} d{bit}src 0 {level}", f"Rd{bit} d{bit}src D{bit} 1k"]
     body += [
         "Xbias   vdda 0 en I_CP I_VCO I_DIV1 I_DIV2 I_DIV3 I_C2C I_BUF I_CMP bias",
-        "Xdiv4   vdda 0 en C2C FB tspc_div4",
         "Xpfd    vdda 0 en_pfd REF FB UP UPB DN DNB pfd",
         "Xcp     vdda 0 en I_CP UP UPB DN DNB PUP VBP VCP cp",
         "Xdac    vdda 0 VBP D0 D1 D2 D3 PUP dac",
@@ -68,11 +94,72 @@ def offset_deck(vctrl, code, first_ref, cycles, load, step, name):
         f"Cvar VCTRL 0 {load:.4e}",
         "CWup UP 0 10f", "CWdn DN 0 10f", "CWupb UPB 0 5f", "CWdnb DNB 0 5f",
         "CWfb FB 0 10f", "CWref REF 0 10f", "CWclk CLK75 0 5f", "CWvcp VCP 0 5f",
-        "CWvctrl VCTRL 0 5f", "CWpup PUP 0 5f", "CWvbp VBP 0 5f", "CWc2c C2C 0 5f",
+        "CWvctrl VCTRL 0 5f", "CWpup PUP 0 5f", "CWvbp VBP 0 5f",
         f".ic v(VCTRL)={vctrl:.5f} v(VCP)={vctrl:.5f} v(xlpf.zero)={vctrl:.5f}"]
     vectors = ["v(REF)", "v(FB)", "v(ARB)", "v(CLK75)", "v(xlpf.zero)", "v(VCP)", "v(VCTRL)"]
     return loop.deck(f"in-loop skew sweep at code {code}", body, stop, vectors, f"{name}.dat",
                      step=step), len(vectors)
+
+
+def sweep(run_dir, vctrl, code, load, step, first_skew=FIRST_SKEW, drift=DRIFT, cycles=CYCLES,
+          fixture=False):
+    """Net pump charge and arbiter decision at every cycle while the skew at
+    the pins walks by `drift` a cycle from `first_skew`."""
+    run_dir = pathlib.Path(run_dir)
+    vdd, _ = ngspice.corner_vdd_temp()
+    if fixture:
+        first_fb = 20e-9
+    else:
+        # FB edges with REF held give the divider's phase
+        text, count = offset_deck(vctrl, code, None, 0, load, step, "fb",
+                                  feedback_lines(0.0, drift, False))
+        ngspice.run(text, run_dir, "fb")
+        times, waves = measure.read_wrdata(run_dir / "fb.dat", count)
+        fb_edges = measure.edges(times, waves[1], vdd / 2, "rise")
+        if len(fb_edges) < 2:
+            raise loop.BenchError("the divider gave fewer than two FB edges with REF held")
+        free = fb_edges[-1] - fb_edges[-2] - (loop.T_REF + drift)
+        if abs(free) > 2e-12:
+            raise loop.BenchError(f"FB period differs from the divided clock by {free * 1e12:.1f} ps")
+        first_fb = fb_edges[-1] + 2 * (loop.T_REF + drift)
+    first_ref = first_fb - first_skew - REF_DELAY
+
+    name = "sweep_fixture" if fixture else "sweep"
+    text, count = offset_deck(vctrl, code, first_ref, cycles, load, step, name,
+                              feedback_lines(first_fb, drift, fixture))
+    ngspice.run(text, run_dir, name)
+    times, (ref, fb, arb, clk, zero, vcp, vctl) = measure.read_wrdata(run_dir / f"{name}.dat",
+                                                                       count)
+    filt = loop.fitted_filter(run_dir)
+
+    ref_edges = measure.edges(times, ref, vdd / 2, "rise")
+    skews = measure.phase_errors(ref_edges, measure.edges(times, fb, vdd / 2, "rise"),
+                                 period=loop.T_REF)
+    middles = np.concatenate((ref_edges - loop.T_REF / 2, [ref_edges[-1] + loop.T_REF / 2]))
+    middles = middles[middles < times[-1]]
+    charges = measure.pump_charges(times, vcp, zero, vctl, filt.r1, filt.c2 + VCP_WIRE, filt.r2,
+                                   middles)
+    skews_q = skews[:len(charges)]
+    np.savetxt(run_dir / f"{name}.csv", np.column_stack([skews_q, charges]), delimiter=",",
+               header="skew_s,charge_c", comments="")
+
+    # decisions: ARB after each CLK75 fall, against the skew of the REF edge it saw
+    falls = measure.edges(times, clk, vdd / 2, "fall")
+    seen_skews, decisions = [], []
+    for fall in falls[:-1]:
+        seen = np.flatnonzero((ref_edges < fall) & (ref_edges > fall - loop.T_REF))
+        if seen.size:
+            seen_skews.append(skews[seen[-1]])
+            decisions.append(bool(np.interp(fall + 1e-9, times, arb) > vdd / 2))
+
+    # the first cycles are skipped, where the bias and the filter settle
+    kept_skews, kept = skews_q[SETTLED:], charges[SETTLED:]
+    _, gain = measure.zero_crossing(kept_skews, kept)
+    near = np.abs(kept_skews - kept_skews[np.argmin(np.abs(kept))]) < NEAR
+    zero_skew, gain_near = measure.zero_crossing(kept_skews[near], kept[near])
+    last_down, first_up, arb_zero = measure.decision_threshold(seen_skews, decisions)
+    return Sweep((float(skews[0]), float(skews[-1])), gain, gain_near, zero_skew, last_down,
+                 first_up, arb_zero)
 
 
 def main():
@@ -80,11 +167,12 @@ def main():
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--code", type=int, default=8)
     parser.add_argument("--step-ps", type=float, default=solver.TANK_STEP * 1e12)
+    parser.add_argument("--fixture", action="store_true",
+                        help="FB from the settle bench's fitted divider")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "build/offset"))
     args = parser.parse_args()
     started = time.time()
     run_dir = ngspice.prepare(pathlib.Path(args.dir), args.corner, CELLS)
-    vdd, _ = ngspice.corner_vdd_temp(args.corner)
     step = args.step_ps * 1e-12
     print(f"solver: {solver.describe(step)}")
 
@@ -96,59 +184,20 @@ def main():
     print(f"vctrl_load_ff = {load * 1e15:.0f}")
     print(f"code = {args.code}")
 
-    # FB edges with REF held, then REF placed for the first skew
-    text, count = offset_deck(result.lock_voltage, args.code, None, 0, load, step, "fb")
-    ngspice.run(text, run_dir, "fb")
-    times, waves = measure.read_wrdata(run_dir / "fb.dat", count)
-    fb_edges = measure.edges(times, waves[1], vdd / 2, "rise")
-    drift_free = fb_edges[-1] - fb_edges[-2] - (loop.T_REF + DRIFT)
-    if abs(drift_free) > 2e-12:
-        raise loop.BenchError(f"FB period differs from the divided clock by {drift_free * 1e12:.1f} ps")
-    first_fb = fb_edges[-1] + 2 * (loop.T_REF + DRIFT)
-    first_ref = first_fb - FIRST_SKEW - 72e-12
-
-    text, count = offset_deck(result.lock_voltage, args.code, first_ref, CYCLES, load, step, "sweep")
-    ngspice.run(text, run_dir, "sweep")
-    times, (ref, fb, arb, clk, zero, vcp, vctl) = measure.read_wrdata(run_dir / "sweep.dat", count)
-    filt = loop.fitted_filter(run_dir)
-
-    ref_edges = measure.edges(times, ref, vdd / 2, "rise")
-    skews = measure.phase_errors(ref_edges, measure.edges(times, fb, vdd / 2, "rise"),
-                                 period=loop.T_REF)
-    middles = np.concatenate((ref_edges - loop.T_REF / 2, [ref_edges[-1] + loop.T_REF / 2]))
-    middles = middles[middles < times[-1]]
-    charges = measure.pump_charges(times, vcp, zero, vctl, filt.r1, filt.c2 + VCP_WIRE, filt.r2,
-                                   middles)
-    skews_q = skews[:len(charges)]
-
-    # decisions: ARB after each CLK75 fall, against the skew of the REF edge it saw
-    falls = measure.edges(times, clk, vdd / 2, "fall")
-    seen_skews, decisions = [], []
-    for fall in falls[:-1]:
-        seen = np.flatnonzero((ref_edges < fall) & (ref_edges > fall - loop.T_REF))
-        if seen.size:
-            seen_skews.append(skews[seen[-1]])
-            decisions.append(bool(np.interp(fall + 1e-9, times, arb) > vdd / 2))
-    np.savetxt(run_dir / "sweep.csv", np.column_stack([skews_q, charges]), delimiter=",",
-               header="skew_s,charge_c", comments="")
-
-    # skip the first cycles, where the bias and the filter settle
-    keep = slice(6, None)
-    near = np.abs(skews_q[keep] - skews_q[keep][np.argmin(np.abs(charges[keep]))]) < 15e-12
-    zero_skew, gain = measure.zero_crossing(skews_q[keep][near], charges[keep][near])
-    print(f"skew_span_ps = {skews[0] * 1e12:.1f} to {skews[-1] * 1e12:.1f}")
-    print(f"pump_gain_ua = {gain * 1e6:.1f}")
-    print(f"zero_charge_skew_ps = {zero_skew * 1e12:.2f}")
-
-    last_down, first_up, arb_zero = measure.decision_threshold(seen_skews, decisions)
-    print(f"arb_last_dn_first_ps = {last_down * 1e12:.2f}")
-    print(f"arb_first_up_first_ps = {first_up * 1e12:.2f}")
-    print(f"arb_overlap = {int(last_down > first_up)}")
-    print(f"arb_offset_ps = {arb_zero * 1e12:.2f}")
+    found = sweep(run_dir, result.lock_voltage, args.code, load, step, fixture=args.fixture)
+    print(f"skew_span_ps = {found.span[0] * 1e12:.1f} to {found.span[1] * 1e12:.1f}")
+    print(f"pump_gain_ua = {found.gain * 1e6:.1f}")
+    print(f"pump_gain_near_zero_ua = {found.gain_near * 1e6:.1f}")
+    print(f"zero_charge_skew_ps = {found.zero_skew * 1e12:.2f}")
+    print(f"arb_last_dn_first_ps = {found.last_down * 1e12:.2f}")
+    print(f"arb_first_up_first_ps = {found.first_up * 1e12:.2f}")
+    print(f"arb_overlap = {int(found.last_down > found.first_up)}")
+    print(f"arb_offset_ps = {found.arb_zero * 1e12:.2f}")
 
     # The trim walks the code until the arbiter's zero and the pump's zero
     # coincide, so this charge is what the in-loop code must remove.
-    print(f"charge_at_arb_zero_fc = {gain * (arb_zero - zero_skew) * 1e15:.2f}")
+    charge = found.gain_near * (found.arb_zero - found.zero_skew)
+    print(f"charge_at_arb_zero_fc = {charge * 1e15:.2f}")
     print(f"wall_s = {time.time() - started:.0f}")
     return 0
 

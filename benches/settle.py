@@ -18,6 +18,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import lock     # noqa: E402
 import loop     # noqa: E402
 import ngspice  # noqa: E402
+import offset   # noqa: E402
 import solver   # noqa: E402
 from model import measure, phase_domain  # noqa: E402
 
@@ -29,7 +30,9 @@ RUN_TIME = 1.8e-6
 FIT_SPAN = 0.05
 PRESET_OFFSET = -2
 MODEL_SHARE = 20.0
-GAIN_SKEWS = (-500e-12, -250e-12, -20e-12, 0.0, 20e-12, 250e-12, 500e-12)
+GAIN_FIRST_SKEW = -60e-12
+GAIN_DRIFT = 2e-12
+GAIN_CYCLES = 60
 
 
 def fit_oscillator(run_dir, band, vctrl):
@@ -109,24 +112,26 @@ def main():
     print(f"zero_skew_code = {settled}")
     print(f"preset_code = {preset}")
 
-    # pump gain over the start's span and about zero skew
-    skews = np.array(GAIN_SKEWS)
-    charges = loop.pump_charges(run_dir, result.lock_voltage, filt, preset, GAIN_SKEWS)
-    large = abs(skews) > 100e-12
-    icp = loop.gain_of(skews[large], charges[large])
-    small = loop.gain_of(skews[~large], charges[~large])
+    # Pump gain, pump zero and arbiter zero at the preset code, from this
+    # deck's own parts and step with FB walking across zero skew. Driven from
+    # two plain drivers the pump reads about 0.6 of the gain it has here.
+    found = offset.sweep(run_dir, result.lock_voltage, preset, cvar, solver.PUMP_STEP,
+                         GAIN_FIRST_SKEW, GAIN_DRIFT, GAIN_CYCLES, fixture=True)
+    icp = found.gain
     print(f"pump_gain_ua = {icp * 1e6:.1f}")
-    print(f"pump_gain_small_ua = {small * 1e6:.1f}")
+    print(f"pump_gain_near_zero_ua = {found.gain_near * 1e6:.1f}")
+    print(f"zero_charge_skew_ps = {found.zero_skew * 1e12:.2f}")
+    print(f"arb_offset_ps = {found.arb_zero * 1e12:.2f}")
 
     # The filter starts below the lock voltage by the offset that leaves the
     # model no slow mode. The loop then locks in about a third of the time,
     # and the start stays outside the lock window.
     loaded = filt.loaded(cvar)
     v_lock = result.lock_voltage + (loop.F_TARGET - f0) / kvco
-    offset = phase_domain.slow_mode_offset(loaded, icp, kvco, PHASE_ERROR)
-    v_start = v_lock - offset
+    start_offset = phase_domain.slow_mode_offset(loaded, icp, kvco, PHASE_ERROR)
+    v_start = v_lock - start_offset
     print(f"fit_lock_vctrl_v = {v_lock:.5f}")
-    print(f"start_offset_mv = {offset * 1e3:.2f}")
+    print(f"start_offset_mv = {start_offset * 1e3:.2f}")
 
     t_ref = 10e-9
     logic = loop.trim_lines(run_dir, BLOCK_LENGTH, release=t_ref - 1e-9, preset=preset)
@@ -160,7 +165,7 @@ def main():
     # model from the same start
     since = ref_edges - ref_edges[0]
     unit = phase_domain.response(loaded, icp, kvco, 1.0, 0.0, since)
-    forced = phase_domain.response(loaded, icp, kvco, 0.0, offset, since)
+    forced = phase_domain.response(loaded, icp, kvco, 0.0, start_offset, since)
     lock_point = measure.fitted_lock_point(errors, unit, forced)
     step = errors[0] - lock_point
     model_pct, worst = measure.largest_difference(errors - lock_point, step * unit + forced, step)
@@ -173,7 +178,8 @@ def main():
 
     # final error against the static error the pump explains
     final = measure.final_error(errors)
-    explained = measure.explained_error(zero_charges[codes[-1]], small)
+    charge = zero_charges[codes[-1]] - zero_charges[preset] - found.gain_near * found.zero_skew
+    explained = measure.explained_error(charge, found.gain_near)
     print(f"explained_error_ps = {explained * 1e12:.2f}")
 
     lock_at = measure.lock_time(ref_edges, errors, LOCK_BAND, hold=HOLD_CYCLES)

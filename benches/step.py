@@ -19,13 +19,16 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import lock     # noqa: E402
 import loop     # noqa: E402
 import ngspice  # noqa: E402
+import offset   # noqa: E402
 import solver   # noqa: E402
 from model import measure, phase_domain  # noqa: E402
 
 STEP = 100e-12
 RUN_TIME = 0.5e-6
 CODE = 8
-GAIN_SKEWS = (-STEP, 0.0, STEP)
+GAIN_FIRST_SKEW = -60e-12
+GAIN_DRIFT = 3e-12
+GAIN_CYCLES = 56
 
 
 @dataclass
@@ -88,10 +91,14 @@ def loop_step(run_dir, corner, run_time=RUN_TIME, step=STEP):
     print(f"free_kvco_mhz_per_v = {kvco / 1e6:.1f}")
     print(f"free_running_ghz = {f_start / 1e9:.6f}")
 
-    icp, charge = loop.pump_gain(run_dir, v_lock, filt, CODE, GAIN_SKEWS,
-                                 step=solver.TANK_STEP)
+    # Pump gain over the step's span with every load the pump's inputs have in
+    # the loop. Driven from two plain drivers the pump reads about 0.6 of it.
+    found = offset.sweep(run_dir, v_lock, CODE, load, solver.TANK_STEP, GAIN_FIRST_SKEW,
+                         GAIN_DRIFT, GAIN_CYCLES)
+    icp = found.gain
     print(f"pump_gain_ua = {icp * 1e6:.1f}")
-    print(f"zero_skew_charge_fc = {charge * 1e15:.2f}")
+    print(f"zero_charge_skew_ps = {found.zero_skew * 1e12:.2f}")
+    print(f"arb_offset_ps = {found.arb_zero * 1e12:.2f}")
 
     delay = loop.ref_driver_delay(run_dir, "free_search")
     print(f"ref_driver_delay_ps = {delay * 1e12:.1f}")
@@ -129,9 +136,9 @@ def compare(run):
     lock point that fits the run best. Returns the figure."""
     loaded = run.filt.loaded(run.load)
     since = run.ref_edges - run.ref_edges[0]
-    offset = run.v_lock - run.v_start
+    filter_offset = run.v_lock - run.v_start
     unit = phase_domain.response(loaded, run.icp, run.kvco, 1.0, 0.0, since)
-    forced = phase_domain.response(loaded, run.icp, run.kvco, 0.0, offset, since)
+    forced = phase_domain.response(loaded, run.icp, run.kvco, 0.0, filter_offset, since)
     lock_point = measure.fitted_lock_point(run.errors, unit, forced)
     step = run.errors[0] - lock_point
     predicted = step * unit + forced
