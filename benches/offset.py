@@ -28,6 +28,7 @@ SETTLED = 6
 NEAR = 15e-12
 CLOCK_START = 2e-9
 REF_DELAY = 72e-12
+FIXTURE_PHASE = 20e-9
 VCP_WIRE = 5e-15
 CELLS = ["bias", "pfd", "cp", "dac", "lpf", "vco", "coil", "cml_div2", "outbuf", "tspc_div4",
          "refdiv", "sarb", "lockwin", "wcomp"]
@@ -44,12 +45,13 @@ class Sweep:
     arb_zero: float
 
 
-def feedback_lines(first_fb, drift, fixture):
+def feedback_lines(phase_time, drift, fixture):
     """FB from the TSPC divider on a clock a quarter of the FB period, or
-    from the settle bench's fitted divider at a fixed frequency."""
+    from the settle bench's fitted divider at a fixed frequency, its phase
+    crossing zero at phase_time."""
     period = loop.T_REF + drift
     if fixture:
-        phase0 = -(first_fb / period) % 1.0
+        phase0 = -(phase_time / period) % 1.0
         return [f".include {loop.FIXTURES / 'osc_divider.spice'}",
                 f"Xosc vddl 0 VCTRL FB osc_divider f0={loop.RATIO / period:.6e} kvco=0 "
                 f"cvar=1e-18 phase0={phase0:.6f}"]
@@ -107,26 +109,22 @@ def sweep(run_dir, vctrl, code, load, step, first_skew=FIRST_SKEW, drift=DRIFT, 
     the pins walks by `drift` a cycle from `first_skew`."""
     run_dir = pathlib.Path(run_dir)
     vdd, _ = ngspice.corner_vdd_temp()
-    if fixture:
-        first_fb = 20e-9
-    else:
-        # FB edges with REF held give the divider's phase
-        text, count = offset_deck(vctrl, code, None, 0, load, step, "fb",
-                                  feedback_lines(0.0, drift, False))
-        ngspice.run(text, run_dir, "fb")
-        times, waves = measure.read_wrdata(run_dir / "fb.dat", count)
-        fb_edges = measure.edges(times, waves[1], vdd / 2, "rise")
-        if len(fb_edges) < 2:
-            raise loop.BenchError("the divider gave fewer than two FB edges with REF held")
-        free = fb_edges[-1] - fb_edges[-2] - (loop.T_REF + drift)
-        if abs(free) > 2e-12:
-            raise loop.BenchError(f"FB period differs from the divided clock by {free * 1e12:.1f} ps")
-        first_fb = fb_edges[-1] + 2 * (loop.T_REF + drift)
+    # FB edges with REF held give the divider's phase
+    feedback = feedback_lines(FIXTURE_PHASE, drift, fixture)
+    text, count = offset_deck(vctrl, code, None, 0, load, step, "fb", feedback)
+    ngspice.run(text, run_dir, "fb")
+    times, waves = measure.read_wrdata(run_dir / "fb.dat", count)
+    fb_edges = measure.edges(times, waves[1], vdd / 2, "rise")
+    if len(fb_edges) < 2:
+        raise loop.BenchError("the divider gave fewer than two FB edges with REF held")
+    free = fb_edges[-1] - fb_edges[-2] - (loop.T_REF + drift)
+    if abs(free) > 2e-12:
+        raise loop.BenchError(f"FB period differs from the divided clock by {free * 1e12:.1f} ps")
+    first_fb = fb_edges[-1] + 2 * (loop.T_REF + drift)
     first_ref = first_fb - first_skew - REF_DELAY
 
     name = "sweep_fixture" if fixture else "sweep"
-    text, count = offset_deck(vctrl, code, first_ref, cycles, load, step, name,
-                              feedback_lines(first_fb, drift, fixture))
+    text, count = offset_deck(vctrl, code, first_ref, cycles, load, step, name, feedback)
     ngspice.run(text, run_dir, name)
     times, (ref, fb, arb, clk, zero, vcp, vctl) = measure.read_wrdata(run_dir / f"{name}.dat",
                                                                        count)
