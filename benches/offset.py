@@ -45,16 +45,22 @@ class Sweep:
     arb_zero: float
 
 
-def feedback_lines(phase_time, drift, fixture):
-    """FB from the TSPC divider on a clock a quarter of the FB period, or
-    from the settle bench's fitted divider at a fixed frequency, its phase
-    crossing zero at phase_time."""
+def feedback_lines(phase_time, drift, source):
+    """FB at a period of T_REF + drift from the TSPC divider on a quarter-period
+    clock ("divider"), from the settle bench's fitted divider ("fixture", its
+    phase crossing zero at phase_time) or from a plain bench driver ("driver")."""
     period = loop.T_REF + drift
-    if fixture:
+    if source == "fixture":
         phase0 = -(phase_time / period) % 1.0
         return [f".include {loop.FIXTURES / 'osc_divider.spice'}",
                 f"Xosc vddl 0 VCTRL FB osc_divider f0={loop.RATIO / period:.6e} kvco=0 "
                 f"cvar=1e-18 phase0={phase0:.6f}"]
+    if source == "driver":
+        return [f"Vfb fbsrc 0 pulse(0 {{vdd}} {CLOCK_START:.6e} 30p 30p "
+                f"{period / 2 - 30e-12:.6e} {period:.6e})",
+                "Xdfb vddl 0 fbsrc FB driver"]
+    if source != "divider":
+        raise ValueError(f"unknown FB source {source!r}")
     clock = period / 4
     return [f"Vclk clksrc 0 pulse(0 {{vdd}} {CLOCK_START:.6e} 30p 30p {clock / 2 - 30e-12:.6e} "
             f"{clock:.6e})",
@@ -104,13 +110,13 @@ def offset_deck(vctrl, code, first_ref, cycles, load, step, name, fb_lines):
 
 
 def sweep(run_dir, vctrl, code, load, step, first_skew=FIRST_SKEW, drift=DRIFT, cycles=CYCLES,
-          fixture=False):
+          source="divider"):
     """Net pump charge and arbiter decision at every cycle while the skew at
     the pins walks by `drift` a cycle from `first_skew`."""
     run_dir = pathlib.Path(run_dir)
     vdd, _ = ngspice.corner_vdd_temp()
     # FB edges with REF held give the divider's phase
-    feedback = feedback_lines(FIXTURE_PHASE, drift, fixture)
+    feedback = feedback_lines(FIXTURE_PHASE, drift, source)
     text, count = offset_deck(vctrl, code, None, 0, load, step, "fb", feedback)
     ngspice.run(text, run_dir, "fb")
     times, waves = measure.read_wrdata(run_dir / "fb.dat", count)
@@ -123,7 +129,7 @@ def sweep(run_dir, vctrl, code, load, step, first_skew=FIRST_SKEW, drift=DRIFT, 
     first_fb = fb_edges[-1] + 2 * (loop.T_REF + drift)
     first_ref = first_fb - first_skew - REF_DELAY
 
-    name = "sweep_fixture" if fixture else "sweep"
+    name = f"sweep_{source}"
     text, count = offset_deck(vctrl, code, first_ref, cycles, load, step, name, feedback)
     ngspice.run(text, run_dir, name)
     times, (ref, fb, arb, clk, zero, vcp, vctl) = measure.read_wrdata(run_dir / f"{name}.dat",
@@ -165,8 +171,8 @@ def main():
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--code", type=int, default=8)
     parser.add_argument("--step-ps", type=float, default=solver.TANK_STEP * 1e12)
-    parser.add_argument("--fixture", action="store_true",
-                        help="FB from the settle bench's fitted divider")
+    parser.add_argument("--source", default="divider", choices=("divider", "fixture", "driver"),
+                        help="what drives FB")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "build/offset"))
     args = parser.parse_args()
     started = time.time()
@@ -182,7 +188,7 @@ def main():
     print(f"vctrl_load_ff = {load * 1e15:.0f}")
     print(f"code = {args.code}")
 
-    found = sweep(run_dir, result.lock_voltage, args.code, load, step, fixture=args.fixture)
+    found = sweep(run_dir, result.lock_voltage, args.code, load, step, source=args.source)
     print(f"skew_span_ps = {found.span[0] * 1e12:.1f} to {found.span[1] * 1e12:.1f}")
     print(f"pump_gain_ua = {found.gain * 1e6:.1f}")
     print(f"pump_gain_near_zero_ua = {found.gain_near * 1e6:.1f}")

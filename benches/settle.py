@@ -116,7 +116,7 @@ def main():
     # deck's own parts and step with FB walking across zero skew. Driven from
     # two plain drivers the pump reads about 0.6 of the gain it has here.
     found = offset.sweep(run_dir, result.lock_voltage, preset, cvar, solver.PUMP_STEP,
-                         GAIN_FIRST_SKEW, GAIN_DRIFT, GAIN_CYCLES, fixture=True)
+                         GAIN_FIRST_SKEW, GAIN_DRIFT, GAIN_CYCLES, source="fixture")
     icp = found.gain
     print(f"pump_gain_ua = {icp * 1e6:.1f}")
     print(f"pump_gain_near_zero_ua = {found.gain_near * 1e6:.1f}")
