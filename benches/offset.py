@@ -123,8 +123,9 @@ def sweep(run_dir, vctrl, code, load, step, first_skew=FIRST_SKEW, drift=DRIFT, 
     fb_edges = measure.edges(times, waves[1], vdd / 2, "rise")
     if len(fb_edges) < 2:
         raise loop.BenchError("the divider gave fewer than two FB edges with REF held")
+    # Edges read from a coarse step carry up to a tenth of the step in error.
     free = fb_edges[-1] - fb_edges[-2] - (loop.T_REF + drift)
-    if abs(free) > 2e-12:
+    if abs(free) > max(2e-12, step / 10):
         raise loop.BenchError(f"FB period differs from the divided clock by {free * 1e12:.1f} ps")
     first_fb = fb_edges[-1] + 2 * (loop.T_REF + drift)
     first_ref = first_fb - first_skew - REF_DELAY
