@@ -30,9 +30,10 @@ RUN_TIME = 1.8e-6
 FIT_SPAN = 0.05
 PRESET_OFFSET = -2
 MODEL_SHARE = 20.0
-GAIN_FIRST_SKEW = -60e-12
-GAIN_DRIFT = 2e-12
-GAIN_CYCLES = 60
+GAIN_SKEWS = (-500e-12, -250e-12, 250e-12, 500e-12)
+SWEEP_FIRST_SKEW = -60e-12
+SWEEP_DRIFT = 2e-12
+SWEEP_CYCLES = 60
 
 
 def fit_oscillator(run_dir, band, vctrl):
@@ -112,14 +113,18 @@ def main():
     print(f"zero_skew_code = {settled}")
     print(f"preset_code = {preset}")
 
-    # Pump gain, pump zero and arbiter zero at the preset code, from this
-    # deck's own parts and step with FB walking across zero skew. Driven from
-    # two plain drivers the pump reads about 0.6 of the gain it has here.
-    found = offset.sweep(run_dir, result.lock_voltage, preset, cvar, solver.PUMP_STEP,
-                         GAIN_FIRST_SKEW, GAIN_DRIFT, GAIN_CYCLES, source="fixture")
-    icp = found.gain
+    # Pump gain over the start's span, from two plain drivers a copy. The
+    # in-loop loads steepen the charge only within about 60 ps of its zero,
+    # which this run crosses in a few cycles.
+    skews = np.array(GAIN_SKEWS)
+    charges = loop.pump_charges(run_dir, result.lock_voltage, filt, preset, GAIN_SKEWS)
+    icp = loop.gain_of(skews, charges)
     print(f"pump_gain_ua = {icp * 1e6:.1f}")
-    print(f"pump_gain_near_zero_ua = {found.gain_near * 1e6:.1f}")
+
+    # pump zero and arbiter zero at the preset code, this deck's parts and step
+    found = offset.sweep(run_dir, result.lock_voltage, preset, cvar, solver.PUMP_STEP,
+                         SWEEP_FIRST_SKEW, SWEEP_DRIFT, SWEEP_CYCLES, source="fixture")
+    print(f"sweep_gain_ua = {found.gain * 1e6:.1f}")
     print(f"zero_charge_skew_ps = {found.zero_skew * 1e12:.2f}")
     print(f"arb_offset_ps = {found.arb_zero * 1e12:.2f}")
 
@@ -178,8 +183,8 @@ def main():
 
     # final error against the static error the pump explains
     final = measure.final_error(errors)
-    charge = zero_charges[codes[-1]] - zero_charges[preset] - found.gain_near * found.zero_skew
-    explained = measure.explained_error(charge, found.gain_near)
+    charge = zero_charges[codes[-1]] - zero_charges[preset] - found.gain * found.zero_skew
+    explained = measure.explained_error(charge, found.gain)
     print(f"explained_error_ps = {explained * 1e12:.2f}")
 
     lock_at = measure.lock_time(ref_edges, errors, LOCK_BAND, hold=HOLD_CYCLES)
