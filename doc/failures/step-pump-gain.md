@@ -28,8 +28,14 @@ from -40 to +100 ps.
 ## 3 Fix
 
 The step bench now takes Icp from the same in-loop sweep over its own span (-60 to +100 ps at
-3 ps a cycle) in place of the gain deck. The settle bench takes it from the same sweep with its
-own fitted divider on FB and its own 50 ps step.
+3 ps a cycle) in place of the gain deck.
+
+The settle bench was first given the same kind of sweep (its own fitted divider on FB, its own
+50 ps step, -48 to +60 ps), which read 270.7 uA. Its run at tt starts 1064 ps out and spends
+most of its error outside that span, and the model then differed from it by 43.1 % of the start
+error. The same run against the model at 150 uA and 169 uA differs by 5.4 % and 12.9 %. The
+settle bench therefore keeps a gain from plain drivers at -500, -250, +250 and +500 ps, the
+span of its own start, and uses the in-loop sweep only for the pump's and the arbiter's zeros.
 
 ## 4 Results
 
