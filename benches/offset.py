@@ -68,8 +68,9 @@ def feedback_lines(phase_time, drift, source):
             "Xdiv4 vdda 0 en C2C FB tspc_div4"]
 
 
-def offset_deck(vctrl, code, first_ref, cycles, load, step, name, fb_lines):
-    """REF from `first_ref` (None: held low) and FB from `fb_lines`."""
+def offset_deck(vctrl, code, first_ref, cycles, load, step, name, fb_lines, without=()):
+    """REF from `first_ref` (None: held low) and FB from `fb_lines`. Cells
+    named in `without` are left out, to find which load moves a zero."""
     stop = 30e-9 if first_ref is None else first_ref + (cycles + 0.5) * loop.T_REF
     body = [f".include {loop.FIXTURES / 'driver.spice'}",
             "VDDA vdda 0 {vdd}", "VDDL vddl 0 {vdd}",
@@ -104,20 +105,21 @@ def offset_deck(vctrl, code, first_ref, cycles, load, step, name, fb_lines):
         "CWfb FB 0 10f", "CWref REF 0 10f", "CWclk CLK75 0 5f", "CWvcp VCP 0 5f",
         "CWvctrl VCTRL 0 5f", "CWpup PUP 0 5f", "CWvbp VBP 0 5f",
         f".ic v(VCTRL)={vctrl:.5f} v(VCP)={vctrl:.5f} v(xlpf.zero)={vctrl:.5f}"]
+    body = [line for line in body if not (line.startswith("X") and line.split()[-1] in without)]
     vectors = ["v(REF)", "v(FB)", "v(ARB)", "v(CLK75)", "v(xlpf.zero)", "v(VCP)", "v(VCTRL)"]
     return loop.deck(f"in-loop skew sweep at code {code}", body, stop, vectors, f"{name}.dat",
                      step=step), len(vectors)
 
 
 def sweep(run_dir, vctrl, code, load, step, first_skew=FIRST_SKEW, drift=DRIFT, cycles=CYCLES,
-          source="divider"):
+          source="divider", without=()):
     """Net pump charge and arbiter decision at every cycle while the skew at
     the pins walks by `drift` a cycle from `first_skew`."""
     run_dir = pathlib.Path(run_dir)
     vdd, _ = ngspice.corner_vdd_temp()
     # FB edges with REF held give the divider's phase
     feedback = feedback_lines(FIXTURE_PHASE, drift, source)
-    text, count = offset_deck(vctrl, code, None, 0, load, step, "fb", feedback)
+    text, count = offset_deck(vctrl, code, None, 0, load, step, "fb", feedback, without)
     ngspice.run(text, run_dir, "fb")
     times, waves = measure.read_wrdata(run_dir / "fb.dat", count)
     fb_edges = measure.edges(times, waves[1], vdd / 2, "rise")
@@ -131,7 +133,8 @@ def sweep(run_dir, vctrl, code, load, step, first_skew=FIRST_SKEW, drift=DRIFT, 
     first_ref = first_fb - first_skew - REF_DELAY
 
     name = f"sweep_{source}"
-    text, count = offset_deck(vctrl, code, first_ref, cycles, load, step, name, feedback)
+    text, count = offset_deck(vctrl, code, first_ref, cycles, load, step, name, feedback,
+                              without)
     ngspice.run(text, run_dir, name)
     times, (ref, fb, arb, clk, zero, vcp, vctl) = measure.read_wrdata(run_dir / f"{name}.dat",
                                                                        count)
@@ -174,6 +177,7 @@ def main():
     parser.add_argument("--step-ps", type=float, default=solver.TANK_STEP * 1e12)
     parser.add_argument("--source", default="divider", choices=("divider", "fixture", "driver"),
                         help="what drives FB")
+    parser.add_argument("--without", default="", help="cells left out, with commas between them")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "build/offset"))
     args = parser.parse_args()
     started = time.time()
@@ -189,7 +193,11 @@ def main():
     print(f"vctrl_load_ff = {load * 1e15:.0f}")
     print(f"code = {args.code}")
 
-    found = sweep(run_dir, result.lock_voltage, args.code, load, step, source=args.source)
+    without = tuple(cell for cell in args.without.split(",") if cell)
+    if without:
+        print(f"left_out: {' '.join(without)}")
+    found = sweep(run_dir, result.lock_voltage, args.code, load, step, source=args.source,
+                  without=without)
     print(f"skew_span_ps = {found.span[0] * 1e12:.1f} to {found.span[1] * 1e12:.1f}")
     print(f"pump_gain_ua = {found.gain * 1e6:.1f}")
     print(f"pump_gain_near_zero_ua = {found.gain_near * 1e6:.1f}")
