@@ -22,6 +22,8 @@ less REF.
 | Deck | FB from | Step (ps) | Pump zero (ps) | Arbiter zero (ps) | Gain (uA) | Charge at arbiter zero (fC) |
 |------|---------|-----------|----------------|-------------------|-----------|-----------------------------|
 | offset bench | TSPC divider | 4.17 | -22.0 | -13.0 | 283 | +2.53 |
+| offset bench | plain driver | 4.17 | -5.76 | +2.20 | 285 | +2.27 |
+| offset bench, lockwin left out | plain driver | 4.17 | +4.90 | +4.18 | 228 | -0.16 |
 | step bench sweep | TSPC divider | 4.17 | -24.0 | -11.1 | 206 | |
 | offset bench | settle fixture | 50 | +0.70 | -0.49 | 229 | -0.49 |
 | settle bench sweep, code 7 | settle fixture | 50 | +1.21 | +1.06 | 271 | -0.04 |
@@ -41,7 +43,21 @@ The whole loop at code 8 (step bench, fallback) settled with FB 24.6 ps ahead of
 model's fit and 31.4 ps ahead at the end of the run, close to the pump zero of the in-loop
 sweep.
 
+With FB from a plain driver in place of the TSPC divider both zeros move by about 15 ps and
+keep their distance, so the divider's FB edge sets where the loop sits at the pins but not the
+code the trim finds. The distance between the two zeros, and the pump gain of about 285 uA near
+its zero against 169 uA from plain drivers without the loads, remain with every other load of
+the loop in place (arbiter, lock window detector, reference divider, window comparator).
+
+Leaving the lock window detector (lockwin) out of the same deck brings the two zeros within
+0.7 ps of each other, worth under half a code. The lock window detector is therefore the block
+that separates them. It loads UP and DN (and REF and FB) in a way that moves the pump's zero
+by about 10.7 ps but the arbiter's by only 2 ps, and it also raises the pump's gain near zero
+from 228 to 285 uA.
+
 ## 3 Status
 
-Not fixed. The block that moves the pump's zero by about 20 ps between the zero-skew deck and
-the loop is named in the attempts below.
+Not fixed, because lockwin is not a cell of these benches' owner. The lock window detector
+must load UP and DN so that the pump's charge and the arbiter's decision move together, for
+example through matched buffers. The offset bench (`make offset`, or `python3
+benches/offset.py --source driver --without lockwin`) shows the effect of a change directly.
