@@ -57,7 +57,6 @@ from 228 to 285 uA.
 
 ## 3 Status
 
-Not fixed, because lockwin is not a cell of these benches' owner. The lock window detector
-must load UP and DN so that the pump's charge and the arbiter's decision move together, for
-example through matched buffers. The offset bench (`make offset`, or `python3
+Not fixed in the cell yet. The lock window detector must load UP and DN so that the pump's
+charge and the arbiter's decision move together, for example through matched buffers. The offset bench (`make offset`, or `python3
 benches/offset.py --source driver --without lockwin`) shows the effect of a change directly.
