@@ -14,3 +14,11 @@ the zero node below the lock voltage by the offset at which the phase-domain mod
 mode. The trim takes blocks of 8 decisions, as in the lock bench, so one step costs 24 REF
 cycles. The run is 1.8 us, which leaves room for about six trim steps and the 64 held cycles
 after lock.
+
+## 3 Result
+
+The run at tt (`signoff sim signoff/pll.toml settle --corner tt`) took 432 s on one thread with
+the other cores busy, against 2400 s. It locked in 0.347 us from a 1064 ps start, ended 1.66 ps
+from zero with INWIN held over the last 64 cycles, and its trim stepped 8 7 8 7 and held code 7
+unsaturated. The model, with 132.7 uA from plain drivers at the start's skews, stayed within
+5.29 % of the start error. The slow and fast corners were not run in this change.
