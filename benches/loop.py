@@ -358,7 +358,7 @@ def filter_impedance(run_dir, bias=0.55):
     return data[:, 0], data[:, 1] + 1j * data[:, 2], data[:, 4] + 1j * data[:, 5]
 
 
-# ---- pump gain and offset at the lock voltage
+# ---- pump charge against the skew at the lock voltage
 
 GAIN_SKEWS = (-100e-12, 0.0, 100e-12)
 GAIN_LEAD_IN = 30e-9
@@ -411,14 +411,6 @@ def pump_charges(run_dir, vctrl, filt, code=8, skews=GAIN_SKEWS, step=solver.CHA
     print("pump_gain_skews_ps: " + " ".join(f"{skew * 1e12:.0f}" for skew in skews))
     print("pump_gain_charge_fc: " + " ".join(f"{q * 1e15:.2f}" for q in charges))
     return np.array(charges)
-
-
-def pump_gain(run_dir, vctrl, filt, code=8, skews=GAIN_SKEWS, step=solver.CHARGE_STEP):
-    """Pump gain Icp (A) as the slope of the net charge a cycle against the
-    skew, and the net charge a cycle at zero skew (C), at `code`."""
-    charges = pump_charges(run_dir, vctrl, filt, code, skews, step)
-    slope = gain_of(skews, charges)
-    return slope, float(np.interp(0.0, skews, charges))
 
 
 def gain_of(skews, charges):
