@@ -8,7 +8,7 @@ CORNER    ?= tt
 export PYTHONPATH := $(CURDIR)/$(PYLIB):$(CURDIR)
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: setup test signoff lock cycles settle swap blocks logic tuning-cases pump zero-skew model model-sweep noise-plot clean
+.PHONY: setup test signoff lock cycles settle swap blocks logic tuning-cases pump zero-skew model model-sweep noise-plot step leak offset clean
 
 # ---- set-up
 setup: $(PYLIB)/.done
@@ -25,7 +25,7 @@ signoff: setup
 	signoff run signoff/pll.toml -j 8
 
 # ---- single benches while designing
-lock cycles settle pump model: setup
+lock cycles settle pump model step: setup
 	signoff sim signoff/pll.toml $@ --corner $(CORNER)
 
 # ---- logic bench, pll_ctrl in Icarus around the loop model
@@ -79,6 +79,10 @@ swap: setup
 # ---- each block's own bench at one corner
 blocks: setup
 	$(PYTHON) benches/blocks/run_all.py --corner $(CORNER) --dir $(BUILD)/blocks
+
+# ---- leakage and in-loop offset at every corner
+leak offset: setup
+	signoff sim signoff/pll.toml $@ --corner tt,slow,fast -j 1
 
 clean:
 	rm -rf $(BUILD)

@@ -2,14 +2,8 @@
 # ----------------------------------------------------------------------------
 # settle.py  Pump side in transistors with a fitted oscillator
 # ----------------------------------------------------------------------------
-"""Bias, PFD, pump, DAC, filter, arbiter, reference divider, lock window and
-window comparator in transistors, with the trim logic acting, around a
-behavioural oscillator and divider fitted at the corner to the loaded
-oscillator's own tuning points and VCTRL load. The run starts outside the
-lock window (REF leading FB by 1 ns) with the DAC two codes below the code
-where the pump's net charge at zero skew changes sign.
+"""Pump side in transistors around an oscillator fitted at the corner.
 
-Prints lock_us and the DAC code sequence. Run by signoff (bench settle) or:
     python3 benches/settle.py --corner slow --dir build/settle/slow
 """
 import argparse
@@ -24,16 +18,22 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import lock     # noqa: E402
 import loop     # noqa: E402
 import ngspice  # noqa: E402
+import offset   # noqa: E402
 import solver   # noqa: E402
-from model import measure  # noqa: E402
+from model import measure, phase_domain  # noqa: E402
 
 PHASE_ERROR = 1e-9
 LOCK_BAND = 20e-12
 HOLD_CYCLES = 64
-BLOCK_LENGTH = 32
-RUN_TIME = 4e-6
+BLOCK_LENGTH = 8
+RUN_TIME = 1.8e-6
 FIT_SPAN = 0.05
 PRESET_OFFSET = -2
+MODEL_SHARE = 20.0
+GAIN_SKEWS = (-500e-12, -250e-12, 250e-12, 500e-12)
+SWEEP_FIRST_SKEW = -60e-12
+SWEEP_DRIFT = 2e-12
+SWEEP_CYCLES = 60
 
 
 def fit_oscillator(run_dir, band, vctrl):
@@ -46,9 +46,10 @@ def fit_oscillator(run_dir, band, vctrl):
     return f0, slope
 
 
-def settle_body(t_ref, vctrl, f0, kvco, cvar, logic):
-    """The pump side of analog/pll.spice with the fitted oscillator and divider."""
-    f_fb = f0 / loop.RATIO
+def settle_body(t_ref, v_fit, v_start, f0, kvco, cvar, logic):
+    """The pump side of analog/pll.spice with the oscillator and divider fitted
+    about v_fit and the filter preset to v_start."""
+    f_fb = (f0 + kvco * (v_start - v_fit)) / loop.RATIO
     fb_first = t_ref + PHASE_ERROR
     phase0 = -(f_fb * fb_first) % 1.0
     body = [f".include {loop.FIXTURES / 'driver.spice'}",
@@ -71,12 +72,12 @@ def settle_body(t_ref, vctrl, f0, kvco, cvar, logic):
             "Xwcomp  vdda 0 en I_CMP VCTRL WHI WLO wcomp",
             "Rvco I_VCO vdda 30k", "Rdiv1 I_DIV1 vdda 30k", "Rdiv2 I_DIV2 vdda 30k",
             "Rdiv3 I_DIV3 vdda 30k", "Rc2c I_C2C vdda 30k", "Rbuf I_BUF vdda 30k",
-            f"Xosc vddl 0 VCTRL FB osc_divider f0={f0:.6e} v0={vctrl:.5f} kvco={kvco:.5e} "
+            f"Xosc vddl 0 VCTRL FB osc_divider f0={f0:.6e} v0={v_fit:.5f} kvco={kvco:.5e} "
             f"cvar={cvar:.4e} phase0={phase0:.6f}",
             "CWup UP 0 10f", "CWdn DN 0 10f", "CWupb UPB 0 5f", "CWdnb DNB 0 5f",
             "CWfb FB 0 10f", "CWref REF 0 10f", "CWclk CLK75 0 5f", "CWvcp VCP 0 5f",
             "CWvctrl VCTRL 0 5f", "CWpup PUP 0 5f", "CWvbp VBP 0 5f",
-            f".ic v(VCTRL)={vctrl:.5f} v(VCP)={vctrl:.5f} v(xlpf.zero)={vctrl:.5f}"]
+            f".ic v(VCTRL)={v_start:.5f} v(VCP)={v_start:.5f} v(xlpf.zero)={v_start:.5f}"]
     return body + list(logic)
 
 
@@ -106,13 +107,40 @@ def main():
 
     # preset code and start
     filt = loop.fitted_filter(run_dir)
-    settled = lock.zero_code(run_dir, result.lock_voltage, filt)
+    zero_charges = lock.zero_charges(run_dir, result.lock_voltage, filt)
+    settled = measure.zero_skew_code(zero_charges)
     preset = lock.preset_code(settled, PRESET_OFFSET)
     print(f"zero_skew_code = {settled}")
     print(f"preset_code = {preset}")
+
+    # Pump gain over the start's span, from two plain drivers a copy. The
+    # in-loop loads steepen the charge only within about 60 ps of its zero,
+    # which this run crosses in a few cycles.
+    skews = np.array(GAIN_SKEWS)
+    charges = loop.pump_charges(run_dir, result.lock_voltage, filt, preset, GAIN_SKEWS)
+    icp = loop.gain_of(skews, charges)
+    print(f"pump_gain_ua = {icp * 1e6:.1f}")
+
+    # pump zero and arbiter zero at the preset code, this deck's parts and step
+    found = offset.sweep(run_dir, result.lock_voltage, preset, cvar, solver.PUMP_STEP,
+                         SWEEP_FIRST_SKEW, SWEEP_DRIFT, SWEEP_CYCLES, source="fixture")
+    print(f"sweep_gain_ua = {found.gain * 1e6:.1f}")
+    print(f"zero_charge_skew_ps = {found.zero_skew * 1e12:.2f}")
+    print(f"arb_offset_ps = {found.arb_zero * 1e12:.2f}")
+
+    # The filter starts below the lock voltage by the offset that leaves the
+    # model no slow mode. The loop then locks in about a third of the time,
+    # and the start stays outside the lock window.
+    loaded = filt.loaded(cvar)
+    v_lock = result.lock_voltage + (loop.F_TARGET - f0) / kvco
+    start_offset = phase_domain.slow_mode_offset(loaded, icp, kvco, PHASE_ERROR)
+    v_start = v_lock - start_offset
+    print(f"fit_lock_vctrl_v = {v_lock:.5f}")
+    print(f"start_offset_mv = {start_offset * 1e3:.2f}")
+
     t_ref = 10e-9
     logic = loop.trim_lines(run_dir, BLOCK_LENGTH, release=t_ref - 1e-9, preset=preset)
-    body = settle_body(t_ref, result.lock_voltage, f0, kvco, cvar, logic)
+    body = settle_body(t_ref, result.lock_voltage, v_start, f0, kvco, cvar, logic)
     vectors = ["v(REF)", "v(FB)", "v(VCTRL)", "v(D0)", "v(D1)", "v(D2)", "v(D3)", "v(INWIN)",
                "v(REFOK)", "v(WHI)", "v(WLO)", "v(lg_sat)"]
     text = loop.deck(f"settle band {result.band}", body, t_ref + run_time, vectors,
@@ -139,6 +167,26 @@ def main():
     print(f"whi_end = {int(whi[-1] > vdd / 2)}")
     print(f"wlo_end = {int(wlo[-1] > vdd / 2)}")
 
+    # model from the same start
+    since = ref_edges - ref_edges[0]
+    unit = phase_domain.response(loaded, icp, kvco, 1.0, 0.0, since)
+    forced = phase_domain.response(loaded, icp, kvco, 0.0, start_offset, since)
+    lock_point = measure.fitted_lock_point(errors, unit, forced)
+    step = errors[0] - lock_point
+    model_pct, worst = measure.largest_difference(errors - lock_point, step * unit + forced, step)
+    bandwidth, margin = phase_domain.margins(loaded, icp, kvco)
+    print(f"model_bw_mhz = {bandwidth / 1e6:.3f}")
+    print(f"model_pm_deg = {margin:.1f}")
+    print(f"lock_point_ps = {lock_point * 1e12:.2f}")
+    print(f"model_worst_at_ns = {since[worst] * 1e9:.1f}")
+    print(f"model_error_pct = {model_pct:.2f}")
+
+    # final error against the static error the pump explains
+    final = measure.final_error(errors)
+    charge = zero_charges[codes[-1]] - zero_charges[preset] - found.gain * found.zero_skew
+    explained = measure.explained_error(charge, found.gain)
+    print(f"explained_error_ps = {explained * 1e12:.2f}")
+
     lock_at = measure.lock_time(ref_edges, errors, LOCK_BAND, hold=HOLD_CYCLES)
     print(f"wall_s = {time.time() - started:.0f}")
     if lock_at is None:
@@ -146,8 +194,14 @@ def main():
               f"for {HOLD_CYCLES} cycles", file=sys.stderr)
         return 1
 
-    # lock window held, trim at rest
+    # lock window held, trim at rest, model followed
     problems = []
+    if model_pct > MODEL_SHARE:
+        problems.append(f"the model differs from the run by {model_pct:.1f} % of the step")
+    if not measure.within_lock_band(final, LOCK_BAND, explained):
+        problems.append(f"the final error of {final * 1e12:.1f} ps lies outside "
+                        f"{LOCK_BAND * 1e12:.0f} ps plus the {abs(explained) * 1e12:.1f} ps "
+                        "that the pump explains")
     if not np.all(inwin_end):
         problems.append("INWIN did not hold over the last 64 cycles")
     if saturated[-1] > vdd / 2:
