@@ -7,7 +7,7 @@
 XMBP  I_C2C I_C2C VDD VDD  sg13_lv_pmos w=4u   l=0.5u  ng=1 m=1
 XMBM  NB    I_C2C VDD VDD  sg13_lv_pmos w=4u   l=0.5u  ng=1 m=1
 XMBN  NB    NB    VSS VSS  sg13_lv_nmos w=2u   l=0.5u  ng=1 m=1
-XMT   TAIL  NB    VSS VSS  sg13_lv_nmos w=16u  l=0.5u  ng=1 m=1 ; 160 uA
+XMT   TAIL  NB    VSS VSS  sg13_lv_nmos w=2u   l=0.5u  ng=1 m=8 ; 160 uA
 
 * input pair with mirror load
 XMIP  DN    INP   TAIL VSS sg13_lv_nmos w=4u   l=0.13u ng=1 m=1

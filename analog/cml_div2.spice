@@ -8,7 +8,7 @@ XMBP  I_DIV I_DIV VDD VDD  sg13_lv_pmos w=4u       l=0.5u ng=1 m=1
 XMBM  CKB   I_DIV VDD VDD  sg13_lv_pmos w=4u       l=0.5u ng=1 m=1
 XRSH  CKB   NB    VSS rppd w=0.5u l=40u b=0 m=1 ; lifts the clock bias 0.4 V above the reference Vgs
 XMBN  NB    NB    VSS VSS  sg13_lv_nmos w=4u       l=0.5u ng=1 m=1
-XMT   TAIL  NB    VSS VSS  sg13_lv_nmos w={64u*k}  l=0.5u ng=1 m=1 ; 16 x the 20 uA reference
+XMT   TAIL  NB    VSS VSS  sg13_lv_nmos w=4u       l=0.5u ng=1 m={16*k} ; 16 x the 20 uA reference
 
 * input coupling
 * The clock gates sit one reference Vgs plus 0.4 V above VSS, which leaves the tail 0.11 to 0.15 V at the
@@ -32,16 +32,16 @@ XMMP  MN    OUTP  SM   VSS sg13_lv_nmos w={5u*k}   l=0.13u ng=1 m=1
 XMMN  MP    OUTN  SM   VSS sg13_lv_nmos w={5u*k}   l=0.13u ng=1 m=1
 XMMX  MP    MN    HM   VSS sg13_lv_nmos w={5u*k}   l=0.13u ng=1 m=1 ; gain above one at the all-equal state at slow
 XMMY  MN    MP    HM   VSS sg13_lv_nmos w={5u*k}   l=0.13u ng=1 m=1
-XRMP  VDD   MP    VSS rppd w={1u*k} l=8u b=0 m=1 ; about 0.45 V swing at k x 160 uA
-XRMN  VDD   MN    VSS rppd w={1u*k} l=8u b=0 m=1
+XRMP  VDD   MP    VSS rppd w={1u*k} l=12u b=0 m=1 ; about 0.45 V swing at k x 140 uA
+XRMN  VDD   MN    VSS rppd w={1u*k} l=12u b=0 m=1
 
 * slave latch
 XMSP  OUTP  MP    SS   VSS sg13_lv_nmos w={5u*k}   l=0.13u ng=1 m=1
 XMSN  OUTN  MN    SS   VSS sg13_lv_nmos w={5u*k}   l=0.13u ng=1 m=1
 XMSX  OUTN  OUTP  HS   VSS sg13_lv_nmos w={5u*k}   l=0.13u ng=1 m=1
 XMSY  OUTP  OUTN  HS   VSS sg13_lv_nmos w={5u*k}   l=0.13u ng=1 m=1
-XRSP  VDD   OUTP  VSS rppd w={1u*k} l=8u b=0 m=1
-XRSN  VDD   OUTN  VSS rppd w={1u*k} l=8u b=0 m=1
+XRSP  VDD   OUTP  VSS rppd w={1u*k} l=12u b=0 m=1
+XRSN  VDD   OUTN  VSS rppd w={1u*k} l=12u b=0 m=1
 
 * wiring
 CWNB   NB   VSS 2f ; wire

@@ -125,6 +125,7 @@ def prepare(run_dir, corner="tt", cells=(), seed=1, behavioural=()):
     run_dir = pathlib.Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     (run_dir / ".spiceinit").write_text(spiceinit())
+    (run_dir / "solver.spice").write_text(solver.spice_lines())
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if header and netlist and not behavioural:

@@ -35,6 +35,12 @@ def control_lines(tstop, max_step=TANK_STEP):
             f"tran {max_step:.4e} {tstop:.6e} 0 {max_step:.4e}"]
 
 
+def spice_lines():
+    """solver.spice for the plain block decks, which read the step in control."""
+    return (f"{option_line()}\n"
+            f".csparam tank_step={TANK_STEP:.6e}\n")
+
+
 def describe(max_step=TANK_STEP):
     return (f"method {METHOD}, xtrtol {XTRTOL}, step and maximum step "
             f"{max_step * 1e12:.4f} ps")
