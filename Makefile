@@ -8,7 +8,7 @@ CORNER    ?= tt
 export PYTHONPATH := $(CURDIR)/$(PYLIB):$(CURDIR)
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: setup test signoff lock cycles settle swap blocks clean
+.PHONY: setup test signoff lock cycles settle swap blocks crossings clean
 
 # ---- set-up
 setup: $(PYLIB)/.done
@@ -35,6 +35,10 @@ swap: setup
 # ---- each block's own bench at one corner
 blocks: setup
 	$(PYTHON) benches/blocks/run_all.py --corner $(CORNER) --dir $(BUILD)/blocks
+
+# ---- block benches at the corner crossings, once before the corners close
+crossings: setup
+	$(PYTHON) benches/crossings.py --dir $(BUILD)/crossings --output doc/crossings.rst
 
 clean:
 	rm -rf $(BUILD)

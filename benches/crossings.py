@@ -1,0 +1,385 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# crossings.py  Block benches at the corner crossings
+# ----------------------------------------------------------------------------
+"""Run the block decks once at each crossing of the corner ranges, judge each
+figure against its block budget and write the result table.
+
+    python3 benches/crossings.py --dir build/crossings --output doc/crossings.rst
+"""
+import argparse
+import dataclasses
+import datetime
+import math
+import pathlib
+import subprocess
+import sys
+import time
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "benches" / "blocks"))
+import ngspice  # noqa: E402
+import run_all  # noqa: E402
+
+
+@dataclasses.dataclass(frozen=True)
+class Crossing:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    passives: str
+    about: str
+
+
+CROSSINGS = [
+    Crossing("cold_slow",  "ss", 1.14, -40, "wcs", "slow and cold"),
+    Crossing("hot_fast",   "ff", 1.14, 125, "bcs", "fast and hot at low supply"),
+    Crossing("ss_bcs",     "ss", 1.14, 125, "bcs", "slow transistors, fast passives"),
+    Crossing("ff_wcs",     "ff", 1.26, -40, "wcs", "fast transistors, slow passives"),
+]
+
+ORDER = ["bias", "wcomp", "pfd", "refdiv", "lockwin", "sarb", "cp", "lpf", "divider"]
+
+# Decks of benches/blocks that the crossings leave out, with the reason.
+LEFT_OUT = {
+    "trim_cosim": "logic only, co-simulated in Icarus, so no corner bears on it",
+    "vco": ("its eleven loaded oscillators take over five minutes a run, so the oscillator is "
+            "judged at the crossings in the divider deck instead (band 0 at 0.25 V and band 7 at "
+            "0.85 V with every load), and its Kvco, band overlap, buffer swing and VCTRL leak "
+            "there are not run"),
+}
+
+
+class BudgetError(ValueError):
+    pass
+
+
+# ============================================================================
+# Budgets
+# ============================================================================
+
+@dataclasses.dataclass(frozen=True)
+class Check:
+    label: str
+    values: object
+    low: float = None
+    high: float = None
+
+    def judge(self, fig):
+        """Values of the check and whether every one lies in the budget."""
+        values = [float(value) for value in self.values(fig)]
+        if not values or any(math.isnan(value) for value in values):
+            raise BudgetError(f"{self.label}: no usable figure")
+        inside = all((self.low is None or value >= self.low) and
+                     (self.high is None or value <= self.high) for value in values)
+        return values, inside
+
+    def budget(self):
+        if self.low is None and self.high is None:
+            return "reported"
+        if self.low is None:
+            return f"at most {self.high:g}"
+        if self.high is None:
+            return f"at least {self.low:g}"
+        if self.low == self.high:
+            return f"{self.low:g}"
+        return f"{self.low:g} to {self.high:g}"
+
+
+def names(*keys):
+    return lambda fig: [fig[key] for key in keys]
+
+
+def pump_deviation(fig):
+    """UP and DN at each VCP point against their own value at 0.55 V, in %."""
+    deviations = []
+    for side in ("iup", "idn"):
+        centre = fig[f"{side}_ua_550"]
+        if centre <= 0:
+            raise BudgetError(f"{side} at 0.55 V is {centre} uA")
+        deviations += [100 * (fig[f"{side}_ua_{mv}"] / centre - 1) for mv in (250, 400, 700, 850)]
+    return deviations
+
+
+BUDGETS = {
+    "bias": [
+        Check("each output (uA)", names("i_out_min_ua", "i_out_max_ua"), 16, 24),
+        Check("start after EN at full supply (ns)", names("start_ns"), None, 640),
+        Check("output after a supply ramp (uA)", names("ramp_out_ua"), 16, 24),
+    ],
+    "wcomp": [
+        Check("WHI trip (mV)", names("whi_rise_mv"), 825, 875),
+        Check("WLO trip (mV)", names("wlo_set_mv"), 225, 275),
+        Check("hysteresis (mV)", names("whi_hyst_mv", "wlo_hyst_mv"), 5, 20),
+    ],
+    "pfd": [
+        Check("reset pulse (ps)", names("t_d_ps"), 120, 200),
+        Check("REF to UP less FB to DN (ps)", names("path_mismatch_ps"), -2, 2),
+    ],
+    "refdiv": [
+        Check("CLK75 (MHz)", names("clk75_mhz"), 74.9, 75.1),
+        Check("REF rise margin inside CLK75 high (ns)", names("ref_margin_ns"), 0, None),
+    ],
+    "lockwin": [
+        Check("window (ns)", names("window_lead_ns", "window_lag_ns"), 0.35, 0.65),
+        Check("REFOK fall after REF stops (ns)", names("refok_fall_ns"), None, 25),
+        Check("REFOK drops with REF 10 % slow", names("refok_false_drops"), 0, 0),
+    ],
+    "sarb": [
+        Check("offset (ps)", names("offset_ps"), -3, 3),
+        Check("skew sweep monotonic", names("sweep_monotonic"), 1, 1),
+        Check("undecided skews in the sweep", names("sweep_undecided"), 0, 0),
+    ],
+    "cp": [
+        Check("UP and DN at 0.55 V (uA)", names("iup_ua_550", "idn_ua_550"), 135, 165),
+        Check("UP and DN over 0.25 to 0.85 V (%)", pump_deviation, -3, 3),
+        Check("dummy buffer offset (mV)", names("offset_max_mv"), None, 10),
+        Check("DAC DNL (LSB)", names("dnl_max_lsb"), None, 0.25),
+        Check("DAC monotonic", names("monotonic"), 1, 1),
+    ],
+    "lpf": [
+        Check("total capacitance (pF)", names("c_total_pf")),
+    ],
+    "divider": [
+        Check("ratio on the tank at both ends", names("ratio_tank_low", "ratio_tank_high"),
+              31.9, 32.1),
+        Check("ratio at 5.3 GHz, tank swing", names("ratio_ghz_5.3"), 31.9, 32.1),
+        Check("range points missed", names("range_fail"), 0, 0),
+        Check("converter duty (%)",
+              names("duty_ck_pct_tank_low", "duty_ck_pct_tank_high",
+                    "duty_ck_pct_ghz_5.3"), 40, 60),
+        Check("tank low end, band 0 at 0.25 V (GHz)", names("f_tank_low_ghz"), None, 4.70),
+        Check("tank high end, band 7 at 0.85 V (GHz)", names("f_tank_high_ghz"), 4.90, None),
+        Check("tank swing at the low end (mV p-p)", names("tank_low_mvpp")),
+        Check("stage 1 current (mA)", names("idd_s1_low_ma")),
+        Check("chain power (mW)", names("power_low_mw")),
+    ],
+}
+
+
+def judge(deck, fig):
+    """Rows of (label, values, budget, inside) for one deck; a figure that is
+    missing or unusable gives a row with no values that counts as a miss."""
+    rows = []
+    for check in BUDGETS[deck]:
+        try:
+            values, inside = check.judge(fig)
+        except (KeyError, BudgetError, ValueError, ZeroDivisionError) as err:
+            rows.append((check.label, None, check.budget(), False, f"not measured ({err})"))
+            continue
+        rows.append((check.label, values, check.budget(), inside, ""))
+    return rows
+
+
+# ============================================================================
+# Runs
+# ============================================================================
+
+def header(crossing, seed=1):
+    models = ngspice.pdk_models() / "models"
+    process, passives = crossing.process, crossing.passives
+    lines = [
+        f"* crossing {crossing.name}",
+        f".lib {models}/cornerMOSlv.lib mos_{process}",
+        f".lib {models}/cornerMOShv.lib mos_{process}",
+        f".lib {models}/cornerRES.lib res_{passives}",
+        f".lib {models}/cornerCAP.lib cap_{passives}",
+        f".lib {models}/cornerHBT.lib hbt_{passives}",
+        f".lib {models}/cornerDIO.lib dio_{process}",
+        f".include {models}/sg13g2_bondpad.lib",
+        f".option seed={seed}",
+        f".temp {crossing.temp:g}",
+        f".param vdd={crossing.vdd:.2f}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def run_deck(crossing, deck, folder):
+    """Figures of one deck at one crossing, and its wall time."""
+    started = time.time()
+    run_dir = ngspice.prepare(folder / crossing.name / deck, "tt", run_all.DECKS[deck])
+    (run_dir / "header.spice").write_text(header(crossing))
+    text = (ROOT / "benches" / "blocks" / f"{deck}.sp").read_text()
+    fig = ngspice.figures(ngspice.run(text, run_dir, deck))
+    return fig, time.time() - started
+
+
+def commit():
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], cwd=ROOT,
+                              capture_output=True, text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                               cwd=ROOT, capture_output=True, text=True, check=True).stdout
+    except (OSError, subprocess.CalledProcessError):
+        return "an unknown commit"
+    return f"commit {head}" + (" with uncommitted changes" if dirty.strip() else "")
+
+
+def save_figures(path, results):
+    """Every figure and wall time of the run, one 'crossing.deck.name = value' a line."""
+    lines = []
+    for (name, deck), outcome in results.items():
+        if isinstance(outcome, Exception):
+            lines.append(f"# {name}.{deck} failed: {str(outcome).splitlines()[0]}")
+            continue
+        fig, wall = outcome
+        lines += [f"{name}.{deck}.{key} = {value:.6g}" for key, value in fig.items()]
+        lines.append(f"{name}.{deck}.wall_s = {wall:.0f}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+# ============================================================================
+# Result table
+# ============================================================================
+
+def show(values):
+    if values is None:
+        return "none"
+    if len(values) == 1:
+        return f"{values[0]:.4g}"
+    return f"{min(values):.4g} to {max(values):.4g}"
+
+
+def table(intro, widths, head, rows):
+    lines = [intro, "", ".. list-table::", "   :header-rows: 1",
+             "   :widths: " + " ".join(str(w) for w in widths), ""]
+    for row in [head] + rows:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return lines + [""]
+
+
+def section(number, title):
+    text = f"{number}. {title}"
+    return [text, "=" * len(text), ""]
+
+
+def report(crossings, decks, results, source, command):
+    """The reStructuredText result page and the list of misses."""
+    title = "Block benches at the corner crossings"
+    lines = [".. " + "-" * 76,
+             ".. crossings.rst  Block benches at the corner crossings",
+             ".. " + "-" * 76, "",
+             "=" * len(title), title, "=" * len(title), "",
+             f"Generated by benches/crossings.py from ``{command}``, run on {source}. "
+             "Edits are lost at the next run.", ""]
+
+    lines += section(1, "Crossings")
+    lines += ["Each block deck of benches/blocks ran once at each crossing of the specification's "
+              "ranges, with the kit's rppd and cap_cmim corners as the passives.", ""]
+    lines += table("The crossings are listed in the following table.", (14, 12, 10, 14, 10, 40),
+                   ["Crossing", "Transistors", "Supply (V)", "Temperature (C)", "Passives", "Case"],
+                   [[c.name, c.process, f"{c.vdd:.2f}", f"{c.temp:g}", c.passives, c.about]
+                    for c in crossings])
+    lines += ["The following decks were not run at the crossings:", ""]
+    lines += [f"- {deck}: {reason}." for deck, reason in LEFT_OUT.items()]
+    lines.append("")
+
+    misses = []
+    number = 2
+    for crossing in crossings:
+        rows = []
+        for deck in decks:
+            outcome = results[(crossing.name, deck)]
+            if isinstance(outcome, Exception):
+                reason = str(outcome).splitlines()[0]
+                rows.append([deck, "bench", "none", "runs", f"failed ({reason})"])
+                misses.append(f"{crossing.name}, {deck}: the bench failed ({reason})")
+                continue
+            fig, _ = outcome
+            for label, values, budget, inside, note in judge(deck, fig):
+                if budget == "reported" and values is not None:
+                    result = "reported"
+                else:
+                    result = "met" if inside else (note or "missed")
+                if result not in ("met", "reported"):
+                    misses.append(f"{crossing.name}, {deck}, {label}: {show(values)} "
+                                  f"against {budget}")
+                rows.append([deck, label, show(values), budget, result])
+        lines += section(number, f"Results {crossing.about}")
+        lines += table(f"The figures at {crossing.name} ({crossing.process}, {crossing.vdd:.2f} V, "
+                       f"{crossing.temp:g} C, passives {crossing.passives}) are listed in the "
+                       "following table.", (10, 40, 18, 14, 18),
+                       ["Block", "Figure", "Value", "Budget", "Result"], rows)
+        number += 1
+
+    lines += section(number, "Misses")
+    if misses:
+        lines += ["Every figure outside its budget and every bench that failed is listed below.", ""]
+        lines += [f"- {miss}" for miss in misses]
+    else:
+        lines.append("Every figure lies inside its budget at every crossing.")
+    lines.append("")
+
+    rows = []
+    for crossing in crossings:
+        cells = []
+        for deck in decks:
+            outcome = results[(crossing.name, deck)]
+            cells.append("failed" if isinstance(outcome, Exception) else f"{outcome[1]:.0f}")
+        rows.append([crossing.name] + cells)
+    lines += section(number + 1, "Wall times")
+    lines += table("The wall time in seconds of each run, one ngspice process on one thread, "
+                   "is listed in the following table.", [12] + [8] * len(decks),
+                   ["Crossing"] + decks, rows)
+    return "\n".join(lines).rstrip() + "\n", misses
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--dir", default="build/crossings")
+    parser.add_argument("--output", default="doc/crossings.rst")
+    parser.add_argument("--only", default=",".join(c.name for c in CROSSINGS),
+                        help="comma-separated crossing names")
+    parser.add_argument("--decks", default=",".join(ORDER),
+                        help="comma-separated deck names, for a partial run while designing")
+    args = parser.parse_args()
+
+    known = {c.name: c for c in CROSSINGS}
+    wanted = [name for name in args.only.split(",") if name]
+    unknown = [name for name in wanted if name not in known]
+    if unknown or not wanted:
+        print(f"error: unknown crossing {', '.join(unknown) or 'list'}; "
+              f"known: {', '.join(known)}", file=sys.stderr)
+        return 2
+    crossings = [known[name] for name in wanted]
+    if sorted(ORDER + list(LEFT_OUT)) != sorted(run_all.DECKS):
+        print("error: the deck list differs from benches/blocks/run_all.py", file=sys.stderr)
+        return 2
+    decks = [deck for deck in args.decks.split(",") if deck]
+    if not decks or any(deck not in ORDER for deck in decks):
+        print(f"error: decks must be among {', '.join(ORDER)}", file=sys.stderr)
+        return 2
+
+    source = commit()
+    stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    command = "python3 benches/crossings.py " + " ".join(sys.argv[1:])
+    folder = pathlib.Path(args.dir).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    results = {}
+    for crossing in crossings:
+        for deck in decks:
+            key = (crossing.name, deck)
+            try:
+                results[key] = run_deck(crossing, deck, folder)
+                print(f"{crossing.name}.{deck}.wall_s = {results[key][1]:.0f}", flush=True)
+            except ngspice.SimulationError as err:
+                results[key] = err
+                print(f"{crossing.name}.{deck}: FAILED: {str(err).splitlines()[0]}", flush=True)
+    save_figures(folder / "figures.txt", results)
+
+    text, misses = report(crossings, decks, results, f"{stamp} at {source}", command)
+    output = pathlib.Path(args.output)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    output.write_text(text)
+    (folder / "misses.txt").write_text("".join(f"{miss}\n" for miss in misses))
+    print(f"figures written to {folder / 'figures.txt'}")
+    print(f"table written to {output}")
+    print(f"misses = {len(misses)}")
+    return 1 if misses else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
