@@ -40,7 +40,7 @@ CROSSINGS = [
     Crossing("ff_wcs",     "ff", 1.26, -40, "wcs", "fast transistors, slow passives"),
 ]
 
-ORDER = ["bias", "wcomp", "pfd", "refdiv", "lockwin", "sarb", "cp", "lpf", "divider"]
+ORDER = ["divider", "bias", "wcomp", "pfd", "refdiv", "lockwin", "sarb", "cp", "lpf"]
 
 # Decks of benches/blocks that the crossings leave out, with the reason.
 LEFT_OUT = {
@@ -256,7 +256,7 @@ def section(number, title):
     return [text, "=" * len(text), ""]
 
 
-def report(crossings, decks, results, source, command):
+def report(crossings, decks, results, source, command, not_run=()):
     """The reStructuredText result page and the list of misses."""
     title = "Block benches at the corner crossings"
     lines = [".. " + "-" * 76,
@@ -273,6 +273,9 @@ def report(crossings, decks, results, source, command):
                    ["Crossing", "Transistors", "Supply (V)", "Temperature (C)", "Passives", "Case"],
                    [[c.name, c.process, f"{c.vdd:.2f}", f"{c.temp:g}", c.passives, c.about]
                     for c in crossings])
+    if not_run:
+        lines += ["The run was stopped before the crossings "
+                  f"{', '.join(c.name for c in not_run)}, which are not in this page.", ""]
     lines += ["The following decks were not run at the crossings:", ""]
     lines += [f"- {deck}: {reason}." for deck, reason in LEFT_OUT.items()]
     lines.append("")
@@ -358,7 +361,10 @@ def main():
     command = "python3 benches/crossings.py " + " ".join(sys.argv[1:])
     folder = pathlib.Path(args.dir).resolve()
     folder.mkdir(parents=True, exist_ok=True)
+    output = pathlib.Path(args.output)
+    output.parent.mkdir(parents=True, exist_ok=True)
     results = {}
+    done = []
     for crossing in crossings:
         for deck in decks:
             key = (crossing.name, deck)
@@ -368,13 +374,15 @@ def main():
             except ngspice.SimulationError as err:
                 results[key] = err
                 print(f"{crossing.name}.{deck}: FAILED: {str(err).splitlines()[0]}", flush=True)
-    save_figures(folder / "figures.txt", results)
 
-    text, misses = report(crossings, decks, results, f"{stamp} at {source}", command)
-    output = pathlib.Path(args.output)
-    output.parent.mkdir(parents=True, exist_ok=True)
-    output.write_text(text)
-    (folder / "misses.txt").write_text("".join(f"{miss}\n" for miss in misses))
+        # The files are rewritten after every crossing, so a run that is stopped
+        # still leaves the crossings that it finished.
+        done.append(crossing)
+        save_figures(folder / "figures.txt", results)
+        text, misses = report(done, decks, results, f"{stamp} at {source}", command,
+                              crossings[len(done):])
+        output.write_text(text)
+        (folder / "misses.txt").write_text("".join(f"{miss}\n" for miss in misses))
     print(f"figures written to {folder / 'figures.txt'}")
     print(f"table written to {output}")
     print(f"misses = {len(misses)}")

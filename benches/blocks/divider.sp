@@ -21,21 +21,20 @@ VD3   vd3   0  {vdd}
 VDC   vdc   0  {vdd}
 VDT   vdt   0  {vdd}
 VDP   vdp   0  {vdd}
-VDB   vdb   0  {vdd}
 VENV  envco 0  {vdd}
 VEN   en    0  {vdd}
 
 * ----------------------------------------------------------------------------
-* bias
+* bias sinks
 * ----------------------------------------------------------------------------
-* The real bias cell feeds every current input, so the chain sees its spread
-* over the corners.
-.subckt load PIN VDD
-XM PIN PIN VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1 m=1
-.ends load
-XBIAS vdb 0 vdb icp ivco idiv1 idiv2 idiv3 ic2c ibuf icmp bias
-XLCP  icp  vdb load
-XLCMP icmp vdb load
+* Each input takes the nominal 20 uA of the bias cell, whose own spread is
+* judged on its bench.
+IVCO  ivco  0  20u
+IBUF  ibuf  0  20u
+IDIV1 idiv1 0  20u
+IDIV2 idiv2 0  20u
+IDIV3 idiv3 0  20u
+IC2C  ic2c  0  20u
 
 * ----------------------------------------------------------------------------
 * oscillator with its loads, as in analog/pll.spice
@@ -114,7 +113,10 @@ CWDN  dn  0 10f
 CWUPB upb 0 5f
 CWDNB dnb 0 5f
 
-.ic v(tp)=0.75 v(tn)=0.65
+* start-up kick
+* A current pulse of about 100 fC starts the tank. An .ic across the coil left
+* the operating point without a solution at ss 1.14 V -40 C.
+ISTART tn tp pwl(0 0 10p 2m 50p 2m 60p 0)
 
 .control
 let vmid = vhalf
