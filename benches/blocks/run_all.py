@@ -28,8 +28,7 @@ DECKS = {
     "cp":         ["cp", "dac"],
     "lpf":        ["lpf"],
     "vco":        ["vco", "coil", "outbuf"],
-    "divider":    ["bias", "vco", "coil", "outbuf", "cml_div2", "cml2cmos", "tspc_div4", "pfd",
-                   "lockwin"],
+    "divider":    ["vco", "coil", "outbuf", "cml_div2", "cml2cmos", "tspc_div4", "pfd", "lockwin"],
     "trim_cosim": [],
 }
 
