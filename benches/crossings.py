@@ -222,7 +222,7 @@ def save_figures(path, results):
     lines = []
     for (name, deck), outcome in results.items():
         if isinstance(outcome, Exception):
-            lines.append(f"# {name}.{deck} failed: {str(outcome).splitlines()[0]}")
+            lines.append(f"# {name}.{deck} failed: {failure(outcome)}")
             continue
         fig, wall = outcome
         lines += [f"{name}.{deck}.{key} = {value:.6g}" for key, value in fig.items()]
@@ -234,10 +234,17 @@ def save_figures(path, results):
 # Result table
 # ============================================================================
 
+def failure(err):
+    """The first line of a failed run that names its cause."""
+    lines = [line.strip() for line in str(err).splitlines() if line.strip()]
+    causes = [line for line in lines if not line.startswith("ngspice failed on")]
+    return (causes or lines or ["no message"])[0]
+
+
 def show(values):
     if values is None:
         return "none"
-    if len(values) == 1:
+    if len(values) == 1 or min(values) == max(values):
         return f"{values[0]:.4g}"
     return f"{min(values):.4g} to {max(values):.4g}"
 
@@ -287,7 +294,7 @@ def report(crossings, decks, results, source, command, not_run=()):
         for deck in decks:
             outcome = results[(crossing.name, deck)]
             if isinstance(outcome, Exception):
-                reason = str(outcome).splitlines()[0]
+                reason = failure(outcome)
                 rows.append([deck, "bench", "none", "runs", f"failed ({reason})"])
                 misses.append(f"{crossing.name}, {deck}: the bench failed ({reason})")
                 continue
@@ -373,7 +380,7 @@ def main():
                 print(f"{crossing.name}.{deck}.wall_s = {results[key][1]:.0f}", flush=True)
             except ngspice.SimulationError as err:
                 results[key] = err
-                print(f"{crossing.name}.{deck}: FAILED: {str(err).splitlines()[0]}", flush=True)
+                print(f"{crossing.name}.{deck}: FAILED: {failure(err)}", flush=True)
 
         # The files are rewritten after every crossing, so a run that is stopped
         # still leaves the crossings that it finished.

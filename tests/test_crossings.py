@@ -147,3 +147,11 @@ def test_header_takes_the_crossing(monkeypatch, tmp_path):
     assert f".lib {models}/cornerMOSlv.lib mos_ff" in text
     assert "res_bcs" in text and "cap_bcs" in text
     assert ".temp 125" in text and ".param vdd=1.14" in text
+
+
+def test_failure_names_the_cause():
+    err = ngspice.SimulationError("ngspice failed on /tmp/x/divider.sp (exit 0):\n"
+                                  "Error: Transient op failed, timestep too small")
+    assert crossings.failure(err) == "Error: Transient op failed, timestep too small"
+    assert crossings.failure(ngspice.SimulationError("ngspice is not installed")) == \
+        "ngspice is not installed"
