@@ -125,13 +125,18 @@ let tstep = tank_step
 let step_ps = tstep * 1e12
 echo solver_step_ps = $&step_ps
 set nfail = 0
+set nmissing = 0
 
 * stage 1 input capacitance
+* The oscillator is held off here, because with the tank enabled and no start
+* condition the operating point found no solution at ss 1.14 V -40 C.
+alter @venv[dc] = 0
 ac lin 1 4.8e9 4.8e9
 let cin = imag(i(vmp)) / (2*pi*4.8e9*real(v(inp)))
 let cin_ff = abs(cin) * 1e15
 print cin_ff
 destroy all
+alter @venv[dc] = $&vtop
 
 * ----------------------------------------------------------------------------
 * tank runs at both ends of the tuning range
@@ -168,95 +173,103 @@ foreach band 0 7
   let dout = v(fb) gt vmid
   let rises = mean(dout[1,npt-1] * (1 - dout[0,npt-2])) * (npt-1)
   if rises lt 6
-    echo Error: $&rises FB rises in the tank run at the $end end
-    quit 1
+    meas tran end_hi max vin from=70n to=80n
+    meas tran end_lo min vin from=70n to=80n
+    meas tran s1_hi max v(s1p) from=70n to=80n
+    meas tran s1_lo min v(s1p) from=70n to=80n
+    let end_mv = (end_hi - end_lo) * 1e3
+    let s1_mv = (s1_hi - s1_lo) * 1e3
+    echo no_fb_{$end}: $&rises FB rises, tank $&end_mv mV p-p, stage 1 output $&s1_mv mV p-p
+    let nmissing = $nmissing + 1
+    set nmissing = $&nmissing
+  else
+    let first = rises - 4
+    meas tran ta when v(fb)=$&vmid rise=$&first
+    meas tran tb when v(fb)=$&vmid rise=$&rises
+
+    * tank swing and frequency
+    meas tran tank_hi max vin from=$&ta to=$&tb
+    meas tran tank_lo min vin from=$&ta to=$&tb
+    meas tran tank_cm avg v(inp) from=$&ta to=$&tb
+    let tank_pp = tank_hi - tank_lo
+    let tank_mvpp = tank_pp * 1e3
+    echo tank_{$end}_mvpp = $&tank_mvpp
+    echo tank_{$end}_cm_v = $&tank_cm
+    if tank_pp lt $drive_pp
+      set drive_pp = $&tank_pp
+      set drive_cm = $&tank_cm
+    end
+    let win = (time ge ta) * (time lt tb)
+    let edges_in = mean(win[1,npt-1] * din[1,npt-1] * (1 - din[0,npt-2])) * (npt-1)
+    let edges_out = mean(win[1,npt-1] * dout[1,npt-1] * (1 - dout[0,npt-2])) * (npt-1)
+    let ratio = edges_in / edges_out
+    let f_ghz = edges_in / (tb - ta) / 1e9
+    echo ratio_tank_{$end} = $&ratio
+    echo f_tank_{$end}_ghz = $&f_ghz
+    if (abs(edges_out - 4) gt 0.5) | (abs(edges_in - 128) gt 0.5)
+      let nfail = $nfail + 1
+      set nfail = $&nfail
+    end
+
+    * supply current of each block
+    meas tran id1 avg i(vd1) from=$&ta to=$&tb
+    meas tran id2 avg i(vd2) from=$&ta to=$&tb
+    meas tran id3 avg i(vd3) from=$&ta to=$&tb
+    meas tran idc avg i(vdc) from=$&ta to=$&tb
+    meas tran idt avg i(vdt) from=$&ta to=$&tb
+    let idd_s1 = -id1 * 1e3
+    let idd_s2 = -id2 * 1e3
+    let idd_s3 = -id3 * 1e3
+    let idd_c2c = -idc * 1e3
+    let idd_tspc = -idt * 1e3
+    let idd = idd_s1 + idd_s2 + idd_s3 + idd_c2c + idd_tspc
+    let power = idd * vtop
+    echo idd_s1_{$end}_ma = $&idd_s1
+    echo idd_s2_{$end}_ma = $&idd_s2
+    echo idd_s3_{$end}_ma = $&idd_s3
+    echo idd_c2c_{$end}_ma = $&idd_c2c
+    echo idd_tspc_{$end}_ma = $&idd_tspc
+    echo idd_{$end}_ma = $&idd
+    echo power_{$end}_mw = $&power
+
+    * differential swing of each stage
+    let d1 = v(s1p) - v(s1n)
+    let d2 = v(s2p) - v(s2n)
+    let d3 = v(s3p) - v(s3n)
+    meas tran d1hi max d1 from=$&ta to=$&tb
+    meas tran d1lo min d1 from=$&ta to=$&tb
+    meas tran d2hi max d2 from=$&ta to=$&tb
+    meas tran d2lo min d2 from=$&ta to=$&tb
+    meas tran d3hi max d3 from=$&ta to=$&tb
+    meas tran d3lo min d3 from=$&ta to=$&tb
+    let swing1 = (d1hi - d1lo) * 1e3
+    let swing2 = (d2hi - d2lo) * 1e3
+    let swing3 = (d3hi - d3lo) * 1e3
+    echo swing_s1_{$end}_mvpp = $&swing1
+    echo swing_s2_{$end}_mvpp = $&swing2
+    echo swing_s3_{$end}_mvpp = $&swing3
+
+    * duty of the converter and of FB
+    meas tran ckr1 when v(ck)=$&vmid rise=1 td=$&ta
+    meas tran ckf1 when v(ck)=$&vmid fall=1 td=$&ckr1
+    meas tran ckr2 when v(ck)=$&vmid rise=1 td=$&ckf1
+    let duty_ck = 100 * (ckf1 - ckr1) / (ckr2 - ckr1)
+    echo duty_ck_pct_tank_{$end} = $&duty_ck
+    meas tran fbf1 when v(fb)=$&vmid fall=1 td=$&ta
+    let duty_fb = 100 * (fbf1 - ta) / (tb - ta) * 4
+    echo duty_fb_pct_tank_{$end} = $&duty_fb
+
+    * Each edge is traced back to the latest edge of the stage before, because
+    * every stage delay is shorter than the period at its input.
+    meas tran t4 when v(xt.q1)=$&vmid rise=last to=$&tb
+    meas tran t3 when v(ck)=$&vmid rise=last to=$&t4
+    meas tran t2 when v(s3p)=v(s3n) cross=last to=$&t3
+    meas tran t1 when v(s2p)=v(s2n) cross=last to=$&t2
+    meas tran t0 when v(s1p)=v(s1n) cross=last to=$&t1
+    meas tran tin when v(inp)=v(inn) fall=last to=$&t0
+    let delay = (tb - tin) * 1e12
+    echo delay_{$end}_ps = $&delay
   end
-  let first = rises - 4
-  meas tran ta when v(fb)=$&vmid rise=$&first
-  meas tran tb when v(fb)=$&vmid rise=$&rises
-
-  * tank swing and frequency
-  meas tran tank_hi max vin from=$&ta to=$&tb
-  meas tran tank_lo min vin from=$&ta to=$&tb
-  meas tran tank_cm avg v(inp) from=$&ta to=$&tb
-  let tank_pp = tank_hi - tank_lo
-  let tank_mvpp = tank_pp * 1e3
-  echo tank_{$end}_mvpp = $&tank_mvpp
-  echo tank_{$end}_cm_v = $&tank_cm
-  if tank_pp lt $drive_pp
-    set drive_pp = $&tank_pp
-    set drive_cm = $&tank_cm
-  end
-  let win = (time ge ta) * (time lt tb)
-  let edges_in = mean(win[1,npt-1] * din[1,npt-1] * (1 - din[0,npt-2])) * (npt-1)
-  let edges_out = mean(win[1,npt-1] * dout[1,npt-1] * (1 - dout[0,npt-2])) * (npt-1)
-  let ratio = edges_in / edges_out
-  let f_ghz = edges_in / (tb - ta) / 1e9
-  echo ratio_tank_{$end} = $&ratio
-  echo f_tank_{$end}_ghz = $&f_ghz
-  if (abs(edges_out - 4) gt 0.5) | (abs(edges_in - 128) gt 0.5)
-    let nfail = $nfail + 1
-    set nfail = $&nfail
-  end
-
-  * supply current of each block
-  meas tran id1 avg i(vd1) from=$&ta to=$&tb
-  meas tran id2 avg i(vd2) from=$&ta to=$&tb
-  meas tran id3 avg i(vd3) from=$&ta to=$&tb
-  meas tran idc avg i(vdc) from=$&ta to=$&tb
-  meas tran idt avg i(vdt) from=$&ta to=$&tb
-  let idd_s1 = -id1 * 1e3
-  let idd_s2 = -id2 * 1e3
-  let idd_s3 = -id3 * 1e3
-  let idd_c2c = -idc * 1e3
-  let idd_tspc = -idt * 1e3
-  let idd = idd_s1 + idd_s2 + idd_s3 + idd_c2c + idd_tspc
-  let power = idd * vtop
-  echo idd_s1_{$end}_ma = $&idd_s1
-  echo idd_s2_{$end}_ma = $&idd_s2
-  echo idd_s3_{$end}_ma = $&idd_s3
-  echo idd_c2c_{$end}_ma = $&idd_c2c
-  echo idd_tspc_{$end}_ma = $&idd_tspc
-  echo idd_{$end}_ma = $&idd
-  echo power_{$end}_mw = $&power
-
-  * differential swing of each stage
-  let d1 = v(s1p) - v(s1n)
-  let d2 = v(s2p) - v(s2n)
-  let d3 = v(s3p) - v(s3n)
-  meas tran d1hi max d1 from=$&ta to=$&tb
-  meas tran d1lo min d1 from=$&ta to=$&tb
-  meas tran d2hi max d2 from=$&ta to=$&tb
-  meas tran d2lo min d2 from=$&ta to=$&tb
-  meas tran d3hi max d3 from=$&ta to=$&tb
-  meas tran d3lo min d3 from=$&ta to=$&tb
-  let swing1 = (d1hi - d1lo) * 1e3
-  let swing2 = (d2hi - d2lo) * 1e3
-  let swing3 = (d3hi - d3lo) * 1e3
-  echo swing_s1_{$end}_mvpp = $&swing1
-  echo swing_s2_{$end}_mvpp = $&swing2
-  echo swing_s3_{$end}_mvpp = $&swing3
-
-  * duty of the converter and of FB
-  meas tran ckr1 when v(ck)=$&vmid rise=1 td=$&ta
-  meas tran ckf1 when v(ck)=$&vmid fall=1 td=$&ckr1
-  meas tran ckr2 when v(ck)=$&vmid rise=1 td=$&ckf1
-  let duty_ck = 100 * (ckf1 - ckr1) / (ckr2 - ckr1)
-  echo duty_ck_pct_tank_{$end} = $&duty_ck
-  meas tran fbf1 when v(fb)=$&vmid fall=1 td=$&ta
-  let duty_fb = 100 * (fbf1 - ta) / (tb - ta) * 4
-  echo duty_fb_pct_tank_{$end} = $&duty_fb
-
-  * Each edge is traced back to the latest edge of the stage before, because
-  * every stage delay is shorter than the period at its input.
-  meas tran t4 when v(xt.q1)=$&vmid rise=last to=$&tb
-  meas tran t3 when v(ck)=$&vmid rise=last to=$&t4
-  meas tran t2 when v(s3p)=v(s3n) cross=last to=$&t3
-  meas tran t1 when v(s2p)=v(s2n) cross=last to=$&t2
-  meas tran t0 when v(s1p)=v(s1n) cross=last to=$&t1
-  meas tran tin when v(inp)=v(inn) fall=last to=$&t0
-  let delay = (tb - tin) * 1e12
-  echo delay_{$end}_ps = $&delay
   destroy all
 end
 
@@ -270,6 +283,13 @@ alter @rkn[resistance] = 1e12
 alter @rsp[resistance] = 1
 alter @rsn[resistance] = 1
 alter @venv[dc] = 0
+* Without a tank swing to copy, the stand-in run counts as missing.
+if $drive_pp gt 50
+  echo no_fb_stand_in: no tank run gave a swing to copy
+  let nmissing = $nmissing + 1
+  set nmissing = $&nmissing
+  set drive_pp = 0.5
+end
 let drive_mvpp = $drive_pp * 1e3
 print drive_mvpp
 let half = $drive_pp / 4
@@ -286,36 +306,41 @@ foreach ghz 5.3
   let dout = v(fb) gt vmid
   let rises = mean(dout[1,npt-1] * (1 - dout[0,npt-2])) * (npt-1)
   if rises lt 6
-    echo Error: $&rises FB rises with the stand-in at $ghz GHz
-    quit 1
-  end
-  let first = rises - 4
-  meas tran ta when v(fb)=$&vmid rise=$&first
-  meas tran tb when v(fb)=$&vmid rise=$&rises
-  let win = (time ge ta) * (time lt tb)
-  let edges_in = mean(win[1,npt-1] * din[1,npt-1] * (1 - din[0,npt-2])) * (npt-1)
-  let edges_out = mean(win[1,npt-1] * dout[1,npt-1] * (1 - dout[0,npt-2])) * (npt-1)
-  let ratio = edges_in / edges_out
-  echo ratio_ghz_$ghz = $&ratio
-  if (abs(edges_out - 4) gt 0.5) | (abs(edges_in - 128) gt 0.5)
-    let nfail = $nfail + 1
-    set nfail = $&nfail
-  end
+    echo no_fb_{$ghz}: $&rises FB rises with the stand-in
+    let nmissing = $nmissing + 1
+    set nmissing = $&nmissing
+  else
+    let first = rises - 4
+    meas tran ta when v(fb)=$&vmid rise=$&first
+    meas tran tb when v(fb)=$&vmid rise=$&rises
+    let win = (time ge ta) * (time lt tb)
+    let edges_in = mean(win[1,npt-1] * din[1,npt-1] * (1 - din[0,npt-2])) * (npt-1)
+    let edges_out = mean(win[1,npt-1] * dout[1,npt-1] * (1 - dout[0,npt-2])) * (npt-1)
+    let ratio = edges_in / edges_out
+    echo ratio_ghz_$ghz = $&ratio
+    if (abs(edges_out - 4) gt 0.5) | (abs(edges_in - 128) gt 0.5)
+      let nfail = $nfail + 1
+      set nfail = $&nfail
+    end
 
-  meas tran in_hi max vin from=$&ta to=$&tb
-  meas tran in_lo min vin from=$&ta to=$&tb
-  let in_mvpp = (in_hi - in_lo) * 1e3
-  echo in_mvpp_ghz_$ghz = $&in_mvpp
-  meas tran ckr1 when v(ck)=$&vmid rise=1 td=$&ta
-  meas tran ckf1 when v(ck)=$&vmid fall=1 td=$&ckr1
-  meas tran ckr2 when v(ck)=$&vmid rise=1 td=$&ckf1
-  let duty_ck = 100 * (ckf1 - ckr1) / (ckr2 - ckr1)
-  echo duty_ck_pct_ghz_$ghz = $&duty_ck
+    meas tran in_hi max vin from=$&ta to=$&tb
+    meas tran in_lo min vin from=$&ta to=$&tb
+    let in_mvpp = (in_hi - in_lo) * 1e3
+    echo in_mvpp_ghz_$ghz = $&in_mvpp
+    meas tran ckr1 when v(ck)=$&vmid rise=1 td=$&ta
+    meas tran ckf1 when v(ck)=$&vmid fall=1 td=$&ckr1
+    meas tran ckr2 when v(ck)=$&vmid rise=1 td=$&ckf1
+    let duty_ck = 100 * (ckf1 - ckr1) / (ckr2 - ckr1)
+    echo duty_ck_pct_ghz_$ghz = $&duty_ck
+  end
   destroy all
 end
 
 let range_fail = $nfail
 print range_fail
+if $nmissing gt 0
+  echo Error: no FB edges in $nmissing runs, listed in the no_fb lines
+end
 
 * ----------------------------------------------------------------------------
 * enable low

@@ -14,5 +14,6 @@ carries more current per micrometre than the 4 um diode and the mirror does not 
 
 Every tail is now built of fingers equal to its diode (w=4u, m=16k in cml_div2 and w=2u, m=8 in cml2cmos), so
 the ratio is set by the finger count. With the smaller current the load resistors were lengthened from l=8u to
-l=12u to hold the swing. The divider bench on the loaded tank now reads 0.61 mA for stage 1 at tt, with the
-reference branch included, and the bench prints the current and swing of every stage.
+l=12u to hold the swing. The divider bench on the loaded tank read 0.59 mA for stage 1 at tt (the run of
+commit 2898f0c, whose deck fed the chain from the bias cell) and 0.54 to 0.65 mA at the crossings where it
+ran. At 1.14 V and 125 C the chain no longer divides, which doc/failures/divider-crossings.md describes.
