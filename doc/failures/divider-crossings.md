@@ -21,8 +21,9 @@ the tank swung 845 mV p-p at band 0 and 1270 mV p-p at band 7, but the stage 1 o
 The operating point at cold_slow failed with the oscillator enabled and no start condition, and an .ic across
 the coil had failed the same way in the tank runs. The chain failure at 1.14 V and 125 C appeared after the
 tails were made of fingers equal to the diode and the loads lengthened from l=8u to l=12u. Its cause is not
-traced. A full latch current in one 12 um load drops about 1 V, which leaves little headroom at 1.14 V, and
-this is the first suspect.
+traced. The same deck at the slow corner (ss, 1.14 V, 125 C, wcs passives) divided by 32 on the tank at
+4.316 and 4.946 GHz, so the bcs passives at 125 C are the first suspect, because their lower load resistance
+gives a smaller swing. At slow the stand-in at 5.3 GHz and the tank's 523 mV p-p gave only 5 FB rises.
 
 ## 3 Fix
 
