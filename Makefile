@@ -8,7 +8,7 @@ CORNER    ?= tt
 export PYTHONPATH := $(CURDIR)/$(PYLIB):$(CURDIR)
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: setup test signoff lock cycles settle swap blocks logic tuning-cases pump zero-skew model model-sweep noise-plot step leak offset clean
+.PHONY: setup test signoff lock cycles settle swap blocks logic tuning-cases pump zero-skew model model-sweep noise-plot step leak offset crossings clean
 
 # ---- set-up
 setup: $(PYLIB)/.done
@@ -83,6 +83,10 @@ blocks: setup
 # ---- leakage and in-loop offset at every corner
 leak offset: setup
 	signoff sim signoff/pll.toml $@ --corner tt,slow,fast -j 1
+
+# ---- block benches at the corner crossings, once before the corners close
+crossings: setup
+	$(PYTHON) benches/crossings.py --dir $(BUILD)/crossings --output doc/crossings.rst
 
 clean:
 	rm -rf $(BUILD)
