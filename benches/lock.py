@@ -52,10 +52,11 @@ LEAD_IN = 30e-9
 VARACTOR_STAND_IN = 250e-15
 
 
-def zero_skew_deck(vctrl):
+def zero_skew_deck(vctrl, setting=None):
     """PFD, pump, DAC and filter with REF and FB from one driver; the DAC code
     walks 0 to 15, CODE_CYCLES REF cycles a code, after a lead-in at code 0
-    that lets the bias and VBP settle."""
+    that lets the bias and VBP settle. `setting` is an edge setting of
+    benches/solver.py in place of the fixed CHARGE_STEP."""
     t_code = CODE_CYCLES * loop.T_REF
     body = [f".include {loop.FIXTURES / 'driver.spice'}",
             "VDDA vdda 0 {vdd}", "VDDL vddl 0 {vdd}",
@@ -77,14 +78,23 @@ def zero_skew_deck(vctrl):
              "Xlpf 0 vcp vctrl lpf",
              "Cwup up 0 10f", "Cwdn dn 0 10f", f"Cvar vctrl 0 {VARACTOR_STAND_IN:.4e}",
              f".ic v(vctrl)={vctrl:.4f} v(vcp)={vctrl:.4f} v(xlpf.zero)={vctrl:.4f}"]
-    return loop.deck("pump charge at zero skew, code by code", body, LEAD_IN + 16 * t_code,
-                     ["v(xlpf.zero)", "v(vcp)", "v(vctrl)"], "zero.dat",
-                     step=solver.CHARGE_STEP), t_code
+    title = "pump charge at zero skew, code by code"
+    tstop = LEAD_IN + 16 * t_code
+    vectors = ["v(xlpf.zero)", "v(vcp)", "v(vctrl)"]
+    if setting is not None:
+        edges = 1e-9 + loop.T_REF * np.arange(int(tstop / loop.T_REF))
+        return setting.deck(title, body, tstop, vectors, "zero.dat", edges), t_code
+    return loop.deck(title, body, tstop, vectors, "zero.dat", step=solver.CHARGE_STEP), t_code
 
 
-def zero_code(run_dir, vctrl, filt):
+def zero_code(run_dir, vctrl, filt, setting=None):
     """Zero-skew code, with the filter's charge from its fitted values."""
-    text, t_code = zero_skew_deck(vctrl)
+    return measure.zero_skew_code(zero_charges(run_dir, vctrl, filt, setting))
+
+
+def zero_charges(run_dir, vctrl, filt, setting=None):
+    """Net pump charge a cycle at zero skew for codes 0 to 15 (printed)."""
+    text, t_code = zero_skew_deck(vctrl, setting)
     ngspice.run(text, run_dir, "zero")
     times, (zero, vcp, vctl) = measure.read_wrdata(run_dir / "zero.dat", 3)
     charge = filt.c1 * zero + filt.c2 * vcp + (filt.c3 + VARACTOR_STAND_IN) * vctl
@@ -96,7 +106,7 @@ def zero_code(run_dir, vctrl, filt):
         cycles = (stop - start) / loop.T_REF
         charges.append((np.interp(stop, times, charge) - np.interp(start, times, charge)) / cycles)
     print("zero_skew_charge_fc: " + " ".join(f"{q * 1e15:.2f}" for q in charges))
-    return measure.zero_skew_code(charges)
+    return charges
 
 
 def preset_code(settled, offset=CODE_OFFSET):

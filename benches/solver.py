@@ -8,6 +8,7 @@ whole deck, which moves trap's frequency error on the tank by about 1 per
 mille. Every deck therefore sets xtrtol to the default trtol, so that a
 preset taken from one run holds in another.
 """
+from dataclasses import dataclass
 
 F_VCO = 4.8e9
 T_REF = 1 / 150e6
@@ -38,3 +39,77 @@ def control_lines(tstop, max_step=TANK_STEP):
 def describe(max_step=TANK_STEP):
     return (f"method {METHOD}, xtrtol {XTRTOL}, step and maximum step "
             f"{max_step * 1e12:.4f} ps")
+
+
+# ---- edge setting of the pump-side decks
+
+@dataclass(frozen=True)
+class EdgeSetting:
+    """Fine time points around each REF edge, a coarse maximum step elsewhere.
+
+    Inside a window around every REF edge a constant PWL source places a
+    breakpoint every `spacing`. ngspice restarts its step at a tenth of the
+    gap after each breakpoint and doubles it from there, so the largest step
+    inside a window is about half the spacing."""
+    name: str
+    spacing: float          # breakpoint spacing in the windows (s), 0 for none
+    coarse: float           # maximum step outside the windows (s)
+    trtol: int = XTRTOL
+    reltol: float = 1e-3
+    before: float = 60e-12  # window opens before the REF edge
+    after: float = 400e-12  # and closes after it, past the reset pulse
+
+    def describe(self):
+        edges = (f"breakpoints every {self.spacing * 1e12:.2f} ps from "
+                 f"{self.before * 1e12:.0f} ps before to {self.after * 1e12:.0f} ps after "
+                 f"each REF edge" if self.spacing else "no edge breakpoints")
+        return (f"{self.name}: method {METHOD}, trtol {self.trtol}, reltol {self.reltol:g}, "
+                f"maximum step {self.coarse * 1e12:.1f} ps, {edges}")
+
+    def option_line(self):
+        return f".option method={METHOD} trtol={self.trtol} reltol={self.reltol:g}"
+
+    def control_lines(self, tstop):
+        return [f"set xtrtol={self.trtol}",
+                f"tran {self.coarse:.4e} {tstop:.6e} 0 {self.coarse:.4e}"]
+
+    def deck(self, title, body, tstop, vectors, data_file, ref_edges):
+        control = [".control", *self.control_lines(tstop),
+                   f"wrdata {data_file} " + " ".join(vectors), ".endc"]
+        return "\n".join([f"* {title}", ".include header.spice", ".include cells.spice",
+                          self.option_line(), *body, *self.edge_lines(ref_edges),
+                          *control, ".end", ""])
+
+    def edge_lines(self, ref_edges):
+        """A constant source whose PWL corners are the edge breakpoints."""
+        if not self.spacing:
+            return []
+        points = []
+        last = 0.0
+        for edge in sorted(ref_edges):
+            count = int(round((self.before + self.after) / self.spacing))
+            for k in range(count + 1):
+                point = edge - self.before + k * self.spacing
+                if point > last + 1e-15:
+                    points.append(point)
+                    last = point
+        text = " ".join(f"{point:.7e} 0" for point in points)
+        return [f"Vedges edgebp 0 pwl(0 0 {text})", "Redges edgebp 0 1meg"]
+
+    def window_steps(self, times, ref_edges):
+        """Largest time step inside the edge windows and outside them."""
+        import numpy as np
+        times = np.asarray(times, dtype=float)
+        edges = np.sort(np.asarray(ref_edges, dtype=float))
+        middles, steps = 0.5 * (times[:-1] + times[1:]), np.diff(times)
+        nearest = np.clip(np.searchsorted(edges, middles + self.before) - 1, 0, edges.size - 1)
+        offset = middles - edges[nearest]
+        near = (offset >= -self.before) & (offset < self.after)
+        inside = float(np.max(steps[near], initial=0.0))
+        outside = float(np.max(steps[~near], initial=0.0))
+        return inside, outside
+
+
+# The setting of the pump-side decks that judge sub-picosecond timing (the
+# trim's zero and the static phase error), chosen by benches/convergence.py.
+EDGE = EdgeSetting("edge", spacing=1.5e-12, coarse=20e-12)
