@@ -401,3 +401,79 @@ def average_power(time, supply_current, vdd, start, stop):
         raise ValueError(f"mean power {power:.4g} W is negative, so the supply current "
                          "sign is reversed (pass -i(vdd))")
     return power
+
+
+# ----------------------------------------------------------------------------
+# Static phase error and reference spurs
+# ----------------------------------------------------------------------------
+
+def static_phase_error(reference_edges, feedback_edges, cycles=4, period=None):
+    """Mean FB edge less REF edge over the last `cycles` REF edges (s).
+
+    Positive when FB lags. The edges are paired as in phase_errors."""
+    if not isinstance(cycles, int) or cycles < 1:
+        raise ValueError(f"cycles must be a whole number of at least 1, got {cycles!r}")
+    errors = phase_errors(reference_edges, feedback_edges, period)
+    if errors.size < cycles:
+        raise ValueError(f"{errors.size} paired edges are fewer than the {cycles} cycles asked for")
+    return float(np.mean(errors[-cycles:]))
+
+
+def fourier_term(time, current, start, period):
+    """Complex peak amplitude of the fundamental of `current` over one
+    `period` from `start`: (2/T) times the integral of i(t) exp(-j w (t - start))."""
+    time, current = _waveform(time, current, "pump current")
+    if period is None or not (math.isfinite(period) and period > 0):
+        raise ValueError(f"period {period!r} is not a positive number")
+    if start is None or not math.isfinite(start):
+        raise ValueError(f"start {start!r} is not a finite time")
+    stop = start + period
+    _window(time, start, stop)
+    first = np.searchsorted(time, start, side="right")
+    last = np.searchsorted(time, stop, side="left")
+    points = np.concatenate(([start], time[first:last], [stop]))
+    samples = np.interp(points, time, current)
+
+    # exact for a current that is linear between time points
+    omega = 2 * math.pi / period
+    phase = omega * (points - start)
+    slopes = np.diff(samples) / np.diff(points)
+    rotor = np.exp(-1j * phase)
+    terms = (samples[:-1] * rotor[:-1] - samples[1:] * rotor[1:]) / (1j * omega) \
+        + slopes * (rotor[1:] - rotor[:-1]) / omega ** 2
+    return complex(2 / period * np.sum(terms))
+
+
+def spur_dbc(time, current, start, period, impedance, kvco):
+    """Sideband at 1/period offset, in dBc, from the pump current of one
+    period: 20 log10(Kvco |I1 Z| / (2 f)), with Z the filter's transimpedance
+    to VCTRL at f and Kvco in Hz/V."""
+    if impedance is None:
+        raise ValueError("impedance is missing")
+    impedance = complex(impedance)
+    if not (math.isfinite(impedance.real) and math.isfinite(impedance.imag)) or impedance == 0:
+        raise ValueError(f"impedance {impedance!r} is zero or not finite")
+    if kvco is None or not (math.isfinite(kvco) and kvco > 0):
+        raise ValueError(f"Kvco {kvco!r} is not a positive number")
+    amplitude = abs(fourier_term(time, current, start, period) * impedance)
+    if amplitude == 0:
+        raise ValueError("the pump current has no component at the spur frequency")
+    return 20 * math.log10(kvco * amplitude * period / 2)
+
+
+def sampled_levels(time, values, at, vdd):
+    """Logic level (0 or 1) of a waveform at each of the times `at`.
+
+    A sample between 30 % and 70 % of vdd is undecided and raises."""
+    time, values = _waveform(time, values, "logic waveform")
+    at = _increasing(at, "sample times")
+    if vdd is None or not (math.isfinite(vdd) and vdd > 0):
+        raise ValueError(f"vdd {vdd!r} is not a positive number")
+    if at[0] < time[0] or at[-1] > time[-1]:
+        raise ValueError("a sample time lies outside the record")
+    levels = np.interp(at, time, values) / vdd
+    undecided = np.flatnonzero((levels > 0.3) & (levels < 0.7))
+    if undecided.size:
+        index = undecided[0]
+        raise ValueError(f"level {levels[index] * vdd:.3f} V at {at[index]:.6g} s is undecided")
+    return (levels >= 0.5).astype(int)

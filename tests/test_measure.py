@@ -506,3 +506,167 @@ def test_pump_charges_ignore_vctrl_load():
 def test_pump_charges_bad_inputs(call):
     with pytest.raises(ValueError):
         call()
+
+
+# ----------------------------------------------------------------------------
+# Static phase error
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("offset", [13 * PS, -7 * PS], ids=["ref_leads", "fb_leads"])
+def test_static_phase_error_sign_and_size(offset):
+    references = reference_edges(10)
+    settling = np.where(np.arange(10) < 6, 40 * PS, offset)
+    ref_time, ref_value = clock(references, seed=4)
+    fb_time, fb_value = clock(references + settling, seed=5)
+
+    error = measure.static_phase_error(measure.edges(ref_time, ref_value, THRESHOLD),
+                                       measure.edges(fb_time, fb_value, THRESHOLD), cycles=4)
+
+    assert error == pytest.approx(offset, abs=0.2 * PS)
+
+
+@pytest.mark.parametrize("call", [
+    lambda: measure.static_phase_error(reference_edges(3), reference_edges(3), cycles=4),
+    lambda: measure.static_phase_error(reference_edges(6), reference_edges(6), cycles=0),
+    lambda: measure.static_phase_error(reference_edges(6), None),
+    lambda: measure.static_phase_error(reference_edges(6), reference_edges(6) + 0.6 * REF_PERIOD),
+], ids=["few_edges", "no_cycles", "missing", "unpaired"])
+def test_static_phase_error_bad_inputs(call):
+    with pytest.raises(ValueError):
+        call()
+
+
+# ----------------------------------------------------------------------------
+# Reference spurs
+# ----------------------------------------------------------------------------
+
+KVCO = 250e6
+
+
+def mismatched_current(references, offsets, up=110e-6, down=100e-6, reset=150 * PS):
+    """UP from each REF edge and DN from each FB edge, both ending together
+    after the reset delay, with unequal currents."""
+    feedbacks = references + offsets
+    ends = np.maximum(references, feedbacks) + reset
+    up_time, up_value = pulse_train(references, ends, up)
+    down_time, down_value = pulse_train(feedbacks, ends, -down)
+    grid = np.arange(0.0, references[-1] + REF_PERIOD, 20 * PS)
+    time = np.unique(np.concatenate((grid, up_time, down_time)))
+    return time, (np.interp(time, up_time, up_value, left=0.0, right=0.0)
+                  + np.interp(time, down_time, down_value, left=0.0, right=0.0))
+
+
+def pulse_term(start, stop, level, window, period):
+    """Fundamental of a rectangular pulse over a window of one period."""
+    omega = 2 * math.pi / period
+    return 2 * level / period * (np.exp(-1j * omega * (start - window))
+                                 - np.exp(-1j * omega * (stop - window))) / (1j * omega)
+
+
+def doublet_term(references, offsets, window, period, up=110e-6, down=100e-6, reset=150 * PS):
+    total = 0j
+    for reference, offset in zip(references, offsets):
+        feedback = reference + offset
+        end = max(reference, feedback) + reset
+        total += pulse_term(reference, end, up, window, period)
+        total += pulse_term(feedback, end, -down, window, period)
+    return total
+
+
+def test_spur_of_a_sine_current():
+    time = np.linspace(0.0, 3 * REF_PERIOD, 3001)
+    current = 1e-6 * np.sin(2 * math.pi * 150e6 * time + 0.3)
+
+    spur = measure.spur_dbc(time, current, REF_PERIOD, REF_PERIOD, 1e3 + 0j, KVCO)
+
+    assert spur == pytest.approx(20 * math.log10(KVCO * 1e-3 / (2 * 150e6)), abs=0.01)
+    assert spur == pytest.approx(-61.58, abs=0.01)
+
+
+@pytest.mark.parametrize("offset", [20 * PS, -12 * PS], ids=["ref_leads", "fb_leads"])
+def test_reference_spur_of_a_mismatched_pump(offset):
+    references = reference_edges(3, first=5e-9)
+    time, current = mismatched_current(references, np.full(3, offset))
+    window = references[1] - REF_PERIOD / 2
+    impedance = 2e3 * np.exp(-0.7j)
+
+    spur = measure.spur_dbc(time, current, window, REF_PERIOD, impedance, KVCO)
+    term = doublet_term(references[1:2], [offset], window, REF_PERIOD)
+    expected = 20 * math.log10(KVCO * abs(term * impedance) / (2 * 150e6))
+
+    assert spur == pytest.approx(expected, abs=0.05)
+    doubled = measure.spur_dbc(time, 2 * current, window, REF_PERIOD, impedance, KVCO)
+    assert doubled - spur == pytest.approx(20 * math.log10(2), abs=0.01)
+
+
+def test_leads_and_lags_give_different_spurs():
+    references = reference_edges(3, first=5e-9)
+    window = references[1] - REF_PERIOD / 2
+    spurs = []
+    for offset in (20 * PS, -20 * PS):
+        time, current = mismatched_current(references, np.full(3, offset))
+        spurs.append(measure.spur_dbc(time, current, window, REF_PERIOD, 2e3, KVCO))
+    expected = [20 * math.log10(KVCO * 2e3 * abs(doublet_term(references[1:2], [offset],
+                                                               window, REF_PERIOD)) / 3e8)
+                for offset in (20 * PS, -20 * PS)]
+
+    assert spurs == pytest.approx(expected, abs=0.05)
+    assert abs(spurs[0] - spurs[1]) > 1.0
+
+
+@pytest.mark.parametrize("offsets", [(15 * PS, -5 * PS), (-5 * PS, 15 * PS)],
+                         ids=["even_later", "odd_later"])
+def test_half_rate_spur(offsets):
+    references = reference_edges(5, first=5e-9)
+    pattern = np.array([offsets[k % 2] for k in range(5)])
+    time, current = mismatched_current(references, pattern)
+    window = references[1] - REF_PERIOD / 2
+    period = 2 * REF_PERIOD
+
+    spur = measure.spur_dbc(time, current, window, period, 3e3, KVCO)
+    term = doublet_term(references[1:3], pattern[1:3], window, period)
+    expected = 20 * math.log10(KVCO * 3e3 * abs(term) / (2 * 75e6))
+
+    assert spur == pytest.approx(expected, abs=0.05)
+
+
+def test_equal_cycles_give_no_half_rate_term():
+    references = reference_edges(5, first=5e-9)
+    time, current = mismatched_current(references, np.full(5, 15 * PS))
+    window = references[1] - REF_PERIOD / 2
+
+    half = abs(measure.fourier_term(time, current, window, 2 * REF_PERIOD))
+    full = abs(measure.fourier_term(time, current, window, REF_PERIOD))
+
+    assert half < 1e-3 * full
+
+
+@pytest.mark.parametrize("call", [
+    lambda: measure.spur_dbc(GOOD_TIME, GOOD_WAVE, 0.0, 1e-9, 1e3, 0.0),
+    lambda: measure.spur_dbc(GOOD_TIME, GOOD_WAVE, 0.0, 1e-9, complex(math.nan, 0), KVCO),
+    lambda: measure.spur_dbc(GOOD_TIME, GOOD_WAVE, 0.0, 1e-9, None, KVCO),
+    lambda: measure.spur_dbc(GOOD_TIME, GOOD_WAVE, 0.0, 2e-9, 1e3, KVCO),
+    lambda: measure.spur_dbc(GOOD_TIME, np.zeros_like(GOOD_WAVE), 0.0, 1e-9, 1e3, KVCO),
+    lambda: measure.fourier_term(GOOD_TIME, np.r_[GOOD_WAVE[:-1], np.nan], 0.0, 1e-9),
+    lambda: measure.fourier_term(GOOD_TIME, GOOD_WAVE, 0.0, 0.0),
+    lambda: measure.fourier_term(GOOD_TIME, GOOD_WAVE[:5], 0.0, 1e-9),
+], ids=["no_kvco", "nan_impedance", "no_impedance", "outside", "silent", "nan_current",
+        "no_period", "short_current"])
+def test_spur_bad_inputs(call):
+    with pytest.raises(ValueError):
+        call()
+
+
+# ----------------------------------------------------------------------------
+# Sampled logic levels
+# ----------------------------------------------------------------------------
+
+def test_sampled_levels():
+    time = np.array([0.0, 1e-9, 1.05e-9, 2e-9, 2.05e-9, 3e-9])
+    values = np.array([0.0, 0.0, 1.2, 1.2, 0.0, 0.0])
+
+    assert list(measure.sampled_levels(time, values, [0.5e-9, 1.5e-9, 2.5e-9], 1.2)) == [0, 1, 0]
+    with pytest.raises(ValueError, match="undecided"):
+        measure.sampled_levels(time, values, [1.025e-9], 1.2)
+    with pytest.raises(ValueError, match="outside"):
+        measure.sampled_levels(time, values, [4e-9], 1.2)
