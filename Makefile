@@ -8,7 +8,7 @@ CORNER    ?= tt
 export PYTHONPATH := $(CURDIR)/$(PYLIB):$(CURDIR)
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: setup test signoff lock cycles settle swap blocks clean
+.PHONY: setup test signoff lock cycles settle trim swap blocks convergence clean
 
 # ---- set-up
 setup: $(PYLIB)/.done
@@ -25,7 +25,7 @@ signoff: setup
 	signoff run signoff/pll.toml -j 8
 
 # ---- single benches while designing
-lock cycles settle: setup
+lock cycles settle trim: setup
 	signoff sim signoff/pll.toml $@ --corner $(CORNER)
 
 # ---- behavioural loop, then one block at a time in transistors
@@ -35,6 +35,10 @@ swap: setup
 # ---- each block's own bench at one corner
 blocks: setup
 	$(PYTHON) benches/blocks/run_all.py --corner $(CORNER) --dir $(BUILD)/blocks
+
+# ---- solver convergence of the trim's zero and the static error, tt
+convergence: setup
+	$(PYTHON) benches/convergence.py --dir $(BUILD)/convergence
 
 clean:
 	rm -rf $(BUILD)

@@ -52,11 +52,10 @@ LEAD_IN = 30e-9
 VARACTOR_STAND_IN = 250e-15
 
 
-def zero_skew_deck(vctrl, setting=None):
+def zero_skew_deck(vctrl, setting=solver.EDGE):
     """PFD, pump, DAC and filter with REF and FB from one driver; the DAC code
     walks 0 to 15, CODE_CYCLES REF cycles a code, after a lead-in at code 0
-    that lets the bias and VBP settle. `setting` is an edge setting of
-    benches/solver.py in place of the fixed CHARGE_STEP."""
+    that lets the bias and VBP settle."""
     t_code = CODE_CYCLES * loop.T_REF
     body = [f".include {loop.FIXTURES / 'driver.spice'}",
             "VDDA vdda 0 {vdd}", "VDDL vddl 0 {vdd}",
@@ -81,18 +80,16 @@ def zero_skew_deck(vctrl, setting=None):
     title = "pump charge at zero skew, code by code"
     tstop = LEAD_IN + 16 * t_code
     vectors = ["v(xlpf.zero)", "v(vcp)", "v(vctrl)"]
-    if setting is not None:
-        edges = 1e-9 + loop.T_REF * np.arange(int(tstop / loop.T_REF))
-        return setting.deck(title, body, tstop, vectors, "zero.dat", edges), t_code
-    return loop.deck(title, body, tstop, vectors, "zero.dat", step=solver.CHARGE_STEP), t_code
+    edges = 1e-9 + loop.T_REF * np.arange(int(tstop / loop.T_REF))
+    return setting.deck(title, body, tstop, vectors, "zero.dat", edges), t_code
 
 
-def zero_code(run_dir, vctrl, filt, setting=None):
+def zero_code(run_dir, vctrl, filt, setting=solver.EDGE):
     """Zero-skew code, with the filter's charge from its fitted values."""
     return measure.zero_skew_code(zero_charges(run_dir, vctrl, filt, setting))
 
 
-def zero_charges(run_dir, vctrl, filt, setting=None):
+def zero_charges(run_dir, vctrl, filt, setting=solver.EDGE):
     """Net pump charge a cycle at zero skew for codes 0 to 15 (printed)."""
     text, t_code = zero_skew_deck(vctrl, setting)
     ngspice.run(text, run_dir, "zero")

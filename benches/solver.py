@@ -19,11 +19,9 @@ STEPS_PER_CYCLE = 50
 
 # Decks with the transistor tank: a fiftieth of the oscillator cycle. The
 # settle deck (fitted oscillator) takes a fixed 50 ps, the finest step that
-# its phase source allows at a useful cost. The zero-skew pump deck takes
-# 20 ps, because at 50 ps its net charge no longer rises with every code.
+# its phase source allows at a useful cost.
 TANK_STEP = 1 / (F_VCO * STEPS_PER_CYCLE)
 PUMP_STEP = 50e-12
-CHARGE_STEP = 20e-12
 
 
 def option_line():
@@ -45,24 +43,26 @@ def describe(max_step=TANK_STEP):
 
 @dataclass(frozen=True)
 class EdgeSetting:
-    """Fine time points around each REF edge, a coarse maximum step elsewhere.
+    """Fine time points in a window after each REF source edge, a coarse
+    maximum step elsewhere. The window holds the REF and FB pin edges, the
+    arbiter's decision and the end of the reset pulse.
 
-    Inside a window around every REF edge a constant PWL source places a
-    breakpoint every `spacing`. ngspice restarts its step at a tenth of the
-    gap after each breakpoint and doubles it from there, so the largest step
-    inside a window is about half the spacing."""
+    A constant PWL source places a breakpoint every `spacing` inside the
+    window. ngspice restarts its step at a tenth of the gap after each
+    breakpoint and doubles it from there, so the largest step inside the
+    window is about 0.4 of the spacing."""
     name: str
     spacing: float          # breakpoint spacing in the windows (s), 0 for none
     coarse: float           # maximum step outside the windows (s)
     trtol: int = XTRTOL
     reltol: float = 1e-3
-    before: float = 60e-12  # window opens before the REF edge
-    after: float = 400e-12  # and closes after it, past the reset pulse
+    start: float = 0.0      # window after each REF source edge (s)
+    stop: float = 600e-12
 
     def describe(self):
         edges = (f"breakpoints every {self.spacing * 1e12:.2f} ps from "
-                 f"{self.before * 1e12:.0f} ps before to {self.after * 1e12:.0f} ps after "
-                 f"each REF edge" if self.spacing else "no edge breakpoints")
+                 f"{self.start * 1e12:.0f} to {self.stop * 1e12:.0f} ps after each REF "
+                 f"source edge" if self.spacing else "no edge breakpoints")
         return (f"{self.name}: method {METHOD}, trtol {self.trtol}, reltol {self.reltol:g}, "
                 f"maximum step {self.coarse * 1e12:.1f} ps, {edges}")
 
@@ -84,16 +84,15 @@ class EdgeSetting:
         """A constant source whose PWL corners are the edge breakpoints."""
         if not self.spacing:
             return []
-        points = []
-        last = 0.0
+        count = int(round((self.stop - self.start) / self.spacing))
+        points, last = [], 0.0
         for edge in sorted(ref_edges):
-            count = int(round((self.before + self.after) / self.spacing))
             for k in range(count + 1):
-                point = edge - self.before + k * self.spacing
+                point = edge + self.start + k * self.spacing
                 if point > last + 1e-15:
                     points.append(point)
                     last = point
-        text = " ".join(f"{point:.7e} 0" for point in points)
+        text = " ".join(f"{point:.9e} 0" for point in points)
         return [f"Vedges edgebp 0 pwl(0 0 {text})", "Redges edgebp 0 1meg"]
 
     def window_steps(self, times, ref_edges):
@@ -102,9 +101,10 @@ class EdgeSetting:
         times = np.asarray(times, dtype=float)
         edges = np.sort(np.asarray(ref_edges, dtype=float))
         middles, steps = 0.5 * (times[:-1] + times[1:]), np.diff(times)
-        nearest = np.clip(np.searchsorted(edges, middles + self.before) - 1, 0, edges.size - 1)
+        nearest = np.clip(np.searchsorted(edges, middles - self.start, side="right") - 1,
+                          0, edges.size - 1)
         offset = middles - edges[nearest]
-        near = (offset >= -self.before) & (offset < self.after)
+        near = (offset >= self.start) & (offset < self.stop)
         inside = float(np.max(steps[near], initial=0.0))
         outside = float(np.max(steps[~near], initial=0.0))
         return inside, outside
@@ -112,4 +112,4 @@ class EdgeSetting:
 
 # The setting of the pump-side decks that judge sub-picosecond timing (the
 # trim's zero and the static phase error), chosen by benches/convergence.py.
-EDGE = EdgeSetting("edge", spacing=1.5e-12, coarse=20e-12)
+EDGE = EdgeSetting("edge", spacing=2e-12, coarse=20e-12)

@@ -444,10 +444,12 @@ def fourier_term(time, current, start, period):
     return complex(2 / period * np.sum(terms))
 
 
-def spur_dbc(time, current, start, period, impedance, kvco):
-    """Sideband at 1/period offset, in dBc, from the pump current of one
-    period: 20 log10(Kvco |I1 Z| / (2 f)), with Z the filter's transimpedance
-    to VCTRL at f and Kvco in Hz/V."""
+def spur_dbc(time, current, start, period, impedance, kvco, cycles=1):
+    """Sideband at 1/period offset, in dBc, from the pump current:
+    20 log10(Kvco |I1 Z| / (2 f)), with Z the filter's transimpedance to
+    VCTRL at f and Kvco in Hz/V. I1 is the fundamental averaged over `cycles`
+    periods from `start`, which is the line at f of a current that repeats
+    every `cycles` periods."""
     if impedance is None:
         raise ValueError("impedance is missing")
     impedance = complex(impedance)
@@ -455,7 +457,12 @@ def spur_dbc(time, current, start, period, impedance, kvco):
         raise ValueError(f"impedance {impedance!r} is zero or not finite")
     if kvco is None or not (math.isfinite(kvco) and kvco > 0):
         raise ValueError(f"Kvco {kvco!r} is not a positive number")
-    amplitude = abs(fourier_term(time, current, start, period) * impedance)
+    if not isinstance(cycles, int) or cycles < 1:
+        raise ValueError(f"cycles must be a whole number of at least 1, got {cycles!r}")
+    if period is None or not (math.isfinite(period) and period > 0):
+        raise ValueError(f"period {period!r} is not a positive number")
+    terms = [fourier_term(time, current, start + k * period, period) for k in range(cycles)]
+    amplitude = abs(sum(terms) / cycles * impedance)
     if amplitude == 0:
         raise ValueError("the pump current has no component at the spur frequency")
     return 20 * math.log10(kvco * amplitude * period / 2)

@@ -630,6 +630,25 @@ def test_half_rate_spur(offsets):
     assert spur == pytest.approx(expected, abs=0.05)
 
 
+@pytest.mark.parametrize("offsets", [(18 * PS, -6 * PS), (-6 * PS, 18 * PS)],
+                         ids=["first_later", "second_later"])
+def test_reference_spur_over_a_pair(offsets):
+    references = reference_edges(5, first=5e-9)
+    pattern = np.array([offsets[k % 2] for k in range(5)])
+    time, current = mismatched_current(references, pattern)
+    window = references[1] - REF_PERIOD / 2
+    impedance = 2e3 * np.exp(0.4j)
+
+    spur = measure.spur_dbc(time, current, window, REF_PERIOD, impedance, KVCO, cycles=2)
+    terms = [doublet_term(references[k:k + 1], pattern[k:k + 1], window + (k - 1) * REF_PERIOD,
+                          REF_PERIOD) for k in (1, 2)]
+    expected = 20 * math.log10(KVCO * abs(0.5 * sum(terms) * impedance) / (2 * 150e6))
+    single = measure.spur_dbc(time, current, window, REF_PERIOD, impedance, KVCO)
+
+    assert spur == pytest.approx(expected, abs=0.05)
+    assert abs(spur - single) > 1.0
+
+
 def test_equal_cycles_give_no_half_rate_term():
     references = reference_edges(5, first=5e-9)
     time, current = mismatched_current(references, np.full(5, 15 * PS))
@@ -649,9 +668,11 @@ def test_equal_cycles_give_no_half_rate_term():
     lambda: measure.spur_dbc(GOOD_TIME, np.zeros_like(GOOD_WAVE), 0.0, 1e-9, 1e3, KVCO),
     lambda: measure.fourier_term(GOOD_TIME, np.r_[GOOD_WAVE[:-1], np.nan], 0.0, 1e-9),
     lambda: measure.fourier_term(GOOD_TIME, GOOD_WAVE, 0.0, 0.0),
+    lambda: measure.spur_dbc(GOOD_TIME, GOOD_WAVE, 0.0, 0.5e-9, 1e3, KVCO, cycles=3),
+    lambda: measure.spur_dbc(GOOD_TIME, GOOD_WAVE, 0.0, 0.5e-9, 1e3, KVCO, cycles=0),
     lambda: measure.fourier_term(GOOD_TIME, GOOD_WAVE[:5], 0.0, 1e-9),
 ], ids=["no_kvco", "nan_impedance", "no_impedance", "outside", "silent", "nan_current",
-        "no_period", "short_current"])
+        "no_period", "beyond_record", "no_cycles", "short_current"])
 def test_spur_bad_inputs(call):
     with pytest.raises(ValueError):
         call()

@@ -1,0 +1,344 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# trim.py  Pump trim, static phase error and reference spurs
+# ----------------------------------------------------------------------------
+import argparse
+import os
+import pathlib
+import sys
+import time
+from dataclasses import dataclass, field
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import loop     # noqa: E402
+import ngspice  # noqa: E402
+import solver   # noqa: E402
+from model import measure, phase_domain, trim_rule  # noqa: E402
+
+CELLS = ["bias", "pfd", "cp", "dac", "lpf", "vco", "coil", "cml_div2", "outbuf",
+         "refdiv", "sarb", "lockwin"]
+
+ICP = 150e-6
+BLOCK_LENGTH = 64
+
+# ---- servo and run length
+FIRST_EDGE = 2e-9
+WARM_CYCLES = 1
+FIRST_PAIRS = 5
+LATER_PAIRS = 3
+SERVO_GAIN = 0.8
+SLOPE_GUESS = 2 * ICP
+SERVO_RESIDUAL = 0.25e-12
+MAX_BLOCKS = 48
+
+
+@dataclass
+class OscillatorPoint:
+    band: int
+    vctrl: float
+    kvco: float
+    load: float
+    filt: phase_domain.Filter
+
+
+@dataclass
+class CodeResult:
+    error: float            # FB edge less REF edge at the PFD pins (s)
+    residual: float         # change of that error over the last cycle (s)
+    spur: float             # dBc at 150 MHz
+    spur_half: float        # dBc at 75 MHz
+    decisions: list         # ARB levels of the settled cycles
+    slope: float            # net charge a cycle against error (A), None if not seen
+
+
+@dataclass
+class Walk:
+    code: int
+    sequence: list
+    saturated: bool
+    results: dict = field(default_factory=dict)
+
+
+# ---- oscillator side
+
+def oscillator_point(run_dir):
+    result, _ = loop.find_lock_point(run_dir)
+    load = loop.varactor_load(run_dir, result.band, result.lock_voltage)
+    filt = loop.fitted_filter(run_dir)
+    return OscillatorPoint(result.band, result.lock_voltage, result.kvco, load, filt)
+
+
+# ---- pump side with the phase servo
+
+def cell_lines(vctrl, load):
+    return [
+        "Xbias   vdda 0 en I_CP I_VCO I_DIV1 I_DIV2 I_DIV3 I_C2C I_BUF I_CMP bias",
+        "Xpfd    vdda 0 en REF FB UP UPB DN DNB pfd",
+        "Xcp     vdda 0 en I_CP UP UPB DN DNB PUP VBP VCP cp",
+        "Xdac    vdda 0 VBP D0 D1 D2 D3 PUP dac",
+        "Vsense  VCP vcpf 0",
+        "Xlpf    0 vcpf VCTRL lpf",
+        f"Cvar    VCTRL 0 {load:.4e}",
+        "Xrefdiv vdda 0 REF CLK75 refdiv",
+        "Xsarb   vdda 0 CLK75 UP DN ARB sarb",
+        "Xlock   vdda 0 REF FB UP DN INWIN REFOK lockwin",
+        "Rvco I_VCO vdda 30k", "Rdiv1 I_DIV1 vdda 30k", "Rdiv2 I_DIV2 vdda 30k",
+        "Rdiv3 I_DIV3 vdda 30k", "Rc2c I_C2C vdda 30k", "Rbuf I_BUF vdda 30k",
+        "Rcmp I_CMP vdda 30k",
+        "CWup UP 0 10f", "CWdn DN 0 10f", "CWupb UPB 0 5f", "CWdnb DNB 0 5f",
+        "CWfb FB 0 10f", "CWref REF 0 10f", "CWclk CLK75 0 5f", "CWvcp VCP 0 5f",
+        "CWvctrl VCTRL 0 5f", "CWpup PUP 0 5f", "CWvbp VBP 0 5f", "CWarb ARB 0 5f",
+        "CWinwin INWIN 0 5f", "CWrefok REFOK 0 5f",
+        f".ic v(VCTRL)={vctrl:.5f} v(vcpf)={vctrl:.5f} v(xlpf.zero)={vctrl:.5f}",
+    ]
+
+
+def pump_deck(point, code, shift, setting, cycles, slope=SLOPE_GUESS):
+    """REF from a pulse source and FB from the servo, each through a driver.
+
+    The servo integrates the pump's current into the filter from the end of
+    the warm-up and moves FB by SERVO_GAIN of the skew that the charge asks
+    for. It updates once every pair of REF cycles, in the middle of the
+    pair's second cycle, because the arbiter is armed on alternate cycles and
+    its load makes the charge alternate. A servo that moved every cycle would
+    turn that 75 MHz pattern into FB jitter that the real loop filters out.
+    The charge of a cycle rises by about twice Icp for each second of skew
+    at tt, not once, so the gain takes the slope measured in earlier runs."""
+    period = loop.T_REF
+    gain_ps_per_v = SERVO_GAIN / (2 * slope)
+    gate = FIRST_EDGE + (WARM_CYCLES - 0.5) * period
+    track = FIRST_EDGE + (WARM_CYCLES - 0.75) * period
+    tstop = FIRST_EDGE + (cycles - 0.25) * period
+    body = [f".include {loop.FIXTURES / 'driver.spice'}",
+            "VDDA vdda 0 {vdd}", "VDDL vddl 0 {vdd}",
+            "Ven ensrc 0 {vdd}", "Ren ensrc en 1k"]
+    for bit in range(4):
+        level = "{vdd}" if code >> bit & 1 else "0"
+        body += [f"Vd{bit} d{bit}src 0 {level}", f"Rd{bit} d{bit}src D{bit} 1k"]
+    body += [
+        f"Vref refsrc 0 pulse(0 {{vdd}} {FIRST_EDGE - 15e-12:.6e} 30p 30p "
+        f"{period / 2 - 30e-12:.6e} {period:.6e})",
+        "Xdref vddl 0 refsrc REF driver",
+
+        # servo, charge in volts of 1 pF and skew in volts of 1 ps
+        f"Vgate gate 0 pwl(0 0 {gate:.6e} 0 {gate + 10e-12:.6e} 1)",
+        "Bcharge 0 charge I = v(gate)*i(Vsense)",
+        "Ccharge charge 0 1p", "Rcharge charge 0 1e12",
+        f"Vtrack track 0 pulse(0 1 {track:.6e} 10p 10p {period / 2:.6e} {2 * period:.6e})",
+        "Bheld 0 held I = 1e-2*v(track)*(v(charge) - v(held))",
+        "Cheld held 0 1p", "Rheld held 0 1e12",
+        f"Bshift shift 0 V = {shift * 1e12:.4f} - {gain_ps_per_v:.4e}*v(held)",
+
+        # soft edges of about 24 ps, like the REF source's, ahead of the driver
+        f"Bfb fbsrc 0 V = {{vdd}}/2*(1 + tanh(100*sin(6.283185307*"
+        f"(time - {FIRST_EDGE:.6e} - 1e-12*v(shift))/{period:.6e})))",
+        "Xdfb vddl 0 fbsrc FB driver",
+    ]
+    body += cell_lines(point.vctrl, point.load)
+    vectors = ["v(REF)", "v(FB)", "i(Vsense)", "v(ARB)", "v(CLK75)", "v(shift)"]
+    edges = FIRST_EDGE + period * np.arange(cycles)
+    text = setting.deck(f"pump side at code {code}", body, tstop, vectors, "pump.dat", edges)
+    return text, vectors, edges
+
+
+def run_code(run_dir, point, code, shift, setting, vdd, pairs, slope=SLOPE_GUESS):
+    """Static error, spurs and ARB decisions at one code, the servo settled."""
+    cycles = WARM_CYCLES + 2 * pairs
+    text, vectors, edges = pump_deck(point, code, shift, setting, cycles, slope)
+    ngspice.run(text, run_dir, f"pump{code}")
+    times, (ref, fb, current, arb, clock, _) = measure.read_wrdata(run_dir / "pump.dat",
+                                                                      len(vectors))
+    (run_dir / "pump.dat").rename(run_dir / f"pump{code}.dat")
+
+    # error of the last two pairs, each pair under one servo value
+    ref_edges = measure.edges(times, ref, vdd / 2, "rise")
+    fb_edges = measure.edges(times, fb, vdd / 2, "rise")
+    errors = measure.phase_errors(ref_edges, fb_edges, period=loop.T_REF)
+    if errors.size != cycles:
+        raise loop.BenchError(f"code {code}: {errors.size} REF edges paired, {cycles} expected")
+    error = measure.static_phase_error(ref_edges, fb_edges, cycles=2, period=loop.T_REF)
+    before = measure.static_phase_error(ref_edges[:-2], fb_edges, cycles=2, period=loop.T_REF)
+
+    # charge against error over the servo's pairs
+    charges = measure.cycle_charges(times, current, ref_edges[WARM_CYCLES:])
+    pair_errors = errors[WARM_CYCLES:].reshape(-1, 2).mean(axis=1)
+    pair_charges = charges.reshape(-1, 2).mean(axis=1)
+    seen = None
+    if np.ptp(pair_errors) > 1e-12:
+        seen = float(np.polyfit(pair_errors, pair_charges, 1)[0])
+
+    # the last pair, ending a quarter cycle after its second edge
+    frequencies = [loop.F_REF, loop.F_REF / 2]
+    _, z21 = phase_domain.impedances(point.filt.loaded(point.load), frequencies)
+    stop = ref_edges[-1] + loop.T_REF / 4
+    spur = measure.spur_dbc(times, current, stop - 2 * loop.T_REF, loop.T_REF, z21[0],
+                            point.kvco, cycles=2)
+    spur_half = measure.spur_dbc(times, current, stop - 2 * loop.T_REF, 2 * loop.T_REF,
+                                 z21[1], point.kvco)
+
+    # decisions of the armed edges in the last two pairs, read from the latch
+    # while CLK75 is low
+    last = ref_edges[-4:]
+    armed = last[np.interp(last, times, clock) > vdd / 2]
+    if armed.size != 2:
+        raise loop.BenchError(f"code {code}: CLK75 armed {armed.size} of the last 4 REF edges")
+    decisions = list(measure.sampled_levels(times, arb, armed + 0.7 * loop.T_REF, vdd))
+    return CodeResult(error, error - before, spur, spur_half, decisions, seen)
+
+
+def trim_walk(run_dir, point, setting, vdd=None, start=trim_rule.MID_CODE):
+    """Close the trim rule around the pump side, one run for each code visited.
+
+    Without noise the arbiter repeats its settled decisions on every CLK75
+    cycle, so each code is simulated once and its decisions, repeated, fill
+    the rule's blocks."""
+    if vdd is None:
+        vdd, _ = ngspice.corner_vdd_temp()
+    results = {}
+    slope = SLOPE_GUESS
+
+    def predicted(code):
+        """FB shift to start from, extrapolated from the codes run so far."""
+        if not results:
+            return 0.0
+        codes = list(results)
+        last = results[codes[-1]].error
+        if len(codes) < 2:
+            return last
+        slope = (last - results[codes[-2]].error) / (codes[-1] - codes[-2])
+        return last + slope * (code - codes[-1])
+
+    def result(code):
+        nonlocal slope
+        if code not in results:
+            found = run_code(run_dir, point, code, predicted(code), setting, vdd,
+                             LATER_PAIRS if results else FIRST_PAIRS, slope)
+            if found.slope and found.slope > 0:
+                slope = found.slope
+            if abs(found.residual) > SERVO_RESIDUAL:
+                found = run_code(run_dir, point, code, found.error, setting, vdd, FIRST_PAIRS,
+                                 slope)
+            results[code] = found
+            print(f"code {code}: error {found.error * 1e12:+.3f} ps, residual "
+                  f"{found.residual * 1e12:+.3f} ps, decisions "
+                  f"{''.join(str(d) for d in found.decisions)}, spur {found.spur:.1f} dBc",
+                  flush=True)
+        return results[code]
+
+    rule = trim_rule.TrimRule(BLOCK_LENGTH, preset=start)
+    rule.step(0)
+    history = [trim_rule.MID_CODE] * (trim_rule.DECISION_LATENCY - 1) + [rule.code]
+    sequence = [rule.code]
+    quiet = 0
+    for n in range(MAX_BLOCKS * BLOCK_LENGTH):
+        decisions = result(history[n]).decisions
+        rule.step(decisions[n % len(decisions)])
+        history.append(rule.code)
+        if rule.code != sequence[-1]:
+            sequence.append(rule.code)
+            quiet = 0
+        elif rule.settled or rule.saturated:
+            quiet += 1
+        if quiet >= 8 * BLOCK_LENGTH:
+            break
+    else:
+        raise loop.BenchError(f"the trim did not settle within {MAX_BLOCKS} blocks "
+                              f"(codes {sequence})")
+    result(rule.code)
+    return Walk(rule.code, sequence, rule.saturated, results)
+
+
+# ---- UP current against code
+
+def up_current_deck(vctrl):
+    """Pump with UP held on and DN off, VCP forced to the lock voltage, the
+    DAC code swept."""
+    body = ["VDDA vdda 0 {vdd}", "Ven ensrc 0 {vdd}", "Ren ensrc en 1k",
+            "Vup upsrc 0 {vdd}", "Rup upsrc UP 1k", "Vupb upbsrc 0 0", "Rupb upbsrc UPB 1k",
+            "Vdn dnsrc 0 0", "Rdn dnsrc DN 1k", "Vdnb dnbsrc 0 {vdd}", "Rdnb dnbsrc DNB 1k",
+            "Vcode code 0 8"]
+    for bit in range(4):
+        body += [f"Bd{bit} d{bit}src 0 V = {{vdd}}*(floor((v(code)+0.25)/{2 ** bit}) - "
+                 f"2*floor((v(code)+0.25)/{2 ** (bit + 1)}))",
+                 f"Rd{bit} d{bit}src D{bit} 1k"]
+    body += ["Xbias vdda 0 en I_CP I_VCO I_DIV1 I_DIV2 I_DIV3 I_C2C I_BUF I_CMP bias",
+             "Xcp   vdda 0 en I_CP UP UPB DN DNB PUP VBP VCP cp",
+             "Xdac  vdda 0 VBP D0 D1 D2 D3 PUP dac",
+             f"Vforce VCP 0 {vctrl:.5f}",
+             "Rvco I_VCO vdda 30k", "Rdiv1 I_DIV1 vdda 30k", "Rdiv2 I_DIV2 vdda 30k",
+             "Rdiv3 I_DIV3 vdda 30k", "Rc2c I_C2C vdda 30k", "Rbuf I_BUF vdda 30k",
+             "Rcmp I_CMP vdda 30k"]
+    return "\n".join(["* UP current against DAC code", ".include header.spice",
+                      ".include cells.spice", *body, ".control", "dc Vcode 0 15 1",
+                      "wrdata upcurrent.dat i(Vforce)", ".endc", ".end", ""])
+
+
+def up_currents(run_dir, vctrl):
+    ngspice.run(up_current_deck(vctrl), run_dir, "upcurrent")
+    codes, (current,) = measure.read_wrdata(run_dir / "upcurrent.dat", 1)
+    if codes.size != 16 or np.any(np.abs(codes - np.arange(16)) > 1e-6):
+        raise loop.BenchError(f"UP current sweep holds codes {codes}, not 0 to 15")
+    return current
+
+
+# ---- bench
+
+def main():
+    parser = argparse.ArgumentParser(description="Pump trim, static phase error and spurs")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "build/trim"))
+    args = parser.parse_args()
+    started = time.time()
+    run_dir = ngspice.prepare(args.dir, args.corner, CELLS)
+    vdd, _ = ngspice.corner_vdd_temp(args.corner)
+    print(f"solver: {solver.EDGE.describe()}")
+    print(f"seed = {int(os.environ.get('SIGNOFF_SEED', '0'))}")
+
+    # oscillator side
+    point = oscillator_point(run_dir)
+    print(f"band = {point.band}")
+    print(f"lock_vctrl_v = {point.vctrl:.4f}")
+    print(f"kvco_mhz_per_v = {point.kvco / 1e6:.1f}")
+    print(f"vctrl_load_ff = {point.load * 1e15:.0f}")
+
+    # UP current rises with every code
+    currents = up_currents(run_dir, point.vctrl)
+    steps = np.diff(currents)
+    print("up_current_ua: " + " ".join(f"{c * 1e6:.2f}" for c in currents))
+    print(f"up_step_min_ua = {np.min(steps) * 1e6:.3f}")
+    if np.any(steps <= 0):
+        print(f"trim: the UP current does not rise with every code (least step "
+              f"{np.min(steps) * 1e6:.3f} uA)", file=sys.stderr)
+        return 1
+
+    # fallback, then the trim from code 8
+    walk = trim_walk(run_dir, point, solver.EDGE, vdd)
+    fallback = walk.results[trim_rule.MID_CODE]
+    trimmed = walk.results[walk.code]
+    print("code_sequence: " + " ".join(str(c) for c in walk.sequence))
+    largest = max(abs(found.residual) for found in walk.results.values())
+    print(f"servo_residual_ps = {largest * 1e12:.3f}")
+    if largest > SERVO_RESIDUAL:
+        print(f"trim: the servo moved FB by {largest * 1e12:.3f} ps in its last cycle, "
+              f"more than {SERVO_RESIDUAL * 1e12:.1f} ps", file=sys.stderr)
+        return 1
+    print(f"trim_saturated = {int(walk.saturated)}")
+    print(f"trim_code = {walk.code}")
+    print(f"spe_fallback_ps = {fallback.error * 1e12:.3f}")
+    print(f"spur_fallback_dbc = {fallback.spur:.2f}")
+    print(f"spur75_fallback_dbc = {fallback.spur_half:.2f}")
+    print(f"spe_trim_ps = {trimmed.error * 1e12:.3f}")
+    print(f"spur_trim_dbc = {trimmed.spur:.2f}")
+    print(f"spur75_trim_dbc = {trimmed.spur_half:.2f}")
+    print(f"wall_s = {time.time() - started:.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (loop.BenchError, ngspice.SimulationError, ValueError) as err:
+        print(f"trim: {err}", file=sys.stderr)
+        sys.exit(1)
