@@ -28,6 +28,7 @@ FIRST_EDGE = 2e-9
 WARM_CYCLES = 1
 FIRST_PAIRS = 5
 LATER_PAIRS = 3
+PREDICTED_PAIRS = 2
 SERVO_GAIN = 0.8
 SLOPE_GUESS = 2 * ICP
 SERVO_RESIDUAL = 0.25e-12
@@ -207,18 +208,19 @@ def trim_walk(run_dir, point, setting, vdd=None, start=trim_rule.MID_CODE):
         last = results[codes[-1]].error
         if len(codes) < 2:
             return last
-        slope = (last - results[codes[-2]].error) / (codes[-1] - codes[-2])
-        return last + slope * (code - codes[-1])
+        per_code = (last - results[codes[-2]].error) / (codes[-1] - codes[-2])
+        return last + per_code * (code - codes[-1])
 
     def result(code):
         nonlocal slope
         if code not in results:
-            found = run_code(run_dir, point, code, predicted(code), setting, vdd,
-                             LATER_PAIRS if results else FIRST_PAIRS, slope)
+            pairs = [FIRST_PAIRS, LATER_PAIRS][len(results)] if len(results) < 2 \
+                else PREDICTED_PAIRS
+            found = run_code(run_dir, point, code, predicted(code), setting, vdd, pairs, slope)
             if found.slope and found.slope > 0:
                 slope = found.slope
             if abs(found.residual) > SERVO_RESIDUAL:
-                found = run_code(run_dir, point, code, found.error, setting, vdd, FIRST_PAIRS,
+                found = run_code(run_dir, point, code, found.error, setting, vdd, LATER_PAIRS,
                                  slope)
             results[code] = found
             print(f"code {code}: error {found.error * 1e12:+.3f} ps, residual "

@@ -10,3 +10,6 @@ The pump's charge per cycle is a difference of two pulses of about 150 ps, and a
 cannot place their edges. The zero-skew deck takes a 20 ps step again (CHARGE_STEP in
 benches/solver.py), where it reads codes 9, 7 and 12 at tt, slow and fast. The convergence
 study of the trim's zero against the step is still open in signoff/pending.
+
+The zero-skew deck has since moved to the edge setting of benches/solver.py (breakpoints every
+2 ps after each REF edge, 20 ps elsewhere), which the convergence study chose.

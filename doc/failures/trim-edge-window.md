@@ -1,0 +1,10 @@
+# Edge breakpoints ended before the reset pulse
+
+The first edge setting placed breakpoints from 60 ps before to 400 ps after each REF source
+edge. In the trim bench at tt the REF pin follows its source by 72 ps (the driver's delay), and
+the pump current of a locked cycle runs from 165 ps to 424 ps after the source edge. The end of
+the reset pulse, where UP and DN switch off, was therefore taken at the 20 ps coarse step.
+
+The window now runs from 0 to 600 ps after each source edge, with a breakpoint every 2 ps (a
+largest step of about 0.8 ps). The convergence study (doc/convergence.rst) holds a row with a
+window from -100 to 900 ps to show that the wider window moves nothing.
