@@ -30,11 +30,8 @@ ICP = 150e-6
 Edge = solver.EdgeSetting
 ZERO_SETTINGS = [
     Edge("step 20 ps, trtol 7", spacing=0, coarse=20e-12, trtol=7),
-    Edge("step 20 ps, trtol 1", spacing=0, coarse=20e-12, trtol=1),
     Edge("edges 2 ps, trtol 7", spacing=2e-12, coarse=20e-12, trtol=7),
     Edge("edges 2 ps, trtol 1", spacing=2e-12, coarse=20e-12, trtol=1),
-    Edge("edges 2 ps, trtol 7, reltol 1e-4", spacing=2e-12, coarse=20e-12, trtol=7,
-         reltol=1e-4),
     Edge("edges 1 ps, trtol 7", spacing=1e-12, coarse=20e-12, trtol=7),
     Edge("edges 2 ps, trtol 7, window -100 to 900 ps", spacing=2e-12, coarse=20e-12, trtol=7,
          start=-100e-12, stop=900e-12),
@@ -225,11 +222,12 @@ def main():
     base.mkdir(parents=True, exist_ok=True)
     command = "make convergence" if args.part == "both" else \
         f"python3 benches/convergence.py --part {args.part}"
+    revision = commit()
     try:
         for name, run in (("zero", zero_part), ("trim", trim_part)):
             if args.part in (name, "both"):
                 result = run(base)
-                result.update(command=command, commit=commit())
+                result.update(command=command, commit=revision)
                 (base / f"{name}.json").write_text(json.dumps(result, indent=1))
     except (loop.BenchError, ngspice.SimulationError, ValueError) as err:
         print(f"convergence: {err}", file=sys.stderr)

@@ -296,24 +296,23 @@ def main():
     run_dir = ngspice.prepare(args.dir, args.corner, CELLS)
     vdd, _ = ngspice.corner_vdd_temp(args.corner)
     print(f"solver: {solver.EDGE.describe()}")
-    print(f"seed = {int(os.environ.get('SIGNOFF_SEED', '0'))}")
+    figures = [("seed", f"{int(os.environ.get('SIGNOFF_SEED', '0'))}")]
 
     # oscillator side
     point = oscillator_point(run_dir)
-    print(f"band = {point.band}")
-    print(f"lock_vctrl_v = {point.vctrl:.4f}")
-    print(f"kvco_mhz_per_v = {point.kvco / 1e6:.1f}")
-    print(f"vctrl_load_ff = {point.load * 1e15:.0f}")
+    figures += [("band", f"{point.band}"),
+                ("lock_vctrl_v", f"{point.vctrl:.4f}"),
+                ("kvco_mhz_per_v", f"{point.kvco / 1e6:.1f}"),
+                ("vctrl_load_ff", f"{point.load * 1e15:.0f}")]
 
     # UP current rises with every code
     currents = up_currents(run_dir, point.vctrl)
     steps = np.diff(currents)
     print("up_current_ua: " + " ".join(f"{c * 1e6:.2f}" for c in currents))
-    print(f"up_step_min_ua = {np.min(steps) * 1e6:.3f}")
     if np.any(steps <= 0):
-        print(f"trim: the UP current does not rise with every code (least step "
-              f"{np.min(steps) * 1e6:.3f} uA)", file=sys.stderr)
-        return 1
+        raise loop.BenchError(f"the UP current does not rise with every code (least step "
+                              f"{np.min(steps) * 1e6:.3f} uA)")
+    figures.append(("up_step_min_ua", f"{np.min(steps) * 1e6:.3f}"))
 
     # fallback, then the trim from code 8
     walk = trim_walk(run_dir, point, solver.EDGE, vdd)
@@ -321,20 +320,21 @@ def main():
     trimmed = walk.results[walk.code]
     print("code_sequence: " + " ".join(str(c) for c in walk.sequence))
     largest = max(abs(found.residual) for found in walk.results.values())
-    print(f"servo_residual_ps = {largest * 1e12:.3f}")
     if largest > SERVO_RESIDUAL:
-        print(f"trim: the servo moved FB by {largest * 1e12:.3f} ps in its last cycle, "
-              f"more than {SERVO_RESIDUAL * 1e12:.1f} ps", file=sys.stderr)
-        return 1
-    print(f"trim_saturated = {int(walk.saturated)}")
-    print(f"trim_code = {walk.code}")
-    print(f"spe_fallback_ps = {fallback.error * 1e12:.3f}")
-    print(f"spur_fallback_dbc = {fallback.spur:.2f}")
-    print(f"spur75_fallback_dbc = {fallback.spur_half:.2f}")
-    print(f"spe_trim_ps = {trimmed.error * 1e12:.3f}")
-    print(f"spur_trim_dbc = {trimmed.spur:.2f}")
-    print(f"spur75_trim_dbc = {trimmed.spur_half:.2f}")
-    print(f"wall_s = {time.time() - started:.0f}")
+        raise loop.BenchError(f"the servo moved FB by {largest * 1e12:.3f} ps between its "
+                              f"last two pairs, more than {SERVO_RESIDUAL * 1e12:.2f} ps")
+    figures += [("servo_residual_ps", f"{largest * 1e12:.3f}"),
+                ("trim_saturated", f"{int(walk.saturated)}"),
+                ("trim_code", f"{walk.code}"),
+                ("spe_fallback_ps", f"{fallback.error * 1e12:.3f}"),
+                ("spur_fallback_dbc", f"{fallback.spur:.2f}"),
+                ("spur75_fallback_dbc", f"{fallback.spur_half:.2f}"),
+                ("spe_trim_ps", f"{trimmed.error * 1e12:.3f}"),
+                ("spur_trim_dbc", f"{trimmed.spur:.2f}"),
+                ("spur75_trim_dbc", f"{trimmed.spur_half:.2f}"),
+                ("wall_s", f"{time.time() - started:.0f}")]
+    for name, value in figures:
+        print(f"{name} = {value}")
     return 0
 
 
