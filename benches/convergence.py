@@ -96,6 +96,13 @@ def zero_part(base):
 
 # ---- trim bench's pump side
 
+def walk_steps(run_dir, setting):
+    """Largest step inside and outside the edge windows of the code 8 run."""
+    times, _ = measure.read_wrdata(pathlib.Path(run_dir) / "pump8.dat", 6)
+    edges = trim.FIRST_EDGE + loop.T_REF * np.arange(int(times[-1] / loop.T_REF) + 1)
+    return [f"{step * 1e12:.2f}" for step in setting.window_steps(times, edges)]
+
+
 def trim_part(base):
     point = trim.oscillator_point(ngspice.prepare(base / "osc", CORNER, trim.CELLS))
     rows, found = [], {}
@@ -108,7 +115,7 @@ def trim_part(base):
         row = [setting.name, " ".join(str(c) for c in walk.sequence), str(walk.code),
                f"{fallback.error * 1e12:+.2f}", f"{settled.error * 1e12:+.2f}",
                f"{max(abs(r.residual) for r in walk.results.values()) * 1e12:.3f}",
-               f"{wall:.0f}"]
+               *walk_steps(run_dir, setting), f"{wall:.0f}"]
         print(" | ".join(row), flush=True)
         rows.append(row)
         found[setting] = (walk.code, fallback.error, settled.error)
@@ -168,8 +175,9 @@ def report(parts):
 
     lines += section(1, "Bench setting")
     lines += [f"The pump-side decks take the setting ``{solver.EDGE.describe()}``. Breakpoints "
-              "are placed only in a window after every REF source edge, which holds the step "
-              "at the edges under 1 ps while the rest of the cycle runs at the coarse step. "
+              "are placed only in a window after every REF source edge, where they hold the "
+              "step to about half their spacing, while the rest of the cycle runs at the "
+              "coarse step. "
               f"Every setting below was run at {CORNER} on nominal devices. A setting agrees "
               "with the bench's when the code is the same and every static error moves by "
               f"less than {TOLERANCE * 1e12:.1f} ps.", ""]
@@ -196,20 +204,20 @@ def report(parts):
                        f"the run ``{walk['command']}`` at commit {walk['commit']}. The errors "
                        "are FB less REF at the PFD pins.",
                        ["Setting", "Code sequence", "Settled code", "Error at code 8 (ps)",
-                        "Error at settled code (ps)", "Servo residual (ps)", "Wall (s)"],
-                       walk["rows"])
+                        "Error at settled code (ps)", "Servo residual (ps)",
+                        "Largest step at edges (ps)", "Largest step elsewhere (ps)",
+                        "Wall (s)"], walk["rows"])
         lines += [" ".join(walk["sentences"]), ""]
         number += 1
 
     names = {"zero": "zero-skew deck", "trim": "trim bench"}
     converged = all(part["agree"] for part in parts.values()) and len(parts) == 2
     lines += section(number, "Result")
-    text = (f"The bench setting {'has' if converged else 'has not'} converged on the "
-            f"{' and the '.join(names[name] for name in parts)}.")
-    missing = [names[name] for name in names if name not in parts]
-    if missing:
-        text += f" The {' and the '.join(missing)} part was not run."
-    lines += [text, ""]
+    text = [f"The bench setting {'has' if part['agree'] else 'has not'} converged on the "
+            f"{names[name]}." for name, part in parts.items()]
+    text += [f"The {names[name]} part was not run, so the study is not complete."
+             for name in names if name not in parts]
+    lines += [" ".join(text), ""]
     return "\n".join(lines), converged
 
 
@@ -237,6 +245,10 @@ def main():
     # both parts, the earlier one from its own run when only one ran now
     parts = {name: json.loads((base / f"{name}.json").read_text())
              for name in ("zero", "trim") if (base / f"{name}.json").is_file()}
+    if "trim" in parts and len(parts["trim"]["rows"][0]) == 7:
+        # results stored before the step columns, read from the run folders
+        for index, (row, setting) in enumerate(zip(parts["trim"]["rows"], TRIM_SETTINGS)):
+            row[6:6] = walk_steps(base / f"trim{index}", setting)
     text, converged = report(parts)
     REPORT.write_text(text)
     print(f"converged = {int(converged)}")

@@ -5,6 +5,8 @@ edge. In the trim bench at tt the REF pin follows its source by 72 ps (the drive
 the pump current of a locked cycle runs from 165 ps to 424 ps after the source edge. The end of
 the reset pulse, where UP and DN switch off, was therefore taken at the 20 ps coarse step.
 
-The window now runs from 0 to 600 ps after each source edge, with a breakpoint every 2 ps (a
-largest step of about 0.8 ps). The convergence study (doc/convergence.rst) holds a row with a
-window from -100 to 900 ps to show that the wider window moves nothing.
+The window now runs from 0 to 600 ps after each source edge, with a breakpoint every 2 ps. The
+largest step inside the window was 1.07 ps in the convergence runs, and 0.53 ps with a
+breakpoint every 1 ps. The zero-skew part of the convergence study
+(benches/convergence.py) carries a row with a window from -100 to 900 ps to show that a wider
+window moves nothing, but that part has not been run yet.
