@@ -50,7 +50,7 @@ class EdgeSetting:
     A constant PWL source places a breakpoint every `spacing` inside the
     window. ngspice restarts its step at a tenth of the gap after each
     breakpoint and doubles it from there, so the largest step inside the
-    window is about 0.4 of the spacing."""
+    window is about half the spacing."""
     name: str
     spacing: float          # breakpoint spacing in the windows (s), 0 for none
     coarse: float           # maximum step outside the windows (s)

@@ -47,11 +47,12 @@ class OscillatorPoint:
 @dataclass
 class CodeResult:
     error: float            # FB edge less REF edge at the PFD pins (s)
-    residual: float         # change of that error over the last cycle (s)
+    residual: float         # change of that error from the pair before (s)
     spur: float             # dBc at 150 MHz
     spur_half: float        # dBc at 75 MHz
     decisions: list         # ARB levels of the settled cycles
     slope: float            # net charge a cycle against error (A), None if not seen
+    shift: float            # FB source offset in the last pair (s)
 
 
 @dataclass
@@ -149,8 +150,8 @@ def run_code(run_dir, point, code, shift, setting, vdd, pairs, slope=SLOPE_GUESS
     cycles = WARM_CYCLES + 2 * pairs
     text, vectors, edges = pump_deck(point, code, shift, setting, cycles, slope)
     ngspice.run(text, run_dir, f"pump{code}")
-    times, (ref, fb, current, arb, clock, _) = measure.read_wrdata(run_dir / "pump.dat",
-                                                                      len(vectors))
+    times, (ref, fb, current, arb, clock, fb_shift) = measure.read_wrdata(run_dir / "pump.dat",
+                                                                             len(vectors))
     (run_dir / "pump.dat").rename(run_dir / f"pump{code}.dat")
 
     # error of the last two pairs, each pair under one servo value
@@ -186,7 +187,8 @@ def run_code(run_dir, point, code, shift, setting, vdd, pairs, slope=SLOPE_GUESS
     if armed.size != 2:
         raise loop.BenchError(f"code {code}: CLK75 armed {armed.size} of the last 4 REF edges")
     decisions = list(measure.sampled_levels(times, arb, armed + 0.7 * loop.T_REF, vdd))
-    return CodeResult(error, error - before, spur, spur_half, decisions, seen)
+    final_shift = float(np.interp(ref_edges[-1], times, fb_shift)) * 1e-12
+    return CodeResult(error, error - before, spur, spur_half, decisions, seen, final_shift)
 
 
 def trim_walk(run_dir, point, setting, vdd=None, start=trim_rule.MID_CODE):
@@ -201,15 +203,19 @@ def trim_walk(run_dir, point, setting, vdd=None, start=trim_rule.MID_CODE):
     slope = SLOPE_GUESS
 
     def predicted(code):
-        """FB shift to start from, extrapolated from the codes run so far."""
+        """FB shift to start from, extrapolated from the codes run so far.
+
+        The shift is taken from the last run's own servo, not from its error at
+        the pins, because the REF and FB drivers differ by a few ps in a
+        mismatch sample."""
         if not results:
             return 0.0
         codes = list(results)
-        last = results[codes[-1]].error
+        last = results[codes[-1]]
         if len(codes) < 2:
-            return last
-        per_code = (last - results[codes[-2]].error) / (codes[-1] - codes[-2])
-        return last + per_code * (code - codes[-1])
+            return last.shift
+        per_code = (last.error - results[codes[-2]].error) / (codes[-1] - codes[-2])
+        return last.shift + per_code * (code - codes[-1])
 
     def result(code):
         nonlocal slope
@@ -220,7 +226,7 @@ def trim_walk(run_dir, point, setting, vdd=None, start=trim_rule.MID_CODE):
             if found.slope and found.slope > 0:
                 slope = found.slope
             if abs(found.residual) > SERVO_RESIDUAL:
-                found = run_code(run_dir, point, code, found.error, setting, vdd, LATER_PAIRS,
+                found = run_code(run_dir, point, code, found.shift, setting, vdd, LATER_PAIRS,
                                  slope)
             results[code] = found
             print(f"code {code}: error {found.error * 1e12:+.3f} ps, residual "
