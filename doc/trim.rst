@@ -84,3 +84,139 @@ The figures that the bench prints are listed in the following table.
    * - wall_s
      - s
      - Wall time of the run
+
+3. Results at tt
+================
+
+The 8 mismatch samples at tt were run by
+``signoff sim signoff/pll.toml trim --corner tt -j 1`` at commit 02249e1, one sample at a
+time on one thread while the other cores were busy. Every sample found band 4. The results
+are listed in the following table, with errors as FB less REF at the PFD pins.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Lock VCTRL (V)
+     - Error at code 8 (ps)
+     - Spur at code 8 (dBc)
+     - 75 MHz spur at code 8 (dBc)
+     - Code sequence
+     - Settled code
+     - Error at settled code (ps)
+     - Spur at settled code (dBc)
+     - 75 MHz spur at settled code (dBc)
+     - Wall (s)
+   * - 1
+     - 0.4791
+     - -1.71
+     - -110.0
+     - -88.7
+     - 8 7 6 5 4 3 2 1
+     - 1
+     - +7.71
+     - -123.2
+     - -88.4
+     - 374
+   * - 2
+     - 0.4726
+     - -2.48
+     - -115.9
+     - -92.0
+     - 8 7 6
+     - 6
+     - -0.02
+     - -118.5
+     - -90.9
+     - 167
+   * - 3
+     - 0.4611
+     - -9.28
+     - -119.8
+     - -89.7
+     - 8 7 6 5 4 3 2 1 2
+     - 2
+     - -0.68
+     - -111.3
+     - -89.9
+     - 350
+   * - 4
+     - 0.4666
+     - -6.43
+     - -112.3
+     - -91.8
+     - 8 7 6 5 4 3 4
+     - 4
+     - -1.73
+     - -118.1
+     - -89.8
+     - 327
+   * - 5
+     - 0.4757
+     - -11.11
+     - -114.5
+     - -88.8
+     - 8 7 6 5 4 3 2 1 0 8
+     - 8 (saturated)
+     - -11.11
+     - -114.5
+     - -88.8
+     - 439
+   * - 6
+     - 0.4713
+     - -4.05
+     - -110.8
+     - -92.5
+     - 8 7 6 5 4 3 4
+     - 4
+     - +1.51
+     - -118.5
+     - -91.9
+     - 336
+   * - 7
+     - 0.4625
+     - -3.87
+     - -116.2
+     - -93.6
+     - 8 7 6
+     - 6
+     - -0.79
+     - -108.7
+     - -91.2
+     - 179
+   * - 8
+     - 0.4626
+     - -6.15
+     - -119.4
+     - -91.4
+     - 8 7 6 5 4 3 2 3
+     - 3
+     - +0.59
+     - -123.3
+     - -91.8
+     - 327
+
+Over the 8 samples the error at code 8 runs from -11.11 to -1.71 ps and the error at the
+settled code from -11.11 to +7.71 ps. The 150 MHz spur is at most -110.0 dBc at code 8 and
+-108.7 dBc at the settled code. The 75 MHz spur, which the arbiter's alternate-cycle load
+sets, runs from -93.6 to -88.4 dBc. The servo residual was at most 0.22 ps and the longest
+sample took 439 s.
+
+4. Trimmed error and DAC range
+==============================
+
+The trim settles where the arbiter's decisions change sign, not where the error at the pins
+is zero. On nominal devices the decisions change between +2.19 ps (code 2) and +3.73 ps
+(code 1), and in sample 1 they split at +7.71 ps (code 1). The trimmed error therefore
+holds the arbiter's offset and the PFD's path mismatch, and in samples 1 and 6 it is larger
+than the error at code 8.
+
+Sample 5 ran out of DAC range. Its error at code 0 was -0.22 ps and the arbiter still asked
+for less UP current, so the rule saturated and returned to code 8, where the error is
+-11.11 ps. That meets the binding limit of 20 ps but not the stretch limit of 10 ps.
+
+5. Runs not made
+================
+
+The slow and fast corners have not been run over their 8 samples. The zero-skew part of the
+convergence study has not been run.
