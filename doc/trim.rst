@@ -208,8 +208,8 @@ sample took 439 s.
 The trim settles where the arbiter's decisions change sign, not where the error at the pins
 is zero. On nominal devices the decisions change between +2.19 ps (code 2) and +3.73 ps
 (code 1), and in sample 1 they split at +7.71 ps (code 1). The trimmed error therefore
-holds the arbiter's offset and the PFD's path mismatch, and in samples 1 and 6 it is larger
-than the error at code 8.
+holds the arbiter's offset and the PFD's path mismatch, and in sample 1 it is larger than
+the error at code 8.
 
 Sample 5 ran out of DAC range. Its error at code 0 was -0.22 ps and the arbiter still asked
 for less UP current, so the rule saturated and returned to code 8, where the error is
