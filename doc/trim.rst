@@ -218,5 +218,8 @@ for less UP current, so the rule saturated and returned to code 8, where the err
 5. Runs not made
 ================
 
-The slow and fast corners have not been run over their 8 samples. The zero-skew part of the
-convergence study has not been run.
+The slow and fast corners have not been run over their 8 samples. One run at slow on nominal
+devices (``python3 benches/trim.py --corner slow``, commit fb39c44, 461 s) found band 6 at
+0.5361 V and an error of -15.14 ps at code 8. Its code 0 read -1.93 ps with the arbiter still
+asking for less UP current, so the rule saturated and the settled error is -15.14 ps. The fast
+corner has not been run at all. The zero-skew part of the convergence study has not been run.
