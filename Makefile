@@ -8,7 +8,7 @@ CORNER    ?= tt
 export PYTHONPATH := $(CURDIR)/$(PYLIB):$(CURDIR)
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: setup test signoff lock cycles settle swap blocks logic tuning-cases pump zero-skew model model-sweep noise-plot step leak offset crossings clean
+.PHONY: setup test signoff lock cycles settle swap blocks logic tuning-cases pump zero-skew model model-sweep noise-plot step leak offset crossings trim convergence clean
 
 # ---- set-up
 setup: $(PYLIB)/.done
@@ -25,7 +25,7 @@ signoff: setup
 	signoff run signoff/pll.toml -j 8
 
 # ---- single benches while designing
-lock cycles settle pump model step: setup
+lock cycles settle pump model step trim: setup
 	signoff sim signoff/pll.toml $@ --corner $(CORNER)
 
 # ---- logic bench, pll_ctrl in Icarus around the loop model
@@ -87,6 +87,10 @@ leak offset: setup
 # ---- block benches at the corner crossings, once before the corners close
 crossings: setup
 	$(PYTHON) benches/crossings.py --dir $(BUILD)/crossings --output doc/crossings.rst
+
+# ---- solver convergence of the trim's zero and the static error, tt
+convergence: setup
+	$(PYTHON) benches/convergence.py --dir $(BUILD)/convergence
 
 clean:
 	rm -rf $(BUILD)

@@ -52,7 +52,7 @@ LEAD_IN = 30e-9
 VARACTOR_STAND_IN = 250e-15
 
 
-def zero_skew_deck(vctrl):
+def zero_skew_deck(vctrl, setting=solver.EDGE):
     """PFD, pump, DAC and filter with REF and FB from one driver; the DAC code
     walks 0 to 15, CODE_CYCLES REF cycles a code, after a lead-in at code 0
     that lets the bias and VBP settle."""
@@ -77,19 +77,21 @@ def zero_skew_deck(vctrl):
              "Xlpf 0 vcp vctrl lpf",
              "Cwup up 0 10f", "Cwdn dn 0 10f", f"Cvar vctrl 0 {VARACTOR_STAND_IN:.4e}",
              f".ic v(vctrl)={vctrl:.4f} v(vcp)={vctrl:.4f} v(xlpf.zero)={vctrl:.4f}"]
-    return loop.deck("pump charge at zero skew, code by code", body, LEAD_IN + 16 * t_code,
-                     ["v(xlpf.zero)", "v(vcp)", "v(vctrl)"], "zero.dat",
-                     step=solver.CHARGE_STEP), t_code
+    title = "pump charge at zero skew, code by code"
+    tstop = LEAD_IN + 16 * t_code
+    vectors = ["v(xlpf.zero)", "v(vcp)", "v(vctrl)"]
+    edges = 1e-9 + loop.T_REF * np.arange(int(tstop / loop.T_REF))
+    return setting.deck(title, body, tstop, vectors, "zero.dat", edges), t_code
 
 
-def zero_code(run_dir, vctrl, filt):
+def zero_code(run_dir, vctrl, filt, setting=solver.EDGE):
     """Zero-skew code, with the filter's charge from its fitted values."""
-    return measure.zero_skew_code(zero_charges(run_dir, vctrl, filt))
+    return measure.zero_skew_code(zero_charges(run_dir, vctrl, filt, setting))
 
 
-def zero_charges(run_dir, vctrl, filt):
-    """Net pump charge a cycle at zero skew for codes 0 to 15."""
-    text, t_code = zero_skew_deck(vctrl)
+def zero_charges(run_dir, vctrl, filt, setting=solver.EDGE):
+    """Net pump charge a cycle at zero skew for codes 0 to 15 (printed)."""
+    text, t_code = zero_skew_deck(vctrl, setting)
     ngspice.run(text, run_dir, "zero")
     times, (zero, vcp, vctl) = measure.read_wrdata(run_dir / "zero.dat", 3)
     charge = filt.c1 * zero + filt.c2 * vcp + (filt.c3 + VARACTOR_STAND_IN) * vctl

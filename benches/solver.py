@@ -8,6 +8,7 @@ whole deck, which moves trap's frequency error on the tank by about 1 per
 mille. Every deck therefore sets xtrtol to the default trtol, so that a
 preset taken from one run holds in another.
 """
+from dataclasses import dataclass
 
 F_VCO = 4.8e9
 T_REF = 1 / 150e6
@@ -18,10 +19,12 @@ STEPS_PER_CYCLE = 50
 
 # Decks with the transistor tank: a fiftieth of the oscillator cycle. The
 # settle deck (fitted oscillator) takes a fixed 50 ps, the finest step that
-# its phase source allows at a useful cost. The zero-skew pump deck takes
-# 20 ps, because at 50 ps its net charge no longer rises with every code.
+# its phase source allows at a useful cost.
 TANK_STEP = 1 / (F_VCO * STEPS_PER_CYCLE)
 PUMP_STEP = 50e-12
+
+# The pump gain deck of the settle and step benches keeps 20 ps, the step its
+# gain figures were taken at.
 CHARGE_STEP = 20e-12
 
 # PFD edge timing: the path match is judged to 2 ps.
@@ -77,3 +80,78 @@ LOSS_STEP       = 20e-12
 CYCLE_STEP      = 2e-12
 ARBITER_STEP    = 0.5e-12
 ISF_STEP        = 1 / (F_VCO * 100)
+
+# ---- edge setting of the pump-side decks
+
+@dataclass(frozen=True)
+class EdgeSetting:
+    """Fine time points in a window after each REF source edge, a coarse
+    maximum step elsewhere. The window holds the REF and FB pin edges, the
+    arbiter's decision and the end of the reset pulse.
+
+    A constant PWL source places a breakpoint every `spacing` inside the
+    window. ngspice restarts its step at a tenth of the gap after each
+    breakpoint and doubles it from there, so the largest step inside the
+    window is about half the spacing."""
+    name: str
+    spacing: float          # breakpoint spacing in the windows (s), 0 for none
+    coarse: float           # maximum step outside the windows (s)
+    trtol: int = XTRTOL
+    reltol: float = 1e-3
+    start: float = 0.0      # window after each REF source edge (s)
+    stop: float = 600e-12
+
+    def describe(self):
+        edges = (f"breakpoints every {self.spacing * 1e12:.2f} ps from "
+                 f"{self.start * 1e12:.0f} to {self.stop * 1e12:.0f} ps after each REF "
+                 f"source edge" if self.spacing else "no edge breakpoints")
+        return (f"{self.name}: method {METHOD}, trtol {self.trtol}, reltol {self.reltol:g}, "
+                f"maximum step {self.coarse * 1e12:.1f} ps, {edges}")
+
+    def option_line(self):
+        return f".option method={METHOD} trtol={self.trtol} reltol={self.reltol:g}"
+
+    def control_lines(self, tstop):
+        return [f"set xtrtol={self.trtol}",
+                f"tran {self.coarse:.4e} {tstop:.6e} 0 {self.coarse:.4e}"]
+
+    def deck(self, title, body, tstop, vectors, data_file, ref_edges):
+        control = [".control", *self.control_lines(tstop),
+                   f"wrdata {data_file} " + " ".join(vectors), ".endc"]
+        return "\n".join([f"* {title}", ".include header.spice", ".include cells.spice",
+                          self.option_line(), *body, *self.edge_lines(ref_edges),
+                          *control, ".end", ""])
+
+    def edge_lines(self, ref_edges):
+        """A constant source whose PWL corners are the edge breakpoints."""
+        if not self.spacing:
+            return []
+        count = int(round((self.stop - self.start) / self.spacing))
+        points, last = [], 0.0
+        for edge in sorted(ref_edges):
+            for k in range(count + 1):
+                point = edge + self.start + k * self.spacing
+                if point > last + 1e-15:
+                    points.append(point)
+                    last = point
+        text = " ".join(f"{point:.9e} 0" for point in points)
+        return [f"Vedges edgebp 0 pwl(0 0 {text})", "Redges edgebp 0 1meg"]
+
+    def window_steps(self, times, ref_edges):
+        """Largest time step inside the edge windows and outside them."""
+        import numpy as np
+        times = np.asarray(times, dtype=float)
+        edges = np.sort(np.asarray(ref_edges, dtype=float))
+        middles, steps = 0.5 * (times[:-1] + times[1:]), np.diff(times)
+        nearest = np.clip(np.searchsorted(edges, middles - self.start, side="right") - 1,
+                          0, edges.size - 1)
+        offset = middles - edges[nearest]
+        near = (offset >= self.start) & (offset < self.stop)
+        inside = float(np.max(steps[near], initial=0.0))
+        outside = float(np.max(steps[~near], initial=0.0))
+        return inside, outside
+
+
+# The setting of the pump-side decks that judge sub-picosecond timing (the
+# trim's zero and the static phase error), chosen by benches/convergence.py.
+EDGE = EdgeSetting("edge", spacing=2e-12, coarse=20e-12)
