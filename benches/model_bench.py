@@ -44,8 +44,8 @@ BIAS_START      = 640e-9
 BIAS_RISES      = (50e-9, 1100e-9)
 BIAS_RAMP_END   = 1e-6
 
-WINDOW_BUDGET   = (0.35e-9, 0.65e-9)
-WINDOW_STEPS    = 3
+WINDOW_SPAN     = (0.20e-9, 0.80e-9)
+WINDOW_STEPS    = 4
 REFOK_FALL      = 25e-9
 ARBITER_SKEW    = 10e-12
 ARBITER_STEPS   = 5
@@ -192,14 +192,15 @@ def inwin_at(run_dir, skew, vdd):
 
 
 def window_edge(run_dir, sign, vdd):
-    """Skew (s) at which INWIN falls, REF leading (sign +1) or lagging (-1)."""
-    inner, outer = WINDOW_BUDGET
+    """Skew (s) at which INWIN falls, REF leading (sign +1) or lagging (-1).
+
+    The search spans wider than the 0.35 to 0.65 ns budget, so a window off
+    its budget is measured and judged by its rows, not refused here."""
+    inner, outer = WINDOW_SPAN
     if not inwin_at(run_dir, sign * inner, vdd):
-        raise BlockFailure(f"lockwin: INWIN is low at {sign * inner * 1e9:+.2f} ns, "
-                           f"inside the 0.35 to 0.65 ns budget")
+        raise BlockFailure(f"lockwin: INWIN is low at {sign * inner * 1e9:+.2f} ns")
     if inwin_at(run_dir, sign * outer, vdd):
-        raise BlockFailure(f"lockwin: INWIN is high at {sign * outer * 1e9:+.2f} ns, "
-                           f"outside the 0.35 to 0.65 ns budget")
+        raise BlockFailure(f"lockwin: INWIN is high at {sign * outer * 1e9:+.2f} ns")
     for _ in range(WINDOW_STEPS):
         middle = 0.5 * (inner + outer)
         if inwin_at(run_dir, sign * middle, vdd):
