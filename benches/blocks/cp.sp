@@ -5,7 +5,7 @@ Charge pump and trim DAC testbench
 .include header.spice
 .include cells.spice
 
-.option method=trap
+.include solver.spice
 
 * ---------------------------------------------------------------------------
 * Fixtures
@@ -223,7 +223,7 @@ echo noise_pa_rthz = $&inoise
 * ---------------------------------------------------------------------------
 * Net charge per cycle, VCP held at 0.55 V
 * ---------------------------------------------------------------------------
-tran 2p 70n 0 3p
+tran $&switch_step 70n 0 $&switch_step
 meas tran q_cycles integ i(vq) from=16.6667n to=70n
 let q_fc = q_cycles/8*1e15
 let iavg_na = q_cycles/53.3333e-9*1e9

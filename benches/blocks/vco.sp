@@ -1,7 +1,7 @@
 * vco.sp  Oscillator tuning over bands and VCTRL
 .include header.spice
 .include cells.spice
-.option method=trap
+.include solver.spice
 
 * ============================================================================
 * Supplies and stimulus
@@ -80,7 +80,7 @@ XQ  qp  0  qct  0  coil
 .ic v(tpl0)=0.7 v(tnl0)=0.6 v(tpl1)=0.7 v(tnl1)=0.6 v(tpl2)=0.7 v(tnl2)=0.6
 
 .control
-tran 4p 68n 0 4p
+tran $&tank_step 68n 0 $&tank_step
 
 * supply currents, eleven oscillators
 meas tran ivddv avg i(vddv) from=64n to=68n
