@@ -4,11 +4,11 @@
 .subckt dac VDD VSS VBP D0 D1 D2 D3 PUP
 
 * binary sources
-* The unit is the UP source unit (8u/2u), three units a LSB.
-XMS0  src0 VBP VDD VDD sg13_lv_pmos w=8u    l=2u    ng=1 m=3  ; 2.5 % of Icp
-XMS1  src1 VBP VDD VDD sg13_lv_pmos w=8u    l=2u    ng=1 m=6  ; 5 %
-XMS2  src2 VBP VDD VDD sg13_lv_pmos w=8u    l=2u    ng=1 m=12 ; 10 %
-XMS3  src3 VBP VDD VDD sg13_lv_pmos w=8u    l=2u    ng=1 m=24 ; 20 %
+* The unit is the UP source unit (2u/2u at 1.25 uA), three units a LSB.
+XMS0  src0 VBP VDD VDD sg13_lv_pmos w=2u    l=2u    ng=1 m=3  ; 3.75 uA
+XMS1  src1 VBP VDD VDD sg13_lv_pmos w=2u    l=2u    ng=1 m=6  ; 7.5 uA
+XMS2  src2 VBP VDD VDD sg13_lv_pmos w=2u    l=2u    ng=1 m=12 ; 15 uA
+XMS3  src3 VBP VDD VDD sg13_lv_pmos w=2u    l=2u    ng=1 m=24 ; 30 uA
 
 * steering into PUP
 XMW0  PUP  inv0 src0 VDD sg13_lv_pmos w=0.5u  l=0.13u ng=1 m=1

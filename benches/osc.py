@@ -85,6 +85,10 @@ def loaded_oscillator(prefix, ivco, vctrl):
         f"R{p}adcp {p}outp {p}adcp 20", f"C{p}adcp {p}adcp 0 250f",
         f"R{p}adcn {p}outn {p}adcn 20", f"C{p}adcn {p}adcn 0 250f",
         f".ic v({p}tp)=0.75 v({p}tn)=0.65",
+        # The .ic holds both tank nodes, so the divider's AC-coupled clock gates
+        # can leave the first operating-point matrix singular. A nodeset at the
+        # clock bias avoids it.
+        f".nodeset v(x{p}div1.ckp)=0.775 v(x{p}div1.ckn)=0.775 v(x{p}div1.ckb)=0.775",
     ]
 
 
