@@ -33,41 +33,44 @@ The findings are listed in the following table, most serious first.
        blocks asking away, eight quiet blocks settle, probe on entry and every 2^14 blocks.
      - tests/test_trim_rule.py runs the cases on the RTL and on model/trim_rule.py: zero
        at 10.3 LSB holds its code for 2000 blocks, zero at 8.05 LSB with 1 ps rms noise
-       settles within 16 blocks, a drifting zero is followed. The model's 2 ms run past
-       lock is not built yet.
+       settles within 16 blocks, a drifting zero is followed. The logic bench (row
+       logic_bench) repeats the three cases on rtl/pll_ctrl.sv around the time-domain
+       loop. The model's 2 ms run past lock is not built.
    * - R2
      - The loop budget held only the spread of Kvco, so slow read 3.36 MHz and 44 deg and
        fast 1.14 MHz.
      - High
      - Budget Icp R1 Kvco, Kvco 220 to 285 MHz/V, filter R1 11 kohm, C1 40 pF, C2 0.6 pF,
        R2 5 kohm, C3 0.6 pF.
-     - analog/lpf.spice holds these values. Rows bandwidth and phase_margin and the forced
-       lock-point sweep need the model, which is not built yet.
+     - analog/lpf.spice holds the filter re-sized from the osc bench's measured load (R1
+       10 kohm, C1 50 pF, C2 0.3 pF, R2 2.5 kohm, C3 0.3 pF). Rows bandwidth and
+       phase_margin come from the model bench at every corner, and make model-sweep runs
+       the model at every oscillator point of every corner (doc/model.rst).
    * - R3
      - The varactor loads VCTRL with more than the capacitance once budgeted for C3, so a
        model from the filter netlist alone reads too much margin.
      - Medium
      - The oscillator's VCTRL load is measured while it oscillates and added to C3.
-     - The settle bench measures the load (vctrl_load_ff) and puts it on the fitted
-       oscillator. It read 0.94 to 1.46 pF in the sign-off runs, well above the plan's
-       range, and the lock run's undershoot points at the margin this costs. The model and
-       row step_agreement are not built yet.
+     - The osc bench and the model bench measure the load (vctrl_load_ff, and the
+       model's twin-oscillator figure), and the model bench prints the margin with and
+       without it (pm_deg, pm_unloaded_deg). Row step_agreement compares the model with
+       the whole transistor loop.
    * - R4
      - The trim bench judged the pump at a band and voltage where the chip never locks.
      - High
      - One search function (model/search.py) applied to each bench's own tuning curves,
        taken on the oscillator with its real loads.
-     - The lock, cycles and settle benches measure the tuning points of all eight bands
-       with the first divider stage, the output buffer into the ADC load and the top-level
-       wires, and print the band and lock voltage. The trim bench and its comparison with
-       the lock bench are not built yet.
+     - The lock, cycles, settle, osc and trim benches measure the tuning points of all
+       eight bands with the first divider stage, the output buffer into the ADC load and
+       the top-level wires, and print the band and lock voltage the search picks. The
+       comparison of the trim bench's lock point with the lock bench's is not built.
    * - R5
      - One loop run could not show lock before its step and took about 80 minutes.
      - High
      - Separate runs of at most 30 minutes: lock, step, settle and cycles.
-     - Benches lock (tt), settle and cycles (every corner) print their wall time. The lock
-       run took 65 minutes for 0.9 us of loop time and is listed in signoff/pending. The step
-       bench is not built yet.
+     - Benches lock and step (tt), settle and cycles (every corner) print their wall
+       time. The lock run stays over 30 minutes on one thread (lock-runtime in
+       signoff/pending).
    * - R6
      - Lock on transistors was checked at tt only.
      - High
@@ -77,40 +80,45 @@ The findings are listed in the following table, most serious first.
      - Band overlap was designed at its limit and fell to 24 % at slow.
      - Medium
      - Step at most 80 MHz at tt, span at least 140 MHz, unit MIM cells with unit switches.
-     - benches/blocks/vco.sp prints each band's span, step and the overlap. The osc bench
-       and row band_overlap are not built yet.
+     - Bench osc prints each band's step and span and the least overlap at every corner
+       (row band_overlap).
    * - R8
      - The DAC step was too coarse for 20 ps at slow.
      - High
      - LSB 2.5 % of Icp, T_D 120 to 200 ps, DNL under 0.25 LSB, PFD paths within 2 ps.
-     - benches/blocks/cp.sp prints the DAC step and DNL, benches/blocks/pfd.sp the reset
-       pulse and path mismatch. Row spe_trim needs the trim bench, not built yet.
+     - Bench pump prints the DAC step and DNL at every corner (rows dac_monotonic and
+       dac_dnl), bench pfd the reset pulse (row reset_pulse) and path mismatch, and
+       bench trim the static error at the settled code over 8 samples (row spe_trim).
    * - R9
      - A missing reference stopped CLK75 and left LOCK high while DN pulled VCTRL down.
      - High
      - REFOK from FB edges clears LOCK asynchronously.
-     - benches/blocks/lockwin.sp stops REF and runs REF 10 % off FB. The logic bench case
-       with REF stopped is not built yet.
+     - benches/blocks/lockwin.sp stops REF and runs REF 10 % off FB. The model bench
+       fails at every corner unless REFOK falls within 25 ns of REF stopping and holds
+       with REF 10 % slow, and the logic bench runs the case reference_stopped.
    * - R10
      - A bias that starts only from a VDD ramp stays off when EN rises at full supply.
      - High
      - The bias bench steps EN at full VDD, drops it for 100 ns and raises it again.
-     - benches/blocks/bias.sp at tt, slow and fast. The circuit fault without the start-up
-       device and the model bench are not built yet.
+     - The model bench steps EN, drops it for 100 ns and ramps VDD at every corner. The
+       fault bias_startup (the bias without XMSU, a patch on a copy) fails row
+       phase_margin.
    * - R11
      - A two-state logic bench cannot see an unknown output, and the rules had three
        copies.
      - Medium
      - cocotb on Icarus around model/, one copy of the rules.
-     - model/trim_rule.py is checked cycle by cycle against rtl/trim.sv in Icarus, with a
-       reset test that fails on X or Z. The cocotb bench, the band search in RTL and the
-       logic fault are not built yet.
+     - The logic bench (row logic_bench) runs cocotb on Icarus around
+       model/time_domain.py, with reset_outputs_known and an X or Z check on every
+       cycle. The fault logic_band_bit (an inverted band bit, a patch on a copy) fails
+       the row.
    * - R12
      - BAND and DAC had no stated sense, so a higher band could lower the frequency.
      - High
      - A set Bk removes a bank unit, a set Dk adds its source, ARB = 1 means REF led.
-     - model/search.py refuses tuning curves whose bands do not rise in order. The lock
-       bench stops unless the pump's net charge rises with every DAC code.
+     - model/search.py and the osc bench refuse tuning curves whose bands do not rise in
+       order. The lock and trim benches stop unless the pump's UP current rises with
+       every DAC code.
    * - R13
      - The first loop held the DAC at code 8, so the trim was absent from it.
      - High
@@ -122,8 +130,9 @@ The findings are listed in the following table, most serious first.
        spur at 75 MHz.
      - Medium
      - sarb loads UP and DN equally on every cycle.
-     - benches/blocks/sarb.sp prints the charge drawn from UP and DN on armed and unarmed
-       cycles. The 75 MHz spur of the trim bench is not built yet.
+     - benches/blocks/sarb.sp prints the charge drawn from UP and DN on armed and
+       unarmed cycles, and bench trim prints the 75 MHz spur in both modes over 8
+       samples.
 
 2. Second review
 ================
@@ -146,8 +155,9 @@ held is entered below.
      - High
      - After the search, a WHI or WLO that persists in any state steps the band and
        re-enters ACQUIRE, clearing SAT.
-     - The sequencer is not built yet. The rule and a temperature-drift case for the logic
-       and model benches stand in signoff/pending.
+     - Fixed in rtl/pll_ctrl.sv. The logic bench runs temperature_drift_warming and
+       temperature_drift_cooling, and tests/test_time_domain.py checks the Python
+       controller with and without the rule. The model bench has no drift case (listed).
    * - S2
      - A lock bench that starts inside the lock window and declares lock from INWIN can
        pass a dead loop.
@@ -162,16 +172,17 @@ held is entered below.
      - Medium
      - Transistor lockwin and wcomp in the settle bench, and the model bench measures the
        window and REFOK at every corner.
-     - The settle bench carries transistor lockwin and wcomp, prints INWIN, REFOK, WHI
-       and WLO, and fails unless INWIN holds over the last 64 cycles. At slow it saw REFOK
-       fall while the loop acquired (listed). The model bench is not built yet.
+     - The settle bench carries transistor lockwin and wcomp and fails unless INWIN
+       holds over the last 64 cycles. The model bench measures the window at every
+       corner (rows lock_window_lead and lock_window_lag) and the REFOK response.
    * - S4
      - The model is compared with transistors at tt only, although the rows at slow and
        fast rest on it.
      - Medium
      - The settle bench compares its phase response with the model's at the same corner
        and fails beyond 20 % of the initial error.
-     - The model is not built yet. The comparison stands in signoff/pending.
+     - The settle bench compares its phase response with the model's from the same start
+       at every corner (row settle_model, limit 20 % of the start error).
 
 3. Review of the first transistor loop
 ======================================
@@ -209,9 +220,11 @@ The findings are listed in the following table.
      - High
      - Kvco back within 220 to 285 MHz/V, the filter re-sized from the measured load, and
        a model sweep over every lock point.
-     - Not built yet (listed). model/phase_domain.py gives the margin and bandwidth at the
-       lock point, and bench lock prints them with the measured load (model_pm_deg,
-       model_bw_mhz).
+     - Bench osc prints Kvco over the bands the search can use at every corner, and the
+       filter is re-sized from its measured load. Kvco holds 220 to 285 MHz/V at tt only
+       (budget-vco-kvco, doc/failures/vco-kvco.md). make model-sweep runs the model at
+       every oscillator point of every corner (doc/model.rst, run before the
+       oscillator's re-size, so its slow misses belong to the earlier cell).
    * - L3
      - The lock run cost 65 min for 0.9 us.
      - High
@@ -227,38 +240,52 @@ The findings are listed in the following table.
        DN 136 uA at 0.25 V).
      - High
      - Lower current density and switch drop, and a cp row over every code.
-     - Not built yet (listed).
+     - Bench pump at every corner: rows pump_flatness (every DAC code, and DN),
+       dac_monotonic and dac_dnl. The landed pump misses pump_flatness, because a
+       cascoded pump that met it moved the loop's static error beyond the trim
+       (doc/failures/loop-static-error-block-revisions.md, listed). make crossings runs
+       benches/blocks/cp.sp at the crossings (doc/crossings.rst).
    * - L5
      - Band 0 at 0.25 V does not start at slow with I_VCO 20 % low and the real divider,
        and the divider bench drove stage 1 at 1.6 V where the tank gives 0.53 V.
      - High
      - A start-up row at every corner and band, benches on the real stage 1 and swing.
-     - Not built yet (listed).
+     - Row vco_startup (bench osc): every band at 0.25 and 0.85 V with I_VCO 16 uA and
+       the real stage 1 and buffer loads, every corner. benches/blocks/divider.sp drives
+       stage 1 from the loaded tank and from a source at the tank's smallest measured
+       swing.
    * - L6
      - The varactor is inversion mode, and nothing in the project said so.
      - Low
      - The substitution is stated in README and the cell, with a run that shows the
        kit's svaricap stopping above 50 C.
-     - Stated in README and analog/vco.spice. The svaricap run is not built yet
-       (listed).
+     - Stated in README and analog/vco.spice. make svaricap runs a tank on the kit's
+       svaricap at 27, 50, 75 and 125 C, and ngspice stops above 50 C.
    * - L7
      - The divider tails mirror wide single fingers, so stage 1 draws 1.05 mA.
      - Medium
      - Tails of fingers equal to the diode's.
-     - Not built yet (listed).
+     - Fixed in analog/cml_div2.spice and analog/cml2cmos.spice.
+       benches/blocks/divider.sp prints each stage's current and swing, and make
+       crossings runs it at the crossings (doc/crossings.rst).
    * - L8
      - The PFD reset resistor sets only a fifth of T_D, and T_D spreads by 88 ps over the
        corners.
      - High
      - A delay dominated by a bias-fed current-starved stage or a dominant RC.
-     - Not built yet (listed).
+     - Row reset_pulse (bench pfd, every corner) and the fault pfd_reset_delay (the
+       reset resistor shorted, a patch on a copy). The landed PFD misses the row at
+       fast. A starved sink on a beta-multiplier reference met it at every corner but
+       moved the loop's static error, so it was not kept (listed).
    * - L9
      - Figures came from earlier commits, scratch decks and unrun crossings, and the
        varactor load had three values.
      - Medium
      - Every figure from a bench in the project, naming its run.
-     - README and signoff/pending give the sign-off run of each figure. The varactor load
-       is the one printed by the loop benches (vctrl_load_ff).
+     - README and signoff/pending give the run of each figure. The arbiter's random
+       offset deck is benches/blocks/sarb_offset.sp with bench sarb (row
+       arbiter_random_offset, 8 samples, missed by the landed arbiter and listed), and
+       the crossings are make crossings (doc/crossings.rst).
    * - L10
      - d_cosim time reversals were ignored whatever their size, which turned a failed
        settle run into a met row.
@@ -292,20 +319,25 @@ The findings are listed in the following table.
      - Settle fails unless INWIN holds for the last 64 cycles, the error ends near zero and
        the trim is neither saturated nor stepping.
      - Bench settle fails unless INWIN holds over the last 64 cycles, the trim is not
-       saturated and its code is unchanged over them. The bound on the final error from
-       the pump's static error is not built yet (listed).
+       saturated, its code is unchanged over them and the final error lies within the
+       lock band plus the static error that the pump explains (model/measure.py
+       within_lock_band).
    * - L14
      - The trim's zero moved by four codes with the solver setting alone.
      - High
      - A convergence study of the zero-skew deck and the in-loop trim, and every bench at
        the setting where the code stops moving.
-     - Not built yet (listed). The zero-skew deck moved from code 9 to 12 at tt between a
-       20 ps and a 50 ps step in this work, so it keeps 20 ps.
+     - make convergence (doc/convergence.rst) ran the trim bench's part at tt, where the
+       code and the static errors held over trtol, edge step and reltol, and the trim
+       and zero-skew decks take that setting (benches/solver.py EDGE). Its zero-skew
+       part is not run (listed). Bench leak measures the leak into VCTRL at the lock
+       voltage at every corner (row vctrl_leak), and make offset measures the pump's and
+       the arbiter's zeros in the loop's loads (doc/failures/trim-loop-code.md).
    * - L15
      - The settle run at tt took 40 min against its 40 minutes.
      - Medium
      - A shorter settle run.
-     - Bench settle runs 4 us with a block length of 32 and prints its wall time.
+     - Bench settle runs 1.8 us in trim blocks of 8 and prints its wall time.
 
 4. Review of the revised loop plan
 ==================================
@@ -328,23 +360,27 @@ listed in the following table.
      - Low
      - Bandwidth is the unity-gain frequency, and the model prints the -3 dB figure beside
        it.
-     - model/phase_domain.py margins gives the unity-gain frequency. The model bench and
-       its -3 dB figure are not built yet (listed).
+     - The model bench prints bw3db_mhz beside bw_mhz at every corner.
    * - V2
      - Icp +-10 % had no block budget, and at Icp 120 uA the unity-gain frequency is
        1.175 MHz.
      - High
      - Icp 150 uA +-10 % at every corner with the bias included, as a cp budget.
-     - Not built yet (listed).
+     - Rows pump_current_up and pump_current_dn (bench pump with the bias cell, every
+       corner). The landed pump misses them at fast (listed), and the spread over
+       mismatch samples is listed (budget-icp-bias-mismatch).
    * - V3
      - The solver rule covered only the oscillator decks, and the loop decks used 8 ps.
      - Medium
      - One solver setting for every transient deck from one shared place, printed by each
        run.
-     - benches/solver.py sets every loop deck and prints its setting, and every run folder
-       sets xtrtol 7. The block decks in benches/blocks keep their own steps (listed).
+     - benches/solver.py sets every loop deck and prints its setting, and the block
+       decks include solver.spice written from it. benches/blocks/vco.sp and cp.sp keep
+       their own steps (listed).
    * - V4
      - The DAC's upward range is thin, so a seed with over 5.3 % random mismatch saturates.
      - High
      - Random UP against DN mismatch within 3 % at 3 sigma as a pump budget.
-     - Not built yet (listed).
+     - Row pump_mismatch, 3 sigma over 8 samples at every corner. The landed pump misses
+       it at fast (listed). The trim bench shows the DAC's lower end as the short one
+       (trim-dac-range in signoff/pending).

@@ -33,3 +33,8 @@ The loop gain run gives a unity-gain frequency and phase margin as listed below,
 
 After a 20 mV step on VCP the dummy node settles within 0.1 mV at every corner. The zero-skew
 deck at tt and 0.48 V now reads a net charge that rises by 0.31 to 0.49 fC with every code.
+
+## Standing
+
+The revision described here is not in the landed cell. It moved the loop's static phase error
+beyond the trim's reach, so the earlier cell is kept (loop-static-error-block-revisions.md).

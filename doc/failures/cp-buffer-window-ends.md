@@ -33,3 +33,8 @@ The pump bench gives the largest offset over VCP 0.25 to 0.85 V in the table bel
 
 The first folded version oscillated in transient, which doc/failures/cp-buffer-stability.md
 describes.
+
+## Standing
+
+The revision described here is not in the landed cell. It moved the loop's static phase error
+beyond the trim's reach, so the earlier cell is kept (loop-static-error-block-revisions.md).

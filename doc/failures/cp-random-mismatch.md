@@ -27,3 +27,8 @@ The pump bench gives the mismatch at code 8 and VCP 0.55 V in the table below.
 | tt     | +0.35       | 0.47                 | 1.77                  |
 | slow   | -0.19       | 0.38                 | -1.30                 |
 | fast   | +0.29       | 0.56                 | 1.99                  |
+
+## Standing
+
+The revision described here is not in the landed cell. It moved the loop's static phase error
+beyond the trim's reach, so the earlier cell is kept (loop-static-error-block-revisions.md).

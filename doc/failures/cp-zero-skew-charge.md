@@ -51,3 +51,8 @@ charge flat with VCP but charges the floating cascode source from VCP each cycle
 flatness. Narrow switches halve the slope and miss the flatness limit at slow. Shared drains leave
 the DN slope nearly as it was (8.2 fC against 8.6 fC across the window). No attempt
 was taken into the pump, and the zero-skew budget stays open.
+
+## Standing
+
+The revision described here is not in the landed cell. It moved the loop's static phase error
+beyond the trim's reach, so the earlier cell is kept (loop-static-error-block-revisions.md).

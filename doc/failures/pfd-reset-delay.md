@@ -59,3 +59,8 @@ temperature is still needed.
 
 UPB and DNB now rise from 5 ps before to 10 ps after UP and DN fall, where the older design kept
 them 10 to 20 ps ahead.
+
+## Standing
+
+The revision described here is not in the landed cell. It moved the loop's static phase error
+beyond the trim's reach, so the earlier cell is kept (loop-static-error-block-revisions.md).

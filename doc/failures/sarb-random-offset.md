@@ -28,3 +28,8 @@ largest nominal offset over tt, slow and fast.
 
 Attempt 3 is the design. The wider input pair adds gate load on UP and DN, so the PFD's reset
 pulse was measured again with it in place.
+
+## Standing
+
+The revision described here is not in the landed cell. It moved the loop's static phase error
+beyond the trim's reach, so the earlier cell is kept (loop-static-error-block-revisions.md).
