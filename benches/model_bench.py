@@ -640,14 +640,14 @@ def lock_and_trim(figures):
                            f"imported ({err})") from None
     params = time_domain.LoopParameters(**figures)
     try:
-        lock_s, trim_s = time_domain.lock_and_trim_times(params, seed=1)
+        lock_us, trim_us = time_domain.lock_and_trim_times(params, seed=1)
     except RuntimeError as err:
         raise BlockFailure(f"time-domain model: {err}") from None
-    for name, value in (("lock", lock_s), ("trim", trim_s)):
+    for name, value in (("lock", lock_us), ("trim", trim_us)):
         if value is None or not (math.isfinite(value) and value > 0):
             raise BlockFailure(f"the time-domain model gives no {name} time ({value!r})")
-    REPORT.figure("lock_us", lock_s * 1e6)
-    REPORT.figure("trim_us", trim_s * 1e6)
+    REPORT.figure("lock_us", lock_us)
+    REPORT.figure("trim_us", trim_us)
 
 
 # ----------------------------------------------------------------------------
