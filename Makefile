@@ -8,7 +8,7 @@ CORNER    ?= tt
 export PYTHONPATH := $(CURDIR)/$(PYLIB):$(CURDIR)
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: setup test signoff lock cycles settle swap blocks logic tuning-cases pump zero-skew model model-sweep noise-plot step leak offset crossings trim convergence clean
+.PHONY: setup test signoff lock cycles settle swap blocks logic tuning-cases pump zero-skew model model-sweep noise-plot step leak offset crossings trim convergence bias clean
 
 # ---- set-up
 setup: $(PYLIB)/.done
@@ -25,7 +25,7 @@ signoff: setup
 	signoff run signoff/pll.toml -j 8
 
 # ---- single benches while designing
-lock cycles settle pump model step trim: setup
+lock cycles settle pump model step trim bias: setup
 	signoff sim signoff/pll.toml $@ --corner $(CORNER)
 
 # ---- logic bench, pll_ctrl in Icarus around the loop model

@@ -100,9 +100,11 @@ The findings are listed in the following table, most serious first.
      - A bias that starts only from a VDD ramp stays off when EN rises at full supply.
      - High
      - The bias bench steps EN at full VDD, drops it for 100 ns and raises it again.
-     - The model bench steps EN, drops it for 100 ns and ramps VDD at every corner. The
-       fault bias_startup (the bias without XMSU, a patch on a copy) fails row
-       phase_margin.
+     - Bench bias steps EN at full supply, drops it for 100 ns and raises it again, then
+       ramps VDD, at every corner (rows bias_current_low, bias_current_high and
+       bias_start), and the model bench repeats the steps. The fault bias_startup (the
+       bias without XMSU, a patch on a copy) fails row bias_current_low at tt and fast
+       in `signoff sim` on a patched copy.
    * - R11
      - A two-state logic bench cannot see an unknown output, and the rules had three
        copies.
@@ -182,7 +184,10 @@ held is entered below.
      - The settle bench compares its phase response with the model's at the same corner
        and fails beyond 20 % of the initial error.
      - The settle bench compares its phase response with the model's from the same start
-       at every corner (row settle_model, limit 20 % of the start error).
+       at every corner (row settle_model, limit 20 % of the start error). In the CI run
+       of commit 084a329 the settle runs failed before the row was judged (the trim
+       still stepping at tt and slow, a d_cosim reversal at fast), so the row stands in
+       signoff/pending.
 
 3. Review of the first transistor loop
 ======================================
@@ -321,7 +326,8 @@ The findings are listed in the following table.
      - Bench settle fails unless INWIN holds over the last 64 cycles, the trim is not
        saturated, its code is unchanged over them and the final error lies within the
        lock band plus the static error that the pump explains (model/measure.py
-       within_lock_band).
+       within_lock_band). In the CI run of commit 084a329 the trim was still stepping at
+       tt and slow, so rows lock_corners and settle_model stand in signoff/pending.
    * - L14
      - The trim's zero moved by four codes with the solver setting alone.
      - High
@@ -337,7 +343,8 @@ The findings are listed in the following table.
      - The settle run at tt took 40 min against its 40 minutes.
      - Medium
      - A shorter settle run.
-     - Bench settle runs 1.8 us in trim blocks of 8 and prints its wall time.
+     - Bench settle runs 1.8 us in trim blocks of 8 and prints its wall time (747 and
+       749 s at tt and slow in the CI run of commit 084a329).
 
 4. Review of the revised loop plan
 ==================================
