@@ -122,7 +122,8 @@ at fast, where its Kvco is 266, 226 and 268 MHz/V and it loads VCTRL with 1280, 
 transistors, with the arbiter's decisions and the oscillator's gain. Four of its eight samples at
 slow reach code 0 with the arbiter still asking down, so the trim falls back to code 8 there. The
 75 MHz spur stays below -82 dBc in both modes at every corner. The model bench gives a phase
-noise of -107.9 dBc/Hz at 1 MHz at tt (doc/plots/phase_noise.png), and its jitter is an estimate
+noise of -107.9 dBc/Hz at 1 MHz at tt (doc/plots/phase_noise.png shows the sources from a run
+of the model bench's own commit, before the cells were merged), and its jitter is an estimate
 from device noise that leaves out the dividers and the output buffer.
 
 A revised pump, PFD and arbiter met their block rows on their own benches, but together moved
