@@ -18,7 +18,8 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import ngspice  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-SOURCES = [ROOT / "rtl" / "trim_cosim.sv", ROOT / "rtl" / "trim.sv"]
+SOURCES = [ROOT / "rtl" / "trim_cosim.sv", ROOT / "rtl" / "trim.sv",
+           ROOT / "rtl" / "reset_sync.sv"]
 IMAGE = "trim_cosim.vvp"
 
 

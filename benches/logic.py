@@ -11,7 +11,8 @@ import time
 import xml.etree.ElementTree as ElementTree
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-SOURCES = [ROOT / "rtl" / "trim.sv", ROOT / "rtl" / "pll_ctrl.sv"]
+SOURCES = [ROOT / "rtl" / "trim.sv", ROOT / "rtl" / "pll_ctrl.sv",
+           ROOT / "rtl" / "reset_sync.sv"]
 CASE_MODULE = "cases"
 CASE_FOLDER = ROOT / "tests" / "logic"
 TOP = "pll_ctrl"

@@ -54,14 +54,9 @@ module pll_ctrl #(
   // Reset and synchronisers
   // ==========================================================================
 
-  logic [1:0] reset_sync;
-  logic       reset_n;
+  logic reset_n;
 
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) reset_sync <= 2'b00;
-    else        reset_sync <= {reset_sync[0], 1'b1};
-
-  assign reset_n = reset_sync[1];
+  reset_sync release_sync (.clk(clk), .rst_n(rst_n), .reset_n(reset_n));
 
   logic [3:0] meta, synced;
   logic       whi_s, wlo_s, inwin_s, refok_s;

@@ -27,14 +27,9 @@ module trim #(
   // Synchronisers
   // ==========================================================================
 
-  logic [1:0] reset_sync;
-  logic       reset_n;
+  logic reset_n;
 
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) reset_sync <= 2'b00;
-    else        reset_sync <= {reset_sync[0], 1'b1};
-
-  assign reset_n = reset_sync[1];
+  reset_sync release_sync (.clk(clk), .rst_n(rst_n), .reset_n(reset_n));
 
   // The ARB pair has no reset. It fills during the two release cycles, so the
   // first decision the trim takes is a real one and not a reset value.

@@ -9,7 +9,8 @@ import subprocess
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-SOURCES = [ROOT / "rtl" / "trim.sv", ROOT / "rtl" / "pll_ctrl.sv"]
+SOURCES = [ROOT / "rtl" / "trim.sv", ROOT / "rtl" / "pll_ctrl.sv",
+           ROOT / "rtl" / "reset_sync.sv"]
 
 SCRIPT = """\
 read_slang {sources} --top {top}

@@ -20,6 +20,7 @@ from model import trim_rule  # noqa: E402
 from model.trim_rule import TrimRule, simulate_static  # noqa: E402
 
 RTL = ROOT / "rtl" / "trim.sv"
+RESET_SYNC = ROOT / "rtl" / "reset_sync.sv"
 BENCH = ROOT / "tests" / "trim_tb.sv"
 DECK = ROOT / "benches" / "blocks" / "trim_cosim.sp"
 
@@ -50,7 +51,7 @@ def bench(tmp_path_factory):
                     raise RuntimeError(f"{tool} is not installed")
             image = folder / f"trim_tb_{probe_log2}.vvp"
             proc = subprocess.run(["iverilog", "-g2012", "-Wall", f"-Ptrim_tb.PROBE_LOG2={probe_log2}",
-                                   "-o", str(image), str(RTL), str(BENCH)],
+                                   "-o", str(image), str(RTL), str(RESET_SYNC), str(BENCH)],
                                   capture_output=True, text=True)
             if proc.returncode != 0:
                 raise RuntimeError(f"iverilog failed:\n{proc.stdout}{proc.stderr}")
