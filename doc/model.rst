@@ -110,26 +110,25 @@ steps give the same time at slow and fast.
 either side, and Icp is the DN current at that voltage. The table of bandwidth and phase margin is
 written to build/model-sweep/results.txt and a summary is printed.
 
-The sweep at commit 7bac6c3 took 807 s on one thread and gave the ranges in the following table,
-over the 56 points of each corner and over those between 4.70 and 4.90 GHz.
+The sweep at commit d266771 took 1429 s on one thread with the other cores busy and gave the
+ranges in the following table, over the 56 points of each corner and over those between 4.70 and
+4.90 GHz. The lpf cell fits to R1 9.91 kohm and C1 50.01 pF at tt.
 
 ====== ================= ================= ======================= =======================
 Corner bw_mhz, all       pm_deg, all       bw_mhz, 4.70-4.90 GHz   pm_deg, 4.70-4.90 GHz
 ====== ================= ================= ======================= =======================
-tt     1.30 to 2.42      54.0 to 62.1      1.32 to 2.32            54.5 to 62.0
-slow   0.99 to 2.81      49.1 to 62.9      1.19 to 2.81            49.1 to 62.9
-fast   1.51 to 2.61      54.8 to 60.9      1.51 to 2.27            56.1 to 60.8
+tt     1.60 to 2.03      65.3 to 69.3      1.83 to 2.02            65.9 to 69.1
+slow   1.62 to 2.45      62.8 to 70.2      1.62 to 2.27            65.0 to 70.2
+fast   1.66 to 2.18      64.2 to 67.9      1.78 to 2.17            64.5 to 67.7
 ====== ================= ================= ======================= =======================
 
-At slow, 4 of the 16 points between 4.70 and 4.90 GHz miss. Band 4 at 0.85 V gives 1.192 MHz with
-Kvco 124.9 MHz/V, and bands 6 and 7 at 0.25 and 0.35 V give 49.1 to 49.7 degrees with Kvco 347 to
-361 MHz/V. The oscillator's Kvco there lies outside its budget of 220 to 285 MHz/V, and the lpf
-cell still fits to R1 10.94 kohm and C1 40.03 pF at tt rather than the revised loop plan's values,
-so the sweep must be repeated once both are re-sized.
+Every point of every corner lies within 1.2 to 3.0 MHz and above 50 degrees, so the band search
+may lock anywhere in the window without leaving the bandwidth and phase margin rows.
 
 5. Bias Fault
 =============
 
 tests/faults/bias_startup.patch removes the start-up device XMSU of the bias cell. With EN raised
-at full VDD the outputs then stay near zero, the bias measurement stops the bench, and row
-phase_margin fails at every corner.
+at full VDD the outputs then stay near zero. The fault's entry names row bias_current_low of the
+bias bench, which read 0 uA at tt and fast with the patch applied to a copy (``signoff sim
+signoff/pll.toml bias``). The model bench stops on the dead bias as well and prints no figure.
