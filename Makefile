@@ -5,6 +5,7 @@ PYTHON    ?= python3
 BUILD     := build
 PYLIB     := $(BUILD)/python
 CORNER    ?= tt
+JOBS      ?= 8
 export PYTHONPATH := $(CURDIR)/$(PYLIB):$(CURDIR)
 export PYTHONDONTWRITEBYTECODE := 1
 
@@ -86,7 +87,8 @@ leak offset: setup
 
 # ---- block benches at the corner crossings, once before the corners close
 crossings: setup
-	$(PYTHON) benches/crossings.py --dir $(BUILD)/crossings --output doc/crossings.rst
+	$(PYTHON) benches/crossings.py --dir $(BUILD)/crossings --output doc/crossings.rst \
+	    --jobs $(JOBS)
 
 # ---- solver convergence of the trim's zero and the static error, tt
 convergence: setup

@@ -8,6 +8,7 @@ figure against its block budget and write the result table.
     python3 benches/crossings.py --dir build/crossings --output doc/crossings.rst
 """
 import argparse
+import concurrent.futures
 import dataclasses
 import datetime
 import math
@@ -210,7 +211,9 @@ def commit():
     try:
         head = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], cwd=ROOT,
                               capture_output=True, text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+        # the table this script writes is no change to the run's sources
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--",
+                                ".", ":!doc/crossings.rst"],
                                cwd=ROOT, capture_output=True, text=True, check=True).stdout
     except (OSError, subprocess.CalledProcessError):
         return "an unknown commit"
@@ -345,6 +348,8 @@ def main():
                         help="comma-separated crossing names")
     parser.add_argument("--decks", default=",".join(ORDER),
                         help="comma-separated deck names, for a partial run while designing")
+    parser.add_argument("--jobs", type=int, default=1,
+                        help="decks run at once, one ngspice thread each")
     args = parser.parse_args()
 
     known = {c.name: c for c in CROSSINGS}
@@ -372,24 +377,38 @@ def main():
     output.parent.mkdir(parents=True, exist_ok=True)
     results = {}
     done = []
-    for crossing in crossings:
-        for deck in decks:
-            key = (crossing.name, deck)
-            try:
-                results[key] = run_deck(crossing, deck, folder)
-                print(f"{crossing.name}.{deck}.wall_s = {results[key][1]:.0f}", flush=True)
-            except ngspice.SimulationError as err:
-                results[key] = err
-                print(f"{crossing.name}.{deck}: FAILED: {failure(err)}", flush=True)
 
-        # The files are rewritten after every crossing, so a run that is stopped
-        # still leaves the crossings that it finished.
-        done.append(crossing)
-        save_figures(folder / "figures.txt", results)
+    def finished(crossing):
+        return all((crossing.name, deck) in results for deck in decks)
+
+    # The files are rewritten after every crossing that finishes, so a run that
+    # is stopped still leaves the crossings it finished.
+    def write_files():
+        while len(done) < len(crossings) and finished(crossings[len(done)]):
+            done.append(crossings[len(done)])
+        ordered = {(c.name, d): results[(c.name, d)] for c, d in pairs
+                   if (c.name, d) in results}
+        save_figures(folder / "figures.txt", ordered)
         text, misses = report(done, decks, results, f"{stamp} at {source}", command,
                               crossings[len(done):])
         output.write_text(text)
         (folder / "misses.txt").write_text("".join(f"{miss}\n" for miss in misses))
+        return misses
+
+    pairs = [(crossing, deck) for crossing in crossings for deck in decks]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+        running = {pool.submit(run_deck, crossing, deck, folder): (crossing, deck)
+                   for crossing, deck in pairs}
+        for future in concurrent.futures.as_completed(running):
+            crossing, deck = running[future]
+            key = (crossing.name, deck)
+            try:
+                results[key] = future.result()
+                print(f"{crossing.name}.{deck}.wall_s = {results[key][1]:.0f}", flush=True)
+            except ngspice.SimulationError as err:
+                results[key] = err
+                print(f"{crossing.name}.{deck}: FAILED: {failure(err)}", flush=True)
+            misses = write_files()
     print(f"figures written to {folder / 'figures.txt'}")
     print(f"table written to {output}")
     print(f"misses = {len(misses)}")
