@@ -99,13 +99,13 @@ pull-up restore the order. The edge offsets in the pfd bench at slow are listed 
 | 11       | 23.5        | -8.8          |
 
 The trim bench (`python3 benches/trim.py --corner C --dir build/trim_C`, nominal devices) was
-run on a copy of the worktree with each cell. Runs marked stopped were ended after the code 8
-point, which gives spe_fallback_ps only. The landed figures at tt and fast are those of the
-earlier runs and were not repeated here.
+run on a copy of the worktree with each cell, and at slow on the worktree itself for the landed
+cell. Runs marked stopped were ended after the code 8 point or the code after it, which gives
+spe_fallback_ps and the step of one code only.
 
 | No.    | tt code 8 (ps) | slow code 8 (ps) | fast code 8 (ps) | Trim |
 |--------|----------------|------------------|------------------|------|
-| landed | about -1       | -10.58           | about +2         | slow walks 8 to 0 and falls back to code 8 (saturated), 493 s |
+| landed | -1.95          | -10.58           | +0.66            | tt stopped after code 7 (-0.39 ps), slow walks 8 to 0 and falls back to code 8 (saturated), fast settles at code 7 (+1.84 ps); 493 s at slow, 268 s at fast |
 | 8      | -5.34          | -19.46           | not run          | stopped |
 | 9      | +2.09          | -8.67            | +5.14            | stopped. With the UPB pull-down at 0.85u, slow read -21.03 |
 | 10     | +1.62          | -7.65            | +5.33            | tt settles at code 12 (-1.75 ps), slow walks 8 to 0 and falls back to code 8 (saturated), fast stops at code 15 (-1.82 ps); 364, 493 and 422 s |
@@ -114,17 +114,17 @@ earlier runs and were not repeated here.
 ## 4 Fix
 
 None is taken. Attempt 10 meets the row at every corner and brings REF to UP within 1 ps of FB
-to DN. Its error at code 8 stays within 3.5 ps of the landed cell's, closer to zero at slow and
-further at tt and fast. It fails the loop's other condition, because the trim saturates at slow
+to DN. Its error at code 8 stays within 4.7 ps of the landed cell's, closer to zero at slow and
+tt and further at fast. It fails the loop's other condition, because the trim saturates at slow
 and needs the DAC's last code at fast. One DAC code moves the error by 0.46 to 0.54 ps at slow,
-0.81 to 0.90 ps at tt and 0.96 to 1.10 ps at fast, against 1.43 to 1.65 ps at slow with the
-landed cell. At slow the in-loop slope of charge against skew rose from 286 to 428 uA, and each
-code adds about half the charge it did, so the DAC reaches 4 ps instead of 12 ps. With a third
-of the trim's range at slow, more of the mismatch samples are likely to saturate. The samples
-were not run.
+0.81 to 0.90 ps at tt and 0.96 to 1.10 ps at fast. With the landed cell it moves 1.43 to 1.65 ps
+at slow, 1.56 ps at tt and 1.18 ps at fast. At slow the in-loop slope of charge against skew
+rose from 286 to 428 uA, and each code adds about half the charge it did, so the DAC reaches
+4 ps instead of 12 ps. With a third of the trim's range at slow, more of the mismatch samples
+are likely to saturate. The samples were not run.
 
 Attempt 11 keeps the landed rup and UPB stages and takes the reset from detectors of its own,
-yet one code still moves the error by only 0.71 ps at fast. The smaller step is therefore not
+yet one code still moves the error by only 0.71 ps at fast, against 1.18 ps for the landed cell. The smaller step is therefore not
 caused by the UPB sizes alone. Attempts 10 and 11 share the starved reset of attempt 4, and its
 part in the step was not isolated. The detectors of attempt 11 shorten the gate part so much
 that T_D spreads by only 1.1 to 1.2 between fast and slow, which leaves room for a reset delay
