@@ -36,9 +36,12 @@ on a copy of the worktree.
 | 4 | PMOS 5u on the starved-sink cell (pfd-reset-delay.md, attempt 10) | -0.01 to 0.17 at tt, -0.83 to -0.51 at slow, 0.23 to 0.31 at fast | 159.9 to 184.6 over the corners |
 
 Attempt 2 matches the paths but pushes T_D at slow over 200 ps, because the bench takes T_D from
-the later rising edge and UP no longer rises last. Attempt 3 loads the pass node with the wider
-NMOS gate and makes UP later still. Attempt 4 meets the budget at every corner, but its cell was
-not taken (pfd-reset-delay.md).
+the later rising edge and UP no longer rises last. On the trim bench at fast (stopped after two
+codes) it read +1.75 ps at code 8 against +0.66 ps for the landed cell, and one code moved the
+error by 1.37 ps against 1.18 ps. The arbiter asked up at code 8, where it asks down with the
+landed cell, so the arbiter's zero follows the path match. Attempt 3 loads the pass node with
+the wider NMOS gate and makes UP later still. Attempt 4 meets the budget at every corner, but its
+cell was not taken (pfd-reset-delay.md).
 
 ## Standing
 
