@@ -45,7 +45,7 @@ slow, so the pulse that DN alone gives is already near 200 ps there (pfd-path-ma
 ## 3 Attempts
 
 Attempts 1 to 4 were run with the PFD bench deck (benches/pfd.py) in the loads of
-analog/pll.spice. Attempts 5 to 12 were run with the same deck and the candidate cell in place
+analog/pll.spice. Attempts 5 to 13 were run with the same deck and the candidate cell in place
 of analog/pfd.spice, either by `signoff sim signoff/pll.toml pfd` on a copy of the worktree or by
 a scratch script that builds the deck with benches/pfd.py and times the 50 % crossings. The
 figures below are T_D at tt, slow and fast over both measured cycles.
@@ -64,6 +64,7 @@ figures below are T_D at tt, slow and fast over both measured cycles.
 | 10 | Attempt 9 with the UP output PMOS at 5u and 11 sink units | 159.9 to 169.9 | 176.6 to 184.6 | 135.0 to 135.9 |
 | 11 | Attempt 10 with the landed rup and UPB inverters restored except UPB's pull-up (3.5u) and rup's pull-down (5u), a 10u/1u detector inverter on each slave node driving the reset stack, MOS capacitors keeping rup's old load, 10 sink units | not run | 142.5 to 153.3 | 129.4 to 130.9 |
 | 12 | Attempt 11 with the landed rup, fdn, UPB and DNB inverters, 5u/0.5u detectors and 12 sink units | 158.8 to 168.1 | 185.1 to 193.4 | 130.1 to 131.1 |
+| 13 | Attempt 12 with the UPB and DNB pull-downs at 1.0u | not run | 185.2 to 193.4 | 130.1 to 131.1 |
 
 Attempt 1 ran the whole bench at 1 ps. Attempts 2 and 3 kept the bench's deck but measured one
 cycle at a 2 ps step. Attempt 4 is the revision of loop-static-error-block-revisions.md, and its
@@ -73,8 +74,8 @@ attempt 4 read 164, 180 and 147 ps in the same short deck. After the arbiter's i
 widened (sarb-random-offset.md), the pfd bench read 164.1 to 176.4 ps at tt, 170.4 to 180.0 ps
 at slow and 142.0 to 142.7 ps at fast.
 
-Attempts 5, 10 and 12 were run by signoff sim on a copy. Attempts 6 to 9 and 11 come from the
-scratch script, and the figures of attempt 7 are UP's own pulse from the written waveform.
+Attempts 5, 10 and 12 were run by signoff sim on a copy. Attempts 6 to 9, 11 and 13 come from
+the scratch script, and the figures of attempt 7 are UP's own pulse from the written waveform.
 
 Attempts 5 to 7 kept every device of the flip-flops and outputs and put the delay in a stage
 of its own. In attempt 5 the precharged drain of the current source shared its charge with the
@@ -99,6 +100,7 @@ pull-up restore the order. The edge offsets in the pfd bench at slow are listed 
 | 10       | 36.1        | -11.1         |
 | 11       | 23.5        | -8.8          |
 | 12       | 17.3        | -9.0          |
+| 13       | 31.1        | -11.4         |
 
 The trim bench (`python3 benches/trim.py --corner C --dir build/trim_C`, nominal devices) was
 run on a copy of the worktree with each cell, and at slow on the worktree itself for the landed
@@ -113,6 +115,7 @@ spe_fallback_ps and the step of one code only.
 | 10     | +1.62          | -7.65            | +5.33            | tt settles at code 12 (-1.75 ps), slow walks 8 to 0 and falls back to code 8 (saturated), fast stops at code 15 (-1.82 ps); 364, 493 and 422 s |
 | 11     | not run        | -25.04           | -6.98            | stopped after two codes. Slow had not settled (1.17 ps residual), fast moved 0.71 ps from code 8 to 7 |
 | 12     | not run        | -22.75           | -4.93            | stopped after two codes, one code moved 1.35 ps at slow and 1.53 ps at fast |
+| 13     | not run        | -15.56           | -0.76            | slow stopped after two codes (0.80 ps a code), fast settles at code 9 (-1.83 ps, 1.08 ps a code, 167 s) |
 
 ## 4 Fix
 
@@ -148,7 +151,8 @@ The wide rup and fdn pull-ups alone move the error by -16.8 ps and cut the step 
 so they carry most of attempt 4's loop shift. Attempt 12 leaves them at 5u and keeps the step
 (1.35 ps at slow), and it meets the row, but its error at code 8 still moves by -12.2 ps at
 slow and -5.6 ps at fast. None of the single changes explains that, and the combination was not
-taken apart.
+taken apart. Attempt 13 brings the zero back to -15.56 ps at slow and -0.76 ps at fast with a
+weaker UPB pull-down, but the step at slow falls to 0.80 ps, as it did in attempts 8 to 10.
 
 The beta multiplier's current rises with temperature, while the slow corner is hot and the fast
 corner cold. A T_D set by this current therefore shrinks at slow and grows at fast, which cancels
@@ -172,11 +176,12 @@ so the first cycle reads 8 to 10 ps longer at tt and slow than the second.
 The compensation pairs temperature against process and supply, so it fails at the crossings.
 The pfd bench read 327 to 354 ps at ss, 1.14 V and -40 C and 94.6 to 95.6 ps at ff, 1.14 V and
 125 C for attempt 4 (signoff sim with --at on the slow and fast corners, before the arbiter was
-widened). The crossings were not run on attempts 5 to 12.
+widened). The crossings were not run on attempts 5 to 13.
 
 A PFD revision that meets the row must also keep the pump's charge per DAC code and the loop's
 zero. Attempt 12 is the nearest. Its reset (slave detectors driving a starved gate) meets the row
-with the landed output stages, and what is left is the -12.2 ps move of the zero at slow.
+with the landed output stages and keeps the step, and what is left is the -12.2 ps move of the
+zero at slow. Weakening the UPB pull-down moves the zero back but costs the step at slow.
 
 ## Standing
 
