@@ -89,6 +89,10 @@ settles at tt and fast, on the same codes as before. At slow it saturates as it 
 first cut, because the pump's zero and the arbiter's zero in the loop lie further apart than the
 DAC's reach.
 
+The pfd bench (`signoff sim signoff/pll.toml pfd --corner tt,slow,fast`) loads the PFD with the
+arbiter. With the new cell its shortest reset pulse is 107.33 ps at fast (107.76 ps with the first
+cut) and 193.35 ps at slow at most (194.34 ps), and the path mismatch moves by under 0.05 ps.
+
 The row is judged at tt only. With the samples also drawn at the other corners
 (`signoff sim signoff/pll.toml sarb --corner tt,slow,fast`), the sigma is 1.32 ps at slow and
 0.62 ps at fast, against 1.54 and 0.69 ps for the first cut.
