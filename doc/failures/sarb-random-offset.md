@@ -89,6 +89,22 @@ settles at tt and fast, on the same codes as before. At slow it saturates as it 
 first cut, because the pump's zero and the arbiter's zero in the loop lie further apart than the
 DAC's reach.
 
+The trim bench was also run with the 8 mismatch samples at slow
+(`signoff sim -j 2 signoff/pll.toml trim --corner slow`). The following table compares them
+with the first cut's figures from the CI run of commit 084a329 (README). Samples 1 and 6 of the
+first cut were run again (`python3 benches/trim.py` on those samples' headers, with the first
+cut's arbiter in the netlist). Sample 1 walked to code 0 and fell back to -4.872 ps, and sample
+6 settled at code 1 at +3.529 ps.
+
+| Cell | Samples at code 0, still asking down | Error at code 8 (ps) | Error after trim (ps) |
+|------|--------------------------------------|----------------------|-----------------------|
+| First cut | 1, 3, 4, 5 and 8 | -17.2 to -4.9 | -17.2 to 3.5 |
+| Attempt 12 | 1, 3, 4, 5, 6 and 8 | -18.93 to -6.71 | -18.93 to 0.06 |
+
+Sample 6 now falls back to code 8 (-9.16 ps), and the worst sample (5) lies 1.07 ps inside the
+20 ps limit of row spe_trim. The 75 MHz spur rises by 1 to 4 dB on nominal devices, to
+-79.96 dBc at slow at worst (-82.96 dBc with the first cut).
+
 The pfd bench (`signoff sim signoff/pll.toml pfd --corner tt,slow,fast`) loads the PFD with the
 arbiter. With the new cell its shortest reset pulse is 107.33 ps at fast (107.76 ps with the first
 cut) and 193.35 ps at slow at most (194.34 ps), and the path mismatch moves by under 0.05 ps.
