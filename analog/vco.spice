@@ -60,12 +60,12 @@ XVLP  VCTRL  TP  VCTRL  VSS  sg13_lv_nmos  w=5u  l=0.25u  ng=1  m=4   rfmode=1  
 XVLN  VCTRL  TN  VCTRL  VSS  sg13_lv_nmos  w=5u  l=0.25u  ng=1  m=4   rfmode=1
 
 * bias divider
-* The divider draws about 110 uA so that vmid has a source resistance near
-* 2.5 kohm. The gate nodes shift as the swing builds up and must recover within
+* The divider draws about 210 uA so that vmid has a source resistance near
+* 1.3 kohm. The gate nodes shift as the swing builds up and must recover within
 * a few ns, because the recovery current flows through the varactors into VCTRL.
-XRB1  VDD    vmid   VSS  rppd          w=2u  l=31.9u  b=0  m=1  ; vmid near 0.63 VDD
-XRB2  vmid   vfoot  VSS  rppd          w=2u  l=55.1u  b=0  m=1
-XMB   vfoot  EN     VSS  VSS  sg13_lv_nmos  w=4u  l=0.13u  ng=1  m=1  ; no divider current while off
+XRB1  VDD    vmid   VSS  rppd          w=4u  l=31.9u  b=0  m=1  ; vmid near 0.63 VDD
+XRB2  vmid   vfoot  VSS  rppd          w=4u  l=55.1u  b=0  m=1
+XMB   vfoot  EN     VSS  VSS  sg13_lv_nmos  w=8u  l=0.13u  ng=1  m=1  ; no divider current while off
 
 * middle group
 XCMP  TP   vmp   cap_cmim  w=16u  l=16u  m=1  ; coupling near four times the gate
