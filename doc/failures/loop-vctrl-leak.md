@@ -8,3 +8,6 @@ phase error of tens of picoseconds that the trim cannot remove.
 
 The varactor gates biased near VDD leaked into the channel at VCTRL. The oscillator was changed
 at that cause (see vco-vctrl-leakage.md) and its bench now prints the leakage at every corner.
+
+The tail of that start-up still read 116.9 nA in the leak bench at fast, where the swing is largest. The
+varactor bias divider was made stiffer at that cause (see vco-leak-bias-recovery.md).

@@ -51,3 +51,10 @@ Attempt 4 is kept, because it has the least spread over the three corners togeth
 hold the spread between bands to a few percent at every corner, so the spread left comes from the shift of
 the C-V steps between corners at the ends of the window. A gate bias that tracks the threshold would cancel it, but at slow the
 high group would need a bias above its 1.14 V supply, so the budget stays missed.
+
+## 8 After the stiffer bias divider
+
+The varactor bias divider was made twice as wide to cut the start-up recovery current into VCTRL
+(vco-leak-bias-recovery.md). This is not an attempt at the gain, but it moved the figures. The osc bench then
+read 239 to 288 MHz/V at tt, 200 to 289 at slow and 244 to 303 at fast over the bands the search can use. The
+budget is still missed at every corner, now by 3 MHz/V at tt as well. No further attempt was made.
