@@ -4,8 +4,8 @@
 
 The leak bench read 116.9 nA into VCTRL at fast (ff, 1.26 V, -40 C) against the row's 100 nA, with 64.7 nA at
 tt and 16.3 nA at slow (clean-clone CI run of commit 084a329). The figure grew toward cold, which junction
-leakage would not do. The pump, the comparator and the filter gave under 0.02 nA at every corner, so the whole
-figure came from the oscillator.
+leakage would not do. In the leak bench runs the pump, the comparator and the filter gave under 0.1 nA at every
+corner, so the whole figure came from the oscillator.
 
 ## 2 Cause
 
