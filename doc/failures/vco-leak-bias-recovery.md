@@ -75,8 +75,8 @@ after the fix. The results are given in the following table, with the CI figures
 | slow   | 5    | 0.7609           | 16.3        | 4.0        | 106           |
 | fast   | 2    | 0.3887           | 116.9       | 54.2       | 193           |
 
-The lock voltage at fast was 0.3803 V before the fix. It moved by 8.4 mV because the search reads its tuning
-points from 8 ns runs, which fall within the same start-up.
+The lock voltage at fast was 0.3803 V before the fix, so it moved by 8.4 mV. The search reads its tuning points
+from 8 ns runs, which fall within the same start-up, and this is the likely cause.
 
 The osc bench was run at each corner with `signoff sim signoff/pll.toml osc --corner CORNER --out build/pw`
 after the fix. Every osc row stays met, as the following table shows beside the CI figures before the fix.
@@ -95,8 +95,18 @@ after the fix. Every osc row stays met, as the following table shows beside the 
 The search's lock points after the fix are band 4 at 0.4270 V (tt), band 5 at 0.7723 V (slow) and band 2 at
 0.4119 V (fast). The gain of the 0.35 to 0.45 V segment rose at tt and slow, and the VCTRL load rose at every
 corner. A likely cause is that the osc bench holds every point for 5 ns, so that its figures carry part of the
-gate recovery after each VCTRL step, and this recovery is now faster. No static sweep was run to confirm it. The osc runs took 471 s at tt,
-439 s at slow and 581 s at fast on one thread.
+gate recovery after each VCTRL step, and this recovery is now faster. No static sweep was run to confirm it.
+The osc runs took 471 s at tt, 439 s at slow and 581 s at fast on one thread.
+
+The model bench was run at each corner with `signoff sim signoff/pll.toml model --corner CORNER --out build/pw`
+after the fix, to check that the filter still holds its rows with the new gain and load. The results are given
+in the following table beside the CI figures before the fix.
+
+| Corner | Phase margin before (deg) | Phase margin after (deg) | Bandwidth before (MHz) | Bandwidth after (MHz) |
+|--------|---------------------------|--------------------------|------------------------|-----------------------|
+| tt     | 66.4                      | 66.37                    | 1.94                   | 1.951                 |
+| slow   | 69.4                      | 69.36                    | 1.93                   | 1.927                 |
+| fast   | 64.8                      | 64.70                    | 2.08                   | 2.097                 |
 
 Note that the bench's figure still holds mostly the start-up tail, because its window begins 16 ns after the
 oscillator starts from initial conditions. The settled leakage is near 9 nA at fast.
