@@ -109,8 +109,8 @@ in the following table beside the CI figures before the fix.
 | fast   | 64.8                      | 64.70                    | 2.08                   | 2.097                 |
 
 The low varactor group was then cut from m=4 to m=3 for the gain (vco-kvco.md, attempt 5). The leak bench
-read 26.99 nA at tt, 4.28 nA at slow and 62.42 nA at fast after that change. The model bench at fast then gave
-64.78 deg and 2.026 MHz.
+read 26.99 nA at tt, 4.28 nA at slow and 62.42 nA at fast after that change. The model bench then gave 66.32 deg
+and 1.959 MHz at tt and 64.78 deg and 2.026 MHz at fast. It was not run again at slow.
 
 Note that the bench's figure still holds mostly the start-up tail, because its window begins 16 ns after the
 oscillator starts from initial conditions. The settled leakage is near 9 nA at fast.
