@@ -267,12 +267,15 @@ def print_codes(ref_edges, times, bits, vdd):
 # ---- trim logic through d_cosim
 
 BRIDGE_DELAY = 0.5e-9
+COSIM_DELAY = 10e-12
 
 
-def trim_lines(run_dir, block_length, release, enable=True, fallback=False, preset=8):
+def trim_lines(run_dir, block_length, release, enable=True, fallback=False, preset=8,
+               cosim_delay=COSIM_DELAY):
     """The trim logic (rtl/trim.sv) on CLK75 and ARB, driving D0..D3. rst_n
     is released at `release` (None: held in reset, code 8); the preset code
-    loads then."""
+    loads then. The code bits leave d_cosim `cosim_delay` after the clock
+    reaches it."""
     import cosim
     cosim.build(run_dir)
     inputs = {"enable": int(enable), "fallback": int(fallback), "restart": 0}
@@ -298,7 +301,8 @@ def trim_lines(run_dir, block_length, release, enable=True, fallback=False, pres
         f"rise_delay={BRIDGE_DELAY:.3e} fall_delay={BRIDGE_DELAY:.3e}",
         # ivlng maps the node lists from the top bit down
         f"Alogic [{' '.join(reversed(digital))}] [lgq_6 lgq_5 lgq_4 lgq_3 lgq_2 lgq_1 lgq_0] lg_trim",
-        '.model lg_trim d_cosim simulation="ivlng" sim_args=["trim_cosim.vvp"] delay=10p',
+        '.model lg_trim d_cosim simulation="ivlng" sim_args=["trim_cosim.vvp"] '
+        f'delay={cosim_delay:.3e}',
         "Alogic_out [lgq_0 lgq_1 lgq_2 lgq_3 lgq_4 lgq_5] [lg_d0 lg_d1 lg_d2 lg_d3 lg_sat lg_set] lg_out",
         ".model lg_out dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p",
     ]

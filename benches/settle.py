@@ -34,6 +34,12 @@ GAIN_SKEWS = (-500e-12, -250e-12, 250e-12, 500e-12)
 SWEEP_FIRST_SKEW = -60e-12
 SWEEP_DRIFT = 2e-12
 SWEEP_CYCLES = 60
+SWEEP_SPAN = 4
+
+# d_cosim cuts an analog step that ends more than its delay after a logic
+# output, and ngspice may then redo the step from before the time Icarus has
+# already reached. A delay above the 50 ps maximum step never cuts a step.
+COSIM_DELAY = 1e-9
 
 
 def fit_oscillator(run_dir, band, vctrl):
@@ -44,6 +50,27 @@ def fit_oscillator(run_dir, band, vctrl):
     if slope <= 0:
         raise loop.BenchError(f"band {band} does not rise with VCTRL near {vctrl:.3f} V")
     return f0, slope
+
+
+def sweep_at(run_dir, vctrl, code, cvar):
+    """Pump zero and arbiter zero at one code, this deck's parts and step."""
+    found = offset.sweep(run_dir, vctrl, code, cvar, solver.PUMP_STEP, SWEEP_FIRST_SKEW,
+                         SWEEP_DRIFT, SWEEP_CYCLES, source="fixture")
+    print(f"sweep_code_{code}_ps: zero {found.zero_skew * 1e12:.2f} "
+          f"arb {found.arb_zero * 1e12:.2f} gain_ua {found.gain * 1e6:.1f}")
+    return found
+
+
+def meeting_code(codes, gaps):
+    """Code, on the line through two (code, gap) points, at which the gap
+    between the pump zero and the arbiter zero closes, held to 0..15."""
+    (first, second), (gap_first, gap_second) = codes, gaps
+    slope = (gap_second - gap_first) / (second - first)
+    if not slope < 0:
+        raise loop.BenchError(f"the pump zero does not move toward the arbiter zero with the "
+                              f"code (gaps {gap_first * 1e12:.2f} ps at code {first} and "
+                              f"{gap_second * 1e12:.2f} ps at code {second})")
+    return float(np.clip(first - gap_first / slope, 0, 15))
 
 
 def settle_body(t_ref, v_fit, v_start, f0, kvco, cvar, logic):
@@ -109,8 +136,21 @@ def main():
     filt = loop.fitted_filter(run_dir)
     zero_charges = lock.zero_charges(run_dir, result.lock_voltage, filt)
     settled = measure.zero_skew_code(zero_charges)
-    preset = lock.preset_code(settled, PRESET_OFFSET)
     print(f"zero_skew_code = {settled}")
+
+    # The trim in this deck comes to rest several codes from the zero-skew
+    # code, and one code moves its static error by about a picosecond. The
+    # preset is therefore taken from where the pump zero meets the arbiter zero
+    # in sweeps at two codes, so that the walk fits in the run.
+    sweeps = {settled: sweep_at(run_dir, result.lock_voltage, settled, cvar)}
+    gap = sweeps[settled].zero_skew - sweeps[settled].arb_zero
+    other = settled + SWEEP_SPAN if gap > 0 else settled - SWEEP_SPAN
+    other = other if 0 <= other <= 15 else 2 * settled - other
+    sweeps[other] = sweep_at(run_dir, result.lock_voltage, other, cvar)
+    rest = meeting_code((settled, other), [sweeps[code].zero_skew - sweeps[code].arb_zero
+                                           for code in (settled, other)])
+    preset = lock.preset_code(int(round(rest)), PRESET_OFFSET)
+    print(f"rest_code_estimate = {rest:.2f}")
     print(f"preset_code = {preset}")
 
     # Pump gain over the start's span, from two plain drivers a copy. The
@@ -121,9 +161,8 @@ def main():
     icp = loop.gain_of(skews, charges)
     print(f"pump_gain_ua = {icp * 1e6:.1f}")
 
-    # pump zero and arbiter zero at the preset code, this deck's parts and step
-    found = offset.sweep(run_dir, result.lock_voltage, preset, cvar, solver.PUMP_STEP,
-                         SWEEP_FIRST_SKEW, SWEEP_DRIFT, SWEEP_CYCLES, source="fixture")
+    # pump zero and arbiter zero at the preset code
+    found = sweeps.get(preset) or sweep_at(run_dir, result.lock_voltage, preset, cvar)
     print(f"sweep_gain_ua = {found.gain * 1e6:.1f}")
     print(f"zero_charge_skew_ps = {found.zero_skew * 1e12:.2f}")
     print(f"arb_offset_ps = {found.arb_zero * 1e12:.2f}")
@@ -139,7 +178,8 @@ def main():
     print(f"start_offset_mv = {start_offset * 1e3:.2f}")
 
     t_ref = 10e-9
-    logic = loop.trim_lines(run_dir, BLOCK_LENGTH, release=t_ref - 1e-9, preset=preset)
+    logic = loop.trim_lines(run_dir, BLOCK_LENGTH, release=t_ref - 1e-9, preset=preset,
+                            cosim_delay=COSIM_DELAY)
     body = settle_body(t_ref, result.lock_voltage, v_start, f0, kvco, cvar, logic)
     vectors = ["v(REF)", "v(FB)", "v(VCTRL)", "v(D0)", "v(D1)", "v(D2)", "v(D3)", "v(INWIN)",
                "v(REFOK)", "v(WHI)", "v(WLO)", "v(lg_sat)"]

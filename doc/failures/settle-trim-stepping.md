@@ -1,0 +1,57 @@
+# settle: trim still stepping in the last 64 cycles
+
+## 1 Failure
+
+The clean-clone sign-off runs of commits 084a329 and 006cc5f failed settle at tt and slow because
+the trim was still stepping in the last 64 REF cycles of the 1.8 us run (final codes 12 and 3).
+A run of settle at tt on 006cc5f (`signoff sim signoff/pll.toml settle --corner tt --out
+build/pw`, 836 s on one thread) passed through the codes 8 7 8 9 10 11 12 13 12 and took its last
+step at 1.43 us. INWIN held over the last 64 cycles and the final error was 1.69 ps.
+
+## 2 Cause
+
+The trim was preset two codes below the zero-skew code (code 7 at tt, 6 at fast). In the settle
+deck it comes to rest where the pump's zero meets the arbiter's zero, which lay five codes above
+the preset at tt and eight above it at fast. One code moves the static error in this deck by
+0.7 ps at tt and 1.6 ps at fast on average, as the following table of the error after lock
+(REF cycles from 400 ns on) shows.
+
+| Code | Error at tt, every fourth cycle (ps) | Error at fast, mean (ps) | Error at fast, range (ps) |
+|------|--------------------------------------|--------------------------|---------------------------|
+| 9    | 1.3 to 6.2                           | 7.85                     | 6.20 to 10.46             |
+| 10   | 2.0 to 2.7                           | 6.73                     | 4.49 to 10.00             |
+| 11   | 0.2 to 3.4                           | 5.84                     | 4.44 to 7.65              |
+| 12   | -0.1 to 2.2                          | 4.55                     | 2.86 to 6.11              |
+| 13   | -0.5 to 1.4                          | 1.72                     | 0.53 to 3.13              |
+| 14   |                                      | -0.32                    | -2.51 to 1.64             |
+| 15   |                                      | -1.26                    | -2.38 to 0.82             |
+
+Each step costs a block of 8 decisions and 4 skipped clocks, or 24 REF cycles (160 ns), so a walk
+of six codes and the step back after the reversal used the whole run. The trim did not hunt
+between two codes. Once it reversed it held its code to the end of the run (code 12 at tt from
+1.43 us, code 14 at fast from 1.6 us).
+
+The sweep at the preset code, which the bench already ran, shows the same distance. At tt its
+pump zero lay 4.0 ps after the arbiter zero at code 7, and at fast 6.1 ps at code 6. The
+zero-skew deck (0.42 fC a code) and the sweep's gain (235 uA) give about 1.8 ps a code at tt, over twice the
+step seen in the loop at tt, so a preset from the zero-skew charge alone still falls short of the
+rest.
+
+## 3 Fix
+
+The bench now sweeps the skew with its own parts and step at the zero-skew code and at four
+codes toward the arbiter zero. It takes the code at which the gap between the pump zero and the
+arbiter zero closes on the line through both sweeps, and presets the trim two codes below it.
+REF starts 1 ns ahead of FB at every corner, so the decisions taken during acquisition ask for
+more UP current and carry the code toward its rest. The explained error still uses a sweep at
+the preset code itself. The two extra sweeps take about two minutes.
+
+## 4 Attempts
+
+The following table lists each run of the settle bench (`signoff sim signoff/pll.toml settle
+--corner CORNER`) made for this note.
+
+| No. | Change | Corner | Codes | Result | Wall (s) |
+|-----|--------|--------|-------|--------|----------|
+| 1 | none (commit 006cc5f) | tt | 8 7 8 9 10 11 12 13 12 | still stepping at 1.43 us | 836 |
+| 1 | none, settle deck of the fast run repeated with the d_cosim delay at 1 ns | fast | 8 6 7 8 9 10 11 12 13 14 15 14 | still stepping at 1.58 us | deck only |
