@@ -271,11 +271,12 @@ COSIM_DELAY = 10e-12
 
 
 def trim_lines(run_dir, block_length, release, enable=True, fallback=False, preset=8,
-               cosim_delay=COSIM_DELAY):
+               cosim_delay=COSIM_DELAY, enable_at=None):
     """The trim logic (rtl/trim.sv) on CLK75 and ARB, driving D0..D3. rst_n
     is released at `release` (None: held in reset, code 8); the preset code
     loads then. The code bits leave d_cosim `cosim_delay` after the clock
-    reaches it."""
+    reaches it. With `enable_at`, enable rises then and holds the preset
+    code until that time."""
     import cosim
     cosim.build(run_dir)
     inputs = {"enable": int(enable), "fallback": int(fallback), "restart": 0}
@@ -284,7 +285,11 @@ def trim_lines(run_dir, block_length, release, enable=True, fallback=False, pres
     else:
         lines = [f"Vrst lg_rst 0 pwl(0 0 {release:.6e} 0 {release + 100e-12:.6e} {{vdd}})"]
     for name, value in inputs.items():
-        lines.append(f"V{name} lg_{name} 0 {'{vdd}' if value else '0'}")
+        if name == "enable" and enable_at is not None:
+            lines.append(f"Venable lg_enable 0 pwl(0 0 {enable_at:.6e} 0 "
+                         f"{enable_at + 100e-12:.6e} {{vdd}})")
+        else:
+            lines.append(f"V{name} lg_{name} 0 {'{vdd}' if value else '0'}")
     for bit in range(8):
         lines.append(f"Vlen{bit} lg_len{bit} 0 {'{vdd}' if block_length >> bit & 1 else '0'}")
     for bit in range(4):

@@ -41,6 +41,12 @@ SWEEP_SPAN = 4
 # already reached. A delay above the 50 ps maximum step never cuts a step.
 COSIM_DELAY = 1e-9
 
+# The trim is enabled once the loop has acquired, as the sequencer does after
+# lock. Every decision taken during acquisition asks for more UP current, and
+# at slow those steps carried the code away from a rest near code 0. Enable
+# rises half a REF cycle before this time, between two REF edges.
+TRIM_START = 0.4e-6
+
 
 def fit_oscillator(run_dir, band, vctrl):
     """Frequency and slope at the lock voltage from three tuning points."""
@@ -179,7 +185,8 @@ def main():
 
     t_ref = 10e-9
     logic = loop.trim_lines(run_dir, BLOCK_LENGTH, release=t_ref - 1e-9, preset=preset,
-                            cosim_delay=COSIM_DELAY)
+                            cosim_delay=COSIM_DELAY,
+                            enable_at=t_ref + TRIM_START - loop.T_REF / 2)
     body = settle_body(t_ref, result.lock_voltage, v_start, f0, kvco, cvar, logic)
     vectors = ["v(REF)", "v(FB)", "v(VCTRL)", "v(D0)", "v(D1)", "v(D2)", "v(D3)", "v(INWIN)",
                "v(REFOK)", "v(WHI)", "v(WLO)", "v(lg_sat)"]

@@ -39,5 +39,6 @@ than 10 ps before the end of a step can cut it.
 The settle bench now gives d_cosim a delay of 1 ns (COSIM_DELAY in benches/settle.py), longer than
 any step of its deck, so d_cosim never asks for a breakpoint in the past. The code bits then move
 1.5 ns after CLK75 rises, well before the next REF edge. The settle deck of the same fast run,
-repeated with only that delay changed, printed no reversal over its 1.8 us. The lock, step and
-cycles benches keep the 10 ps delay (benches/loop.py), so the same cut can still reach them.
+repeated with only that delay changed, printed no reversal over its 1.8 us. The lock bench, the
+other user of these logic lines, keeps the 10 ps delay (benches/loop.py), so the same cut can
+still reach it.
