@@ -41,17 +41,27 @@ rest.
 
 The bench now sweeps the skew with its own parts and step at the zero-skew code and at four
 codes toward the arbiter zero. It takes the code at which the gap between the pump zero and the
-arbiter zero closes on the line through both sweeps, and presets the trim two codes below it.
-REF starts 1 ns ahead of FB at every corner, so the decisions taken during acquisition ask for
-more UP current and carry the code toward its rest. The explained error still uses a sweep at
+arbiter zero closes on the line through both sweeps, and presets the trim two codes below it, or
+two codes above it where that leaves the DAC range. The explained error still uses a sweep at
 the preset code itself. The two extra sweeps take about two minutes.
+
+REF starts 1 ns ahead of FB, so every decision taken during acquisition asks for more UP current.
+With the trim released at the start, those decisions moved the code two or three codes up before
+the loop had locked. At tt this carried the code toward its rest, but at slow, where the rest
+lies at code 0 or 1 and the preset is therefore above it, it carried the code away, and the trim
+reversed early at code 5 and needed four blocks asking away before it walked down again. The
+trim's enable is now held low until 0.4 us after the first REF edge, by which time the error
+had fallen below 20 ps in every run in the table below. The sequencer likewise enables the trim
+only after lock. Until then the DAC holds the preset code.
 
 ## 4 Attempts
 
-The following table lists each run of the settle bench (`signoff sim signoff/pll.toml settle
---corner CORNER`) made for this note.
+The following table lists each run of the settle bench made for this note
+(`signoff sim signoff/pll.toml settle --corner CORNER`, one thread, other cores busy).
 
 | No. | Change | Corner | Codes | Result | Wall (s) |
 |-----|--------|--------|-------|--------|----------|
-| 1 | none (commit 006cc5f) | tt | 8 7 8 9 10 11 12 13 12 | still stepping at 1.43 us | 836 |
-| 1 | none, settle deck of the fast run repeated with the d_cosim delay at 1 ns | fast | 8 6 7 8 9 10 11 12 13 14 15 14 | still stepping at 1.58 us | deck only |
+| 1 | none (commit 006cc5f) | tt | 8 7 8 9 10 11 12 13 12 | last step at 1.43 us, fails | 836 |
+| 1 | none, settle deck of a fast run repeated with the d_cosim delay at 1 ns | fast | 8 6 7 8 9 10 11 12 13 14 15 14 | last step at 1.58 us, fails | deck only |
+| 2 | preset from two sweeps (rest estimate 11.04, preset 9) | tt | 8 9 10 11 12 13 12 | last step at 1.21 us, passes | 957 |
+| 2 | preset from two sweeps (rest estimate 0.09, preset 2) | slow | 8 2 3 4 5 4 3 2 1 0 | last step at 1.58 us, fails | 939 |
