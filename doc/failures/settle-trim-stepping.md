@@ -65,3 +65,15 @@ The following table lists each run of the settle bench made for this note
 | 1 | none, settle deck of a fast run repeated with the d_cosim delay at 1 ns | fast | 8 6 7 8 9 10 11 12 13 14 15 14 | last step at 1.58 us, fails | deck only |
 | 2 | preset from two sweeps (rest estimate 11.04, preset 9) | tt | 8 9 10 11 12 13 12 | last step at 1.21 us, passes | 957 |
 | 2 | preset from two sweeps (rest estimate 0.09, preset 2) | slow | 8 2 3 4 5 4 3 2 1 0 | last step at 1.58 us, fails | 939 |
+| 3 | trim enabled 0.4 us after the first REF edge | slow | 8 2 1 0 8 | SAT at 1.25 us, fails | 913 |
+
+## 5 Status at slow
+
+At slow the trim's rest lies at the lower end of the DAC. In attempt 3 the trim stepped from the
+preset code 2 to code 0 by 0.77 us and held it. The static error there settled at 0.3 to 0.9 ps,
+while at code 1 it had been -0.8 to -1.2 ps, yet the arbiter asked for less UP current in both
+codes. After four such blocks at code 0 the trim set SAT and returned to code 8, where the run
+ended 10.2 ps from zero, so settle fails at slow on the saturated trim. No preset or start can
+move the rest, which is set by the pump's and the arbiter's zeros in the loop (see
+trim-loop-code.md and the pending item trim-dac-range). The settle row at slow stays missed
+until the DAC reaches lower or the two zeros move together.
