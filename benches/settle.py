@@ -28,13 +28,17 @@ HOLD_CYCLES = 64
 BLOCK_LENGTH = 8
 RUN_TIME = 1.8e-6
 FIT_SPAN = 0.05
-PRESET_OFFSET = -2
 MODEL_SHARE = 20.0
 GAIN_SKEWS = (-500e-12, -250e-12, 250e-12, 500e-12)
 SWEEP_FIRST_SKEW = -60e-12
 SWEEP_DRIFT = 2e-12
 SWEEP_CYCLES = 60
 SWEEP_SPAN = 4
+
+# The sweeps placed the rest 1 code (tt) and 2.4 codes (fast) below the code
+# at which the trim settled in this deck, so a preset one code below the
+# estimate still starts the trim two or more codes from its rest.
+PRESET_OFFSET = -1
 
 # d_cosim cuts an analog step that ends more than its delay after a logic
 # output, and ngspice may then redo the step from before the time Icarus has
