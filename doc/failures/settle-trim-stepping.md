@@ -41,8 +41,10 @@ rest.
 
 The bench now sweeps the skew with its own parts and step at the zero-skew code and at four
 codes toward the arbiter zero. It takes the code at which the gap between the pump zero and the
-arbiter zero closes on the line through both sweeps, and presets the trim two codes below it, or
-two codes above it where that leaves the DAC range. The explained error still uses a sweep at
+arbiter zero closes on the line through both sweeps, and presets the trim one code below it, or
+one code above it where that leaves the DAC range. The estimate fell 1 code short of the code at
+which the trim settled at tt and 2.4 codes short at fast, so the trim still starts two or more
+codes from its rest. The explained error still uses a sweep at
 the preset code itself. The two extra sweeps take about two minutes.
 
 REF starts 1 ns ahead of FB, so every decision taken during acquisition asks for more UP current.
@@ -66,6 +68,7 @@ The following table lists each run of the settle bench made for this note
 | 2 | preset from two sweeps (rest estimate 11.04, preset 9) | tt | 8 9 10 11 12 13 12 | last step at 1.21 us, passes | 957 |
 | 2 | preset from two sweeps (rest estimate 0.09, preset 2) | slow | 8 2 3 4 5 4 3 2 1 0 | last step at 1.58 us, fails | 939 |
 | 3 | trim enabled 0.4 us after the first REF edge | slow | 8 2 1 0 8 | SAT at 1.25 us, fails | 913 |
+| 3 | trim enabled 0.4 us after the first REF edge (rest estimate 11.64, preset 10) | fast | 8 10 11 12 13 14 15 14 | last step at 1.41 us, fails | 1078 |
 
 ## 5 Status at slow
 
