@@ -69,6 +69,7 @@ The following table lists each run of the settle bench made for this note
 | 2 | preset from two sweeps (rest estimate 0.09, preset 2) | slow | 8 2 3 4 5 4 3 2 1 0 | last step at 1.58 us, fails | 939 |
 | 3 | trim enabled 0.4 us after the first REF edge | slow | 8 2 1 0 8 | SAT at 1.25 us, fails | 913 |
 | 3 | trim enabled 0.4 us after the first REF edge (rest estimate 11.64, preset 10) | fast | 8 10 11 12 13 14 15 14 | last step at 1.41 us, fails | 1078 |
+| 4 | preset one code below the estimate (rest estimate 11.64, preset 11) | fast | 8 11 12 13 14 15 14 | last step at 1.35 us, passes | 761 |
 
 ## 5 Status at slow
 
