@@ -70,6 +70,7 @@ The following table lists each run of the settle bench made for this note
 | 3 | trim enabled 0.4 us after the first REF edge | slow | 8 2 1 0 8 | SAT at 1.25 us, fails | 913 |
 | 3 | trim enabled 0.4 us after the first REF edge (rest estimate 11.64, preset 10) | fast | 8 10 11 12 13 14 15 14 | last step at 1.41 us, fails | 1078 |
 | 4 | preset one code below the estimate (rest estimate 11.64, preset 11) | fast | 8 11 12 13 14 15 14 | last step at 1.35 us, passes | 761 |
+| 4 | preset one code below the estimate (rest estimate 11.04, preset 10) | tt | 8 10 11 12 13 12 | last step at 1.19 us, passes | 854 |
 
 ## 5 Status at slow
 
@@ -81,3 +82,10 @@ ended 10.2 ps from zero, so settle fails at slow on the saturated trim. No prese
 move the rest, which is set by the pump's and the arbiter's zeros in the loop (see
 trim-loop-code.md and the pending item trim-dac-range). The settle row at slow stays missed
 until the DAC reaches lower or the two zeros move together.
+
+## 6 Margin
+
+The last 64 REF cycles of the 1.8 us run begin 1.37 us after the first REF edge. In attempt 4 the
+last step came 0.18 us before that at tt and only 0.02 us (three REF cycles) before it at fast,
+so the pass at fast is narrow. Slow was not run with the preset of attempt 4, which puts the
+slow preset at code 1 instead of 2.
