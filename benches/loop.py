@@ -267,12 +267,16 @@ def print_codes(ref_edges, times, bits, vdd):
 # ---- trim logic through d_cosim
 
 BRIDGE_DELAY = 0.5e-9
+COSIM_DELAY = 10e-12
 
 
-def trim_lines(run_dir, block_length, release, enable=True, fallback=False, preset=8):
+def trim_lines(run_dir, block_length, release, enable=True, fallback=False, preset=8,
+               cosim_delay=COSIM_DELAY, enable_at=None):
     """The trim logic (rtl/trim.sv) on CLK75 and ARB, driving D0..D3. rst_n
     is released at `release` (None: held in reset, code 8); the preset code
-    loads then."""
+    loads then. The code bits leave d_cosim `cosim_delay` after the clock
+    reaches it. With `enable_at`, enable rises then and holds the preset
+    code until that time."""
     import cosim
     cosim.build(run_dir)
     inputs = {"enable": int(enable), "fallback": int(fallback), "restart": 0}
@@ -281,7 +285,11 @@ def trim_lines(run_dir, block_length, release, enable=True, fallback=False, pres
     else:
         lines = [f"Vrst lg_rst 0 pwl(0 0 {release:.6e} 0 {release + 100e-12:.6e} {{vdd}})"]
     for name, value in inputs.items():
-        lines.append(f"V{name} lg_{name} 0 {'{vdd}' if value else '0'}")
+        if name == "enable" and enable_at is not None:
+            lines.append(f"Venable lg_enable 0 pwl(0 0 {enable_at:.6e} 0 "
+                         f"{enable_at + 100e-12:.6e} {{vdd}})")
+        else:
+            lines.append(f"V{name} lg_{name} 0 {'{vdd}' if value else '0'}")
     for bit in range(8):
         lines.append(f"Vlen{bit} lg_len{bit} 0 {'{vdd}' if block_length >> bit & 1 else '0'}")
     for bit in range(4):
@@ -298,7 +306,8 @@ def trim_lines(run_dir, block_length, release, enable=True, fallback=False, pres
         f"rise_delay={BRIDGE_DELAY:.3e} fall_delay={BRIDGE_DELAY:.3e}",
         # ivlng maps the node lists from the top bit down
         f"Alogic [{' '.join(reversed(digital))}] [lgq_6 lgq_5 lgq_4 lgq_3 lgq_2 lgq_1 lgq_0] lg_trim",
-        '.model lg_trim d_cosim simulation="ivlng" sim_args=["trim_cosim.vvp"] delay=10p',
+        '.model lg_trim d_cosim simulation="ivlng" sim_args=["trim_cosim.vvp"] '
+        f'delay={cosim_delay:.3e}',
         "Alogic_out [lgq_0 lgq_1 lgq_2 lgq_3 lgq_4 lgq_5] [lg_d0 lg_d1 lg_d2 lg_d3 lg_sat lg_set] lg_out",
         ".model lg_out dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p",
     ]
