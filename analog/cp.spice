@@ -6,21 +6,24 @@
 * bias from I_CP
 * The diode feeds VBP through an RC so that bias noise and the DAC's switching
 * kicks are filtered before the UP source gate. No DC flows in the resistor.
-XMBIAS I_CP  I_CP  VDD   VDD sg13_lv_pmos w=2u    l=2u    ng=1 m=16 ; 20 uA, 16 units
+* The diode has 17 units against 120 in the UP path at code 8, which puts Icp
+* near 141 uA at tt and 158 uA at fast and centres it on the bias cell's
+* spread over the corners.
+XMBIAS I_CP  I_CP  VDD   VDD sg13_lv_pmos w=2u    l=2u    ng=1 m=17 ; 20 uA
 XRBP   I_CP  VBP   VSS       rppd         w=1u    l=96u   b=0  m=1  ; 25 kohm with the VBP gates
 XMEN   VBP   EN    VDD   VDD sg13_lv_pmos w=8u    l=0.13u ng=1 m=1  ; EN low parks VBP at VDD
-XMPN   vbn   VBP   VDD   VDD sg13_lv_pmos w=2u    l=2u    ng=1 m=16 ; 20 uA to the NMOS side
-XMNB   vbn   vbn   VSS   VSS sg13_lv_nmos w=4u    l=4u    ng=1 m=4
+XMPN   vbn   VBP   VDD   VDD sg13_lv_pmos w=2u    l=2u    ng=1 m=16 ; 19 uA to the NMOS side
+XMNB   vbn   vbn   VSS   VSS sg13_lv_nmos w=4.1u  l=4u    ng=1 m=4  ; 4.1 um sets DN onto UP at tt
 
 * UP source and steering
 * The switch bodies sit on PUP to drop their threshold, which buys headroom
 * for the source at VCP 0.85 V. Each switch needs its own n-well.
-XMUP   PUP   VBP   VDD   VDD sg13_lv_pmos w=2u    l=2u    ng=1 m=96 ; 120 uA, the DAC adds up to 56 uA
+XMUP   PUP   VBP   VDD   VDD sg13_lv_pmos w=2u    l=2u    ng=1 m=80 ; 94 uA, the DAC adds 0 to 75 units
 XMSU   VCP   UPB   PUP   PUP sg13_lv_pmos w=4.5u  l=0.13u ng=1 m=1  ; widest under 5 fF a gate
 XMSUD  dummy UP    PUP   PUP sg13_lv_pmos w=4.5u  l=0.13u ng=1 m=1
 
 * DN sink and steering
-XMDN   sink  vbn   VSS   VSS sg13_lv_nmos w=4u    l=4u    ng=1 m=30 ; 150 uA, long for flat current over VCP
+XMDN   sink  vbn   VSS   VSS sg13_lv_nmos w=4u    l=4u    ng=1 m=30 ; 141 uA, long for flat current over VCP
 XMSD   VCP   DN    sink  VSS sg13_lv_nmos w=3u    l=0.13u ng=1 m=1  ; widest under 5 fF a gate
 XMSDD  dummy DNB   sink  VSS sg13_lv_nmos w=3u    l=0.13u ng=1 m=1
 
