@@ -63,9 +63,8 @@ RD3   d3_s d3 1k
 * VCP held through a 1 ohm sense, the filter hanging on it
 VHOLD hold 0 0.55
 RSNS  vcp hold 1
-.nodeset v(xcp.vbn)=0.3 v(xcp.vcn)=0.45 v(xcp.nref)=0.15 v(vbp)=0.75 v(icp)=0.75
-+ v(xcp.left)=0.27 v(xcp.amp)=0.45 v(xcp.dummy)=0.25 v(xcp.vpc)=0.38
-+ v(xcp.fap)=0.9 v(xcp.fop)=0.9 v(xcp.fan)=0.13 v(xcp.fon)=0.14 v(pup)=0.63 v(xcp.sink)=0.24
+.nodeset v(vbp)=0.7 v(icp)=0.7 v(pup)=0.73 v(xcp.vbn)=0.36 v(xcp.sink)=0.2
++ v(xcp.dummy)=0.25 v(xcp.amp)=0.45 v(xcp.mirn)=0.85 v(xcp.mirp)=0.37 v(xcp.tailp)=0.9
 
 .csparam vddc = {vdd}
 .control
