@@ -18,7 +18,7 @@ XMNB   vbn   vbn   VSS   VSS sg13_lv_nmos w=4.1u  l=4u    ng=1 m=4  ; 4.1 um set
 * UP source and steering
 * The switch bodies sit on PUP to drop their threshold, which buys headroom
 * for the source at VCP 0.85 V. Each switch needs its own n-well.
-XMUP   PUP   VBP   VDD   VDD sg13_lv_pmos w=2u    l=2u    ng=1 m=80 ; 94 uA, the DAC adds 0 to 75 units
+XMUP   PUP   VBP   VDD   VDD sg13_lv_pmos w=2u    l=2u    ng=1 m=72 ; 85 uA, the DAC adds 0 to 90 units
 XMSU   VCP   UPB   PUP   PUP sg13_lv_pmos w=4.5u  l=0.13u ng=1 m=1  ; widest under 5 fF a gate
 XMSUD  dummy UP    PUP   PUP sg13_lv_pmos w=4.5u  l=0.13u ng=1 m=1
 

@@ -4,27 +4,27 @@
 .subckt dac VDD VSS VBP D0 D1 D2 D3 PUP
 
 * binary sources
-* The unit is the UP source unit (2u/2u at 1.18 uA). A LSB is five units
-* (4.2 % of Icp) rather than three, because the static error at code 8 at slow
-* lies further below the arbiter's zero than eight 2.5 % steps reach.
-XMS0  src0 VBP VDD VDD sg13_lv_pmos w=2u    l=2u    ng=1 m=5  ; 5.9 uA
-XMS1  src1 VBP VDD VDD sg13_lv_pmos w=2u    l=2u    ng=1 m=10 ; 11.8 uA
-XMS2  src2 VBP VDD VDD sg13_lv_pmos w=2u    l=2u    ng=1 m=20 ; 23.5 uA
-XMS3  src3 VBP VDD VDD sg13_lv_pmos w=2u    l=2u    ng=1 m=40 ; 47 uA
+* The unit is the UP source unit (2u/2u at 1.18 uA). A LSB is six units
+* (5 % of Icp), because at slow the error at code 8 reaches -21 ps over the
+* mismatch samples and the arbiter asks up only a few ps above zero.
+XMS0  src0 VBP VDD VDD sg13_lv_pmos w=2u    l=2u    ng=1 m=6  ; 7.1 uA
+XMS1  src1 VBP VDD VDD sg13_lv_pmos w=2u    l=2u    ng=1 m=12 ; 14.1 uA
+XMS2  src2 VBP VDD VDD sg13_lv_pmos w=2u    l=2u    ng=1 m=24 ; 28.2 uA
+XMS3  src3 VBP VDD VDD sg13_lv_pmos w=2u    l=2u    ng=1 m=48 ; 56.5 uA
 
 * steering into PUP
-XMW0  PUP  inv0 src0 VDD sg13_lv_pmos w=0.8u  l=0.13u ng=1 m=1  ; 0.8 um a LSB in every switch
-XMW1  PUP  inv1 src1 VDD sg13_lv_pmos w=0.8u  l=0.13u ng=1 m=2
-XMW2  PUP  inv2 src2 VDD sg13_lv_pmos w=0.8u  l=0.13u ng=1 m=4
-XMW3  PUP  inv3 src3 VDD sg13_lv_pmos w=0.8u  l=0.13u ng=1 m=8
+XMW0  PUP  inv0 src0 VDD sg13_lv_pmos w=1u    l=0.13u ng=1 m=1  ; 1 um a LSB in every switch
+XMW1  PUP  inv1 src1 VDD sg13_lv_pmos w=1u    l=0.13u ng=1 m=2
+XMW2  PUP  inv2 src2 VDD sg13_lv_pmos w=1u    l=0.13u ng=1 m=4
+XMW3  PUP  inv3 src3 VDD sg13_lv_pmos w=1u    l=0.13u ng=1 m=8
 
 * dump to VSS
 * A cleared bit keeps its source on into VSS, so its node sits about one Vsg
 * up and the source is already in saturation when the bit is set.
-XMD0  VSS  D0   src0 VDD sg13_lv_pmos w=0.8u  l=0.13u ng=1 m=1
-XMD1  VSS  D1   src1 VDD sg13_lv_pmos w=0.8u  l=0.13u ng=1 m=2
-XMD2  VSS  D2   src2 VDD sg13_lv_pmos w=0.8u  l=0.13u ng=1 m=4
-XMD3  VSS  D3   src3 VDD sg13_lv_pmos w=0.8u  l=0.13u ng=1 m=8
+XMD0  VSS  D0   src0 VDD sg13_lv_pmos w=1u    l=0.13u ng=1 m=1
+XMD1  VSS  D1   src1 VDD sg13_lv_pmos w=1u    l=0.13u ng=1 m=2
+XMD2  VSS  D2   src2 VDD sg13_lv_pmos w=1u    l=0.13u ng=1 m=4
+XMD3  VSS  D3   src3 VDD sg13_lv_pmos w=1u    l=0.13u ng=1 m=8
 
 * bit inverters
 XMP0  inv0 D0   VDD  VDD sg13_lv_pmos w=0.5u  l=0.13u ng=1 m=1
