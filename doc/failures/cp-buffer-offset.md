@@ -55,6 +55,6 @@ the trim ran out of codes, so attempt 1 was not taken and the fast corner was no
 
 ## 5 Standing
 
-The landed buffer stays in the cell and the row stays missed (22.6 mV at fast, 18.5 mV at slow,
-17.3 mV over the samples at tt). The folded stage meets the row but moves the loop's error at
-slow below the DAC's reach.
+The landed buffer stays in the cell and the row stays missed. With the six-unit DAC step of the
+cell it reads 22.6 mV at fast, 19.1 mV at slow, 11.3 mV at tt and 17.3 mV over the samples at
+tt. The folded stage meets the row but moves the loop's error at slow below the DAC's reach.

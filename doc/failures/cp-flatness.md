@@ -41,6 +41,8 @@ With the first vcn diode (1.5/2 um) the bottom devices sat at 50 mV and DN fell 
 
 ## 4 Standing
 
-The row stays missed. Meeting it needs a cascoded DN sink whose sink node stays small, because
-the cascoded sink of the earlier revision moved the loop's static error
-(cp-zero-skew-charge.md, loop-static-error-block-revisions.md).
+The row stays missed. With the six-unit DAC step now in the cell (trim-dac-range.md) it reads
+13.9 % at slow (UP at code 15 and VCP 0.85 V), 6.3 % at tt and 7.6 % at fast. Meeting it needs a
+cascoded DN sink with more headroom at VCP 0.25 V and a small sink node, because the cascoded
+sink of the earlier revision moved the loop's static error (cp-zero-skew-charge.md,
+loop-static-error-block-revisions.md), and UP sources of lower density.
