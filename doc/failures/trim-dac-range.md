@@ -81,6 +81,20 @@ following.
 Sample 5 now settles at code 1, where its arbiter asked down at +3.93 ps, and up at code 0
 (+8.48 ps). Sample 1 still settles near +10 ps, because its arbiter asks down up to +9.57 ps.
 
+The 8 samples at tt and fast (`signoff sim -j 2 signoff/pll.toml trim --corner tt,fast`) gave
+the following.
+
+| Corner | Error at code 8 (ps) | Settled codes | spe_trim_ps    | Saturated | Wall time (s) |
+|--------|----------------------|---------------|----------------|-----------|---------------|
+| tt     | -8.07 to +0.68       | 4 to 8        | -3.22 to +6.46 | none      | 162 to 272    |
+| fast   | -4.56 to +3.01       | 5 to 9        | -0.27 to +5.27 | none      | 219 to 373    |
+
+The fast row covers samples 1 to 5, 7 and 8. In sample 6 at fast the operating point of the
+first code 8 deck was not found (gmin and source stepping failed, the transient operating
+point was used), and that deck read -175.4 ps with the servo still moving FB by 27.5 ps. The
+same sample read +4.62 ps at code 7. Whether the dummy buffer started in a wrong state there
+has not been examined.
+
 ## 4 Standing
 
 Attempt 2 is in the cell. Every sample at slow settles inside the DAC's range, and spe_trim_ps
