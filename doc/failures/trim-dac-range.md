@@ -92,8 +92,9 @@ the following.
 The fast row covers samples 1 to 5, 7 and 8. In sample 6 at fast the operating point of the
 first code 8 deck was not found (gmin and source stepping failed, the transient operating
 point was used), and that deck read -175.4 ps with the servo still moving FB by 27.5 ps. The
-same sample read +4.62 ps at code 7. Whether the dummy buffer started in a wrong state there
-has not been examined.
+same sample read +4.62 ps at code 7, where the arbiter asked up, so the trim returned to code
+8 and the run stopped on the servo's 0.25 ps bound without a figure. Whether the dummy buffer
+started in a wrong state there has not been examined.
 
 ## 4 Standing
 
