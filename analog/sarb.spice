@@ -6,12 +6,12 @@
 * input pair
 * No tail switch is used. The pair's sources sit at VSS in both CLK phases, so
 * UP and DN present the same load on armed and unarmed cycles.
-XMIU  pu   UP   VSS  VSS sg13_lv_nmos w=2.5u l=0.13u ng=1 m=1 ; offset sigma under 1 ps, 5 fF on UP at ss
-XMID  pd   DN   VSS  VSS sg13_lv_nmos w=2.5u l=0.13u ng=1 m=1
+XMIU  pu   UP   VSS  VSS sg13_lv_nmos w=2u   l=0.13u ng=1 m=1 ; under 5 fF on UP
+XMID  pd   DN   VSS  VSS sg13_lv_nmos w=2u   l=0.13u ng=1 m=1
 
 * regenerative pair
-XMNU  su   sd   pu   VSS sg13_lv_nmos w=2.5u l=0.13u ng=1 m=1 ; splits the outputs within a 120 ps pulse at ss
-XMND  sd   su   pd   VSS sg13_lv_nmos w=2.5u l=0.13u ng=1 m=1
+XMNU  su   sd   pu   VSS sg13_lv_nmos w=2u   l=0.13u ng=1 m=1 ; splits the outputs within a 120 ps pulse at ss
+XMND  sd   su   pd   VSS sg13_lv_nmos w=2u   l=0.13u ng=1 m=1
 XMXU  su   sd   VDD  VDD sg13_lv_pmos w=1u   l=0.13u ng=1 m=1 ; holds the losing output high
 XMXD  sd   su   VDD  VDD sg13_lv_pmos w=1u   l=0.13u ng=1 m=1
 

@@ -32,6 +32,7 @@ PREDICTED_PAIRS = 2
 SERVO_GAIN = 0.8
 SLOPE_GUESS = 2 * ICP
 SERVO_RESIDUAL = 0.25e-12
+SERVO_RETRIES = 3
 MAX_BLOCKS = 48
 
 
@@ -94,6 +95,13 @@ def cell_lines(vctrl, load):
         "CWvctrl VCTRL 0 5f", "CWpup PUP 0 5f", "CWvbp VBP 0 5f", "CWarb ARB 0 5f",
         "CWinwin INWIN 0 5f", "CWrefok REFOK 0 5f",
         f".ic v(VCTRL)={vctrl:.5f} v(vcpf)={vctrl:.5f} v(xlpf.zero)={vctrl:.5f}",
+
+        # Without these hints the DC operating point failed on one mismatch draw at
+        # fast, and the transient op that stood in for it started the servo 175 ps
+        # from its zero.
+        ".nodeset v(VBP)=0.7 v(I_CP)=0.7 v(PUP)=0.73 v(xcp.vbn)=0.36 v(xcp.sink)=0.2",
+        f"+ v(xcp.dummy)={vctrl:.4f} v(xcp.amp)=0.45 v(xcp.mirn)=0.85 v(xcp.mirp)=0.37 "
+        "v(xcp.tailp)=0.9",
     ]
 
 
@@ -225,7 +233,9 @@ def trim_walk(run_dir, point, setting, vdd=None, start=trim_rule.MID_CODE):
             found = run_code(run_dir, point, code, predicted(code), setting, vdd, pairs, slope)
             if found.slope and found.slope > 0:
                 slope = found.slope
-            if abs(found.residual) > SERVO_RESIDUAL:
+            for _ in range(SERVO_RETRIES):
+                if abs(found.residual) <= SERVO_RESIDUAL:
+                    break
                 found = run_code(run_dir, point, code, found.shift, setting, vdd, LATER_PAIRS,
                                  slope)
             results[code] = found

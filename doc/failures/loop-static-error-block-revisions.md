@@ -36,3 +36,14 @@ The earlier pump, DAC, PFD and arbiter are kept in the loop, so their block rows
 flatness, Icp at fast, pump mismatch, buffer offset, reset_pulse at fast and
 arbiter_random_offset) stand unmet in signoff/pending with their figures. A revision of any
 of these cells must be run on the trim bench at every corner before it is taken.
+
+## 4 Later revisions
+
+Each later revision was run on the trim bench at every corner before it was taken. The pump's
+Icp, centred on the bias spread (cp-current-centre.md), and a trim DAC of six source units a
+LSB (trim-dac-range.md) meet the Icp and mismatch rows, and every mismatch sample at slow then
+settles inside the DAC's range. The arbiter's input and regenerative pairs at 2.5 um met row
+arbiter_random_offset, but together with the revised pump and oscillator they left one sample
+at slow saturated at -23.3 ps, so the first cut of the arbiter stays (sarb-random-offset.md).
+The PFD keeps its earlier cell, because none of its thirteen recorded reset-delay attempts met
+row reset_pulse without moving the loop's zero or the trim's step (pfd-reset-delay.md).

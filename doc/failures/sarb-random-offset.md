@@ -79,9 +79,9 @@ block deck and were not taken either.
 | 11 | 5.03 | 4.42 | 480 / 720 | 337 | 2 |
 | 12 | 5.49 | 4.82 | 411 / 627 | 313 | 0 |
 
-## 4 Fix
+## 4 Attempt 12 in the loop
 
-Attempt 12 is the cell. The input and regenerative pairs are 2.5u, which gives a sigma of
+Attempt 12 met the row on its own. The input and regenerative pairs are 2.5u, which gives a sigma of
 0.900 ps at tt. The nominal offset is 0.047, 0.328 and -0.047 ps at tt, slow and fast. The
 input pair adds about 0.9 fF on each of UP and DN at slow, and the loop's error at code 8 moves
 by -1.1 ps at tt, -1.8 ps at slow and -0.7 ps at fast against the first cut. The trim still
@@ -112,3 +112,13 @@ cut) and 193.35 ps at slow at most (194.34 ps), and the path mismatch moves by u
 The row is judged at tt only. With the samples also drawn at the other corners
 (`signoff sim signoff/pll.toml sarb --corner tt,slow,fast`), the sigma is 1.32 ps at slow and
 0.62 ps at fast, against 1.54 and 0.69 ps for the first cut.
+
+## 5 Standing
+
+Attempt 12 was not taken. With the pump's centred Icp and six-unit DAC step and the
+oscillator's wider varactor bias divider in place, the 8 mismatch samples of the trim bench at
+slow (`signoff sim -j 8 signoff/pll.toml trim --corner fast,slow,tt`) gave sample 5 at code 0
+with the arbiter still asking down, so it fell back to code 8 at -23.33 ps, outside row
+spe_trim's 20 ps. The first cut's arbiter stays in the loop, and row arbiter_random_offset
+stands in signoff/pending at 1.017 ps.
+

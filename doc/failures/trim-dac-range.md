@@ -93,8 +93,13 @@ The fast row covers samples 1 to 5, 7 and 8. In sample 6 at fast the operating p
 first code 8 deck was not found (gmin and source stepping failed, the transient operating
 point was used), and that deck read -175.4 ps with the servo still moving FB by 27.5 ps. The
 same sample read +4.62 ps at code 7, where the arbiter asked up, so the trim returned to code
-8 and the run stopped on the servo's 0.25 ps bound without a figure. Whether the dummy buffer
-started in a wrong state there has not been examined.
+8 and the run stopped on the servo's 0.25 ps bound without a figure.
+
+The trim bench now gives the pump's bias and dummy-buffer nodes nodeset hints (benches/trim.py
+cell_lines). With them, source stepping finds the operating point of that deck, and no deck of
+the 24 samples at tt, slow and fast falls back to the transient operating point. Sample 6 at
+fast then reads +1.07 ps at code 8 and stays there (`signoff sim -j 8 signoff/pll.toml trim
+--corner fast,slow,tt` on the merged cells).
 
 ## 4 Standing
 
