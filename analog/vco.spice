@@ -56,8 +56,8 @@ XMS2N  bn2  on2  VSS  VSS  sg13_lv_nmos  w=30u  l=0.13u  ng=15  m=4
 * Three groups with staggered gate bias spread the C-V step over the window.
 
 * low group, gates at the tank common mode
-XVLP  VCTRL  TP  VCTRL  VSS  sg13_lv_nmos  w=5u  l=0.25u  ng=1  m=3   rfmode=1  ; fills in below 0.4 V
-XVLN  VCTRL  TN  VCTRL  VSS  sg13_lv_nmos  w=5u  l=0.25u  ng=1  m=3   rfmode=1
+XVLP  VCTRL  TP  VCTRL  VSS  sg13_lv_nmos  w=5u  l=0.25u  ng=1  m=4   rfmode=1  ; fills in below 0.4 V
+XVLN  VCTRL  TN  VCTRL  VSS  sg13_lv_nmos  w=5u  l=0.25u  ng=1  m=4   rfmode=1
 
 * bias divider
 * The divider draws about 210 uA so that vmid has a source resistance near
