@@ -77,8 +77,15 @@ was cut from m=4 to m=3. The osc bench gave the figures in the following table (
 | out_swing_mvpp | 802.4 | 710.6 | 935.2 |
 | start_swing_mvpp | 952.3 | 431.6 | 1207.1 |
 
-Every osc row stays met. Attempt 5 is kept, because tt is back within the budget and the greatest gain at slow
-falls from 289 to 277 MHz/V. The budget is still missed at slow by the top segment (200 MHz/V) and at fast by
+Every osc row stays met, tt is back within the budget and the greatest gain at slow falls from 289 to
+277 MHz/V. The budget is still missed at slow by the top segment (200 MHz/V) and at fast by
 the 0.65 to 0.75 V segment (305 MHz/V), which the low group does not reach. The osc runs took 460 s at tt,
 472 s at slow and 527 s at fast on one thread. The leak bench then read 26.99 nA at tt (band 4, 0.3676 V), 4.28
 nA at slow (band 5, 0.7283 V) and 62.42 nA at fast (band 2, 0.3557 V), in 80, 89 and 117 s.
+
+Attempt 5 was not kept. It moved the trim bench's lock voltage at slow from 0.774 to 0.741 V. With
+the revised pump and its six-unit DAC the trim bench's mismatch sample 5 at slow then reached code 0
+at +6.15 ps with the arbiter still asking down, so it fell back to code 8 at -21.74 ps, outside row
+spe_trim's 20 ps (`signoff sim -j 8 signoff/pll.toml trim --corner slow`, with the arbiter's first
+cut). With the oscillator as it was before the stiffer divider and attempt 5, the same sample
+settled at code 1 (trim-dac-range.md). The low group stays at m=4.
