@@ -156,7 +156,8 @@ Other targets run one bench while designing (`make lock`, `make settle CORNER=fa
 `make pump`, `make pfd`, `make sarb`, `make bias`, `make model`, `make step`, `make trim`, `make logic`,
 `make leak`, `make offset`), every block bench at one corner (`make blocks CORNER=slow`), and the
 longer recorded studies: `make model-sweep` (the model at every oscillator point of every corner),
-`make crossings` (each block bench at the corner crossings, doc/crossings.rst), `make convergence`
+`make crossings` (each block bench at the corner crossings, doc/crossings.rst, eight decks at a
+time by default, `JOBS=1` for one), `make convergence`
 (the trim's zero against the solver setting, doc/convergence.rst), `make zero-skew`,
 `make svaricap` and `make swap`. Every transient deck takes its setting from benches/solver.py.
 CI runs .ci/run, which checks the tools, runs both commands and prints signoff/pending.
@@ -168,7 +169,7 @@ The folders are listed in the following table.
 | Folder | Contents |
 |---|---|
 | analog/ | leaf cells and the top level analog/pll.spice |
-| rtl/ | pll_ctrl, the trim and the trim's d_cosim wrapper |
+| rtl/ | pll_ctrl, the trim, the reset synchroniser and the trim's d_cosim wrapper |
 | model/ | measurements, band search, trim rule, phase-domain, noise and time-domain models |
 | benches/ | loop and block benches of the sign-off, block decks in benches/blocks, bench fixtures |
 | signoff/ | the locked limits, the configuration and the pending list |

@@ -89,3 +89,21 @@ The last 64 REF cycles of the 1.8 us run begin 1.37 us after the first REF edge.
 last step came 0.18 us before that at tt and only 0.02 us (three REF cycles) before it at fast,
 so the pass at fast is narrow. Slow was not run with the preset of attempt 4, which puts the
 slow preset at code 1 instead of 2.
+
+## 7 With the six-unit DAC
+
+The pump with the centred Icp and a DAC step of six source units (trim-dac-range.md) and the
+oscillator with the stiffer varactor bias divider were merged after these attempts. The settle
+bench on those cells (`signoff sim signoff/pll.toml settle leak pump pfd sarb -j 3`, commit
+e75f42a) gave the following.
+
+| Corner | Result | Codes | lock_us | model_error_pct | Final error (ps) | Wall time (s) |
+|--------|--------|-------|---------|-----------------|------------------|---------------|
+| tt     | passes | 8 9 10 9 | 0.307 | 4.96 | 2.41 | 939 |
+| slow   | passes | 8 3 4 3 | 0.480 | 11.80 | 2.67 | 989 |
+| fast   | fails, still stepping | 8 9 10 11 12 11 10 11 | | 5.58 (not judged) | 0.03 | 1063 |
+
+Slow no longer saturates, because one code now reaches twice as far. At fast the trim walked up
+to code 12, turned back to code 10 and stepped to 11 inside the last 64 cycles, so the row misses
+at fast. The fast run took 1063 s with eleven simulations sharing the eight cores, close to half
+of the bench's 40 minutes.

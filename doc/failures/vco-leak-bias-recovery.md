@@ -112,5 +112,9 @@ The low varactor group was then cut from m=4 to m=3 for the gain (vco-kvco.md, a
 read 26.99 nA at tt, 4.28 nA at slow and 62.42 nA at fast after that change. The model bench then gave 66.32 deg
 and 1.959 MHz at tt and 64.78 deg and 2.026 MHz at fast. It was not run again at slow.
 
+Attempt 5 was later taken out again (vco-kvco.md), so the cell keeps the stiffer divider alone.
+On it the leak bench read 23.05 nA at tt, 4.01 nA at slow and 54.08 nA at fast (`signoff sim
+signoff/pll.toml settle leak pump pfd sarb -j 3`, commit e75f42a).
+
 Note that the bench's figure still holds mostly the start-up tail, because its window begins 16 ns after the
 oscillator starts from initial conditions. The settled leakage is near 9 nA at fast.
