@@ -126,7 +126,9 @@ The findings are listed in the following table, most serious first.
      - High
      - The lock and settle runs include the arbiter, the DAC and the trim logic, with the
        DAC preset two codes off its settled code.
-     - Benches lock and settle print the DAC code sequence.
+     - Benches lock and settle print the DAC code sequence. Settle presets the trim one
+       code below the rest estimated from two sweeps of the pump's and the arbiter's
+       zeros, and enables it 0.4 us after the first REF edge.
    * - R14
      - An arbiter armed on alternate cycles could load UP and DN differently and put a
        spur at 75 MHz.
@@ -184,10 +186,9 @@ held is entered below.
      - The settle bench compares its phase response with the model's at the same corner
        and fails beyond 20 % of the initial error.
      - The settle bench compares its phase response with the model's from the same start
-       at every corner (row settle_model, limit 20 % of the start error). In the CI run
-       of commit 084a329 the settle runs failed before the row was judged (the trim
-       still stepping at tt and slow, a d_cosim reversal at fast), so the row stands in
-       signoff/pending.
+       at every corner (row settle_model, limit 20 % of the start error). It reads 4.96
+       % at tt and 11.80 % at slow, and at fast the settle run fails before the row is
+       judged, so the row stands in signoff/pending.
 
 3. Review of the first transistor loop
 ======================================
@@ -226,10 +227,13 @@ The findings are listed in the following table.
      - Kvco back within 220 to 285 MHz/V, the filter re-sized from the measured load, and
        a model sweep over every lock point.
      - Bench osc prints Kvco over the bands the search can use at every corner, and the
-       filter is re-sized from its measured load. Kvco holds 220 to 285 MHz/V at tt only
-       (budget-vco-kvco, doc/failures/vco-kvco.md). make model-sweep runs the model at
-       every oscillator point of every corner (doc/model.rst, run before the
-       oscillator's re-size, so its slow misses belong to the earlier cell).
+       filter is re-sized from its measured load. Kvco holds 239 to 288 MHz/V at tt, 200
+       to 289 at slow and 244 to 303 at fast (clean-clone CI run of commit 6cdd70f), so
+       the budget is missed at every corner after five attempts (budget-vco-kvco,
+       doc/failures/vco-kvco.md). make model-sweep at commit d266771 put every
+       oscillator point of every corner within 1.2 to 3.0 MHz and above 50 deg
+       (doc/model.rst). It ran before the varactor bias divider was made stiffer and has
+       not been run again (model-sweep-rerun in signoff/pending).
    * - L3
      - The lock run cost 65 min for 0.9 us.
      - High
@@ -246,10 +250,10 @@ The findings are listed in the following table.
      - High
      - Lower current density and switch drop, and a cp row over every code.
      - Bench pump at every corner: rows pump_flatness (every DAC code, and DN),
-       dac_monotonic and dac_dnl. The landed pump misses pump_flatness, because a
-       cascoded pump that met it moved the loop's static error beyond the trim
-       (doc/failures/loop-static-error-block-revisions.md, listed). make crossings runs
-       benches/blocks/cp.sp at the crossings (doc/crossings.rst).
+       dac_monotonic and dac_dnl. The pump misses pump_flatness (13.9 % at slow), after
+       three attempts in doc/failures/cp-flatness.md and a cascoded pump that met it but
+       moved the loop's static error (listed). make crossings runs benches/blocks/cp.sp
+       at the crossings (doc/crossings.rst).
    * - L5
      - Band 0 at 0.25 V does not start at slow with I_VCO 20 % low and the real divider,
        and the divider bench drove stage 1 at 1.6 V where the tank gives 0.53 V.
@@ -279,9 +283,10 @@ The findings are listed in the following table.
      - High
      - A delay dominated by a bias-fed current-starved stage or a dominant RC.
      - Row reset_pulse (bench pfd, every corner) and the fault pfd_reset_delay (the
-       reset resistor shorted, a patch on a copy). The landed PFD misses the row at
-       fast. A starved sink on a beta-multiplier reference met it at every corner but
-       moved the loop's static error, so it was not kept (listed).
+       reset resistor shorted, a patch on a copy). The PFD misses the row at fast (107.8
+       ps). Thirteen attempts are recorded in doc/failures/pfd-reset-delay.md, and the
+       two that met the row moved the loop's static error or cut the trim step, so the
+       earlier cell stays (listed).
    * - L9
      - Figures came from earlier commits, scratch decks and unrun crossings, and the
        varactor load had three values.
@@ -289,8 +294,9 @@ The findings are listed in the following table.
      - Every figure from a bench in the project, naming its run.
      - README and signoff/pending give the run of each figure. The arbiter's random
        offset deck is benches/blocks/sarb_offset.sp with bench sarb (row
-       arbiter_random_offset, 8 samples, missed by the landed arbiter and listed), and
-       the crossings are make crossings (doc/crossings.rst).
+       arbiter_random_offset, 8 samples, 1.017 ps, listed after twelve attempts in
+       doc/failures/sarb-random-offset.md), and the crossings are make crossings
+       (doc/crossings.rst).
    * - L10
      - d_cosim time reversals were ignored whatever their size, which turned a failed
        settle run into a met row.
@@ -298,7 +304,10 @@ The findings are listed in the following table.
      - The runner parses each reversal and fails above 1 ps, printing the count and the
        largest.
      - benches/ngspice.py check_reversals with tests/test_reversals.py. Benches lock and
-       settle print cosim_reversals and cosim_reversal_max_ps.
+       settle print cosim_reversals and cosim_reversal_max_ps. Settle gives d_cosim a 1
+       ns delay, longer than any step of its deck, which removed the reversal at fast
+       (doc/failures/cosim-time-reversal.md), and printed no reversal at any corner in
+       signoff sim on commit e75f42a.
    * - L11
      - CI installed only make, and the d_cosim library folder was a fixed path.
      - Medium
@@ -326,25 +335,31 @@ The findings are listed in the following table.
      - Bench settle fails unless INWIN holds over the last 64 cycles, the trim is not
        saturated, its code is unchanged over them and the final error lies within the
        lock band plus the static error that the pump explains (model/measure.py
-       within_lock_band). In the CI run of commit 084a329 the trim was still stepping at
-       tt and slow, so rows lock_corners and settle_model stand in signoff/pending.
+       within_lock_band). Settle presets the trim one code below the rest estimated from
+       two sweeps and enables it 0.4 us after the first REF edge. With the six-unit DAC
+       it passes at tt and slow and fails at fast, where the trim still steps in the
+       last 64 cycles (lock_corners and settle_model in signoff/pending,
+       doc/failures/settle-trim-stepping.md).
    * - L14
      - The trim's zero moved by four codes with the solver setting alone.
      - High
      - A convergence study of the zero-skew deck and the in-loop trim, and every bench at
        the setting where the code stops moving.
-     - make convergence (doc/convergence.rst) ran the trim bench's part at tt, where the
-       code and the static errors held over trtol, edge step and reltol, and the trim
-       and zero-skew decks take that setting (benches/solver.py EDGE). Its zero-skew
-       part is not run (listed). Bench leak measures the leak into VCTRL at the lock
-       voltage at every corner (row vctrl_leak), and make offset measures the pump's and
-       the arbiter's zeros in the loop's loads (doc/failures/trim-loop-code.md).
+     - make convergence (doc/convergence.rst, commit 0797210) ran the zero-skew deck and
+       the trim bench at tt, and both held code and static error over trtol, edge step,
+       window and reltol, so the trim and zero-skew decks take that setting
+       (benches/solver.py EDGE). Bench leak measures the leak into VCTRL at the lock
+       voltage at every corner (row vctrl_leak, met at 23.1, 4.0 and 54.1 nA after the
+       varactor bias divider was made stiffer, doc/failures/vco-leak-bias-recovery.md),
+       and make offset measures the pump's and the arbiter's zeros in the loop's loads
+       (doc/failures/trim-loop-code.md).
    * - L15
      - The settle run at tt took 40 min against its 40 minutes.
      - Medium
      - A shorter settle run.
-     - Bench settle runs 1.8 us in trim blocks of 8 and prints its wall time (747 and
-       749 s at tt and slow in the CI run of commit 084a329).
+     - Bench settle runs 1.8 us in trim blocks of 8 and prints its wall time (939, 989
+       and 1063 s at tt, slow and fast in signoff sim on commit e75f42a, with eleven
+       simulations sharing eight cores).
 
 4. Review of the revised loop plan
 ==================================
@@ -374,8 +389,9 @@ listed in the following table.
      - High
      - Icp 150 uA +-10 % at every corner with the bias included, as a cp budget.
      - Rows pump_current_up and pump_current_dn (bench pump with the bias cell, every
-       corner). The landed pump misses them at fast (listed), and the spread over
-       mismatch samples is listed (budget-icp-bias-mismatch).
+       corner) are met with the diode of 17 units and the widened DN reference: UP 140.7
+       to 158.3 uA and DN 141.0 to 161.0 uA (doc/failures/cp-current-centre.md). The
+       spread over mismatch samples is listed (budget-icp-bias-mismatch).
    * - V3
      - The solver rule covered only the oscillator decks, and the loop decks used 8 ps.
      - Medium
@@ -388,6 +404,7 @@ listed in the following table.
      - The DAC's upward range is thin, so a seed with over 5.3 % random mismatch saturates.
      - High
      - Random UP against DN mismatch within 3 % at 3 sigma as a pump budget.
-     - Row pump_mismatch, 3 sigma over 8 samples at every corner. The landed pump misses
-       it at fast (listed). The trim bench shows the DAC's lower end as the short one
-       (trim-dac-range in signoff/pending).
+     - Row pump_mismatch, 3 sigma over 8 samples at tt, is met (-1.85 to +1.04 %). The
+       trim DAC's LSB is six source units, so every mismatch sample at slow settles
+       inside its range (doc/failures/trim-dac-range.md, review-dac-step in
+       signoff/pending).

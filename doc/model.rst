@@ -125,6 +125,9 @@ fast   1.66 to 2.18      64.2 to 67.9      1.78 to 2.17            64.5 to 67.7
 Every point of every corner lies within 1.2 to 3.0 MHz and above 50 degrees, so the band search
 may lock anywhere in the window without leaving the bandwidth and phase margin rows.
 
+The oscillator's varactor bias divider was made twice as wide after this sweep
+(doc/failures/vco-leak-bias-recovery.md), and the sweep has not been run on that cell.
+
 5. Bias Fault
 =============
 
