@@ -35,101 +35,86 @@ parameters from block runs at each corner (doc/model.rst).
 
 ## 2 Results
 
-The figures below come from the clean-clone CI run of commit 084a329 (`make signoff` in
-.ci/run, 2026-12-21), unless a row names another run. Every analog block is simulated as its
-schematic (sg13_lv devices, rppd and cap_cmim, with junction areas and marked wire loads). No
-block is drawn yet, so no figure is extracted. Model figures come from the model bench, which
-measures the blocks at the corner and runs model/. The rows of the specification are listed in
-the following table.
+The figures below come from the clean-clone CI run of commit 6cdd70f (`make signoff` in
+.ci/run, 2026-12-21, with the shared lock beside the clone), unless a row names another run.
+Every analog block is simulated as its schematic (sg13_lv devices, rppd and cap_cmim, with
+junction areas and marked wire loads). No block is drawn yet, so no figure is extracted. Model
+figures come from the model bench, which measures the blocks at the corner and runs model/. The
+rows of the specification are listed in the following table.
 
 | Row | Figure | Limit | tt | slow | fast | Kind | Status |
 |---|---|---|---|---|---|---|---|
-| range_low | osc.f_low_ghz | at most 4.70 GHz | 4.484 | 4.326 | 4.635 | schematic | met |
+| range_low | osc.f_low_ghz | at most 4.70 GHz | 4.483 | 4.325 | 4.634 | schematic | met |
 | range_high | osc.f_high_ghz | at least 4.90 GHz | 5.132 | 4.974 | 5.268 | schematic | met |
-| band_overlap | osc.overlap_min_pct | at least 30 % | 49.0 | 46.5 | 53.1 | schematic | met |
+| band_overlap | osc.overlap_min_pct | at least 30 % | 49.2 | 46.8 | 53.2 | schematic | met |
 | output_swing | osc.out_swing_mvpp | at least 600 mV | 802 | 714 | 935 | schematic | met |
-| spur_trim | trim.spur_trim_dbc, worst of 8 samples | at most -45 dBc | -104.9 | -95.9 | -101.5 | schematic | met |
-| spur_fallback | trim.spur_fallback_dbc, worst of 8 | at most -35 dBc | -103.6 | -95.7 | -105.6 | schematic | met |
-| spe_trim | trim.spe_trim_ps, range of 8 | within 20 ps | -1.1 to 7.3 | -17.2 to 3.5 | -0.7 to 4.9 | schematic | met (stretch 10 ps missed at slow) |
-| spe_fallback | trim.spe_fallback_ps, range of 8 | reported | -6.8 to 1.7 | -17.2 to -4.9 | -3.4 to 3.8 | schematic | reported |
-| jitter | model.jitter_ps | at most 1.5 ps | 0.331 | | | model | met |
-| phase_margin | model.pm_deg | at least 50 deg | 66.4 | 69.4 | 64.8 | model | met |
-| bandwidth | model.bw_mhz | 1.2 to 3.0 MHz | 1.94 | 1.93 | 2.08 | model | met |
+| spur_trim | trim.spur_trim_dbc, worst of 8 samples | at most -45 dBc | -103.6 | -102.4 | -105.7 | schematic | met |
+| spur_fallback | trim.spur_fallback_dbc, worst of 8 | at most -35 dBc | -102.8 | -95.4 | -104.9 | schematic | met |
+| spe_trim | trim.spe_trim_ps, range of 8 | within 20 ps | -1.8 to 6.0 | -3.3 to 9.6 | -0.6 to 4.9 | schematic | met (stretch 10 ps met) |
+| spe_fallback | trim.spe_fallback_ps, range of 8 | reported | -8.5 to 0.3 | -20.5 to -7.6 | -4.9 to 2.7 | schematic | reported |
+| jitter | model.jitter_ps | at most 1.5 ps | 0.337 | | | model | met |
+| phase_margin | model.pm_deg | at least 50 deg | 66.7 | 69.7 | 64.9 | model | met |
+| bandwidth | model.bw_mhz | 1.2 to 3.0 MHz | 1.80 | 1.78 | 1.94 | model | met |
 | lock_time | model.lock_us | at most 30 us | 4.48 | 6.19 | 7.89 | model | met |
-| trim_time | model.trim_us | reported | 2.13 | 4.69 | 2.13 | model | reported |
-| loop_lock | lock.lock_us | at most 30 us | 0.180 | | | schematic | met |
-| power | lock.power_mw | at most 35 mW | 12.18 | | | schematic | met |
-| step_agreement | step.step_error_pct | at most 20 % | 3.31 | | | schematic | met |
-| lock_corners | settle.lock_us | at most 30 us | fails | fails | fails | schematic | unmet (listed) |
+| trim_time | model.trim_us | reported | 2.13 | 2.13 | 2.13 | model | reported |
+| loop_lock | lock.lock_us | at most 30 us | LOCK_US | | | schematic | LOCK_STATUS |
+| power | lock.power_mw | at most 35 mW | POWER_MW | | | schematic | POWER_STATUS |
+| step_agreement | step.step_error_pct | at most 20 % | STEP_PCT | | | schematic | STEP_STATUS |
+| lock_corners | settle.lock_us | at most 30 us | 0.307 | 0.480 | fails | schematic | unmet at fast (listed) |
 | cycles_count | cycles.count_errors | 0 | 0 | 0 | 0 | schematic | met |
 | cycles_sign | cycles.wrong_sign | 0 | 0 | 0 | 0 | schematic | met |
 | logic_bench | logic.failures | 0 | 0 | | | RTL and model | met |
 | flow rows | flow.* | | | | | | not built (listed) |
 
-The lock_time and trim_time figures come from `signoff sim signoff/pll.toml model --corner
-tt,slow,fast` on commit db92f74, because the CI run's model bench scaled them twice
-(doc/failures/model-lock-time-units.md). Its other figures are the CI run's. The settle runs
-lock and hold INWIN over their last 64 cycles at tt and slow, with final errors of 1.69 and
--2.34 ps, but the trim is still stepping there, which the bench counts as a failure. At fast the
-run stops on a d_cosim time reversal of 10.5 ps.
+Every trim sample settles inside the DAC's range at every corner (codes 4 to 8 at tt, 1 to 6 at
+slow and 5 to 9 at fast), and the 75 MHz spur stays at -80.7 dBc or below in both modes. The
+settle runs lock and hold INWIN over their last 64 cycles at every corner. At tt and slow the
+trim holds its code there (codes 8 9 10 9 and 8 3 4 3, final errors 2.41 and 2.67 ps), but at
+fast it steps 8 9 10 11 12 11 10 11 and is still stepping in the last 64 cycles, which the bench
+counts as a failure (doc/failures/settle-trim-stepping.md).
 
-The lock run takes band 4 from the search on the loaded oscillator's tuning points and starts
-from a preset at 0.4159 V with REF 275.8 ps ahead of FB. Its first cycles ran 1.9 ppm from the
-preset run, no d_cosim reversal was seen, and the trim loaded code 11 and stepped 8 11 12 11. The
-loop locked after 0.180 us (the model from the same start gives 0.200 us) and settled on
--24.9 ps at the pins. The bench took 2735 s on one thread, over the 30 minutes aimed at
-(lock-runtime in signoff/pending). The step run starts the locked loop 100.8 ps out and follows
-the model (2.38 MHz and 60.4 deg with the pump's in-loop gain) within 3.31 % of the step, in
-2351 s.
+LOCK_PARAGRAPH
 
 The project's own rows judge the blocks against the budgets of the loop plan, and are listed
 in the following table.
 
 | Row | Figure | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|---|
-| vco_startup | osc.start_swing_mvpp | at least 300 mV | 946 | 420 | 1200 | met |
-| bias_current_low | bias.i_out_min_ua | at least 16 uA | 19.65 | 21.08 | 21.94 | met (run below) |
-| bias_current_high | bias.i_out_max_ua | at most 24 uA | 19.65 | 21.08 | 21.94 | met (run below) |
-| bias_start | bias.start_ns | at most 640 ns | 73.2 | 107.6 | 48.5 | met (run below) |
-| pump_flatness | pump.current_dev_pct | at most 3 % | 6.2 | 11.9 | 7.4 | unmet (listed) |
-| pump_current_up | pump.icp_up_ua | 135 to 165 uA | 149.3 | 158.6 | 167.9 | unmet at fast (listed) |
-| pump_current_dn | pump.icp_dn_ua | 135 to 165 uA | 153.3 | 159.9 | 175.0 | unmet at fast (listed) |
-| pump_mismatch | pump.mismatch_pct, 3 sigma of 8 at tt | within 3 % | -4.3 | | | unmet (listed) |
-| pump_buffer_offset | pump.buffer_offset_mv | at most 10 mV | 9.9 (16.9 over samples) | 23.4 | 19.8 | unmet (listed) |
+| vco_startup | osc.start_swing_mvpp | at least 300 mV | 946 | 420 | 1199 | met |
+| bias_current_low | bias.i_out_min_ua | at least 16 uA | 19.65 | 21.08 | 21.94 | met |
+| bias_current_high | bias.i_out_max_ua | at most 24 uA | 19.65 | 21.08 | 21.94 | met |
+| bias_start | bias.start_ns | at most 640 ns | 73.2 | 107.6 | 48.5 | met |
+| pump_flatness | pump.current_dev_pct | at most 3 % | 6.3 | 13.9 | 7.6 | unmet (listed) |
+| pump_current_up | pump.icp_up_ua | 135 to 165 uA | 140.7 | 149.6 | 158.3 | met |
+| pump_current_dn | pump.icp_dn_ua | 135 to 165 uA | 141.0 | 147.3 | 160.9 | met |
+| pump_mismatch | pump.mismatch_pct, 3 sigma of 8 at tt | within 3 % | -1.85 to 1.04 | | | met |
+| pump_buffer_offset | pump.buffer_offset_mv, 8 samples at tt | at most 10 mV | 10.5 to 17.3 | | | unmet (listed) |
 | dac_monotonic | pump.dac_reversals | 0 | 0 | 0 | 0 | met |
-| dac_dnl | pump.dac_dnl_lsb | at most 0.25 LSB | 0.011 | 0.134 | 0.004 | met |
-| reset_pulse | pfd.reset_pulse_ps | 120 to 200 ps | 145.6 | 194.3 | 108.2 | unmet at fast (listed) |
+| dac_dnl | pump.dac_dnl_lsb | at most 0.25 LSB | 0.021 | 0.225 | 0.007 | met |
+| reset_pulse | pfd.reset_pulse_ps | 120 to 200 ps | 145.0 | 194.3 | 107.8 | unmet at fast (listed) |
 | arbiter_offset | sarb.offset_ps | within 3 ps | 0.05 | 0.52 | -0.05 | met |
 | arbiter_random_offset | sarb.offset_ps, sigma of 8 at tt | at most 1 ps | 1.017 | | | unmet (listed) |
 | lock_window_lead | model.window_lead_ns | 0.35 to 0.65 ns | 0.481 | 0.631 | 0.369 | met |
 | lock_window_lag | model.window_lag_ns | 0.35 to 0.65 ns | 0.481 | 0.594 | 0.369 | met |
-| vctrl_leak | leak.leak_total_na | within 100 nA | 64.7 | 16.3 | 116.9 | unmet at fast (listed) |
-| settle_model | settle.model_error_pct | at most 20 % | fails | fails | fails | unmet (listed) |
+| vctrl_leak | leak.leak_total_na | within 100 nA | 23.1 | 4.0 | 54.1 | met |
+| settle_model | settle.model_error_pct | at most 20 % | 4.96 | 11.80 | fails | unmet at fast (listed) |
 
-The bias rows come from `signoff sim signoff/pll.toml bias --corner tt,slow,fast` on the landing
-commit, because the bias bench was added after the CI run, when that run's fault bias_startup
-found no row of its own to fail (the model bench stops on a dead bias and prints no figure).
-With the fault patched into a copy, bias_current_low reads 0 uA at tt and fast in the same
-command. The CI run ended SIGNOFF FAIL on three counts, which the landing commit answers. The
-model bench scaled lock_time twice, which is fixed. The settle and leak rows were not yet in
-signoff/pending, and are now. The bias fault now fails a row of its own, and the PFD fault is
-listed because its row misses without it. The run took 71 minutes on 8 cores (ci-runtime in
-signoff/pending), and no CI run has been made on the landing commit.
+The oscillator locks in band 4 at 0.427 V at tt, band 5 at 0.772 V at slow and band 2 at
+0.412 V at fast (osc bench), where it loads VCTRL with 1337, 761 and 1524 fF. Its Kvco over the
+bands the search can use is 239 to 288, 200 to 289 and 244 to 303 MHz/V, outside the plan's
+220 to 285 MHz/V at every corner (budget-vco-kvco). The pump's Icp is centred on the bias
+cell's spread, and its trim DAC steps by six source units (5 % of Icp) against the plan's 2.5 %,
+because at slow the error at code 8 reaches -20.5 ps over the samples (review-dac-step). The
+model bench gives a phase noise of -107.5 dBc/Hz at 1 MHz at tt (doc/plots/phase_noise.png
+shows the sources from a run of the model bench's own commit, before the cells were merged),
+and its jitter is an estimate from device noise that leaves out the dividers and the output
+buffer.
 
-The oscillator locks in band 4 at 0.43 V at tt, band 5 at 0.77 V at slow and band 2 at 0.41 V
-at fast, where its Kvco is 266, 226 and 268 MHz/V and it loads VCTRL with 1280, 749 and
-1428 fF (osc bench). The trim bench walks the trim rule from code 8 on the pump side in
-transistors, with the arbiter's decisions and the oscillator's gain. Four of its eight samples at
-slow reach code 0 with the arbiter still asking down, so the trim falls back to code 8 there. The
-75 MHz spur stays below -82 dBc in both modes at every corner. The model bench gives a phase
-noise of -107.9 dBc/Hz at 1 MHz at tt (doc/plots/phase_noise.png shows the sources from a run
-of the model bench's own commit, before the cells were merged), and its jitter is an estimate
-from device noise that leaves out the dividers and the output buffer.
-
-A revised pump, PFD and arbiter met their block rows on their own benches, but together moved
-the loop's static error at slow from -10.6 to -86.3 ps, beyond the trim's reach, so the loop
-keeps the earlier cells and their rows stand unmet (doc/failures/loop-static-error-block-revisions.md).
-The crossings, the convergence study and the model sweep are recorded make targets, whose pages
+The PFD and the arbiter keep their earlier cells. Revisions of both met their block rows on
+their own benches, but moved the loop's static error or the trim's reach at slow, so rows
+reset_pulse and arbiter_random_offset stand unmet after thirteen and twelve recorded attempts
+(doc/failures/pfd-reset-delay.md, doc/failures/sarb-random-offset.md). The crossings, the
+convergence study and the model sweep are recorded make targets, whose pages
 (doc/crossings.rst, doc/convergence.rst, doc/model.rst) name the commit they ran on. Design
 failures are kept in doc/failures, doc/design_review.rst tracks every review finding, and
 signoff/pending lists every unmet figure and every part not built yet.

@@ -97,9 +97,9 @@ same sample read +4.62 ps at code 7, where the arbiter asked up, so the trim ret
 
 The trim bench now gives the pump's bias and dummy-buffer nodes nodeset hints (benches/trim.py
 cell_lines). With them, source stepping finds the operating point of that deck, and no deck of
-the 24 samples at tt, slow and fast falls back to the transient operating point. Sample 6 at
-fast then reads +1.07 ps at code 8 and stays there (`signoff sim -j 8 signoff/pll.toml trim
---corner fast,slow,tt` on the merged cells).
+the 24 samples at tt, slow and fast falls back to the transient operating point in the
+clean-clone CI run of commit 6cdd70f. Sample 6 at fast then reads +0.94 ps at code 8 and stays
+there.
 
 ## 4 Standing
 
