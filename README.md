@@ -57,9 +57,9 @@ rows of the specification are listed in the following table.
 | bandwidth | model.bw_mhz | 1.2 to 3.0 MHz | 1.80 | 1.78 | 1.94 | model | met |
 | lock_time | model.lock_us | at most 30 us | 4.48 | 6.19 | 7.89 | model | met |
 | trim_time | model.trim_us | reported | 2.13 | 2.13 | 2.13 | model | reported |
-| loop_lock | lock.lock_us | at most 30 us | LOCK_US | | | schematic | LOCK_STATUS |
-| power | lock.power_mw | at most 35 mW | POWER_MW | | | schematic | POWER_STATUS |
-| step_agreement | step.step_error_pct | at most 20 % | STEP_PCT | | | schematic | STEP_STATUS |
+| loop_lock | lock.lock_us | at most 30 us | 0.180 | | | schematic | met |
+| power | lock.power_mw | at most 35 mW | 12.30 | | | schematic | met |
+| step_agreement | step.step_error_pct | at most 20 % | 4.78 | | | schematic | met |
 | lock_corners | settle.lock_us | at most 30 us | 0.307 | 0.480 | fails | schematic | unmet at fast (listed) |
 | cycles_count | cycles.count_errors | 0 | 0 | 0 | 0 | schematic | met |
 | cycles_sign | cycles.wrong_sign | 0 | 0 | 0 | 0 | schematic | met |
@@ -73,7 +73,15 @@ trim holds its code there (codes 8 9 10 9 and 8 3 4 3, final errors 2.41 and 2.6
 fast it steps 8 9 10 11 12 11 10 11 and is still stepping in the last 64 cycles, which the bench
 counts as a failure (doc/failures/settle-trim-stepping.md).
 
-LOCK_PARAGRAPH
+The lock run takes band 4 from the search on the loaded oscillator's tuning points and starts
+from a preset at 0.4176 V with REF 275.9 ps ahead of FB. Its first cycles ran 5.7 ppm from the
+preset run, no d_cosim reversal was seen, and the trim loaded code 10 and stepped 8 10 11 10. The
+loop locked after 0.180 us (the model from the same start gives 0.207 us) and settled on
+-29.3 ps at the pins. The bench took 2092 s on one thread, over the 30 minutes aimed at
+(lock-runtime in signoff/pending). The step run starts the locked loop 100.8 ps out and follows
+the model (2.25 MHz and 60.7 deg with the pump's in-loop gain) within 4.78 % of the step, in
+1713 s. The whole CI run took 3432 s on 8 cores (spec group 3271 s, faults 113 s) and ended
+SIGNOFF OPEN, with every failing item in signoff/pending.
 
 The project's own rows judge the blocks against the budgets of the loop plan, and are listed
 in the following table.
