@@ -36,8 +36,9 @@ SWEEP_CYCLES = 60
 SWEEP_SPAN = 4
 
 # The sweeps placed the rest 1 code (tt) and 2.4 codes (fast) below the code
-# at which the trim settled in this deck, so a preset one code below the
-# estimate still starts the trim two or more codes from its rest.
+# at which the trim settled in this deck with a DAC of three units a LSB, so a
+# preset one code below the estimate started the trim two or more codes from
+# its rest.
 PRESET_OFFSET = -1
 
 # d_cosim cuts an analog step that ends more than its delay after a logic
@@ -47,7 +48,7 @@ COSIM_DELAY = 1e-9
 
 # The trim is enabled once the loop has acquired, as the sequencer does after
 # lock. Every decision taken during acquisition asks for more UP current, and
-# at slow those steps carried the code away from a rest near code 0. Enable
+# at slow those steps carried the code away from its rest. Enable
 # rises half a REF cycle before this time, between two REF edges.
 TRIM_START = 0.4e-6
 
