@@ -19,7 +19,7 @@ import solver   # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DRIVER = ROOT / "benches" / "fixtures" / "driver.spice"
-CELLS = ["pfd", "cp", "dac", "lpf", "refdiv", "sarb", "lockwin"]
+CELLS = ["bias", "pfd", "cp", "dac", "lpf", "refdiv", "sarb", "lockwin"]
 
 T_REF = 1 / 150e6
 FIRST_EDGE = 1e-9
@@ -60,8 +60,13 @@ def deck():
     # Static levels reach the pins through 1 kohm, a gate's output resistance.
     # EN rises after the operating point, so the run starts from reset.
     lines += ["VDDA vdda 0 {vdd}", "VDDL vddl 0 {vdd}",
-              f"Ven ensrc 0 pwl(0 0 {ENABLE:.4e} 0 {ENABLE + 50e-12:.4e} {{vdd}})", "Ren ensrc EN 1k",
-              "Icp I_CP 0 20u"]
+              f"Ven ensrc 0 pwl(0 0 {ENABLE:.4e} 0 {ENABLE + 50e-12:.4e} {{vdd}})", "Ren ensrc EN 1k"]
+
+    # pump current from the bias cell
+    # The bias is enabled from the operating point, as the sequencer's BIAS state
+    # runs long before EN_PFD and EN_CP. Its other outputs sink into 0.6 V.
+    lines += ["VENB enbsrc 0 {vdd}", "RENB enbsrc EN_BIAS 1k", "VLOAD load 0 0.6",
+              "Xbias vdda 0 EN_BIAS I_CP load load load load load load load bias"]
     for bit in range(4):
         level = "{vdd}" if CODE >> bit & 1 else "0"
         lines += [f"Vd{bit} d{bit}src 0 {level}", f"Rd{bit} d{bit}src D{bit} 1k"]
