@@ -109,6 +109,7 @@ BUDGETS = {
         Check("each output (uA)", names("i_out_min_ua", "i_out_max_ua"), 16, 24),
         Check("start after EN at full supply (ns)", names("start_ns"), None, 640),
         Check("output after a supply ramp (uA)", names("ramp_out_ua"), 16, 24),
+        Check("reference (mV)", names("vref_mv"), 667, 737),
     ],
     "wcomp": [
         Check("WHI trip (mV)", names("whi_rise_mv"), 825, 875),

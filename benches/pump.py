@@ -17,10 +17,21 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import ngspice                 # noqa: E402
-from model import measure, pump  # noqa: E402
+import solver                  # noqa: E402
+from model import blocks, measure, pump  # noqa: E402
 
 CELLS = ["bias", "cp", "dac", "lpf"]
 CODE_VCP = (0.25, 0.55, 0.85)
+
+# EN step of the settling run
+EN_RISE       = 20e-9
+SETTLE_STOP   = 2000e-9
+SETTLE_WINDOW = (1900e-9, 2000e-9)
+SETTLE_BAND   = 0.01
+
+# R1 is read with a small current drawn from the filter's zero node, the only
+# DC path through R1, so the pump's own current does not enter the figure.
+R1_CURRENT = 1e-6
 
 # The bias cell's other outputs sink into 0.6 V, about where their own loads
 # hold them, so that every sink sits in saturation as in the chip.
@@ -30,12 +41,13 @@ DECK = """* pump and trim DAC statics
 
 VDD   vdd   0 {vdd}
 VLOAD load  0 0.6
-VEN   en_s  0 {vdd}
+VEN   en_s  0 DC {vdd} PWL(0 0 EN_RISE 0 EN_EDGE {vdd})
 REN   en_s  en 1k
 Xbias vdd 0 en icp load load load load load load load bias
 Xcp   vdd 0 en icp up upb dn dnb pup vbp vcp cp
 Xdac  vdd 0 vbp d0 d1 d2 d3 pup dac
 Xlpf  0 vcp vctrl lpf
+IR1   xlpf.zero 0 DC 0
 
 * logic levels through a gate's output resistance
 VUP   up_s  0 0
@@ -70,6 +82,17 @@ RSNS  vcp hold 1
 .control
 set wr_singlescale
 
+* R1 with both switches on the dummy branch
+op
+let r1_hold_idle = i(vhold)
+print r1_hold_idle
+alter ir1 dc = R1_CURRENT
+op
+let r1_drop = v(vcp) - v(xlpf.zero)
+let r1_hold_drawn = i(vhold)
+print r1_drop r1_hold_drawn
+alter ir1 dc = 0
+
 * UP at code 8
 alter vup dc = vddc
 alter vupb dc = 0
@@ -97,6 +120,13 @@ wrdata offset.dat offset
 alter vup dc = vddc
 alter vupb dc = 0
 CODE_SWEEPS
+
+* Icp settling after EN rises, UP at code 8 into 0.55 V
+alter vcode dc = 8
+alter vhold dc = 0.55
+tran SETTLE_STEP SETTLE_STOP 0 SETTLE_STEP
+let current = i(vhold)
+wrdata settle.dat current v(vbp)
 .endc
 .end
 """
@@ -114,7 +144,12 @@ class BenchError(RuntimeError):
 
 def deck_text():
     sweeps = "".join(CODE_SWEEP.format(vcp=vcp, mv=round(vcp * 1000)) for vcp in CODE_VCP)
-    return DECK.replace("CODE_SWEEPS\n", sweeps)
+    text = DECK.replace("CODE_SWEEPS\n", sweeps)
+    for name, value in (("EN_RISE", EN_RISE), ("EN_EDGE", EN_RISE + 0.1e-9),
+                        ("R1_CURRENT", R1_CURRENT), ("SETTLE_STEP", solver.BIAS_STEP),
+                        ("SETTLE_STOP", SETTLE_STOP)):
+        text = text.replace(name, f"{value:.6e}")
+    return text
 
 
 def read(run_dir, name):
@@ -122,7 +157,7 @@ def read(run_dir, name):
     return sweep, values
 
 
-def figures(run_dir):
+def figures(run_dir, log):
     vcp_up, up = read(run_dir, "up")
     vcp_dn, dn = read(run_dir, "dn")
     vcp_off, offset = read(run_dir, "offset")
@@ -136,6 +171,26 @@ def figures(run_dir):
            "up_dev_pct": up_dev, "dn_dev_pct": dn_dev,
            "current_dev_pct": max(abs(up_dev), abs(dn_dev)),
            "mismatch_pct": pump.mismatch_pct(icp_up, icp_dn)}
+
+    # Icp times R1
+    found = ngspice.figures(log)
+    missing = [name for name in ("r1_drop", "r1_hold_idle", "r1_hold_drawn") if name not in found]
+    if missing:
+        raise BenchError(f"the deck printed no {', '.join(missing)}")
+    returned = found["r1_hold_idle"] - found["r1_hold_drawn"]
+    r1 = pump.filter_resistance(found["r1_drop"], R1_CURRENT, returned)
+    out["r1_kohm"] = r1 * 1e-3
+    out["icp_r1_up_v"] = icp_up * r1
+    out["icp_r1_dn_v"] = icp_dn * r1
+
+    # Icp settling after EN
+    time_axis, (current, vbp) = measure.read_wrdata(run_dir / "settle.dat", 2)
+    settle, final = blocks.settle_time(time_axis, current, EN_RISE, SETTLE_WINDOW, SETTLE_BAND)
+    if not final > 0.5 * icp_up:
+        raise BenchError(f"UP settles at {final * 1e6:.3g} uA after EN, "
+                         f"against {icp_up * 1e6:.3g} uA in the DC sweep")
+    out["vbp_settle_ns"] = settle * 1e9
+    out["vbp_final_v"] = float(vbp[-1])
 
     # dummy buffer
     out["buffer_offset_mv"] = pump.buffer_offset(vcp_off, offset) * 1e3
@@ -175,10 +230,12 @@ def main():
         return 1
 
     start = time.monotonic()
+    print(f"solver: method {solver.METHOD}, settling step and maximum step "
+          f"{solver.BIAS_STEP * 1e9:.2f} ns")
     try:
         run_dir = ngspice.prepare(args.dir, args.corner, CELLS, args.seed)
-        ngspice.run(deck_text(), run_dir, "pump", timeout=600)
-        out = figures(run_dir)
+        log = ngspice.run(deck_text(), run_dir, "pump", timeout=600)
+        out = figures(run_dir, log)
     except (ngspice.SimulationError, BenchError, ValueError) as err:
         print(f"error: {err}", file=sys.stderr)
         return 1

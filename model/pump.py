@@ -11,6 +11,7 @@ VCP_LOW         = 0.25   # V, control window
 VCP_HIGH        = 0.85   # V
 GRID_TOLERANCE  = 1e-6   # V
 CODES           = 16
+RETURN_TOLERANCE = 0.01  # share of the drawn current that must come back through VCP
 
 
 def _point(vcp, value):
@@ -119,3 +120,20 @@ def dac_range_pct(currents, name="codes"):
     middle = currents[8]
     return (float(100 * (currents[0] / middle - 1)), float(100 * (currents[-1] / middle - 1)),
             float(100 * dac_lsb(currents, name) / middle))
+
+
+# ----------------------------------------------------------------------------
+# Filter resistance
+# ----------------------------------------------------------------------------
+
+def filter_resistance(drop, drawn, returned):
+    """R1 from its drop with `drawn` taken from the zero node. The supply on
+    VCP must have delivered the same current, else it took another path."""
+    values = (drop, drawn, returned)
+    if not all(isinstance(v, (int, float)) and np.isfinite(v) for v in values):
+        raise ValueError(f"drop, drawn and returned current {values!r} must be finite numbers")
+    if not drawn > 0 or not drop > 0:
+        raise ValueError(f"a drop of {drop!r} V at {drawn!r} A gives no resistance")
+    if abs(returned - drawn) > RETURN_TOLERANCE * drawn:
+        raise ValueError(f"{drawn!r} A was drawn from R1 but {returned!r} A came through VCP")
+    return drop / drawn

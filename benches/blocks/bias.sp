@@ -107,15 +107,16 @@ tran $&ramp_step 3000n 0 $&ramp_step
 * final currents and settling
 let first_rise  = 100n
 let second_rise = 1600n
+let window1 = (time gt 1400n) * (time lt 1500n)
+let window2 = (time gt 2900n) * (time lt 3000n)
 let out_min = 1e9
 let out_max = 0
 let out_sum = 0
+let first_min = 1e9
 let start_worst = 0
 let start_second = 0
 foreach name cp vco div1 div2 div3 c2c buf cmp
   let icur = i(VM{$name})
-  let window1 = (time gt 1400n) * (time lt 1500n)
-  let window2 = (time gt 2900n) * (time lt 3000n)
   let final1 = mean(icur*window1)/mean(window1)
   let final2 = mean(icur*window2)/mean(window2)
   let bad1 = (abs(icur - final1) gt 0.05*final1) * (time gt first_rise) * (time lt 1500n)
@@ -123,7 +124,7 @@ foreach name cp vco div1 div2 div3 c2c buf cmp
   let settle1 = vecmax(time*bad1) - first_rise
   let settle2 = vecmax(time*bad2) - second_rise
   let iua = final2*1e6
-  echo "i_{$name}_ua = $&iua"
+  let i_{$name}_ua = iua
   let out_sum = out_sum + iua
   if settle1 gt start_worst
     let start_worst = settle1
@@ -137,6 +138,9 @@ foreach name cp vco div1 div2 div3 c2c buf cmp
   if iua gt out_max
     let out_max = iua
   end
+  if final1*1e6 lt first_min
+    let first_min = final1*1e6
+  end
 end
 let first_start_ns  = start_worst*1e9
 let second_start_ns = start_second*1e9
@@ -147,20 +151,31 @@ end
 let i_out_min_ua = out_min
 let i_out_max_ua = out_max
 
+* reference voltage
+let vref_mv = mean(v(xbias.vref)*window2)/mean(window2)*1e3
+
 * supply current
-let idd_window = (time gt 2900n) * (time lt 3000n)
-let idd_ua = -mean(i(VDD)*idd_window)/mean(idd_window)*1e6
+let idd_ua = -mean(i(VDD)*window2)/mean(window2)*1e6
 let idd_total_ua = idd_ua + out_sum
 
 * supply ramp start
 let iramp = i(VR8)
-let ramp_window = (time gt 2900n) * (time lt 3000n)
-let ramp_final = mean(iramp*ramp_window)/mean(ramp_window)
+let ramp_final = mean(iramp*window2)/mean(window2)
 let ramp_bad = abs(iramp - ramp_final) gt 0.05*ramp_final
 let ramp_start_ns = vecmax(time*ramp_bad)*1e9
 let ramp_out_ua = ramp_final*1e6
 
-print first_start_ns second_start_ns start_ns i_out_min_ua i_out_max_ua idd_ua idd_total_ua
-print ramp_start_ns ramp_out_ua
+* A cell left in its zero-current state settles at once on a few picoamps, so
+* it would pass the start rows. Below a microamp the deck prints no figure.
+let dead_ua = 1
+if (out_min lt dead_ua) or (first_min lt dead_ua) or (ramp_out_ua lt dead_ua)
+  echo "Error: the bias did not start, least output $&first_min uA after the first EN rise, $&out_min uA after the second and $&ramp_out_ua uA after the supply ramp"
+else
+  foreach name cp vco div1 div2 div3 c2c buf cmp
+    print i_{$name}_ua
+  end
+  print first_start_ns second_start_ns start_ns i_out_min_ua i_out_max_ua idd_ua idd_total_ua
+  print ramp_start_ns ramp_out_ua vref_mv
+end
 .endc
 .end
