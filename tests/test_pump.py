@@ -167,3 +167,25 @@ def test_bad_codes_fail():
     garbled[4] = np.inf
     with pytest.raises(ValueError):
         pump.dac_dnl_lsb(garbled)
+
+
+# ----------------------------------------------------------------------------
+# Filter resistance
+# ----------------------------------------------------------------------------
+
+def test_filter_resistance_of_known_drop():
+    assert pump.filter_resistance(9.91e-3, 1e-6, 1e-6) == pytest.approx(9910.0)
+    assert pump.filter_resistance(11.1e-3, 1e-6, 0.995e-6) == pytest.approx(11100.0)
+
+
+@pytest.mark.parametrize("drop, drawn, returned", [
+    (9.91e-3, 1e-6, 0.0),                  # current took another path
+    (9.91e-3, 1e-6, 2e-6),                 # twice the current came back
+    (-9.91e-3, 1e-6, 1e-6),                # drop of the wrong sign
+    (9.91e-3, 0.0, 0.0),                   # nothing drawn
+    (float("nan"), 1e-6, 1e-6),            # garbled
+    (None, 1e-6, 1e-6),                    # missing
+])
+def test_filter_resistance_refuses_bad_readings(drop, drawn, returned):
+    with pytest.raises(ValueError):
+        pump.filter_resistance(drop, drawn, returned)
