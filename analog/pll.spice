@@ -24,8 +24,8 @@ xbuf    VDD VSS EN_BUF I_BUF TP TN OUTP OUTN outbuf
 
 * feedback divider
 xdiv1   VDD VSS I_DIV1 TP TN D1P D1N cml_div2 k=2
-xdiv2   VDD VSS I_DIV2 D1P D1N D2P D2N cml_div2 k=1
-xdiv3   VDD VSS I_DIV3 D2P D2N D3P D3N cml_div2 k=1
+xdiv2   VDD VSS I_DIV2 D1P D1N D2P D2N cml_div2_dc k=1
+xdiv3   VDD VSS I_DIV3 D2P D2N D3P D3N cml_div2_dc k=0.5
 xc2c    VDD VSS I_C2C D3P D3N C2C cml2cmos
 xdiv4   VDD VSS EN_DIV C2C FB tspc_div4
 

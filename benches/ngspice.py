@@ -26,8 +26,8 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "pll.limits.toml"
 BEHAVIOURAL = ROOT / "benches" / "fixtures" / "behavioural"
 
-CELLS = ["bias", "pfd", "cp", "dac", "lpf", "vco", "coil", "cml_div2", "cml2cmos",
-         "tspc_div4", "refdiv", "sarb", "lockwin", "wcomp", "outbuf"]
+CELLS = ["bias", "pfd", "cp", "dac", "lpf", "vco", "coil", "cml_div2", "cml_div2_dc",
+         "cml2cmos", "tspc_div4", "refdiv", "sarb", "lockwin", "wcomp", "outbuf"]
 
 
 # When ngspice rejects a time point after d_cosim has already advanced Icarus,

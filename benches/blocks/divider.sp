@@ -25,16 +25,13 @@ VENV  envco 0  {vdd}
 VEN   en    0  {vdd}
 
 * ----------------------------------------------------------------------------
-* bias sinks
+* bias cell
 * ----------------------------------------------------------------------------
-* Each input takes the nominal 20 uA of the bias cell, whose own spread is
-* judged on its bench.
-IVCO  ivco  0  20u
-IBUF  ibuf  0  20u
-IDIV1 idiv1 0  20u
-IDIV2 idiv2 0  20u
-IDIV3 idiv3 0  20u
-IC2C  ic2c  0  20u
+* Every current comes from the bias cell at the deck's corner. It has its own
+* enable, because the oscillator's enable drops for the AC and stand-in runs.
+VDB   vdb   0  {vdd}
+VENB  enb   0  {vdd}
+XBIAS vdb 0 enb vdb ivco idiv1 idiv2 idiv3 ic2c ibuf vdb bias
 
 * ----------------------------------------------------------------------------
 * oscillator with its loads, as in analog/pll.spice
@@ -85,8 +82,8 @@ VMN   xn    inn 0
 * chain
 * ----------------------------------------------------------------------------
 XS1 vd1 0 idiv1 inp inn s1p s1n cml_div2 k=2
-XS2 vd2 0 idiv2 s1p s1n s2p s2n cml_div2 k=1
-XS3 vd3 0 idiv3 s2p s2n s3p s3n cml_div2 k=1
+XS2 vd2 0 idiv2 s1p s1n s2p s2n cml_div2_dc k=1
+XS3 vd3 0 idiv3 s2p s2n s3p s3n cml_div2_dc k=0.5
 XC  vdc 0 ic2c  s3p s3n ck cml2cmos
 XT  vdt 0 en ck fb tspc_div4
 CW1P s1p 0 5f ; wire

@@ -28,7 +28,8 @@ DECKS = {
     "cp":         ["cp", "dac"],
     "lpf":        ["lpf"],
     "vco":        ["vco", "coil", "outbuf"],
-    "divider":    ["vco", "coil", "outbuf", "cml_div2", "cml2cmos", "tspc_div4", "pfd", "lockwin"],
+    "divider":    ["bias", "vco", "coil", "outbuf", "cml_div2", "cml_div2_dc", "cml2cmos", "tspc_div4",
+                   "pfd", "lockwin"],
     "trim_cosim": [],
 }
 
