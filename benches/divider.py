@@ -92,6 +92,12 @@ def point_deck(band, vctrl):
     # across the coil leaves the operating point without a solution at cold_slow.
     lines.append("Istart tn tp pwl(0 0 10p 2m 50p 2m 60p 0)")
 
+    # The chain's all-equal state holds the converter's output near mid-supply,
+    # where the TSPC stages' dynamic nodes are held by leakage alone, and the
+    # operating point fails at -40 C unless it starts from one of their states.
+    lines.append(".nodeset v(xdiv4.x1)={vdd} v(xdiv4.y1)=0 v(xdiv4.q1)={vdd} "
+                 "v(xdiv4.x2)={vdd} v(xdiv4.y2)=0 v(xdiv4.q2)={vdd}")
+
     lines += [".control", *solver.control_lines(TSTOP),
               "wrdata point.dat v(tp) v(tn) v(fb)", ".endc", ".end", ""]
     return "\n".join(lines)

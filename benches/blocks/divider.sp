@@ -110,6 +110,12 @@ CWDN  dn  0 10f
 CWUPB upb 0 5f
 CWDNB dnb 0 5f
 
+* operating point
+* The chain's all-equal state holds CK near mid-supply, where the TSPC stages'
+* dynamic nodes are held by leakage alone. At -40 C the operating point then
+* fails (timestep too small) unless it starts from one of their states.
+.nodeset v(xt.x1)={vdd} v(xt.y1)=0 v(xt.q1)={vdd} v(xt.x2)={vdd} v(xt.y2)=0 v(xt.q2)={vdd}
+
 * start-up kick
 * A current pulse of about 100 fC starts the tank. An .ic across the coil left
 * the operating point without a solution at ss 1.14 V -40 C.
