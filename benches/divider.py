@@ -98,6 +98,10 @@ def point_deck(band, vctrl):
     lines.append(".nodeset v(xdiv4.x1)={vdd} v(xdiv4.y1)=0 v(xdiv4.q1)={vdd} "
                  "v(xdiv4.x2)={vdd} v(xdiv4.y2)=0 v(xdiv4.q2)={vdd}")
 
+    # The oscillator's operating point at band 0 and -40 C fails the same way
+    # unless both tank nodes start together.
+    lines.append(".nodeset v(tp)=0.65 v(tn)=0.65")
+
     lines += [".control", *solver.control_lines(TSTOP),
               "wrdata point.dat v(tp) v(tn) v(fb)", ".endc", ".end", ""]
     return "\n".join(lines)

@@ -116,6 +116,10 @@ CWDNB dnb 0 5f
 * fails (timestep too small) unless it starts from one of their states.
 .nodeset v(xt.x1)={vdd} v(xt.y1)=0 v(xt.q1)={vdd} v(xt.x2)={vdd} v(xt.y2)=0 v(xt.q2)={vdd}
 
+* The oscillator's operating point at band 0 and -40 C fails the same way
+* unless both tank nodes start together.
+.nodeset v(tp)=0.65 v(tn)=0.65
+
 * start-up kick
 * A current pulse of about 100 fC starts the tank. An .ic across the coil left
 * the operating point without a solution at ss 1.14 V -40 C.
