@@ -92,15 +92,10 @@ def point_deck(band, vctrl):
     # across the coil leaves the operating point without a solution at cold_slow.
     lines.append("Istart tn tp pwl(0 0 10p 2m 50p 2m 60p 0)")
 
-    # The chain's all-equal state holds the converter's output near mid-supply,
-    # where the TSPC stages' dynamic nodes are held by leakage alone, and the
-    # operating point fails at -40 C unless it starts from one of their states.
-    lines.append(".nodeset v(xdiv4.x1)={vdd} v(xdiv4.y1)=0 v(xdiv4.q1)={vdd} "
-                 "v(xdiv4.x2)={vdd} v(xdiv4.y2)=0 v(xdiv4.q2)={vdd}")
-
-    # The oscillator's operating point at band 0 and -40 C fails the same way
-    # unless both tank nodes start together.
-    lines.append(".nodeset v(tp)=0.65 v(tn)=0.65")
+    # At -40 C the operating point of band 0 fails through gmin stepping,
+    # source stepping and the transient op. A 1 Tohm shunt on every node, the
+    # size of gmin, lets it converge.
+    lines.append(".option rshunt=1e12")
 
     lines += [".control", *solver.control_lines(TSTOP),
               "wrdata point.dat v(tp) v(tn) v(fb)", ".endc", ".end", ""]

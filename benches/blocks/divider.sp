@@ -111,14 +111,10 @@ CWUPB upb 0 5f
 CWDNB dnb 0 5f
 
 * operating point
-* The chain's all-equal state holds CK near mid-supply, where the TSPC stages'
-* dynamic nodes are held by leakage alone. At -40 C the operating point then
-* fails (timestep too small) unless it starts from one of their states.
-.nodeset v(xt.x1)={vdd} v(xt.y1)=0 v(xt.q1)={vdd} v(xt.x2)={vdd} v(xt.y2)=0 v(xt.q2)={vdd}
-
-* The oscillator's operating point at band 0 and -40 C fails the same way
-* unless both tank nodes start together.
-.nodeset v(tp)=0.65 v(tn)=0.65
+* At -40 C the operating point of band 0 fails through gmin stepping, source
+* stepping and the transient op. A 1 Tohm shunt on every node, the size of
+* gmin, lets it converge.
+.option rshunt=1e12
 
 * start-up kick
 * A current pulse of about 100 fC starts the tank. An .ic across the coil left
