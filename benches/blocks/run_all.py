@@ -6,7 +6,7 @@
 prints the figures each one printed. A deck that fails is reported and makes
 the exit status non-zero.
 
-    python3 benches/blocks/run_all.py --corner slow --dir build/blocks
+    python3 benches/blocks/run_all.py --corner slow --dir build/blocks [--decks divider]
 """
 import argparse
 import concurrent.futures
@@ -47,13 +47,19 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--dir", default="build/blocks")
     parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--decks", default=",".join(DECKS),
+                        help="comma-separated deck names, for a partial run while designing")
     args = parser.parse_args()
     folder = pathlib.Path(args.dir) / args.corner
+    decks = [name for name in args.decks.split(",") if name]
+    if not decks or any(name not in DECKS for name in decks):
+        print(f"error: decks must be among {', '.join(DECKS)}", file=sys.stderr)
+        return 2
 
     failed = 0
     with concurrent.futures.ProcessPoolExecutor(max_workers=args.jobs) as pool:
         futures = {pool.submit(run_one, name, cells, args.corner, folder): name
-                   for name, cells in DECKS.items()}
+                   for name, cells in DECKS.items() if name in decks}
         results = {}
         for future in concurrent.futures.as_completed(futures):
             name = futures[future]
@@ -61,7 +67,7 @@ def main():
                 results[name] = future.result()
             except ngspice.SimulationError as err:
                 results[name] = err
-    for name in DECKS:
+    for name in decks:
         result = results[name]
         if isinstance(result, Exception):
             failed += 1
