@@ -25,6 +25,7 @@ CASES = [
     "temperature_drift_warming", "temperature_drift_cooling", "saturated_then_reband",
     "mismatch_beyond_dac", "fallback", "register_writes_every_state", "reset_in_mid_trim",
     "reset_outputs_known", "r1_zero_10p3_holds", "r1_zero_8p05_noise_settles", "r1_drifting_zero",
+    "drifting_zero_arbiter_noise", "ref_dropout_refok",
 ]
 
 

@@ -25,15 +25,19 @@ DRIFT_CYCLES    = 3000
 TANK_DRIFT      = 0.01      # tank frequency change from -40 to 125 C
 UP_HEADROOM     = 0.2       # VDD - VCP that the UP source and switch need (V)
 
-# Block figures at each corner: reset pulse, DAC LSB, comparator trips and
-# lock window from the block benches (make blocks), VCTRL load and zero-skew
-# code from the settle bench.
+# Block figures at each corner: reset pulse, comparator trips and lock window
+# from the block benches (make blocks), VCTRL load from the settle bench. The
+# DAC's LSB is a share of Icp from the pump bench on the six-unit DAC, and the
+# zero code is where the trim bench settled on nominal devices with that DAC.
 CORNERS = {
-    #        T_D        LSB      WLO    WHI    window     load       zero code
-    "tt":   (150.7e-12, 3.68e-6, 0.237, 0.859, 0.475e-9, 1241e-15,  9),
-    "slow": (200.8e-12, 3.61e-6, 0.238, 0.852, 0.625e-9, 949e-15,   7),
-    "fast": (112.3e-12, 3.72e-6, 0.238, 0.843, 0.375e-9, 1471e-15,  12),
+    #        T_D        LSB     WLO    WHI    window     load       zero code
+    "tt":   (150.7e-12, 0.0494, 0.237, 0.859, 0.475e-9, 1241e-15,  7),
+    "slow": (200.8e-12, 0.0486, 0.238, 0.852, 0.625e-9, 949e-15,   3),
+    "fast": (112.3e-12, 0.0495, 0.238, 0.843, 0.375e-9, 1471e-15,  8),
 }
+
+# UP weaker at code 8 than code 15 can make up (+34 % at tt and fast)
+BEYOND_DAC      = -0.45
 
 # register addresses and fields
 CTRL, BAND_OVR, DAC_OVR, TRIM_CFG, STATUS, BAND, DAC, LOL_COUNT = range(8)
@@ -48,12 +52,12 @@ OUTPUT_PINS = ("band", "dac", "lock") + ENABLE_PINS
 def corner_parameters(corner, zero=None, **changes):
     """Loop parameters on the committed tuning curves of a corner, with the
     pump mismatch that puts the trim's zero at `zero` (LSB)."""
-    reset_pulse, lsb, wlo, whi, window, load, zero_code = CORNERS[corner]
+    reset_pulse, lsb_share, wlo, whi, window, load, zero_code = CORNERS[corner]
     voltages, frequencies = search.read_tuning_csv(CASES / f"tuning_{corner}.csv")
     zero = zero_code if zero is None else zero
-    params = LoopParameters(voltages, frequencies, ICP, lsb, reset_pulse, FILTER, load,
-                            wlo_trip=wlo, whi_trip=whi, window=window,
-                            mismatch=(8 - zero) * lsb / ICP)
+    params = LoopParameters(voltages, frequencies, ICP, lsb_share * ICP, reset_pulse, FILTER,
+                            load, wlo_trip=wlo, whi_trip=whi, window=window,
+                            mismatch=(8 - zero) * lsb_share)
     return dataclasses.replace(params, **changes)
 
 
@@ -94,6 +98,7 @@ class Loop:
         self.states = []
         self.locks = []
         self.mismatch_of = None
+        self.watch = None
 
     def read(self, name):
         value = self.pins[name].value
@@ -150,6 +155,8 @@ class Loop:
         for _ in range(cycles):
             await FallingEdge(clk)
             known = self.check_known()
+            if self.watch is not None:
+                self.watch(self)
             enables = Enables(*(bool(known[name]) for name in ENABLE_PINS))
             if self.mismatch_of is not None:
                 self.plant.mismatch = self.mismatch_of(self)
@@ -425,10 +432,10 @@ async def temperature_drift_cooling(dut):
 @cocotb.test()
 async def saturated_then_reband(dut):
     # UP sags high in the window and saturates the trim, then the re-band clears SAT
-    loop = await start(dut, corner_parameters("fast", mismatch=-0.30))
+    loop = await start(dut, corner_parameters("fast", mismatch=BEYOND_DAC))
     assert await loop.run(6000, until=locked), "no LOCK"
     band = loop.bands[-1]
-    assert await loop.run(8000, until=saturated), "no SAT with UP 30 % weak"
+    assert await loop.run(8000, until=saturated), f"no SAT with UP {-BEYOND_DAC * 100:.0f} % weak"
     loop.plant.mismatch = corner_parameters("fast").mismatch
     await loop.run(1000)
     value, _ = await loop.status()
@@ -443,9 +450,10 @@ async def saturated_then_reband(dut):
     await loop.run(8000)
     value, state = await loop.status()
     path = [code for n, code in enumerate(loop.codes[relock:], relock) if code != loop.codes[n - 1]]
+    zero = CORNERS["fast"][6]
     assert not value & SAT_BIT and value & LOCK_BIT, f"status {value:#x} after re-band"
-    assert value & SETTLED_BIT and abs(loop.codes[-1] - 12) <= 1, \
-        f"trim on code {loop.codes[-1]} (path {path}), zero 12"
+    assert value & SETTLED_BIT and abs(loop.codes[-1] - zero) <= 1, \
+        f"trim on code {loop.codes[-1]} (path {path}), zero {zero}"
     record("saturated_then_reband", f"SAT set on band {band} and held at code 8, re-band to "
            f"{loop.bands[-1]} cleared it, trim {path} settled on code {loop.codes[-1]}")
 
@@ -456,7 +464,7 @@ async def saturated_then_reband(dut):
 
 @cocotb.test()
 async def mismatch_beyond_dac(dut):
-    loop = await start(dut, corner_parameters("tt", mismatch=-0.30))
+    loop = await start(dut, corner_parameters("tt", mismatch=BEYOND_DAC))
     assert await loop.run(6000, until=locked), "no LOCK"
     assert await loop.run(8000, until=saturated), "no SAT"
     top = max(loop.codes)
@@ -473,8 +481,8 @@ async def mismatch_beyond_dac(dut):
     value, state = await loop.status()
     assert not value & (SAT_BIT | LOCK_BIT) and state == BIAS, f"status {value:#x} after restart"
     assert await loop.register(CTRL) == ENABLE
-    record("mismatch_beyond_dac", f"UP 30 % weak: code reached {top}, SAT set, code 8 held "
-           f"for {len(held) // 64} blocks with LOCK, SAT cleared by restart")
+    record("mismatch_beyond_dac", f"UP {-BEYOND_DAC * 100:.0f} % weak: code reached {top}, "
+           f"SAT set, code 8 held for {len(held) // 64} blocks with LOCK, SAT cleared by restart")
 
 
 @cocotb.test()
@@ -663,3 +671,141 @@ async def r1_drifting_zero(dut):
     assert max(lags) < 1.0, f"code off its zero by {max(lags):.2f} LSB after a hold"
     record("r1_drifting_zero", f"zero 10.3 to 12.6 to 7.6 LSB with a probe every 256 blocks: "
            f"code 12 then 8, within {max(lags):.2f} LSB of the zero at each hold's end")
+
+
+# ----------------------------------------------------------------------------
+# Trim under arbiter noise, REF dropout
+# ----------------------------------------------------------------------------
+
+NOISE_SEED      = 7
+NOISE_RMS       = 2e-12
+HOVER_DEPTH     = 0.25      # LSB past the held code, away from c'
+DROPOUT_CYCLES  = 8
+
+
+class BlockLog:
+    """Blocks decided while the trim is settled: toward c', away from it or quiet."""
+
+    def __init__(self):
+        self.blocks = []
+
+    def __call__(self, loop):
+        core = loop.dut.trim_core
+        if not (core.settled.value == 1 and core.block_end.value == 1 and core.enable.value == 1
+                and core.saturated.value == 0 and core.fallback.value == 0):
+            return
+        if core.asks.value != 1:
+            kind = "quiet"
+        elif core.bracket_valid.value == 1 and core.ask_up.value == core.bracket_up.value:
+            kind = "toward"
+        else:
+            kind = "away"
+        self.blocks.append((loop.cycle, kind))
+
+    def between(self, first, last):
+        return [kind for cycle, kind in self.blocks if first <= cycle < last]
+
+
+def longest_run(kinds, kind):
+    longest = run = 0
+    for each in kinds:
+        run = run + 1 if each == kind else 0
+        longest = max(longest, run)
+    return longest
+
+
+def code_changes(codes):
+    return sum(a != b for a, b in zip(codes, codes[1:]))
+
+
+@cocotb.test()
+async def drifting_zero_arbiter_noise(dut):
+    # The zero drifts from inside the bracket to just past the held code and
+    # back, then moves two codes away within four blocks. A slower move away
+    # would settle one code on and leave the rest to the probe.
+    params = corner_parameters("tt", zero=10.5, arbiter_noise=NOISE_RMS)
+    loop = await start(dut, params, seed=NOISE_SEED)
+    await lock_and_settle(loop)
+    held = loop.codes[-1]
+    core = dut.trim_core
+    assert held == 10 and core.bracket_valid.value == 1 and core.bracket_up.value == 1, \
+        f"settled on code {held} with the bracket {'up' if core.bracket_up.value else 'down'}"
+
+    block = 64
+    hover = held - HOVER_DEPTH
+    pieces = [("hold", np.full(40 * block, 10.5)),
+              ("into the hover", np.linspace(10.5, hover, 20 * block)),
+              ("hover", np.full(40 * block, hover)),
+              ("out of the hover", np.linspace(hover, 10.5, 20 * block)),
+              ("hold again", np.full(20 * block, 10.5)),
+              ("move away", np.linspace(10.5, 8.5, 4 * block)),
+              ("final hold", np.full(40 * block, 8.5))]
+    zeros = np.concatenate([piece for _, piece in pieces])
+    ends = dict(zip((name for name, _ in pieces), np.cumsum([len(piece) for _, piece in pieces])))
+    lsb = params.dac_lsb / ICP
+    first = loop.cycle
+    log = BlockLog()
+    loop.watch = log
+    loop.mismatch_of = lambda loop: (8 - zeros[loop.cycle - first]) * lsb
+    await loop.run(len(zeros))
+    codes = np.array(loop.codes[first:first + len(zeros)])
+
+    # inside the dead band the code never moves
+    still = codes[:ends["hold again"]]
+    hover_blocks = log.between(first + ends["hold"], first + ends["out of the hover"])
+    away = hover_blocks.count("away")
+    toward = log.between(first, first + ends["hold"]).count("toward")
+    assert code_changes(list(still)) == 0, \
+        f"code left {held} while the zero stayed within the dead band " \
+        f"(codes {sorted(set(int(code) for code in still))})"
+    assert toward >= 30, f"only {toward} blocks asked toward c' while the zero held"
+    assert 1 <= away and longest_run(hover_blocks, "away") < 4, \
+        f"{away} blocks asked away in the hover, {longest_run(hover_blocks, 'away')} in a row"
+
+    # the move away resumes the trim after four blocks that ask away
+    moving = codes[ends["hold again"]:]
+    left = ends["hold again"] + int(np.argmax(moving != held))
+    assert moving[-1] != held, "the trim did not follow the zero to 8.5"
+    before = log.between(first + ends["hold again"], first + left)
+    assert before[-4:] == ["away"] * 4 and longest_run(before[:-1], "away") < 4, \
+        f"the trim resumed after the blocks {before[-6:]}"
+    final = codes[ends["move away"] + 20 * block:]
+    assert set(final) <= {8, 9} and core.settled.value == 1, \
+        f"codes {sorted(set(int(code) for code in final))} for the zero at 8.5"
+    record("drifting_zero_arbiter_noise",
+           f"zero 10.5 with 2 ps rms on ARB: code {held} held through {toward} blocks toward "
+           f"c', and through {away} of {len(hover_blocks)} blocks away on a drift to "
+           f"{hover:.2f} LSB and back; resumed on the fourth away block of the move to 8.5, "
+           f"settled on code {final[-1]}")
+
+
+@cocotb.test()
+async def ref_dropout_refok(dut):
+    loop = await start(dut, corner_parameters("tt"))
+    await lock_and_settle(loop)
+    band = loop.bands[-1]
+    await loop.run(2)
+    assert await loop.state() == LOCKED
+
+    # REF stops long enough for REFOK to fall, then returns
+    locks = await loop.stop_reference(DROPOUT_CYCLES * CLK75)
+    assert not loop.plant.refok, "REFOK did not fall while REF was stopped"
+    assert locks[-1] == 0, f"LOCK still set with REF stopped (samples {locks})"
+
+    states, codes = [], []
+    for _ in range(3):
+        await loop.run(1)
+        states.append(await loop.state())
+        codes.append(loop.codes[-1])
+    assert states[0] == ACQUIRE, f"states {states} after REF returned"
+    assert loop.locks[-1] == 0 and codes[-1] == 8, f"LOCK {loop.locks[-1]}, code {codes[-1]}"
+
+    returned = loop.cycle
+    assert await loop.run(6000, until=locked), "no relock after the dropout"
+    relock = loop.cycle - returned
+    assert relock >= 128, f"LOCK set again {relock} cycles after REF returned"
+    assert loop.bands[-1] == band, f"band {loop.bands[-1]} after relock, {band} before"
+    assert await loop.register(LOL_COUNT) == 1
+    record("ref_dropout_refok", f"REF stopped for {DROPOUT_CYCLES} cycles: REFOK fell, LOCK "
+           f"low, ACQUIRE on the first edge back with code 8, relocked "
+           f"{relock * CLK75 * 1e6:.2f} us later on band {band}, LOL_COUNT 1")
