@@ -134,6 +134,24 @@ benches/blocks/tuning.py runs. Every output pin is checked for X and Z on every 
 fails on the first unknown value. A failing case is printed as FAIL with its message and counted
 in ``failures``, which the row logic_bench holds at zero.
 
+The plant takes the DAC as built, six source units a LSB. The figures of each corner are listed
+in the following table. The LSB is the pump bench's dac_lsb_pct (``signoff sim signoff/pll.toml
+pump --corner tt,slow,fast`` on commit 8f7fc75), and the zero is the code at which the trim bench
+settled on nominal devices with this DAC (doc/failures/trim-dac-range.md). The plant's DAC is
+linear about code 8, so code 15 adds about 34 % of Icp and code 0 removes about 40 %. The
+saturation cases therefore take UP 45 % weak, which puts the zero about two codes past code 15.
+
+====== ============ ================= =================== =========
+Corner LSB (% Icp)  Code 0 (% Icp)    Code 15 (% Icp)     Zero code
+====== ============ ================= =================== =========
+tt     4.94         -39.6             +34.0               7
+slow   4.86         -36.3             +24.9               3
+fast   4.95         -39.7             +34.5               8
+====== ============ ================= =================== =========
+
+The code 0 and code 15 columns are the pump bench's worst values over VCP 0.25 to 0.85 V, and
+the slow corner's code 15 falls short at 0.85 V, where the UP source sags.
+
 The drift cases take the tank 1 % lower at 125 C than at -40 C, the change being spread over 3000
 cycles after lock. They run at a 1.14 V supply, where the UP source loses current in proportion
 once VDD - VCP falls below 0.2 V. With the re-band held off, the Python controller of
@@ -141,30 +159,39 @@ model/sequencer.py on the warming case stays on band 4 above 1.0 V with more tha
 error, and its settled trim does not move before the next probe
 (test_warming_without_reband_leaves_static_error in tests/test_time_domain.py).
 
+The case drifting_zero_arbiter_noise adds 2 ps rms of noise to every arbiter decision from the
+plant's generator (seed 7). It classifies each block that the settled trim decides, from the
+trim's own signals, as asking toward c', away from c' or quiet. The case fails unless the held
+code stays put through the blocks toward c' and through the lone blocks away from c' that the
+noise gives while the zero sits 0.25 LSB past the held code. It then moves the zero two codes
+away within four blocks and fails unless the trim resumes on exactly the fourth block in a row
+that asks away. A slower move would settle one code on and leave the rest to the probe, which
+is the rule and not a miss.
+
 8. Results
 ==========
 
-The cases and their results from ``signoff sim signoff/pll.toml logic`` are listed in the
-following table. Every case passed (``failures = 0``) in 48.4 s of wall time on one thread. With
-the band-bit fault of tests/faults/logic_band_bit.patch applied to a copy, all 21 cases failed.
+The cases and their results from ``signoff sim signoff/pll.toml logic`` on commit 47199f0 are
+listed in the following table. Every case passed (``failures = 0``) in 79.1 s of wall time on
+one thread.
 
 =========================== ==================================================== ==================================
 Case                        Stimulus                                             Result
 =========================== ==================================================== ==================================
-cold_start_tt               Enable to LOCK on the tt curves, zero at code 9      band 4, lock 4.49 us, code 8
-cold_start_slow             Same on the slow curves, zero at code 7              bands 4 5, lock 6.20 us, code 8
-cold_start_fast             Same on the fast curves, zero at code 12             bands 4 3 2, lock 7.91 us, code 11
+cold_start_tt               Enable to LOCK on the tt curves, zero at code 7      band 4, lock 4.49 us, code 8
+cold_start_slow             Same on the slow curves, zero at code 3              bands 4 5, lock 6.20 us, code 4
+cold_start_fast             Same on the fast curves, zero at code 8              bands 4 3 2, lock 7.91 us, code 8
 search_top_band             Target reached only in band 7                        band 7 after 3 steps
 search_bottom_band          Target reached only in band 0                        band 0 after 4 steps
 search_failed               Target 50 MHz above band 7                           search failed on band 7
 search_failed_low           Target 50 MHz below band 0                           search failed on band 0
 search_gap_fails            Target in a 60 MHz gap between bands 4 and 5         search failed after 8 steps
-reference_stopped           REF and CLK75 stopped for 2 us                       LOCK low after 26.7 ns, relock
+reference_stopped           REF and CLK75 stopped for 2 us                       LOCK low after 13.3 ns, relock
 loss_of_lock_and_relock     FB phase jump of 2 ns                                relock 1.72 us later
 temperature_drift_warming   Fast curves locked at 0.83 V, tank 1 % lower         band 4 to 5, no SAT
 temperature_drift_cooling   Slow curves locked at 0.26 V, tank 1 % higher        band 4 to 3, no SAT
-saturated_then_reband       UP 30 % weak, then tank 3 % lower                    SAT cleared by re-band
-mismatch_beyond_dac         UP 30 % weak, then restart                           code 15, SAT, code 8 held
+saturated_then_reband       UP 45 % weak, then tank 3 % lower                    SAT cleared by re-band
+mismatch_beyond_dac         UP 45 % weak, then restart                           code 15, SAT, code 8 held
 fallback                    Fallback with the zero at code 12                    HOLD at code 8
 register_writes_every_state Writes and reads in all eight states                 pass
 reset_in_mid_trim           rst_n asserted at code 10                            reset values at once
@@ -172,4 +199,23 @@ reset_outputs_known         Outputs and registers from reset on                 
 r1_zero_10p3_holds          Zero at 10.3 LSB, noiseless                          code 10 for 2000 blocks
 r1_zero_8p05_noise_settles  Zero at 8.05 LSB, 1 ps rms on ARB                    settled in 8 blocks
 r1_drifting_zero            Zero 10.3 to 12.6 to 7.6 LSB, probe every 256 blocks codes 12 and 8
+drifting_zero_arbiter_noise Zero 10.5, 9.75, 10.5, 8.5 LSB, 2 ps rms on ARB      code 10 held through 39 blocks
+                                                                                 toward c' and 8 away, code 9
+ref_dropout_refok           REF and CLK75 stopped for 8 cycles in LOCKED         ACQUIRE on the first edge back,
+                                                                                 relock 2.29 us later
 =========================== ==================================================== ==================================
+
+The faults of the logic are patches that signoff applies to a copy of the tree, each entered in
+signoff/pll.toml with ``fails = "spec:logic_bench"``. Their results from the same command on
+patched copies of commit 47199f0 are listed in the following table.
+
+========================================= ============================================= ======== ===================================
+Patch (tests/faults/)                     Change                                        failures Cases failed
+========================================= ============================================= ======== ===================================
+logic_band_bit.patch                      Band bit 0 inverted at the output             23       every case
+trim_dead_band.patch                      Blocks toward c' count as away while settled  3        r1_zero_10p3_holds, r1_drifting_zero,
+                                                                                                 drifting_zero_arbiter_noise
+trim_resume_one_block.patch               One block away from c' resumes the trim       1        drifting_zero_arbiter_noise
+refok_acquire.patch                       REFOK no longer sends the sequencer to        1        ref_dropout_refok
+                                          ACQUIRE
+========================================= ============================================= ======== ===================================
