@@ -135,3 +135,28 @@ tests/faults/bias_startup.patch removes the start-up device XMSU of the bias cel
 at full VDD the outputs then stay near zero. The fault's entry names row bias_current_low of the
 bias bench, which read 0 uA at tt and fast with the patch applied to a copy (``signoff sim
 signoff/pll.toml bias``). The model bench stops on the dead bias as well and prints no figure.
+
+6. Filter Fault
+===============
+
+tests/faults/lpf_c1_units.patch builds XC1 of the lpf cell from one cap_cmim unit instead of five.
+C1 then falls from 50 pF to 10 pF, and the zero of R1 and C1 moves from 0.32 MHz to 1.6 MHz at tt,
+close to the unity-gain frequency. The model bench fits the filter to an AC run of the lpf cell in
+the netlist that it is given, so the fit follows the patch. The fault's entry names row
+phase_margin.
+
+The figures with and without the patch are listed in the following table. Every run was
+``signoff sim signoff/pll.toml model --corner CORNER``, with the patch applied to a copy of commit
+8f7fc75 and without it on commit eaa24fd. The circuit is the same on both commits apart from the
+patch. Each run took 597 to 837 s on one thread.
+
+====== ================ ============ ============ ================ ============ ============
+Corner C1 fit, plain    pm_deg       bw_mhz       C1 fit, patched  pm_deg       bw_mhz
+====== ================ ============ ============ ================ ============ ============
+tt     50.01 pF         66.68        1.802        10.01 pF         38.01        2.027
+slow   55.02 pF         69.71        1.782        11.01 pF         43.99        1.951
+fast   45.01 pF         64.91        1.937        9.00 pF          34.22        2.241
+====== ================ ============ ============ ================ ============ ============
+
+The patched margin lies below the 50 degree limit at every corner, while the bandwidth stays
+inside 1.2 to 3.0 MHz, so only row phase_margin fails.
