@@ -2,7 +2,8 @@
 # pump.py  Pump and trim DAC statics with the bias and filter
 # ----------------------------------------------------------------------------
 """Static currents of the pump with its own bias cell and trim DAC, over the
-control window, at one corner and mismatch sample.
+control window, at one corner and mismatch sample, with Icp times the filter's
+R1 from the same deck and the settling of Icp after EN rises.
 
     python3 benches/pump.py --corner slow --dir build/pump [--seed 3]
 """
@@ -30,7 +31,9 @@ SETTLE_WINDOW = (1900e-9, 2000e-9)
 SETTLE_BAND   = 0.01
 
 # R1 is read with a small current drawn from the filter's zero node, the only
-# DC path through R1, so the pump's own current does not enter the figure.
+# DC path through R1, so the pump's own current does not enter the figure. The
+# source reaches that node by its flattened name, and a run in which the
+# current does not come back through VCP is refused.
 R1_CURRENT = 1e-6
 
 # The bias cell's other outputs sink into 0.6 V, about where their own loads
@@ -38,6 +41,7 @@ R1_CURRENT = 1e-6
 DECK = """* pump and trim DAC statics
 .include header.spice
 .include cells.spice
+.include solver.spice
 
 VDD   vdd   0 {vdd}
 VLOAD load  0 0.6
