@@ -39,3 +39,11 @@ The attempts are listed in the following table.
 Without the core's start-up (XMSU) the cell still starts, 1329 ns after EN at tt, so a
 patch that removes XMSU does not leave the bias dead. The fault removes the reference start-up (XMSG), which
 leaves every output at a few nanoamps after EN rises and after the supply ramp at tt, slow and fast.
+
+## 5 VBP settling
+
+The pump bench raises EN on the bias cell and the pump together and times UP at code 8 to 1 % of its final
+value. It reads 1062 ns at tt, 1139 ns at slow and 979 ns at fast against 640 ns. The bias cell's outputs hold
+within 5 % after 114 to 128 ns, so the pump's own VBP filter sets the figure (XRBP, 25 kohm into the source
+gates, a time constant near 200 ns). On a scratch copy of the pump, XRBP at 10 kohm gave 607 ns at slow and
+at 5 kohm 434 ns. The resistor belongs to the pump cell and is left as it stands.
