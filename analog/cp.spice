@@ -7,10 +7,12 @@
 * The diode feeds VBP through an RC so that bias noise and the DAC's switching
 * kicks are filtered before the UP source gate. No DC flows in the resistor.
 * The diode has 17 units against 120 in the UP path at code 8, which puts Icp
-* near 141 uA at tt and 158 uA at fast and centres it on the bias cell's
-* spread over the corners.
+* near 144 uA at tt. The bias cell's V/R outputs follow rppd, so Icp runs from
+* about 124 uA at slow to 170 uA at fast while Icp R1 holds.
+* The RC corner sits near 6 MHz, so VBP settles inside the bias cell's own
+* start time after EN (the pump is enabled as the band search begins).
 XMBIAS I_CP  I_CP  VDD   VDD sg13_lv_pmos w=2u    l=2u    ng=1 m=17 ; 20 uA
-XRBP   I_CP  VBP   VSS       rppd         w=1u    l=96u   b=0  m=1  ; 25 kohm with the VBP gates
+XRBP   I_CP  VBP   VSS       rppd         w=1u    l=19.1u b=0  m=1  ; 5 kohm with the VBP gates
 XMEN   VBP   EN    VDD   VDD sg13_lv_pmos w=8u    l=0.13u ng=1 m=1  ; EN low parks VBP at VDD
 XMPN   vbn   VBP   VDD   VDD sg13_lv_pmos w=2u    l=2u    ng=1 m=16 ; 19 uA to the NMOS side
 XMNB   vbn   vbn   VSS   VSS sg13_lv_nmos w=4.1u  l=4u    ng=1 m=4  ; 4.1 um sets DN onto UP at tt
