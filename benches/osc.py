@@ -4,7 +4,7 @@
 # ----------------------------------------------------------------------------
 """Tuning curves of the eight bands on the loaded oscillator at one corner.
 
-    python3 benches/osc.py --corner tt --dir RUN
+    python3 benches/osc.py --corner tt --dir RUN [--sweep]
 """
 import argparse
 import os
@@ -23,18 +23,23 @@ import ngspice                  # noqa: E402
 import solver                   # noqa: E402
 from model import measure, search  # noqa: E402
 
-BANDS       = 8
-VOLTAGES    = np.round(np.linspace(0.25, 0.85, 7), 4)
-TARGET_GHZ  = (4.70, 4.90)
-LOCK_GHZ    = loop.F_TARGET / 1e9
-FIRST_NS    = 20.0       # first point, start-up included
-HOLD_NS     = 5.0        # every later point
-WINDOW_NS   = 2.0        # measured at the end of each point
-RAMP_NS     = 0.2
-TUNE_OHM    = 1e3
-START_UA    = 16.0       # the bias budget's -20 %
-START_NS    = 24.0       # start-up copy, from power-up
-MIN_EDGES   = 5
+BANDS         = 8
+VOLTAGES      = np.round(np.linspace(0.25, 0.85, 7), 4)
+ENDS          = VOLTAGES[[0, -1]]
+TARGET_GHZ    = (4.70, 4.90)
+LOCK_GHZ      = loop.F_TARGET / 1e9
+FIRST_NS      = 20.0       # first point, start-up included
+HOLD_NS       = 5.0        # a later point up to SHORT_STEP_V from the one before
+LONG_HOLD_NS  = 12.0       # a later point further away
+SHORT_STEP_V  = 0.1
+LOCK_SPAN_V   = 0.1        # points around the lock voltage
+LOCK_RANGE_V  = (0.30, 0.80)
+WINDOW_NS     = 2.0        # measured at the end of each point
+RAMP_NS       = 0.2
+TUNE_OHM      = 1e3
+START_UA      = 16.0       # the bias budget's -20 %
+START_NS      = 24.0       # start-up copy, from power-up
+MIN_EDGES     = 5
 
 CELLS         = ["bias", "vco", "coil", "cml_div2", "outbuf"]
 VECTORS       = ["v(tp)", "v(tn)", "v(outp)", "v(outn)"]
@@ -49,15 +54,23 @@ class OscError(RuntimeError):
 # Deck
 # ============================================================================
 
-def point_ends():
-    """End time (s) of every VCTRL point."""
-    return np.array([FIRST_NS + HOLD_NS * k for k in range(len(VOLTAGES))]) * 1e-9
+def point_ends(voltages=VOLTAGES):
+    """End time (s) of every VCTRL point.
+
+    The step from 0.25 to 0.85 V leaves the frequency 8 MHz low after 5 ns at
+    slow (band 7) and within 0.2 MHz of the full sweep's 0.1 V steps after
+    12 ns, so a point further than SHORT_STEP_V from the one before is held
+    LONG_HOLD_NS."""
+    voltages = np.asarray(voltages, dtype=float)
+    holds = [FIRST_NS] + [HOLD_NS if step <= SHORT_STEP_V + 1e-9 else LONG_HOLD_NS
+                          for step in np.abs(np.diff(voltages))]
+    return np.cumsum(holds) * 1e-9
 
 
-def tune_source():
-    pairs = [(0.0, VOLTAGES[0])]
-    for k, end in enumerate(point_ends()[:-1]):
-        pairs += [(end, VOLTAGES[k]), (end + RAMP_NS * 1e-9, VOLTAGES[k + 1])]
+def tune_source(voltages=VOLTAGES):
+    pairs = [(0.0, voltages[0])]
+    for k, end in enumerate(point_ends(voltages)[:-1]):
+        pairs += [(end, voltages[k]), (end + RAMP_NS * 1e-9, voltages[k + 1])]
     return "pwl(" + " ".join(f"{t:.4e} {v:.4f}" for t, v in pairs) + ")"
 
 
@@ -92,11 +105,13 @@ def loaded_oscillator(prefix, ivco, vctrl):
     ]
 
 
-def band_deck(band):
-    """One band swept over the seven VCTRL points."""
-    body = band_lines(band) + [f"Vtune tune 0 {tune_source()}", f"Rtune tune vctrl {TUNE_OHM:.0f}"]
+def band_deck(band, voltages=VOLTAGES, name=None):
+    """One band stepped through the VCTRL points."""
+    name = name or f"osc_b{band}"
+    body = band_lines(band) + [f"Vtune tune 0 {tune_source(voltages)}",
+                               f"Rtune tune vctrl {TUNE_OHM:.0f}"]
     body += loaded_oscillator("", "ivcob", "vctrl")
-    return loop.deck(f"osc band {band}", body, point_ends()[-1], VECTORS, f"osc_b{band}.dat")
+    return loop.deck(f"osc band {band}", body, point_ends(voltages)[-1], VECTORS, f"{name}.dat")
 
 
 def start_deck(band):
@@ -114,12 +129,12 @@ def start_deck(band):
 # Measurements
 # ============================================================================
 
-def point_figures(time, wave):
+def point_figures(time, wave, voltages=VOLTAGES):
     """Frequency (GHz) and swings (mV p-p) at the end of every point."""
     tank = wave["tp"] - wave["tn"]
     out = wave["outp"] - wave["outn"]
     freq, tank_mv, out_mv = [], [], []
-    for k, end in enumerate(point_ends()):
+    for k, end in enumerate(point_ends(voltages)):
         keep = (time >= end - WINDOW_NS * 1e-9) & (time <= end)
         if np.count_nonzero(keep) < 20:
             raise OscError(f"point {k} holds {np.count_nonzero(keep)} samples")
@@ -128,7 +143,7 @@ def point_figures(time, wave):
         except ValueError:
             rises = []
         if len(rises) < MIN_EDGES:
-            raise OscError(f"point {k} at {VOLTAGES[k]:.2f} V: the oscillator did not run "
+            raise OscError(f"point {k} at {voltages[k]:.2f} V: the oscillator did not run "
                            f"({len(rises)} rising crossings)")
         freq.append((len(rises) - 1) / (rises[-1] - rises[0]) / 1e9)
         tank_mv.append(np.ptp(tank[keep]) * 1e3)
@@ -183,35 +198,83 @@ def lock_bands(freq, target=TARGET_GHZ):
     return [b for b in range(len(freq)) if freq[b].max() >= target[0] and freq[b].min() <= target[1]]
 
 
+def lock_guess(ends, target=LOCK_GHZ, start=search.START_BAND):
+    """Bands the search will visit and the lock voltage on the last of them,
+    on the line between that band's window ends.
+
+    The search's comparators act here only when the loop rails, so its path
+    follows the window ends alone. The guess only places the points around
+    the lock voltage; model.search still makes the decisions."""
+    band, path = start, []
+    for _ in range(BANDS):
+        path.append(band)
+        low, high = ends[band]
+        if low <= target <= high:
+            share = (target - low) / (high - low)
+            return path, float(ENDS[0] + share * (ENDS[1] - ENDS[0]))
+        band += 1 if target > high else -1
+        if not 0 <= band < BANDS:
+            break
+    return path, None
+
+
+def lock_points(voltage):
+    """Two points LOCK_SPAN_V apart around `voltage`, inside LOCK_RANGE_V."""
+    low = min(max(voltage - LOCK_SPAN_V / 2, LOCK_RANGE_V[0]), LOCK_RANGE_V[1] - LOCK_SPAN_V)
+    return [round(low, 4), round(low + LOCK_SPAN_V, 4)]
+
+
+def entry_voltage(ends, edge=TARGET_GHZ[0]):
+    """VCTRL at which a band enters the target range, on the line between its
+    window ends, or None when it does not cross `edge` inside the window."""
+    low, high = ends
+    if not low < edge < high:
+        return None
+    return round(float(ENDS[0] + (edge - low) / (high - low) * (ENDS[1] - ENDS[0])), 4)
+
+
+def least_swing(freq, swing, target=TARGET_GHZ):
+    """Least swing over the points inside the target range, None if none."""
+    freq, swing = np.concatenate(freq), np.concatenate(swing)
+    inside = (freq >= target[0]) & (freq <= target[1])
+    return float(swing[inside].min()) if inside.any() else None
+
+
 # ============================================================================
 # Bench
 # ============================================================================
 
-def run_bands(run_dir, bands=range(BANDS)):
+def measure_points(run_dir, band, voltages=VOLTAGES, name=None):
+    name = name or f"osc_b{band}"
+    ngspice.run(band_deck(band, voltages, name), run_dir, name)
+    time, columns = measure.read_wrdata(pathlib.Path(run_dir) / f"{name}.dat", len(VECTORS))
+    try:
+        return point_figures(time, dict(zip(["tp", "tn", "outp", "outn"], columns)), voltages)
+    except OscError as err:
+        raise OscError(f"band {band}: {err}") from None
+
+
+def start_figure(run_dir, band):
+    ngspice.run(start_deck(band), run_dir, f"start_b{band}")
+    time, columns = measure.read_wrdata(pathlib.Path(run_dir) / f"start_b{band}.dat",
+                                        len(START_VECTORS))
+    return start_swing(time, dict(zip(["stp", "stn"], columns)))
+
+
+def run_bands(run_dir, bands=range(BANDS), voltages=VOLTAGES):
     freq, tank, out, start = [], [], [], []
     for band in bands:
-        ngspice.run(band_deck(band), run_dir, f"osc_b{band}")
-        time, columns = measure.read_wrdata(pathlib.Path(run_dir) / f"osc_b{band}.dat",
-                                            len(VECTORS))
-        try:
-            figures = point_figures(time, dict(zip(["tp", "tn", "outp", "outn"], columns)))
-        except OscError as err:
-            raise OscError(f"band {band}: {err}") from None
-        for table, values in zip((freq, tank, out), figures):
+        for table, values in zip((freq, tank, out), measure_points(run_dir, band, voltages)):
             table.append(values)
-
-        ngspice.run(start_deck(band), run_dir, f"start_b{band}")
-        time, columns = measure.read_wrdata(pathlib.Path(run_dir) / f"start_b{band}.dat",
-                                            len(START_VECTORS))
-        start.append(start_swing(time, dict(zip(["stp", "stn"], columns))))
+        start.append(start_figure(run_dir, band))
     return [np.array(table) for table in (freq, tank, out, start)]
 
 
-def write_curves(path, freq):
+def write_curves(path, freq, voltages=VOLTAGES):
     """Tuning curves as rows of band, vctrl and freq_hz (model.search reads them)."""
     rows = [",".join(search.CSV_HEADER)]
     rows += [f"{band},{voltage:.4f},{freq[band][k] * 1e9:.6e}"
-             for band in range(len(freq)) for k, voltage in enumerate(VOLTAGES)]
+             for band in range(len(freq)) for k, voltage in enumerate(voltages)]
     path.write_text("\n".join(rows) + "\n")
 
 
@@ -226,38 +289,44 @@ def design_table(run_dir, bands):
     return 0
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--dir", default=None)
-    parser.add_argument("--bands", default=None,
-                        help="comma-separated bands: print their curves and stop (design aid)")
-    args = parser.parse_args()
-    began = time.monotonic()
-    run_dir = args.dir or os.environ.get("SIGNOFF_DIR") or "build/osc"
+def check_bands(freq):
+    if not ordered(freq):
+        raise OscError("a band does not lie above the band below it")
+    if coverage(freq) is None:
+        raise OscError(f"no band reaches {LOCK_GHZ:.2f} GHz")
 
-    try:
-        run_dir = ngspice.prepare(run_dir, args.corner, CELLS)
-        print(f"solver: {solver.describe()}")
-        if args.bands:
-            return design_table(run_dir, [int(b) for b in args.bands.split(",")])
-        freq, tank, out, start = run_bands(run_dir)
-        if not ordered(freq):
-            raise OscError("a band does not lie above the band below it")
-        if coverage(freq) is None:
-            raise OscError(f"no band reaches {LOCK_GHZ:.2f} GHz")
-        result = search.band_search(VOLTAGES, freq * 1e9, target=loop.F_TARGET)
-        if result.search_failed:
-            raise OscError(f"band search failed, bands visited {result.visited}")
-        load = loop.varactor_load(run_dir, result.band, result.lock_voltage)
-    except (ngspice.SimulationError, loop.BenchError, OscError, ValueError) as err:
-        print(f"error: {err}", file=sys.stderr)
-        return 1
 
+def print_range(freq):
+    f_low, f_high = coverage(freq)
+    print(f"f_low_ghz = {f_low:.4f}")
+    print(f"f_high_ghz = {f_high:.4f}")
+    print(f"overlap_min_pct = {overlaps(freq).min():.1f}")
+
+
+def print_lock(result, load):
+    print(f"lock_band = {result.band}")
+    print(f"lock_vctrl_v = {result.lock_voltage:.4f}")
+    print(f"kvco_lock = {result.kvco / 1e6:.1f}")
+    print(f"vctrl_load_ff = {load * 1e15:.1f}")
+
+
+def print_starts(start):
+    for band in range(BANDS):
+        print(f"start_b{band}_mvpp = {start[band]:.1f}")
+    print(f"start_swing_mvpp = {start.min():.1f}")
+
+
+def sweep_bench(run_dir):
+    """Every band at the seven points (make osc-curves and the Kvco budget)."""
+    freq, tank, out, start = run_bands(run_dir)
+    check_bands(freq)
+    result = search.band_search(VOLTAGES, freq * 1e9, target=loop.F_TARGET)
+    if result.search_failed:
+        raise OscError(f"band search failed, bands visited {result.visited}")
+    load = loop.varactor_load(run_dir, result.band, result.lock_voltage)
     in_target = (freq >= TARGET_GHZ[0]) & (freq <= TARGET_GHZ[1])
     if not in_target.any():
-        print("error: no point lies inside 4.70 to 4.90 GHz", file=sys.stderr)
-        return 1
+        raise OscError("no point lies inside 4.70 to 4.90 GHz")
 
     # tuning table
     write_curves(pathlib.Path(run_dir) / "tuning.csv", freq)
@@ -267,14 +336,11 @@ def main():
               + " ".join(f"{s:.0f}" for s in kvco[band]) + " MHz/V")
 
     # range and bands
-    f_low, f_high = coverage(freq)
     spans = (freq[:, -1] - freq[:, 0]) * 1e3
     steps = (freq[1:, len(VOLTAGES) // 2] - freq[:-1, len(VOLTAGES) // 2]) * 1e3
     for band in range(1, BANDS):
         print(f"step_b{band}_mhz = {steps[band - 1]:.1f}")
-    print(f"f_low_ghz = {f_low:.4f}")
-    print(f"f_high_ghz = {f_high:.4f}")
-    print(f"overlap_min_pct = {overlaps(freq).min():.1f}")
+    print_range(freq)
     print(f"step_max_mhz = {steps.max():.1f}")
     print(f"span_min_mhz = {spans.min():.1f}")
 
@@ -286,19 +352,107 @@ def main():
     print(f"kvco_all_min = {kvco.min():.1f}")
     print(f"kvco_all_max = {kvco.max():.1f}")
 
-    # lock point and VCTRL load
-    print(f"lock_band = {result.band}")
-    print(f"lock_vctrl_v = {result.lock_voltage:.4f}")
-    print(f"kvco_lock = {result.kvco / 1e6:.1f}")
-    print(f"vctrl_load_ff = {load * 1e15:.1f}")
-
-    # swings
+    print_lock(result, load)
     print(f"out_swing_mvpp = {out[in_target].min():.1f}")
     print(f"tank_swing_min_mvpp = {tank.min():.1f}")
+    print_starts(start)
+
+
+def signoff_bench(run_dir):
+    """The points that the rows and the search use.
+
+    Range, overlap and span take each band's window ends. The search takes
+    the ends and two points around the lock voltage on every band it visits.
+    The buffer swing rises with VCTRL in every band, so its least inside the
+    target range lies where a band enters 4.70 GHz or at an end inside the
+    range, and each band that crosses 4.70 GHz gets a point there."""
+    freq, tank, out, start = run_bands(run_dir, voltages=ENDS)
+    check_bands(freq)
+    falling = [band for band in range(BANDS) if out[band, 1] <= out[band, 0]]
+    if falling:
+        raise OscError(f"the output swing does not rise with VCTRL in bands {falling}, so its "
+                       "least inside 4.70 to 4.90 GHz is not at a point this bench measures")
+
+    # points inside the window
+    path, guess = lock_guess(freq)
+    if guess is None:
+        raise OscError(f"the search would leave the bands (path {path})")
+    around = lock_points(guess)
+    inner = {}
     for band in range(BANDS):
-        print(f"start_b{band}_mvpp = {start[band]:.1f}")
-    print(f"start_swing_mvpp = {start.min():.1f}")
-    print(f"wall_s = {time.monotonic() - began:.0f}")
+        voltages = set(around) if band in path else set()
+        entry = entry_voltage(freq[band])
+        if entry is not None:
+            voltages.add(entry)
+        if voltages:
+            voltages = sorted(voltages)
+            inner[band] = (voltages, *measure_points(run_dir, band, voltages, f"inner_b{band}"))
+
+    # band search on the ends and the lock points
+    grid = np.array([ENDS[0], *around, ENDS[1]])
+
+    def curve(band):
+        if band not in path:
+            raise OscError(f"band {band} has no points around the lock voltage")
+        voltages, band_freq = inner[band][:2]
+        picked = [band_freq[voltages.index(voltage)] for voltage in around]
+        return np.array([freq[band, 0], *picked, freq[band, 1]]) * 1e9
+
+    result = search.band_search(grid, curve, target=loop.F_TARGET)
+    if result.search_failed:
+        raise OscError(f"band search failed, bands visited {result.visited}")
+    load = loop.varactor_load(run_dir, result.band, result.lock_voltage)
+
+    # figures
+    write_curves(pathlib.Path(run_dir) / "tuning.csv", freq, ENDS)
+    for band in range(BANDS):
+        points = [(ENDS[0], freq[band, 0]), (ENDS[1], freq[band, 1])]
+        if band in inner:
+            points += list(zip(inner[band][0], inner[band][1]))
+        print(f"band {band}: " + ", ".join(f"{f:.4f} GHz at {v:.4f} V" for v, f in sorted(points)))
+    spans = (freq[:, 1] - freq[:, 0]) * 1e3
+    print_range(freq)
+    print(f"span_min_mhz = {spans.min():.1f}")
+    print("lock_bands: " + " ".join(str(b) for b in lock_bands(freq)))
+    print("search_visited: " + " ".join(str(b) for b in result.visited))
+    print_lock(result, load)
+    all_freq = [freq[band] for band in range(BANDS)] + [inner[b][1] for b in inner]
+    swing = least_swing(all_freq, [out[band] for band in range(BANDS)] + [inner[b][3] for b in inner])
+    if swing is None:
+        raise OscError("no point lies inside 4.70 to 4.90 GHz")
+    print(f"out_swing_mvpp = {swing:.1f}")
+    print(f"tank_swing_min_mvpp = {min(tank.min(), *(inner[b][2].min() for b in inner)):.1f}")
+    print_starts(start)
+    print("not printed without --sweep: step_b1_mhz to step_b7_mhz, step_max_mhz, kvco_min, "
+          "kvco_max, kvco_all_min, kvco_all_max")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--dir", default=None)
+    parser.add_argument("--sweep", action="store_true",
+                        help="every band at all seven points, with the band steps and Kvco")
+    parser.add_argument("--bands", default=None,
+                        help="comma-separated bands: print their curves and stop (design aid)")
+    args = parser.parse_args()
+    began = time.monotonic()
+    run_dir = args.dir or os.environ.get("SIGNOFF_DIR") or "build/osc"
+
+    try:
+        run_dir = ngspice.prepare(run_dir, args.corner, CELLS)
+        print(f"solver: {solver.describe()}")
+        if args.bands:
+            return design_table(run_dir, [int(b) for b in args.bands.split(",")])
+        if args.sweep:
+            sweep_bench(run_dir)
+        else:
+            signoff_bench(run_dir)
+    except (ngspice.SimulationError, loop.BenchError, OscError, ValueError) as err:
+        print(f"error: {err}", file=sys.stderr)
+        return 1
+    finally:
+        print(f"wall_s = {time.monotonic() - began:.0f}")
     return 0
 
 
