@@ -100,7 +100,7 @@ def zero_part(base):
 
 def walk_steps(run_dir, setting):
     """Largest step inside and outside the edge windows of the code 8 run."""
-    times, _ = measure.read_wrdata(pathlib.Path(run_dir) / "pump8.dat", 6)
+    times, _ = measure.read_wrdata(pathlib.Path(run_dir) / "pump8.dat", len(trim.VECTORS))
     edges = trim.FIRST_EDGE + loop.T_REF * np.arange(int(times[-1] / loop.T_REF) + 1)
     return [f"{step * 1e12:.2f}" for step in setting.window_steps(times, edges)]
 

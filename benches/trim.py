@@ -34,6 +34,9 @@ SLOPE_GUESS = 2 * ICP
 SERVO_RESIDUAL = 0.25e-12
 SERVO_RETRIES = 3
 MAX_BLOCKS = 48
+MAX_PROBES = 6
+
+VECTORS = ["v(REF)", "v(FB)", "i(Vsense)", "v(ARB)", "v(CLK75)", "v(shift)", "v(UP)"]
 
 
 @dataclass
@@ -54,6 +57,7 @@ class CodeResult:
     decisions: list         # ARB levels of the settled cycles
     slope: float            # net charge a cycle against error (A), None if not seen
     shift: float            # FB source offset in the last pair (s)
+    width: float            # UP pulse width over the last pair (s)
 
 
 @dataclass
@@ -62,6 +66,7 @@ class Walk:
     sequence: list
     saturated: bool
     results: dict = field(default_factory=dict)
+    start: int = trim_rule.MID_CODE
 
 
 # ---- oscillator side
@@ -147,10 +152,9 @@ def pump_deck(point, code, shift, setting, cycles, slope=SLOPE_GUESS):
         "Xdfb vddl 0 fbsrc FB driver",
     ]
     body += cell_lines(point.vctrl, point.load)
-    vectors = ["v(REF)", "v(FB)", "i(Vsense)", "v(ARB)", "v(CLK75)", "v(shift)"]
     edges = FIRST_EDGE + period * np.arange(cycles)
-    text = setting.deck(f"pump side at code {code}", body, tstop, vectors, "pump.dat", edges)
-    return text, vectors, edges
+    text = setting.deck(f"pump side at code {code}", body, tstop, VECTORS, "pump.dat", edges)
+    return text, VECTORS, edges
 
 
 def run_code(run_dir, point, code, shift, setting, vdd, pairs, slope=SLOPE_GUESS):
@@ -158,8 +162,8 @@ def run_code(run_dir, point, code, shift, setting, vdd, pairs, slope=SLOPE_GUESS
     cycles = WARM_CYCLES + 2 * pairs
     text, vectors, edges = pump_deck(point, code, shift, setting, cycles, slope)
     ngspice.run(text, run_dir, f"pump{code}")
-    times, (ref, fb, current, arb, clock, fb_shift) = measure.read_wrdata(run_dir / "pump.dat",
-                                                                             len(vectors))
+    times, (ref, fb, current, arb, clock, fb_shift, up) = measure.read_wrdata(
+        run_dir / "pump.dat", len(vectors))
     (run_dir / "pump.dat").rename(run_dir / f"pump{code}.dat")
 
     # error of the last two pairs, each pair under one servo value
@@ -196,15 +200,93 @@ def run_code(run_dir, point, code, shift, setting, vdd, pairs, slope=SLOPE_GUESS
         raise loop.BenchError(f"code {code}: CLK75 armed {armed.size} of the last 4 REF edges")
     decisions = list(measure.sampled_levels(times, arb, armed + 0.7 * loop.T_REF, vdd))
     final_shift = float(np.interp(ref_edges[-1], times, fb_shift)) * 1e-12
-    return CodeResult(error, error - before, spur, spur_half, decisions, seen, final_shift)
+    width = measure.pulse_width(times, up, vdd / 2, ref_edges[-2] - loop.T_REF / 4, stop)
+    return CodeResult(error, error - before, spur, spur_half, decisions, seen, final_shift,
+                      width)
 
 
-def trim_walk(run_dir, point, setting, vdd=None, start=trim_rule.MID_CODE):
+def asked(found):
+    """+1 when both decisions ask for more UP current, -1 when both ask for
+    less, 0 when they differ."""
+    if all(found.decisions):
+        return 1
+    if not any(found.decisions):
+        return -1
+    return 0
+
+
+def predicted_errors(currents, results):
+    """Static error (s) at every code from the UP-current sweep.
+
+    The error at code 8 moves by the charge that the code adds in one UP
+    pulse over the servo's charge slope. Once a second code has run, the
+    gain is fitted to the codes run instead."""
+    fallback = results[trim_rule.MID_CODE]
+    added = currents - currents[trim_rule.MID_CODE]
+    others = [code for code in results if code != trim_rule.MID_CODE]
+    if others:
+        steps = np.array([added[code] for code in others])
+        moves = np.array([results[code].error - fallback.error for code in others])
+        gain = -float(steps @ moves / (steps @ steps))
+    else:
+        gain = fallback.width / (fallback.slope or SLOPE_GUESS)
+    return fallback.error - gain * added
+
+
+def next_probe(errors, direction, start, beyond):
+    """Farthest code past `start` that the predicted errors say still asks
+    in `direction`, short of `beyond` (the nearest code known to ask
+    otherwise); the middle code of that gap when the prediction stops short."""
+    limit = beyond if beyond is not None else (trim_rule.TOP_CODE + 1 if direction > 0 else -1)
+    candidate = start
+    for code in range(start + direction, limit, direction):
+        if direction * errors[code] <= 0:
+            break
+        candidate = code
+    if candidate == start and beyond is not None and abs(beyond - start) > 1:
+        candidate = (start + beyond) // 2
+    return candidate
+
+
+def walk_start(result, results, currents):
+    """Code from which the walk gives the same codes as a walk from code 8.
+
+    The walk from code 8 steps through every code that asks the same way as
+    code 8 until one does not. The UP current rises with every code, so the
+    error of each code lies between those of its neighbours, and a code
+    between two that ask one way asks that way too. Probes at the codes that
+    the UP-current sweep predicts find the farthest code known to ask the
+    same way as code 8, and the walk starts there."""
+    direction = asked(result(trim_rule.MID_CODE))
+    if direction == 0:
+        return trim_rule.MID_CODE
+    start, beyond = trim_rule.MID_CODE, None
+    for _ in range(MAX_PROBES):
+        code = next_probe(predicted_errors(currents, results), direction, start, beyond)
+        if code == start:
+            break
+        if asked(result(code)) == direction:
+            start = code
+        else:
+            beyond = code
+
+    # errors of the codes run must fall with the code
+    codes = sorted(results)
+    errors = [results[code].error for code in codes]
+    if np.any(np.diff(errors) >= 0):
+        print("walk_start: the errors of codes " + " ".join(str(c) for c in codes)
+              + " do not fall with the code, so the walk starts at code 8")
+        return trim_rule.MID_CODE
+    return start
+
+
+def trim_walk(run_dir, point, setting, vdd=None, start=trim_rule.MID_CODE, currents=None):
     """Close the trim rule around the pump side, one run for each code visited.
 
     Without noise the arbiter repeats its settled decisions on every CLK75
     cycle, so each code is simulated once and its decisions, repeated, fill
-    the rule's blocks."""
+    the rule's blocks. Given the UP currents of codes 0 to 15, the walk
+    starts at the code found by walk_start instead of `start`."""
     if vdd is None:
         vdd, _ = ngspice.corner_vdd_temp()
     results = {}
@@ -215,13 +297,17 @@ def trim_walk(run_dir, point, setting, vdd=None, start=trim_rule.MID_CODE):
 
         The shift is taken from the last run's own servo, not from its error at
         the pins, because the REF and FB drivers differ by a few ps in a
-        mismatch sample."""
+        mismatch sample. With one code run, the UP-current sweep gives the
+        change of error."""
         if not results:
             return 0.0
         codes = list(results)
         last = results[codes[-1]]
         if len(codes) < 2:
-            return last.shift
+            if currents is None:
+                return last.shift
+            errors = predicted_errors(currents, results)
+            return last.shift + errors[code] - errors[codes[-1]]
         per_code = (last.error - results[codes[-2]].error) / (codes[-1] - codes[-2])
         return last.shift + per_code * (code - codes[-1])
 
@@ -245,6 +331,9 @@ def trim_walk(run_dir, point, setting, vdd=None, start=trim_rule.MID_CODE):
                   flush=True)
         return results[code]
 
+    if currents is not None:
+        start = walk_start(result, results, np.asarray(currents, dtype=float))
+
     rule = trim_rule.TrimRule(BLOCK_LENGTH, preset=start)
     rule.step(0)
     history = [trim_rule.MID_CODE] * (trim_rule.DECISION_LATENCY - 1) + [rule.code]
@@ -265,7 +354,7 @@ def trim_walk(run_dir, point, setting, vdd=None, start=trim_rule.MID_CODE):
         raise loop.BenchError(f"the trim did not settle within {MAX_BLOCKS} blocks "
                               f"(codes {sequence})")
     result(rule.code)
-    return Walk(rule.code, sequence, rule.saturated, results)
+    return Walk(rule.code, sequence, rule.saturated, results, start)
 
 
 # ---- UP current against code
@@ -331,10 +420,13 @@ def main():
     figures.append(("up_step_min_ua", f"{np.min(steps) * 1e6:.3f}"))
 
     # fallback, then the trim from code 8
-    walk = trim_walk(run_dir, point, solver.EDGE, vdd)
+    walk = trim_walk(run_dir, point, solver.EDGE, vdd, currents=currents)
     fallback = walk.results[trim_rule.MID_CODE]
     trimmed = walk.results[walk.code]
-    print("code_sequence: " + " ".join(str(c) for c in walk.sequence))
+    direction = 1 if walk.start > trim_rule.MID_CODE else -1
+    passed = list(range(trim_rule.MID_CODE, walk.start, direction))
+    print("code_sequence: " + " ".join(str(c) for c in passed + walk.sequence))
+    print("codes_run: " + " ".join(str(c) for c in walk.results))
     largest = max(abs(found.residual) for found in walk.results.values())
     if largest > SERVO_RESIDUAL:
         raise loop.BenchError(f"the servo moved FB by {largest * 1e12:.3f} ps between its "
@@ -342,6 +434,8 @@ def main():
     figures += [("servo_residual_ps", f"{largest * 1e12:.3f}"),
                 ("trim_saturated", f"{int(walk.saturated)}"),
                 ("trim_code", f"{walk.code}"),
+                ("walk_start_code", f"{walk.start}"),
+                ("code_runs", f"{len(walk.results)}"),
                 ("spe_fallback_ps", f"{fallback.error * 1e12:.3f}"),
                 ("spur_fallback_dbc", f"{fallback.spur:.2f}"),
                 ("spur75_fallback_dbc", f"{fallback.spur_half:.2f}"),
@@ -355,8 +449,10 @@ def main():
 
 
 if __name__ == "__main__":
+    began = time.time()
     try:
         sys.exit(main())
     except (loop.BenchError, ngspice.SimulationError, ValueError) as err:
+        print(f"wall_s = {time.time() - began:.0f}")
         print(f"trim: {err}", file=sys.stderr)
         sys.exit(1)

@@ -599,3 +599,26 @@ def sampled_levels(time, values, at, vdd):
         index = undecided[0]
         raise ValueError(f"level {levels[index] * vdd:.3f} V at {at[index]:.6g} s is undecided")
     return (levels >= 0.5).astype(int)
+
+
+def pulse_width(time, values, threshold, start, stop):
+    """Mean width (s) of the high pulses that rise between `start` and `stop`.
+
+    A pulse counts from its rising crossing of `threshold` to the next falling
+    one. ValueError is raised when no pulse rises in the window or the last
+    one has not fallen by the end of the record."""
+    time, values = _waveform(time, values, "pulse waveform")
+    if not (math.isfinite(start) and math.isfinite(stop)) or stop <= start:
+        raise ValueError(f"window {start!r} to {stop!r} is empty or not finite")
+    rises = edges(time, values, threshold, "rise")
+    try:
+        falls = edges(time, values, threshold, "fall")
+    except ValueError:
+        falls = np.array([])
+    rises = rises[(rises >= start) & (rises < stop)]
+    if rises.size == 0:
+        raise ValueError(f"no pulse rises between {start:.6g} and {stop:.6g} s")
+    after = np.searchsorted(falls, rises, side="right")
+    if after[-1] >= falls.size:
+        raise ValueError(f"the pulse rising at {rises[-1]:.6g} s does not fall in the record")
+    return float(np.mean(falls[after] - rises))

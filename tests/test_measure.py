@@ -691,3 +691,36 @@ def test_sampled_levels():
         measure.sampled_levels(time, values, [1.025e-9], 1.2)
     with pytest.raises(ValueError, match="outside"):
         measure.sampled_levels(time, values, [4e-9], 1.2)
+
+
+# ----------------------------------------------------------------------------
+# Pulse width
+# ----------------------------------------------------------------------------
+
+def pulses(widths, period=1e-9, step=1e-12):
+    time = np.arange(0, period * (len(widths) + 1), step)
+    level = np.zeros_like(time)
+    for k, width in enumerate(widths):
+        start = period * (k + 0.5)
+        level[(time >= start) & (time < start + width)] = 1.2
+    return time, level
+
+
+@pytest.mark.parametrize("widths", [(150e-12, 250e-12), (250e-12, 150e-12)])
+def test_pulse_width_mean_in_window(widths):
+    time, level = pulses([400e-12, *widths])
+    assert measure.pulse_width(time, level, 0.6, 1.2e-9, 3.2e-9) == pytest.approx(200e-12, abs=2e-12)
+    assert measure.pulse_width(time, level, 0.6, 1.2e-9, 2.2e-9) == pytest.approx(widths[0], abs=2e-12)
+
+
+def test_pulse_width_needs_a_pulse_and_its_fall():
+    time, level = pulses([200e-12])
+    with pytest.raises(ValueError, match="no pulse rises"):
+        measure.pulse_width(time, level, 0.6, 0.6e-9, 1.5e-9)
+    keep = time < 0.6e-9
+    with pytest.raises(ValueError, match="does not fall"):
+        measure.pulse_width(time[keep], level[keep], 0.6, 0.0, 0.6e-9)
+    garbled = level.copy()
+    garbled[10] = np.nan
+    with pytest.raises(ValueError, match="non-finite"):
+        measure.pulse_width(time, garbled, 0.6, 0.0, 1.5e-9)
