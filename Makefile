@@ -65,7 +65,7 @@ svaricap: setup
 
 osc-curves: setup
 	for corner in tt slow fast; do \
-	    $(PYTHON) benches/osc.py --corner $$corner --dir $(BUILD)/osc/$$corner || exit 1; \
+	    $(PYTHON) benches/osc.py --sweep --corner $$corner --dir $(BUILD)/osc/$$corner || exit 1; \
 	    cp $(BUILD)/osc/$$corner/tuning.csv doc/plots/tuning_$$corner.csv; done
 
 tuning-plot: setup

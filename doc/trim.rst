@@ -28,11 +28,23 @@ filter's transimpedance to VCTRL and Kvco, as ``20 log10(Kvco |I1 Z| / 2 f_ref)`
 spur takes the same two cycles as one period. The arbiter's decisions are read from its
 latch on the two armed edges of the last two pairs.
 
-The trim rule of model/trim_rule.py starts at code 8 and takes those decisions, repeated,
-in place of a noiseless arbiter. Each code that the rule visits is simulated once, and the
-walk ends when the rule has been settled or saturated for eight blocks. Code 8 gives the
-fallback figures and the settled code gives the trim figures. The bench also stops unless
-the UP current rises with every code at the lock voltage.
+The trim rule of model/trim_rule.py takes those decisions, repeated, in place of a
+noiseless arbiter. Each code that the rule visits is simulated once, and the walk ends when
+the rule has been settled or saturated for eight blocks. Code 8 is always simulated first
+and gives the fallback figures, and the settled code gives the trim figures. The bench also
+stops unless the UP current rises with every code at the lock voltage.
+
+A walk from code 8 steps through every code that asks the same way as code 8 until one does
+not. Because the UP current rises with every code, the error of each code lies between those
+of its neighbours, and a code between two codes that ask one way asks that way too. The walk
+therefore starts at the farthest code known to ask the same way as code 8, and it settles on
+the same code as a walk from code 8. That code is found by probes at the codes where the
+error is predicted to keep its sign. The first prediction moves the error at code 8 by the
+charge that each code adds in one UP pulse (the bench's own UP-current sweep and UP pulse
+width) over the servo's charge slope, and later predictions fit that gain to the codes run.
+A probe that asks the other way bounds the search, and the walk starts from code 8 when the
+errors of the codes run do not fall with the code. The bench prints the start
+(walk_start_code), the codes simulated (codes_run) and the code sequence from code 8.
 
 The pump-side decks take the edge setting of benches/solver.py, whose convergence is shown in
 doc/convergence.rst.
@@ -72,6 +84,12 @@ The figures that the bench prints are listed in the following table.
    * - trim_saturated
      -
      - 1 when the rule saturated
+   * - walk_start_code
+     -
+     - Code at which the walk started
+   * - code_runs
+     -
+     - Codes simulated, probes included
    * - band, lock_vctrl_v, kvco_mhz_per_v, vctrl_load_ff
      -
      - Oscillator point of the run
