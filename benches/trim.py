@@ -293,29 +293,36 @@ def trim_walk(run_dir, point, setting, vdd=None, start=trim_rule.MID_CODE, curre
     slope = SLOPE_GUESS
 
     def predicted(code):
-        """FB shift to start from, extrapolated from the codes run so far.
+        """FB shift to start from, extrapolated from the two codes run nearest
+        to `code`.
 
-        The shift is taken from the last run's own servo, not from its error at
-        the pins, because the REF and FB drivers differ by a few ps in a
+        The shift is taken from the nearest run's own servo, not from its error
+        at the pins, because the REF and FB drivers differ by a few ps in a
         mismatch sample. With one code run, the UP-current sweep gives the
         change of error."""
         if not results:
             return 0.0
-        codes = list(results)
-        last = results[codes[-1]]
+        codes = sorted(results, key=lambda run: abs(run - code))
+        nearest = results[codes[0]]
         if len(codes) < 2:
             if currents is None:
-                return last.shift
+                return nearest.shift
             errors = predicted_errors(currents, results)
-            return last.shift + errors[code] - errors[codes[-1]]
-        per_code = (last.error - results[codes[-2]].error) / (codes[-1] - codes[-2])
-        return last.shift + per_code * (code - codes[-1])
+            return nearest.shift + errors[code] - errors[codes[0]]
+        per_code = (nearest.error - results[codes[1]].error) / (codes[0] - codes[1])
+        return nearest.shift + per_code * (code - codes[0])
 
     def result(code):
         nonlocal slope
         if code not in results:
-            pairs = [FIRST_PAIRS, LATER_PAIRS][len(results)] if len(results) < 2 \
-                else PREDICTED_PAIRS
+            # A code next to one already run starts its servo within a fraction
+            # of a ps and settles in fewer pairs.
+            if not results:
+                pairs = FIRST_PAIRS
+            elif len(results) < 2 or min(abs(code - run) for run in results) > 1:
+                pairs = LATER_PAIRS
+            else:
+                pairs = PREDICTED_PAIRS
             found = run_code(run_dir, point, code, predicted(code), setting, vdd, pairs, slope)
             if found.slope and found.slope > 0:
                 slope = found.slope
