@@ -293,24 +293,26 @@ def trim_walk(run_dir, point, setting, vdd=None, start=trim_rule.MID_CODE, curre
     slope = SLOPE_GUESS
 
     def predicted(code):
-        """FB shift to start from, extrapolated from the two codes run nearest
-        to `code`.
+        """FB shift to start from, extrapolated from the codes run nearest to
+        `code`: a line through two, a parabola through three.
 
         The shift is taken from the nearest run's own servo, not from its error
         at the pins, because the REF and FB drivers differ by a few ps in a
         mismatch sample. With one code run, the UP-current sweep gives the
-        change of error."""
+        change of error. The error's step grows by up to 0.4 ps a code at
+        slow, which a line carries into a servo retry."""
         if not results:
             return 0.0
-        codes = sorted(results, key=lambda run: abs(run - code))
+        codes = sorted(results, key=lambda run: abs(run - code))[:3]
         nearest = results[codes[0]]
         if len(codes) < 2:
             if currents is None:
                 return nearest.shift
             errors = predicted_errors(currents, results)
             return nearest.shift + errors[code] - errors[codes[0]]
-        per_code = (nearest.error - results[codes[1]].error) / (codes[0] - codes[1])
-        return nearest.shift + per_code * (code - codes[0])
+        errors = [results[run].error for run in codes]
+        fit = np.polyfit(codes, errors, len(codes) - 1)
+        return nearest.shift + float(np.polyval(fit, code)) - nearest.error
 
     def result(code):
         nonlocal slope
