@@ -139,3 +139,54 @@ def test_curves_round_trip(tmp_path):
     voltages, read = search.read_tuning_csv(path)
     assert voltages == pytest.approx(VOLTAGES)
     assert read == pytest.approx(freq * 1e9)
+
+
+# ----------------------------------------------------------------------------
+# Points of the sign-off run
+# ----------------------------------------------------------------------------
+
+def test_far_point_is_held_longer():
+    assert osc.point_ends(osc.ENDS) * 1e9 == pytest.approx([20.0, 32.0])
+    assert osc.point_ends([0.3, 0.4, 0.8]) * 1e9 == pytest.approx([20.0, 25.0, 37.0])
+
+
+def test_window_ends_read_from_their_points():
+    ends = osc.point_ends(osc.ENDS)
+    step = 1e-12
+    time = np.arange(0, ends[-1] + step / 2, step)
+    freq = np.where(time <= ends[0], 4.60e9, 4.76e9)
+    phase = 2 * np.pi * np.cumsum(freq) * step
+    wave = {"tp": 0.25 * np.sin(phase), "tn": -0.25 * np.sin(phase),
+            "outp": 0.2 * np.sin(phase), "outn": -0.2 * np.sin(phase)}
+    found, tank, out = osc.point_figures(time, wave, osc.ENDS)
+    assert found == pytest.approx([4.60, 4.76], rel=2e-4)
+    assert out == pytest.approx([800.0, 800.0], rel=1e-3)
+
+
+def test_entry_voltage_on_the_line_between_the_ends():
+    assert osc.entry_voltage((4.60, 4.76)) == pytest.approx(0.25 + 0.6 * 0.10 / 0.16, abs=1e-4)
+    assert osc.entry_voltage((4.72, 4.88)) is None
+    assert osc.entry_voltage((4.50, 4.66)) is None
+
+
+def test_lock_guess_follows_the_rails_from_band_four():
+    freq = curves()[:, [0, -1]]
+    path, voltage = osc.lock_guess(freq)
+    assert path == [4, 3]
+    low, high = freq[3]
+    assert voltage == pytest.approx(0.25 + 0.6 * (osc.LOCK_GHZ - low) / (high - low))
+    path, voltage = osc.lock_guess(freq + 1.0)
+    assert voltage is None and path == [4, 3, 2, 1, 0]
+
+
+def test_lock_points_stay_inside_the_window():
+    assert osc.lock_points(0.55) == pytest.approx([0.50, 0.60])
+    assert osc.lock_points(0.26) == pytest.approx([0.30, 0.40])
+    assert osc.lock_points(0.84) == pytest.approx([0.70, 0.80])
+
+
+def test_least_swing_inside_the_target_only():
+    freq = [np.array([4.65, 4.75]), np.array([4.71, 4.95])]
+    swing = [np.array([500.0, 720.0]), np.array([700.0, 650.0])]
+    assert osc.least_swing(freq, swing) == pytest.approx(700.0)
+    assert osc.least_swing([np.array([4.5, 4.6])], [np.array([1.0, 2.0])]) is None
