@@ -82,12 +82,14 @@ The offset bench has no row and is not counted.
 ==============
 
 The wall times below are each bench's own ``wall_s`` figure at slow, the slowest corner, on
-one thread while the other cores of the machine were busy (load average 7 to 11 on 8 cores).
+one thread while other designers' runs kept the machine busy (load average 6 to 11 on 8 cores,
+1 to 5 for the sarb, pfd and bias runs).
 Every run was made with ``signoff sim signoff/pll.toml BENCH --corner slow`` in the commit
-named, with ``--samples 0`` for pump, sarb, bias, pfd and leak and ``-j 2`` for the 8 trim
+named, with ``--samples 0`` for pump, sarb, bias and pfd and ``-j 2`` for the 8 trim
 samples, except where the table names another run. The lock and step figures come from the
-clean-clone CI run of commit 6cdd70f on an idle machine at tt, their only corner. The times are
-listed in the following table.
+clean-clone CI run of commit 6cdd70f on an idle machine at tt, their only corner, so they are
+lower than a busy machine would give. A bench that this work did not change was run once, and
+its figure stands in both columns. The times are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -113,21 +115,21 @@ listed in the following table.
    * - model
      - 30
      - 900
-     - MODEL
-     - MODEL
+     - 679
+     - 679
      - 1e18dd7
    * - settle
      - 40
      - 1200
-     - SETTLE
-     - SETTLE
+     - 1009
+     - 1009
      - 1e18dd7
    * - cycles
      - 40
      - 1200
-     - CYCLES
-     - CYCLES
-     - CYCLESCOMMIT
+     - 643
+     - 643
+     - 1e18dd7
    * - leak
      - 10
      - 300
@@ -161,9 +163,9 @@ listed in the following table.
    * - logic
      - 10
      - 300
-     - LOGIC
-     - LOGIC
-     - LOGICCOMMIT
+     - 64
+     - 64
+     - 4e9743d (no corner)
    * - lock
      - 100
      - 3000
@@ -286,16 +288,16 @@ run faster. The estimate is listed in the following table.
      - 20
    * - model
      - 3
-     - MODEL
-     - MODELCPU
+     - 679
+     - 34
    * - settle
      - 3
-     - SETTLE
-     - SETTLECPU
+     - 1009
+     - 50
    * - cycles
      - 3
-     - CYCLES
-     - CYCLESCPU
+     - 643
+     - 32
    * - leak
      - 3
      - 160
@@ -318,11 +320,22 @@ run faster. The estimate is listed in the following table.
      - 1
    * - logic
      - 2
-     - LOGIC
-     - LOGICCPU
+     - 64
+     - 2
    * - Total
+     - 77
      -
-     -
-     - TOTALCPU
+     - 402
 
-TOTALTEXT
+On 8 cores with ``-j 8`` the sign-off cannot end before its longest run, the lock bench at 35
+minutes, and 402 CPU minutes over 8 cores take at least 50 minutes, so the run takes at least
+50 minutes on a machine that gives it all 8 cores. The clean-clone CI run of commit 6cdd70f
+took 57 minutes on an idle machine. Beside other jobs every run is slower: osc took 584 s here
+at commit be1eaf9 but more than 1200 s in the CI run of that commit, which ended after 111
+minutes and 554 CPU minutes with osc and one trim sample timed out.
+
+A 2-core machine gives about 200 CPU minutes within the 120 minutes of a CI run, half of the
+estimate. No single bench closes that gap. The trim takes 180 CPU minutes, and the other benches
+take 222, of which lock, step, settle, cycles and model take 180. Reaching the budget needs the
+trim at about 2 minutes a run (a pump-side run of about 20 s, against 40 to 150 s now) and the
+simulated time of the loop benches about halved as well.
