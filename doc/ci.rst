@@ -82,14 +82,14 @@ The offset bench has no row and is not counted.
 ==============
 
 The wall times below are each bench's own ``wall_s`` figure at slow, the slowest corner, on
-one thread while other designers' runs kept the machine busy (load average 6 to 11 on 8 cores,
-1 to 5 for the sarb, pfd and bias runs).
-Every run was made with ``signoff sim signoff/pll.toml BENCH --corner slow`` in the commit
-named, with ``--samples 0`` for pump, sarb, bias and pfd and ``-j 2`` for the 8 trim
-samples, except where the table names another run. The lock and step figures come from the
-clean-clone CI run of commit 6cdd70f on an idle machine at tt, their only corner, so they are
-lower than a busy machine would give. A bench that this work did not change was run once, and
-its figure stands in both columns. The times are listed in the following table.
+one thread while other jobs kept the machine busy (load average 6 to 11 on 8 cores, 1 to 5 for
+the sarb, pfd and bias runs). Every run was made with
+``signoff sim signoff/pll.toml BENCH --corner slow`` in the commit named, with ``--samples 0``
+for pump, sarb, bias and pfd and ``-j 2`` for the 8 trim samples, except where the table names
+another run. The lock and step
+figures come from the clean-clone CI run of commit 6cdd70f on an idle machine at tt, their only
+corner, so they are lower than a busy machine would give. A bench that this work did not change
+was run once, and its figure stands in both columns. The times are listed in the following table.
 
 .. list-table::
    :header-rows: 1
