@@ -363,9 +363,10 @@ def signoff_bench(run_dir):
 
     Range, overlap and span take each band's window ends. The search takes
     the ends and two points around the lock voltage on every band it visits.
-    The buffer swing rises with VCTRL in every band, so its least inside the
-    target range lies where a band enters 4.70 GHz or at an end inside the
-    range, and each band that crosses 4.70 GHz gets a point there."""
+    The buffer swing rises with VCTRL in every band (the run fails when a
+    band's ends say otherwise), so its least inside the target range lies
+    where a band enters 4.70 GHz or at an end inside the range, and each band
+    that crosses 4.70 GHz gets a point there."""
     freq, tank, out, start = run_bands(run_dir, voltages=ENDS)
     check_bands(freq)
     falling = [band for band in range(BANDS) if out[band, 1] <= out[band, 0]]
