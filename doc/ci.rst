@@ -104,8 +104,8 @@ was run once, and its figure stands in both columns. The times are listed in the
      - 20
      - 600
      - 482 (nominal devices)
-     - 326 to 620 (8 samples)
-     - a824670
+     - 326 to 620 (8 samples), 580 (sample 1)
+     - a824670, 4e9743d (sample 1)
    * - osc
      - 20
      - 600
@@ -254,7 +254,16 @@ samples the error at code 8 runs from -20.49 to -7.62 ps, the settled error from
 
 Sample 1 still walks code by code, because its arbiter asks for less UP current up to an error
 of +9.6 ps, where the prediction aims at zero error. A pump-side run takes 40 to 150 s, of which
-a servo retry of three pairs takes about 60 s.
+a servo retry of three pairs takes about 60 s. At commit 4e9743d, where the servo starts from a
+parabola through the three nearest codes, sample 1 took 580 s with the same codes and a settled
+error of +9.60 ps.
+
+On nominal devices at slow (``python3 benches/trim.py --corner slow``) the walk from code 8 at
+commit be1eaf9 simulated 7 codes in 482 s, and the walk at commit 4e9743d simulated 5 codes
+(8 6 4 3 2) in 502 s with the same settled code 3 (+3.24 and +3.26 ps). The machine was busier
+for the second run, where the identical code 8 run took 106 s against 80 s, and the first probe
+needed a servo retry, because the UP-current sweep with the UP pulse width predicts about
+5 ps a code where the runs give about 3.2 ps.
 
 5. Whole sign-off
 =================
