@@ -256,7 +256,7 @@ Sample 1 still walks code by code, because its arbiter asks for less UP current 
 of +9.6 ps, where the prediction aims at zero error. A pump-side run takes 40 to 150 s, of which
 a servo retry of three pairs takes about 60 s. At commit 4e9743d, where the servo starts from a
 parabola through the three nearest codes, sample 1 took 580 s with the same codes and a settled
-error of +9.60 ps.
+error of +9.60 ps, and sample 2 took 355 s with the same codes.
 
 On nominal devices at slow (``python3 benches/trim.py --corner slow``) the walk from code 8 at
 commit be1eaf9 simulated 7 codes in 482 s, and the walk at commit 4e9743d simulated 5 codes
