@@ -7,7 +7,7 @@
 * Tail current
 * ============================================================================
 XMBIAS  I_BUF  I_BUF  VDD  VDD  sg13_lv_pmos  w=2u  l=0.3u   ng=1  m=1
-XMTAIL  tail   I_BUF  VDD  VDD  sg13_lv_pmos  w=2u  l=0.3u   ng=1  m=250  ; 5.0 mA
+XMTAIL  tail   I_BUF  VDD  VDD  sg13_lv_pmos  w=2u  l=0.3u   ng=1  m=290  ; 5.8 mA, 600 mV p-p at slow with the bias at 17.4 uA
 XMOFF   I_BUF  EN     VDD  VDD  sg13_lv_pmos  w=1u  l=0.13u  ng=1  m=1    ; EN low shuts the mirror
 
 * ============================================================================
