@@ -7,7 +7,7 @@
 * Tail current
 * ============================================================================
 XMBIAS  I_VCO  I_VCO  VDD  VDD  sg13_lv_pmos  w=2u   l=0.3u   ng=1  m=1
-XMTAIL  CT     I_VCO  VDD  VDD  sg13_lv_pmos  w=2u   l=0.3u   ng=1  m=175  ; 3.5 mA, swing for the buffer at slow
+XMTAIL  CT     I_VCO  VDD  VDD  sg13_lv_pmos  w=2u   l=0.3u   ng=1  m=195  ; 3.9 mA, swing for the buffer at slow on the bias cell's 17.4 uA
 XMOFF   I_VCO  EN     VDD  VDD  sg13_lv_pmos  w=1u   l=0.13u  ng=1  m=1    ; EN low shuts the mirror
 
 * ============================================================================

@@ -410,7 +410,7 @@ def main():
     run_dir = ngspice.prepare(args.dir, args.corner, CELLS)
     vdd, _ = ngspice.corner_vdd_temp(args.corner)
     print(f"solver: {solver.EDGE.describe()}")
-    figures = [("seed", f"{int(os.environ.get('SIGNOFF_SEED', '0'))}")]
+    figures = [("seed", f"{int(os.environ.get('SIGNOFF_SEED') or 0)}")]
 
     # oscillator side
     point = oscillator_point(run_dir)
