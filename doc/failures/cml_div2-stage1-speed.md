@@ -17,7 +17,9 @@ corner and crossing, from 12 uA (cold_slow) to 30 uA (hot_fast) on the landed bi
 The tail has 28 fingers per k (1.75 times the reference density) with loads of w=1.75u per k, so the swing
 stays about 0.5 V at 20 uA. The clock switches are 3.5 um per k and the coupling capacitors 9 by 9 um, which
 raises the clock at the gates from 0.08 to 0.10 V a side for the same source, while the load on the tank
-stays near the earlier one.
+stays near the earlier one. The divider deck reads 25.3 fF at the stage 1 input at tt, and the osc bench
+at tt (`signoff sim signoff/pll.toml osc --corner tt`, commit d516c9c) gave 4.4847 to 5.1344 GHz against
+4.483 to 5.132 GHz in the clean-clone CI run of commit 6cdd70f, a shift of +1.7 and +2.4 MHz.
 
 ## 4 Attempts
 

@@ -69,3 +69,18 @@ listed in the following table.
 
 The stand-in at 5.3 GHz runs at the smallest tank swing of its crossing. The chain power leaves out the bias
 cell and follows its current, 12.1 uA at cold_slow and 30.2 uA at hot_fast.
+
+The same deck ran at the corners with `python3 benches/blocks/run_all.py --corner CORNER --dir build/blocks
+--decks divider --jobs 1` on commit c68ae8d. Its figures are listed in the following table.
+
+| Corner | Tank ends (GHz) | Ratio at both ends and 5.3 GHz | Smallest tank swing (mV p-p) | Duty (%)     | Stage 1 (mA) | Chain (mW) | Stage 1 input (fF) |
+|--------|-----------------|--------------------------------|------------------------------|--------------|--------------|------------|--------------------|
+| tt     | 4.483, 5.136    | 32, 32, 32                     | 1188                         | 48.3 to 48.5 | 0.995        | 2.12       | 25.3               |
+| slow   | 4.326, 4.979    | 32, 32, 32                     | 858                          | 49.7         | 0.989        | 2.00       | 24.9               |
+| fast   | 4.635, 5.271    | 32, 32, 32                     | 1561                         | 47.8 to 48.1 | 1.163        | 2.60       | 25.6               |
+
+The divider bench (`signoff sim signoff/pll.toml divider`) counted no error over six FB periods at band 7 and
+0.85 V and at band 0 and 0.25 V, with a ratio of 32 at both points, at tt, slow and fast (`--corner
+tt,slow,fast -j 1`, commit c68ae8d) and at slow with 1.14 V and -40 C (`--corner slow --at vdd=1.14 --at
+temp=-40`, commit d516c9c). It took 399 to 433 s a corner on one thread.
+
