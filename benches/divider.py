@@ -25,7 +25,7 @@ import solver   # noqa: E402
 from model import measure  # noqa: E402
 
 RATIO   = 32
-PERIODS = 6          # FB periods counted at each point
+PERIODS = 4          # FB periods counted at each point
 SETTLE  = 16e-9      # bias, tank and chain start-up
 TSTOP   = SETTLE + (PERIODS + 1.5) * RATIO / 4.2e9
 
