@@ -12,6 +12,7 @@ import concurrent.futures
 import dataclasses
 import datetime
 import math
+import os
 import pathlib
 import subprocess
 import sys
@@ -22,6 +23,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "benches" / "blocks"))
 import ngspice  # noqa: E402
 import run_all  # noqa: E402
+import tuning   # noqa: E402
 
 
 @dataclasses.dataclass(frozen=True)
@@ -41,15 +43,20 @@ CROSSINGS = [
     Crossing("ff_wcs",     "ff", 1.26, -40, "wcs", "fast transistors, slow passives"),
 ]
 
-ORDER = ["divider", "bias", "wcomp", "pfd", "refdiv", "lockwin", "sarb", "cp", "lpf"]
+ORDER = ["divider", "vco", "bias", "wcomp", "pfd", "refdiv", "lockwin", "sarb", "cp", "lpf"]
+
+# The model bench runs after the block decks, from its own measurements.
+MODEL = "model"
+RUNS = ORDER + [MODEL]
+
+# Longest runs first, so that the last job to finish is a short one.
+FIRST = [MODEL, "vco", "divider", "lockwin"]
+
+MODEL_TIMEOUT = 5400
 
 # Decks of benches/blocks that the crossings leave out, with the reason.
 LEFT_OUT = {
     "trim_cosim": "logic only, co-simulated in Icarus, so no corner bears on it",
-    "vco": ("its eleven loaded oscillators take over five minutes a run, so the oscillator is "
-            "judged at the crossings in the divider deck instead (band 0 at 0.25 V and band 7 at "
-            "0.85 V with every load), and its Kvco, band overlap, buffer swing and VCTRL leak "
-            "there are not run"),
 }
 
 
@@ -93,6 +100,18 @@ def names(*keys):
     return lambda fig: [fig[key] for key in keys]
 
 
+def tuned(*keys):
+    """Figures that tuning.py derives from the raw figures of vco.sp."""
+    def values(fig):
+        # min() and max() pass over a NaN that is not first, so every raw
+        # figure is checked before the summary is taken
+        if not all(math.isfinite(float(value)) for value in fig.values()):
+            raise BudgetError("a figure of vco.sp is not a number")
+        rows = {name: value for name, value, _ in tuning.summary(fig)}
+        return [rows[key] for key in keys]
+    return values
+
+
 def pump_deviation(fig):
     """UP and DN at each VCP point against their own value at 0.55 V, in %."""
     deviations = []
@@ -111,6 +130,7 @@ BUDGETS = {
         Check("output after a supply ramp (uA)", names("ramp_out_ua"), 16, 24),
     ],
     "wcomp": [
+        Check("I_CMP from the bias cell (uA)", names("icmp_ua")),
         Check("WHI trip (mV)", names("whi_rise_mv"), 825, 875),
         Check("WLO trip (mV)", names("wlo_set_mv"), 225, 275),
         Check("hysteresis (mV)", names("whi_hyst_mv", "wlo_hyst_mv"), 5, 20),
@@ -134,6 +154,7 @@ BUDGETS = {
         Check("undecided skews in the sweep", names("sweep_undecided"), 0, 0),
     ],
     "cp": [
+        Check("I_CP from the bias cell (uA)", names("i_cp_bias_ua")),
         Check("UP and DN at 0.55 V (uA)", names("iup_ua_550", "idn_ua_550"), 135, 165),
         Check("UP and DN over 0.25 to 0.85 V (%)", pump_deviation, -3, 3),
         Check("dummy buffer offset (mV)", names("offset_max_mv"), None, 10),
@@ -142,6 +163,27 @@ BUDGETS = {
     ],
     "lpf": [
         Check("total capacitance (pF)", names("c_total_pf")),
+    ],
+    "vco": [
+        Check("I_VCO, I_BUF and I_DIV1 from the bias cell (uA)",
+              names("i_vco_bias_ua", "i_buf_bias_ua", "i_div_bias_ua")),
+        Check("bands in order", tuned("bands_ordered"), 1, 1),
+        Check("Kvco over the bands that reach 4.70 to 4.90 GHz (MHz/V)",
+              tuned("kvco_min", "kvco_max"), 220, 285),
+        Check("band overlap (%)", tuned("overlap_min_pct"), 30, None),
+        Check("coverage low end (GHz)", tuned("f_low_ghz"), None, 4.70),
+        Check("coverage high end (GHz)", tuned("f_high_ghz"), 4.90, None),
+        Check("buffer swing over 4.70 to 4.90 GHz (mV p-p differential)",
+              tuned("out_swing_mvpp"), 600, None),
+        Check("tank swing after start-up, every band and point (mV p-p)",
+              tuned("tank_swing_min_mvpp"), 300, None),
+        Check("VCTRL leak (nA)", tuned("vctrl_leak_na"), None, 100),
+    ],
+    "model": [
+        Check("phase margin (deg)", names("pm_deg"), 50, None),
+        Check("unity-gain frequency (MHz)", names("bw_mhz"), 1.2, 3.0),
+        Check("Icp (uA)", names("icp_ua")),
+        Check("Kvco at the lock point (MHz/V)", names("kvco_mhz_per_v")),
     ],
     "divider": [
         Check("ratio on the tank at both ends", names("ratio_tank_low", "ratio_tank_high"),
@@ -197,9 +239,47 @@ def header(crossing, seed=1):
     return "\n".join(lines) + "\n"
 
 
+def model_environment(crossing, run_dir):
+    """Variables that hand the crossing to model_bench.py as signoff hands it a corner."""
+    return {"SIGNOFF_HEADER": str(run_dir / "header.spice"),
+            "SIGNOFF_NETLIST": str(run_dir / "cells.spice"),
+            "SIGNOFF_VDD": f"{crossing.vdd:.2f}",
+            "SIGNOFF_TEMP": f"{crossing.temp:g}",
+            "SIGNOFF_CORNER": crossing.name,
+            "SIGNOFF_DIR": str(run_dir)}
+
+
+def run_model(crossing, folder):
+    """Figures of the model bench at one crossing."""
+    try:
+        import model_bench
+    except ImportError as err:
+        raise ngspice.SimulationError(f"model bench cannot be imported ({err})") from None
+
+    run_dir = folder / crossing.name / MODEL
+    run_dir.mkdir(parents=True, exist_ok=True)
+    (run_dir / "header.spice").write_text(header(crossing))
+    (run_dir / "cells.spice").write_text(ngspice.cells_netlist(model_bench.CELLS))
+    command = [sys.executable, str(ROOT / "benches" / "model_bench.py"),
+               "--corner", crossing.name, "--dir", str(run_dir)]
+    try:
+        proc = subprocess.run(command, cwd=run_dir, capture_output=True, text=True,
+                              timeout=MODEL_TIMEOUT,
+                              env={**os.environ, **model_environment(crossing, run_dir)})
+    except subprocess.TimeoutExpired as err:
+        raise ngspice.SimulationError(f"model bench ran over {MODEL_TIMEOUT} s") from err
+    (run_dir / "model.log").write_text(proc.stdout + proc.stderr)
+    if proc.returncode != 0:
+        lines = [line.removeprefix("model: ") for line in proc.stderr.splitlines()]
+        raise ngspice.SimulationError("\n".join(lines) or f"model bench exit {proc.returncode}")
+    return ngspice.figures(proc.stdout)
+
+
 def run_deck(crossing, deck, folder):
     """Figures of one deck at one crossing, and its wall time."""
     started = time.time()
+    if deck == MODEL:
+        return run_model(crossing, folder), time.time() - started
     run_dir = ngspice.prepare(folder / crossing.name / deck, "tt", run_all.DECKS[deck])
     (run_dir / "header.spice").write_text(header(crossing))
     text = (ROOT / "benches" / "blocks" / f"{deck}.sp").read_text()
@@ -228,7 +308,8 @@ def save_figures(path, results):
             lines.append(f"# {name}.{deck} failed: {failure(outcome)}")
             continue
         fig, wall = outcome
-        lines += [f"{name}.{deck}.{key} = {value:.6g}" for key, value in fig.items()]
+        lines += [f"{name}.{deck}.{key} = {value:.6g}" for key, value in fig.items()
+                  if key != "wall_s"]
         lines.append(f"{name}.{deck}.wall_s = {wall:.0f}")
     path.write_text("\n".join(lines) + "\n")
 
@@ -278,7 +359,10 @@ def report(crossings, decks, results, source, command, not_run=()):
 
     lines += section(1, "Crossings")
     lines += ["Each block deck of benches/blocks ran once at each crossing of the specification's "
-              "ranges, with the kit's rppd and cap_cmim corners as the passives.", ""]
+              "ranges, with the kit's rppd and cap_cmim corners as the passives. Every block took "
+              "its currents from an instance of the bias cell at the same crossing. The model "
+              "bench (benches/model_bench.py) then measured the blocks at each crossing and ran "
+              "the loop model from those figures.", ""]
     lines += table("The crossings are listed in the following table.", (14, 12, 10, 14, 10, 40),
                    ["Crossing", "Transistors", "Supply (V)", "Temperature (C)", "Passives", "Case"],
                    [[c.name, c.process, f"{c.vdd:.2f}", f"{c.temp:g}", c.passives, c.about]
@@ -340,13 +424,18 @@ def report(crossings, decks, results, source, command, not_run=()):
     return "\n".join(lines).rstrip() + "\n", misses
 
 
+def start_order(pair):
+    crossing, deck = pair
+    return (FIRST.index(deck) if deck in FIRST else len(FIRST), CROSSINGS.index(crossing))
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--dir", default="build/crossings")
     parser.add_argument("--output", default="doc/crossings.rst")
     parser.add_argument("--only", default=",".join(c.name for c in CROSSINGS),
                         help="comma-separated crossing names")
-    parser.add_argument("--decks", default=",".join(ORDER),
+    parser.add_argument("--decks", default=",".join(RUNS),
                         help="comma-separated deck names, for a partial run while designing")
     parser.add_argument("--jobs", type=int, default=1,
                         help="decks run at once, one ngspice thread each")
@@ -364,8 +453,8 @@ def main():
         print("error: the deck list differs from benches/blocks/run_all.py", file=sys.stderr)
         return 2
     decks = [deck for deck in args.decks.split(",") if deck]
-    if not decks or any(deck not in ORDER for deck in decks):
-        print(f"error: decks must be among {', '.join(ORDER)}", file=sys.stderr)
+    if not decks or any(deck not in RUNS for deck in decks):
+        print(f"error: decks must be among {', '.join(RUNS)}", file=sys.stderr)
         return 2
 
     source = commit()
@@ -398,7 +487,7 @@ def main():
     pairs = [(crossing, deck) for crossing in crossings for deck in decks]
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
         running = {pool.submit(run_deck, crossing, deck, folder): (crossing, deck)
-                   for crossing, deck in pairs}
+                   for crossing, deck in sorted(pairs, key=start_order)}
         for future in concurrent.futures.as_completed(running):
             crossing, deck = running[future]
             key = (crossing.name, deck)

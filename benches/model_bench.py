@@ -127,6 +127,19 @@ def corner_files():
             raise BlockFailure(f"{variable} names {path}, which does not exist")
 
 
+def corner_known(corner):
+    """A corner outside the limits file, such as a crossing, is run only when
+    its header, netlist, supply and temperature are all given, because the
+    name then labels the run and looks nothing up."""
+    if corner in ngspice.corner_table():
+        return
+    given = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+    missing = [variable for variable in given if not os.environ.get(variable)]
+    if missing:
+        raise BlockFailure(f"corner {corner} is not in the limits file and "
+                           f"{', '.join(missing)} is not set")
+
+
 # ----------------------------------------------------------------------------
 # Bias
 # ----------------------------------------------------------------------------
@@ -722,8 +735,7 @@ def main():
     run_dir = pathlib.Path(args.dir)
     try:
         corner_files()
-        if args.corner not in ngspice.corner_table():
-            raise BlockFailure(f"corner {args.corner} is not in the limits file")
+        corner_known(args.corner)
         run_dir = ngspice.prepare(run_dir, args.corner, CELLS)
         vdd, _ = ngspice.corner_vdd_temp(args.corner)
         run_blocks(run_dir, vdd)

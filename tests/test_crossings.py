@@ -155,3 +155,159 @@ def test_failure_names_the_cause():
     assert crossings.failure(err) == "Error: Transient op failed, timestep too small"
     assert crossings.failure(ngspice.SimulationError("ngspice is not installed")) == \
         "ngspice is not installed"
+
+
+# ---- bias cell in every crossing deck
+
+def test_no_crossing_deck_has_an_ideal_bias_current():
+    import pathlib
+    import re
+    owned = {"divider", "bias"}
+    for deck in crossings.ORDER:
+        if deck in owned:
+            continue
+        text = pathlib.Path(f"benches/blocks/{deck}.sp").read_text()
+        ideal = [line for line in text.splitlines()
+                 if re.match(r"^\s*I\w*\s+\S+\s+\S+\s+(dc\s+)?20u\b", line, re.IGNORECASE)]
+        assert not ideal, f"{deck}.sp: {ideal}"
+
+
+def test_decks_with_a_bias_instance_list_the_cell():
+    import pathlib
+    import re
+    for deck in crossings.ORDER:
+        text = pathlib.Path(f"benches/blocks/{deck}.sp").read_text()
+        if re.search(r"^\s*X\S*(\s+\S+){11}\s+bias\s*$", text, re.MULTILINE | re.IGNORECASE):
+            assert "bias" in crossings.run_all.DECKS[deck], deck
+    for deck in ("cp", "vco", "wcomp"):
+        assert "bias" in crossings.run_all.DECKS[deck]
+
+
+def test_unknown_subcircuit_fails_the_run(tmp_path):
+    deck = "no bias cell\nV1 n 0 1\nX1 n 0 n a b c d e f g h bias\n.control\nop\n.endc\n.end\n"
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.run(deck, tmp_path, "nobias")
+
+
+# ---- oscillator deck
+
+def oscillator(freq=None, vctrl=None, tank=700.0, out=800.0, leak=5.0):
+    """Raw vco.sp figures: bands 20 MHz apart, Kvco 250 MHz/V, points 0.1 V apart."""
+    fig = {"coil_q_cold": 12.0, "coil_q_room": 11.0, "coil_q_hot": 10.0, "ivco_ma": 1.2,
+           "ibuf_ma": 2.0, "i_vco_bias_ua": 20.0, "i_buf_bias_ua": 20.0,
+           "i_div_bias_ua": 20.0}
+    for b in range(8):
+        for k in range(7):
+            voltage = 0.25 + 0.1 * k
+            fig[f"f_b{b}_p{k}"] = freq(b, k) if freq else 4.66 + 0.02 * b + 0.025 * k
+            fig[f"vc_b{b}_p{k}"] = vctrl(b, k) if vctrl else voltage
+            fig[f"q_b{b}_p{k}"] = 1000.0 * voltage
+            fig[f"tank_b{b}_p{k}"] = tank
+            fig[f"out_b{b}_p{k}"] = out
+            fig[f"stress_b{b}_p{k}"] = 1.2
+    for k in range(3):
+        fig[f"leak_p{k}_na"] = leak
+    return fig
+
+
+def test_oscillator_known_answer():
+    result = rows("vco", oscillator())
+    kvco, inside, _ = result["Kvco over the bands that reach 4.70 to 4.90 GHz (MHz/V)"]
+    assert inside and min(kvco) == pytest.approx(250) and max(kvco) == pytest.approx(250)
+    overlap, inside, _ = result["band overlap (%)"]
+    assert inside and overlap[0] == pytest.approx(100 * (0.15 - 0.02) / 0.15)
+    assert result["coverage low end (GHz)"][0] == [pytest.approx(4.66)]
+    assert result["coverage high end (GHz)"][0] == [pytest.approx(4.66 + 0.14 + 0.15)]
+    assert all(inside for _, (_, inside, _) in result.items())
+
+
+def test_oscillator_kvco_halved_or_doubled_is_a_miss():
+    for scale in (0.5, 2.0):
+        fig = oscillator(freq=lambda b, k: 4.66 + 0.02 * b + 0.025 * scale * k)
+        result = rows("vco", fig)
+        assert not result["Kvco over the bands that reach 4.70 to 4.90 GHz (MHz/V)"][1]
+
+
+def test_oscillator_swings_and_leak_judged():
+    assert not rows("vco", oscillator(out=550.0))[
+        "buffer swing over 4.70 to 4.90 GHz (mV p-p differential)"][1]
+    assert not rows("vco", oscillator(tank=4.6))[
+        "tank swing after start-up, every band and point (mV p-p)"][1]
+    assert not rows("vco", oscillator(leak=-150.0))["VCTRL leak (nA)"][1]
+
+
+def test_oscillator_bands_out_of_order_and_gaps_are_misses():
+    reversed_bands = rows("vco", oscillator(freq=lambda b, k: 4.80 - 0.02 * b + 0.025 * k))
+    assert not reversed_bands["bands in order"][1]
+    gapped = rows("vco", oscillator(freq=lambda b, k: 4.50 + 0.2 * b + 0.025 * k))
+    assert not gapped["band overlap (%)"][1]
+    assert not gapped["coverage low end (GHz)"][1] or not gapped["coverage high end (GHz)"][1]
+
+
+def test_oscillator_missing_or_garbled_point_is_a_miss():
+    fig = oscillator()
+    del fig["f_b3_p4"]
+    result = rows("vco", fig)
+    for label in ("Kvco over the bands that reach 4.70 to 4.90 GHz (MHz/V)",
+                  "band overlap (%)", "coverage low end (GHz)"):
+        values, inside, note = result[label]
+        assert values is None and not inside and note.startswith("not measured")
+    for key in ("tank_b0_p0", "tank_b5_p3"):
+        fig = oscillator()
+        fig[key] = math.nan
+        assert not rows("vco", fig)["tank swing after start-up, every band and point (mV p-p)"][1]
+    fig = oscillator()
+    fig["out_b4_p2"] = "abc"
+    assert not rows("vco", fig)["buffer swing over 4.70 to 4.90 GHz (mV p-p differential)"][1]
+
+
+def test_oscillator_out_of_target_is_a_miss():
+    result = rows("vco", oscillator(freq=lambda b, k: 5.50 + 0.02 * b + 0.025 * k))
+    assert not result["Kvco over the bands that reach 4.70 to 4.90 GHz (MHz/V)"][1]
+    assert not result["buffer swing over 4.70 to 4.90 GHz (mV p-p differential)"][1]
+
+
+# ---- model at the crossings
+
+def test_model_margin_and_bandwidth_judged():
+    good = {"pm_deg": 58.0, "bw_mhz": 2.1, "icp_ua": 150.0, "kvco_mhz_per_v": 250.0}
+    assert all(inside for _, (_, inside, _) in rows("model", good).items())
+    assert not rows("model", good | {"pm_deg": 48.0})["phase margin (deg)"][1]
+    for bandwidth in (1.1, 3.1):
+        assert not rows("model", good | {"bw_mhz": bandwidth})["unity-gain frequency (MHz)"][1]
+    missing = rows("model", {"bw_mhz": 2.1})["phase margin (deg)"]
+    assert missing[0] is None and not missing[1]
+
+
+def test_model_run_takes_the_crossing(tmp_path):
+    crossing = crossings.CROSSINGS[0]
+    env = crossings.model_environment(crossing, tmp_path)
+    assert env["SIGNOFF_VDD"] == "1.14" and env["SIGNOFF_TEMP"] == "-40"
+    assert env["SIGNOFF_HEADER"] == str(tmp_path / "header.spice")
+    assert env["SIGNOFF_CORNER"] == "cold_slow"
+
+
+def test_model_bench_refuses_an_unknown_corner_without_its_files(monkeypatch):
+    import model_bench
+    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
+        monkeypatch.delenv(variable, raising=False)
+    model_bench.corner_known("slow")
+    with pytest.raises(model_bench.BlockFailure):
+        model_bench.corner_known("cold_slow")
+    monkeypatch.setenv("SIGNOFF_HEADER", "h")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "n")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.14")
+    with pytest.raises(model_bench.BlockFailure):
+        model_bench.corner_known("cold_slow")
+    monkeypatch.setenv("SIGNOFF_TEMP", "-40")
+    model_bench.corner_known("cold_slow")
+
+
+def test_failed_model_is_a_miss():
+    crossing = crossings.CROSSINGS[0]
+    results = {(crossing.name, deck): ({}, 1.0) for deck in crossings.RUNS}
+    results[(crossing.name, "model")] = ngspice.SimulationError(
+        "bias: outputs 12.10 to 12.10 uA leave 20 uA +-20 %\nno figures")
+    text, misses = crossings.report([crossing], crossings.RUNS, results, "test", "make crossings")
+    assert any(miss.startswith(f"{crossing.name}, model: the bench failed (bias:")
+               for miss in misses)

@@ -20,9 +20,21 @@ XMN2 out mid vss vss sg13_lv_nmos w=1u   l=0.13u ng=1 m=1
 VDD   vdd 0 {vdd}
 
 * ---------------------------------------------------------------------------
+* Bias cells, one a pump
+* ---------------------------------------------------------------------------
+* Each bias cell has its own supply, so the pump's supply current holds only the
+* I_CP current that its input diode passes. The other outputs sink into 0.6 V,
+* about where their own loads hold them, so that every sink is saturated.
+VDDB  vddb  0 {vdd}
+VLOAD load  0 0.6
+XBIAS  vddb 0 vddb icpb  load load load load load load load bias
+XBIAST vddb 0 vddb icptb load load load load load load load bias
+VICP  icp  icpb  dc 0 ac 1
+VICPT icpt icptb 0
+
+* ---------------------------------------------------------------------------
 * Static pump, VCP forced
 * ---------------------------------------------------------------------------
-IBIAS icp   0     dc 20u ac 1
 XCP   vdd 0 en icp up upb dn dnb pup vbp vcp cp
 XDAC  vdd 0 vbp d0 d1 d2 d3 pup dac
 
@@ -57,7 +69,6 @@ RSNS  vcp   hold 1 noisy=0
 * Pulsed pump, VCP held by a capacitor
 * ---------------------------------------------------------------------------
 VDDT  vddt 0 {vdd}
-IBIAST icpt 0     20u
 XCPT  vddt 0 vddt icpt upt upbt dnt dnbt pupt vbpt vcpt cp
 XDACT vddt 0 vbpt 0 0 0 vddt pupt dac
 
@@ -191,14 +202,17 @@ echo iup_vcp1030_ua = $&iup_1030
 * ---------------------------------------------------------------------------
 * EN low leakage and supply current, VCP 0.55 V
 * ---------------------------------------------------------------------------
-* The supply current leaves out the 20 uA that the bias block sinks from I_CP.
+* The supply current leaves out the current that the bias cell sinks from I_CP.
 alter vcpf dc = 0.55
+op
+let ibias = i(vicp)*1e6
+echo i_cp_bias_ua = $&ibias
 alter ven dc = 0
 alter vup dc = 0
 alter vupb dc = vddc
 op
 let ileak = abs(i(vcpf))*1e9
-let icc = -i(vdd)*1e6 - 20
+let icc = -i(vdd)*1e6 - i(vicp)*1e6
 echo ileak_en_off_na = $&ileak
 echo icc_en_off_ua = $&icc
 alter ven dc = vddc
@@ -207,13 +221,13 @@ alter vupb dc = 0
 alter vdn dc = vddc
 alter vdnb dc = 0
 op
-let icc = -i(vdd)*1e6 - 20
+let icc = -i(vdd)*1e6 - i(vicp)*1e6
 echo icc_on_ua = $&icc
 
 * ---------------------------------------------------------------------------
 * Output noise, UP and DN both into VCP
 * ---------------------------------------------------------------------------
-noise v(vcp, hold) ibias dec 10 100k 10meg
+noise v(vcp, hold) vicp dec 10 100k 10meg
 setplot previous
 let fnoise = frequency[10]
 let inoise = onoise_spectrum[10]*1e12

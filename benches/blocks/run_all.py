@@ -25,9 +25,9 @@ DECKS = {
     "refdiv":     ["refdiv"],
     "lockwin":    ["pfd", "lockwin"],
     "sarb":       ["sarb"],
-    "cp":         ["cp", "dac"],
+    "cp":         ["bias", "cp", "dac"],
     "lpf":        ["lpf"],
-    "vco":        ["vco", "coil", "outbuf"],
+    "vco":        ["bias", "vco", "coil", "outbuf", "cml_div2"],
     "divider":    ["vco", "coil", "outbuf", "cml_div2", "cml2cmos", "tspc_div4", "pfd", "lockwin"],
     "trim_cosim": [],
 }

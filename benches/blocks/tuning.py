@@ -19,7 +19,7 @@ POINTS = 7
 WINDOW = (0.25, 0.85)
 TARGET = (4.70, 4.90)
 LEAK_POINTS = 3
-CELLS = ["vco", "coil", "outbuf"]
+CELLS = ["bias", "vco", "coil", "outbuf", "cml_div2"]
 
 
 def table(fig, name):
@@ -42,27 +42,18 @@ def coverage(freq):
     return low[bottom], high[top]
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--dir", required=True)
-    args = parser.parse_args()
-
-    run_dir = ngspice.prepare(args.dir, args.corner, CELLS)
-    deck = (ROOT / "benches" / "blocks" / "vco.sp").read_text()
-    fig = ngspice.figures(ngspice.run(deck, run_dir, name="vco"))
-    try:
-        freq = table(fig, "f")
-        vctrl = table(fig, "vc")
-        charge = table(fig, "q")
-        tank = table(fig, "tank")
-        out = table(fig, "out")
-        stress = table(fig, "stress")
-        coil_q = [fig["coil_q_cold"], fig["coil_q_room"], fig["coil_q_hot"]]
-        leak = [fig[f"leak_p{k}_na"] for k in range(LEAK_POINTS)]
-    except KeyError as err:
-        print(f"missing figure {err}")
-        return 1
+def summary(fig):
+    """Tuning figures from the raw figures of vco.sp, as (name, value, digits)
+    rows. A missing figure raises KeyError, a band set with no usable point
+    ValueError."""
+    freq = table(fig, "f")
+    vctrl = table(fig, "vc")
+    charge = table(fig, "q")
+    tank = table(fig, "tank")
+    out = table(fig, "out")
+    stress = table(fig, "stress")
+    coil_q = [fig["coil_q_cold"], fig["coil_q_room"], fig["coil_q_hot"]]
+    leak = [fig[f"leak_p{k}_na"] for k in range(LEAK_POINTS)]
 
     # spans and Kvco from the settled VCTRL of each point
     spans, kvco = [], []
@@ -84,6 +75,8 @@ def main():
     used = [b for b in range(BANDS) if max(freq[b]) >= TARGET[0] and min(freq[b]) <= TARGET[1]]
     kvco_used = [s for b in used for s in kvco[b]]
     kvco_all = [s for row in kvco for s in row]
+    if not kvco_used:
+        raise ValueError("no band reaches into 4.70 to 4.90 GHz")
 
     # VCTRL load from the charge drawn per step
     load = [(charge[b][k + 1] - charge[b][k]) / (vctrl[b][k + 1] - vctrl[b][k])
@@ -93,39 +86,59 @@ def main():
     out_target = [out[b][k] for b in range(BANDS) for k in range(POINTS)
                   if TARGET[0] <= freq[b][k] <= TARGET[1]]
 
-    for b in range(BANDS):
-        print(f"span_b{b}_mhz = {spans[b]:.1f}")
-    for b in range(1, BANDS):
-        print(f"step_b{b}_mhz = {steps[b - 1]:.1f}")
-    print(f"bands_ordered = {int(ordered)}")
-    print(f"f_low_ghz = {f_low:.4f}")
-    print(f"f_high_ghz = {f_high:.4f}")
-    print(f"step_max_mhz = {max(steps):.1f}")
-    print(f"span_min_mhz = {min(spans):.1f}")
-    print(f"overlap_min_pct = {min(overlaps):.1f}")
-    print(f"kvco_min = {min(kvco_used):.1f}")
-    print(f"kvco_max = {max(kvco_used):.1f}")
-    print(f"kvco_all_min = {min(kvco_all):.1f}")
-    print(f"kvco_all_max = {max(kvco_all):.1f}")
-    print(f"vctrl_load_min_ff = {min(load):.1f}")
-    print(f"vctrl_load_max_ff = {max(load):.1f}")
-    print(f"tank_swing_min_mvpp = {min(min(row) for row in tank):.1f}")
-    print(f"tank_swing_max_mvpp = {max(max(row) for row in tank):.1f}")
-    if out_target:
-        print(f"out_swing_mvpp = {min(out_target):.1f}")
-    else:
-        print("out_swing_mvpp = 0")
-    print(f"stress_max_v = {max(max(row) for row in stress):.3f}")
-    for k in range(LEAK_POINTS):
-        print(f"leak_p{k}_na = {leak[k]:.1f}")
-    print(f"vctrl_leak_na = {max(abs(value) for value in leak):.1f}")
-    print(f"coil_q_m40 = {coil_q[0]:.2f}")
-    print(f"coil_q_27 = {coil_q[1]:.2f}")
-    print(f"coil_q_125 = {coil_q[2]:.2f}")
-    print(f"ivco_ma = {fig['ivco_ma']:.3f}")
-    print(f"ibuf_ma = {fig['ibuf_ma']:.3f}")
+    rows = [(f"span_b{b}_mhz", spans[b], 1) for b in range(BANDS)]
+    rows += [(f"step_b{b}_mhz", steps[b - 1], 1) for b in range(1, BANDS)]
+    rows += [
+        ("bands_ordered", int(ordered), 0),
+        ("f_low_ghz", f_low, 4),
+        ("f_high_ghz", f_high, 4),
+        ("step_max_mhz", max(steps), 1),
+        ("span_min_mhz", min(spans), 1),
+        ("overlap_min_pct", min(overlaps), 1),
+        ("kvco_min", min(kvco_used), 1),
+        ("kvco_max", max(kvco_used), 1),
+        ("kvco_all_min", min(kvco_all), 1),
+        ("kvco_all_max", max(kvco_all), 1),
+        ("vctrl_load_min_ff", min(load), 1),
+        ("vctrl_load_max_ff", max(load), 1),
+        ("tank_swing_min_mvpp", min(min(row) for row in tank), 1),
+        ("tank_swing_max_mvpp", max(max(row) for row in tank), 1),
+        ("out_swing_mvpp", min(out_target) if out_target else 0, 1 if out_target else 0),
+        ("stress_max_v", max(max(row) for row in stress), 3),
+    ]
+    rows += [(f"leak_p{k}_na", leak[k], 1) for k in range(LEAK_POINTS)]
+    rows += [
+        ("vctrl_leak_na", max(abs(value) for value in leak), 1),
+        ("coil_q_m40", coil_q[0], 2),
+        ("coil_q_27", coil_q[1], 2),
+        ("coil_q_125", coil_q[2], 2),
+        ("ivco_ma", fig["ivco_ma"], 3),
+        ("ibuf_ma", fig["ibuf_ma"], 3),
+    ]
+    return rows
 
-    if not ordered:
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--dir", required=True)
+    args = parser.parse_args()
+
+    run_dir = ngspice.prepare(args.dir, args.corner, CELLS)
+    deck = (ROOT / "benches" / "blocks" / "vco.sp").read_text()
+    fig = ngspice.figures(ngspice.run(deck, run_dir, name="vco"))
+    try:
+        rows = summary(fig)
+    except KeyError as err:
+        print(f"missing figure {err}")
+        return 1
+    except ValueError as err:
+        print(f"error: {err}")
+        return 1
+    for name, value, digits in rows:
+        print(f"{name} = {value:.{digits}f}")
+
+    if not dict((name, value) for name, value, _ in rows)["bands_ordered"]:
         print("bands are not in order")
         return 1
     return 0

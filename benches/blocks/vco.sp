@@ -8,6 +8,7 @@
 * ============================================================================
 VDDV  vddv  0  {vdd}
 VDDB  vddb  0  {vdd}
+VDDI  vddi  0  {vdd}
 VEN   en    0  {vdd}
 VHI   hi    0  {vdd}
 
@@ -18,16 +19,26 @@ VCS  vcs  0  pwl(0 0.25  20n 0.25  20.2n 0.35  28n 0.35  28.2n 0.45  36n 0.45  3
 * ============================================================================
 * Oscillator with its loads
 * ============================================================================
-.subckt tank_load vddv vddb en vcs b0 b1 b2 tp tn op on rvc=5k
-IVCO  ivco  0  20u
-IBUF  ibuf  0  20u
+.subckt tank_load vddv vddb vddi en vcs b0 b1 b2 tp tn op on rvc=5k
+* Each copy has a bias cell of its own. The bias cell and the divider stage take
+* their own supply, so vddv and vddb carry the oscillator and the buffer alone.
+* The outputs that the copy does not use sink into 0.6 V, about where their own
+* loads hold them.
+VLOAD load  0  0.6
+XBIAS vddi  0  en  load ivcob idiv1b load load load ibufb load  bias
+VMV   ivco  ivcob  0
+VMB   ibuf  ibufb  0
+VMD   idiv1 idiv1b 0
 RVC   vcs   vc  {rvc}
 XVCO  vddv  0  en  ivco  vc  b0  b1  b2  tp  tn  ct  vco
 XL    tp    tn  ct  0  coil
 
-* wires to divider and buffer, divider input
-CTP  tp  0  55f
-CTN  tn  0  55f
+* divider stage 1 and the wires to it and to the buffer
+XDIV1 vddi  0  idiv1  tp  tn  d1p  d1n  cml_div2  k=2
+CTP  tp  0  40f
+CTN  tn  0  40f
+CD1P d1p 0  5f
+CD1N d1n 0  5f
 
 * buffer, wires and ADC sampling load
 XBUF  vddb  0  en  ibuf  tp  tn  op  on  outbuf
@@ -50,14 +61,14 @@ VI4  vcs  vs4  0
 VI5  vcs  vs5  0
 VI6  vcs  vs6  0
 VI7  vcs  vs7  0
-X0  vddv  vddb  en  vs0  0   0   0   tp0  tn0  op0  on0  tank_load
-X1  vddv  vddb  en  vs1  hi  0   0   tp1  tn1  op1  on1  tank_load
-X2  vddv  vddb  en  vs2  0   hi  0   tp2  tn2  op2  on2  tank_load
-X3  vddv  vddb  en  vs3  hi  hi  0   tp3  tn3  op3  on3  tank_load
-X4  vddv  vddb  en  vs4  0   0   hi  tp4  tn4  op4  on4  tank_load
-X5  vddv  vddb  en  vs5  hi  0   hi  tp5  tn5  op5  on5  tank_load
-X6  vddv  vddb  en  vs6  0   hi  hi  tp6  tn6  op6  on6  tank_load
-X7  vddv  vddb  en  vs7  hi  hi  hi  tp7  tn7  op7  on7  tank_load
+X0  vddv  vddb  vddi  en  vs0  0   0   0   tp0  tn0  op0  on0  tank_load
+X1  vddv  vddb  vddi  en  vs1  hi  0   0   tp1  tn1  op1  on1  tank_load
+X2  vddv  vddb  vddi  en  vs2  0   hi  0   tp2  tn2  op2  on2  tank_load
+X3  vddv  vddb  vddi  en  vs3  hi  hi  0   tp3  tn3  op3  on3  tank_load
+X4  vddv  vddb  vddi  en  vs4  0   0   hi  tp4  tn4  op4  on4  tank_load
+X5  vddv  vddb  vddi  en  vs5  hi  0   hi  tp5  tn5  op5  on5  tank_load
+X6  vddv  vddb  vddi  en  vs6  0   hi  hi  tp6  tn6  op6  on6  tank_load
+X7  vddv  vddb  vddi  en  vs7  hi  hi  hi  tp7  tn7  op7  on7  tank_load
 
 * ============================================================================
 * VCTRL leakage, band 4
@@ -66,9 +77,9 @@ X7  vddv  vddb  en  vs7  hi  hi  hi  tp7  tn7  op7  on7  tank_load
 VL0  vl0  0  0.25
 VL1  vl1  0  0.55
 VL2  vl2  0  0.85
-XL0  vddv  vddb  en  vl0  0  0  hi  tpl0  tnl0  opl0  onl0  tank_load  rvc=1
-XL1  vddv  vddb  en  vl1  0  0  hi  tpl1  tnl1  opl1  onl1  tank_load  rvc=1
-XL2  vddv  vddb  en  vl2  0  0  hi  tpl2  tnl2  opl2  onl2  tank_load  rvc=1
+XL0  vddv  vddb  vddi  en  vl0  0  0  hi  tpl0  tnl0  opl0  onl0  tank_load  rvc=1
+XL1  vddv  vddb  vddi  en  vl1  0  0  hi  tpl1  tnl1  opl1  onl1  tank_load  rvc=1
+XL2  vddv  vddb  vddi  en  vl2  0  0  hi  tpl2  tnl2  opl2  onl2  tank_load  rvc=1
 
 * coil alone for its Q
 IQ  0  qp  dc 0  ac 1
@@ -78,6 +89,16 @@ XQ  qp  0  qct  0  coil
 .ic v(tp0)=0.7 v(tn0)=0.6 v(tp1)=0.7 v(tn1)=0.6 v(tp2)=0.7 v(tn2)=0.6 v(tp3)=0.7 v(tn3)=0.6
 .ic v(tp4)=0.7 v(tn4)=0.6 v(tp5)=0.7 v(tn5)=0.6 v(tp6)=0.7 v(tn6)=0.6 v(tp7)=0.7 v(tn7)=0.6
 .ic v(tpl0)=0.7 v(tnl0)=0.6 v(tpl1)=0.7 v(tnl1)=0.6 v(tpl2)=0.7 v(tnl2)=0.6
+
+* The .ic holds both tank nodes, so the divider's AC-coupled clock gates can
+* leave the first operating-point matrix singular. A nodeset at the clock bias
+* avoids it.
+.nodeset v(x0.xdiv1.ckp)=0.775 v(x0.xdiv1.ckn)=0.775 v(x1.xdiv1.ckp)=0.775 v(x1.xdiv1.ckn)=0.775
+.nodeset v(x2.xdiv1.ckp)=0.775 v(x2.xdiv1.ckn)=0.775 v(x3.xdiv1.ckp)=0.775 v(x3.xdiv1.ckn)=0.775
+.nodeset v(x4.xdiv1.ckp)=0.775 v(x4.xdiv1.ckn)=0.775 v(x5.xdiv1.ckp)=0.775 v(x5.xdiv1.ckn)=0.775
+.nodeset v(x6.xdiv1.ckp)=0.775 v(x6.xdiv1.ckn)=0.775 v(x7.xdiv1.ckp)=0.775 v(x7.xdiv1.ckn)=0.775
+.nodeset v(xl0.xdiv1.ckp)=0.775 v(xl0.xdiv1.ckn)=0.775 v(xl1.xdiv1.ckp)=0.775 v(xl1.xdiv1.ckn)=0.775
+.nodeset v(xl2.xdiv1.ckp)=0.775 v(xl2.xdiv1.ckn)=0.775
 
 .control
 tran $&tank_step 68n 0 $&tank_step
@@ -89,6 +110,17 @@ let ivco_ma = -ivddv/11*1e3
 let ibuf_ma = -ivddb/11*1e3
 echo "ivco_ma = $&ivco_ma"
 echo "ibuf_ma = $&ibuf_ma"
+
+* bias currents of the band 4 copy
+meas tran ivco_bias avg i(v.x4.vmv) from=64n to=68n
+meas tran ibuf_bias avg i(v.x4.vmb) from=64n to=68n
+meas tran idiv_bias avg i(v.x4.vmd) from=64n to=68n
+let i_vco_bias_ua = ivco_bias*1e6
+let i_buf_bias_ua = ibuf_bias*1e6
+let i_div_bias_ua = idiv_bias*1e6
+echo "i_vco_bias_ua = $&i_vco_bias_ua"
+echo "i_buf_bias_ua = $&i_buf_bias_ua"
+echo "i_div_bias_ua = $&i_div_bias_ua"
 
 * frequency, VCTRL, charge and swings at each point
 foreach b 0 1 2 3 4 5 6 7
