@@ -45,7 +45,8 @@ CROSSINGS = [
 
 ORDER = ["divider", "vco", "bias", "wcomp", "pfd", "refdiv", "lockwin", "sarb", "cp", "lpf"]
 
-# The model bench runs after the block decks, from its own measurements.
+# The model bench measures every block itself through the crossing's header
+# and netlist, so it shares no figures with the block decks.
 MODEL = "model"
 RUNS = ORDER + [MODEL]
 

@@ -32,3 +32,10 @@ current changes the current left in XMNR.
 Not mended. The high reference needs a source whose process and temperature terms cancel at every
 combination (for example a threshold term balanced by a PTAT term), not only at the three corners. The case
 is listed as open, and the crossing run in doc/crossings.rst carries the figures.
+
+An I·R reference on rppd, taken from I_CMP, was considered and not built. With the beta-multiplier bias in
+the tree I_CMP is 11.8 µA at cold_slow and 30.0 µA at hot_fast (benches/blocks/wcomp.sp in the crossing run),
+so I·R would follow a current that spans 2.5 to 1. With the planned V/R bias the trip becomes the bias reference
+times a ratio of rppd, so it follows that reference alone. The bias budget allows the reference ±5 %, which is
+±42 mV at 850 mV against the ±25 mV window, so the I·R reference holds only if the bias reference stays within
+about ±2.5 % less the comparator's own spread. It can be judged once the V/R bias has landed.
