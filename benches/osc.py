@@ -40,6 +40,7 @@ TUNE_OHM      = 1e3
 START_UA      = 16.0       # the bias budget's -20 %
 START_NS      = 24.0       # start-up copy, from power-up
 MIN_EDGES     = 5
+SWING_TOL_MV  = 2.0        # a flat band's swing points may differ by this much
 
 CELLS         = ["bias", "vco", "coil", "cml_div2", "outbuf"]
 VECTORS       = ["v(tp)", "v(tn)", "v(outp)", "v(outn)"]
@@ -233,6 +234,19 @@ def entry_voltage(ends, edge=TARGET_GHZ[0]):
     return round(float(ENDS[0] + (edge - low) / (high - low) * (ENDS[1] - ENDS[0])), 4)
 
 
+def exit_voltage(ends, edge=TARGET_GHZ[1]):
+    """VCTRL at which a band leaves the target range, on the line between its
+    window ends, or None when it does not cross `edge` inside the window."""
+    return entry_voltage(ends, edge)
+
+
+def monotonic(voltages, swing, tolerance=SWING_TOL_MV):
+    """True when the swing (mV) only rises, or only falls, with VCTRL, to
+    within `tolerance` a step."""
+    steps = np.diff(np.asarray(swing, dtype=float)[np.argsort(voltages)])
+    return bool(np.all(steps >= -tolerance) or np.all(steps <= tolerance))
+
+
 def least_swing(freq, swing, target=TARGET_GHZ):
     """Least swing over the points inside the target range, None if none."""
     freq, swing = np.concatenate(freq), np.concatenate(swing)
@@ -363,16 +377,13 @@ def signoff_bench(run_dir):
 
     Range, overlap and span take each band's window ends. The search takes
     the ends and two points around the lock voltage on every band it visits.
-    The buffer swing rises with VCTRL in every band (the run fails when a
-    band's ends say otherwise), so its least inside the target range lies
-    where a band enters 4.70 GHz or at an end inside the range, and each band
-    that crosses 4.70 GHz gets a point there."""
+    The buffer swing moves one way with VCTRL in each band (the run fails
+    when a band's points say otherwise), so its least inside the target range
+    lies where a band enters 4.70 GHz, where it leaves 4.90 GHz or at an end
+    inside the range, and each band that crosses either edge gets a point
+    there."""
     freq, tank, out, start = run_bands(run_dir, voltages=ENDS)
     check_bands(freq)
-    falling = [band for band in range(BANDS) if out[band, 1] <= out[band, 0]]
-    if falling:
-        raise OscError(f"the output swing does not rise with VCTRL in bands {falling}, so its "
-                       "least inside 4.70 to 4.90 GHz is not at a point this bench measures")
 
     # points inside the window
     path, guess = lock_guess(freq)
@@ -382,12 +393,25 @@ def signoff_bench(run_dir):
     inner = {}
     for band in range(BANDS):
         voltages = set(around) if band in path else set()
-        entry = entry_voltage(freq[band])
-        if entry is not None:
-            voltages.add(entry)
+        for edge in (entry_voltage(freq[band]), exit_voltage(freq[band])):
+            if edge is not None:
+                voltages.add(edge)
         if voltages:
             voltages = sorted(voltages)
             inner[band] = (voltages, *measure_points(run_dir, band, voltages, f"inner_b{band}"))
+
+    # buffer swing one way over each band's points
+    turning = []
+    for band in range(BANDS):
+        voltages, swing = list(ENDS), list(out[band])
+        if band in inner:
+            voltages += list(inner[band][0])
+            swing += list(inner[band][3])
+        if not monotonic(voltages, swing):
+            turning.append(band)
+    if turning:
+        raise OscError(f"the output swing turns over VCTRL in bands {turning}, so its least "
+                       "inside 4.70 to 4.90 GHz may lie between the points this bench measures")
 
     # band search on the ends and the lock points
     grid = np.array([ENDS[0], *around, ENDS[1]])

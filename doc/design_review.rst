@@ -408,3 +408,162 @@ listed in the following table.
        trim DAC's LSB is six source units, so every mismatch sample at slow settles
        inside its range (doc/failures/trim-dac-range.md, review-dac-step in
        signoff/pending).
+
+5. Review of the corners
+========================
+
+The landed loop with its logic, model and corners was read as its netlists, benches, logs
+and documents stood, with short runs of the divider stages at the crossings on the bias
+cell's currents, of the offset bench at slow with FB from the divider and from a bench
+driver, of the trim bench on unused mismatch samples at slow and of the logic bench on
+copies of the RTL with one change each. The findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and where it stands
+   * - K1
+     - The divider chain gives no FB at ss, 1.14 V, -40 C with wcs passives on the bias
+       cell's 12.1 uA. The clock gates were biased by I R through XRSH, so the tail fell
+       into triode as the current dropped.
+     - High
+     - The clock common mode of stage 1 comes from a switch replica on the tail's diode.
+       Stages 2 and 3 are DC coupled in a cell of their own (cml_div2_dc), and stage 3 is
+       sized for 1.2 GHz.
+     - Row divider_count_low_supply (bench divider, the loaded tank and the whole chain on
+       the bias cell at band 7 and 0.85 V and at band 0 and 0.25 V, at 1.14 V and -40 and
+       125 C at every corner). The divider deck of make crossings divides at every
+       crossing (doc/crossings.rst). Notes in doc/failures/divider-crossings.md.
+   * - K2
+     - The crossing decks fed the divider and the pump from an ideal 20 uA, so the table
+       showed a failure that the chip does not have and hid one that it has.
+     - High
+     - Every crossing deck takes its currents from a bias cell instance at that crossing,
+       and the oscillator deck and the model run at the crossings too.
+     - make crossings (benches/crossings.py, doc/crossings.rst). tests/test_crossings.py
+       refuses a deck with an ideal 20 uA source and a deck whose bias cell is missing.
+   * - K3
+     - The beta multiplier's outputs follow 1/(mu Cox R^2), 12.1 to 30.2 uA over the
+       crossings, so Icp spans about 81 to 212 uA and the loop 0.88 to 3.5 MHz.
+     - High
+     - A Banba bandgap on pnpMPA holds a bandgap voltage over rppd of R1's width, and
+       every output is that V/R current. The beta multiplier biases the amplifier and the
+       reference start-up.
+     - Rows bias_current_low, bias_current_high, bias_reference and their _crossings
+       rows (bench bias), and pump_icp_r1_up, pump_icp_r1_dn with their _crossings rows
+       (bench pump, R1 measured in the same deck). Note in doc/failures/bias-bandgap-vr.md.
+   * - K4
+     - The model takes Icp as the pump's DC current, while the loop's charge per unit skew
+       near the zero is about twice that.
+     - High
+     - The model takes Icp from the in-loop slope.
+     - Not built yet. The pump-side work builds it (model-pump-gain in signoff/pending).
+   * - K5
+     - The trim bench takes FB from a bench driver, and the divider's edge moves both zeros
+       by about -15 ps.
+     - High
+     - FB from tspc_div4 through an output stage equal to REF's driver, in the trim bench
+       too.
+     - Not built yet. The pump-side work builds it (review-fb-edge in signoff/pending).
+   * - K6
+     - The pump switches on UPB and DN while the arbiter and lockwin load UP and DN, and the
+       UP pair crosses break-before-make at slow.
+     - High
+     - Dedicated final drivers for each switch pair, buffered taps for the arbiter and
+       lockwin, make-before-break on both pairs.
+     - Not built yet. The pump-side work builds it (review-switch-drive in
+       signoff/pending).
+   * - K7
+     - Unused mismatch samples at slow give spe_trim up to +11.6 ps, and the sensing
+       path's random zero has no budget.
+     - High
+     - A chopped arbiter, upsized PFD set paths, and a row on the in-loop zero at slow.
+     - Not built yet. The pump-side work builds it (review-chopped-arbiter in
+       signoff/pending).
+   * - K8
+     - reset_pulse, pump_flatness, pump_buffer_offset and arbiter_random_offset were
+       refused only because of K6's coupling.
+     - Medium
+     - Meet them after K6.
+     - Not built yet. The rows stand in signoff/pending with their figures.
+   * - K9
+     - A pending key covers a whole row, so a corner that passes can regress unseen.
+     - Medium
+     - Own rows for the corners that pass.
+     - Rows reset_pulse_met_corners, lock_corners_met_corners and
+       settle_model_met_corners hold tt and slow, and pump_current_up_met_corners and
+       pump_current_dn_met_corners hold tt.
+   * - K10
+     - The lock run starts at the model's slow-mode offset and ends during the trim's walk,
+       and settle's trim blocks of 8 step faster than the chip's 64.
+     - High
+     - Lock and settle start at their own sweep's rest, run the chip's block length and
+       judge the code, INWIN and the final error.
+     - Not built yet. The pump-side work builds it (review-lock-settle in
+       signoff/pending).
+   * - K11
+     - No circuit fault moved a model row, the bias patch named a row that it does not
+       fail, three RTL changes passed the logic bench, and its corner cases kept the
+       earlier DAC step.
+     - Medium
+     - A C1 fault on the model, the bias patch's header corrected, logic cases with a
+       drifting zero under arbiter noise and a REF dropout, corner cases from the DAC as
+       built.
+     - Faults lpf_c1_units (fails phase_margin), bias_startup, trim_dead_band,
+       trim_resume_one_block and refok_acquire (fail logic_bench) in signoff/pll.toml.
+       Logic cases drifting_zero_arbiter_noise and ref_dropout_refok (doc/logic.rst).
+
+6. Review of the revised plan
+=============================
+
+The revised plan was read once more with the findings above, by a sweep of the loop's gain
+over every combination of the stated spreads. The findings are listed in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and where it stands
+   * - W1
+     - A chopped sign detector in one sum leaves a dead band as wide as its offset.
+     - High
+     - One sum for each CHOP phase, and the code nearest the mean of the two brackets.
+     - Not built yet. The pump-side work builds it with the logic cases of +6 and -6 ps
+       (review-chopped-arbiter in signoff/pending).
+   * - W2
+     - Two stacked 15 % tolerances on Icp R1 and on the slope span 2.7 to 1.
+     - High
+     - One 15 % on the in-loop product, and R1 11 kohm.
+     - The DC product holds now (rows pump_icp_r1_up and pump_icp_r1_dn and their
+       _crossings rows). The move onto the slope and R1 11 kohm are not built yet
+       (model-pump-gain in signoff/pending).
+   * - W3
+     - No LSB of 2.5 to 5 % met both the range rule and 20 ps.
+     - Medium
+     - The mean of two brackets and an LSB of 4 to 5 %.
+     - The DAC's LSB is 4.9 % of Icp at tt (bench pump, dac_lsb_pct). The bracket mean
+       is not built yet (review-chopped-arbiter in signoff/pending).
+   * - W4
+     - No whole-loop run sees the trim act, and a late CHOP inversion walks the trim to
+       SAT unseen.
+     - High
+     - The logic bench's arbiter model takes CHOP, a planted CHOP slip, and settle one
+       code off its rest.
+     - Not built yet. The pump-side work builds it (review-chopped-arbiter and
+       review-lock-settle in signoff/pending).
+   * - W5
+     - A bare VBE reference moves +18 to -27 % over temperature.
+     - High
+     - A current-mode bandgap with its own start-up inside 640 ns.
+     - Rows bias_reference and bias_reference_crossings (within 5 % of 702.0 mV at tt),
+       bias_start, and the fault bias_startup, which removes the reference start-up.

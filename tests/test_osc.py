@@ -190,3 +190,15 @@ def test_least_swing_inside_the_target_only():
     swing = [np.array([500.0, 720.0]), np.array([700.0, 650.0])]
     assert osc.least_swing(freq, swing) == pytest.approx(700.0)
     assert osc.least_swing([np.array([4.5, 4.6])], [np.array([1.0, 2.0])]) is None
+
+
+def test_exit_voltage_on_the_line_between_the_ends():
+    assert osc.exit_voltage((4.80, 4.96)) == pytest.approx(0.25 + 0.6 * 0.10 / 0.16, abs=1e-4)
+    assert osc.exit_voltage((4.72, 4.88)) is None
+
+
+def test_monotonic_swing_in_either_direction():
+    assert osc.monotonic([0.25, 0.85, 0.5], [600, 700, 650])
+    assert osc.monotonic([0.25, 0.85, 0.5], [700, 600, 650])
+    assert not osc.monotonic([0.25, 0.85, 0.5], [600, 610, 700])
+    assert not osc.monotonic([0.85, 0.25, 0.5], [600, 610, 580])

@@ -12,16 +12,20 @@ zero. In fallback the DAC holds mid code.
 ```
 REF ──┬──► pfd ──UP,DN──► cp ◄── dac ──VCP──► lpf ──VCTRL──► vco + coil ──TP,TN──► outbuf ──► ADC load
       │     ▲                                      │                  │
-      │     └─FB── tspc_div4 ◄── cml2cmos ◄── cml_div2 x3 ◄───────────┘
+      │     └FB tspc_div4 ◄─ cml2cmos ◄─ cml_div2_dc x2 ◄─ cml_div2 ◄─┘
       ├──► refdiv ──CLK75──► sarb (UP, DN) ──ARB──┐      wcomp (VCTRL) ──WHI, WLO──┐
       ├──► lockwin (REF, FB, UP, DN) ──INWIN, REFOK──┤                               │
       │                                            ▼                               ▼
       │        pll_ctrl at 75 MHz (rtl/pll_ctrl.sv, trim in rtl/trim.sv) ──BAND[2:0], DAC[3:0]
-      bias ──► 20 uA references to every block
+      bias (bandgap, V/R on rppd) ──► 20 uA references to every block
 ```
 
-Every analog block is a hand-written SPICE subcircuit in analog/ on sg13_lv devices, rppd and
-cap_cmim. analog/pll.spice connects them with the block-to-block wire loads. The coil is a pi
+Every analog block is a hand-written SPICE subcircuit in analog/ on sg13_lv devices, pnpMPA,
+rppd and cap_cmim. The bias cell holds a Banba bandgap voltage across rppd of the loop filter's
+R1 width, so every reference current is V/R: Icp R1 and the CML swings hold over the corners
+and crossings, while the currents themselves follow the rppd sheet corners (about 17 to 23 uA).
+The first divider stage takes the tank through coupling capacitors with its clock common mode
+from a replica of its switches, and stages 2 and 3 (cml_div2_dc) are DC coupled. analog/pll.spice connects them with the block-to-block wire loads. The coil is a pi
 model and is never drawn. The varactor is an inversion-mode sg13_lv_nmos (rfmode=1, source and
 drain on VCTRL, bulk on VSS) in place of the specification's accumulation varactor, because the
 kit's svaricap stops a transient above 50 C (`make svaricap`). A share of the varactor is
