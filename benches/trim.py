@@ -328,11 +328,15 @@ def trim_walk(run_dir, point, setting, vdd=None, start=trim_rule.MID_CODE, curre
             found = run_code(run_dir, point, code, predicted(code), setting, vdd, pairs, slope)
             if found.slope and found.slope > 0:
                 slope = found.slope
+            # A servo that rings between its pairs has the wrong slope, so each
+            # retry takes the slope that the run before it measured.
             for _ in range(SERVO_RETRIES):
                 if abs(found.residual) <= SERVO_RESIDUAL:
                     break
                 found = run_code(run_dir, point, code, found.shift, setting, vdd, LATER_PAIRS,
                                  slope)
+                if found.slope and found.slope > 0:
+                    slope = found.slope
             results[code] = found
             print(f"code {code}: error {found.error * 1e12:+.3f} ps, residual "
                   f"{found.residual * 1e12:+.3f} ps, decisions "
