@@ -58,6 +58,7 @@ class CodeResult:
     slope: float            # net charge a cycle against error (A), None if not seen
     shift: float            # FB source offset in the last pair (s)
     width: float            # UP pulse width over the last pair (s)
+    ringing: bool = False   # the servo's last two moves had opposite signs
 
 
 @dataclass
@@ -200,9 +201,11 @@ def run_code(run_dir, point, code, shift, setting, vdd, pairs, slope=SLOPE_GUESS
         raise loop.BenchError(f"code {code}: CLK75 armed {armed.size} of the last 4 REF edges")
     decisions = list(measure.sampled_levels(times, arb, armed + 0.7 * loop.T_REF, vdd))
     final_shift = float(np.interp(ref_edges[-1], times, fb_shift)) * 1e-12
+    moves = np.diff(np.interp(ref_edges[WARM_CYCLES::2], times, fb_shift))
+    ringing = bool(moves.size >= 2 and moves[-1] * moves[-2] < 0)
     width = measure.pulse_width(times, up, vdd / 2, ref_edges[-2] - loop.T_REF / 4, stop)
     return CodeResult(error, error - before, spur, spur_half, decisions, seen, final_shift,
-                      width)
+                      width, ringing)
 
 
 def asked(found):
@@ -328,15 +331,19 @@ def trim_walk(run_dir, point, setting, vdd=None, start=trim_rule.MID_CODE, curre
             found = run_code(run_dir, point, code, predicted(code), setting, vdd, pairs, slope)
             if found.slope and found.slope > 0:
                 slope = found.slope
-            # A servo that rings between its pairs has the wrong slope, so each
-            # retry takes the slope that the run before it measured.
+            # A servo that rings between its pairs runs at over twice its gain,
+            # so its retry halves the gain. One that creeps takes the slope that
+            # its run measured.
+            retry_slope = slope
             for _ in range(SERVO_RETRIES):
                 if abs(found.residual) <= SERVO_RESIDUAL:
                     break
+                if found.ringing:
+                    retry_slope *= 2
+                elif found.slope and found.slope > 0:
+                    retry_slope = found.slope
                 found = run_code(run_dir, point, code, found.shift, setting, vdd, LATER_PAIRS,
-                                 slope)
-                if found.slope and found.slope > 0:
-                    slope = found.slope
+                                 retry_slope)
             results[code] = found
             print(f"code {code}: error {found.error * 1e12:+.3f} ps, residual "
                   f"{found.residual * 1e12:+.3f} ps, decisions "

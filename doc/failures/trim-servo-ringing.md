@@ -1,0 +1,28 @@
+# trim: servo ringing at a walk code
+
+## 1 Failure
+
+In the clean-clone sign-off run of commit cd114f4, three trim samples printed no figure: tt sample 6, slow
+sample 1 and slow sample 4 stopped with "the servo moved FB by 0.538 ps (0.671, 0.366 ps) between its last
+two pairs, more than 0.25 ps". Each failed at a code on the walk (code 7 at tt), not at code 8 or at the
+settled code.
+
+## 2 Cause
+
+At tt sample 6 the FB shift at the pair boundaries of code 7 read 9.705, 9.120 and 9.657 ps, so each move
+overshot the one before. The servo gain comes from the charge slope measured at code 8, and at code 7 the
+loop ran at about twice that gain. Its retries started from the last shift with the same slope, so each
+retry rang the same way and gave the same residual.
+
+## 3 Fix
+
+The code result records whether the servo's last two moves had opposite signs. A retry after a ringing run
+halves the servo gain (doubles the slope it uses), and a retry after a creeping run takes the slope that the
+run measured. The residual limit of 0.25 ps is unchanged.
+
+The attempts are listed in the following table.
+
+| Attempt | Change | Result | Kept |
+|---|---|---|---|
+| 1 | Each retry takes the slope measured by the run before it | tt sample 6 unchanged, 0.538 ps (sign-off run of commit cd114f4) | no |
+| 2 | A retry after a ringing run halves the gain | tt sample 6 settles, residual 0.126 ps, code 8, spe_trim +0.586 ps (benches/trim.py with that sample's header, commit cd114f4 plus this change) | yes |
