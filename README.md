@@ -39,97 +39,85 @@ parameters from block runs at each corner (doc/model.rst).
 
 ## 2 Results
 
-The figures below come from the clean-clone CI run of commit 6cdd70f (`make signoff` in
-.ci/run, 2026-12-21, with the shared lock beside the clone), unless a row names another run.
-Every analog block is simulated as its schematic (sg13_lv devices, rppd and cap_cmim, with
-junction areas and marked wire loads). No block is drawn yet, so no figure is extracted. Model
-figures come from the model bench, which measures the blocks at the corner and runs model/. The
-rows of the specification are listed in the following table.
+The figures below come from the clean-clone sign-off run of commit cd114f4 (`make signoff` in
+.ci/run, 2026-12-21, 8 cores, with the shared lock beside the clone), unless a row names another
+run. That run was still going when this page was written, so a row whose bench had not finished
+says so, and the landing CI run prints its figure. The cells of cd114f4 are the landed cells.
+The landed trim bench differs only in its servo retry after a ringing run
+(doc/failures/trim-servo-ringing.md). Every analog block is simulated as its schematic
+(sg13_lv devices, pnpMPA, rppd and cap_cmim, with junction areas and marked wire loads). No
+block is drawn yet, so no figure is extracted. The rows of the specification are listed in the
+following table.
 
 | Row | Figure | Limit | tt | slow | fast | Kind | Status |
 |---|---|---|---|---|---|---|---|
-| range_low | osc.f_low_ghz | at most 4.70 GHz | 4.483 | 4.325 | 4.634 | schematic | met |
-| range_high | osc.f_high_ghz | at least 4.90 GHz | 5.132 | 4.974 | 5.268 | schematic | met |
-| band_overlap | osc.overlap_min_pct | at least 30 % | 49.2 | 46.8 | 53.2 | schematic | met |
-| output_swing | osc.out_swing_mvpp | at least 600 mV | 802 | 714 | 935 | schematic | met |
-| spur_trim | trim.spur_trim_dbc, worst of 8 samples | at most -45 dBc | -103.6 | -102.4 | -105.7 | schematic | met |
-| spur_fallback | trim.spur_fallback_dbc, worst of 8 | at most -35 dBc | -102.8 | -95.4 | -104.9 | schematic | met |
-| spe_trim | trim.spe_trim_ps, range of 8 | within 20 ps | -1.8 to 6.0 | -3.3 to 9.6 | -0.6 to 4.9 | schematic | met (stretch 10 ps met) |
-| spe_fallback | trim.spe_fallback_ps, range of 8 | reported | -8.5 to 0.3 | -20.5 to -7.6 | -4.9 to 2.7 | schematic | reported |
-| jitter | model.jitter_ps | at most 1.5 ps | 0.337 | | | model | met |
-| phase_margin | model.pm_deg | at least 50 deg | 66.7 | 69.7 | 64.9 | model | met |
-| bandwidth | model.bw_mhz | 1.2 to 3.0 MHz | 1.80 | 1.78 | 1.94 | model | met |
-| lock_time | model.lock_us | at most 30 us | 4.48 | 6.19 | 7.89 | model | met |
-| trim_time | model.trim_us | reported | 2.13 | 2.13 | 2.13 | model | reported |
-| loop_lock | lock.lock_us | at most 30 us | 0.180 | | | schematic | met |
-| power | lock.power_mw | at most 35 mW | 12.30 | | | schematic | met |
-| step_agreement | step.step_error_pct | at most 20 % | 4.78 | | | schematic | met |
-| lock_corners | settle.lock_us | at most 30 us | 0.307 | 0.480 | fails | schematic | unmet at fast (listed) |
-| cycles_count | cycles.count_errors | 0 | 0 | 0 | 0 | schematic | met |
-| cycles_sign | cycles.wrong_sign | 0 | 0 | 0 | 0 | schematic | met |
-| logic_bench | logic.failures | 0 | 0 | | | RTL and model | met |
+| range_low | osc.f_low_ghz | at most 4.70 GHz | 4.485 | 4.325 | 4.627 | schematic | met |
+| range_high | osc.f_high_ghz | at least 4.90 GHz | 5.125 | 4.978 | 5.247 | schematic | met |
+| band_overlap | osc.overlap_min_pct | at least 30 % | 49.4 | 47.3 | 54.0 | schematic | met |
+| output_swing | osc.out_swing_mvpp | at least 600 mV | 888 | 666 | 1042 | schematic | met |
+| spur_trim | trim.spur_trim_dbc, worst of the samples that printed | at most -45 dBc | -98.7 | -108.4 | -106.1 | schematic | met where printed, 5 of 24 samples print none (listed) |
+| spur_fallback | trim.spur_fallback_dbc, worst | at most -35 dBc | -99.3 | -95.6 | -103.1 | schematic | as spur_trim (listed) |
+| spe_trim | trim.spe_trim_ps, range | within 20 ps | -3.5 to 1.9 | -0.1 to 5.2 | 0.2 to 2.7 | schematic | as spur_trim (listed), stretch 10 ps met where printed |
+| spe_fallback | trim.spe_fallback_ps, range | reported | -18.6 to -2.7 | -22.2 to -15.2 | -6.1 to 0.2 | schematic | reported |
+| jitter, phase_margin, bandwidth, lock_time, trim_time | model.* | | | | | model | not finished in the run of cd114f4 |
+| loop_lock, power | lock.* | | | | | schematic | not finished in the run of cd114f4 |
+| step_agreement | step.step_error_pct | | | | | schematic | not finished in the run of cd114f4 |
+| lock_corners | settle.lock_us | at most 30 us | | | | schematic | not finished in the run of cd114f4; fast listed |
+| cycles_count, cycles_sign | cycles.* | 0 | | | | schematic | not finished in the run of cd114f4 |
+| logic_bench | logic.failures | 0 | 0 | | | RTL and model | met (signoff sim on the logic branch, commit 47199f0) |
 | flow rows | flow.* | | | | | | not built (listed) |
 
-Every trim sample settles inside the DAC's range at every corner (codes 4 to 8 at tt, 1 to 6 at
-slow and 5 to 9 at fast), and the 75 MHz spur stays at -80.7 dBc or below in both modes. The
-settle runs lock and hold INWIN over their last 64 cycles at every corner. At tt and slow the
-trim holds its code there (codes 8 9 10 9 and 8 3 4 3, final errors 2.41 and 2.67 ps), but at
-fast it steps 8 9 10 11 12 11 10 11 and is still stepping in the last 64 cycles, which the bench
-counts as a failure (doc/failures/settle-trim-stepping.md).
+The trim samples that printed settle on codes 5 to 8 at tt, 1 to 4 at slow and 5 to 8 at fast.
+Five samples print no figure, because the bench's servo moved FB by 0.35 to 0.67 ps between its
+last two pairs against 0.25 ps (tt sample 6, slow samples 1, 4 and 8, fast sample 3). The landed
+bench halves the gain of a retry after a ringing run, which settles tt sample 6 and slow sample 4
+on their own headers, while slow sample 1 still stops at code 8. The rows stand in
+signoff/pending. At slow the settled codes lie one to four codes above the DAC's end, because
+the bandgap bias gives the pump 124 uA there, so the pump's fixed timing charge is a larger
+share of a smaller LSB (trim-dac-centre).
 
-The lock run takes band 4 from the search on the loaded oscillator's tuning points and starts
-from a preset at 0.4176 V with REF 275.9 ps ahead of FB. Its first cycles ran 5.7 ppm from the
-preset run, no d_cosim reversal was seen, and the trim loaded code 10 and stepped 8 10 11 10. The
-loop locked after 0.180 us (the model from the same start gives 0.207 us) and settled on
--29.3 ps at the pins. The bench took 2092 s on one thread, over the 30 minutes aimed at
-(lock-runtime in signoff/pending). The step run starts the locked loop 100.8 ps out and follows
-the model (2.25 MHz and 60.7 deg with the pump's in-loop gain) within 4.78 % of the step, in
-1713 s. The whole CI run took 3432 s on 8 cores (spec group 3271 s, faults 113 s) and ended
-SIGNOFF OPEN, with every failing item in signoff/pending.
+The project's own rows judge the blocks against the budgets of the loop plan. The rows of the
+bias, the pump and the divider are listed in the following table, from the runs it names.
 
-The project's own rows judge the blocks against the budgets of the loop plan, and are listed
-in the following table.
+| Row | Figure | Limit | tt | slow | fast | 1.14 V, -40 and 125 C | Status |
+|---|---|---|---|---|---|---|---|
+| bias_current_low, _high | bias.i_out_min_ua, i_out_max_ua | 16 to 24 uA | 20.08 | 17.41 | 23.49 | 17.73 to 22.22 | met (a) |
+| bias_reference | bias.vref_mv | 667 to 737 mV | 702.0 | 697.2 | 710.6 | 694.1 to 711.4 | met (a) |
+| bias_start | bias.start_ns | at most 640 ns | 114 | 118 | 128 | | met (a) |
+| pump_icp_r1_up | pump.icp_r1_up_v | 1.211 to 1.639 V | 1.425 | 1.378 | 1.497 | 1.354 to 1.435 | met (a) |
+| pump_icp_r1_dn | pump.icp_r1_dn_v | 1.212 to 1.640 V | 1.426 | 1.366 | 1.517 | 1.317 to 1.447 | met (a) |
+| pump_current_up | pump.icp_up_ua | 135 to 165 uA | 143.8 | 124.0 | 169.3 | | unmet at slow and fast (listed), tt held by its own row (a) |
+| pump_current_dn | pump.icp_dn_ua | 135 to 165 uA | 143.9 | 123.0 | 171.5 | | as pump_current_up (a) |
+| pump_vbp_settle | pump.vbp_settle_ns | at most 640 ns | 378 | | | 375 to 398 at tt | met at tt (b) |
+| pump_mismatch | pump.mismatch_pct, 3 sigma of 8 at tt | within 3 % | -2.75 to 3.03 | | | | unmet (listed) (b) |
+| divider_count_low_supply | divider.count_errors | 0 | | | 0 | 0 at fast (c) | met where run (c) |
 
-| Row | Figure | Limit | tt | slow | fast | Status |
-|---|---|---|---|---|---|---|
-| vco_startup | osc.start_swing_mvpp | at least 300 mV | 946 | 420 | 1199 | met |
-| bias_current_low | bias.i_out_min_ua | at least 16 uA | 19.65 | 21.08 | 21.94 | met |
-| bias_current_high | bias.i_out_max_ua | at most 24 uA | 19.65 | 21.08 | 21.94 | met |
-| bias_start | bias.start_ns | at most 640 ns | 73.2 | 107.6 | 48.5 | met |
-| pump_flatness | pump.current_dev_pct | at most 3 % | 6.3 | 13.9 | 7.6 | unmet (listed) |
-| pump_current_up | pump.icp_up_ua | 135 to 165 uA | 140.7 | 149.6 | 158.3 | met |
-| pump_current_dn | pump.icp_dn_ua | 135 to 165 uA | 141.0 | 147.3 | 160.9 | met |
-| pump_mismatch | pump.mismatch_pct, 3 sigma of 8 at tt | within 3 % | -1.85 to 1.04 | | | met |
-| pump_buffer_offset | pump.buffer_offset_mv, 8 samples at tt | at most 10 mV | 10.5 to 17.3 | | | unmet (listed) |
-| dac_monotonic | pump.dac_reversals | 0 | 0 | 0 | 0 | met |
-| dac_dnl | pump.dac_dnl_lsb | at most 0.25 LSB | 0.021 | 0.225 | 0.007 | met |
-| reset_pulse | pfd.reset_pulse_ps | 120 to 200 ps | 145.0 | 194.3 | 107.8 | unmet at fast (listed) |
-| arbiter_offset | sarb.offset_ps | within 3 ps | 0.05 | 0.52 | -0.05 | met |
-| arbiter_random_offset | sarb.offset_ps, sigma of 8 at tt | at most 1 ps | 1.017 | | | unmet (listed) |
-| lock_window_lead | model.window_lead_ns | 0.35 to 0.65 ns | 0.481 | 0.631 | 0.369 | met |
-| lock_window_lag | model.window_lag_ns | 0.35 to 0.65 ns | 0.481 | 0.594 | 0.369 | met |
-| vctrl_leak | leak.leak_total_na | within 100 nA | 23.1 | 4.0 | 54.1 | met |
-| settle_model | settle.model_error_pct | at most 20 % | 4.96 | 11.80 | fails | unmet at fast (listed) |
+(a) signoff sim of the bias and pump benches at tt, slow and fast with their crossing points, on
+the bias branch's commit 24171e5, which holds the landed bias cell; the pump's filter was then
+cut to 5 kohm, which leaves its DC figures unchanged. (b) signoff sim of the pump bench at tt
+on commit 6478f3c, which holds the landed pump (5 kohm filter). (c) signoff sim of the divider bench
+at fast on commit 2c4192b, both crossing points, in 392 and 477 s; the divider's branch ran
+the same bench at tt, slow and at slow with 1.14 V and -40 C on its own commits with no error.
 
-The oscillator locks in band 4 at 0.427 V at tt, band 5 at 0.772 V at slow and band 2 at
-0.412 V at fast (osc bench), where it loads VCTRL with 1337, 761 and 1524 fF. Its Kvco over the
-bands the search can use is 239 to 288, 200 to 289 and 244 to 303 MHz/V, outside the plan's
-220 to 285 MHz/V at every corner (budget-vco-kvco). The pump's Icp is centred on the bias
-cell's spread, and its trim DAC steps by six source units (5 % of Icp) against the plan's 2.5 %,
-because at slow the error at code 8 reaches -20.5 ps over the samples (review-dac-step). The
-model bench gives a phase noise of -107.5 dBc/Hz at 1 MHz at tt (doc/plots/phase_noise.png
-shows the sources from a run of the model bench's own commit, before the cells were merged),
-and its jitter is an estimate from device noise that leaves out the dividers and the output
-buffer.
+The oscillator locks in band 4 at 0.432 V at tt, band 5 at 0.760 V at slow and band 2 at 0.453 V
+at fast (osc bench, run of cd114f4), where it loads VCTRL with 1319, 771 and 1473 fF. The CI osc
+bench no longer sweeps every band over the window, so Kvco over the window comes from
+`make osc-curves` (budget-vco-kvco). The bias holds a Banba bandgap voltage over rppd, so every
+current follows the rppd sheet corners while I R holds. To keep the buffer's swing at slow, the
+VCO's tail is 195 units (3.9 mA at 20 uA) and the buffer's 290 units (5.8 mA), and the osc bench
+at slow gives 666 mV against 579 mV with the earlier sizes (osc bench at slow on commit 6478f3c).
 
-The PFD and the arbiter keep their earlier cells. Revisions of both met their block rows on
-their own benches, but moved the loop's static error or the trim's reach at slow, so rows
-reset_pulse and arbiter_random_offset stand unmet after thirteen and twelve recorded attempts
-(doc/failures/pfd-reset-delay.md, doc/failures/sarb-random-offset.md). The crossings, the
-convergence study and the model sweep are recorded make targets, whose pages
-(doc/crossings.rst, doc/convergence.rst, doc/model.rst) name the commit they ran on. Design
-failures are kept in doc/failures, doc/design_review.rst tracks every review finding, and
-signoff/pending lists every unmet figure and every part not built yet.
+The PFD and the arbiter keep their earlier cells, and their block rows (reset_pulse at fast,
+arbiter_random_offset) stand unmet in signoff/pending with their attempts in doc/failures. The
+pump side (switch drive, chopped arbiter, FB edge, DAC centre and in-loop gain) is the next piece
+of work, and its items are listed. The crossings page doc/crossings.rst is the whole make
+crossings run of commit 425ecba, before the bandgap bias landed, and signoff/pending lists what
+it missed and what ran at the crossings on the landed cells.
+
+Each bench's wall time on one thread, with eight runs sharing the 8 cores, was 741 to 1078 s
+for osc and 404 to 1054 s for a trim sample in the run of cd114f4, against halves of 600 s
+(osc-runtime, trim-runtime). doc/ci.rst holds the estimate of the whole run's CPU minutes.
+.ci/run prints the CPU minutes and the wall minutes of its run at the end.
 
 ## 3 Use
 
