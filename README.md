@@ -59,12 +59,16 @@ following table.
 | spur_fallback | trim.spur_fallback_dbc, worst | at most -35 dBc | -99.3 | -95.6 | -103.1 | schematic | as spur_trim (listed) |
 | spe_trim | trim.spe_trim_ps, range | within 20 ps | -3.5 to 1.9 | -0.1 to 5.2 | 0.2 to 2.7 | schematic | as spur_trim (listed), stretch 10 ps met where printed |
 | spe_fallback | trim.spe_fallback_ps, range | reported | -18.6 to -2.7 | -22.2 to -15.2 | -6.1 to 0.2 | schematic | reported |
-| jitter, phase_margin, bandwidth, lock_time, trim_time | model.* | | | | | model | not finished in the run of cd114f4 |
+| jitter | model.jitter_ps | at most 1.5 ps | 0.539 | | | model | met |
+| phase_margin | model.pm_deg | at least 50 deg | 66.7 | 69.9 | 65.1 | model | met |
+| bandwidth | model.bw_mhz | 1.2 to 3.0 MHz | 1.79 | 1.62 | 1.95 | model | met |
+| lock_time | model.lock_us | at most 30 us | 4.48 | 6.19 | 7.89 | model | met |
+| trim_time | model.trim_us | reported | 2.13 | 2.13 | 2.13 | model | reported |
 | loop_lock, power | lock.* | | | | | schematic | not finished in the run of cd114f4 |
 | step_agreement | step.step_error_pct | | | | | schematic | not finished in the run of cd114f4 |
 | lock_corners | settle.lock_us | at most 30 us | | | | schematic | not finished in the run of cd114f4; fast listed |
 | cycles_count, cycles_sign | cycles.* | 0 | | | | schematic | not finished in the run of cd114f4 |
-| logic_bench | logic.failures | 0 | 0 | | | RTL and model | met (signoff sim on the logic branch, commit 47199f0) |
+| logic_bench | logic.failures | 0 | 0 | | | RTL and model | met |
 | flow rows | flow.* | | | | | | not built (listed) |
 
 The trim samples that printed settle on codes 5 to 8 at tt, 1 to 4 at slow and 5 to 8 at fast.
@@ -88,14 +92,14 @@ bias, the pump and the divider are listed in the following table, from the runs 
 | pump_icp_r1_dn | pump.icp_r1_dn_v | 1.212 to 1.640 V | 1.426 | 1.366 | 1.517 | 1.317 to 1.447 | met (a) |
 | pump_current_up | pump.icp_up_ua | 135 to 165 uA | 143.8 | 124.0 | 169.3 | | unmet at slow and fast (listed), tt held by its own row (a) |
 | pump_current_dn | pump.icp_dn_ua | 135 to 165 uA | 143.9 | 123.0 | 171.5 | | as pump_current_up (a) |
-| pump_vbp_settle | pump.vbp_settle_ns | at most 640 ns | 378 | | | 375 to 398 at tt | met at tt (b) |
+| pump_vbp_settle | pump.vbp_settle_ns | at most 640 ns | 378 | 435 | 338 | 339 to 435 | met (b) |
 | pump_mismatch | pump.mismatch_pct, 3 sigma of 8 at tt | within 3 % | -2.75 to 3.03 | | | | unmet (listed) (b) |
 | divider_count_low_supply | divider.count_errors | 0 | | | 0 | 0 at fast (c) | met where run (c) |
 
 (a) signoff sim of the bias and pump benches at tt, slow and fast with their crossing points, on
 the bias branch's commit 24171e5, which holds the landed bias cell; the pump's filter was then
-cut to 5 kohm, which leaves its DC figures unchanged. (b) signoff sim of the pump bench at tt
-on commit 6478f3c, which holds the landed pump (5 kohm filter). (c) signoff sim of the divider bench
+cut to 5 kohm, which leaves its DC figures unchanged. (b) the sign-off run of commit cd114f4,
+which gives the same Icp and Icp R1 figures as (a) to four digits. (c) signoff sim of the divider bench
 at fast on commit 2c4192b, both crossing points, in 392 and 477 s; the divider's branch ran
 the same bench at tt, slow and at slow with 1.14 V and -40 C on its own commits with no error.
 
