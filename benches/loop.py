@@ -87,11 +87,25 @@ def top_instance():
     return [f".include {PLL}", f"Xpll {ports} pll"]
 
 
+# bandgap nodes of the bias cell near their running values
+# In a whole-loop deck gmin stepping fails and source stepping lands on a
+# near-off state of the bandgap (VREF 64 mV at tt), from which the start-up
+# takes about 100 ns. Holding these nodes for the operating point starts the
+# run with the bias on, and they settle to their own corner within a few ns.
+BIAS_NODES = {"vg": 0.62, "vno": 0.46, "na": 0.72, "nb": 0.72, "vref": 0.70}
+
+
+def bias_lines(instance):
+    return [".ic " + " ".join(f"v({instance}.{node})={value:.2f}"
+                              for node, value in BIAS_NODES.items())]
+
+
 def preset_lines(vctrl, c1_node):
-    """Initial conditions for the operating point: filter at the lock voltage and
-    a small tank imbalance so that the oscillator starts the same way every run."""
+    """Initial conditions for the operating point: filter at the lock voltage,
+    the bias on and a small tank imbalance so that the oscillator starts the
+    same way every run."""
     return [f".ic v(VCTRL)={vctrl:.5f} v(xpll.VCP)={vctrl:.5f} v({c1_node})={vctrl:.5f}",
-            ".ic v(xpll.TP)=0.75 v(xpll.TN)=0.65"]
+            ".ic v(xpll.TP)=0.75 v(xpll.TN)=0.65", *bias_lines("xpll.xbias")]
 
 
 def deck(title, body, tstop, vectors, data_file, step=solver.TANK_STEP):

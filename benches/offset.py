@@ -106,6 +106,8 @@ def offset_deck(vctrl, code, first_ref, cycles, load, step, name, fb_lines, with
         "CWvctrl VCTRL 0 5f", "CWpup PUP 0 5f", "CWvbp VBP 0 5f",
         f".ic v(VCTRL)={vctrl:.5f} v(VCP)={vctrl:.5f} v(xlpf.zero)={vctrl:.5f}"]
     body = [line for line in body if not (line.startswith("X") and line.split()[-1] in without)]
+    if "bias" not in without:
+        body += loop.bias_lines("xbias")
     vectors = ["v(REF)", "v(FB)", "v(ARB)", "v(CLK75)", "v(xlpf.zero)", "v(VCP)", "v(VCTRL)"]
     return loop.deck(f"in-loop skew sweep at code {code}", body, stop, vectors, f"{name}.dat",
                      step=step), len(vectors)

@@ -115,7 +115,8 @@ def settle_body(t_ref, v_fit, v_start, f0, kvco, cvar, logic):
             "CWup UP 0 10f", "CWdn DN 0 10f", "CWupb UPB 0 5f", "CWdnb DNB 0 5f",
             "CWfb FB 0 10f", "CWref REF 0 10f", "CWclk CLK75 0 5f", "CWvcp VCP 0 5f",
             "CWvctrl VCTRL 0 5f", "CWpup PUP 0 5f", "CWvbp VBP 0 5f",
-            f".ic v(VCTRL)={v_start:.5f} v(VCP)={v_start:.5f} v(xlpf.zero)={v_start:.5f}"]
+            f".ic v(VCTRL)={v_start:.5f} v(VCP)={v_start:.5f} v(xlpf.zero)={v_start:.5f}",
+            *loop.bias_lines("xbias")]
     return body + list(logic)
 
 
