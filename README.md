@@ -41,8 +41,9 @@ parameters from block runs at each corner (doc/model.rst).
 
 The figures below come from the clean-clone sign-off run of commit cd114f4 (`make signoff` in
 .ci/run, 2026-12-21, 8 cores, with the shared lock beside the clone), unless a row names another
-run. That run was still going when this page was written, so a row whose bench had not finished
-says so, and the landing CI run prints its figure. The cells of cd114f4 are the landed cells.
+run. That run was stopped after 77 minutes, before its leak, offset and fault runs and the
+settle run at fast, so a row whose bench had not finished says so, and the landing CI run
+prints its figure. The cells of cd114f4 are the landed cells.
 The landed trim bench differs only in its servo retry after a ringing run
 (doc/failures/trim-servo-ringing.md). Every analog block is simulated as its schematic
 (sg13_lv devices, pnpMPA, rppd and cap_cmim, with junction areas and marked wire loads). No
@@ -64,12 +65,22 @@ following table.
 | bandwidth | model.bw_mhz | 1.2 to 3.0 MHz | 1.79 | 1.62 | 1.95 | model | met |
 | lock_time | model.lock_us | at most 30 us | 4.48 | 6.19 | 7.89 | model | met |
 | trim_time | model.trim_us | reported | 2.13 | 2.13 | 2.13 | model | reported |
-| loop_lock, power | lock.* | | | | | schematic | not finished in the run of cd114f4 |
-| step_agreement | step.step_error_pct | | | | | schematic | not finished in the run of cd114f4 |
-| lock_corners | settle.lock_us | at most 30 us | | | | schematic | not finished in the run of cd114f4; fast listed |
-| cycles_count, cycles_sign | cycles.* | 0 | | | | schematic | not finished in the run of cd114f4 |
+| loop_lock, power | lock.* | at most 30 us, 35 mW | no figure | | | schematic | see below |
+| step_agreement | step.step_error_pct | at most 20 % | no figure | | | schematic | see below |
+| lock_corners | settle.lock_us | at most 30 us | no figure | 0.547 | not finished | schematic | slow met, fast listed, tt see below |
+| settle_model | settle.model_error_pct | at most 20 % | 829 | 9.42 | not finished | schematic | slow met, fast listed, tt see below |
+| cycles_count, cycles_sign | cycles.* | 0 | not finished | 0, 0 | 0, 0 | schematic | met at slow and fast |
 | logic_bench | logic.failures | 0 | 0 | | | RTL and model | met |
 | flow rows | flow.* | | | | | | not built (listed) |
+
+In the run of cd114f4 the lock and step benches stopped on their first free run ("no rise
+crossing of 0.6 in the waveform"), and settle at tt printed no lock time. In a whole-loop deck
+gmin stepping fails, and source stepping lands on a near-off state of the bandgap (VREF 64 mV at
+tt), from which the bias takes about 100 ns to start, so the tank had no current in the 32 ns
+free run. Commit f80d716 holds the bandgap nodes near their running values for the operating
+point in the loop, settle and offset decks. The lock bench's free run deck of cd114f4 with that
+hold gives VREF 0.695 V and a running tank after 12 ns (ngspice on the copied deck). The landing
+CI run prints the figures of these rows, which are not in signoff/pending.
 
 The trim samples that printed settle on codes 5 to 8 at tt, 1 to 4 at slow and 5 to 8 at fast.
 Five samples print no figure, because the bench's servo moved FB by 0.35 to 0.67 ps between its
@@ -85,23 +96,24 @@ bias, the pump and the divider are listed in the following table, from the runs 
 
 | Row | Figure | Limit | tt | slow | fast | 1.14 V, -40 and 125 C | Status |
 |---|---|---|---|---|---|---|---|
-| bias_current_low, _high | bias.i_out_min_ua, i_out_max_ua | 16 to 24 uA | 20.08 | 17.41 | 23.49 | 17.73 to 22.22 | met (a) |
-| bias_reference | bias.vref_mv | 667 to 737 mV | 702.0 | 697.2 | 710.6 | 694.1 to 711.4 | met (a) |
-| bias_start | bias.start_ns | at most 640 ns | 114 | 118 | 128 | | met (a) |
+| bias_current_low, _high | bias.i_out_min_ua, i_out_max_ua | 16 to 24 uA | 20.08 | 17.41 | 23.49 | 17.41 to 22.87 | met |
+| bias_reference | bias.vref_mv | 667 to 737 mV | 702.0 | 697.2 | 710.5 | 694.1 to 711.4 | met |
+| bias_start | bias.start_ns | at most 640 ns | 114 | 118 | 128 | | met |
 | pump_icp_r1_up | pump.icp_r1_up_v | 1.211 to 1.639 V | 1.425 | 1.378 | 1.497 | 1.354 to 1.435 | met (a) |
 | pump_icp_r1_dn | pump.icp_r1_dn_v | 1.212 to 1.640 V | 1.426 | 1.366 | 1.517 | 1.317 to 1.447 | met (a) |
 | pump_current_up | pump.icp_up_ua | 135 to 165 uA | 143.8 | 124.0 | 169.3 | | unmet at slow and fast (listed), tt held by its own row (a) |
 | pump_current_dn | pump.icp_dn_ua | 135 to 165 uA | 143.9 | 123.0 | 171.5 | | as pump_current_up (a) |
 | pump_vbp_settle | pump.vbp_settle_ns | at most 640 ns | 378 | 435 | 338 | 339 to 435 | met (b) |
 | pump_mismatch | pump.mismatch_pct, 3 sigma of 8 at tt | within 3 % | -2.75 to 3.03 | | | | unmet (listed) (b) |
-| divider_count_low_supply | divider.count_errors | 0 | | | 0 | 0 at fast (c) | met where run (c) |
+| divider_count_low_supply | divider.count_errors | 0 | | | | 0 at every corner | met |
+| reset_pulse, _met_corners | pfd.reset_pulse_ps | 120 to 200 ps | 145.5 | 194.4 | 108.3 | | unmet at fast (listed), tt and slow held |
+| arbiter_offset | sarb.offset_ps | within 3 ps | 0.05 | 0.52 | -0.05 | | met |
+| arbiter_random_offset | sarb.offset_ps, sigma of 8 at tt | at most 1 ps | 1.02 | | | | unmet (listed) |
 
-(a) signoff sim of the bias and pump benches at tt, slow and fast with their crossing points, on
-the bias branch's commit 24171e5, which holds the landed bias cell; the pump's filter was then
-cut to 5 kohm, which leaves its DC figures unchanged. (b) the sign-off run of commit cd114f4,
-which gives the same Icp and Icp R1 figures as (a) to four digits. (c) signoff sim of the divider bench
-at fast on commit 2c4192b, both crossing points, in 392 and 477 s; the divider's branch ran
-the same bench at tt, slow and at slow with 1.14 V and -40 C on its own commits with no error.
+Unless marked, the figures come from the sign-off run of commit cd114f4. (a) signoff sim of the
+pump bench at tt, slow and fast with its crossing points on the bias branch's commit 24171e5,
+which holds the landed bias cell; the run of cd114f4 gives the same Icp and Icp R1 to four
+digits. (b) the run of cd114f4 on the landed pump, whose VBP filter is 5 kohm.
 
 The oscillator locks in band 4 at 0.432 V at tt, band 5 at 0.760 V at slow and band 2 at 0.453 V
 at fast (osc bench, run of cd114f4), where it loads VCTRL with 1319, 771 and 1473 fF. The CI osc
