@@ -80,7 +80,7 @@ tt), from which the bias takes about 100 ns to start, so the tank had no current
 free run. Commit f80d716 holds the bandgap nodes near their running values for the operating
 point in the loop, settle and offset decks. The lock bench's free run deck of cd114f4 with that
 hold gives VREF 0.695 V and a running tank after 12 ns (ngspice on the copied deck), and on
-f80d716 the lock bench at tt passes both free runs and the cycles bench at tt finds its preset
+f80d716 the lock bench at tt gets past its first free run and the cycles bench at tt finds its preset
 (4.80005 GHz free running at 0.4329 V), in signoff sim runs that had not finished when this page
 was written. The landing CI run prints the figures of these rows, which are not in
 signoff/pending.
