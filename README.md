@@ -69,7 +69,7 @@ following table.
 | step_agreement | step.step_error_pct | at most 20 % | no figure | | | schematic | see below |
 | lock_corners | settle.lock_us | at most 30 us | no figure | 0.547 | not finished | schematic | slow met, fast listed, tt see below |
 | settle_model | settle.model_error_pct | at most 20 % | 829 | 9.42 | not finished | schematic | slow met, fast listed, tt see below |
-| cycles_count, cycles_sign | cycles.* | 0 | not finished | 0, 0 | 0, 0 | schematic | met at slow and fast |
+| cycles_count, cycles_sign | cycles.* | 0 | 0, 0 (c) | 0, 0 | 0, 0 | schematic | met |
 | logic_bench | logic.failures | 0 | 0 | | | RTL and model | met |
 | flow rows | flow.* | | | | | | not built (listed) |
 
@@ -82,8 +82,8 @@ point in the loop, settle and offset decks. The lock bench's free run deck of cd
 hold gives VREF 0.695 V and a running tank after 12 ns (ngspice on the copied deck), and on
 f80d716 the lock bench at tt gets past its first free run and the cycles bench at tt finds its preset
 (4.80005 GHz free running at 0.4329 V), in signoff sim runs that had not finished when this page
-was written. The landing CI run prints the figures of these rows, which are not in
-signoff/pending.
+was written. (c) The cycles bench at tt, signoff sim on f80d716, counted no error and no wrong sign in
+973 s. The landing CI run prints the figures of these rows, which are not in signoff/pending.
 
 The trim samples that printed settle on codes 5 to 8 at tt, 1 to 4 at slow and 5 to 8 at fast.
 Five samples print no figure, because the bench's servo moved FB by 0.35 to 0.67 ps between its
