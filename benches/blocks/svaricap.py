@@ -41,7 +41,7 @@ def main():
     # The corner header pins its own temperature, so each run swaps the .temp line.
     finished = {}
     for temp in TEMPERATURES:
-        run_dir = ngspice.prepare(pathlib.Path(args.dir) / f"t{temp}", "tt", ["coil"])
+        run_dir = ngspice.prepare(pathlib.Path(args.dir) / f"t{temp}", "tt", ["bias", "coil"])
         header = run_dir / "header.spice"
         lines = [line for line in header.read_text().splitlines() if not line.startswith(".temp")]
         header.write_text("\n".join(lines + [f".temp {temp}", ""]))

@@ -8,7 +8,9 @@
 * ============================================================================
 VDD    vdd    0  {vdd}
 VCTRL  vctrl  0  0.55
-IREF   ivco   0  20u
+VEN    en     0  {vdd}
+VLOAD  load   0  0.6
+XBIAS  vdd 0 en load ivco load load load load load load bias
 
 * ============================================================================
 * Tank with the svaricap in place of the inversion-mode groups

@@ -113,10 +113,8 @@ bias, the pump and the divider are listed in the following table, from the runs 
 | arbiter_offset | sarb.offset_ps | within 3 ps | 0.05 | 0.52 | -0.05 | | met |
 | arbiter_random_offset | sarb.offset_ps, sigma of 8 at tt | at most 1 ps | 1.02 | | | | unmet (listed) |
 
-Unless marked, the figures come from the sign-off run of commit cd114f4. (a) signoff sim of the
-pump bench at tt, slow and fast with its crossing points on the bias branch's commit 24171e5,
-which holds the landed bias cell; the run of cd114f4 gives the same Icp and Icp R1 to four
-digits. (b) the run of cd114f4 on the landed pump, whose VBP filter is 5 kohm.
+Unless marked, the figures come from the sign-off run of commit cd114f4. (a) and (b) mark pump
+rows of that run.
 
 The oscillator locks in band 4 at 0.432 V at tt, band 5 at 0.760 V at slow and band 2 at 0.453 V
 at fast (osc bench, run of cd114f4), where it loads VCTRL with 1319, 771 and 1473 fF. The CI osc
