@@ -204,28 +204,26 @@ def inwin_at(run_dir, skew, vdd):
     return float(np.interp(20.8e-9, time_axis, inwin)) > vdd / 2
 
 
-def window_edge(run_dir, sign, vdd):
-    """Skew (s) at which INWIN falls, REF leading (sign +1) or lagging (-1).
+def window_edge(run_dir, sign, vdd, start=None):
+    """Skew (s) at which INWIN falls, REF leading (sign +1) or lagging (-1),
+    and the grid index below it.
 
     The search spans wider than the 0.35 to 0.65 ns budget, so a window off
-    its budget is measured and judged by its rows, not refused here."""
+    its budget is measured and judged by its rows, not refused here. A grid
+    index as `start` walks from there instead of bisecting."""
     inner, outer = WINDOW_SPAN
     if not inwin_at(run_dir, sign * inner, vdd):
         raise BlockFailure(f"lockwin: INWIN is low at {sign * inner * 1e9:+.2f} ns")
     if inwin_at(run_dir, sign * outer, vdd):
         raise BlockFailure(f"lockwin: INWIN is high at {sign * outer * 1e9:+.2f} ns")
-    for _ in range(WINDOW_STEPS):
-        middle = 0.5 * (inner + outer)
-        if inwin_at(run_dir, sign * middle, vdd):
-            inner = middle
-        else:
-            outer = middle
-    return 0.5 * (inner + outer)
+    return blocks.grid_edge(lambda skew: inwin_at(run_dir, sign * skew, vdd), inner, outer,
+                            WINDOW_STEPS, start)
 
 
 def lock_window(run_dir, vdd):
-    lead = window_edge(run_dir, 1, vdd)
-    lag = window_edge(run_dir, -1, vdd)
+    # lag side walks from the lead's interval, next to which it usually lies
+    lead, index = window_edge(run_dir, 1, vdd)
+    lag, _ = window_edge(run_dir, -1, vdd, start=index)
     REPORT.figure("window_lead_ns", lead * 1e9)
     REPORT.figure("window_lag_ns", lag * 1e9)
 
@@ -264,17 +262,14 @@ def arbiter_decision(run_dir, skew):
 
 
 def arbiter_offset(run_dir):
-    """Skew (UP ahead of DN) at which ARB changes, by bisection."""
+    """Skew (UP ahead of DN) at which ARB changes, on the bisection grid. The
+    search walks from zero skew, because the offset usually lies within a
+    grid step of zero."""
     low, high = -ARBITER_SKEW, ARBITER_SKEW
     if arbiter_decision(run_dir, low) or not arbiter_decision(run_dir, high):
         raise BlockFailure("sarb: the decision does not follow the first edge at 10 ps")
-    for _ in range(ARBITER_STEPS):
-        middle = 0.5 * (low + high)
-        if arbiter_decision(run_dir, middle):
-            high = middle
-        else:
-            low = middle
-    offset = 0.5 * (low + high)
+    offset, _ = blocks.grid_edge(lambda skew: not arbiter_decision(run_dir, skew), low, high,
+                                 ARBITER_STEPS, start=2 ** (ARBITER_STEPS - 1))
     REPORT.figure("arbiter_offset_ps", offset * 1e12, 2)
     return offset
 
@@ -406,8 +401,19 @@ def stepped_tuning(run_dir, band, voltages, hold=TUNE_HOLD, name="tune"):
 
 
 def tuning_curves(run_dir):
-    return np.array([stepped_tuning(run_dir, band, TUNING_VOLTAGES)[0]
-                     for band in range(search.BANDS)])
+    """Lookup of each band's curve, measured and noted when the search or the
+    time-domain model first asks for it. Bands that neither visits enter no
+    figure, so they are not run."""
+    measured = {}
+
+    def curve_of(band):
+        if band not in measured:
+            measured[band] = stepped_tuning(run_dir, band, TUNING_VOLTAGES)[0]
+            REPORT.note(f"band {band}: " + " ".join(f"{f / 1e9:.4f}" for f in measured[band]) +
+                        " GHz at " + " ".join(f"{v:.2f}" for v in TUNING_VOLTAGES) + " V")
+        return measured[band]
+
+    return curve_of
 
 
 def lock_point(run_dir, band, vctrl):
@@ -654,6 +660,8 @@ def lock_and_trim(figures):
     params = time_domain.LoopParameters(**figures)
     try:
         lock_us, trim_us = time_domain.lock_and_trim_times(params, seed=1)
+    except BlockFailure:
+        raise
     except RuntimeError as err:
         raise BlockFailure(f"time-domain model: {err}") from None
     for name, value in (("lock", lock_us), ("trim", trim_us)):
@@ -679,9 +687,6 @@ def run_blocks(run_dir, vdd):
 
     # band and lock point on the loaded oscillator
     curves = tuning_curves(run_dir)
-    for band in range(search.BANDS):
-        REPORT.note(f"band {band}: " + " ".join(f"{f / 1e9:.4f}" for f in curves[band]) +
-                    " GHz at " + " ".join(f"{v:.2f}" for v in TUNING_VOLTAGES) + " V")
     result = search.band_search(TUNING_VOLTAGES, curves, wlo_trip=wlo_trip, whi_trip=whi_trip)
     if result.search_failed:
         raise BlockFailure(f"the band search failed, bands visited {result.visited}")

@@ -45,18 +45,25 @@ Block          Run                                               Budget checked
 ============== ================================================= ================================
 bias           EN step at full VDD, EN low for 100 ns, VDD ramp  every output within 5 % by 640 ns,
                                                                  20 uA +-20 %
-lockwin        REF against FB skew, bisected on each side        INWIN edge within 0.35 to 0.65 ns
+lockwin        REF against FB skew on a 37.5 ps grid, each side  INWIN edge within 0.35 to 0.65 ns
 lockwin        REF stopped after its third edge                  REFOK low within 25 ns
 lockwin        REF 10 % slow for 30 cycles                       REFOK never low
 wcomp          VCTRL ramp 0.1 to 1.0 V and back over 16 us       all four trips found
-sarb           UP against DN skew, bisected within 10 ps         decision follows the first edge
-vco, coil      eight bands at 0.25, 0.45, 0.65 and 0.85 V        curves rise, bands in order
+sarb           UP against DN skew on a 0.625 ps grid, +-10 ps    decision follows the first edge
+vco, coil      visited bands at 0.25, 0.45, 0.65 and 0.85 V      curves rise, bands in order
 vco, coil      twin copies at the lock voltage +-25 mV           Kvco and load positive
 cp, dac        DC sweep of UP and DN, 16 codes, .noise           currents positive, DAC monotonic
 pfd, cp        one cycle at zero skew, code 8                    reset pulse found
 vco, coil      20 charge kicks of 10 fC beside a twin            every kick resolved
 vco, coil      twin copies with 40 uA out of and into CT         both copies oscillate
 ============== ================================================= ================================
+
+Only the bands that the band search or the time-domain model visits are run, because no other
+band enters a figure. Each skew search checks both ends of its span and then finds the grid interval
+in which the decision changes. The lead side of the lock window is bisected, the lag side starts
+from the lead's interval and the arbiter from zero skew, and each walks outwards from there. Both
+give the bisection's interval for a decision that changes once, in two runs when the change lies
+beside the start.
 
 The loaded oscillator carries cml_div2 stage 1, outbuf with the ADC load and the top-level wires.
 Its AC-coupled varactor bias settles with a time constant near 4 ns, so the tuning curves start

@@ -57,6 +57,53 @@ def reset_pulse(up_rise, up_fall, down_rise, down_fall):
     return overlap
 
 
+def grid_edge(holds, low, high, steps, start=None):
+    """Middle of the interval where `holds` changes from true to false, on
+    the grid that splits (low, high) into 2**steps intervals.
+
+    The caller has checked that it holds at `low` and not at `high`, and
+    `holds` is asked only at inner grid points. Without `start` the grid is
+    bisected. With `start`, an inner grid index, the search walks from that
+    point towards the change, which costs two decisions when the change lies
+    in an interval beside it. Both give the same interval for a decision
+    that changes once."""
+    count = 2 ** steps
+    if not (steps >= 1 and math.isfinite(low) and math.isfinite(high) and low != high):
+        raise ValueError(f"span {low!r} to {high!r} in {steps!r} steps cannot be searched")
+
+    def point(index):
+        return low + (high - low) * index / count
+
+    found = {0: True, count: False}
+
+    def decided(index):
+        if index not in found:
+            found[index] = bool(holds(point(index)))
+        return found[index]
+
+    if start is None:
+        inner, outer = 0, count
+        while outer - inner > 1:
+            middle = (inner + outer) // 2
+            if decided(middle):
+                inner = middle
+            else:
+                outer = middle
+    else:
+        if not 0 < start < count:
+            raise ValueError(f"start {start!r} is not an inner point of {count} intervals")
+        index = start
+        if decided(index):
+            while decided(index + 1):
+                index += 1
+            inner, outer = index, index + 1
+        else:
+            while not decided(index - 1):
+                index -= 1
+            inner, outer = index - 1, index
+    return 0.5 * (point(inner) + point(outer)), inner
+
+
 # ----------------------------------------------------------------------------
 # Oscillator with a stepped control voltage
 # ----------------------------------------------------------------------------

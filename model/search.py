@@ -175,7 +175,7 @@ def band_search(voltages, frequencies, wlo_trip=WLO_TRIP_V, whi_trip=WHI_TRIP_V,
     band below it.
     """
     if callable(frequencies):
-        voltages, curve_of = _visited_curves(voltages, frequencies)
+        voltages, curve_of = visited_curves(voltages, frequencies)
     else:
         voltages, frequencies = check_curves(voltages, frequencies)
         curve_of = frequencies.__getitem__
@@ -208,7 +208,7 @@ def band_search(voltages, frequencies, wlo_trip=WLO_TRIP_V, whi_trip=WHI_TRIP_V,
     return SearchResult(band, None, None, tuple(visited), True)
 
 
-def _visited_curves(voltages, measure_band):
+def visited_curves(voltages, measure_band):
     """Voltages and a caching curve lookup that checks each curve it measures."""
     if voltages is None:
         raise ValueError("control voltages are missing")

@@ -20,7 +20,7 @@ FLOOR_HZ = 1e6           # the oscillator never runs slower than this off its cu
 @dataclass(frozen=True)
 class LoopParameters:
     voltages: tuple           # tuning points (V)
-    frequencies: tuple        # 8 bands x points, oscillator (Hz)
+    frequencies: tuple        # 8 bands x points (Hz), or a function of the band
     icp: float                # DN current, and UP at code 8 with no mismatch (A)
     dac_lsb: float            # UP current a DAC code (A)
     reset_pulse: float        # PFD reset pulse T_D (s)
@@ -37,8 +37,18 @@ class LoopParameters:
     up_headroom: float = 0.0  # VDD - VCP below which UP falls in proportion (V)
 
     def check(self):
-        """The curves as arrays; raise ValueError on a value that cannot be run."""
-        voltages, frequencies = search.check_curves(self.voltages, self.frequencies)
+        """The voltages and a lookup from band to curve; raise ValueError on a
+        value that cannot be run.
+
+        As in search.band_search, the frequencies may be a function that
+        returns one band's curve, so that a bench measures only the bands the
+        controller visits. Each such curve is checked when it is first asked
+        for."""
+        if callable(self.frequencies):
+            voltages, curve_of = search.visited_curves(self.voltages, self.frequencies)
+        else:
+            voltages, frequencies = search.check_curves(self.voltages, self.frequencies)
+            curve_of = frequencies.__getitem__
         if not isinstance(self.filt, Filter):
             raise ValueError(f"filter {self.filt!r} is not a Filter")
         positive = ("icp", "dac_lsb", "reset_pulse", "window", "supply")
@@ -56,7 +66,7 @@ class LoopParameters:
                 raise ValueError(f"{name} {value!r} must be a finite number")
         if self.wlo_trip >= self.whi_trip:
             raise ValueError(f"WLO trip {self.wlo_trip} V is not below WHI trip {self.whi_trip} V")
-        return voltages, frequencies
+        return voltages, curve_of
 
 
 @dataclass(frozen=True)
@@ -120,10 +130,10 @@ class Plant:
     """
 
     def __init__(self, params, seed=1):
-        voltages, frequencies = params.check()
+        voltages, self.curve_of = params.check()
         self.params = params
         self.voltages = [float(v) for v in voltages]
-        self.curves = [[float(f) for f in row] for row in frequencies]
+        self.curves = {}
         self.rng = np.random.default_rng(seed)
         self.c2 = params.filt.c2
         self.phi, self.gamma, self.integral = filter_matrices(params.filt, params.load)
@@ -152,7 +162,10 @@ class Plant:
 
     def frequency(self, band, vctrl):
         """Oscillator frequency on the band's curve, extended by its end slopes."""
-        volts, curve = self.voltages, self.curves[band]
+        curve = self.curves.get(band)
+        if curve is None:
+            curve = self.curves[band] = [float(f) for f in self.curve_of(band)]
+        volts = self.voltages
         k = min(max(bisect.bisect_right(volts, vctrl) - 1, 0), len(volts) - 2)
         slope = (curve[k + 1] - curve[k]) / (volts[k + 1] - volts[k])
         f = curve[k] + slope * (vctrl - volts[k])

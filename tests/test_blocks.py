@@ -89,6 +89,33 @@ def _stepped_tank(freqs):
     return np.sin(2 * math.pi * phase + 0.3)
 
 
+@pytest.mark.parametrize("edge", [0.03, 0.47, 0.51, 0.99])
+@pytest.mark.parametrize("start", [None, 1, 8, 9, 15])
+def test_grid_edge_walk_matches_bisection(edge, start):
+    asked = []
+
+    def holds(value):
+        asked.append(value)
+        return value < edge
+
+    middle, index = blocks.grid_edge(holds, 0.0, 1.0, 4, start)
+    assert middle == pytest.approx((math.floor(edge * 16) + 0.5) / 16)
+    assert index == math.floor(edge * 16)
+    assert len(asked) == len(set(asked))
+    assert all(0 < value < 1 for value in asked)
+
+
+def test_grid_edge_walk_asks_twice_beside_its_start():
+    asked = []
+    blocks.grid_edge(lambda value: asked.append(value) or value < -0.31, -10.0, 10.0, 5, 16)
+    assert asked == [0.0, -0.625]
+
+
+def test_grid_edge_refuses_bad_start():
+    with pytest.raises(ValueError, match="inner point"):
+        blocks.grid_edge(lambda value: True, 0.0, 1.0, 4, 16)
+
+
 def test_crossings_of_sine():
     found = blocks.rising_crossings(STEP_TIME, np.sin(2 * math.pi * 1e9 * STEP_TIME - 0.5))
     assert found[:3] == pytest.approx(0.5 / (2 * math.pi * 1e9) + np.arange(3) * 1e-9, abs=1e-14)

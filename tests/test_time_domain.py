@@ -143,6 +143,26 @@ def test_lock_and_trim_times_count_the_search():
     assert 0 < near[1] < 20.0
 
 
+def test_curves_on_demand_give_the_same_times():
+    frequencies = curves(6, 0.55)
+    asked = []
+
+    def measure_band(band):
+        asked.append(band)
+        return frequencies[band]
+
+    lazy = time_domain.lock_and_trim_times(parameters(frequencies=measure_band))
+    assert lazy == time_domain.lock_and_trim_times(parameters(frequencies=frequencies))
+    assert asked == [4, 5, 6]
+
+
+def test_curve_on_demand_out_of_order_raises():
+    frequencies = curves(6, 0.55)
+    frequencies[5] = frequencies[4] - 1e6
+    with pytest.raises(ValueError, match="not in order"):
+        time_domain.lock_and_trim_times(parameters(frequencies=lambda band: frequencies[band]))
+
+
 def test_search_off_the_bands_raises():
     with pytest.raises(RuntimeError, match="search failed"):
         time_domain.lock_and_trim_times(parameters(frequencies=curves(9, 0.55)))
