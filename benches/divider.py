@@ -6,13 +6,16 @@
 current from the bias cell, at both ends of the tuning range: band 7 at
 0.85 V (top of the range, smallest tank swing) and band 0 at 0.25 V.
 
-Prints count_errors over both points and the ratio at each. Run by signoff
+Prints count_errors over both points and the ratio at each. Each run stops
+once FB has risen PERIODS + 1 times after SETTLE, or at TSTOP. Run by signoff
 (bench divider) or alone:
     python3 benches/divider.py --corner slow --dir build/divider/slow
 """
 import argparse
 import os
 import pathlib
+import re
+import subprocess
 import sys
 import time
 
@@ -31,6 +34,20 @@ TSTOP   = SETTLE + (PERIODS + 1.5) * RATIO / 4.2e9
 
 POINTS = {"top": (7, 0.85), "bottom": (0, 0.25)}
 
+# FB levels of the early stop, as shares of the supply
+FB_LOW  = 0.3
+FB_HIGH = 0.7
+
+# ngspice reports every stop as a paused analysis on the line after the
+# stop, and the first report can repeat an old message from the operating
+# point's gmin stepping. The run's own error check therefore passes a
+# doAnalyses line right after a met stop and keeps every other pattern of
+# ngspice.run.
+STOP_MET = re.compile(r"^\s*\d+\s*: condition met: stop\b")
+FAILURE = re.compile(r"^\s*(Error|ERROR)\b|fatal|doAnalyses: |simulation\(s\) aborted|"
+                     r"Timestep too small|singular matrix|measure .* failed|"
+                     r"could not find|unknown subckt", re.IGNORECASE)
+
 CELLS = ["bias", "vco", "coil", "outbuf", "cml_div2", "cml_div2_dc", "cml2cmos", "tspc_div4",
          "pfd", "lockwin"]
 
@@ -43,7 +60,7 @@ class DividerError(RuntimeError):
 # Deck
 # ============================================================================
 
-def point_deck(band, vctrl):
+def point_deck(band, vctrl, vdd, data_file="point.dat"):
     lines = [f"* divider chain, band {band} at {vctrl:.2f} V",
              ".include header.spice", ".include cells.spice", solver.option_line(),
              "VDDA vdda 0 {vdd}",
@@ -97,9 +114,40 @@ def point_deck(band, vctrl):
     # size of gmin, lets it converge.
     lines.append(".option rshunt=1e12")
 
-    lines += [".control", *solver.control_lines(TSTOP),
-              "wrdata point.dat v(tp) v(tn) v(fb)", ".endc", ".end", ""]
+    lines += [".control", *stop_lines(vdd), f"wrdata {data_file} v(tp) v(tn) v(fb)",
+              ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def stop_lines(vdd, settle=SETTLE, periods=PERIODS, tstop=TSTOP):
+    """Transient that pauses at `settle` and then once per FB period, and ends
+    after the last FB rise that fb_count reads.
+
+    A rise is only taken once FB has fallen below FB_LOW and risen above
+    FB_HIGH, so the loop never ends the run before fb_count's own edges at
+    VDD/2. Every resume is skipped once the run has reached `tstop`, because
+    resume on a finished run starts it again."""
+    tran, = [line for line in solver.control_lines(tstop) if line.startswith("tran")]
+    setup = [line for line in solver.control_lines(tstop) if not line.startswith("tran")]
+    done = f"time[length(time) - 1] ge {tstop * (1 - 1e-6):.6e}"
+    return [*setup,
+            f"stop when time > {settle:.4e}",
+            tran,
+            f"repeat {periods + 1}",
+            "  delete all",
+            f"  if {done}",
+            "    break",
+            "  end",
+            f"  stop when v(fb) < {FB_LOW * vdd:.4f}",
+            "  resume",
+            "  delete all",
+            f"  if {done}",
+            "    break",
+            "  end",
+            f"  stop when v(fb) > {FB_HIGH * vdd:.4f}",
+            "  resume",
+            "end",
+            "delete all"]
 
 
 # ============================================================================
@@ -130,9 +178,43 @@ def fb_count(time, tank, fb, vdd, settle=SETTLE, periods=PERIODS, ratio=RATIO):
     return errors, float(sum(counts)) / len(counts)
 
 
+def failures(log):
+    """Error lines of a log, less the report that follows each met stop."""
+    bad, after_stop = [], False
+    for line in log.splitlines():
+        if not line.strip():
+            continue
+        if FAILURE.search(line) and not (after_stop and line.startswith("doAnalyses: ")):
+            bad.append(line)
+        after_stop = bool(STOP_MET.search(line))
+    return bad
+
+
+def run_deck(text, run_dir, name, timeout=3600):
+    """ngspice.run with the report of each met stop allowed."""
+    deck = run_dir / f"{name}.sp"
+    deck.write_text(text)
+    try:
+        proc = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, capture_output=True,
+                              text=True, timeout=timeout,
+                              env={**os.environ, "SPICE_ASCIIRAWFILE": "0"})
+    except FileNotFoundError as err:
+        raise ngspice.SimulationError("ngspice is not installed") from err
+    except subprocess.TimeoutExpired as err:
+        raise ngspice.SimulationError(f"{deck} ran over {timeout} s") from err
+    log = proc.stdout + proc.stderr
+    (run_dir / f"{name}.log").write_text(log)
+    bad = failures(log)
+    if proc.returncode != 0 or bad:
+        detail = "\n".join(bad[:10]) or log[-2000:]
+        raise ngspice.SimulationError(f"ngspice failed on {deck} (exit {proc.returncode}):\n{detail}")
+    return log
+
+
 def run_point(run_dir, name, band, vctrl, vdd):
-    ngspice.run(point_deck(band, vctrl), run_dir, f"divider_{name}")
-    time, (tp, tn, fb) = measure.read_wrdata(run_dir / "point.dat", 3)
+    data = f"point_{name}.dat"
+    run_deck(point_deck(band, vctrl, vdd, data), run_dir, f"divider_{name}")
+    time, (tp, tn, fb) = measure.read_wrdata(run_dir / data, 3)
     try:
         return fb_count(time, tp - tn, fb, vdd)
     except DividerError as err:

@@ -85,3 +85,61 @@ def test_garbled_input_raises():
         divider.fb_count(TIME, TANK[:10], feedback(), VDD)
     with pytest.raises(ValueError):
         divider.fb_count(TIME, TANK, feedback(), VDD, periods=0)
+
+
+# ----------------------------------------------------------------------------
+# Early stop and run check
+# ----------------------------------------------------------------------------
+
+def test_stop_lines_pause_once_a_period():
+    lines = divider.stop_lines(1.14)
+    tran = [line for line in lines if line.startswith("tran")]
+    assert tran == [line for line in divider.solver.control_lines(divider.TSTOP)
+                    if line.startswith("tran")]
+    assert lines.index(f"stop when time > {divider.SETTLE:.4e}") < lines.index(tran[0])
+    assert f"repeat {divider.PERIODS + 1}" in lines
+    assert "  stop when v(fb) < 0.3420" in lines
+    assert "  stop when v(fb) > 0.7980" in lines
+    assert sum(line.strip() == "break" for line in lines) == 2
+
+
+def test_deck_names_its_own_data_file():
+    deck = divider.point_deck(7, 0.85, 1.14, "point_top.dat")
+    assert "wrdata point_top.dat v(tp) v(tn) v(fb)" in deck
+    assert "resume" in deck
+
+
+def fake_ngspice(monkeypatch, output, code=0):
+    def run(*args, **kwargs):
+        return divider.subprocess.CompletedProcess(args, code, stdout=output, stderr="")
+    monkeypatch.setattr(divider.subprocess, "run", run)
+
+
+STOPPED = ("1 : condition met: stop  when time > 1.6e-08\n"
+           "doAnalyses: Too many iterations without convergence\n\n"
+           "tran simulation interrupted\n"
+           "2 : condition met: stop  when v(fb) < 0.342\n"
+           "doAnalyses: pause requested\n\n"
+           "simulation interrupted\n")
+
+
+def test_run_passes_the_report_of_each_stop(tmp_path, monkeypatch):
+    fake_ngspice(monkeypatch, STOPPED)
+    divider.run_deck("* deck\n", tmp_path, "top")
+    assert (tmp_path / "top.log").read_text() == STOPPED
+
+
+@pytest.mark.parametrize("line", ["Error: no such vector fb",
+                                  "doAnalyses: TRAN:  Timestep too small",
+                                  "doAnalyses: pause requested",
+                                  "singular matrix:  check node tp"])
+def test_run_fails_on_any_other_error(tmp_path, monkeypatch, line):
+    fake_ngspice(monkeypatch, f"{STOPPED}{line}\n")
+    with pytest.raises(divider.ngspice.SimulationError):
+        divider.run_deck("* deck\n", tmp_path, "top")
+
+
+def test_run_fails_on_exit_code(tmp_path, monkeypatch):
+    fake_ngspice(monkeypatch, "", code=1)
+    with pytest.raises(divider.ngspice.SimulationError):
+        divider.run_deck("* deck\n", tmp_path, "top")
