@@ -9,7 +9,6 @@
 import argparse
 import os
 import pathlib
-import subprocess
 import sys
 import time
 
@@ -19,7 +18,6 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-import divider                  # noqa: E402
 import loop                     # noqa: E402
 import ngspice                  # noqa: E402
 import solver                   # noqa: E402
@@ -43,8 +41,6 @@ START_UA      = 16.0       # the bias budget's -20 %
 START_NS      = 24.0       # start-up copy, from power-up
 MIN_EDGES     = 5
 SWING_TOL_MV  = 2.0        # a flat band's swing points may differ by this much
-MAX_INNER     = 4          # points inside the window a band can get
-SESSION_S     = 3600       # longest wait on one paused session
 
 CELLS         = ["bias", "vco", "coil", "cml_div2", "outbuf"]
 VECTORS       = ["v(tp)", "v(tn)", "v(outp)", "v(outn)"]
@@ -128,137 +124,6 @@ def start_deck(band):
     body += loaded_oscillator("s", "sivco", "tune")
     return loop.deck(f"osc start-up band {band}", body, START_NS * 1e-9, START_VECTORS,
                      f"start_b{band}.dat")
-
-
-def continued(inner):
-    """VCTRL points of a band's session: the window ends, then the points
-    inside the window from the top down, so most steps are short ones."""
-    return [*ENDS, *sorted(inner, reverse=True)]
-
-
-def pwl_vector(voltages):
-    """The tuning source of `voltages` as the vector that alter takes."""
-    return "[ " + tune_source(voltages)[4:-1] + " ]"
-
-
-def session_tstop():
-    """Stop time (s) of a session's transient, one short hold past its longest
-    schedule. The transient never reaches it, because a resume on a finished
-    run would start the run again."""
-    return (FIRST_NS + (1 + MAX_INNER) * LONG_HOLD_NS + HOLD_NS) * 1e-9
-
-
-class Session:
-    """One band of the loaded oscillator in an ngspice session (pipe mode)
-    that pauses after each stage, so the points inside the window continue the
-    run of the window ends instead of starting up again.
-
-    Every session of a bench stays open and idle from its ends to its points
-    inside the window, so several ngspice processes exist while only one runs.
-    Each keeps only the vectors it writes, to hold its memory near 25 MB.
-    Each stage ends in a flag file written by the session itself, because the
-    session's output goes to its log through a buffer."""
-
-    def __init__(self, run_dir, band):
-        self.run_dir = pathlib.Path(run_dir)
-        self.band = band
-        self.name = f"osc_b{band}"
-        self.stage = 0
-        lines = [f"* osc band {band}", ".include header.spice", ".include cells.spice",
-                 solver.option_line(), *band_lines(band),
-                 f"Vtune tune 0 {tune_source(ENDS)}", f"Rtune tune vctrl {TUNE_OHM:.0f}",
-                 *loaded_oscillator("", "ivcob", "vctrl"), ".save " + " ".join(VECTORS),
-                 ".end", ""]
-        deck = self.run_dir / f"{self.name}.sp"
-        deck.write_text("\n".join(lines))
-        self.log = self.run_dir / f"{self.name}.log"
-        with open(self.log, "w") as log:
-            try:
-                self.proc = subprocess.Popen(["ngspice", "-p", deck.name], cwd=self.run_dir,
-                                             stdin=subprocess.PIPE, stdout=log,
-                                             stderr=subprocess.STDOUT, text=True,
-                                             env={**os.environ, "SPICE_ASCIIRAWFILE": "0"})
-            except FileNotFoundError as err:
-                raise ngspice.SimulationError("ngspice is not installed") from err
-
-    def send(self, *commands):
-        try:
-            self.proc.stdin.write("".join(f"{command}\n" for command in commands))
-            self.proc.stdin.flush()
-        except BrokenPipeError:
-            raise ngspice.SimulationError(f"{self.name}: ngspice left the session") from None
-
-    def stage_figures(self, voltages, commands):
-        """Run up to the end of `voltages`' last point and read every point."""
-        self.stage += 1
-        data = f"{self.name}_{self.stage}.dat"
-        flag = self.run_dir / f"{self.name}_{self.stage}.done"
-        flag.unlink(missing_ok=True)
-        stop = point_ends(voltages)[-1]
-        self.send("delete all", f"stop when time > {stop:.6e}", *commands,
-                  f"wrdata {data} " + " ".join(VECTORS), f"shell touch {flag.name}")
-        began = time.monotonic()
-        while not flag.exists():
-            if self.proc.poll() is not None:
-                self.close()
-                raise ngspice.SimulationError(f"{self.name}: ngspice left the session "
-                                              f"before {stop * 1e9:.2f} ns")
-            if time.monotonic() - began > SESSION_S:
-                self.kill()
-                raise ngspice.SimulationError(f"{self.name} ran over {SESSION_S} s")
-            time.sleep(0.05)
-
-        # an error in the log outranks what the record says
-        try:
-            record, columns = measure.read_wrdata(self.run_dir / data, len(VECTORS))
-            if record[-1] < stop:
-                raise OscError(f"the run stopped at {record[-1] * 1e9:.2f} ns, "
-                               f"before {stop * 1e9:.2f} ns")
-            return point_figures(record, dict(zip(["tp", "tn", "outp", "outn"], columns)),
-                                 voltages)
-        except (OscError, ValueError) as err:
-            self.close()
-            raise OscError(f"band {self.band}: {err}") from None
-
-    def ends(self):
-        """The window ends, in a transient long enough for every later point."""
-        tstop = session_tstop()
-        tran, = [line for line in solver.control_lines(tstop) if line.startswith("tran")]
-        setup = [line for line in solver.control_lines(tstop) if not line.startswith("tran")]
-        return self.stage_figures(list(ENDS), [*setup, tran])
-
-    def inner(self, voltages):
-        """Points inside the window, in ascending order of `voltages`."""
-        if len(voltages) > MAX_INNER:
-            raise OscError(f"band {self.band}: {len(voltages)} points inside the window, "
-                           f"over the {MAX_INNER} its session has room for")
-        order = continued(voltages)
-        self.send("delete all", f"alter @vtune[pwl] = {pwl_vector(order)}")
-        figures = [table[len(ENDS):] for table in self.stage_figures(order, ["resume"])]
-        rank = np.argsort(order[len(ENDS):])
-        return [np.asarray(table)[rank] for table in figures]
-
-    def close(self):
-        """End the session and fail on any error in its log."""
-        if self.proc.poll() is None:
-            try:
-                self.send("quit")
-                self.proc.stdin.close()
-                self.proc.wait(timeout=60)
-            except (ngspice.SimulationError, subprocess.TimeoutExpired):
-                self.proc.kill()
-                self.proc.wait()
-        text = self.log.read_text()
-        bad = divider.failures(text)
-        if self.proc.returncode != 0 or bad:
-            detail = "\n".join(bad[:10]) or text[-2000:]
-            raise ngspice.SimulationError(f"ngspice failed on {self.name} "
-                                          f"(exit {self.proc.returncode}):\n{detail}")
-
-    def kill(self):
-        if self.proc.poll() is None:
-            self.proc.kill()
-            self.proc.wait()
 
 
 # ============================================================================
@@ -512,42 +377,28 @@ def signoff_bench(run_dir):
 
     Range, overlap and span take each band's window ends. The search takes
     the ends and two points around the lock voltage on every band it visits.
-    A band's points inside the window continue the run of its ends from
-    0.85 V (class Session), held as in point_ends.
     The buffer swing moves one way with VCTRL in each band (the run fails
     when a band's points say otherwise), so its least inside the target range
     lies where a band enters 4.70 GHz, where it leaves 4.90 GHz or at an end
     inside the range, and each band that crosses either edge gets a point
     there."""
-    sessions = {}
-    try:
-        freq, tank, out, start = [], [], [], []
-        for band in range(BANDS):
-            sessions[band] = Session(run_dir, band)
-            for table, values in zip((freq, tank, out), sessions[band].ends()):
-                table.append(values)
-            start.append(start_figure(run_dir, band))
-        freq, tank, out, start = (np.array(table) for table in (freq, tank, out, start))
-        check_bands(freq)
+    freq, tank, out, start = run_bands(run_dir, voltages=ENDS)
+    check_bands(freq)
 
-        # points inside the window
-        path, guess = lock_guess(freq)
-        if guess is None:
-            raise OscError(f"the search would leave the bands (path {path})")
-        around = lock_points(guess)
-        inner = {}
-        for band in range(BANDS):
-            voltages = set(around) if band in path else set()
-            for edge in (entry_voltage(freq[band]), exit_voltage(freq[band])):
-                if edge is not None:
-                    voltages.add(edge)
-            if voltages:
-                voltages = sorted(voltages)
-                inner[band] = (voltages, *sessions[band].inner(voltages))
-            sessions.pop(band).close()
-    finally:
-        for session in sessions.values():
-            session.kill()
+    # points inside the window
+    path, guess = lock_guess(freq)
+    if guess is None:
+        raise OscError(f"the search would leave the bands (path {path})")
+    around = lock_points(guess)
+    inner = {}
+    for band in range(BANDS):
+        voltages = set(around) if band in path else set()
+        for edge in (entry_voltage(freq[band]), exit_voltage(freq[band])):
+            if edge is not None:
+                voltages.add(edge)
+        if voltages:
+            voltages = sorted(voltages)
+            inner[band] = (voltages, *measure_points(run_dir, band, voltages, f"inner_b{band}"))
 
     # buffer swing one way over each band's points
     turning = []

@@ -202,27 +202,3 @@ def test_monotonic_swing_in_either_direction():
     assert osc.monotonic([0.25, 0.85, 0.5], [700, 600, 650])
     assert not osc.monotonic([0.25, 0.85, 0.5], [600, 610, 700])
     assert not osc.monotonic([0.85, 0.25, 0.5], [600, 610, 580])
-
-
-# ----------------------------------------------------------------------------
-# Session schedule
-# ----------------------------------------------------------------------------
-
-def test_session_points_run_down_from_the_top():
-    assert osc.continued([0.4, 0.8, 0.5]) == [0.25, 0.85, 0.8, 0.5, 0.4]
-
-
-def test_session_keeps_the_ends_schedule():
-    order = osc.continued([0.3958, 0.4958])
-    assert osc.point_ends(order)[:2] == pytest.approx(osc.point_ends(osc.ENDS))
-    assert np.diff(osc.point_ends(order)) * 1e9 == pytest.approx([12.0, 12.0, 5.0])
-
-
-def test_pwl_vector_is_the_tuning_source():
-    assert osc.pwl_vector(osc.ENDS) == "[ 0.0000e+00 0.2500 2.0000e-08 0.2500 2.0200e-08 0.8500 ]"
-    assert osc.tune_source(osc.ENDS) == "pwl(" + osc.pwl_vector(osc.ENDS)[2:-2] + ")"
-
-
-def test_session_transient_outlasts_every_schedule():
-    worst = osc.continued(np.linspace(0.30, 0.70, osc.MAX_INNER))
-    assert osc.point_ends(worst)[-1] < osc.session_tstop()
