@@ -126,7 +126,9 @@ def stop_lines(vdd, settle=SETTLE, periods=PERIODS, tstop=TSTOP):
     A rise is only taken once FB has fallen below FB_LOW and risen above
     FB_HIGH, so the loop never ends the run before fb_count's own edges at
     VDD/2. Every resume is skipped once the run has reached `tstop`, because
-    resume on a finished run starts it again."""
+    resume on a finished run starts it again. The stop at `settle` puts a
+    time point there, so later steps shift and FB edges move by about 0.1 ps
+    against a run without stops."""
     tran, = [line for line in solver.control_lines(tstop) if line.startswith("tran")]
     setup = [line for line in solver.control_lines(tstop) if not line.startswith("tran")]
     done = f"time[length(time) - 1] ge {tstop * (1 - 1e-6):.6e}"
