@@ -4,7 +4,9 @@
 # ----------------------------------------------------------------------------
 import argparse
 import json
+import os
 import pathlib
+import pickle
 import subprocess
 import sys
 import time
@@ -29,19 +31,24 @@ ICP = 150e-6
 # ---- settings under study
 Edge = solver.EdgeSetting
 ZERO_SETTINGS = [
-    Edge("step 20 ps, trtol 7", spacing=0, coarse=20e-12, trtol=7),
-    Edge("edges 2 ps, trtol 7", spacing=2e-12, coarse=20e-12, trtol=7),
-    Edge("edges 2 ps, trtol 1", spacing=2e-12, coarse=20e-12, trtol=1),
-    Edge("edges 1 ps, trtol 7", spacing=1e-12, coarse=20e-12, trtol=7),
-    Edge("edges 2 ps, trtol 7, window -100 to 900 ps", spacing=2e-12, coarse=20e-12, trtol=7,
-         start=-100e-12, stop=900e-12),
+    Edge("step 20 ps", spacing=0, coarse=20e-12),
+    Edge("edges 2 ps, 0 to 600 ps", spacing=2e-12, coarse=20e-12),
+    Edge("edges 2 ps, -80 to 600 ps", spacing=2e-12, coarse=20e-12, start=-80e-12),
+    Edge("edges 4 ps, -80 to 600 ps", spacing=4e-12, coarse=20e-12, start=-80e-12),
+    Edge("edges 4 ps, -80 to 600 ps, trtol 1", spacing=4e-12, coarse=20e-12, trtol=1,
+         start=-80e-12),
+    Edge("edges 5 ps, -80 to 600 ps", spacing=5e-12, coarse=20e-12, start=-80e-12),
 ]
+
+# The trim bench refuses a window that opens less than 32 ps ahead of a FB
+# source edge, so every trim setting opens its window at -80 ps.
 TRIM_SETTINGS = [
-    Edge("edges 2 ps, trtol 7", spacing=2e-12, coarse=20e-12, trtol=7),
-    Edge("edges 2 ps, trtol 1", spacing=2e-12, coarse=20e-12, trtol=1),
-    Edge("edges 2 ps, trtol 7, reltol 1e-4", spacing=2e-12, coarse=20e-12, trtol=7,
-         reltol=1e-4),
-    Edge("edges 1 ps, trtol 7", spacing=1e-12, coarse=20e-12, trtol=7),
+    Edge("edges 2 ps", spacing=2e-12, coarse=20e-12, start=-80e-12),
+    Edge("edges 2 ps, reltol 1e-4", spacing=2e-12, coarse=20e-12, reltol=1e-4,
+         start=-80e-12),
+    Edge("edges 4 ps", spacing=4e-12, coarse=20e-12, start=-80e-12),
+    Edge("edges 4 ps, trtol 1", spacing=4e-12, coarse=20e-12, trtol=1, start=-80e-12),
+    Edge("edges 5 ps", spacing=5e-12, coarse=20e-12, start=-80e-12),
 ]
 
 
@@ -72,81 +79,109 @@ def is_bench_setting(setting):
 
 # ---- zero-skew deck
 
-def zero_part(base):
+def zero_row(base, index, setting):
     filt = loop.fitted_filter(ngspice.prepare(base / "filter", CORNER, ngspice.CELLS))
-    rows, found = [], {}
-    for index, setting in enumerate(ZERO_SETTINGS):
-        run_dir = ngspice.prepare(base / f"zero{index}", CORNER, ngspice.CELLS)
-        started = time.time()
-        charges = lock.zero_charges(run_dir, ZERO_VCTRL, filt, setting)
-        wall = time.time() - started
-        times, _ = measure.read_wrdata(run_dir / "zero.dat", 3)
-        edges = 1e-9 + loop.T_REF * np.arange(int(times[-1] / loop.T_REF))
-        inside, outside = setting.window_steps(times, edges)
-        try:
-            code, zero = measure.zero_skew_code(charges), f"{fractional_zero(charges):.2f}"
-        except ValueError:
-            code, zero = None, "none"
-        row = [setting.name, str(code), zero, f"{charges[8] * 1e15:+.3f}",
-               f"{inside * 1e12:.2f}", f"{outside * 1e12:.2f}", f"{wall:.0f}"]
-        print(" | ".join(row), flush=True)
-        rows.append(row)
-        found[setting] = (code, charges[8] / ICP)
-    agree, sentences = verdict(found, ZERO_SETTINGS)
-    return {"rows": rows, "agree": agree, "sentences": sentences}
+    run_dir = ngspice.prepare(base / f"zero{index}", CORNER, ngspice.CELLS)
+    started = time.time()
+    charges = lock.zero_charges(run_dir, ZERO_VCTRL, filt, setting)
+    wall = time.time() - started
+    times, _ = measure.read_wrdata(run_dir / "zero.dat", 3)
+    edges = 1e-9 + loop.T_REF * np.arange(int(times[-1] / loop.T_REF))
+    inside, outside = setting.window_steps(times, edges)
+    try:
+        code, zero = measure.zero_skew_code(charges), f"{fractional_zero(charges):.2f}"
+    except ValueError:
+        code, zero = None, "none"
+    row = [setting.name, str(code), zero, f"{charges[8] * 1e15:+.3f}",
+           f"{inside * 1e12:.2f}", f"{outside * 1e12:.2f}", f"{wall:.0f}"]
+    return row, (code, {"8": charges[8] / ICP})
 
 
 # ---- trim bench's pump side
 
 def walk_steps(run_dir, setting):
-    """Largest step inside and outside the edge windows of the code 8 run."""
+    """Largest step inside and outside the edge windows of the code 8 run,
+    the warm-up cycle left out."""
     times, _ = measure.read_wrdata(pathlib.Path(run_dir) / "pump8.dat", len(trim.VECTORS))
-    edges = trim.FIRST_EDGE + loop.T_REF * np.arange(int(times[-1] / loop.T_REF) + 1)
-    return [f"{step * 1e12:.2f}" for step in setting.window_steps(times, edges)]
+    count = int(times[-1] / loop.T_REF) + 1
+    edges = trim.FIRST_EDGE + loop.T_REF * np.arange(trim.WARM_CYCLES, count)
+    keep = times >= trim.FIRST_EDGE + (trim.WARM_CYCLES - 0.5) * loop.T_REF
+    return [f"{step * 1e12:.2f}" for step in setting.window_steps(times[keep], edges)]
 
 
-def trim_part(base):
-    point = trim.oscillator_point(ngspice.prepare(base / "osc", CORNER, trim.CELLS))
-    rows, found = [], {}
-    for index, setting in enumerate(TRIM_SETTINGS):
-        run_dir = ngspice.prepare(base / f"trim{index}", CORNER, trim.CELLS)
-        started = time.time()
-        walk = trim.trim_walk(run_dir, point, setting)
-        wall = time.time() - started
-        fallback, settled = walk.results[8], walk.results[walk.code]
-        row = [setting.name, " ".join(str(c) for c in walk.sequence), str(walk.code),
-               f"{fallback.error * 1e12:+.2f}", f"{settled.error * 1e12:+.2f}",
-               f"{max(abs(r.residual) for r in walk.results.values()) * 1e12:.3f}",
-               *walk_steps(run_dir, setting), f"{wall:.0f}"]
-        print(" | ".join(row), flush=True)
-        rows.append(row)
-        found[setting] = (walk.code, fallback.error, settled.error)
-    agree, sentences = verdict(found, TRIM_SETTINGS)
-    return {"rows": rows, "agree": agree, "sentences": sentences, "band": point.band,
-            "vctrl": point.vctrl}
+def trim_row(base, index, setting, corner):
+    """The bench's walk, started by its own UP-current sweep, under `setting`."""
+    vdd, _ = ngspice.corner_vdd_temp(corner)
+    stored = base / "point.pickle"
+    if stored.is_file():
+        point = pickle.loads(stored.read_bytes())
+    else:
+        point = trim.oscillator_point(ngspice.prepare(base / f"osc{os.getpid()}", corner,
+                                                      trim.CELLS))
+        stored.write_bytes(pickle.dumps(point))
+    run_dir = ngspice.prepare(base / f"trim{index}", corner, trim.CELLS)
+    currents = trim.up_currents(run_dir, point.vctrl)
+    started = time.time()
+    walk = trim.trim_walk(run_dir, point, setting, vdd, currents=currents)
+    wall = time.time() - started
+    fallback, settled = walk.results[8], walk.results[walk.code]
+    codes = sorted(walk.results, reverse=True)
+    row = [setting.name, " ".join(str(c) for c in codes), str(walk.code),
+           f"{fallback.error * 1e12:+.2f}", f"{settled.error * 1e12:+.2f}",
+           f"{max(abs(r.residual) for r in walk.results.values()) * 1e12:.3f}",
+           *walk_steps(run_dir, setting), f"{wall:.0f}"]
+    errors = {str(code): walk.results[code].error for code in codes}
+    return row, (walk.code, errors), {"band": point.band, "vctrl": point.vctrl}
 
 
 def verdict(found, settings):
     """Sentences comparing every other setting with the bench's, and whether
-    the code held and each static error moved less than TOLERANCE."""
+    the code held and the static error of every code run by both moved less
+    than TOLERANCE."""
     chosen = [s for s in settings if is_bench_setting(s)]
     if len(chosen) != 1:
         raise ValueError("the study holds no row with the bench's edge setting")
-    reference = found[chosen[0]]
+    reference = found[chosen[0].name]
     sentences, agree = [], True
     for setting in settings:
         if setting is chosen[0] or not setting.spacing:
             continue
-        other = found[setting]
-        moved = [abs(a - b) for a, b in zip(reference[1:], other[1:])]
-        same = other[0] == reference[0] and all(m < TOLERANCE for m in moved)
+        code, errors = found[setting.name]
+        shared = [key for key in reference[1] if key in errors]
+        moved = max((abs(errors[key] - reference[1][key]) for key in shared), default=0.0)
+        same = code == reference[0] and bool(shared) and moved < TOLERANCE
         agree &= same
-        detail = (" and the static errors moved by " + " and ".join(f"{m * 1e12:.2f} ps"
-                                                                    for m in moved)
-                  if moved else "")
-        sentences.append(f"With {setting.name} the code is {other[0]} against {reference[0]}"
-                         f"{detail}, so it {'agrees' if same else 'differs'}.")
+        sentences.append(f"With {setting.name} the code is {code} against {reference[0]} and "
+                         f"the static error of {len(shared)} shared codes moved by at most "
+                         f"{moved * 1e12:.2f} ps, so it {'agrees' if same else 'differs'}.")
     return agree, sentences
+
+
+# ---- stored rows
+
+def study(name):
+    return ZERO_SETTINGS if name == "zero" else TRIM_SETTINGS
+
+
+def assemble(folder, name):
+    """Rows of one part from their files, None until every setting has run."""
+    settings = study(name)
+    stored = [folder / f"row{index}.json" for index in range(len(settings))]
+    if not all(path.is_file() for path in stored):
+        return None
+    records = [json.loads(path.read_text()) for path in stored]
+    for setting, record in zip(settings, records):
+        if record["setting"] != setting.name:
+            raise ValueError(f"{folder} holds {record['setting']} where {setting.name} "
+                             "is studied")
+    found = {record["setting"]: (record["code"], record["errors"]) for record in records}
+    agree, sentences = verdict(found, settings)
+    commits = sorted({record["commit"] for record in records})
+    part = {"rows": [record["row"] for record in records], "agree": agree,
+            "sentences": sentences, "commit": " and ".join(commits),
+            "command": records[0]["command"], "label": records[0]["label"]}
+    part.update(records[0].get("point", {}))
+    return part
 
 
 # ---- report
@@ -164,7 +199,12 @@ def section(number, title):
     return [text, "=" * len(text), ""]
 
 
-def report(parts):
+def trim_title(label):
+    corner, _, sample = label.partition("_sample_")
+    return f"Trim bench at {corner}" + (f", mismatch sample {sample}" if sample else "")
+
+
+def report(zero, walks):
     lines = [".. " + "-" * 76,
              ".. convergence.rst  Trim zero and static error against solver",
              ".. " + "-" * 76,
@@ -177,15 +217,16 @@ def report(parts):
 
     lines += section(1, "Bench setting")
     lines += [f"The pump-side decks take the setting ``{solver.EDGE.describe()}``. Breakpoints "
-              "are placed only in a window after every REF source edge, where they hold the "
+              "are placed only in a window around every REF source edge, where they hold the "
               "step to about half their spacing, while the rest of the cycle runs at the "
-              "coarse step. "
-              f"Every setting below was run at {CORNER} on nominal devices. A setting agrees "
-              "with the bench's when the code is the same and every static error moves by "
-              f"less than {TOLERANCE * 1e12:.1f} ps.", ""]
+              "coarse step. The window opens ahead of the REF source edge so that it also "
+              "holds the FB source edge when FB leads. "
+              f"The zero-skew deck was run at {CORNER} on nominal devices, and the trim bench "
+              "at the corners and samples named in its sections. A setting agrees with the "
+              "bench's when the code is the same and the static error of every code run by "
+              f"both moves by less than {TOLERANCE * 1e12:.1f} ps.", ""]
 
     number = 2
-    zero = parts.get("zero")
     if zero:
         lines += section(number, "Zero-skew deck")
         lines += table(f"The zero-skew deck of the lock bench (codes 0 to 15 with REF and FB "
@@ -198,60 +239,103 @@ def report(parts):
                         "Wall (s)"], zero["rows"])
         lines += [" ".join(zero["sentences"]), ""]
         number += 1
-    walk = parts.get("trim")
-    if walk:
-        lines += section(number, "Trim bench")
+    for walk in walks:
+        lines += section(number, trim_title(walk["label"]))
         lines += table(f"The trim bench's pump side (band {walk['band']}, VCTRL "
-                       f"{walk['vctrl']:.4f} V) walked the trim rule from code 8 as below in "
-                       f"the run ``{walk['command']}`` at commit {walk['commit']}. The errors "
-                       "are FB less REF at the PFD pins.",
-                       ["Setting", "Code sequence", "Settled code", "Error at code 8 (ps)",
+                       f"{walk['vctrl']:.4f} V) walked the trim rule as the bench does, from "
+                       f"the start that its UP-current sweep gives, in the run "
+                       f"``{walk['command']}`` at commit {walk['commit']}. The errors are FB "
+                       "less REF at the PFD pins, and the steps are those of the code 8 run "
+                       "after its warm-up cycle.",
+                       ["Setting", "Codes run", "Settled code", "Error at code 8 (ps)",
                         "Error at settled code (ps)", "Servo residual (ps)",
                         "Largest step at edges (ps)", "Largest step elsewhere (ps)",
                         "Wall (s)"], walk["rows"])
         lines += [" ".join(walk["sentences"]), ""]
         number += 1
 
-    names = {"zero": "zero-skew deck", "trim": "trim bench"}
-    converged = all(part["agree"] for part in parts.values()) and len(parts) == 2
+    parts = ([("zero-skew deck", zero)] if zero else []) + \
+        [("t" + trim_title(walk["label"])[1:], walk) for walk in walks]
+    converged = bool(zero) and any(walk["label"] == CORNER for walk in walks) and \
+        all(part["agree"] for _, part in parts)
     lines += section(number, "Result")
     text = [f"The bench setting {'has' if part['agree'] else 'has not'} converged on the "
-            f"{names[name]}." for name, part in parts.items()]
-    text += [f"The {names[name]} part was not run, so the study is not complete."
-             for name in names if name not in parts]
+            f"{name}." for name, part in parts]
+    if not zero:
+        text.append("The zero-skew deck was not run, so the study is not complete.")
+    if not any(walk["label"] == CORNER for walk in walks):
+        text.append(f"The trim bench was not run at {CORNER}, so the study is not complete.")
     lines += [" ".join(text), ""]
     return "\n".join(lines), converged
+
+
+def sample_environment(corner, sample, seed):
+    """Run the trim part on a mismatch sample's header and cells, as signoff does."""
+    folder = pathlib.Path(sample).resolve()
+    for name in ("header.spice", "cells.spice"):
+        if not (folder / name).is_file():
+            raise ValueError(f"{folder} holds no {name}")
+    vdd, temp = ngspice.corner_vdd_temp(corner)
+    os.environ.update(SIGNOFF_HEADER=str(folder / "header.spice"),
+                      SIGNOFF_NETLIST=str(folder / "cells.spice"),
+                      SIGNOFF_CORNER=corner, SIGNOFF_VDD=f"{vdd:.2f}",
+                      SIGNOFF_TEMP=f"{temp:g}", SIGNOFF_SEED=str(seed))
 
 
 def main():
     parser = argparse.ArgumentParser(description="Trim zero and static error against solver")
     parser.add_argument("--part", choices=["zero", "trim", "both", "report"], default="both",
-                        help="report rewrites doc/convergence.rst from the stored results")
+                        help="report rewrites doc/convergence.rst from the stored rows")
+    parser.add_argument("--rows", help="settings to run, by index (all when left out)")
+    parser.add_argument("--corner", default=CORNER, help="corner of the trim part")
+    parser.add_argument("--sample", help="folder with a mismatch sample's header.spice and "
+                        "cells.spice, for the trim part")
+    parser.add_argument("--seed", type=int, default=1, help="number of that sample")
     parser.add_argument("--dir", default="build/convergence")
     args = parser.parse_args()
     base = pathlib.Path(args.dir)
     base.mkdir(parents=True, exist_ok=True)
     command = "make convergence" if args.part == "both" else \
         f"python3 benches/convergence.py --part {args.part}"
+    if args.corner != CORNER:
+        command += f" --corner {args.corner}"
+    if args.sample:
+        command += f" --sample {args.sample} --seed {args.seed}"
+    label = args.corner + (f"_sample_{args.seed}" if args.sample else "")
     revision = commit()
     try:
-        for name, run in (("zero", zero_part), ("trim", trim_part)):
-            if args.part in (name, "both"):
-                result = run(base)
-                result.update(command=command, commit=revision)
-                (base / f"{name}.json").write_text(json.dumps(result, indent=1))
+        if args.sample:
+            sample_environment(args.corner, args.sample, args.seed)
+        for name in ("zero", "trim"):
+            if args.part not in (name, "both"):
+                continue
+            folder = base / (name if name == "zero" else f"trim_{label}")
+            folder.mkdir(parents=True, exist_ok=True)
+            settings = study(name)
+            chosen = range(len(settings)) if not args.rows else \
+                [int(index) for index in args.rows.split(",")]
+            for index in chosen:
+                setting = settings[index]
+                if name == "zero":
+                    row, found = zero_row(folder, index, setting)
+                    point = {}
+                else:
+                    row, found, point = trim_row(folder, index, setting, args.corner)
+                print(" | ".join(row), flush=True)
+                record = {"setting": setting.name, "row": row, "code": found[0],
+                          "errors": found[1], "commit": revision, "command": command,
+                          "label": label, "point": point}
+                (folder / f"row{index}.json").write_text(json.dumps(record, indent=1))
     except (loop.BenchError, ngspice.SimulationError, ValueError) as err:
         print(f"convergence: {err}", file=sys.stderr)
         return 1
 
-    # both parts, the earlier one from its own run when only one ran now
-    parts = {name: json.loads((base / f"{name}.json").read_text())
-             for name in ("zero", "trim") if (base / f"{name}.json").is_file()}
-    if "trim" in parts and len(parts["trim"]["rows"][0]) == 7:
-        # results stored before the step columns, read from the run folders
-        for index, (row, setting) in enumerate(zip(parts["trim"]["rows"], TRIM_SETTINGS)):
-            row[6:6] = walk_steps(base / f"trim{index}", setting)
-    text, converged = report(parts)
+    # every part whose rows have all run, from this run or earlier ones
+    zero = assemble(base / "zero", "zero")
+    walks = [part for folder in sorted(base.glob("trim_*"))
+             if (part := assemble(folder, "trim")) is not None]
+    walks.sort(key=lambda part: (part["label"] != CORNER, part["label"]))
+    text, converged = report(zero, walks)
     REPORT.write_text(text)
     print(f"converged = {int(converged)}")
     return 0 if converged else 1

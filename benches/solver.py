@@ -85,9 +85,9 @@ ISF_STEP        = 1 / (F_VCO * 100)
 
 @dataclass(frozen=True)
 class EdgeSetting:
-    """Fine time points in a window after each REF source edge, a coarse
-    maximum step elsewhere. The window holds the REF and FB pin edges, the
-    arbiter's decision and the end of the reset pulse.
+    """Fine time points in a window around each REF source edge, a coarse
+    maximum step elsewhere. The window holds the REF and FB source and pin
+    edges, the arbiter's decision and the end of the reset pulse.
 
     A constant PWL source places a breakpoint every `spacing` inside the
     window. ngspice restarts its step at a tenth of the gap after each
@@ -154,4 +154,7 @@ class EdgeSetting:
 
 # The setting of the pump-side decks that judge sub-picosecond timing (the
 # trim's zero and the static phase error), chosen by benches/convergence.py.
-EDGE = EdgeSetting("edge", spacing=2e-12, coarse=20e-12)
+# The window opens 80 ps ahead of the REF source edge because FB leads REF by
+# up to 22 ps at slow. A FB source edge left at the coarse step moved the FB
+# pin edge by up to 1.2 ps from cycle to cycle.
+EDGE = EdgeSetting("edge", spacing=4e-12, coarse=20e-12, start=-80e-12)

@@ -36,6 +36,9 @@ SERVO_RETRIES = 3
 MAX_BLOCKS = 48
 MAX_PROBES = 6
 
+# The soft FB source edge is within 0.3 % of its levels 32 ps from its middle.
+FB_SOURCE_HALF = 32e-12
+
 VECTORS = ["v(REF)", "v(FB)", "i(Vsense)", "v(ARB)", "v(CLK75)", "v(shift)", "v(UP)"]
 
 
@@ -121,7 +124,11 @@ def pump_deck(point, code, shift, setting, cycles, slope=SLOPE_GUESS):
     its load makes the charge alternate. A servo that moved every cycle would
     turn that 75 MHz pattern into FB jitter that the real loop filters out.
     The charge of a cycle rises by about twice Icp for each second of skew
-    at tt, not once, so the gain takes the slope measured in earlier runs."""
+    at tt, not once, so the gain takes the slope measured in earlier runs.
+
+    The warm-up cycle runs at the coarse step without edge breakpoints. Its
+    edges and charge are not used, and it only sets the state in which the
+    servo's first pair starts."""
     period = loop.T_REF
     gain_ps_per_v = SERVO_GAIN / (2 * slope)
     gate = FIRST_EDGE + (WARM_CYCLES - 0.5) * period
@@ -153,7 +160,7 @@ def pump_deck(point, code, shift, setting, cycles, slope=SLOPE_GUESS):
         "Xdfb vddl 0 fbsrc FB driver",
     ]
     body += cell_lines(point.vctrl, point.load)
-    edges = FIRST_EDGE + period * np.arange(cycles)
+    edges = FIRST_EDGE + period * np.arange(WARM_CYCLES, cycles)
     text = setting.deck(f"pump side at code {code}", body, tstop, VECTORS, "pump.dat", edges)
     return text, VECTORS, edges
 
@@ -166,6 +173,13 @@ def run_code(run_dir, point, code, shift, setting, vdd, pairs, slope=SLOPE_GUESS
     times, (ref, fb, current, arb, clock, fb_shift, up) = measure.read_wrdata(
         run_dir / "pump.dat", len(vectors))
     (run_dir / "pump.dat").rename(run_dir / f"pump{code}.dat")
+
+    # FB source edges inside the edge windows
+    leading = float(np.min(np.interp(edges, times, fb_shift))) * 1e-12
+    if setting.spacing and leading - FB_SOURCE_HALF < setting.start:
+        raise loop.BenchError(f"code {code}: the FB source edge {leading * 1e12:+.1f} ps from "
+                              f"REF leaves the edge window, which opens at "
+                              f"{setting.start * 1e12:+.0f} ps")
 
     # error of the last two pairs, each pair under one servo value
     ref_edges = measure.edges(times, ref, vdd / 2, "rise")
