@@ -25,12 +25,13 @@ BLOCK_LENGTH = 64
 
 # ---- servo and run length
 FIRST_EDGE = 2e-9
-WARM_CYCLES = 1
-FIRST_PAIRS = 5
+WARM_CYCLES = 6
+FIRST_PAIRS = 3
 LATER_PAIRS = 3
 PREDICTED_PAIRS = 2
 SERVO_GAIN = 0.8
 SLOPE_GUESS = 2 * ICP
+SLOPE_SPREAD = 0.5e-12
 SERVO_RESIDUAL = 0.25e-12
 SERVO_RETRIES = 3
 MAX_BLOCKS = 48
@@ -62,6 +63,8 @@ class CodeResult:
     shift: float            # FB source offset in the last pair (s)
     width: float            # UP pulse width over the last pair (s)
     ringing: bool = False   # the servo's last two moves had opposite signs
+    charge: float = 0.0     # net charge a cycle in the last pair (C)
+    pairs: list = field(default_factory=list)  # (error, charge a cycle) of each pair
 
 
 @dataclass
@@ -123,12 +126,14 @@ def pump_deck(point, code, shift, setting, cycles, slope=SLOPE_GUESS):
     pair's second cycle, because the arbiter is armed on alternate cycles and
     its load makes the charge alternate. A servo that moved every cycle would
     turn that 75 MHz pattern into FB jitter that the real loop filters out.
-    The charge of a cycle rises by about twice Icp for each second of skew
-    at tt, not once, so the gain takes the slope measured in earlier runs.
+    The charge of a cycle rises by 30 to 230 uA for each second of skew near
+    its zero (tt nominal and a slow sample), so the gain takes the slope
+    fitted to the runs before.
 
-    The warm-up cycle runs at the coarse step without edge breakpoints. Its
-    edges and charge are not used, and it only sets the state in which the
-    servo's first pair starts."""
+    The charge of the first pairs after start-up was off by up to 0.1 fC a
+    cycle, several ps of skew at tt, so the servo starts after six warm-up
+    cycles. These run at the coarse step without edge breakpoints because
+    their edges and charge are not used."""
     period = loop.T_REF
     gain_ps_per_v = SERVO_GAIN / (2 * slope)
     gate = FIRST_EDGE + (WARM_CYCLES - 0.5) * period
@@ -194,9 +199,8 @@ def run_code(run_dir, point, code, shift, setting, vdd, pairs, slope=SLOPE_GUESS
     charges = measure.cycle_charges(times, current, ref_edges[WARM_CYCLES:])
     pair_errors = errors[WARM_CYCLES:].reshape(-1, 2).mean(axis=1)
     pair_charges = charges.reshape(-1, 2).mean(axis=1)
-    seen = None
-    if np.ptp(pair_errors) > 1e-12:
-        seen = float(np.polyfit(pair_errors, pair_charges, 1)[0])
+    pairs = [(float(e), float(q)) for e, q in zip(pair_errors, pair_charges)]
+    seen = charge_slope(pairs)
 
     # the last pair, ending a quarter cycle after its second edge
     frequencies = [loop.F_REF, loop.F_REF / 2]
@@ -219,7 +223,18 @@ def run_code(run_dir, point, code, shift, setting, vdd, pairs, slope=SLOPE_GUESS
     ringing = bool(moves.size >= 2 and moves[-1] * moves[-2] < 0)
     width = measure.pulse_width(times, up, vdd / 2, ref_edges[-2] - loop.T_REF / 4, stop)
     return CodeResult(error, error - before, spur, spur_half, decisions, seen, final_shift,
-                      width, ringing)
+                      width, ringing, pairs[-1][1], pairs)
+
+
+def charge_slope(pairs):
+    """Net charge a cycle against error (A) fitted to (error, charge) pairs
+    that span more than SLOPE_SPREAD, else None."""
+    if len(pairs) < 2:
+        return None
+    errors, charges = np.array(pairs).T
+    if np.ptp(errors) <= SLOPE_SPREAD:
+        return None
+    return float(np.polyfit(errors, charges, 1)[0])
 
 
 def asked(found):
@@ -343,21 +358,26 @@ def trim_walk(run_dir, point, setting, vdd=None, start=trim_rule.MID_CODE, curre
             else:
                 pairs = PREDICTED_PAIRS
             found = run_code(run_dir, point, code, predicted(code), setting, vdd, pairs, slope)
-            if found.slope and found.slope > 0:
-                slope = found.slope
-            # A servo that rings between its pairs runs at over twice its gain,
-            # so its retry halves the gain. One that creeps takes the slope that
-            # its run measured.
-            retry_slope = slope
+            seen = list(found.pairs)
+
+            # Each retry starts where the line through the code's pairs so far
+            # crosses zero charge, with that line's slope. A servo that rang
+            # without a fitted slope halves its gain.
             for _ in range(SERVO_RETRIES):
+                fitted = charge_slope(seen)
+                if fitted and fitted > 0:
+                    slope = fitted
+                elif found.ringing:
+                    slope *= 2
                 if abs(found.residual) <= SERVO_RESIDUAL:
                     break
-                if found.ringing:
-                    retry_slope *= 2
-                elif found.slope and found.slope > 0:
-                    retry_slope = found.slope
-                found = run_code(run_dir, point, code, found.shift, setting, vdd, LATER_PAIRS,
-                                 retry_slope)
+                start = found.shift - found.charge / slope
+                found = run_code(run_dir, point, code, start, setting, vdd, LATER_PAIRS, slope)
+                seen += found.pairs
+            fitted = charge_slope(seen)
+            if fitted and fitted > 0:
+                slope = fitted
+            found.slope = fitted
             results[code] = found
             print(f"code {code}: error {found.error * 1e12:+.3f} ps, residual "
                   f"{found.residual * 1e12:+.3f} ps, decisions "
