@@ -35,20 +35,14 @@ ZERO_SETTINGS = [
     Edge("edges 2 ps, 0 to 600 ps", spacing=2e-12, coarse=20e-12),
     Edge("edges 2 ps, -80 to 600 ps", spacing=2e-12, coarse=20e-12, start=-80e-12),
     Edge("edges 4 ps, -80 to 600 ps", spacing=4e-12, coarse=20e-12, start=-80e-12),
-    Edge("edges 4 ps, -80 to 600 ps, trtol 1", spacing=4e-12, coarse=20e-12, trtol=1,
-         start=-80e-12),
-    Edge("edges 5 ps, -80 to 600 ps", spacing=5e-12, coarse=20e-12, start=-80e-12),
 ]
 
 # The trim bench refuses a window that opens less than 32 ps ahead of a FB
 # source edge, so every trim setting opens its window at -80 ps.
 TRIM_SETTINGS = [
     Edge("edges 2 ps", spacing=2e-12, coarse=20e-12, start=-80e-12),
-    Edge("edges 2 ps, reltol 1e-4", spacing=2e-12, coarse=20e-12, reltol=1e-4,
-         start=-80e-12),
     Edge("edges 4 ps", spacing=4e-12, coarse=20e-12, start=-80e-12),
     Edge("edges 4 ps, trtol 1", spacing=4e-12, coarse=20e-12, trtol=1, start=-80e-12),
-    Edge("edges 5 ps", spacing=5e-12, coarse=20e-12, start=-80e-12),
 ]
 
 

@@ -30,8 +30,9 @@ FIRST_PAIRS = 3
 LATER_PAIRS = 3
 PREDICTED_PAIRS = 2
 SERVO_GAIN = 0.8
-SLOPE_GUESS = 2 * ICP
+SLOPE_GUESS = ICP
 SLOPE_SPREAD = 0.5e-12
+STEP_SLOPE = 2 * ICP
 SERVO_RESIDUAL = 0.25e-12
 SERVO_RETRIES = 3
 MAX_BLOCKS = 48
@@ -174,6 +175,7 @@ def run_code(run_dir, point, code, shift, setting, vdd, pairs, slope=SLOPE_GUESS
     """Static error, spurs and ARB decisions at one code, the servo settled."""
     cycles = WARM_CYCLES + 2 * pairs
     text, vectors, edges = pump_deck(point, code, shift, setting, cycles, slope)
+    started = time.time()
     ngspice.run(text, run_dir, f"pump{code}")
     times, (ref, fb, current, arb, clock, fb_shift, up) = measure.read_wrdata(
         run_dir / "pump.dat", len(vectors))
@@ -199,8 +201,8 @@ def run_code(run_dir, point, code, shift, setting, vdd, pairs, slope=SLOPE_GUESS
     charges = measure.cycle_charges(times, current, ref_edges[WARM_CYCLES:])
     pair_errors = errors[WARM_CYCLES:].reshape(-1, 2).mean(axis=1)
     pair_charges = charges.reshape(-1, 2).mean(axis=1)
-    pairs = [(float(e), float(q)) for e, q in zip(pair_errors, pair_charges)]
-    seen = charge_slope(pairs)
+    points = [(float(e), float(q)) for e, q in zip(pair_errors, pair_charges)]
+    seen = charge_slope(points)
 
     # the last pair, ending a quarter cycle after its second edge
     frequencies = [loop.F_REF, loop.F_REF / 2]
@@ -222,8 +224,11 @@ def run_code(run_dir, point, code, shift, setting, vdd, pairs, slope=SLOPE_GUESS
     moves = np.diff(np.interp(ref_edges[WARM_CYCLES::2], times, fb_shift))
     ringing = bool(moves.size >= 2 and moves[-1] * moves[-2] < 0)
     width = measure.pulse_width(times, up, vdd / 2, ref_edges[-2] - loop.T_REF / 4, stop)
+    print(f"run at code {code}: {pairs} pairs from {shift * 1e12:+.2f} ps at "
+          f"{slope * 1e6:.0f} uA, residual {(error - before) * 1e12:+.3f} ps, "
+          f"{time.time() - started:.0f} s", flush=True)
     return CodeResult(error, error - before, spur, spur_half, decisions, seen, final_shift,
-                      width, ringing, pairs[-1][1], pairs)
+                      width, ringing, points[-1][1], points)
 
 
 def charge_slope(pairs):
@@ -251,8 +256,9 @@ def predicted_errors(currents, results):
     """Static error (s) at every code from the UP-current sweep.
 
     The error at code 8 moves by the charge that the code adds in one UP
-    pulse over the servo's charge slope. Once a second code has run, the
-    gain is fitted to the codes run instead."""
+    pulse over STEP_SLOPE. That slope gives the step a code to within 15 %
+    at tt and slow, where the servo's own charge slope differs eightfold.
+    Once a second code has run, the gain is fitted to the codes run instead."""
     fallback = results[trim_rule.MID_CODE]
     added = currents - currents[trim_rule.MID_CODE]
     others = [code for code in results if code != trim_rule.MID_CODE]
@@ -261,7 +267,7 @@ def predicted_errors(currents, results):
         moves = np.array([results[code].error - fallback.error for code in others])
         gain = -float(steps @ moves / (steps @ steps))
     else:
-        gain = fallback.width / (fallback.slope or SLOPE_GUESS)
+        gain = fallback.width / STEP_SLOPE
     return fallback.error - gain * added
 
 
@@ -332,19 +338,21 @@ def trim_walk(run_dir, point, setting, vdd=None, start=trim_rule.MID_CODE, curre
         at the pins, because the REF and FB drivers differ by a few ps in a
         mismatch sample. With one code run, the UP-current sweep gives the
         change of error. The error's step grows by up to 0.4 ps a code at
-        slow, which a line carries into a servo retry."""
+        slow, which a line carries into a servo retry. Each run's last pair is
+        carried to zero charge along the fitted slope first."""
         if not results:
             return 0.0
         codes = sorted(results, key=lambda run: abs(run - code))[:3]
         nearest = results[codes[0]]
+        settled = nearest.shift - nearest.charge / slope
         if len(codes) < 2:
             if currents is None:
-                return nearest.shift
+                return settled
             errors = predicted_errors(currents, results)
-            return nearest.shift + errors[code] - errors[codes[0]]
-        errors = [results[run].error for run in codes]
+            return settled + errors[code] - errors[codes[0]]
+        errors = [results[run].error - results[run].charge / slope for run in codes]
         fit = np.polyfit(codes, errors, len(codes) - 1)
-        return nearest.shift + float(np.polyval(fit, code)) - nearest.error
+        return settled + float(np.polyval(fit, code)) - errors[0]
 
     def result(code):
         nonlocal slope

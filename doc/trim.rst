@@ -19,9 +19,18 @@ lock voltage, with REF and FB reaching the PFD through two-inverter drivers.
 FB is placed by a servo on the pump's net charge, which stands in for the loop's integrator.
 The servo integrates the current into the filter and moves FB once every pair of REF cycles,
 because the arbiter is armed on alternate cycles and its load makes the charge alternate.
-Its gain takes the charge slope measured in the runs before. The static phase error is FB
-less REF at the PFD pins, averaged over the last pair, and a run must end with the error
-moving by less than 0.25 ps from the pair before.
+The static phase error is FB less REF at the PFD pins, averaged over the last pair, and a run
+must end with the error moving by less than 0.25 ps from the pair before.
+
+The servo starts after six warm-up cycles, because the charge of the first pairs after
+start-up was off by up to 0.1 fC a cycle. The warm-up cycles run at the coarse step, since
+their edges and charge are not used. Near its zero the charge rises by 30 uA (tt nominal) to
+230 uA (slow, sample 1) for each second of skew, so no fixed gain suits every run. The first
+run at code 8 therefore starts with a gain that is stable up to twice the steepest slope
+seen, and a line is fitted to the charge and error of every pair run at the code once the
+errors span more than 0.5 ps. A run whose error moved by more than 0.25 ps is repeated, up to
+three times, from the skew where that line crosses zero charge and with its slope as the
+servo's gain. Later codes start with the last fitted slope.
 
 The reference spur is the fundamental of the pump current over the last pair, through the
 filter's transimpedance to VCTRL and Kvco, as ``20 log10(Kvco |I1 Z| / 2 f_ref)``. The 75 MHz
@@ -47,7 +56,10 @@ errors of the codes run do not fall with the code. The bench prints the start
 (walk_start_code), the codes simulated (codes_run) and the code sequence from code 8.
 
 The pump-side decks take the edge setting of benches/solver.py, whose convergence is shown in
-doc/convergence.rst.
+doc/convergence.rst. Its breakpoint window opens 80 ps ahead of each REF source edge, because
+FB leads REF by up to 22 ps at slow and a FB source edge left at the coarse step moved the FB
+pin edge by up to 1.2 ps from one cycle to the next. The bench stops when a FB source edge
+comes within 32 ps of the window's start.
 
 2. Figures
 ==========
