@@ -26,11 +26,12 @@ The servo starts after six warm-up cycles, because the charge of the first pairs
 start-up was off by up to 0.1 fC a cycle. The warm-up cycles run at the coarse step, since
 their edges and charge are not used. Near its zero the charge rises by 30 uA (tt nominal) to
 230 uA (slow, sample 1) for each second of skew, so no fixed gain suits every run. The first
-run at code 8 therefore starts with a gain that is stable up to twice the steepest slope
-seen, and a line is fitted to the charge and error of every pair run at the code once the
+run at code 8 therefore starts with the gain for a slope of 150 uA, which is stable up to
+375 uA, and a line is fitted to the charge and error of every pair run at the code once the
 errors span more than 0.5 ps. A run whose error moved by more than 0.25 ps is repeated, up to
 three times, from the skew where that line crosses zero charge and with its slope as the
-servo's gain. Later codes start with the last fitted slope.
+servo's gain. Later codes start with the last fitted slope, from the zero-charge skew of the
+nearest codes run.
 
 The reference spur is the fundamental of the pump current over the last pair, through the
 filter's transimpedance to VCTRL and Kvco, as ``20 log10(Kvco |I1 Z| / 2 f_ref)``. The 75 MHz
@@ -50,7 +51,8 @@ therefore starts at the farthest code known to ask the same way as code 8, and i
 the same code as a walk from code 8. That code is found by probes at the codes where the
 error is predicted to keep its sign. The first prediction moves the error at code 8 by the
 charge that each code adds in one UP pulse (the bench's own UP-current sweep and UP pulse
-width) over the servo's charge slope, and later predictions fit that gain to the codes run.
+width) over twice Icp, which gave the step a code to within about 15 % at tt nominal, and
+later predictions fit that gain to the codes run.
 A probe that asks the other way bounds the search, and the walk starts from code 8 when the
 errors of the codes run do not fall with the code. The bench prints the start
 (walk_start_code), the codes simulated (codes_run) and the code sequence from code 8.
