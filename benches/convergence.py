@@ -128,7 +128,7 @@ def trim_row(base, index, setting, corner):
     return row, (walk.code, errors), {"band": point.band, "vctrl": point.vctrl}
 
 
-def verdict(found, settings):
+def verdict(found, settings, walked=False):
     """Sentences comparing every other setting with the bench's, and whether
     the code held and the static error of every code run by both moved less
     than TOLERANCE."""
@@ -145,9 +145,13 @@ def verdict(found, settings):
         moved = max((abs(errors[key] - reference[1][key]) for key in shared), default=0.0)
         same = code == reference[0] and bool(shared) and moved < TOLERANCE
         agree &= same
-        sentences.append(f"With {setting.name} the code is {code} against {reference[0]} and "
-                         f"the static error of {len(shared)} shared codes moved by at most "
-                         f"{moved * 1e12:.2f} ps, so it {'agrees' if same else 'differs'}.")
+        sentence = (f"With {setting.name} the code is {code} against {reference[0]} and the "
+                    f"static error of {len(shared)} shared codes moved by at most "
+                    f"{moved * 1e12:.2f} ps, so it {'agrees' if same else 'differs'}.")
+        if walked and code != reference[0] and shared and moved < TOLERANCE:
+            sentence += (" The code follows the arbiter's decisions alone, so one of them "
+                         "changed while no static error moved by more than the tolerance.")
+        sentences.append(sentence)
     return agree, sentences
 
 
@@ -169,7 +173,7 @@ def assemble(folder, name):
             raise ValueError(f"{folder} holds {record['setting']} where {setting.name} "
                              "is studied")
     found = {record["setting"]: (record["code"], record["errors"]) for record in records}
-    agree, sentences = verdict(found, settings)
+    agree, sentences = verdict(found, settings, walked=name == "trim")
     commits = sorted({record["commit"] for record in records})
     part = {"rows": [record["row"] for record in records], "agree": agree,
             "sentences": sentences, "commit": " and ".join(commits),
