@@ -244,7 +244,7 @@ def report(zero, walks):
                        f"the start that its UP-current sweep gives, in the run "
                        f"``{walk['command']}`` at commit {walk['commit']}. The errors are FB "
                        "less REF at the PFD pins, and the steps are those of the code 8 run "
-                       "after its warm-up cycle.",
+                       "after its warm-up cycles.",
                        ["Setting", "Codes run", "Settled code", "Error at code 8 (ps)",
                         "Error at settled code (ps)", "Servo residual (ps)",
                         "Largest step at edges (ps)", "Largest step elsewhere (ps)",
