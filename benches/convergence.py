@@ -145,8 +145,9 @@ def verdict(found, settings, walked=False):
         moved = max((abs(errors[key] - reference[1][key]) for key in shared), default=0.0)
         same = code == reference[0] and bool(shared) and moved < TOLERANCE
         agree &= same
+        counted = "the one shared code" if len(shared) == 1 else f"{len(shared)} shared codes"
         sentence = (f"With {setting.name} the code is {code} against {reference[0]} and the "
-                    f"static error of {len(shared)} shared codes moved by at most "
+                    f"static error of {counted} moved by at most "
                     f"{moved * 1e12:.2f} ps, so it {'agrees' if same else 'differs'}.")
         if walked and code != reference[0] and shared and moved < TOLERANCE:
             sentence += (" The code follows the arbiter's decisions alone, so one of them "
@@ -199,7 +200,8 @@ def section(number, title):
 
 def trim_title(label):
     corner, _, sample = label.partition("_sample_")
-    return f"Trim bench at {corner}" + (f", mismatch sample {sample}" if sample else "")
+    return f"Trim bench at {corner}, " + (f"mismatch sample {sample}" if sample else
+                                          "nominal devices")
 
 
 def report(zero, walks):
