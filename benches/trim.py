@@ -25,16 +25,21 @@ BLOCK_LENGTH = 64
 
 # ---- servo and run length
 FIRST_EDGE = 2e-9
-WARM_CYCLES = 1
-FIRST_PAIRS = 5
+WARM_CYCLES = 6
+FIRST_PAIRS = 3
 LATER_PAIRS = 3
 PREDICTED_PAIRS = 2
 SERVO_GAIN = 0.8
-SLOPE_GUESS = 2 * ICP
+SLOPE_GUESS = ICP
+SLOPE_SPREAD = 0.5e-12
+STEP_SLOPE = 2 * ICP
 SERVO_RESIDUAL = 0.25e-12
 SERVO_RETRIES = 3
 MAX_BLOCKS = 48
 MAX_PROBES = 6
+
+# The soft FB source edge is within 0.3 % of its levels 32 ps from its middle.
+FB_SOURCE_HALF = 32e-12
 
 VECTORS = ["v(REF)", "v(FB)", "i(Vsense)", "v(ARB)", "v(CLK75)", "v(shift)", "v(UP)"]
 
@@ -59,6 +64,8 @@ class CodeResult:
     shift: float            # FB source offset in the last pair (s)
     width: float            # UP pulse width over the last pair (s)
     ringing: bool = False   # the servo's last two moves had opposite signs
+    charge: float = 0.0     # net charge a cycle in the last pair (C)
+    pairs: list = field(default_factory=list)  # (error, charge a cycle) of each pair
 
 
 @dataclass
@@ -120,8 +127,14 @@ def pump_deck(point, code, shift, setting, cycles, slope=SLOPE_GUESS):
     pair's second cycle, because the arbiter is armed on alternate cycles and
     its load makes the charge alternate. A servo that moved every cycle would
     turn that 75 MHz pattern into FB jitter that the real loop filters out.
-    The charge of a cycle rises by about twice Icp for each second of skew
-    at tt, not once, so the gain takes the slope measured in earlier runs."""
+    The charge of a cycle rises by 30 to 230 uA for each second of skew near
+    its zero (tt nominal and a slow sample), so the gain takes the slope
+    fitted to the runs before.
+
+    The charge of the first pairs after start-up was off by up to 0.1 fC a
+    cycle, several ps of skew at tt, so the servo starts after six warm-up
+    cycles. These run at the coarse step without edge breakpoints because
+    their edges and charge are not used."""
     period = loop.T_REF
     gain_ps_per_v = SERVO_GAIN / (2 * slope)
     gate = FIRST_EDGE + (WARM_CYCLES - 0.5) * period
@@ -153,7 +166,7 @@ def pump_deck(point, code, shift, setting, cycles, slope=SLOPE_GUESS):
         "Xdfb vddl 0 fbsrc FB driver",
     ]
     body += cell_lines(point.vctrl, point.load)
-    edges = FIRST_EDGE + period * np.arange(cycles)
+    edges = FIRST_EDGE + period * np.arange(WARM_CYCLES, cycles)
     text = setting.deck(f"pump side at code {code}", body, tstop, VECTORS, "pump.dat", edges)
     return text, VECTORS, edges
 
@@ -162,10 +175,18 @@ def run_code(run_dir, point, code, shift, setting, vdd, pairs, slope=SLOPE_GUESS
     """Static error, spurs and ARB decisions at one code, the servo settled."""
     cycles = WARM_CYCLES + 2 * pairs
     text, vectors, edges = pump_deck(point, code, shift, setting, cycles, slope)
+    started = time.time()
     ngspice.run(text, run_dir, f"pump{code}")
     times, (ref, fb, current, arb, clock, fb_shift, up) = measure.read_wrdata(
         run_dir / "pump.dat", len(vectors))
     (run_dir / "pump.dat").rename(run_dir / f"pump{code}.dat")
+
+    # FB source edges inside the edge windows
+    leading = float(np.min(np.interp(edges, times, fb_shift))) * 1e-12
+    if setting.spacing and leading - FB_SOURCE_HALF < setting.start:
+        raise loop.BenchError(f"code {code}: the FB source edge {leading * 1e12:+.1f} ps from "
+                              f"REF leaves the edge window, which opens at "
+                              f"{setting.start * 1e12:+.0f} ps")
 
     # error of the last two pairs, each pair under one servo value
     ref_edges = measure.edges(times, ref, vdd / 2, "rise")
@@ -180,9 +201,8 @@ def run_code(run_dir, point, code, shift, setting, vdd, pairs, slope=SLOPE_GUESS
     charges = measure.cycle_charges(times, current, ref_edges[WARM_CYCLES:])
     pair_errors = errors[WARM_CYCLES:].reshape(-1, 2).mean(axis=1)
     pair_charges = charges.reshape(-1, 2).mean(axis=1)
-    seen = None
-    if np.ptp(pair_errors) > 1e-12:
-        seen = float(np.polyfit(pair_errors, pair_charges, 1)[0])
+    points = [(float(e), float(q)) for e, q in zip(pair_errors, pair_charges)]
+    seen = charge_slope(points)
 
     # the last pair, ending a quarter cycle after its second edge
     frequencies = [loop.F_REF, loop.F_REF / 2]
@@ -204,8 +224,22 @@ def run_code(run_dir, point, code, shift, setting, vdd, pairs, slope=SLOPE_GUESS
     moves = np.diff(np.interp(ref_edges[WARM_CYCLES::2], times, fb_shift))
     ringing = bool(moves.size >= 2 and moves[-1] * moves[-2] < 0)
     width = measure.pulse_width(times, up, vdd / 2, ref_edges[-2] - loop.T_REF / 4, stop)
+    print(f"run at code {code}: {pairs} pairs from {shift * 1e12:+.2f} ps at "
+          f"{slope * 1e6:.0f} uA, residual {(error - before) * 1e12:+.3f} ps, "
+          f"{time.time() - started:.0f} s", flush=True)
     return CodeResult(error, error - before, spur, spur_half, decisions, seen, final_shift,
-                      width, ringing)
+                      width, ringing, points[-1][1], points)
+
+
+def charge_slope(pairs):
+    """Net charge a cycle against error (A) fitted to (error, charge) pairs
+    that span more than SLOPE_SPREAD, else None."""
+    if len(pairs) < 2:
+        return None
+    errors, charges = np.array(pairs).T
+    if np.ptp(errors) <= SLOPE_SPREAD:
+        return None
+    return float(np.polyfit(errors, charges, 1)[0])
 
 
 def asked(found):
@@ -222,8 +256,9 @@ def predicted_errors(currents, results):
     """Static error (s) at every code from the UP-current sweep.
 
     The error at code 8 moves by the charge that the code adds in one UP
-    pulse over the servo's charge slope. Once a second code has run, the
-    gain is fitted to the codes run instead."""
+    pulse over STEP_SLOPE. That slope gives the step a code to within 15 %
+    at tt and slow, where the servo's own charge slope differs eightfold.
+    Once a second code has run, the gain is fitted to the codes run instead."""
     fallback = results[trim_rule.MID_CODE]
     added = currents - currents[trim_rule.MID_CODE]
     others = [code for code in results if code != trim_rule.MID_CODE]
@@ -232,7 +267,7 @@ def predicted_errors(currents, results):
         moves = np.array([results[code].error - fallback.error for code in others])
         gain = -float(steps @ moves / (steps @ steps))
     else:
-        gain = fallback.width / (fallback.slope or SLOPE_GUESS)
+        gain = fallback.width / STEP_SLOPE
     return fallback.error - gain * added
 
 
@@ -303,19 +338,21 @@ def trim_walk(run_dir, point, setting, vdd=None, start=trim_rule.MID_CODE, curre
         at the pins, because the REF and FB drivers differ by a few ps in a
         mismatch sample. With one code run, the UP-current sweep gives the
         change of error. The error's step grows by up to 0.4 ps a code at
-        slow, which a line carries into a servo retry."""
+        slow, which a line carries into a servo retry. Each run's last pair is
+        carried to zero charge along the fitted slope first."""
         if not results:
             return 0.0
         codes = sorted(results, key=lambda run: abs(run - code))[:3]
         nearest = results[codes[0]]
+        settled = nearest.shift - nearest.charge / slope
         if len(codes) < 2:
             if currents is None:
-                return nearest.shift
+                return settled
             errors = predicted_errors(currents, results)
-            return nearest.shift + errors[code] - errors[codes[0]]
-        errors = [results[run].error for run in codes]
+            return settled + errors[code] - errors[codes[0]]
+        errors = [results[run].error - results[run].charge / slope for run in codes]
         fit = np.polyfit(codes, errors, len(codes) - 1)
-        return nearest.shift + float(np.polyval(fit, code)) - nearest.error
+        return settled + float(np.polyval(fit, code)) - errors[0]
 
     def result(code):
         nonlocal slope
@@ -329,21 +366,26 @@ def trim_walk(run_dir, point, setting, vdd=None, start=trim_rule.MID_CODE, curre
             else:
                 pairs = PREDICTED_PAIRS
             found = run_code(run_dir, point, code, predicted(code), setting, vdd, pairs, slope)
-            if found.slope and found.slope > 0:
-                slope = found.slope
-            # A servo that rings between its pairs runs at over twice its gain,
-            # so its retry halves the gain. One that creeps takes the slope that
-            # its run measured.
-            retry_slope = slope
+            seen = list(found.pairs)
+
+            # Each retry starts where the line through the code's pairs so far
+            # crosses zero charge, with that line's slope. A servo that rang
+            # without a fitted slope halves its gain.
             for _ in range(SERVO_RETRIES):
+                fitted = charge_slope(seen)
+                if fitted and fitted > 0:
+                    slope = fitted
+                elif found.ringing:
+                    slope *= 2
                 if abs(found.residual) <= SERVO_RESIDUAL:
                     break
-                if found.ringing:
-                    retry_slope *= 2
-                elif found.slope and found.slope > 0:
-                    retry_slope = found.slope
-                found = run_code(run_dir, point, code, found.shift, setting, vdd, LATER_PAIRS,
-                                 retry_slope)
+                start = found.shift - found.charge / slope
+                found = run_code(run_dir, point, code, start, setting, vdd, LATER_PAIRS, slope)
+                seen += found.pairs
+            fitted = charge_slope(seen)
+            if fitted and fitted > 0:
+                slope = fitted
+            found.slope = fitted
             results[code] = found
             print(f"code {code}: error {found.error * 1e12:+.3f} ps, residual "
                   f"{found.residual * 1e12:+.3f} ps, decisions "
