@@ -19,6 +19,7 @@ import time
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import lock     # noqa: E402
 import loop     # noqa: E402
 import ngspice  # noqa: E402
 import solver   # noqa: E402
@@ -58,15 +59,19 @@ def main():
 
     # filter values for the pump's charge
     filt = loop.fitted_filter(run_dir)
+
+    # The free runs and the first REF edge are timed as in the lock bench, which
+    # reads the preset over 24 to 32 ns and starts REF after 16 ns.
     vctrl, fb_edges, f_vco = loop.preset_lock(run_dir, result.band, result.lock_voltage,
-                                              result.kvco, code=CODE)
+                                              result.kvco, code=CODE, tstop=lock.FREE_TIME,
+                                              window=lock.FREE_WINDOW)
     print(f"preset_vctrl_v = {vctrl:.4f}")
     print(f"free_running_ghz = {f_vco / 1e9:.5f}")
 
     # ten cycles from a 30 ps lead
     delay = loop.ref_driver_delay(run_dir)
     print(f"ref_driver_delay_ps = {delay * 1e12:.1f}")
-    t_ref = loop.first_ref_edge(fb_edges, PHASE_ERROR, delay=delay)
+    t_ref = loop.first_ref_edge(fb_edges, PHASE_ERROR, after=lock.START_AFTER, delay=delay)
     text, count = closed_deck(result.band, vctrl, t_ref)
     ngspice.run(text, run_dir, "cycles")
     times, (ref, fb, tp, tn, zero, vcp, vctl) = measure.read_wrdata(run_dir / "cycles.dat", count)

@@ -52,10 +52,11 @@ LEAD_IN = 30e-9
 VARACTOR_STAND_IN = 250e-15
 
 
-def zero_skew_deck(vctrl, setting=solver.EDGE):
-    """PFD, pump, DAC and filter with REF and FB from one driver; the DAC code
-    walks 0 to 15, CODE_CYCLES REF cycles a code, after a lead-in at code 0
-    that lets the bias and VBP settle."""
+def zero_skew_deck(vctrl, setting=solver.EDGE, codes=range(16)):
+    """PFD, pump, DAC and filter with REF and FB from one driver; the DAC walks
+    through `codes`, CODE_CYCLES REF cycles a code, after a lead-in at the
+    first code that lets the bias and VBP settle."""
+    codes = list(codes)
     t_code = CODE_CYCLES * loop.T_REF
     body = [f".include {loop.FIXTURES / 'driver.spice'}",
             "VDDA vdda 0 {vdd}", "VDDL vddl 0 {vdd}",
@@ -64,11 +65,12 @@ def zero_skew_deck(vctrl, setting=solver.EDGE):
             "Xdref vddl 0 clksrc ref driver", "Xdfb vddl 0 clksrc fb driver"]
     for bit in range(4):
         points = []
-        for code in range(16):
+        for index, code in enumerate(codes):
             level = "{vdd}" if code >> bit & 1 else "0"
-            start = LEAD_IN + code * t_code
+            start = LEAD_IN + index * t_code
             points.append(f"{start + 1e-12:.6e} {level} {start + t_code - 50e-12:.6e} {level}")
-        body += [f"Vd{bit} d{bit}src 0 pwl(0 0 " + " ".join(points) + ")",
+        first = "{vdd}" if codes[0] >> bit & 1 else "0"
+        body += [f"Vd{bit} d{bit}src 0 pwl(0 {first} " + " ".join(points) + ")",
                  f"Xdd{bit} vddl 0 d{bit}src d{bit} driver"]
     body += ["Xbias vdda 0 en icp ivco idiv1 idiv2 idiv3 ic2c ibuf icmp bias",
              "Xpfd vdda 0 en ref fb up upb dn dnb pfd",
@@ -78,7 +80,7 @@ def zero_skew_deck(vctrl, setting=solver.EDGE):
              "Cwup up 0 10f", "Cwdn dn 0 10f", f"Cvar vctrl 0 {VARACTOR_STAND_IN:.4e}",
              f".ic v(vctrl)={vctrl:.4f} v(vcp)={vctrl:.4f} v(xlpf.zero)={vctrl:.4f}"]
     title = "pump charge at zero skew, code by code"
-    tstop = LEAD_IN + 16 * t_code
+    tstop = LEAD_IN + len(codes) * t_code
     vectors = ["v(xlpf.zero)", "v(vcp)", "v(vctrl)"]
     edges = 1e-9 + loop.T_REF * np.arange(int(tstop / loop.T_REF))
     return setting.deck(title, body, tstop, vectors, "zero.dat", edges), t_code
@@ -91,19 +93,27 @@ def zero_code(run_dir, vctrl, filt, setting=solver.EDGE):
 
 def zero_charges(run_dir, vctrl, filt, setting=solver.EDGE):
     """Net pump charge a cycle at zero skew for codes 0 to 15 (printed)."""
-    text, t_code = zero_skew_deck(vctrl, setting)
-    ngspice.run(text, run_dir, "zero")
-    times, (zero, vcp, vctl) = measure.read_wrdata(run_dir / "zero.dat", 3)
-    charge = filt.c1 * zero + filt.c2 * vcp + (filt.c3 + VARACTOR_STAND_IN) * vctl
-    charges = []
-    for code in range(16):
-        # skip the first cycle of each code, where the DAC settles
-        start = LEAD_IN + code * t_code + 1.5 * loop.T_REF
-        stop = LEAD_IN + (code + 1) * t_code - 0.5 * loop.T_REF
-        cycles = (stop - start) / loop.T_REF
-        charges.append((np.interp(stop, times, charge) - np.interp(start, times, charge)) / cycles)
+    found = charges_at_codes(run_dir, vctrl, filt, range(16), setting)
+    charges = np.array([found[code] for code in range(16)])
     print("zero_skew_charge_fc: " + " ".join(f"{q * 1e15:.2f}" for q in charges))
-    return np.array(charges)
+    return charges
+
+
+def charges_at_codes(run_dir, vctrl, filt, codes, setting=solver.EDGE):
+    """Net pump charge a cycle at zero skew for each of `codes`, by code."""
+    codes = list(codes)
+    text, t_code = zero_skew_deck(vctrl, setting, codes)
+    ngspice.run(text, run_dir, "zero")
+    times, (zero, vcp, vctl) = measure.read_wrdata(pathlib.Path(run_dir) / "zero.dat", 3)
+    charge = filt.c1 * zero + filt.c2 * vcp + (filt.c3 + VARACTOR_STAND_IN) * vctl
+    charges = {}
+    for index, code in enumerate(codes):
+        # skip the first cycle of each code, where the DAC settles
+        start = LEAD_IN + index * t_code + 1.5 * loop.T_REF
+        stop = LEAD_IN + (index + 1) * t_code - 0.5 * loop.T_REF
+        cycles = (stop - start) / loop.T_REF
+        charges[code] = (np.interp(stop, times, charge) - np.interp(start, times, charge)) / cycles
+    return charges
 
 
 def preset_code(settled, offset=CODE_OFFSET):

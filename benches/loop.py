@@ -228,11 +228,13 @@ def free_run(run_dir, band, vctrl, tstop=40e-9, code=8, logic=(), window=10e-9, 
     return fb_edges, f_vco
 
 
-def preset_lock(run_dir, band, vctrl, kvco, code=8, logic=(), tries=4, tolerance=3e-4):
+def preset_lock(run_dir, band, vctrl, kvco, code=8, logic=(), tries=4, tolerance=3e-4,
+                tstop=40e-9, window=10e-9):
     """Refine the preset control voltage until the free-running oscillator is
     within `tolerance` of the target, then return the FB edges of that pass."""
     for _ in range(tries):
-        fb_edges, f_vco = free_run(run_dir, band, vctrl, code=code, logic=logic)
+        fb_edges, f_vco = free_run(run_dir, band, vctrl, tstop=tstop, code=code, logic=logic,
+                                   window=window)
         error = f_vco / F_TARGET - 1
         if abs(error) < tolerance:
             return vctrl, fb_edges, f_vco

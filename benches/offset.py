@@ -113,13 +113,12 @@ def offset_deck(vctrl, code, first_ref, cycles, load, step, name, fb_lines, with
                      step=step), len(vectors)
 
 
-def sweep(run_dir, vctrl, code, load, step, first_skew=FIRST_SKEW, drift=DRIFT, cycles=CYCLES,
-          source="divider", without=()):
-    """Net pump charge and arbiter decision at every cycle while the skew at
-    the pins walks by `drift` a cycle from `first_skew`."""
+def first_feedback_edge(run_dir, vctrl, code, load, step, drift=DRIFT, source="divider",
+                        without=()):
+    """FB edge that the sweep's first REF edge is placed against, from a run
+    with REF held."""
     run_dir = pathlib.Path(run_dir)
     vdd, _ = ngspice.corner_vdd_temp()
-    # FB edges with REF held give the divider's phase
     feedback = feedback_lines(FIXTURE_PHASE, drift, source)
     text, count = offset_deck(vctrl, code, None, 0, load, step, "fb", feedback, without)
     ngspice.run(text, run_dir, "fb")
@@ -131,7 +130,20 @@ def sweep(run_dir, vctrl, code, load, step, first_skew=FIRST_SKEW, drift=DRIFT, 
     free = fb_edges[-1] - fb_edges[-2] - (loop.T_REF + drift)
     if abs(free) > max(2e-12, step / 10):
         raise loop.BenchError(f"FB period differs from the divided clock by {free * 1e12:.1f} ps")
-    first_fb = fb_edges[-1] + 2 * (loop.T_REF + drift)
+    return fb_edges[-1] + 2 * (loop.T_REF + drift)
+
+
+def sweep(run_dir, vctrl, code, load, step, first_skew=FIRST_SKEW, drift=DRIFT, cycles=CYCLES,
+          source="divider", without=(), first_fb=None):
+    """Net pump charge and arbiter decision at every cycle while the skew at
+    the pins walks by `drift` a cycle from `first_skew`. The FB phase comes
+    from a run with REF held unless `first_fb` gives it. Neither the DAC code
+    nor VCTRL moves FB there, so one such run serves every code."""
+    run_dir = pathlib.Path(run_dir)
+    vdd, _ = ngspice.corner_vdd_temp()
+    feedback = feedback_lines(FIXTURE_PHASE, drift, source)
+    if first_fb is None:
+        first_fb = first_feedback_edge(run_dir, vctrl, code, load, step, drift, source, without)
     first_ref = first_fb - first_skew - REF_DELAY
 
     name = f"sweep_{source}"

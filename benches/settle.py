@@ -35,6 +35,12 @@ SWEEP_DRIFT = 2e-12
 SWEEP_CYCLES = 60
 SWEEP_SPAN = 4
 
+# The zero-skew charge rises by about 0.9 fC a code and changes sign between
+# codes 6 and 8 at the three corners. Its deck therefore runs these codes only
+# and adds ZERO_EXTEND codes at a time until the sign change lies inside.
+ZERO_CODES = (6, 7, 8)
+ZERO_EXTEND = 2
+
 # The sweeps placed the rest 1 code (tt) and 2.4 codes (fast) below the code
 # at which the trim settled in this deck with a DAC of three units a LSB, so a
 # preset one code below the estimate started the trim two or more codes from
@@ -63,13 +69,47 @@ def fit_oscillator(run_dir, band, vctrl):
     return f0, slope
 
 
-def sweep_at(run_dir, vctrl, code, cvar):
+def sweep_at(run_dir, vctrl, code, cvar, first_fb):
     """Pump zero and arbiter zero at one code, this deck's parts and step."""
     found = offset.sweep(run_dir, vctrl, code, cvar, solver.PUMP_STEP, SWEEP_FIRST_SKEW,
-                         SWEEP_DRIFT, SWEEP_CYCLES, source="fixture")
+                         SWEEP_DRIFT, SWEEP_CYCLES, source="fixture", first_fb=first_fb)
     print(f"sweep_code_{code}_ps: zero {found.zero_skew * 1e12:.2f} "
           f"arb {found.arb_zero * 1e12:.2f} gain_ua {found.gain * 1e6:.1f}")
     return found
+
+
+def zero_skew_code(charges):
+    """Code whose zero-skew charge lies nearest zero, from the charges of a
+    run of adjacent codes (a dict by code), and the codes still to be run
+    when the sign change is not inside the run."""
+    codes = sorted(charges)
+    if codes != list(range(codes[0], codes[-1] + 1)):
+        raise ValueError(f"codes {codes} are not adjacent")
+    values = np.array([charges[code] for code in codes])
+    if not np.all(np.isfinite(values)):
+        raise ValueError("charges hold a non-finite value")
+    if np.any(np.diff(values) <= 0):
+        raise ValueError("the net charge does not rise with the DAC code")
+    above = [code for code in codes if charges[code] > 0]
+    if above and above[0] > codes[0]:
+        code = above[0]
+        return (code if abs(charges[code]) < abs(charges[code - 1]) else code - 1), []
+    more = (range(max(codes[0] - ZERO_EXTEND, 0), codes[0]) if above
+            else range(codes[-1] + 1, min(codes[-1] + ZERO_EXTEND, 15) + 1))
+    if not more:
+        raise ValueError("the net charge does not change sign inside the DAC range")
+    return None, list(more)
+
+
+def zero_charges_of(run_dir, vctrl, filt, codes, charges=None):
+    """Zero-skew charge of `codes` added to `charges`, run as one deck over
+    the adjacent codes that span the missing ones."""
+    charges = {} if charges is None else charges
+    missing = [code for code in codes if code not in charges]
+    if missing:
+        found = lock.charges_at_codes(run_dir, vctrl, filt, range(min(missing), max(missing) + 1))
+        charges.update({code: charge for code, charge in found.items() if code not in charges})
+    return charges
 
 
 def meeting_code(codes, gaps):
@@ -146,19 +186,26 @@ def main():
 
     # preset code and start
     filt = loop.fitted_filter(run_dir)
-    zero_charges = lock.zero_charges(run_dir, result.lock_voltage, filt)
-    settled = measure.zero_skew_code(zero_charges)
+    zero_charges = {}
+    more = ZERO_CODES
+    while more:
+        zero_charges = zero_charges_of(run_dir, result.lock_voltage, filt, more, zero_charges)
+        settled, more = zero_skew_code(zero_charges)
+    print("zero_skew_charge_fc: " + " ".join(f"{code}:{charge * 1e15:.2f}"
+                                             for code, charge in sorted(zero_charges.items())))
     print(f"zero_skew_code = {settled}")
 
     # The trim in this deck comes to rest several codes from the zero-skew
     # code, and one code moves its static error by about a picosecond. The
     # preset is therefore taken from where the pump zero meets the arbiter zero
     # in sweeps at two codes, so that the walk fits in the run.
-    sweeps = {settled: sweep_at(run_dir, result.lock_voltage, settled, cvar)}
+    first_fb = offset.first_feedback_edge(run_dir, result.lock_voltage, settled, cvar,
+                                          solver.PUMP_STEP, SWEEP_DRIFT, "fixture")
+    sweeps = {settled: sweep_at(run_dir, result.lock_voltage, settled, cvar, first_fb)}
     gap = sweeps[settled].zero_skew - sweeps[settled].arb_zero
     other = settled + SWEEP_SPAN if gap > 0 else settled - SWEEP_SPAN
     other = other if 0 <= other <= 15 else 2 * settled - other
-    sweeps[other] = sweep_at(run_dir, result.lock_voltage, other, cvar)
+    sweeps[other] = sweep_at(run_dir, result.lock_voltage, other, cvar, first_fb)
     rest = meeting_code((settled, other), [sweeps[code].zero_skew - sweeps[code].arb_zero
                                            for code in (settled, other)])
     preset = lock.preset_code(int(round(rest)), PRESET_OFFSET)
@@ -174,7 +221,7 @@ def main():
     print(f"pump_gain_ua = {icp * 1e6:.1f}")
 
     # pump zero and arbiter zero at the preset code
-    found = sweeps.get(preset) or sweep_at(run_dir, result.lock_voltage, preset, cvar)
+    found = sweeps.get(preset) or sweep_at(run_dir, result.lock_voltage, preset, cvar, first_fb)
     print(f"sweep_gain_ua = {found.gain * 1e6:.1f}")
     print(f"zero_charge_skew_ps = {found.zero_skew * 1e12:.2f}")
     print(f"arb_offset_ps = {found.arb_zero * 1e12:.2f}")
@@ -235,7 +282,13 @@ def main():
     print(f"model_error_pct = {model_pct:.2f}")
 
     # final error against the static error the pump explains
+    # The zero-skew charge of a final code away from the preset is run only now.
     final = measure.final_error(errors)
+    if codes[-1] != preset:
+        zero_charges = zero_charges_of(run_dir, result.lock_voltage, filt, (preset, codes[-1]),
+                                       zero_charges)
+        print(f"zero_skew_charge_fc_{preset}_{codes[-1]}: {zero_charges[preset] * 1e15:.2f} "
+              f"{zero_charges[codes[-1]] * 1e15:.2f}")
     charge = zero_charges[codes[-1]] - zero_charges[preset] - found.gain * found.zero_skew
     explained = measure.explained_error(charge, found.gain)
     print(f"explained_error_ps = {explained * 1e12:.2f}")

@@ -1,0 +1,77 @@
+# ----------------------------------------------------------------------------
+# test_settle_zero.py  Settle zero-skew code from a few codes
+# ----------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from benches import settle
+from model import measure
+
+# zero-skew charge (fC) of codes 0 to 15 at tt, slow and fast
+CORNER_CHARGES = [
+    [-6.24, -5.46, -4.64, -3.84, -3.03, -2.23, -1.44, -0.66, 0.13, 0.96, 1.77, 2.62, 3.48,
+     5.48, 10.93, 14.87],
+    [-6.34, -5.41, -4.43, -3.48, -2.49, -1.58, -0.64, 0.26, 1.28, 2.11, 3.05, 3.97, 5.09,
+     6.09, 7.54, 9.45],
+    [-5.29, -4.58, -3.86, -3.16, -2.45, -1.77, -1.09, -0.42, 0.29, 0.98, 1.68, 2.42, 3.21,
+     4.29, 8.01, 13.97],
+]
+
+
+def search(charges, start=settle.ZERO_CODES):
+    """The bench's search on a known curve; returns the code and the codes run."""
+    found, more, runs = {}, list(start), []
+    while more:
+        runs += more
+        found.update({code: charges[code] * 1e-15 for code in more})
+        code, more = settle.zero_skew_code(found)
+    return code, runs
+
+
+@pytest.mark.parametrize("charges", CORNER_CHARGES)
+def test_corners_match_the_full_walk(charges):
+    code, runs = search(charges)
+    assert code == measure.zero_skew_code(np.array(charges) * 1e-15)
+    assert runs == list(settle.ZERO_CODES)
+
+
+@pytest.mark.parametrize("shift", [-7.0, -3.0, -1.0, 1.0, 2.5, 4.0, 6.0])
+def test_shifted_curves_match_the_full_walk(shift):
+    charges = list(np.array(CORNER_CHARGES[0]) + shift * 0.8)
+    code, runs = search(charges)
+    assert code == measure.zero_skew_code(np.array(charges) * 1e-15)
+    assert sorted(runs) == list(range(min(runs), max(runs) + 1))
+
+
+def test_no_sign_change_fails():
+    with pytest.raises(ValueError, match="does not change sign"):
+        search([0.1 * code + 0.5 for code in range(16)])
+    with pytest.raises(ValueError, match="does not change sign"):
+        search([0.1 * code - 5.0 for code in range(16)])
+
+
+def test_falling_charge_fails():
+    with pytest.raises(ValueError, match="does not rise"):
+        settle.zero_skew_code({6: -0.5, 7: -0.7, 8: 0.2})
+
+
+def test_gap_in_codes_fails():
+    with pytest.raises(ValueError, match="not adjacent"):
+        settle.zero_skew_code({6: -0.5, 8: 0.2})
+
+
+def test_missing_codes_run_as_one_adjacent_deck(monkeypatch):
+    decks = []
+
+    def charges_at_codes(run_dir, vctrl, filt, codes):
+        decks.append(list(codes))
+        return {code: float(code) for code in codes}
+
+    monkeypatch.setattr(settle.lock, "charges_at_codes", charges_at_codes)
+    known = {6: -1.0, 7: 0.0, 8: 1.0}
+    found = settle.zero_charges_of(None, 0.5, None, (2, 4), known)
+    assert decks == [[2, 3, 4]]
+    assert found[7] == 0.0 and found[2] == 2.0
+    settle.zero_charges_of(None, 0.5, None, (6, 8), found)
+    assert decks == [[2, 3, 4]]
