@@ -220,12 +220,6 @@ def main():
     icp = loop.gain_of(skews, charges)
     print(f"pump_gain_ua = {icp * 1e6:.1f}")
 
-    # pump zero and arbiter zero at the preset code
-    found = sweeps.get(preset) or sweep_at(run_dir, result.lock_voltage, preset, cvar, first_fb)
-    print(f"sweep_gain_ua = {found.gain * 1e6:.1f}")
-    print(f"zero_charge_skew_ps = {found.zero_skew * 1e12:.2f}")
-    print(f"arb_offset_ps = {found.arb_zero * 1e12:.2f}")
-
     # The filter starts below the lock voltage by the offset that leaves the
     # model no slow mode. The loop then locks in about a third of the time,
     # and the start stays outside the lock window.
@@ -282,16 +276,29 @@ def main():
     print(f"model_error_pct = {model_pct:.2f}")
 
     # final error against the static error the pump explains
-    # The zero-skew charge of a final code away from the preset is run only now.
+    # That error only widens the band of the final error, so its sweep at the
+    # preset code and the zero-skew charge of the final code are run only for a
+    # final error outside LOCK_BAND.
     final = measure.final_error(errors)
-    if codes[-1] != preset:
-        zero_charges = zero_charges_of(run_dir, result.lock_voltage, filt, (preset, codes[-1]),
-                                       zero_charges)
-        print(f"zero_skew_charge_fc_{preset}_{codes[-1]}: {zero_charges[preset] * 1e15:.2f} "
-              f"{zero_charges[codes[-1]] * 1e15:.2f}")
-    charge = zero_charges[codes[-1]] - zero_charges[preset] - found.gain * found.zero_skew
-    explained = measure.explained_error(charge, found.gain)
-    print(f"explained_error_ps = {explained * 1e12:.2f}")
+    explained = 0.0
+    if abs(final) > LOCK_BAND:
+        found = sweeps.get(preset) or sweep_at(run_dir, result.lock_voltage, preset, cvar,
+                                               first_fb)
+        print(f"sweep_gain_ua = {found.gain * 1e6:.1f}")
+        print(f"zero_charge_skew_ps = {found.zero_skew * 1e12:.2f}")
+        print(f"arb_offset_ps = {found.arb_zero * 1e12:.2f}")
+        moved = 0.0
+        if codes[-1] != preset:
+            zero_charges = zero_charges_of(run_dir, result.lock_voltage, filt,
+                                           (preset, codes[-1]), zero_charges)
+            moved = zero_charges[codes[-1]] - zero_charges[preset]
+            print(f"zero_skew_charge_fc: {preset}:{zero_charges[preset] * 1e15:.2f} "
+                  f"{codes[-1]}:{zero_charges[codes[-1]] * 1e15:.2f}")
+        explained = measure.explained_error(moved - found.gain * found.zero_skew, found.gain)
+        print(f"explained_error_ps = {explained * 1e12:.2f}")
+    else:
+        print(f"explained_error_ps: not run, the final error lies within "
+              f"{LOCK_BAND * 1e12:.0f} ps")
 
     lock_at = measure.lock_time(ref_edges, errors, LOCK_BAND, hold=HOLD_CYCLES)
     print(f"wall_s = {time.time() - started:.0f}")
