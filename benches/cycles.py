@@ -49,6 +49,7 @@ def main():
     args = parser.parse_args()
     started = time.time()
     run_dir = ngspice.prepare(args.dir, args.corner, ngspice.CELLS)
+    loop.hold_bias(run_dir)
     vdd, _ = ngspice.corner_vdd_temp(args.corner)
     print(f"solver: {solver.describe()}")
 

@@ -87,17 +87,61 @@ def top_instance():
     return [f".include {PLL}", f"Xpll {ports} pll"]
 
 
-# bandgap nodes of the bias cell near their running values
+# bandgap nodes of the bias cell held for the operating point
 # In a whole-loop deck gmin stepping fails and source stepping lands on a
 # near-off state of the bandgap (VREF 64 mV at tt), from which the start-up
-# takes about 100 ns. Holding these nodes for the operating point starts the
-# run with the bias on, and they settle to their own corner within a few ns.
-BIAS_NODES = {"vg": 0.62, "vno": 0.46, "na": 0.72, "nb": 0.72, "vref": 0.70}
+# takes about 100 ns. The bias cell alone finds its running state, so its own
+# operating point at the run's corner gives the values held for the operating
+# point of the larger decks. Fixed values from tt let the bandgap collapse at
+# slow (VBE 0.56 V at 125 C against 0.72 V held), and the tank died in 32 ns.
+BIAS_NODES = ("vg", "vno", "na", "nb", "vref")
+BIAS_VREF_RANGE = (0.5, 0.9)
+_bias_hold = None
+
+
+def bias_op_deck():
+    body = ["VDDA vdda 0 {vdd}", "Ven en 0 {vdd}",
+            "Xbias vdda 0 en I_CP I_VCO I_DIV1 I_DIV2 I_DIV3 I_C2C I_BUF I_CMP bias"]
+    body += [f"R{port} {port} vdda 30k" for port in
+             ("I_CP", "I_VCO", "I_DIV1", "I_DIV2", "I_DIV3", "I_C2C", "I_BUF", "I_CMP")]
+    control = [".control", "op"]
+    control += [f"let bias_{node} = v(xbias.{node})" for node in BIAS_NODES]
+    control += ["print " + " ".join(f"bias_{node}" for node in BIAS_NODES), ".endc"]
+    return "\n".join(["* bias cell operating point", ".include header.spice",
+                      ".include cells.spice", solver.option_line(), *body, *control,
+                      ".end", ""])
+
+
+def hold_bias(run_dir, behavioural=False):
+    """Operating point of the bias cell alone at the run's corner, held by
+    bias_lines in the decks that follow. A behavioural bias has no bandgap
+    to hold."""
+    global _bias_hold
+    if behavioural:
+        _bias_hold = {}
+        return {}
+    text = ngspice.run(bias_op_deck(), run_dir, "bias_op")
+    found = ngspice.figures(text)
+    missing = [node for node in BIAS_NODES if f"bias_{node}" not in found]
+    if missing:
+        raise BenchError(f"the bias operating point printed no {', '.join(missing)}")
+    values = {node: found[f"bias_{node}"] for node in BIAS_NODES}
+    low, high = BIAS_VREF_RANGE
+    if not low <= values["vref"] <= high:
+        raise BenchError(f"the bias cell alone settles at VREF {values['vref']:.3f} V, "
+                         f"outside {low} to {high} V")
+    _bias_hold = values
+    print("bias_hold_v: " + " ".join(f"{node} {value:.4f}" for node, value in values.items()))
+    return values
 
 
 def bias_lines(instance):
-    return [".ic " + " ".join(f"v({instance}.{node})={value:.2f}"
-                              for node, value in BIAS_NODES.items())]
+    if _bias_hold is None:
+        raise BenchError("no bias operating point to hold: the bench must call loop.hold_bias")
+    if not _bias_hold:
+        return []
+    return [".ic " + " ".join(f"v({instance}.{node})={value:.4f}"
+                              for node, value in _bias_hold.items())]
 
 
 def preset_lines(vctrl, c1_node):

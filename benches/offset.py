@@ -196,6 +196,7 @@ def main():
     args = parser.parse_args()
     started = time.time()
     run_dir = ngspice.prepare(pathlib.Path(args.dir), args.corner, CELLS)
+    loop.hold_bias(run_dir)
     step = args.step_ps * 1e-12
     print(f"solver: {solver.describe(step)}")
 

@@ -170,6 +170,7 @@ def main():
     cells = ["bias", "pfd", "cp", "dac", "lpf", "vco", "coil", "cml_div2", "outbuf",
              "refdiv", "sarb", "lockwin", "wcomp"]
     run_dir = ngspice.prepare(args.dir, args.corner, cells)
+    loop.hold_bias(run_dir)
     vdd, _ = ngspice.corner_vdd_temp(args.corner)
     run_time = args.run_us * 1e-6
     print(f"solver: {solver.describe(solver.PUMP_STEP)}")

@@ -163,6 +163,7 @@ def main():
     parser.add_argument("--run-us", type=float, default=RUN_TIME * 1e6)
     args = parser.parse_args()
     run_dir = ngspice.prepare(args.dir, args.corner, ngspice.CELLS)
+    loop.hold_bias(run_dir)
     print(f"solver: {solver.describe()}")
     run = loop_step(run_dir, args.corner, args.run_us * 1e-6)
     worst = compare(run)

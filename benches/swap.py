@@ -36,6 +36,7 @@ def swap_run(step, run_dir, run_time):
     transistors = sorted(cell for group in ORDER[:step + 1] for cell in group)
     behavioural = [cell for cell in ngspice.CELLS if cell not in transistors and cell != "lpf"]
     run_dir = ngspice.prepare(run_dir, "tt", ngspice.CELLS, behavioural=behavioural)
+    loop.hold_bias(run_dir, behavioural="bias" in behavioural)
     vdd, _ = ngspice.corner_vdd_temp("tt")
 
     if "vco" in behavioural:
