@@ -26,3 +26,18 @@ The attempts are listed in the following table.
 |---|---|---|---|
 | 1 | Each retry takes the slope measured by the run before it | tt sample 6 unchanged, 0.538 ps (sign-off run of commit cd114f4) | no |
 | 2 | A retry after a ringing run halves the gain | tt sample 6 settles, residual 0.126 ps, code 8, spe_trim +0.586 ps (benches/trim.py with that sample's header, commit cd114f4 plus this change) | yes |
+
+## 4 Later cause and fix
+
+The halved retry gain did not settle slow sample 1. Three causes were found on the samples that failed.
+The edge window of the pump-side decks opened at the REF source edge, so at slow, where FB leads by about
+22 ps, the FB source edge fell outside it and its pin edge moved by up to 1.2 ps from cycle to cycle. The
+charge of the first cycles after start-up was about 0.1 fC off, which one warm-up cycle could not remove.
+The charge's slope near its zero is 30 uA at tt against 230 uA at slow, so a fixed guess of 300 uA made
+the servo creep below the residual limit while still ps from the zero.
+
+The window now opens 80 ps ahead of each REF source edge (breakpoints every 4 ps, doc/convergence.rst),
+the servo starts after six warm-up cycles at the coarse step, its slope is fitted over the pairs of a
+code, and a retry starts from the zero of that fit. The five samples that printed no figure settle on the
+same codes as before (benches/trim.py with each sample's header from that run). The residual limit of
+0.25 ps is unchanged.
