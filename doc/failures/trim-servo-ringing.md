@@ -38,6 +38,7 @@ the servo creep below the residual limit while still ps from the zero.
 
 The window now opens 80 ps ahead of each REF source edge (breakpoints every 4 ps, doc/convergence.rst),
 the servo starts after six warm-up cycles at the coarse step, its slope is fitted over the pairs of a
-code, and a retry starts from the zero of that fit. The five samples that printed no figure settle on the
-same codes as before (benches/trim.py with each sample's header from that run). The residual limit of
-0.25 ps is unchanged.
+code, and a retry starts from the zero of that fit. Four of the five samples that printed no figure (tt
+sample 6, slow samples 1 and 4, fast sample 3) then print figures and settle on the codes that the walk
+reached before (benches/trim.py with each sample's header from that run); slow sample 8 was not run alone.
+The residual limit of 0.25 ps is unchanged.
