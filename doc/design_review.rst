@@ -460,6 +460,8 @@ copies of the RTL with one change each. The findings are listed in the following
      - Rows bias_current_low, bias_current_high, bias_reference and their _crossings
        rows (bench bias), and pump_icp_r1_up, pump_icp_r1_dn with their _crossings rows
        (bench pump, R1 measured in the same deck). Note in doc/failures/bias-bandgap-vr.md.
+       The whole-loop decks hold the bias cell's own operating point at the run's corner
+       for their operating point (doc/failures/bias-hold-corner.md).
    * - K4
      - The model takes Icp as the pump's DC current, while the loop's charge per unit skew
        near the zero is about twice that.
