@@ -7,6 +7,7 @@ import json
 import os
 import pathlib
 import pickle
+import re
 import subprocess
 import sys
 import time
@@ -43,6 +44,28 @@ TRIM_SETTINGS = [
     Edge("edges 2 ps", spacing=2e-12, coarse=20e-12, start=-80e-12),
     Edge("edges 4 ps", spacing=4e-12, coarse=20e-12, start=-80e-12),
     Edge("edges 4 ps, trtol 1", spacing=4e-12, coarse=20e-12, trtol=1, start=-80e-12),
+]
+
+
+# ---- model bench: block steps before the study and now
+MODEL_STEPS_BEFORE = {
+    "WINDOW_STEP": 5e-12,
+    "LOSS_STEP":   20e-12,
+    "RAMP_STEP":   1e-9,
+    "CYCLE_STEP":  2e-12,
+    "ISF_STEP":    1 / (solver.F_VCO * 100),
+}
+MODEL_KICK_GAP_BEFORE = 9
+
+# figure, row, largest change allowed, unit
+MODEL_ROWS = [
+    ("pm_deg",         "phase_margin",     0.5,   "deg"),
+    ("bw_mhz",         "bandwidth",        0.03,  "MHz"),
+    ("lock_us",        "lock_time",        0.0,   "us"),
+    ("trim_us",        "trim_time",        0.0,   "us"),
+    ("window_lead_ns", "lock_window_lead", 0.0,   "ns"),
+    ("window_lag_ns",  "lock_window_lag",  0.0,   "ns"),
+    ("jitter_ps",      "jitter",           0.02,  "ps"),
 ]
 
 
@@ -156,6 +179,95 @@ def verdict(found, settings, walked=False):
     return agree, sentences
 
 
+# ---- model bench
+
+def model_record(corner, before, after, runs):
+    """Row figures and wall time of two model bench logs at one corner, the
+    first on the earlier steps and the second on the bench's own."""
+    names = [name for name, *_ in MODEL_ROWS] + ["wall_s"]
+    found = []
+    for path in (before, after):
+        figures = ngspice.figures(pathlib.Path(path).read_text())
+        missing = [name for name in names if name not in figures]
+        if missing:
+            raise ValueError(f"{path} holds no {', '.join(missing)}")
+        found.append({name: figures[name] for name in names})
+    return {"corner": corner, "runs": list(runs), "figures": found}
+
+
+def step_text(value):
+    return f"{value * 1e9:g} ns" if value >= 1e-10 else f"{value * 1e12:.3g} ps"
+
+
+def model_steps():
+    import model_bench
+    moved = [f"{name} from {step_text(old)} to {step_text(getattr(solver, name))}"
+             for name, old in MODEL_STEPS_BEFORE.items()
+             if not np.isclose(old, getattr(solver, name), rtol=1e-6, atol=0)]
+    if model_bench.KICK_GAP != MODEL_KICK_GAP_BEFORE:
+        moved.append(f"KICK_GAP from {MODEL_KICK_GAP_BEFORE} to {model_bench.KICK_GAP} "
+                     "oscillator cycles")
+    return moved
+
+
+def model_verdict(record):
+    before, after = record["figures"]
+    over = [name for name, _, bound, _ in MODEL_ROWS
+            if abs(after[name] - before[name]) > bound + 1e-9]
+    corner = record["corner"]
+    if over:
+        return False, (f"The model bench's steps moved {', '.join(over)} by more than the "
+                       f"bound at {corner}.")
+    return True, f"The model bench's steps kept every row figure within its bound at {corner}."
+
+
+def model_lines(number, record):
+    before, after = record["figures"]
+    rows = []
+    for name, row, bound, unit in MODEL_ROWS:
+        rows.append([name, row, f"{before[name]:g}", f"{after[name]:g}",
+                     f"{after[name] - before[name]:+.4g}", f"{bound:g} {unit}"])
+    rows.append(["wall_s", "none", f"{before['wall_s']:.0f}", f"{after['wall_s']:.0f}",
+                 f"{after['wall_s'] - before['wall_s']:+.0f}", ""])
+    lines = section(number, f"Model bench at {record['corner']}")
+    lines += table(f"The model bench's block and twin steps moved as follows: "
+                   f"{'; '.join(model_steps()) or 'none'}. The row figures of the model "
+                   f"bench at {record['corner']} are listed below, from the "
+                   f"{record['runs'][0]} on the earlier steps and the {record['runs'][1]} on "
+                   "the bench's own.",
+                   ["Figure", "Row", "Earlier steps", "Bench steps", "Change", "Bound"], rows)
+    return lines + [model_verdict(record)[1], ""]
+
+
+def stored_models(base):
+    return [json.loads(path.read_text()) for path in sorted((base / "model").glob("*.json"))]
+
+
+def splice(text, models):
+    """The page as it stands with its model sections and result replaced,
+    for a model part run where the zero-skew and trim rows are not stored."""
+    parts = re.split(r"^(\d+)\. (.+)\n=+\n", text, flags=re.MULTILINE)
+    head, kept, result = parts[0], [], ""
+    for index in range(1, len(parts), 3):
+        title, body = parts[index + 1], parts[index + 2]
+        if title == "Result":
+            result = body.strip()
+        elif not title.startswith("Model bench at"):
+            kept.append((title, body))
+    lines = [head.rstrip("\n"), ""]
+    for number, (title, body) in enumerate(kept, start=1):
+        lines += section(number, title)[:2] + [body.rstrip("\n"), ""]
+    number = len(kept) + 1
+    for record in models:
+        lines += model_lines(number, record)
+        number += 1
+    sentences = [s for s in re.split(r"(?<=\.) ", result)
+                 if s and not s.startswith("The model bench's steps")]
+    sentences += [model_verdict(record)[1] for record in models]
+    lines += section(number, "Result") + [" ".join(sentences), ""]
+    return "\n".join(lines)
+
+
 # ---- stored rows
 
 def study(name):
@@ -204,7 +316,7 @@ def trim_title(label):
                                           "nominal devices")
 
 
-def report(zero, walks):
+def report(zero, walks, models=()):
     lines = [".. " + "-" * 76,
              ".. convergence.rst  Trim zero and static error against solver",
              ".. " + "-" * 76,
@@ -254,6 +366,10 @@ def report(zero, walks):
         lines += [" ".join(walk["sentences"]), ""]
         number += 1
 
+    for record in models:
+        lines += model_lines(number, record)
+        number += 1
+
     parts = ([("zero-skew deck", zero)] if zero else []) + \
         [("t" + trim_title(walk["label"])[1:], walk) for walk in walks]
     converged = bool(zero) and any(walk["label"] == CORNER for walk in walks) and \
@@ -265,6 +381,7 @@ def report(zero, walks):
         text.append("The zero-skew deck was not run, so the study is not complete.")
     if not any(walk["label"] == CORNER for walk in walks):
         text.append(f"The trim bench was not run at {CORNER}, so the study is not complete.")
+    text += [model_verdict(record)[1] for record in models]
     lines += [" ".join(text), ""]
     return "\n".join(lines), converged
 
@@ -284,13 +401,19 @@ def sample_environment(corner, sample, seed):
 
 def main():
     parser = argparse.ArgumentParser(description="Trim zero and static error against solver")
-    parser.add_argument("--part", choices=["zero", "trim", "both", "report"], default="both",
+    parser.add_argument("--part", choices=["zero", "trim", "both", "model", "report"],
+                        default="both",
                         help="report rewrites doc/convergence.rst from the stored rows")
     parser.add_argument("--rows", help="settings to run, by index (all when left out)")
     parser.add_argument("--corner", default=CORNER, help="corner of the trim part")
     parser.add_argument("--sample", help="folder with a mismatch sample's header.spice and "
                         "cells.spice, for the trim part")
     parser.add_argument("--seed", type=int, default=1, help="number of that sample")
+    parser.add_argument("--before", help="model part: log of the model bench on the "
+                        "earlier steps")
+    parser.add_argument("--after", help="model part: log of the model bench on its own steps")
+    parser.add_argument("--runs", nargs=2, metavar=("BEFORE", "AFTER"),
+                        help="model part: the runs that wrote those logs, in words")
     parser.add_argument("--dir", default="build/convergence")
     args = parser.parse_args()
     base = pathlib.Path(args.dir)
@@ -304,6 +427,12 @@ def main():
     label = args.corner + (f"_sample_{args.seed}" if args.sample else "")
     revision = commit()
     try:
+        if args.part == "model":
+            if not (args.before and args.after and args.runs):
+                raise ValueError("the model part needs --before, --after and --runs")
+            record = model_record(args.corner, args.before, args.after, args.runs)
+            (base / "model").mkdir(exist_ok=True)
+            (base / "model" / f"{args.corner}.json").write_text(json.dumps(record, indent=1))
         if args.sample:
             sample_environment(args.corner, args.sample, args.seed)
         for name in ("zero", "trim"):
@@ -335,7 +464,15 @@ def main():
     walks = [part for folder in sorted(base.glob("trim_*"))
              if (part := assemble(folder, "trim")) is not None]
     walks.sort(key=lambda part: (part["label"] != CORNER, part["label"]))
-    text, converged = report(zero, walks)
+    models = stored_models(base)
+    if args.part == "model" and (zero is None or not walks):
+        # the page's other parts stand as generated, their rows not being stored here
+        REPORT.write_text(splice(REPORT.read_text(), models))
+        agree = all(model_verdict(record)[0] for record in models)
+        print(f"model steps agree = {int(agree)}")
+        return 0 if agree else 1
+    text, converged = report(zero, walks, models)
+    converged &= all(model_verdict(record)[0] for record in models)
     REPORT.write_text(text)
     print(f"converged = {int(converged)}")
     return 0 if converged else 1

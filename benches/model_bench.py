@@ -51,7 +51,7 @@ ARBITER_SKEW    = 10e-12
 ARBITER_STEPS   = 5
 
 KICKS           = 20
-KICK_GAP        = 9         # oscillator cycles from one kick to the next
+KICK_GAP        = 7         # oscillator cycles from one kick to the next
 KICK_SKIP       = 3
 KICK_FIT        = 4
 KICK_CHARGE     = 10e-15
@@ -369,7 +369,8 @@ def oscillator_run(run_dir, name, band, sources, stop, extra=(), step=solver.TAN
                   f".ic v(xosc{index}.tp)=0.75 v(xosc{index}.tn)=0.65"]
         vectors += [f"v(xosc{index}.tp)", f"v(xosc{index}.tn)", f"v(tune{index})",
                     f"v(xosc{index}.vctrl)", f"v(xosc{index}.ct)"]
-    lines += [*extra, ".control", "set num_threads=1", *solver.control_lines(stop, step),
+    lines += [*extra, ".save " + " ".join(vectors), ".control", "set num_threads=1",
+              *solver.control_lines(stop, step),
               f"wrdata {name}.dat " + " ".join(vectors), ".endc", ".end", ""]
     ngspice.run("\n".join(lines), run_dir, name)
     time_axis, columns = measure.read_wrdata(pathlib.Path(run_dir) / f"{name}.dat",
@@ -447,13 +448,9 @@ def lock_point(run_dir, band, vctrl):
     return kvco, 0.5 * (f_low + f_high), load, 0.5 * (i_low + i_high)
 
 
-def tail_pushing(run_dir, band, vctrl):
-    """Phase drift per unit of steady current into CT (rad/C), from twin
-    copies at the lock voltage with PUSH_CURRENT out of and into CT."""
-    source = f"{vctrl:.5f}"
-    extra = [f"Ipush0 push0 0 dc {PUSH_CURRENT:.4e}", f"Ipush1 0 push1 dc {PUSH_CURRENT:.4e}"]
-    time_axis, copies = oscillator_run(run_dir, "push", band, [source, source], LOCK_STOP,
-                                       extra=extra)
+def tail_pushing(time_axis, copies, band):
+    """Phase drift per unit of steady current into CT (rad/C), from the copy
+    with PUSH_CURRENT out of CT and the one with it into CT."""
     freqs = []
     for tank, *_ in copies:
         try:
@@ -472,9 +469,10 @@ def oscillator_body(band, vctrl, source_ohm=5e3):
 
 def isf_run(run_dir, band, vctrl, frequency):
     """Charge kicks into TP of one copy, one every KICK_GAP cycles, stepping
-    through the cycle, beside an unkicked twin whose crossings take out the
-    slow drift of the start. Returns the ISF and the bias points of one clean
-    cycle of the twin."""
+    through the cycle, beside two copies with PUSH_CURRENT out of and into CT.
+    The mean of the pushed copies' crossings takes out the slow drift of the
+    start, and their difference gives the tail pushing. Returns the ISF, the
+    bias points of one clean cycle before the first kick and the pushing."""
     period = 1 / frequency
     kicks = np.array([KICK_START + index * KICK_GAP * period + index / KICKS * period
                       for index in range(KICKS)])
@@ -483,27 +481,33 @@ def isf_run(run_dir, band, vctrl, frequency):
     for kick in kicks:
         points.append(f"{kick - KICK_WIDTH / 2:.6e} 0 {kick:.6e} {peak:.6e} "
                       f"{kick + KICK_WIDTH / 2:.6e} 0")
-    stop = kicks[-1] + (KICK_GAP + 1) * period
+    stop = max(kicks[-1] + (KICK_GAP + 1) * period, LOCK_STOP)
     source = f"{vctrl:.5f}"
-    time_axis, copies = oscillator_run(run_dir, "isf", band, [source, source], stop,
-                                       extra=[f"Ikick 0 kick0 pwl({' '.join(points)})"],
+    extra = [f"Ikick 0 kick0 pwl({' '.join(points)})",
+             f"Ipush1 push1 0 dc {PUSH_CURRENT:.4e}", f"Ipush2 0 push2 dc {PUSH_CURRENT:.4e}"]
+    time_axis, copies = oscillator_run(run_dir, "isf", band, [source] * 3, stop, extra=extra,
                                        step=solver.ISF_STEP)
+    pushing = tail_pushing(time_axis, copies[1:], band)
+
+    # pushed copies drift apart in opposite senses, so their mean is the unkicked twin
     kicked = blocks.rising_crossings(time_axis, copies[0][0])
-    reference = blocks.rising_crossings(time_axis, copies[1][0])
+    out_of, into = (blocks.rising_crossings(time_axis, copy[0]) for copy in copies[1:])
+    count = min(out_of.size, into.size)
+    reference = 0.5 * (out_of[:count] + into[:count])
     crossings = noise.drift_free_crossings(kicked, reference)
     phases, sensitivity = noise.isf_from_kicks(crossings, kicks, KICK_CHARGE, KICK_SKIP,
                                                KICK_FIT)
 
-    # bias points of the twin's last clean cycle before the first kick
-    clean = reference[reference < kicks[0]]
+    # bias points of the kicked copy's last clean cycle before its first kick
+    clean = kicked[kicked < kicks[0]]
     if clean.size < 3:
         raise BlockFailure("oscillator: fewer than three cycles before the first kick")
-    _, _, tp, tn, ct = copies[1]
+    _, _, tp, tn, ct = copies[0]
     cycle_start, cycle_stop = clean[-2], clean[-1]
     samples = cycle_start + np.arange(NOISE_POINTS) / NOISE_POINTS * (cycle_stop - cycle_start)
     bias = [(float(np.interp(t, time_axis, tp)), float(np.interp(t, time_axis, tn)),
              float(np.interp(t, time_axis, ct))) for t in samples]
-    return phases, sensitivity, bias
+    return phases, sensitivity, bias, pushing
 
 
 def quiet_coil(run_dir):
@@ -710,11 +714,10 @@ def run_blocks(run_dir, vdd):
                   phase_domain.spur_dbc(cycle_times, cycle_current, loaded, kvco), 1)
 
     # oscillator noise
-    phases, sensitivity, bias = isf_run(run_dir, result.band, vctrl, frequency)
+    phases, sensitivity, bias, pushing = isf_run(run_dir, result.band, vctrl, frequency)
     REPORT.figure("isf_kicks", phases.size, 0)
     REPORT.figure("isf_rms_rad_per_fc", math.sqrt(np.mean(sensitivity ** 2)) * 1e-15, 5)
     REPORT.figure("isf_mean_rad_per_fc", np.mean(sensitivity) * 1e-15, 6)
-    pushing = tail_pushing(run_dir, result.band, vctrl)
     REPORT.figure("tail_pushing_mhz_per_ma", pushing / (2 * math.pi) * 1e-9, 2)
     REPORT.figure("tail_dc_gain_rad_per_fc", pushing * 1e-15, 6)
     osc_noise = oscillator_noise(run_dir, result.band, vctrl, bias, frequency)

@@ -71,15 +71,16 @@ def describe(max_step=TANK_STEP):
 
 
 # ---- block decks of the model bench
-# The ISF run takes 100 steps an oscillator cycle, because a charge kick
-# moves the edges by well under a fiftieth of the cycle.
+# The ISF run takes the tank step, because the kicked copy and the copies
+# that stand in for its twin share every step, so the interpolation error of
+# their crossings largely cancels (doc/convergence.rst).
 BIAS_STEP       = 0.5e-9
-RAMP_STEP       = 1e-9
-WINDOW_STEP     = 5e-12
-LOSS_STEP       = 20e-12
-CYCLE_STEP      = 2e-12
+RAMP_STEP       = 2e-9
+WINDOW_STEP     = 10e-12
+LOSS_STEP       = 40e-12
+CYCLE_STEP      = 4e-12
 ARBITER_STEP    = 0.5e-12
-ISF_STEP        = 1 / (F_VCO * 100)
+ISF_STEP        = 1 / (F_VCO * 50)
 
 # ---- edge setting of the pump-side decks
 

@@ -59,6 +59,7 @@ XLR6 R6 LR6 load
 XLR7 R7 LR7 load
 XLR8 R8 LR8 load
 
+.save i(vm1) i(vm2) i(vm3) i(vm4) i(vm5) i(vm6) i(vm7) i(vm8) i(vr1) i(vr2) i(vr3) i(vr4) i(vr5) i(vr6) i(vr7) i(vr8)
 .control
 set num_threads=1
 @TRAN@

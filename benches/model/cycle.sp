@@ -46,6 +46,7 @@ RICMP  icmp  vdda 30k
 VHOLD hold 0 @VCTRL@
 VSNS  vcp hold 0
 
+.save v(ref) v(up) v(dn) i(vsns)
 .control
 set num_threads=1
 @TRAN@

@@ -30,6 +30,7 @@ CDNB  dnb   0 8f
 CIN   inwin 0 5f
 COK   refok 0 5f
 
+.save v(ref) v(inwin) v(refok)
 .control
 set num_threads=1
 @TRAN@

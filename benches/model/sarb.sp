@@ -29,6 +29,7 @@ CARB arb 0 10f
 * expected decision while CLK is low. A missed decision then reads as wrong.
 IPRE arb 0 pulse(0 @PRESET@ 0.2n 10p 10p 0.2n 100n)
 
+.save v(arb) v(vdut)
 .control
 set num_threads=1
 @TRAN@

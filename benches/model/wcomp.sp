@@ -38,6 +38,7 @@ XCMP VDDC 0 VDDC ICMP VCTRL WHI WLO wcomp
 XSH WHI VDDC 0 sink
 XSL WLO VDDC 0 sink
 
+.save v(VCTRL) v(WHI) v(WLO) v(VDDC)
 .control
 set num_threads=1
 @TRAN@
