@@ -59,8 +59,8 @@ MODEL_KICK_GAP_BEFORE = 9
 
 # figure, row, largest change allowed, unit
 MODEL_ROWS = [
-    ("pm_deg",         "phase_margin",     0.5,   "deg"),
-    ("bw_mhz",         "bandwidth",        0.03,  "MHz"),
+    ("pm_deg",         "phase_margin",     0.1,   "deg"),
+    ("bw_mhz",         "bandwidth",        0.01,  "MHz"),
     ("lock_us",        "lock_time",        0.0,   "us"),
     ("trim_us",        "trim_time",        0.0,   "us"),
     ("window_lead_ns", "lock_window_lead", 0.0,   "ns"),
@@ -221,26 +221,52 @@ def model_verdict(record):
     return True, f"The model bench's steps kept every row figure within its bound at {corner}."
 
 
-def model_lines(number, record):
-    before, after = record["figures"]
+def models_sentence(records):
+    """One sentence for the corners within bound, one for each corner over it."""
+    within = [record["corner"] for record in records if model_verdict(record)[0]]
+    sentences = [model_verdict(record)[1] for record in records
+                 if not model_verdict(record)[0]]
+    if within:
+        corners = within[0] if len(within) == 1 else \
+            ", ".join(within[:-1]) + " and " + within[-1]
+        sentences.insert(0, "The model bench's steps kept every row figure within its bound "
+                            f"at {corners}.")
+    return " ".join(sentences)
+
+
+def change_text(before, after, digits=4):
+    change = after - before
+    return "0" if abs(change) < 1e-12 else f"{change:+.{digits}g}"
+
+
+def model_lines(number, records):
+    """One section for the model bench, a column pair for each corner run."""
+    columns = ["Figure", "Row", "Bound"]
+    for record in records:
+        columns += [f"{record['corner']}, earlier", f"{record['corner']}, change"]
     rows = []
-    for name, row, bound, unit in MODEL_ROWS:
-        rows.append([name, row, f"{before[name]:g}", f"{after[name]:g}",
-                     f"{after[name] - before[name]:+.4g}", f"{bound:g} {unit}"])
-    rows.append(["wall_s", "none", f"{before['wall_s']:.0f}", f"{after['wall_s']:.0f}",
-                 f"{after['wall_s'] - before['wall_s']:+.0f}", ""])
-    lines = section(number, f"Model bench at {record['corner']}")
-    lines += table(f"The model bench's block and twin steps moved as follows: "
-                   f"{'; '.join(model_steps()) or 'none'}. The row figures of the model "
-                   f"bench at {record['corner']} are listed below, from the "
-                   f"{record['runs'][0]} on the earlier steps and the {record['runs'][1]} on "
-                   "the bench's own.",
-                   ["Figure", "Row", "Earlier steps", "Bench steps", "Change", "Bound"], rows)
-    return lines + [model_verdict(record)[1], ""]
+    for name, row, bound, unit in MODEL_ROWS + [("wall_s", "none", None, "s")]:
+        cells = [name, row, "none" if bound is None else f"{bound:g} {unit}"]
+        for record in records:
+            before, after = (figures[name] for figures in record["figures"])
+            cells += [f"{before:g}", change_text(before, after)]
+        rows.append(cells)
+    runs = sorted({" against the ".join(record["runs"]) for record in records})
+    lines = section(number, "Model bench")
+    lines += table(f"The model bench's steps and kick spacing moved as follows: "
+                   f"{'; '.join(model_steps()) or 'none'}. The ISF kicks and the pushing "
+                   f"copies now share one deck (doc/model.rst). The row figures on the earlier "
+                   f"steps and their change on the bench's own are listed in the following "
+                   f"table, from the {' and the '.join(runs)}. Each wall time is the run's "
+                   "own, with other runs on every core beside it.", columns, rows)
+    return lines + [models_sentence(records), ""]
 
 
 def stored_models(base):
-    return [json.loads(path.read_text()) for path in sorted((base / "model").glob("*.json"))]
+    order = ["tt", "slow", "fast"]
+    records = [json.loads(path.read_text()) for path in (base / "model").glob("*.json")]
+    return sorted(records, key=lambda record: (order + [record["corner"]]).index(
+        record["corner"]))
 
 
 def splice(text, models):
@@ -252,18 +278,19 @@ def splice(text, models):
         title, body = parts[index + 1], parts[index + 2]
         if title == "Result":
             result = body.strip()
-        elif not title.startswith("Model bench at"):
+        elif not title.startswith("Model bench"):
             kept.append((title, body))
     lines = [head.rstrip("\n"), ""]
     for number, (title, body) in enumerate(kept, start=1):
         lines += section(number, title)[:2] + [body.rstrip("\n"), ""]
     number = len(kept) + 1
-    for record in models:
-        lines += model_lines(number, record)
+    if models:
+        lines += model_lines(number, models)
         number += 1
     sentences = [s for s in re.split(r"(?<=\.) ", result)
                  if s and not s.startswith("The model bench's steps")]
-    sentences += [model_verdict(record)[1] for record in models]
+    if models:
+        sentences.append(models_sentence(models))
     lines += section(number, "Result") + [" ".join(sentences), ""]
     return "\n".join(lines)
 
@@ -366,8 +393,8 @@ def report(zero, walks, models=()):
         lines += [" ".join(walk["sentences"]), ""]
         number += 1
 
-    for record in models:
-        lines += model_lines(number, record)
+    if models:
+        lines += model_lines(number, models)
         number += 1
 
     parts = ([("zero-skew deck", zero)] if zero else []) + \
@@ -381,7 +408,8 @@ def report(zero, walks, models=()):
         text.append("The zero-skew deck was not run, so the study is not complete.")
     if not any(walk["label"] == CORNER for walk in walks):
         text.append(f"The trim bench was not run at {CORNER}, so the study is not complete.")
-    text += [model_verdict(record)[1] for record in models]
+    if models:
+        text.append(models_sentence(models))
     lines += [" ".join(text), ""]
     return "\n".join(lines), converged
 
@@ -405,7 +433,7 @@ def main():
                         default="both",
                         help="report rewrites doc/convergence.rst from the stored rows")
     parser.add_argument("--rows", help="settings to run, by index (all when left out)")
-    parser.add_argument("--corner", default=CORNER, help="corner of the trim part")
+    parser.add_argument("--corner", default=CORNER, help="corner of the trim or model part")
     parser.add_argument("--sample", help="folder with a mismatch sample's header.spice and "
                         "cells.spice, for the trim part")
     parser.add_argument("--seed", type=int, default=1, help="number of that sample")

@@ -54,8 +54,8 @@ vco, coil      visited bands at 0.25, 0.45, 0.65 and 0.85 V      curves rise, ba
 vco, coil      twin copies at the lock voltage +-25 mV           Kvco and load positive
 cp, dac        DC sweep of UP and DN, 16 codes, .noise           currents positive, DAC monotonic
 pfd, cp        one cycle at zero skew, code 8                    reset pulse found
-vco, coil      20 charge kicks of 10 fC beside a twin            every kick resolved
-vco, coil      twin copies with 40 uA out of and into CT         both copies oscillate
+vco, coil      20 charge kicks of 10 fC, one every 7 cycles,     every kick resolved, both pushed
+               beside copies with 40 uA out of and into CT       copies oscillate
 ============== ================================================= ================================
 
 Only the bands that the band search or the time-domain model visits are run, because no other
@@ -68,45 +68,83 @@ beside the start.
 The loaded oscillator carries cml_div2 stage 1, outbuf with the ADC load and the top-level wires.
 Its AC-coupled varactor bias settles with a time constant near 4 ns, so the tuning curves start
 after 14 ns and hold each voltage for 5 ns. Kvco, the load, the ISF and the pushing are taken as
-differences against an identical copy in the same deck, which cancels that drift.
+differences between copies in the same deck, which cancels that drift. The kicked copy shares its
+deck with the two pushed copies, and the mean of their crossings serves as its unkicked twin,
+because their pushing moves them apart by nearly equal and opposite amounts. The pushing is read from
+the same copies at 30 ns, as in the lock point deck. The fit after a kick skips 3 cycles and
+spans 4, so a kick every 7 cycles leaves that fit clear of the next kick.
+
+Each deck saves only the vectors that the bench reads. A 6 ns cut of the lock point deck of the CI
+run of commit fcd5cf5 at fast, run two at a time on an otherwise idle machine, took 18.8 s this way against 22.5 s,
+with the same output to the last digit. The block decks take their steps from benches/solver.py,
+and doc/convergence.rst compares the row figures with those on the earlier, finer steps. The
+oscillator decks run near the tank step whatever their maximum step, because trap's truncation
+control holds the step there. With twice the tank step as its maximum, the lock point deck at tt
+took 7650 time points against 7674 (a scratch run of commit 950c4bd with that one change). The
+tuning and lock point runs are therefore set by their simulated time alone.
 
 3. Results
 ==========
 
-The figures below come from the bench as of commit 9e32bf8 on the schematic. tt was run by
-``make noise-plot`` (benches/model_bench.py in build/model/tt), and slow and fast by
-``signoff sim signoff/pll.toml model --corner CORNER --out build/signoff/model-CORNER``. Each run
-took under 7.5 minutes on one thread with the other cores busy.
+The figures below come from ``signoff sim signoff/pll.toml model --corner CORNER`` of commit
+5b4a2eb on the schematic. The runs went two at a time beside other simulations, with a load
+average of 10 to 12 on the 8 cores, so their wall times are those of a busy machine.
 
 The loop figures at the three corners are listed in the following table.
 
 ======================== ========= ========= ========= =========
 Figure                   tt        slow      fast      Unit
 ======================== ========= ========= ========= =========
-band                     4         6         2
-lock_vctrl_v             0.5108    0.5723    0.3939    V
-kvco_mhz_per_v           265.7     295.8     279.3     MHz/V
-vctrl_load_ff            749       652       918       fF
-icp_ua                   152.53    160.08    169.41    uA
-reset_pulse_ps           152.4     203.3     113.7     ps
-tail_pushing_mhz_per_ma  7.44      8.27      -4.76     MHz/mA
-pm_deg                   58.30     54.15     56.98     deg
-pm_unloaded_deg          65.75     62.08     65.70     deg
-bw_mhz                   2.031     2.534     2.123     MHz
-bw3db_mhz                3.428     4.422     3.595     MHz
-jitter_ps                0.4529    0.5320    0.3340    ps
-lock_us                  4.480     7.893     7.893     us
+band                     4         5         2
+lock_vctrl_v             0.4385    0.7692    0.4550    V
+kvco_mhz_per_v           263.8     241.2     270.1     MHz/V
+vctrl_load_ff            880       542       979       fF
+icp_ua                   141.72    123.91    168.61    uA
+reset_pulse_ps           152.7     202.4     113.7     ps
+tail_pushing_mhz_per_ma  -5.98     5.62      -15.70    MHz/mA
+pm_deg                   66.73     69.94     65.12     deg
+pm_unloaded_deg          73.48     74.17     72.46     deg
+bw_mhz                   1.787     1.618     1.945     MHz
+bw3db_mhz                2.662     2.289     2.944     MHz
+jitter_ps                0.5424    0.5954    1.0337    ps
+lock_us                  4.480     6.187     7.893     us
 trim_us                  2.133     2.133     2.133     us
 window_lead_ns           0.481     0.631     0.369     ns
 window_lag_ns            0.481     0.594     0.369     ns
 refok_fall_ns            20.44     20.79     20.26     ns
-wall_s                   411       427       372       s
+wall_s                   585       666       752       s
 ======================== ========= ========= ========= =========
 
 Note that the reset pulse at slow and at fast lies outside 120 to 200 ps, which the PFD's own row
-judges, and that Icp at fast is 13 % above 150 uA, outside the pump's budget of +-10 %. lock_us is
-set by the sequencer's counted waits, 128 cycles of CLK75 for each band step of the search, so two
-steps give the same time at slow and fast.
+judges, and that Icp at fast is 12 % above 150 uA, outside the pump's budget of +-10 %. lock_us is
+set by the sequencer's counted waits, 128 cycles of CLK75 (1.707 us) for each band step of the
+search, of which there are none at tt, one at slow and two at fast.
+
+The time of each deck at fast, read from the file times of the run folder, is listed in the
+following table for the CI run of commit fcd5cf5 (eight runs on the 8 cores) and for the run of
+commit 5b4a2eb above. The tuning deck ran once for each of the three bands visited, and the isf
+deck of commit 5b4a2eb holds the pushing copies.
+
+============== ============= =============
+Deck           fcd5cf5 (s)   5b4a2eb (s)
+============== ============= =============
+bias           9             14
+lockwin        198           104
+wcomp          18            14
+sarb           21            36
+tune           170           190
+lockpoint      136           101
+cycle          41            22
+isf            302           256
+push           179
+oscnoise       14            13
+others         3             4
+total          1091          754
+============== ============= =============
+
+The tuning and lock point decks, whose steps are set by the tank, now take close to 40 % of the
+run. The run at fast took 12.5 minutes on a busy machine, within the 15 minutes that are half of
+the bench's limit.
 
 4. Sweep of Lock Points
 =======================
@@ -167,3 +205,8 @@ fast   45.01 pF         64.91        1.937        9.00 pF          34.22        
 
 The patched margin lies below the 50 degree limit at every corner, while the bandwidth stays
 inside 1.2 to 3.0 MHz, so only row phase_margin fails.
+
+The check was repeated on the bench's present steps with the patch applied to a copy of commit
+5b4a2eb (``signoff sim signoff/pll.toml model --corner fast``, 816 s on a busy machine). C1 fit to
+9.00 pF, pm_deg read 34.48 and bw_mhz 2.250, so row phase_margin still fails and no other model row
+does.
