@@ -70,18 +70,19 @@ Its AC-coupled varactor bias settles with a time constant near 4 ns, so the tuni
 after 14 ns and hold each voltage for 5 ns. Kvco, the load, the ISF and the pushing are taken as
 differences between copies in the same deck, which cancels that drift. The kicked copy shares its
 deck with the two pushed copies, and the mean of their crossings serves as its unkicked twin,
-because their pushing moves them apart by nearly equal and opposite amounts. The pushing is read from
-the same copies at 30 ns, as in the lock point deck. The fit after a kick skips 3 cycles and
+because their pushing moves them apart by nearly equal and opposite amounts. The pushing is read
+from the same copies at 30 ns, as in the lock point deck. The fit after a kick skips 3 cycles and
 spans 4, so a kick every 7 cycles leaves that fit clear of the next kick.
 
 Each deck saves only the vectors that the bench reads. A 6 ns cut of the lock point deck of the CI
-run of commit fcd5cf5 at fast, run two at a time on an otherwise idle machine, took 18.8 s this way against 22.5 s,
-with the same output to the last digit. The block decks take their steps from benches/solver.py,
-and doc/convergence.rst compares the row figures with those on the earlier, finer steps. The
-oscillator decks run near the tank step whatever their maximum step, because trap's truncation
-control holds the step there. With twice the tank step as its maximum, the lock point deck at tt
-took 7650 time points against 7674 (a scratch run of commit 950c4bd with that one change). The
-tuning and lock point runs are therefore set by their simulated time alone.
+run of commit fcd5cf5 at fast, run two at a time on an otherwise idle machine, took 18.8 s this way
+against 22.5 s, with the same output to the last digit. The block decks take their steps from
+benches/solver.py, and doc/convergence.rst compares the row figures with those on the earlier,
+finer steps. The oscillator decks run near the tank step whatever their maximum step, because
+trap's truncation control holds the step there. With twice the tank step as its maximum, the lock
+point deck at tt took 7650 time points against 7674 (a scratch run on commit 950c4bd, in which that
+deck differed only in its maximum step). The tuning and lock point runs are therefore set by their
+simulated time alone.
 
 3. Results
 ==========
