@@ -31,6 +31,7 @@ LOCK_GHZ      = loop.F_TARGET / 1e9
 FIRST_NS      = 20.0       # first point, start-up included
 HOLD_NS       = 5.0        # a later point up to SHORT_STEP_V from the one before
 LONG_HOLD_NS  = 12.0       # a later point further away
+SIGNOFF_HOLDS = (14.0, 10.0)  # first and far point of the sign-off decks
 SHORT_STEP_V  = 0.1
 LOCK_SPAN_V   = 0.1        # points around the lock voltage
 LOCK_RANGE_V  = (0.30, 0.80)
@@ -39,10 +40,14 @@ RAMP_NS       = 0.2
 TUNE_OHM      = 1e3
 START_UA      = 16.0       # the bias budget's -20 %
 START_NS      = 24.0       # start-up copy, from power-up
+START_BAND    = 0          # every bank unit on the tank, the least start-up margin
 MIN_EDGES     = 5
 SWING_TOL_MV  = 2.0        # a flat band's swing points may differ by this much
 
+SINK_UA       = (1.0, 100.0)
+
 CELLS         = ["bias", "vco", "coil", "cml_div2", "outbuf"]
+SINK_PORTS    = ["ivcob", "idiv1", "ibuf"]
 VECTORS       = ["v(tp)", "v(tn)", "v(outp)", "v(outn)"]
 START_VECTORS = ["v(stp)", "v(stn)"]
 
@@ -55,7 +60,7 @@ class OscError(RuntimeError):
 # Deck
 # ============================================================================
 
-def point_ends(voltages=VOLTAGES):
+def point_ends(voltages=VOLTAGES, timing=(FIRST_NS, LONG_HOLD_NS)):
     """End time (s) of every VCTRL point.
 
     The step from 0.25 to 0.85 V leaves the frequency 8 MHz low after 5 ns at
@@ -63,14 +68,15 @@ def point_ends(voltages=VOLTAGES):
     12 ns, so a point further than SHORT_STEP_V from the one before is held
     LONG_HOLD_NS."""
     voltages = np.asarray(voltages, dtype=float)
-    holds = [FIRST_NS] + [HOLD_NS if step <= SHORT_STEP_V + 1e-9 else LONG_HOLD_NS
+    first, long_hold = timing
+    holds = [first] + [HOLD_NS if step <= SHORT_STEP_V + 1e-9 else long_hold
                           for step in np.abs(np.diff(voltages))]
     return np.cumsum(holds) * 1e-9
 
 
-def tune_source(voltages=VOLTAGES):
+def tune_source(voltages=VOLTAGES, timing=(FIRST_NS, LONG_HOLD_NS)):
     pairs = [(0.0, voltages[0])]
-    for k, end in enumerate(point_ends(voltages)[:-1]):
+    for k, end in enumerate(point_ends(voltages, timing)[:-1]):
         pairs += [(end, voltages[k]), (end + RAMP_NS * 1e-9, voltages[k + 1])]
     return "pwl(" + " ".join(f"{t:.4e} {v:.4f}" for t, v in pairs) + ")"
 
@@ -83,12 +89,18 @@ def band_lines(band):
     return body
 
 
-def loaded_oscillator(prefix, ivco, vctrl):
+def loaded_oscillator(prefix, ivco, vctrl, sinks=None):
     """The oscillator with its real loads: stage 1 of the divider, the output
-    buffer into the ADC load and the top-level wires, fed by the bias cell."""
+    buffer into the ADC load and the top-level wires, fed by the bias cell, or
+    by ideal sinks at the bias cell's currents (`sinks`, from bias_sinks)."""
     p = prefix
-    return [
-        f"X{p}bias vdda 0 en {p}icp {p}ivcob {p}idiv1 {p}idiv2 {p}idiv3 {p}ic2c {p}ibuf {p}icmp bias",
+    if sinks is None:
+        feed = [f"X{p}bias vdda 0 en {p}icp {p}ivcob {p}idiv1 {p}idiv2 {p}idiv3 {p}ic2c {p}ibuf "
+                f"{p}icmp bias"]
+    else:
+        feed = [f"I{p}{port} {p}{port} 0 {sinks[port]:.6e}" for port in SINK_PORTS
+                if port != "ivcob" or ivco == f"{p}ivcob"]
+    return feed + [
         f"X{p}vco  vdda 0 en {ivco} {vctrl} b0 b1 b2 {p}tp {p}tn {p}ct vco",
         f"X{p}coil {p}tp {p}tn {p}ct 0 coil",
         f"X{p}buf  vdda 0 en {p}ibuf {p}tp {p}tn {p}outp {p}outn outbuf",
@@ -106,22 +118,41 @@ def loaded_oscillator(prefix, ivco, vctrl):
     ]
 
 
-def band_deck(band, voltages=VOLTAGES, name=None):
+def band_deck(band, voltages=VOLTAGES, name=None, sinks=None, timing=(FIRST_NS, LONG_HOLD_NS)):
     """One band stepped through the VCTRL points."""
     name = name or f"osc_b{band}"
-    body = band_lines(band) + [f"Vtune tune 0 {tune_source(voltages)}",
+    body = band_lines(band) + [f"Vtune tune 0 {tune_source(voltages, timing)}",
                                f"Rtune tune vctrl {TUNE_OHM:.0f}"]
-    body += loaded_oscillator("", "ivcob", "vctrl")
-    return loop.deck(f"osc band {band}", body, point_ends(voltages)[-1], VECTORS, f"{name}.dat")
+    body += loaded_oscillator("", "ivcob", "vctrl", sinks)
+    body += [".save " + " ".join(VECTORS)]
+    return loop.deck(f"osc band {band}", body, point_ends(voltages, timing)[-1], VECTORS,
+                     f"{name}.dat")
 
 
-def start_deck(band):
+def sink_deck():
+    """Operating point of the loaded oscillator with an ammeter in each bias
+    line that the oscillator, the divider and the buffer draw."""
+    body = band_lines(0) + [f"Vtune tune 0 {VOLTAGES[0]:.4f}", f"Rtune tune vctrl {TUNE_OHM:.0f}"]
+    oscillator = loaded_oscillator("", "ivcob", "vctrl")
+    for port in SINK_PORTS:
+        oscillator[0] = oscillator[0].replace(f" {port} ", f" {port}_cell ")
+        body.append(f"Vm{port} {port} {port}_cell 0")
+    body += oscillator
+    control = [".control", "op"]
+    control += [f"let sink_{port} = i(vm{port})" for port in SINK_PORTS]
+    control += ["print " + " ".join(f"sink_{port}" for port in SINK_PORTS), ".endc"]
+    return "\n".join(["* osc bias currents", ".include header.spice", ".include cells.spice",
+                      solver.option_line(), *body, *control, ".end", ""])
+
+
+def start_deck(band, sinks=None):
     """A copy of the loaded oscillator with I_VCO 20 % low, from power-up at
     the bottom of the window, where the inverted varactor channels and the
     band switches load the tank most."""
     body = band_lines(band)
     body += [f"Vtune tune 0 {VOLTAGES[0]:.4f}", f"Isvco sivco 0 {START_UA:.1f}u"]
-    body += loaded_oscillator("s", "sivco", "tune")
+    body += loaded_oscillator("s", "sivco", "tune", sinks)
+    body += [".save " + " ".join(START_VECTORS)]
     return loop.deck(f"osc start-up band {band}", body, START_NS * 1e-9, START_VECTORS,
                      f"start_b{band}.dat")
 
@@ -130,12 +161,12 @@ def start_deck(band):
 # Measurements
 # ============================================================================
 
-def point_figures(time, wave, voltages=VOLTAGES):
+def point_figures(time, wave, voltages=VOLTAGES, timing=(FIRST_NS, LONG_HOLD_NS)):
     """Frequency (GHz) and swings (mV p-p) at the end of every point."""
     tank = wave["tp"] - wave["tn"]
     out = wave["outp"] - wave["outn"]
     freq, tank_mv, out_mv = [], [], []
-    for k, end in enumerate(point_ends(voltages)):
+    for k, end in enumerate(point_ends(voltages, timing)):
         keep = (time >= end - WINDOW_NS * 1e-9) & (time <= end)
         if np.count_nonzero(keep) < 20:
             raise OscError(f"point {k} holds {np.count_nonzero(keep)} samples")
@@ -258,30 +289,51 @@ def least_swing(freq, swing, target=TARGET_GHZ):
 # Bench
 # ============================================================================
 
-def measure_points(run_dir, band, voltages=VOLTAGES, name=None):
+def measure_points(run_dir, band, voltages=VOLTAGES, name=None, sinks=None,
+                   timing=(FIRST_NS, LONG_HOLD_NS)):
     name = name or f"osc_b{band}"
-    ngspice.run(band_deck(band, voltages, name), run_dir, name)
+    ngspice.run(band_deck(band, voltages, name, sinks, timing), run_dir, name)
     time, columns = measure.read_wrdata(pathlib.Path(run_dir) / f"{name}.dat", len(VECTORS))
     try:
-        return point_figures(time, dict(zip(["tp", "tn", "outp", "outn"], columns)), voltages)
+        return point_figures(time, dict(zip(["tp", "tn", "outp", "outn"], columns)), voltages,
+                             timing)
     except OscError as err:
         raise OscError(f"band {band}: {err}") from None
 
 
-def start_figure(run_dir, band):
-    ngspice.run(start_deck(band), run_dir, f"start_b{band}")
+def bias_sinks(run_dir):
+    """Currents (A) that the bias cell sinks from the oscillator, the divider
+    and the buffer at the run's corner."""
+    found = ngspice.figures(ngspice.run(sink_deck(), run_dir, "sinks"))
+    sinks = {}
+    for port in SINK_PORTS:
+        current = found.get(f"sink_{port}")
+        if current is None or not SINK_UA[0] <= current * 1e6 <= SINK_UA[1]:
+            raise OscError(f"bias current into {port} reads {current!r} A, outside "
+                           f"{SINK_UA[0]:.0f} to {SINK_UA[1]:.0f} uA")
+        sinks[port] = current
+    return sinks
+
+
+def start_figure(run_dir, band, sinks=None):
+    ngspice.run(start_deck(band, sinks), run_dir, f"start_b{band}")
     time, columns = measure.read_wrdata(pathlib.Path(run_dir) / f"start_b{band}.dat",
                                         len(START_VECTORS))
-    return start_swing(time, dict(zip(["stp", "stn"], columns)))
+    try:
+        return start_swing(time, dict(zip(["stp", "stn"], columns)))
+    except OscError as err:
+        raise OscError(f"start-up band {band}: {err}") from None
 
 
-def run_bands(run_dir, bands=range(BANDS), voltages=VOLTAGES):
-    freq, tank, out, start = [], [], [], []
+def run_bands(run_dir, bands=range(BANDS), voltages=VOLTAGES, sinks=None,
+              timing=(FIRST_NS, LONG_HOLD_NS)):
+    freq, tank, out = [], [], []
     for band in bands:
-        for table, values in zip((freq, tank, out), measure_points(run_dir, band, voltages)):
+        for table, values in zip((freq, tank, out),
+                                 measure_points(run_dir, band, voltages, sinks=sinks,
+                                                timing=timing)):
             table.append(values)
-        start.append(start_figure(run_dir, band))
-    return [np.array(table) for table in (freq, tank, out, start)]
+    return [np.array(table) for table in (freq, tank, out)]
 
 
 def write_curves(path, freq, voltages=VOLTAGES):
@@ -293,7 +345,8 @@ def write_curves(path, freq, voltages=VOLTAGES):
 
 
 def design_table(run_dir, bands):
-    freq, tank, out, start = run_bands(run_dir, bands)
+    freq, tank, out = run_bands(run_dir, bands)
+    start = [start_figure(run_dir, band) for band in bands]
     kvco = slopes(VOLTAGES, freq)
     for row, band in enumerate(bands):
         print(f"band {band}: " + " ".join(f"{f:.4f}" for f in freq[row]) + " GHz")
@@ -325,14 +378,16 @@ def print_lock(result, load):
 
 
 def print_starts(start):
-    for band in range(BANDS):
-        print(f"start_b{band}_mvpp = {start[band]:.1f}")
-    print(f"start_swing_mvpp = {start.min():.1f}")
+    """Start-up swing of each band run, `start` keyed by band."""
+    for band, swing in sorted(start.items()):
+        print(f"start_b{band}_mvpp = {swing:.1f}")
+    print(f"start_swing_mvpp = {min(start.values()):.1f}")
 
 
 def sweep_bench(run_dir):
     """Every band at the seven points (make osc-curves and the Kvco budget)."""
-    freq, tank, out, start = run_bands(run_dir)
+    freq, tank, out = run_bands(run_dir)
+    start = {band: start_figure(run_dir, band) for band in range(BANDS)}
     check_bands(freq)
     result = search.band_search(VOLTAGES, freq * 1e9, target=loop.F_TARGET)
     if result.search_failed:
@@ -372,33 +427,59 @@ def sweep_bench(run_dir):
     print_starts(start)
 
 
-def signoff_bench(run_dir):
-    """The points that the rows and the search use.
+def swing_candidates(freq, out, tolerance=SWING_TOL_MV):
+    """Band edge crossings at which the buffer swing could lie below the least
+    swing of the window ends inside the target range, keyed by band.
 
-    Range, overlap and span take each band's window ends. The search takes
-    the ends and two points around the lock voltage on every band it visits.
-    The buffer swing moves one way with VCTRL in each band (the run fails
-    when a band's points say otherwise), so its least inside the target range
-    lies where a band enters 4.70 GHz, where it leaves 4.90 GHz or at an end
-    inside the range, and each band that crosses either edge gets a point
-    there."""
-    freq, tank, out, start = run_bands(run_dir, voltages=ENDS)
+    The swing moves one way with VCTRL to within `tolerance`, so a crossing
+    cannot lie more than that below the lesser end of its band."""
+    best = least_swing(list(freq), list(out))
+    candidates = {}
+    for band in range(len(freq)):
+        if best is not None and out[band].min() - tolerance >= best:
+            continue
+        for edge in (entry_voltage(freq[band]), exit_voltage(freq[band])):
+            if edge is not None:
+                candidates.setdefault(band, set()).add(edge)
+    return candidates
+
+
+def signoff_bench(run_dir):
+    """The points that the rows, the search and the start-up need.
+
+    Range, overlap and span take each band's window ends, and so do the
+    search's decisions, because its comparators trip only at the rails. The
+    lock voltage and Kvco take two more points on the last band the search
+    visits. The buffer swing moves one way with VCTRL in each band (the run
+    fails when a band's points say otherwise), so its least inside the target
+    range lies at an end inside the range or where a band crosses 4.70 or
+    4.90 GHz, and only crossings that could lie below the ends get a point.
+    Start-up runs on band 0 alone, which carries every bank unit and its
+    switch on the tank and so has the least margin.
+
+    The bias cell is replaced by ideal sinks at its own operating currents in
+    every tuning deck, because the tank does not move those currents and the
+    cell costs about 40 % of each time step. The start-up copy and the load
+    deck keep the cell."""
+    sinks = bias_sinks(run_dir)
+    freq, tank, out = run_bands(run_dir, voltages=ENDS, sinks=sinks, timing=SIGNOFF_HOLDS)
+    start = {START_BAND: start_figure(run_dir, START_BAND, sinks)}
     check_bands(freq)
 
-    # points inside the window
+    # lock points on the band where the search will end
     path, guess = lock_guess(freq)
     if guess is None:
         raise OscError(f"the search would leave the bands (path {path})")
     around = lock_points(guess)
+
+    # points inside the window
+    wanted = swing_candidates(freq, out)
+    wanted.setdefault(path[-1], set()).update(around)
     inner = {}
-    for band in range(BANDS):
-        voltages = set(around) if band in path else set()
-        for edge in (entry_voltage(freq[band]), exit_voltage(freq[band])):
-            if edge is not None:
-                voltages.add(edge)
-        if voltages:
-            voltages = sorted(voltages)
-            inner[band] = (voltages, *measure_points(run_dir, band, voltages, f"inner_b{band}"))
+    for band, voltages in sorted(wanted.items()):
+        voltages = sorted(voltages)
+        inner[band] = (voltages, *measure_points(run_dir, band, voltages, f"inner_b{band}", sinks,
+                                                 SIGNOFF_HOLDS))
 
     # buffer swing one way over each band's points
     turning = []
@@ -417,15 +498,21 @@ def signoff_bench(run_dir):
     grid = np.array([ENDS[0], *around, ENDS[1]])
 
     def curve(band):
-        if band not in path:
-            raise OscError(f"band {band} has no points around the lock voltage")
-        voltages, band_freq = inner[band][:2]
-        picked = [band_freq[voltages.index(voltage)] for voltage in around]
+        if band == path[-1]:
+            voltages, band_freq = inner[band][:2]
+            picked = [band_freq[voltages.index(voltage)] for voltage in around]
+        else:
+            # A band that the search leaves on a rail is judged on its ends
+            # alone, so its inner points are taken on the line between them.
+            picked = np.interp(around, ENDS, freq[band])
         return np.array([freq[band, 0], *picked, freq[band, 1]]) * 1e9
 
     result = search.band_search(grid, curve, target=loop.F_TARGET)
     if result.search_failed:
         raise OscError(f"band search failed, bands visited {result.visited}")
+    if result.band != path[-1]:
+        raise OscError(f"the search ended on band {result.band}, not on band {path[-1]} "
+                       "where the lock points were placed")
     load = loop.varactor_load(run_dir, result.band, result.lock_voltage)
 
     # figures
@@ -449,7 +536,7 @@ def signoff_bench(run_dir):
     print(f"tank_swing_min_mvpp = {min(tank.min(), *(inner[b][2].min() for b in inner)):.1f}")
     print_starts(start)
     print("not printed without --sweep: step_b1_mhz to step_b7_mhz, step_max_mhz, kvco_min, "
-          "kvco_max, kvco_all_min, kvco_all_max")
+          "kvco_max, kvco_all_min, kvco_all_max, start_b1_mvpp to start_b7_mvpp")
 
 
 def main():

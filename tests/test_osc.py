@@ -148,6 +148,7 @@ def test_curves_round_trip(tmp_path):
 def test_far_point_is_held_longer():
     assert osc.point_ends(osc.ENDS) * 1e9 == pytest.approx([20.0, 32.0])
     assert osc.point_ends([0.3, 0.4, 0.8]) * 1e9 == pytest.approx([20.0, 25.0, 37.0])
+    assert osc.point_ends(osc.ENDS, osc.SIGNOFF_HOLDS) * 1e9 == pytest.approx([14.0, 24.0])
 
 
 def test_window_ends_read_from_their_points():
@@ -202,3 +203,35 @@ def test_monotonic_swing_in_either_direction():
     assert osc.monotonic([0.25, 0.85, 0.5], [700, 600, 650])
     assert not osc.monotonic([0.25, 0.85, 0.5], [600, 610, 700])
     assert not osc.monotonic([0.85, 0.25, 0.5], [600, 610, 580])
+
+
+def test_swing_candidates_only_where_the_swing_could_be_least():
+    freq = np.array([[4.60, 4.76], [4.66, 4.82], [4.75, 4.91], [4.85, 5.01]])
+    out = np.array([[600.0, 610.0], [640.0, 650.0], [700.0, 705.0], [611.0, 612.0]])
+    found = osc.swing_candidates(freq, out)
+    assert set(found) == {0, 3}
+    assert found[0] == {osc.entry_voltage(freq[0])}
+    assert found[3] == {osc.exit_voltage(freq[3])}
+
+
+def test_swing_candidates_with_no_end_inside_the_target():
+    freq = np.array([[4.60, 4.95]])
+    found = osc.swing_candidates(freq, np.array([[700.0, 720.0]]))
+    assert found[0] == {osc.entry_voltage(freq[0]), osc.exit_voltage(freq[0])}
+
+
+def test_start_copy_keeps_its_own_vco_current_with_sinks():
+    sinks = {"ivcob": 20e-6, "idiv1": 21e-6, "ibuf": 22e-6}
+    deck = osc.start_deck(0, sinks)
+    assert "Isvco sivco 0 16.0u" in deck and "Isivcob" not in deck
+    assert "Isidiv1 sidiv1 0 2.100000e-05" in deck
+
+
+def test_sinks_replace_the_bias_cell():
+    sinks = {"ivcob": 20e-6, "idiv1": 21e-6, "ibuf": 22e-6}
+    lines = osc.loaded_oscillator("", "ivcob", "vctrl", sinks)
+    assert not any(line.startswith("Xbias") for line in lines)
+    assert "Iidiv1 idiv1 0 2.100000e-05" in lines
+    deck = osc.sink_deck()
+    assert "Xbias vdda 0 en icp ivcob_cell idiv1_cell idiv2 idiv3 ic2c ibuf_cell icmp bias" in deck
+    assert "Vmibuf ibuf ibuf_cell 0" in deck
