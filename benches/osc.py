@@ -31,7 +31,7 @@ LOCK_GHZ      = loop.F_TARGET / 1e9
 FIRST_NS      = 20.0       # first point, start-up included
 HOLD_NS       = 5.0        # a later point up to SHORT_STEP_V from the one before
 LONG_HOLD_NS  = 12.0       # a later point further away
-SIGNOFF_HOLDS = (14.0, 10.0)  # first and far point of the sign-off decks
+ENDS_HOLDS    = (20.0, 10.0)  # window ends of the sign-off run
 SHORT_STEP_V  = 0.1
 LOCK_SPAN_V   = 0.1        # points around the lock voltage
 LOCK_RANGE_V  = (0.30, 0.80)
@@ -43,8 +43,7 @@ START_NS      = 24.0       # start-up copy, from power-up
 START_BAND    = 0          # every bank unit on the tank, the least start-up margin
 MIN_EDGES     = 5
 SWING_TOL_MV  = 2.0        # a flat band's swing points may differ by this much
-
-SINK_UA       = (1.0, 100.0)
+SINK_UA       = (1.0, 100.0)  # plausible bias currents
 
 CELLS         = ["bias", "vco", "coil", "cml_div2", "outbuf"]
 SINK_PORTS    = ["ivcob", "idiv1", "ibuf"]
@@ -462,7 +461,7 @@ def signoff_bench(run_dir):
     cell costs about 40 % of each time step. The start-up copy and the load
     deck keep the cell."""
     sinks = bias_sinks(run_dir)
-    freq, tank, out = run_bands(run_dir, voltages=ENDS, sinks=sinks, timing=SIGNOFF_HOLDS)
+    freq, tank, out = run_bands(run_dir, voltages=ENDS, sinks=sinks, timing=ENDS_HOLDS)
     start = {START_BAND: start_figure(run_dir, START_BAND, sinks)}
     check_bands(freq)
 
@@ -478,8 +477,7 @@ def signoff_bench(run_dir):
     inner = {}
     for band, voltages in sorted(wanted.items()):
         voltages = sorted(voltages)
-        inner[band] = (voltages, *measure_points(run_dir, band, voltages, f"inner_b{band}", sinks,
-                                                 SIGNOFF_HOLDS))
+        inner[band] = (voltages, *measure_points(run_dir, band, voltages, f"inner_b{band}", sinks))
 
     # buffer swing one way over each band's points
     turning = []

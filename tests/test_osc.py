@@ -148,7 +148,7 @@ def test_curves_round_trip(tmp_path):
 def test_far_point_is_held_longer():
     assert osc.point_ends(osc.ENDS) * 1e9 == pytest.approx([20.0, 32.0])
     assert osc.point_ends([0.3, 0.4, 0.8]) * 1e9 == pytest.approx([20.0, 25.0, 37.0])
-    assert osc.point_ends(osc.ENDS, osc.SIGNOFF_HOLDS) * 1e9 == pytest.approx([14.0, 24.0])
+    assert osc.point_ends(osc.ENDS, osc.ENDS_HOLDS) * 1e9 == pytest.approx([20.0, 30.0])
 
 
 def test_window_ends_read_from_their_points():
