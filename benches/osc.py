@@ -65,7 +65,8 @@ def point_ends(voltages=VOLTAGES, timing=(FIRST_NS, LONG_HOLD_NS)):
     The step from 0.25 to 0.85 V leaves the frequency 8 MHz low after 5 ns at
     slow (band 7) and within 0.2 MHz of the full sweep's 0.1 V steps after
     12 ns, so a point further than SHORT_STEP_V from the one before is held
-    LONG_HOLD_NS."""
+    LONG_HOLD_NS. `timing` holds the first point's and the far point's
+    holds in ns."""
     voltages = np.asarray(voltages, dtype=float)
     first, long_hold = timing
     holds = [first] + [HOLD_NS if step <= SHORT_STEP_V + 1e-9 else long_hold
@@ -457,9 +458,9 @@ def signoff_bench(run_dir):
     switch on the tank and so has the least margin.
 
     The bias cell is replaced by ideal sinks at its own operating currents in
-    every tuning deck, because the tank does not move those currents and the
-    cell costs about 40 % of each time step. The start-up copy and the load
-    deck keep the cell."""
+    the tuning and start-up decks, because the tank does not move those
+    currents and the cell takes a large share of each time step. The load deck
+    of loop.varactor_load keeps the cell."""
     sinks = bias_sinks(run_dir)
     freq, tank, out = run_bands(run_dir, voltages=ENDS, sinks=sinks, timing=ENDS_HOLDS)
     start = {START_BAND: start_figure(run_dir, START_BAND, sinks)}

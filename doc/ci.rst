@@ -160,7 +160,9 @@ every sample printed its figures. The pump-side decks now place their edge break
 4 ps from 80 ps ahead of each REF edge (doc/convergence.rst), and the servo starts after six
 coarse warm-up cycles with a fitted slope (doc/trim.rst). The model bench runs only the bands
 that its search and time-domain model visit, the settle bench runs its zero-skew deck at the
-codes it needs, and the divider bench stops each run after its fourth FB period.
+codes it needs, and the divider bench stops each run after its fourth FB period. The osc
+bench runs the window ends of every band on held bias currents, start-up on band 0 and inner
+points only where a figure needs them (doc/osc.rst).
 
 4. Whole sign-off
 =================

@@ -157,5 +157,5 @@ The folders are listed in the following table.
 | benches/ | loop and block benches of the sign-off, block decks in benches/blocks, bench fixtures |
 | signoff/ | the locked limits, the configuration and the pending list |
 | tests/ | pytest tests, the logic bench's cases, planted faults in tests/faults, test inputs in tests/cases |
-| doc/ | design review table, logic, model, trim, crossings and convergence notes, plots, design failures |
+| doc/ | design review table, logic, model, oscillator bench, trim, crossings and convergence notes, plots, design failures |
 | tools/ | set-up of the Python packages, tuning cases of the logic bench, plots |
