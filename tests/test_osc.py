@@ -235,3 +235,16 @@ def test_sinks_replace_the_bias_cell():
     deck = osc.sink_deck()
     assert "Xbias vdda 0 en icp ivcob_cell idiv1_cell idiv2 idiv3 ic2c ibuf_cell icmp bias" in deck
     assert "Vmibuf ibuf ibuf_cell 0" in deck
+
+
+def test_missing_bias_current_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(osc.ngspice, "run", lambda text, run_dir, name: "sink_ivcob = 2e-05\n")
+    with pytest.raises(osc.OscError, match="idiv1"):
+        osc.bias_sinks(tmp_path)
+
+
+def test_implausible_bias_current_fails(monkeypatch, tmp_path):
+    log = "sink_ivcob = 2e-05\nsink_idiv1 = 2e-03\nsink_ibuf = 2e-05\n"
+    monkeypatch.setattr(osc.ngspice, "run", lambda text, run_dir, name: log)
+    with pytest.raises(osc.OscError, match="outside 1 to 100 uA"):
+        osc.bias_sinks(tmp_path)
