@@ -27,9 +27,13 @@ import ngspice  # noqa: E402
 import solver   # noqa: E402
 from model import measure  # noqa: E402
 
+# The count starts at the first FB rise after SETTLE. At 125 C the chain slips
+# cycles while the tank builds up, and at fast its last FB period short of 32
+# tank cycles ends at 12.55 ns in the band 7 run. Every period after that edge
+# holds 32 cycles at the six crossing points.
 RATIO   = 32
 PERIODS = 4          # FB periods counted at each point
-SETTLE  = 16e-9      # bias, tank and chain start-up
+SETTLE  = 12e-9      # bias, tank and chain start-up
 TSTOP   = SETTLE + (PERIODS + 1.5) * RATIO / 4.2e9
 
 POINTS = {"top": (7, 0.85), "bottom": (0, 0.25)}

@@ -4,6 +4,9 @@
 # ----------------------------------------------------------------------------
 """Leakage into the loop filter at the lock voltage.
 
+The band search measures only the tuning points that decide it, and the
+leakage run ends a few cycles after the last one averaged.
+
     python3 benches/leak.py --corner slow --dir build/leak/slow
 """
 import argparse
@@ -18,18 +21,94 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import loop     # noqa: E402
 import ngspice  # noqa: E402
 import solver   # noqa: E402
-from model import measure  # noqa: E402
+from model import measure, search  # noqa: E402
 
 ICP = 150e-6
 CODE = 8
 SETTLE = 16e-9
 CYCLES = 200
+SPARE = 5            # cycles run past the last one averaged
+VOLTAGES = (0.25, 0.45, 0.65, 0.85)
 PARTS = ("vco", "pump", "wcomp", "lpf_vcp", "lpf_vctrl")
 CELLS = ["bias", "cp", "dac", "lpf", "vco", "coil", "cml_div2", "outbuf", "wcomp"]
 
 
+# ============================================================================
+# Band search
+# ============================================================================
+
+def lock_point(frequency, voltages=VOLTAGES, target=loop.F_TARGET):
+    """Band and lock voltage of search.band_search, asking frequency(band, index)
+    only for the points that decide each step.
+
+    On a rising curve the rails depend on its ends alone and the lock voltage
+    on the two points around the target, so each band is bisected. Every
+    point measured must rise with VCTRL and lie above the band below."""
+    last = len(voltages) - 1
+    known = {}
+
+    def point(band, index):
+        if (band, index) not in known:
+            value = frequency(band, index)
+            for (other, at), seen in known.items():
+                if other == band and at != index:
+                    ordered = (at - index) * (seen - value) > 0
+                elif abs(other - band) == 1 and at == index:
+                    ordered = (other - band) * (seen - value) > 0
+                else:
+                    continue
+                if not ordered:
+                    raise ValueError(f"band {band} at {voltages[index]} V ({value / 1e9:.4f} GHz) "
+                                     f"is out of order with band {other} at {voltages[at]} V "
+                                     f"({seen / 1e9:.4f} GHz)")
+            known[band, index] = value
+        return known[band, index]
+
+    band, visited = search.START_BAND, [search.START_BAND]
+    for step in range(search.MAX_STEPS + 1):
+
+        # target bracketed between two points, or beyond an end
+        below, above = -1, last + 1
+        while above - below > 1:
+            middle = (below + above) // 2
+            if point(band, middle) <= target:
+                below = middle
+            else:
+                above = middle
+
+        # rails and comparator trips as in search.settle
+        lock, rail = None, None
+        if below == -1:
+            rail = "low"
+        elif below == last and point(band, last) < target:
+            rail = "high"
+        elif below == last:
+            lock = float(voltages[last])
+        else:
+            pair = [point(band, below), point(band, above)]
+            lock = float(np.interp(target, pair, voltages[below:above + 1]))
+        high = rail == "high" or (lock is not None and lock > search.WHI_TRIP_V)
+        low = rail == "low" or (lock is not None and lock < search.WLO_TRIP_V)
+        if not (high or low):
+            return band, lock, tuple(visited)
+
+        band, failed = search.next_band(band, high, low, step)
+        if failed:
+            break
+        visited.append(band)
+    raise loop.BenchError(f"band search failed, bands visited {tuple(visited)}")
+
+
+def find_lock_point(run_dir):
+    return lock_point(lambda band, index: loop.tuning_point(run_dir, band, VOLTAGES[index]))
+
+
+# ============================================================================
+# Leakage run
+# ============================================================================
+
 def leak_deck(band, vctrl):
-    stop = SETTLE + (CYCLES + 20) / loop.F_TARGET
+    stop = SETTLE + (CYCLES + SPARE) / loop.F_TARGET
     body = [f".include {loop.FIXTURES / 'driver.spice'}",
             "VDDA vdda 0 {vdd}", "VDDL vddl 0 {vdd}",
             "Ven ensrc 0 {vdd}", "Ren ensrc en 1k",
@@ -94,10 +173,10 @@ def main():
     run_dir = ngspice.prepare(pathlib.Path(args.dir), args.corner, CELLS)
     print(f"solver: {solver.describe()}")
 
-    result, _ = loop.find_lock_point(run_dir)
-    print(f"band = {result.band}")
-    print(f"search_vctrl_v = {result.lock_voltage:.4f}")
-    found = leaks(run_dir, result.band, result.lock_voltage)
+    band, lock_voltage, _ = find_lock_point(run_dir)
+    print(f"band = {band}")
+    print(f"search_vctrl_v = {lock_voltage:.4f}")
+    found = leaks(run_dir, band, lock_voltage)
     for part, current in found.items():
         print(f"leak_{part}_na = {current * 1e9:.4f}")
     total = float(np.sum(list(found.values())))

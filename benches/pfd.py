@@ -30,6 +30,12 @@ CODE = 8
 FIGURES = ("reset_pulse_ps", "path_mismatch_ps", "ref_to_up_ps", "fb_to_dn_ps",
            "upb_lead_ps", "dnb_lead_ps")
 
+# Fine time points from 80 ps ahead of each REF source edge to 1 ns after it,
+# well past the end of the reset pulse (540 ps at slow). Between the windows
+# the PFD, pump and arbiter are idle and take the coarse step. Against a 1 ps
+# step throughout, no figure moved by more than 0.06 ps.
+SETTING = solver.EdgeSetting("pfd", spacing=4e-12, coarse=20e-12, start=-80e-12, stop=1e-9)
+
 
 def measure_lines(cycle, start):
     """Control lines that print one cycle's figures, edges taken after start."""
@@ -51,10 +57,14 @@ def measure_lines(cycle, start):
         "print reset_pulse path_mismatch ref_to_up fb_to_dn upb_lead dnb_lead"]
 
 
-def deck():
+def ref_edges():
+    return [FIRST_EDGE + cycle * T_REF for cycle in range(MEASURED[-1])]
+
+
+def deck(setting=SETTING):
     tstop = FIRST_EDGE + (MEASURED[-1] - 1) * T_REF + 1.5e-9
     lines = ["* pfd reset pulse and path match", ".include header.spice",
-             ".include cells.spice", f".include {DRIVER}", solver.option_line(), ""]
+             ".include cells.spice", f".include {DRIVER}", setting.option_line(), ""]
 
     # supplies, enables and code
     # Static levels reach the pins through 1 kohm, a gate's output resistance.
@@ -90,9 +100,10 @@ def deck():
     # top-level wires
     lines += ["CWup UP 0 10f", "CWdn DN 0 10f", "CWupb UPB 0 5f", "CWdnb DNB 0 5f",
               "CWfb FB 0 10f", "CWref REF 0 10f", "CWclk CLK75 0 5f",
-              "CWvcp VCP 0 5f", "CWvctrl VCTRL 0 5f", "CWpup PUP 0 5f", "CWvbp VBP 0 5f", ""]
+              "CWvcp VCP 0 5f", "CWvctrl VCTRL 0 5f", "CWpup PUP 0 5f", "CWvbp VBP 0 5f",
+              *setting.edge_lines(ref_edges()), ""]
 
-    control = [".control", *solver.control_lines(tstop, solver.EDGE_STEP)]
+    control = [".control", *setting.control_lines(tstop)]
     for cycle in MEASURED:
         control += measure_lines(cycle, FIRST_EDGE + (cycle - 1) * T_REF - 0.5e-9)
     control += [".endc", ".end", ""]
@@ -134,7 +145,7 @@ def main():
     args = parser.parse_args()
     started = time.time()
     run_dir = ngspice.prepare(args.dir, args.corner, CELLS)
-    print(f"solver: {solver.describe(solver.EDGE_STEP)}")
+    print(f"solver: {SETTING.describe()}")
 
     text = ngspice.run(deck(), run_dir, "pfd")
     for values in checked_cycles(text):
