@@ -195,3 +195,213 @@ at about half their cost, the runs ahead of them shorter, and a model bench that
 minutes a corner. A 2-core machine gives about 200 CPU minutes within the 120 minutes of a CI
 run, and the wall times of this run's row runs add up to about 620 minutes before the fault
 runs, three times that.
+
+5. Divider, leak and PFD benches
+================================
+
+These benches run 18 times in a sign-off (6 divider runs, 3 leak runs, and 3 pfd runs with 3
+more for the fault pfd_reset_delay). Their decks simulate only the spans that their figures
+read, and every figure that a row reads is unchanged within the bounds given in section 5.4.
+
+5.1 Divider
+-----------
+
+The count starts at the first FB rise after 12 ns, where it started at the first rise after
+16 ns. At 125 C the chain slips cycles while the tank builds up. In the CI run of commit
+fcd5cf5 the last FB period short of 32 tank cycles ended at 12.55 ns (fast, 125 C, band 7), and
+every later period held 32 cycles at all six points. A deck therefore counts four periods that
+begin one FB period earlier, except band 0 at fast and 125 C, whose first rise after 12 ns is
+the one after 16 ns. A run takes 6.9 to 14.4 % fewer time points (19,188 to 20,582 for both
+decks against 21,267 to 23,904), and the FB edges moved by at most 0.13 ps.
+
+A larger maximum step does not shorten the run, because the truncation error of the tank
+already holds the step near 3.9 ps. The band 7 deck at fast, 1.14 V and -40 C took 9,615 time
+points with an 8.33 ps maximum step against 9,608 with 4.17 ps.
+
+5.2 Leak
+--------
+
+The band search bisects the tuning curve of each band it visits. On a rising curve the ends
+decide the rails and the two points around the target decide the lock voltage, so the search
+measures only those points. It finds the same band and the same lock voltage, to the last bit,
+as search.band_search on the full curves (tests/test_leak_search.py). It ran 2 tuning decks at
+tt, 6 at slow and 6 at fast, where the full curves took 4, 8 and 12.
+
+The leakage run ends 5 oscillator cycles after the 200th rising edge instead of 20 cycles. The
+time points before the end are unchanged, and every figure is identical. The window still
+starts at 16 ns, because the figure holds the tail of the tank's start-up and follows the
+window (doc/failures/vco-leak-bias-recovery.md).
+
+5.3 PFD
+-------
+
+The deck takes an edge setting like that of the pump-side decks (doc/convergence.rst). It
+places breakpoints every 4 ps from 80 ps ahead of each REF source edge to 1 ns after it, with
+a 20 ps maximum step elsewhere, in place of a 1 ps step throughout. The window holds the whole
+reset pulse, which ends 540 ps after the REF source edge at slow. The run takes about 4,280
+time points in place of 15,876.
+
+The setting was checked against the 1 ps step and against a finer edge setting at slow. The
+1 ps row is the signoff sim run of commit 950c4bd, the bench row that of commit 3d4f9b9, and
+the 2 ps row a scratch run of the bench's deck with that setting on the same header and
+netlist. The figures of both measured cycles are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Reset pulse (ps)
+     - REF to UP (ps)
+     - FB to DN (ps)
+     - Path mismatch (ps)
+     - Time points
+   * - 1 ps step throughout
+     - 193.56, 194.35
+     - 244.08, 244.54
+     - 239.91, 239.94
+     - 4.18, 4.60
+     - 15,876
+   * - edges 4 ps, -80 to 1000 ps (bench)
+     - 193.56, 194.33
+     - 244.05, 244.48
+     - 239.88, 239.88
+     - 4.17, 4.60
+     - 4,283
+   * - edges 2 ps, -80 to 1000 ps
+     - 193.57, 194.33
+     - 244.05, 244.48
+     - 239.89, 239.89
+     - 4.16, 4.59
+     - 7,897
+
+The fault pfd_reset_delay, applied to a scratch copy of commit 3d4f9b9, read a reset pulse of
+116.81 and 117.39 ps at tt and 81.74 and 82.35 ps at fast, below the row's 120 ps, so the
+fault is still caught.
+
+5.4 Run times and figures
+-------------------------
+
+The runs before are those of the CI run of commit fcd5cf5, with up to eight runs on the 8
+cores. The runs after are signoff sim runs of commit 3d4f9b9 on the shared 8-core machine, one
+ngspice thread each, while other users' runs held the load average at 6 to 12. Where a run of
+commit 950c4bd was made at the same load, its time is given as well. The runs at fast were
+started together with the new ones, and those at tt followed them within 15 minutes. The wall
+times are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Point
+     - Before, CI (s)
+     - Before, same load (s)
+     - After (s)
+   * - divider
+     - tt, 1.14 V, -40 C
+     - 327
+     - not run
+     - 278
+   * - divider
+     - tt, 1.14 V, 125 C
+     - 276
+     - not run
+     - 258
+   * - divider
+     - slow, 1.14 V, -40 C
+     - 297
+     - not run
+     - 352
+   * - divider
+     - slow, 1.14 V, 125 C
+     - 260
+     - not run
+     - 355
+   * - divider
+     - fast, 1.14 V, -40 C
+     - 355
+     - 327
+     - 288
+   * - divider
+     - fast, 1.14 V, 125 C
+     - 287
+     - not run
+     - 263
+   * - leak
+     - tt
+     - 221
+     - 291
+     - 228
+   * - leak
+     - slow
+     - 229
+     - not run
+     - 225
+   * - leak
+     - fast
+     - 331
+     - 359
+     - 252
+   * - pfd
+     - tt
+     - 103
+     - 129
+     - 37
+   * - pfd
+     - slow
+     - 106
+     - not run
+     - 29
+   * - pfd
+     - fast
+     - 101
+     - not run
+     - 27
+   * - pfd_reset_delay
+     - tt, fast
+     - 115, 131
+     - not run
+     - 37, 30
+
+The runs before and after at fast took 294 and 255 CPU seconds (divider) and 345 and 241 CPU
+seconds (leak), and the leak search there took 94 s against 189 s. The figures that the rows read are listed in the following table, with the largest
+change of any other printed figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - Before
+     - After
+     - Largest change
+   * - divider
+     - count_errors, six points
+     - 0
+     - 0
+     - none, ratios 32.0000
+   * - leak
+     - leak_total_na, tt, slow, fast
+     - 25.07, 0.65, 43.82
+     - 25.07, 0.65, 43.82
+     - none, every figure identical
+   * - pfd
+     - reset_pulse_ps, tt
+     - 144.97, 145.46
+     - 144.96, 145.45
+     - 0.11 ps (REF to UP)
+   * - pfd
+     - reset_pulse_ps, slow
+     - 193.56, 194.35
+     - 193.56, 194.33
+     - 0.06 ps (REF to UP, FB to DN)
+   * - pfd
+     - reset_pulse_ps, fast
+     - 107.78, 108.28
+     - 107.74, 108.25
+     - 0.05 ps (FB to DN)
+
+The reset pulse moved by at most 0.04 ps, and no PFD figure by more than 0.11 ps.
+
+A divider run still takes about 20,000 time points at the tank's truncation step. The leak
+bench's 59 ns leakage run takes 63 % of its time at fast and 84 % at tt, and its window cannot
+move without moving the figure.
