@@ -15,7 +15,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import loop     # noqa: E402
 import ngspice  # noqa: E402
 import solver   # noqa: E402
-from model import measure, phase_domain, trim_rule  # noqa: E402
+from model import measure, phase_domain, search, trim_rule  # noqa: E402
 
 CELLS = ["bias", "pfd", "cp", "dac", "lpf", "vco", "coil", "cml_div2", "outbuf",
          "refdiv", "sarb", "lockwin"]
@@ -26,9 +26,10 @@ BLOCK_LENGTH = 64
 # ---- servo and run length
 FIRST_EDGE = 2e-9
 WARM_CYCLES = 6
-FIRST_PAIRS = 3
+FIRST_PAIRS = 2
 LATER_PAIRS = 3
 PREDICTED_PAIRS = 2
+RETRY_PAIRS = 2
 SERVO_GAIN = 0.8
 SLOPE_GUESS = ICP
 SLOPE_SPREAD = 0.5e-12
@@ -37,6 +38,15 @@ SERVO_RESIDUAL = 0.25e-12
 SERVO_RETRIES = 3
 MAX_BLOCKS = 48
 MAX_PROBES = 6
+
+# Error at which the arbiter is taken to change its decision before any code
+# has bracketed it. Over the CI samples of commit fcd5cf5 it changed between
+# -2.7 and +10.8 ps, mostly near +3 ps.
+ARBITER_GUESS = 3e-12
+
+
+# ---- band search
+LOCK_VOLTAGES = (0.25, 0.45, 0.65, 0.85)
 
 # The soft FB source edge is within 0.3 % of its levels 32 ps from its middle.
 FB_SOURCE_HALF = 32e-12
@@ -79,8 +89,65 @@ class Walk:
 
 # ---- oscillator side
 
+def lock_point(run_dir, voltages=LOCK_VOLTAGES):
+    """The band search of model/search.py on the loaded oscillator, with each
+    tuning point measured only when the search needs it.
+
+    A band that the search passes through is left on its end voltages alone,
+    because a rising curve whose lowest point lies above the target (or
+    whose highest lies below it) rails the loop whatever its inner points.
+    The band on which the search ends is measured at every voltage, so the
+    band, lock voltage and Kvco are those of loop.find_lock_point."""
+    voltages = np.asarray(voltages, dtype=float)
+    target = loop.F_TARGET
+    points = {}
+
+    def frequency(band, index):
+        if (band, index) not in points:
+            found = loop.tuning_point(run_dir, band, float(voltages[index]))
+            points[band, index] = found
+            # the same checks as the full curves of search.visited_curves
+            known = sorted(k for b, k in points if b == band)
+            curve = [points[band, k] for k in known]
+            if np.any(np.diff(curve) <= 0):
+                raise loop.BenchError(f"band {band} does not rise with VCTRL")
+            for other, sign in ((band - 1, 1), (band + 1, -1)):
+                if (other, index) in points and sign * (found - points[other, index]) <= 0:
+                    raise loop.BenchError(f"bands {min(band, other)} and {max(band, other)} "
+                                          f"are not in order at {voltages[index]:.2f} V")
+        return points[band, index]
+
+    band, visited, rising = search.START_BAND, [search.START_BAND], False
+    last = voltages.size - 1
+    for step in range(search.MAX_STEPS + 1):
+        # the end the search last left through first
+        ends = (last, 0) if rising else (0, last)
+        high = low = False
+        for index in ends:
+            if index == last and target > frequency(band, last):
+                high = True
+                break
+            if index == 0 and target < frequency(band, 0):
+                low = True
+                break
+        if not (high or low):
+            curve = np.array([frequency(band, k) for k in range(voltages.size)])
+            lock_voltage, _ = search.settle(voltages, curve, target)
+            high = lock_voltage > search.WHI_TRIP_V
+            low = lock_voltage < search.WLO_TRIP_V
+            if not (high or low):
+                kvco = search.local_kvco(voltages, curve, lock_voltage)
+                return search.SearchResult(band, lock_voltage, kvco, tuple(visited), False)
+        band, failed = search.next_band(band, high, low, step, search.MAX_STEPS)
+        if failed:
+            break
+        rising = high
+        visited.append(band)
+    raise loop.BenchError(f"band search failed, bands visited {tuple(visited)}")
+
+
 def oscillator_point(run_dir):
-    result, _ = loop.find_lock_point(run_dir)
+    result = lock_point(run_dir)
     load = loop.varactor_load(run_dir, result.band, result.lock_voltage)
     filt = loop.fitted_filter(run_dir)
     return OscillatorPoint(result.band, result.lock_voltage, result.kvco, load, filt)
@@ -118,7 +185,7 @@ def cell_lines(vctrl, load):
     ]
 
 
-def pump_deck(point, code, shift, setting, cycles, slope=SLOPE_GUESS):
+def pump_deck(point, code, shift, setting, cycles, slope=SLOPE_GUESS, hints=()):
     """REF from a pulse source and FB from the servo, each through a driver.
 
     The servo integrates the pump's current into the filter from the end of
@@ -166,6 +233,7 @@ def pump_deck(point, code, shift, setting, cycles, slope=SLOPE_GUESS):
         "Xdfb vddl 0 fbsrc FB driver",
     ]
     body += cell_lines(point.vctrl, point.load)
+    body += list(hints)
     edges = FIRST_EDGE + period * np.arange(WARM_CYCLES, cycles)
     text = setting.deck(f"pump side at code {code}", body, tstop, VECTORS, "pump.dat", edges)
     return text, VECTORS, edges
@@ -174,9 +242,19 @@ def pump_deck(point, code, shift, setting, cycles, slope=SLOPE_GUESS):
 def run_code(run_dir, point, code, shift, setting, vdd, pairs, slope=SLOPE_GUESS):
     """Static error, spurs and ARB decisions at one code, the servo settled."""
     cycles = WARM_CYCLES + 2 * pairs
-    text, vectors, edges = pump_deck(point, code, shift, setting, cycles, slope)
+    stored = run_dir / f"pump{code}.nodeset"
+    hints = stored.read_text().splitlines() if stored.is_file() else []
     started = time.time()
-    ngspice.run(text, run_dir, f"pump{code}")
+    while True:
+        text, vectors, edges = pump_deck(point, code, shift, setting, cycles, slope, hints)
+        log = ngspice.run(text, run_dir, f"pump{code}")
+        if not (hints and "source stepping failed" in log):
+            break
+        print(f"code {code}: no operating point from the stored nodesets, run again without",
+              flush=True)
+        hints = []
+    if not stored.is_file():
+        stored.write_text("\n".join(nodeset_lines(log)) + "\n")
     times, (ref, fb, current, arb, clock, fb_shift, up) = measure.read_wrdata(
         run_dir / "pump.dat", len(vectors))
     (run_dir / "pump.dat").rename(run_dir / f"pump{code}.dat")
@@ -231,6 +309,33 @@ def run_code(run_dir, point, code, shift, setting, vdd, pairs, slope=SLOPE_GUESS
                       width, ringing, points[-1][1], points)
 
 
+def nodeset_lines(log):
+    """.nodeset lines holding the initial transient solution of a run's log.
+
+    The first run at a code finds its operating point by gmin and source
+    stepping, which takes about 7 s. A retry at the same code starts from
+    its node voltages and converges directly, to within tens of microvolts
+    of the same point. The servo's shift follows the retry's start, so it is
+    left free. Nodesets from another code are never used, because the DAC
+    bits then disagree with them and at tt sample 1 the operating point
+    was lost."""
+    lines, started = [], False
+    for line in log.split("Initial Transient Solution", 1)[-1].splitlines():
+        fields = line.split()
+        if fields[:1] == ["Node"]:
+            started = True
+            continue
+        if started and not fields:
+            break
+        if (started and len(fields) == 2 and "#" not in fields[0]
+                and fields[0][0] != "-" and fields[0] != "shift"):
+            lines.append(f"v({fields[0]})={float(fields[1]):.6g}")
+    if "Initial Transient Solution" not in log or not lines:
+        return []
+    return [(".nodeset " if k == 0 else "+ ") + " ".join(lines[k:k + 6])
+            for k in range(0, len(lines), 6)]
+
+
 def charge_slope(pairs):
     """Net charge a cycle against error (A) fitted to (error, charge) pairs
     that span more than SLOPE_SPREAD, else None."""
@@ -271,14 +376,27 @@ def predicted_errors(currents, results):
     return fallback.error - gain * added
 
 
-def next_probe(errors, direction, start, beyond):
+def decision_threshold(results):
+    """Error (s) at which the arbiter is taken to change its decision:
+    ARBITER_GUESS, held between the largest error of the codes run that ask
+    for less UP current and the least of those that ask for more."""
+    below = [found.error for found in results.values() if asked(found) < 0]
+    above = [found.error for found in results.values() if asked(found) > 0]
+    low, high = max(below, default=-np.inf), min(above, default=np.inf)
+    if low >= high:
+        return 0.0
+    return float(np.clip(ARBITER_GUESS, low, high))
+
+
+def next_probe(errors, direction, start, beyond, threshold=0.0):
     """Farthest code past `start` that the predicted errors say still asks
     in `direction`, short of `beyond` (the nearest code known to ask
-    otherwise); the middle code of that gap when the prediction stops short."""
+    otherwise); the middle code of that gap when the prediction stops short.
+    A code asks for more UP current when its error lies above `threshold`."""
     limit = beyond if beyond is not None else (trim_rule.TOP_CODE + 1 if direction > 0 else -1)
     candidate = start
     for code in range(start + direction, limit, direction):
-        if direction * errors[code] <= 0:
+        if direction * (errors[code] - threshold) <= 0:
             break
         candidate = code
     if candidate == start and beyond is not None and abs(beyond - start) > 1:
@@ -294,13 +412,17 @@ def walk_start(result, results, currents):
     error of each code lies between those of its neighbours, and a code
     between two that ask one way asks that way too. Probes at the codes that
     the UP-current sweep predicts find the farthest code known to ask the
-    same way as code 8, and the walk starts there."""
+    same way as code 8, and the walk starts there. A code is predicted to
+    ask the other way once its error passes the arbiter's threshold, which
+    lies a few ps above zero, so the first probe is mostly the settled code
+    or its neighbour."""
     direction = asked(result(trim_rule.MID_CODE))
     if direction == 0:
         return trim_rule.MID_CODE
     start, beyond = trim_rule.MID_CODE, None
     for _ in range(MAX_PROBES):
-        code = next_probe(predicted_errors(currents, results), direction, start, beyond)
+        code = next_probe(predicted_errors(currents, results), direction, start, beyond,
+                          decision_threshold(results))
         if code == start:
             break
         if asked(result(code)) == direction:
@@ -327,6 +449,9 @@ def trim_walk(run_dir, point, setting, vdd=None, start=trim_rule.MID_CODE, curre
     starts at the code found by walk_start instead of `start`."""
     if vdd is None:
         vdd, _ = ngspice.corner_vdd_temp()
+    if run_dir is not None:
+        for stale in pathlib.Path(run_dir).glob("pump*.nodeset"):
+            stale.unlink()
     results = {}
     slope = SLOPE_GUESS
 
@@ -370,8 +495,10 @@ def trim_walk(run_dir, point, setting, vdd=None, start=trim_rule.MID_CODE, curre
 
             # Each retry starts where the line through the code's pairs so far
             # crosses zero charge, with that line's slope. A servo that rang
-            # without a fitted slope halves its gain.
-            for _ in range(SERVO_RETRIES):
+            # without a fitted slope halves its gain. The first retry mostly
+            # starts within 0.1 ps of the zero, so it runs two pairs, and any
+            # later one runs three.
+            for retry in range(SERVO_RETRIES):
                 fitted = charge_slope(seen)
                 if fitted and fitted > 0:
                     slope = fitted
@@ -380,7 +507,8 @@ def trim_walk(run_dir, point, setting, vdd=None, start=trim_rule.MID_CODE, curre
                 if abs(found.residual) <= SERVO_RESIDUAL:
                     break
                 start = found.shift - found.charge / slope
-                found = run_code(run_dir, point, code, start, setting, vdd, LATER_PAIRS, slope)
+                pairs = RETRY_PAIRS if retry == 0 else LATER_PAIRS
+                found = run_code(run_dir, point, code, start, setting, vdd, pairs, slope)
                 seen += found.pairs
             fitted = charge_slope(seen)
             if fitted and fitted > 0:
