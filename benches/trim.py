@@ -26,7 +26,7 @@ BLOCK_LENGTH = 64
 # ---- servo and run length
 FIRST_EDGE = 2e-9
 WARM_CYCLES = 6
-FIRST_PAIRS = 2
+FIRST_PAIRS = 3
 LATER_PAIRS = 3
 PREDICTED_PAIRS = 2
 RETRY_PAIRS = 2
@@ -39,11 +39,10 @@ SERVO_RETRIES = 3
 MAX_BLOCKS = 48
 MAX_PROBES = 6
 
-# Error at which the arbiter is taken to change its decision before any code
-# has bracketed it. Over the CI samples of commit fcd5cf5 it changed between
-# -2.7 and +10.8 ps, mostly near +3 ps.
+# Error at which the arbiter is taken to change its decision until two codes
+# bracket it. Over the 24 CI samples it changed between -2.7 and +10.8 ps,
+# mostly near +3 ps.
 ARBITER_GUESS = 3e-12
-
 
 # ---- band search
 LOCK_VOLTAGES = (0.25, 0.45, 0.65, 0.85)
@@ -120,7 +119,7 @@ def lock_point(run_dir, voltages=LOCK_VOLTAGES):
     band, visited, rising = search.START_BAND, [search.START_BAND], False
     last = voltages.size - 1
     for step in range(search.MAX_STEPS + 1):
-        # the end the search last left through first
+        # the end that railed the band before, first
         ends = (last, 0) if rising else (0, last)
         high = low = False
         for index in ends:
