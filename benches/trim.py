@@ -39,9 +39,8 @@ SERVO_RETRIES = 3
 MAX_BLOCKS = 48
 MAX_PROBES = 6
 
-# Error at which the arbiter is taken to change its decision until two codes
-# bracket it. Over the 24 CI samples it changed between -2.7 and +10.8 ps,
-# mostly near +3 ps.
+# Error at which the arbiter is taken to change its decision until the codes
+# run bracket it. In the CI samples it mostly changed between +1 and +5 ps.
 ARBITER_GUESS = 3e-12
 
 # ---- band search

@@ -16,6 +16,14 @@ voltage, Kvco and the VCTRL load by the band search of model/search.py. The bias
 DAC, filter (with the VCTRL load), reference divider, arbiter and lock window then run at that
 lock voltage, with REF and FB reaching the PFD through two-inverter drivers.
 
+Each tuning point (0.25, 0.45, 0.65 and 0.85 V) is simulated only when the search needs it.
+The search leaves a band when the target lies below the band's lowest point or above its
+highest, so a band that the search passes through is simulated at those end voltages alone,
+starting with the end through which it left the band before. The band on which the search
+ends is simulated at every voltage, and the band, lock voltage and Kvco are those of the full
+search. At fast, where the search runs from band 4 through band 3 to band 2, this takes 6
+tuning decks instead of 12, and at slow (band 4 to band 5) 6 instead of 8.
+
 FB is placed by a servo on the pump's net charge, which stands in for the loop's integrator.
 The servo integrates the current into the filter and moves FB once every pair of REF cycles,
 because the arbiter is armed on alternate cycles and its load makes the charge alternate.
@@ -33,6 +41,17 @@ three times, from the skew where that line crosses zero charge and with its slop
 servo's gain. Later codes start with the last fitted slope, from the zero-charge skew of the
 nearest codes run.
 
+The first run at code 8 takes three pairs and a first visit to any other code takes three
+pairs, or two when a code next to it has run and at least two codes are known. The first
+repeat at a code takes two pairs, because the line through the pairs before mostly places it
+within 0.1 ps of the zero, and a later repeat takes three. With two pairs in the first run
+at code 8 the line placed the repeat up to 0.7 ps from the zero (slow sample 2), so that run
+keeps three. A repeat also takes the operating point of the first run at its code as
+nodesets (the shift source left free), which replaces about 7 s of gmin and source stepping.
+Nodesets are never carried from one code to another, because the DAC bits then contradict
+them, and in tt sample 1 the operating point at code 5 was lost that way. A run whose
+nodesets leave source stepping failed is run again without them.
+
 The reference spur is the fundamental of the pump current over the last pair, through the
 filter's transimpedance to VCTRL and Kvco, as ``20 log10(Kvco |I1 Z| / 2 f_ref)``. The 75 MHz
 spur takes the same two cycles as one period. The arbiter's decisions are read from its
@@ -49,11 +68,17 @@ not. Because the UP current rises with every code, the error of each code lies b
 of its neighbours, and a code between two codes that ask one way asks that way too. The walk
 therefore starts at the farthest code known to ask the same way as code 8, and it settles on
 the same code as a walk from code 8. That code is found by probes at the codes where the
-error is predicted to keep its sign. The first prediction moves the error at code 8 by the
-charge that each code adds in one UP pulse (the bench's own UP-current sweep and UP pulse
-width) over twice Icp, which gave the step a code to within about 15 % at tt nominal, and
-later predictions fit that gain to the codes run.
-A probe that asks the other way bounds the search, and the walk starts from code 8 when the
+error is predicted to stay on the same side of the arbiter's threshold as at code 8. In the
+CI run of commit fcd5cf5 the arbiter mostly changed its decision between +1 and +5 ps, so the
+threshold is taken as +3 ps, held between the largest error of a code run that asks for less
+UP current and the least error of one that asks for more. The first probe is then mostly the
+settled code or the code next to it, and a probe one code too far costs no run, because the
+walk needs that code anyway. The threshold changes only which codes are probed, never the
+code that the walk settles on. The first prediction moves the error at code 8 by the charge
+that each code adds in one UP pulse (the bench's own UP-current sweep and UP pulse width)
+over twice Icp, which gave the step a code to within about 15 % at tt nominal, and later
+predictions fit that gain to the codes run. A probe that asks the other way bounds the
+search, and the walk starts from code 8 when the
 errors of the codes run do not fall with the code. The bench prints the start
 (walk_start_code), the codes simulated (codes_run) and the code sequence from code 8.
 
@@ -234,7 +259,82 @@ settled code from -11.11 to +7.71 ps. The 150 MHz spur is at most -110.0 dBc at 
 sets, runs from -93.6 to -88.4 dBc. The servo residual was at most 0.22 ps and the longest
 sample took 439 s.
 
-4. Trimmed error and DAC range
+4. Run time
+===========
+
+The samples below were run from the header and netlist of the CI run of commit fcd5cf5
+(``python3 benches/trim.py`` with that run's SIGNOFF variables) at commit d3a9acd, two at a
+time on one thread each while the machine's load average stood between 9 and 13 on its 8
+cores. The CI run of commit fcd5cf5 ran 8 benches at once on the same 8 cores. The wall
+times and figures of both runs are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Wall, fcd5cf5 (s)
+     - Wall, d3a9acd (s)
+     - Codes run, fcd5cf5
+     - Codes run, d3a9acd
+     - Settled code
+     - spe_trim_ps, fcd5cf5 / d3a9acd
+     - spur_trim_dbc, fcd5cf5 / d3a9acd
+     - spe_fallback_ps, fcd5cf5 / d3a9acd
+     - spur_fallback_dbc, fcd5cf5 / d3a9acd
+   * - tt 1
+     - 433
+     - 354
+     - 8 6 5 4
+     - 8 5 4
+     - 5
+     - +1.171 / +1.226
+     - -109.98 / -107.46
+     - -7.998 / -8.055
+     - -110.36 / -112.11
+   * - slow 2
+     - 572
+     - 491
+     - 8 3 2 1 0
+     - 8 2 1 0
+     - 1
+     - +5.148 / +5.188
+     - -120.19 / -139.73
+     - -18.872 / -18.898
+     - -97.10 / -97.12
+   * - fast 5
+     - 441
+     - 406
+     - 8 7 6
+     - 8 7 6
+     - 7
+     - +0.760 / +0.759
+     - -102.20 / -102.24
+     - -1.613 / -1.637
+     - -103.23 / -103.70
+   * - fast 7
+     - 711
+     - 568
+     - 8 7 6 5 4
+     - 8 6 5 4
+     - 5
+     - +1.027 / +1.064
+     - -107.67 / -105.53
+     - -5.466 / -5.480
+     - -102.67 / -102.94
+
+The band, lock voltage, Kvco and VCTRL load are the same in both runs, and every settled
+code is the same. The static errors moved by at most 0.06 ps, well inside the 0.5 ps by which
+doc/convergence.rst judges a setting. The spurs at 150 MHz lie 50 to 95 dB below their limits
+and follow the last pair's pulse shapes, so they moved by up to 2.5 dB, and by 19.5 dB in slow
+sample 2, where the settled code sits in a deep null of the fundamental. The same run of fast
+sample 5 at a lower load took 297 s, so the wall times vary by about a third with the load.
+
+The oscillator side now takes 105 s at tt, 119 s at slow and 173 to 180 s at fast in these
+runs, and each pump run 40 to 80 s. A sample that settles next to its first probe runs 4 pump
+decks (code 8 twice, the probe and its neighbour), which is about 300 s at this load. The
+250 s aim is therefore not met at this load.
+
+5. Trimmed error and DAC range
 ==============================
 
 The trim settles where the arbiter's decisions change sign, not where the error at the pins
@@ -247,7 +347,7 @@ Sample 5 ran out of DAC range. Its error at code 0 was -0.22 ps and the arbiter 
 for less UP current, so the rule saturated and returned to code 8, where the error is
 -11.11 ps. That meets the binding limit of 20 ps but not the stretch limit of 10 ps.
 
-5. Runs not made
+6. Runs not made
 ================
 
 The slow and fast corners have not been run over their 8 samples. One run at slow on nominal

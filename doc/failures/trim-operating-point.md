@@ -1,0 +1,40 @@
+# trim: pump decks that start from a failed operating point
+
+## 1 Failure
+
+In the CI run of commit fcd5cf5, seven of the pump-side logs that the trim samples kept report
+"source stepping failed" after gmin stepping failed, and their initial transient solution holds
+VCTRL well below the value that the deck sets with `.ic`. No figure or message of the bench shows
+it. The logs are listed in the following table.
+
+| Sample | Code | VCTRL set (V) | VCTRL at the start (V) |
+|---|---|---|---|
+| tt 4 | 8 | 0.4025 | 0.3018 |
+| tt 4 | 6 | 0.4025 | 0.3018 |
+| tt 5 | 7 | 0.4237 | 0.3731 |
+| tt 8 | 8 | 0.4142 | 0.2049 |
+| tt 8 | 3 | 0.4142 | 0.2049 |
+| fast 4 | 8 | 0.4220 | 0.3064 |
+| fast 7 | 4 | 0.4674 | 0.2942 |
+
+These are the samples whose servo needed the most repeats (tt 5 ran code 7 three times) or
+whose error jumped between neighbouring codes. Fast sample 7 read +10.80 ps at code 4 against
++1.03 ps at code 5. Run again at commit d3a9acd, its first run at code 4 left the servo
+4.3 ps from its zero as in the CI run, the two repeats started from a good operating point, and
+code 4 read +3.16 ps. The sample settled on code 5 as before.
+
+## 2 Cause
+
+When gmin and source stepping both fail, ngspice still starts the transient, from a point on
+which the `.ic` of the filter nodes does not hold. The filter then starts up to 0.2 V from the
+lock voltage and settles through the warm-up and servo pairs, which moves the pump current
+and the servo's zero.
+
+## 3 Standing
+
+Not fixed. A repeat at a code now takes the operating point of the first run at that code as
+nodesets, and a repeat whose nodesets leave source stepping failed is run again without them.
+Nodesets from code 8 reached the same point at code 5 of tt sample 1 but still needed gmin and
+source stepping, and with the DAC bits and the servo shift included they lost the point, so they
+are not carried between codes. A run whose own operating point fails is not yet stopped or run
+again.
