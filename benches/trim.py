@@ -43,8 +43,6 @@ MAX_PROBES = 6
 # run bracket it. In the CI samples it mostly changed between +1 and +5 ps.
 ARBITER_GUESS = 3e-12
 
-STEPPING_FAILED = "source stepping failed"
-
 # ---- band search
 LOCK_VOLTAGES = (0.25, 0.45, 0.65, 0.85)
 
@@ -245,23 +243,15 @@ def run_code(run_dir, point, code, shift, setting, vdd, pairs, slope=SLOPE_GUESS
     stored = run_dir / f"pump{code}.nodeset"
     hints = stored.read_text().splitlines() if stored.is_file() else []
     started = time.time()
-    text, vectors, edges = pump_deck(point, code, shift, setting, cycles, slope, hints)
-    log = ngspice.run(text, run_dir, f"pump{code}")
-
-    # When gmin and source stepping both fail, the transient starts with VCTRL
-    # up to 0.2 V off its .ic. The failed point's own node voltages as
-    # nodesets, or none when stored ones were in use, found the point in
-    # every such run seen.
-    if STEPPING_FAILED in log:
-        hints = [] if hints else nodeset_lines(log)
-        print(f"code {code}: no operating point, run again "
-              f"{'from its own node voltages' if hints else 'without nodesets'}", flush=True)
+    while True:
         text, vectors, edges = pump_deck(point, code, shift, setting, cycles, slope, hints)
         log = ngspice.run(text, run_dir, f"pump{code}")
-        if STEPPING_FAILED in log:
-            print(f"code {code}: no operating point again, the run starts off the .ic",
-                  flush=True)
-    if not stored.is_file() and STEPPING_FAILED not in log:
+        if not (hints and "source stepping failed" in log):
+            break
+        print(f"code {code}: no operating point from the stored nodesets, run again without",
+              flush=True)
+        hints = []
+    if not stored.is_file():
         stored.write_text("\n".join(nodeset_lines(log)) + "\n")
     times, (ref, fb, current, arb, clock, fb_shift, up) = measure.read_wrdata(
         run_dir / "pump.dat", len(vectors))
