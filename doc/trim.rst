@@ -49,8 +49,11 @@ at code 8 the line placed the repeat up to 0.7 ps from the zero (slow sample 2),
 keeps three. A repeat also takes the operating point of the first run at its code as
 nodesets (the shift source left free), which replaces about 7 s of gmin and source stepping.
 Nodesets are never carried from one code to another, because the DAC bits then contradict
-them, and in tt sample 1 the operating point at code 5 was lost that way. A run whose
-nodesets leave source stepping failed is run again without them.
+them, and in tt sample 1 the operating point at code 5 was lost that way.
+
+When gmin and source stepping both fail, ngspice starts the transient with VCTRL up to 0.2 V
+off its ``.ic`` (doc/failures/trim-operating-point.md). A repeat whose nodesets leave source
+stepping failed is run again without them.
 
 The reference spur is the fundamental of the pump current over the last pair, through the
 filter's transimpedance to VCTRL and Kvco, as ``20 log10(Kvco |I1 Z| / 2 f_ref)``. The 75 MHz
@@ -321,18 +324,40 @@ times and figures of both runs are listed in the following table.
      - -107.67 / -105.53
      - -5.466 / -5.480
      - -102.67 / -102.94
+   * - slow 5
+     - 445
+     - 344
+     - 8 4 3
+     - 8 4 3
+     - 3
+     - +1.621 / +1.612
+     - -119.29 / -118.83
+     - -16.333 / -16.375
+     - -98.51 / -98.55
+   * - tt 8
+     - 682
+     - 327
+     - 8 3 5 6
+     - 8 6 5
+     - 6
+     - +1.294 / +1.318
+     - -110.11 / -108.05
+     - -18.915 / -4.812
+     - -103.36 / -104.42
 
 The band, lock voltage, Kvco and VCTRL load are the same in both runs, and every settled
 code is the same. The static errors moved by at most 0.06 ps, well inside the 0.5 ps by which
-doc/convergence.rst judges a setting. The spurs at 150 MHz lie 50 to 95 dB below their limits
+doc/convergence.rst judges a setting, except the error at code 8 of tt sample 8. Its CI figure
+came from runs whose operating point had failed, with VCTRL at 0.205 V against 0.414 V, and
+the repeats at commit d3a9acd started from a good point. Its -4.81 ps lies on the line through
+codes 6 (+1.32 ps) and 5 (+4.38 ps). The spurs at 150 MHz lie 50 to 95 dB below their limits
 and follow the last pair's pulse shapes, so they moved by up to 2.5 dB, and by 19.5 dB in slow
-sample 2, where the settled code sits in a deep null of the fundamental. The same run of fast
-sample 5 at a lower load took 297 s, so the wall times vary by about a third with the load.
+sample 2, where the settled code sits in a deep null of the fundamental.
 
-The oscillator side now takes 105 s at tt, 119 s at slow and 173 to 180 s at fast in these
-runs, and each pump run 40 to 80 s. A sample that settles next to its first probe runs 4 pump
-decks (code 8 twice, the probe and its neighbour), which is about 300 s at this load. The
-250 s aim is therefore not met at this load.
+In these runs the oscillator side took 79 to 119 s at tt and slow and 173 to 180 s at fast,
+and a pump run 32 to 81 s, the first run at code 8 being the longest. The same run of fast
+sample 5 at a lower load took 297 s in all, against 406 s here, so the wall times vary by
+about a third with the load. The 250 s aim for a sample is not met at this load.
 
 5. Trimmed error and DAC range
 ==============================

@@ -30,11 +30,25 @@ which the `.ic` of the filter nodes does not hold. The filter then starts up to 
 lock voltage and settles through the warm-up and servo pairs, which moves the pump current
 and the servo's zero.
 
-## 3 Standing
+## 3 Attempts
 
-Not fixed. A repeat at a code now takes the operating point of the first run at that code as
-nodesets, and a repeat whose nodesets leave source stepping failed is run again without them.
+At commit d3a9acd a repeat at a code took the node voltages of the first run at that code as
+nodesets, to save the gmin and source stepping. In tt sample 8 and fast sample 7 those node
+voltages came from a failed point, yet the last repeat at each of those codes started with
+VCTRL on its `.ic`. Tt sample 8 then read -4.81 ps at code 8 against -18.92 ps in the CI run, on the line
+through its codes 6 (+1.32 ps) and 5 (+4.38 ps), and it still settled on code 6.
+
 Nodesets from code 8 reached the same point at code 5 of tt sample 1 but still needed gmin and
 source stepping, and with the DAC bits and the servo shift included they lost the point, so they
-are not carried between codes. A run whose own operating point fails is not yet stopped or run
-again.
+are not carried between codes.
+
+A run whose own operating point fails is not run again. Commit f8169b1 tried that, from the
+failed point's node voltages as nodesets, and the first run at code 8 of tt sample 4 and of
+fast sample 4 failed the same way a second time, which cost 68 s each, so commit 083477e took
+it out again. A repeat whose stored nodesets leave source stepping failed is run again
+without them.
+
+## 4 Standing
+
+Not fixed. A sample whose first run at a code fails its operating point, and whose servo still
+settles there, prints figures from a transient that started off its `.ic`, as in the CI run.
