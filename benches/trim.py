@@ -361,16 +361,18 @@ def predicted_errors(currents, results):
     The error at code 8 moves by the charge that the code adds in one UP
     pulse over STEP_SLOPE. That slope gives the step a code to within 15 %
     at tt and slow, where the servo's own charge slope differs eightfold.
-    Once a second code has run, the gain is fitted to the codes run instead."""
+    Once a second code has run, the gain is fitted to the codes run instead,
+    held within half and twice the pulse width's. In tt sample 4 code 8 ran
+    from a failed operating point, and the fit through it and code 7 gave a
+    seventh of the step, which sent the next probe to code 0."""
     fallback = results[trim_rule.MID_CODE]
     added = currents - currents[trim_rule.MID_CODE]
     others = [code for code in results if code != trim_rule.MID_CODE]
+    gain = fallback.width / STEP_SLOPE
     if others:
         steps = np.array([added[code] for code in others])
         moves = np.array([results[code].error - fallback.error for code in others])
-        gain = -float(steps @ moves / (steps @ steps))
-    else:
-        gain = fallback.width / STEP_SLOPE
+        gain = float(np.clip(-steps @ moves / (steps @ steps), gain / 2, 2 * gain))
     return fallback.error - gain * added
 
 
