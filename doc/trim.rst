@@ -80,10 +80,12 @@ walk needs that code anyway. The threshold changes only which codes are probed, 
 code that the walk settles on. The first prediction moves the error at code 8 by the charge
 that each code adds in one UP pulse (the bench's own UP-current sweep and UP pulse width)
 over twice Icp, which gave the step a code to within about 15 % at tt nominal, and later
-predictions fit that gain to the codes run. A probe that asks the other way bounds the
-search, and the walk starts from code 8 when the
-errors of the codes run do not fall with the code. The bench prints the start
-(walk_start_code), the codes simulated (codes_run) and the code sequence from code 8.
+predictions fit that gain to the codes run, held within half and twice the first one. In tt
+sample 4 code 8 ran from a failed operating point, and the unbounded fit through it and code 7
+sent the next probe to code 0. A probe that asks the other way bounds the search, and the
+walk starts from code 8 when the errors of the codes run do not fall with the code. The bench
+prints the start (walk_start_code), the codes simulated (codes_run) and the code sequence from
+code 8.
 
 The pump-side decks take the edge setting of benches/solver.py, whose convergence is shown in
 doc/convergence.rst. Its breakpoint window opens 80 ps ahead of each REF source edge, because
@@ -266,10 +268,13 @@ sample took 439 s.
 ===========
 
 The samples below were run from the header and netlist of the CI run of commit fcd5cf5
-(``python3 benches/trim.py`` with that run's SIGNOFF variables) at commit d3a9acd, two at a
-time on one thread each while the machine's load average stood between 9 and 13 on its 8
-cores. The CI run of commit fcd5cf5 ran 8 benches at once on the same 8 cores. The wall
-times and figures of both runs are listed in the following table.
+(``python3 benches/trim.py`` with that run's SIGNOFF variables), two at a time on one thread
+each. Tt sample 4 and fast sample 4 ran at commit 833d645 while the machine's load average
+stood between 4 and 7 on its 8 cores, and the others at commit d3a9acd at a load average of 9
+to 13. The two commits walk those other samples the same way, because their fitted step a code
+lay between 0.70 and 0.97 times the pulse width's. The CI run of commit fcd5cf5 ran 8 benches
+at once on the same 8 cores. The wall times and figures of both runs are listed in the
+following table.
 
 .. list-table::
    :header-rows: 1
@@ -344,20 +349,45 @@ times and figures of both runs are listed in the following table.
      - -110.11 / -108.05
      - -18.915 / -4.812
      - -103.36 / -104.42
+   * - tt 4
+     - 389
+     - 466
+     - 8 7 6
+     - 8 7 5 6
+     - 7 / 6
+     - -2.275 / +0.929
+     - -105.22 / -108.30
+     - -2.719 / -2.719
+     - -105.30 / -105.30
+   * - fast 4
+     - 562
+     - 314
+     - 8 7 6
+     - 8 7 6
+     - 7
+     - -0.341 / -0.369
+     - -104.87 / -105.68
+     - -1.158 / -1.158
+     - -106.41 / -106.41
 
-The band, lock voltage, Kvco and VCTRL load are the same in both runs, and every settled
-code is the same. The static errors moved by at most 0.06 ps, well inside the 0.5 ps by which
-doc/convergence.rst judges a setting, except the error at code 8 of tt sample 8. Its CI figure
-came from runs whose operating point had failed, with VCTRL at 0.205 V against 0.414 V, and
-the repeats at commit d3a9acd started from a good point. Its -4.81 ps lies on the line through
-codes 6 (+1.32 ps) and 5 (+4.38 ps). The spurs at 150 MHz lie 50 to 95 dB below their limits
+The band, lock voltage, Kvco and VCTRL load are the same in both runs. Every settled code is
+the same except that of tt sample 4, and the static errors moved by at most 0.06 ps, well
+inside the 0.5 ps by which doc/convergence.rst judges a setting, except in two samples whose CI
+figures came from runs with a failed operating point (doc/failures/trim-operating-point.md).
+In tt sample 8 that was code 8, with VCTRL at 0.205 V against 0.414 V, and the repeats at
+commit d3a9acd started from a good point. Its -4.81 ps lies on the line through codes 6
+(+1.32 ps) and 5 (+4.38 ps). In tt sample 4 it was code 6, which read +5.02 ps and asked for
+more UP current in the CI run, so the trim settled on code 7. From a good point code 6 read
++0.93 ps and asked for less, code 5 read +4.23 ps and asked for more, and the trim settled on
+code 6. Its code 8 ran from a failed point in both runs. The spurs at 150 MHz lie 50 to 95 dB below their limits
 and follow the last pair's pulse shapes, so they moved by up to 2.5 dB, and by 19.5 dB in slow
 sample 2, where the settled code sits in a deep null of the fundamental.
 
 In these runs the oscillator side took 79 to 119 s at tt and slow and 173 to 180 s at fast,
-and a pump run 32 to 81 s, the first run at code 8 being the longest. The same run of fast
+and a pump run 26 to 81 s, the first run at code 8 being the longest. The same run of fast
 sample 5 at a lower load took 297 s in all, against 406 s here, so the wall times vary by
-about a third with the load. The 250 s aim for a sample is not met at this load.
+about a third with the load. Tt sample 4 took longer than in the CI run, because its servo
+rang at codes 5 and 6 and each needed two repeats. The 250 s aim for a sample is not met.
 
 5. Trimmed error and DAC range
 ==============================

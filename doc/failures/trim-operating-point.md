@@ -48,6 +48,9 @@ fast sample 4 failed the same way a second time, which cost 68 s each, so commit
 it out again. A repeat whose stored nodesets leave source stepping failed is run again
 without them.
 
+With a good point at code 6, tt sample 4 settles on code 6 (+0.93 ps) instead of code 7
+(-2.28 ps), in the run at commit 833d645.
+
 ## 4 Standing
 
 Not fixed. A sample whose first run at a code fails its operating point, and whose servo still
