@@ -43,13 +43,15 @@ nearest codes run.
 
 The first run at code 8 takes three pairs and a first visit to any other code takes three
 pairs, or two when a code next to it has run and at least two codes are known. The first
-repeat at a code takes two pairs, because the line through the pairs before mostly places it
-within 0.1 ps of the zero, and a later repeat takes three. With two pairs in the first run
-at code 8 the line placed the repeat up to 0.7 ps from the zero (slow sample 2), so that run
-keeps three. A repeat also takes the operating point of the first run at its code as
-nodesets (the shift source left free), which replaces about 7 s of gmin and source stepping.
-Nodesets are never carried from one code to another, because the DAC bits then contradict
-them, and in tt sample 1 the operating point at code 5 was lost that way.
+repeat at a code takes two pairs, because the line through the pairs before placed the
+repeats of the CI run of commit fcd5cf5 mostly within 0.1 ps of the zero, and a later repeat
+takes three. With two pairs in the first run at code 8, the line placed the repeat of slow
+sample 2 0.7 ps from the zero (commit 48d19ec), so that run keeps three. A repeat also takes
+the operating point of the first run at its code as nodesets (the shift source left free).
+This replaces the gmin and source stepping, which took 6.7 s in the code 5 deck of tt sample 1
+run alone. Nodesets are never carried from one code to another, because the DAC bits then
+contradict them, and in a trial run of tt sample 1 that carried them from code 8 the
+operating point of code 5 was lost.
 
 When gmin and source stepping both fail, ngspice starts the transient with VCTRL up to 0.2 V
 off its ``.ic`` (doc/failures/trim-operating-point.md). A repeat whose nodesets leave source
