@@ -166,7 +166,7 @@ def run(deck_text, run_dir, name="run", timeout=3600):
     log.write_text(text)
     bad = [line for line in text.splitlines()
            if not COSIM_REVERSAL.search(line) and re.search(r"^\s*(Error|ERROR)\b|fatal|doAnalyses: |simulation\(s\) aborted|"
-                        r"Timestep too small|singular matrix|measure .* failed|"
+                        r"Timestep too small|singular matrix|measure .* failed|source stepping failed|"
                         r"could not find|unknown subckt", line, re.IGNORECASE)]
     if proc.returncode != 0 or bad:
         detail = "\n".join(bad[:10]) or text[-2000:]

@@ -101,16 +101,19 @@ class EdgeSetting:
     reltol: float = 1e-3
     start: float = 0.0      # window after each REF source edge (s)
     stop: float = 600e-12
+    rshunt: float = 0.0     # resistance from every node to ground (ohm), 0 for none
 
     def describe(self):
         edges = (f"breakpoints every {self.spacing * 1e12:.2f} ps from "
                  f"{self.start * 1e12:.0f} to {self.stop * 1e12:.0f} ps after each REF "
                  f"source edge" if self.spacing else "no edge breakpoints")
-        return (f"{self.name}: method {METHOD}, trtol {self.trtol}, reltol {self.reltol:g}, "
-                f"maximum step {self.coarse * 1e12:.1f} ps, {edges}")
+        shunt = f", rshunt {self.rshunt:.0e} ohm" if self.rshunt else ""
+        return (f"{self.name}: method {METHOD}, trtol {self.trtol}, reltol {self.reltol:g}"
+                f"{shunt}, maximum step {self.coarse * 1e12:.1f} ps, {edges}")
 
     def option_line(self):
-        return f".option method={METHOD} trtol={self.trtol} reltol={self.reltol:g}"
+        shunt = f" rshunt={self.rshunt:.0e}" if self.rshunt else ""
+        return f".option method={METHOD} trtol={self.trtol} reltol={self.reltol:g}{shunt}"
 
     def control_lines(self, tstop):
         return [f"set xtrtol={self.trtol}",
@@ -158,4 +161,9 @@ class EdgeSetting:
 # The window opens 80 ps ahead of the REF source edge because FB leads REF by
 # up to 22 ps at slow. A FB source edge left at the coarse step moved the FB
 # pin edge by up to 1.2 ps from cycle to cycle.
-EDGE = EdgeSetting("edge", spacing=4e-12, coarse=20e-12, start=-80e-12)
+#
+# Every node has 1 Tohm to ground. Without it the operating point of some
+# mismatch samples failed gmin and source stepping, and ngspice then started
+# the transient with VCTRL up to 0.2 V off its .ic. The shunt carries under
+# 1 pA, far below any pump current.
+EDGE = EdgeSetting("edge", spacing=4e-12, coarse=20e-12, start=-80e-12, rshunt=1e12)

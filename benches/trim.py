@@ -245,9 +245,12 @@ def run_code(run_dir, point, code, shift, setting, vdd, pairs, slope=SLOPE_GUESS
     started = time.time()
     while True:
         text, vectors, edges = pump_deck(point, code, shift, setting, cycles, slope, hints)
-        log = ngspice.run(text, run_dir, f"pump{code}")
-        if not (hints and "source stepping failed" in log):
+        try:
+            log = ngspice.run(text, run_dir, f"pump{code}")
             break
+        except ngspice.SimulationError as err:
+            if not (hints and "source stepping failed" in str(err)):
+                raise
         print(f"code {code}: no operating point from the stored nodesets, run again without",
               flush=True)
         hints = []

@@ -51,7 +51,18 @@ without them.
 With a good point at code 6, tt sample 4 settles on code 6 (+0.93 ps) instead of code 7
 (-2.28 ps), in the run at commit 833d645.
 
-## 4 Standing
+## 4 Fix
 
-Not fixed. A sample whose first run at a code fails its operating point, and whose servo still
-settles there, prints figures from a transient that started off its `.ic`, as in the CI run.
+Every pump-side deck of the edge setting (benches/solver.py, EDGE) now has `rshunt=1e12`, so every
+node has 1 Tohm to ground. On the code-8 deck of tt sample 4 from the CI run of fcd5cf5, the
+operating point then converges by dynamic gmin stepping and the transient starts with VCTRL on its
+`.ic` (0.4025 V), where the deck without the shunt started at 0.3018 V. The shunt carries under
+1 pA, so it moves no pump charge that the bench resolves.
+
+A deck whose operating point still fails source stepping now fails its bench, because
+benches/ngspice.py counts "source stepping failed" as an ngspice error. A trim repeat from stored
+nodesets that fails this way is run once more without them, as before.
+
+In `signoff sim signoff/pll.toml trim --corner tt --samples 4` on the working tree of this fix,
+no deck failed its operating point. Tt sample 4 settled on code 6 (+0.96 ps), as the repeats from
+a good point had found.
