@@ -7,7 +7,8 @@ through d_cosim, from a preset start. The band is the one the search picks
 on the loaded oscillator's own tuning curves. REF leads FB by 275 ps, and
 the filter starts below the lock voltage by the offset that the
 phase-domain model gives to cancel the loop's slow mode. The DAC starts two
-codes off the code where the pump's net charge at zero skew changes sign.
+codes off the code where the pump's net charge at zero skew changes sign,
+found from the codes about 8 only.
 
 Prints lock_us, power_mw over the last 64 locked cycles, the DAC code
 sequence and the wall time. Run by signoff (bench lock) or alone:
@@ -32,8 +33,11 @@ LOCK_BAND = 20e-12
 HOLD_CYCLES = 64
 BLOCK_LENGTH = 8
 CODE_OFFSET = 2
-RUN_TIME = 0.70e-6
 ICP = 150e-6
+
+# The run ends once 64 cycles can follow a lock as late as the model's own
+# 0.22 us, seven cycles later than the 0.173 us of the CI run of fcd5cf5.
+RUN_TIME = 0.65e-6
 
 # free runs for the preset
 FREE_TIME = 32e-9
@@ -47,6 +51,10 @@ PRESET_TOLERANCE = 5e-5
 
 CODE_CYCLES = 4
 LEAD_IN = 30e-9
+
+# codes run first about the rest, then ZERO_EXTEND more at a time
+ZERO_CODES = (7, 8, 9)
+ZERO_EXTEND = 2
 
 
 VARACTOR_STAND_IN = 250e-15
@@ -114,6 +122,45 @@ def charges_at_codes(run_dir, vctrl, filt, codes, setting=solver.EDGE):
         cycles = (stop - start) / loop.T_REF
         charges[code] = (np.interp(stop, times, charge) - np.interp(start, times, charge)) / cycles
     return charges
+
+
+def nearest_zero(charges):
+    """Code whose zero-skew charge lies nearest zero, from adjacent codes (a
+    dict by code), and the codes still to run when the sign change lies
+    outside them."""
+    codes = sorted(charges)
+    if codes != list(range(codes[0], codes[-1] + 1)):
+        raise ValueError(f"codes {codes} are not adjacent")
+    values = np.array([charges[code] for code in codes])
+    if not np.all(np.isfinite(values)):
+        raise ValueError("charges hold a non-finite value")
+    if np.any(np.diff(values) <= 0):
+        raise ValueError("the net charge does not rise with the DAC code")
+    above = [code for code in codes if charges[code] > 0]
+    if above and above[0] > codes[0]:
+        code = above[0]
+        return (code if abs(charges[code]) < abs(charges[code - 1]) else code - 1), []
+    more = (range(max(codes[0] - ZERO_EXTEND, 0), codes[0]) if above
+            else range(codes[-1] + 1, min(codes[-1] + ZERO_EXTEND, 15) + 1))
+    if not more:
+        raise ValueError("the net charge does not change sign inside the DAC range")
+    return None, list(more)
+
+
+def zero_code_near(run_dir, vctrl, filt, codes=ZERO_CODES, setting=solver.EDGE):
+    """Zero-skew code from charges taken about ZERO_CODES only (printed).
+
+    Each deck runs the adjacent codes that span the missing ones, and the
+    search widens until the sign change lies inside."""
+    charges = {}
+    more = list(codes)
+    while more:
+        found = charges_at_codes(run_dir, vctrl, filt, range(min(more), max(more) + 1), setting)
+        charges.update({code: charge for code, charge in found.items() if code not in charges})
+        code, more = nearest_zero(charges)
+    print("zero_skew_charge_fc: " + " ".join(f"{code}:{charge * 1e15:.2f}"
+                                             for code, charge in sorted(charges.items())))
+    return code
 
 
 def preset_code(settled, offset=CODE_OFFSET):
@@ -191,7 +238,7 @@ def main():
     print(f"search_vctrl_v = {result.lock_voltage:.4f}")
     print(f"kvco_mhz_per_v = {result.kvco / 1e6:.1f}")
     filt = loop.fitted_filter(run_dir)
-    settled = zero_code(run_dir, result.lock_voltage, filt)
+    settled = zero_code_near(run_dir, result.lock_voltage, filt)
     preset = preset_code(settled)
     print(f"zero_skew_code = {settled}")
     print(f"preset_code = {preset}")
@@ -275,6 +322,7 @@ def main():
         print("lock: fewer than 64 locked cycles to measure power", file=sys.stderr)
         return 1
     held = (times >= start) & (times <= stop)
+    print(f"spare_cycles = {int(round((start - lock_at) / loop.T_REF))}")
     print(f"lock_vctrl_v = {np.mean(vctl[held]):.5f}")
     power = measure.average_power(times, -idd, vdd, start, stop)
     print(f"lock_us = {(lock_at - ref_edges[0]) * 1e6:.3f}")

@@ -24,11 +24,18 @@ import solver   # noqa: E402
 from model import measure, phase_domain  # noqa: E402
 
 STEP = 100e-12
-RUN_TIME = 0.5e-6
 CODE = 8
-GAIN_FIRST_SKEW = -60e-12
-GAIN_DRIFT = 3e-12
-GAIN_CYCLES = 56
+
+# The largest difference falls near 100 ns. From 0.33 us on, a longer run moves
+# the fitted lock point by less than 0.2 ps and the figure by less than 0.1 %.
+RUN_TIME = 0.36e-6
+
+# The sweep spans -42 to +102 ps after its six settling cycles, the span of
+# the step's own phase error, at 6 ps a cycle. Five points then fall within
+# 15 ps of the pump's zero.
+GAIN_FIRST_SKEW = -78e-12
+GAIN_DRIFT = 6e-12
+GAIN_CYCLES = 31
 
 
 @dataclass
