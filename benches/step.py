@@ -27,7 +27,7 @@ STEP = 100e-12
 CODE = 8
 
 # The largest difference falls near 100 ns. From 0.33 us on, a longer run moves
-# the fitted lock point by less than 0.2 ps and the figure by less than 0.1 %.
+# the fitted lock point by less than 0.2 ps and step_error_pct by less than 0.1.
 RUN_TIME = 0.36e-6
 
 # The sweep spans -42 to +102 ps after its six settling cycles, the span of

@@ -195,3 +195,97 @@ at about half their cost, the runs ahead of them shorter, and a model bench that
 minutes a corner. A 2-core machine gives about 200 CPU minutes within the 120 minutes of a CI
 run, and the wall times of this run's row runs add up to about 620 minutes before the fault
 runs, three times that.
+
+5. Whole-loop benches
+=====================
+
+The lock bench takes the zero-skew charge at codes 7 to 9 in one deck and widens the deck two
+codes at a time only when the sign change lies outside them. Its closed run lasts 0.65 us from
+the first REF edge. Lock came 0.173 us after that edge in the CI run of commit fcd5cf5, and
+0.65 us still leaves the 64 locked cycles of the power figure after a lock as late as 0.22 us,
+the model's own lock time. The lock rule is unchanged (within 20 ps of the final error for 64
+cycles), and the bench prints the locked cycles to spare before the power window
+(spare_cycles).
+
+The step bench runs its closed loop for 0.36 us. The largest difference from the model falls
+near 100 ns, and on the waveform of the CI run of commit fcd5cf5 every run length from 0.33 to
+0.50 us moves the fitted lock point by less than 0.2 ps and step_error_pct by less than 0.1.
+The pump-gain sweep keeps the span of the step's own phase error (-42 to +102 ps after its six
+settling cycles) but walks 6 ps a cycle in 31 cycles instead of 3 ps in 56, which leaves five
+points within 15 ps of the pump's zero. The figure follows the gain closely (1 % of gain moves
+it by about 0.5), so the gain is still fitted over the whole span and not near the zero.
+
+The free runs keep their 32 ns. The free-running frequency still moves by about 70 ppm between
+the windows 16 to 24 ns and 24 to 32 ns, so a shorter run would move the preset by about 1 mV.
+
+The decks of both benches took the times below in the CI run of commit fcd5cf5 and in the runs
+``signoff sim signoff/pll.toml lock --corner tt`` and ``signoff sim signoff/pll.toml step
+--corner tt`` of commit 0a55c46, made side by side while the machine's load average stood at 6
+to 12 on its 8 cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Deck
+     - fcd5cf5 (s)
+     - 0a55c46 (s)
+   * - lock
+     - zero
+     - 357
+     - 69
+   * - lock
+     - free_search, free_start
+     - 197, 212
+     - 164, 175
+   * - lock
+     - closed run (lock)
+     - 4262
+     - 3933
+   * - lock
+     - whole bench (wall_s)
+     - 5124
+     - 4408
+   * - step
+     - free_search, free_start
+     - 171, 193
+     - 198, 199
+   * - step
+     - fb
+     - 73
+     - 83
+   * - step
+     - sweep_divider
+     - 1001
+     - 642
+   * - step
+     - closed run (step)
+     - 3002
+     - 1989
+   * - step
+     - whole bench (wall_s)
+     - 4530
+     - 3194
+
+The figures of the two runs of commit 0a55c46 are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - fcd5cf5
+     - 0a55c46
+   * - lock.lock_us
+     - 0.173
+     - 0.173
+   * - lock.power_mw
+     - 14.28
+     - 14.28
+   * - step.step_error_pct
+     - 5.06
+     - 5.04
+
+Neither bench reaches half of its minutes on a busy machine. The lock rule needs at least 0.60
+us of closed run (0.173 us to lock and 64 cycles of 6.67 ns), which costs about 60 minutes at
+the 6 s a nanosecond of a busy machine and 36 minutes alone, whatever else is cut. The step
+bench's closed run and sweep cost about 44 minutes together under the same load.

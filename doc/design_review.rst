@@ -240,7 +240,8 @@ The findings are listed in the following table.
      - xtrtol 7 and a step of a fiftieth of the cycle, DAC bits through 1 kohm from the
        bridge, only the bands the search visits measured, and a start below the lock
        voltage by the offset that model/phase_domain.py computes to cancel the slow mode,
-       so a 0.70 us run holds 64 locked cycles. A leaner lockwin missed its window budget
+       so a 0.65 us run holds 64 locked cycles after a lock as late as 0.22 us. The
+       zero-skew deck runs codes 7 to 9 only. A leaner lockwin missed its window budget
        (doc/failures/lockwin-overlap-sample.md).
      - Bench lock prints its wall time. The run is still over 30 minutes on one thread
        (listed as lock-runtime).

@@ -18,3 +18,9 @@ when every core is busy. The start below the lock voltage by the model's slow-mo
 0.70 us, and the band search now measures only the bands it visits. A leaner lock window
 detector was tried and missed its window budget at slow. The bench still takes over 30 minutes
 and stays in signoff/pending as lock-runtime.
+
+The zero-skew deck now runs codes 7 to 9 only, and the closed run lasts 0.65 us, which holds
+64 locked cycles after a lock as late as 0.22 us. The lock rule (20 ps of the final error for
+64 cycles) sets a floor of about 0.60 us of closed run for the 0.173 us lock of the CI run of
+commit fcd5cf5, so the bench cannot reach 50 minutes on a busy machine without fewer devices or
+a cheaper time point. The deck times before and after are listed in doc/ci.rst.
