@@ -30,12 +30,14 @@ CYCLES = 10
 CODE = 8
 VCP_WIRE = 5e-15
 
+# The closed run ends just past the REF and FB edges that close the tenth cycle.
+END_MARGIN = 0.5e-9
 
 
 def closed_deck(band, vctrl, t_ref):
     enables = dict(loop.RUN_ENABLES, EN_PFD=t_ref - 2e-9)
     body = loop.loop_body(band, vctrl, enables, ref=(t_ref, CYCLES + 2), code=CODE)
-    tstop = t_ref + (CYCLES + 0.5) * loop.T_REF
+    tstop = t_ref + CYCLES * loop.T_REF + END_MARGIN
     vectors = ["v(REF)", "v(FB)", "v(xpll.TP)", "v(xpll.TN)", f"v({loop.C1_NODE})",
                "v(xpll.VCP)", "v(VCTRL)"]
     return loop.deck(f"ten cycles band {band} at {vctrl:.4f} V", body, tstop, vectors,

@@ -435,11 +435,11 @@ GAIN_CYCLES = 6
 GAIN_STAND_IN = 250e-15
 
 
-def pump_gain_deck(vctrl, code, skews=GAIN_SKEWS, step=solver.CHARGE_STEP):
+def pump_gain_deck(vctrl, code, skews=GAIN_SKEWS, step=solver.CHARGE_STEP, tstop=None):
     """One copy of bias, PFD, pump, DAC and filter for each REF to FB skew
     (FB later for a positive skew), each driven by its own pair of drivers.
-    The DAC holds `code` through 1 kohm."""
-    tstop = GAIN_LEAD_IN + (GAIN_CYCLES + 1.5) * T_REF
+    The DAC holds `code` through 1 kohm. `tstop` shortens the run."""
+    tstop = tstop or GAIN_LEAD_IN + (GAIN_CYCLES + 1.5) * T_REF
     body = [f".include {FIXTURES / 'driver.spice'}",
             "VDDA vdda 0 {vdd}", "VDDL vddl 0 {vdd}",
             "Ven ensrc 0 {vdd}", "Xden vddl 0 ensrc en driver",
@@ -466,9 +466,10 @@ def pump_gain_deck(vctrl, code, skews=GAIN_SKEWS, step=solver.CHARGE_STEP):
     return deck(f"pump gain at code {code}", body, tstop, nodes, "gain.dat", step=step)
 
 
-def pump_charges(run_dir, vctrl, filt, code=8, skews=GAIN_SKEWS, step=solver.CHARGE_STEP):
+def pump_charges(run_dir, vctrl, filt, code=8, skews=GAIN_SKEWS, step=solver.CHARGE_STEP,
+                 tstop=None):
     """Net pump charge a cycle (C, into the filter) at each REF to FB skew."""
-    ngspice.run(pump_gain_deck(vctrl, code, skews, step), run_dir, "gain")
+    ngspice.run(pump_gain_deck(vctrl, code, skews, step, tstop), run_dir, "gain")
     times, waves = measure.read_wrdata(pathlib.Path(run_dir) / "gain.dat", 3 * len(skews))
     start = GAIN_LEAD_IN + 1e-9 - 0.5 * T_REF
     stop = start + GAIN_CYCLES * T_REF

@@ -30,10 +30,25 @@ RUN_TIME = 1.8e-6
 FIT_SPAN = 0.05
 MODEL_SHARE = 20.0
 GAIN_SKEWS = (-500e-12, -250e-12, 250e-12, 500e-12)
+
+# The gain deck stops just after the last cycle it averages.
+GAIN_STOP = loop.GAIN_LEAD_IN + 1e-9 + (loop.GAIN_CYCLES - 0.5) * loop.T_REF + 0.5e-9
 SWEEP_FIRST_SKEW = -60e-12
 SWEEP_DRIFT = 2e-12
 SWEEP_CYCLES = 60
 SWEEP_SPAN = 4
+
+# The pump zero is fitted over offset.NEAR either side of it, so a sweep can
+# stop once that window and the arbiter zero lie behind it. The first sweep
+# stops SWEEP_SHORTER cycles early, and the second once the first one's
+# window, moved by up to SWEEP_MOVE over SWEEP_SPAN codes (13 ps at slow),
+# has passed. SWEEP_SLACK covers the skew at the pins against the sources. A
+# sweep that does not hold its window is run again at full length.
+# Both sweeps keep their first skew. A start 12 ps later moved the zero at
+# code 12 by 0.65 ps at tt, since the filter voltage then differed.
+SWEEP_SHORTER = 8
+SWEEP_MOVE = 20e-12
+SWEEP_SLACK = 3e-12
 
 # The zero-skew charge rises by about 0.9 fC a code and changes sign between
 # codes 6 and 8 at the three corners. Its deck therefore runs these codes only
@@ -69,13 +84,49 @@ def fit_oscillator(run_dir, band, vctrl):
     return f0, slope
 
 
-def sweep_at(run_dir, vctrl, code, cvar, first_fb):
-    """Pump zero and arbiter zero at one code, this deck's parts and step."""
-    found = offset.sweep(run_dir, vctrl, code, cvar, solver.PUMP_STEP, SWEEP_FIRST_SKEW,
-                         SWEEP_DRIFT, SWEEP_CYCLES, source="fixture", first_fb=first_fb)
+def sweep_at(run_dir, vctrl, code, cvar, first_fb, cycles=SWEEP_CYCLES):
+    """Pump zero and arbiter zero at one code, this deck's parts and step,
+    or None when a shortened sweep does not hold the fit window of its zero."""
+    full = cycles >= SWEEP_CYCLES
+    try:
+        found = offset.sweep(run_dir, vctrl, code, cvar, solver.PUMP_STEP, SWEEP_FIRST_SKEW,
+                             SWEEP_DRIFT, cycles, source="fixture", first_fb=first_fb)
+    except ValueError as err:
+        if full:
+            raise
+        print(f"sweep_code_{code}: {err}, run again at full length")
+        return None
+    if not (full or sweep_holds(found)):
+        print(f"sweep_code_{code}: zero {found.zero_skew * 1e12:.2f} ps lies too near the end "
+              f"of {found.span[1] * 1e12:.1f} ps, run again at full length")
+        return None
     print(f"sweep_code_{code}_ps: zero {found.zero_skew * 1e12:.2f} "
-          f"arb {found.arb_zero * 1e12:.2f} gain_ua {found.gain * 1e6:.1f}")
+          f"arb {found.arb_zero * 1e12:.2f} gain_ua {found.gain_near * 1e6:.1f} "
+          f"end {found.span[1] * 1e12:.1f}")
     return found
+
+
+def full_sweep_at(run_dir, vctrl, code, cvar, first_fb, cycles):
+    """sweep_at, run again at SWEEP_CYCLES when `cycles` fall short."""
+    return (sweep_at(run_dir, vctrl, code, cvar, first_fb, cycles)
+            or sweep_at(run_dir, vctrl, code, cvar, first_fb))
+
+
+def sweep_holds(found):
+    """Whether the fit window about the zero lies inside the settled cycles,
+    a cycle and the slack clear of either end."""
+    reach = offset.NEAR + SWEEP_DRIFT + SWEEP_SLACK
+    first_kept = found.span[0] + offset.SETTLED * SWEEP_DRIFT
+    last_charge = found.span[1] - SWEEP_DRIFT
+    return first_kept <= found.zero_skew - reach and found.zero_skew + reach <= last_charge
+
+
+def sweep_cycles(first, cycles, high):
+    """Cycles that carry a sweep to `high` at the pins, from the end of an
+    earlier sweep of `cycles` cycles."""
+    pins = first.span[1] - (SWEEP_FIRST_SKEW + cycles * SWEEP_DRIFT)
+    count = int(np.ceil((high - pins - SWEEP_FIRST_SKEW) / SWEEP_DRIFT)) + 2
+    return min(count + count % 2, SWEEP_CYCLES)
 
 
 def zero_skew_code(charges):
@@ -202,11 +253,22 @@ def main():
     # in sweeps at two codes, so that the walk fits in the run.
     first_fb = offset.first_feedback_edge(run_dir, result.lock_voltage, settled, cvar,
                                           solver.PUMP_STEP, SWEEP_DRIFT, "fixture")
-    sweeps = {settled: sweep_at(run_dir, result.lock_voltage, settled, cvar, first_fb)}
-    gap = sweeps[settled].zero_skew - sweeps[settled].arb_zero
+    short = SWEEP_CYCLES - SWEEP_SHORTER
+    first = sweep_at(run_dir, result.lock_voltage, settled, cvar, first_fb, short)
+    if first is None:
+        short = SWEEP_CYCLES
+        first = sweep_at(run_dir, result.lock_voltage, settled, cvar, first_fb)
+    sweeps = {settled: first}
+    gap = first.zero_skew - first.arb_zero
     other = settled + SWEEP_SPAN if gap > 0 else settled - SWEEP_SPAN
     other = other if 0 <= other <= 15 else 2 * settled - other
-    sweeps[other] = sweep_at(run_dir, result.lock_voltage, other, cvar, first_fb)
+
+    # The pump zero falls as the code rises.
+    reach = offset.NEAR + SWEEP_DRIFT + SWEEP_SLACK
+    high = max(first.zero_skew, first.arb_zero) + reach
+    high += SWEEP_MOVE if other < settled else 0.0
+    sweeps[other] = full_sweep_at(run_dir, result.lock_voltage, other, cvar, first_fb,
+                                  sweep_cycles(first, short, high))
     rest = meeting_code((settled, other), [sweeps[code].zero_skew - sweeps[code].arb_zero
                                            for code in (settled, other)])
     preset = lock.preset_code(int(round(rest)), PRESET_OFFSET)
@@ -217,7 +279,8 @@ def main():
     # in-loop loads steepen the charge only within about 60 ps of its zero,
     # which this run crosses in a few cycles.
     skews = np.array(GAIN_SKEWS)
-    charges = loop.pump_charges(run_dir, result.lock_voltage, filt, preset, GAIN_SKEWS)
+    charges = loop.pump_charges(run_dir, result.lock_voltage, filt, preset, GAIN_SKEWS,
+                                tstop=GAIN_STOP)
     icp = loop.gain_of(skews, charges)
     print(f"pump_gain_ua = {icp * 1e6:.1f}")
 
@@ -283,9 +346,12 @@ def main():
     final = measure.final_error(errors)
     explained = 0.0
     if abs(final) > LOCK_BAND:
-        found = sweeps.get(preset) or sweep_at(run_dir, result.lock_voltage, preset, cvar,
-                                               first_fb)
-        print(f"sweep_gain_ua = {found.gain * 1e6:.1f}")
+        found = sweeps.get(preset)
+        if found is None:
+            high = max(max(sweep.zero_skew, sweep.arb_zero) for sweep in sweeps.values())
+            found = full_sweep_at(run_dir, result.lock_voltage, preset, cvar, first_fb,
+                                  sweep_cycles(first, short, high + reach + SWEEP_MOVE))
+        print(f"sweep_gain_ua = {found.gain_near * 1e6:.1f}")
         print(f"zero_charge_skew_ps = {found.zero_skew * 1e12:.2f}")
         print(f"arb_offset_ps = {found.arb_zero * 1e12:.2f}")
         moved = 0.0
@@ -295,7 +361,8 @@ def main():
             moved = zero_charges[codes[-1]] - zero_charges[preset]
             print(f"zero_skew_charge_fc: {preset}:{zero_charges[preset] * 1e15:.2f} "
                   f"{codes[-1]}:{zero_charges[codes[-1]] * 1e15:.2f}")
-        explained = measure.explained_error(moved - found.gain * found.zero_skew, found.gain)
+        explained = measure.explained_error(moved - found.gain_near * found.zero_skew,
+                                            found.gain_near)
         print(f"explained_error_ps = {explained * 1e12:.2f}")
     else:
         print(f"explained_error_ps: not run, the final error lies within "

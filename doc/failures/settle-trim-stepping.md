@@ -45,7 +45,8 @@ arbiter zero closes on the line through both sweeps, and presets the trim one co
 one code above it where that leaves the DAC range. The estimate fell 1 code short of the code at
 which the trim settled at tt and 2.4 codes short at fast, so the trim still starts two or more
 codes from its rest. The explained error still uses a sweep at
-the preset code itself. The two extra sweeps take about two minutes.
+the preset code itself. Each sweep stops once the fit window about its zero has passed
+(settle-runtime.md).
 
 REF starts 1 ns ahead of FB, so every decision taken during acquisition asks for more UP current.
 With the trim released at the start, those decisions moved the code two or three codes up before
