@@ -162,6 +162,12 @@ coarse warm-up cycles with a fitted slope (doc/trim.rst). The model bench runs o
 that its search and time-domain model visit, the settle bench runs its zero-skew deck at the
 codes it needs, and the divider bench stops each run after its fourth FB period.
 
+After that run the settle bench was made to stop its skew sweeps and its pump gain deck once
+the samples that its figures read are in, and the cycles bench to end its closed run at the
+tenth REF cycle. Neither change moves a figure, and the settle and closed runs that set most of
+the two benches' time are unchanged (doc/failures/settle-runtime.md,
+doc/failures/cycles-runtime.md).
+
 4. Whole sign-off
 =================
 
