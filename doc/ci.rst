@@ -164,6 +164,12 @@ codes it needs, and the divider bench stops each run after its fourth FB period.
 bench runs the window ends of every band on held bias currents, start-up on band 0 and inner
 points only where a figure needs them (doc/osc.rst).
 
+After that run the settle bench was made to stop its skew sweeps and its pump gain deck once
+the samples that its figures read are in, and the cycles bench to end its closed run at the
+tenth REF cycle. Neither change moves a figure, and the settle and closed runs that set most of
+the two benches' time are unchanged (doc/failures/settle-runtime.md,
+doc/failures/cycles-runtime.md).
+
 4. Whole sign-off
 =================
 
