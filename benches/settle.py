@@ -52,9 +52,8 @@ SWEEP_SLACK = 3e-12
 
 # The zero-skew charge rises by about 0.9 fC a code and changes sign between
 # codes 6 and 8 at the three corners. Its deck therefore runs these codes only
-# and adds ZERO_EXTEND codes at a time until the sign change lies inside.
+# and adds lock.ZERO_EXTEND codes at a time until the sign change lies inside.
 ZERO_CODES = (6, 7, 8)
-ZERO_EXTEND = 2
 
 # The sweeps placed the rest 1 code (tt) and 2.4 codes (fast) below the code
 # at which the trim settled in this deck with a DAC of three units a LSB, so a
@@ -127,29 +126,6 @@ def sweep_cycles(first, cycles, high):
     pins = first.span[1] - (SWEEP_FIRST_SKEW + cycles * SWEEP_DRIFT)
     count = int(np.ceil((high - pins - SWEEP_FIRST_SKEW) / SWEEP_DRIFT)) + 2
     return min(count + count % 2, SWEEP_CYCLES)
-
-
-def zero_skew_code(charges):
-    """Code whose zero-skew charge lies nearest zero, from the charges of a
-    run of adjacent codes (a dict by code), and the codes still to be run
-    when the sign change is not inside the run."""
-    codes = sorted(charges)
-    if codes != list(range(codes[0], codes[-1] + 1)):
-        raise ValueError(f"codes {codes} are not adjacent")
-    values = np.array([charges[code] for code in codes])
-    if not np.all(np.isfinite(values)):
-        raise ValueError("charges hold a non-finite value")
-    if np.any(np.diff(values) <= 0):
-        raise ValueError("the net charge does not rise with the DAC code")
-    above = [code for code in codes if charges[code] > 0]
-    if above and above[0] > codes[0]:
-        code = above[0]
-        return (code if abs(charges[code]) < abs(charges[code - 1]) else code - 1), []
-    more = (range(max(codes[0] - ZERO_EXTEND, 0), codes[0]) if above
-            else range(codes[-1] + 1, min(codes[-1] + ZERO_EXTEND, 15) + 1))
-    if not more:
-        raise ValueError("the net charge does not change sign inside the DAC range")
-    return None, list(more)
 
 
 def zero_charges_of(run_dir, vctrl, filt, codes, charges=None):
@@ -242,7 +218,7 @@ def main():
     more = ZERO_CODES
     while more:
         zero_charges = zero_charges_of(run_dir, result.lock_voltage, filt, more, zero_charges)
-        settled, more = zero_skew_code(zero_charges)
+        settled, more = lock.nearest_zero(zero_charges)
     print("zero_skew_charge_fc: " + " ".join(f"{code}:{charge * 1e15:.2f}"
                                              for code, charge in sorted(zero_charges.items())))
     print(f"zero_skew_code = {settled}")

@@ -2,6 +2,8 @@
 # test_lock_zero.py  Lock zero-skew code from the codes about its rest
 # ----------------------------------------------------------------------------
 
+import pathlib
+
 import numpy as np
 import pytest
 
@@ -9,14 +11,8 @@ from benches import lock
 from model import measure
 
 # zero-skew charge (fC) of codes 0 to 15 at tt, slow and fast
-CORNER_CHARGES = [
-    [-6.24, -5.46, -4.64, -3.84, -3.03, -2.23, -1.44, -0.66, 0.13, 0.96, 1.77, 2.62, 3.48,
-     5.48, 10.93, 14.87],
-    [-6.34, -5.41, -4.43, -3.48, -2.49, -1.58, -0.64, 0.26, 1.28, 2.11, 3.05, 3.97, 5.09,
-     6.09, 7.54, 9.45],
-    [-5.29, -4.58, -3.86, -3.16, -2.45, -1.77, -1.09, -0.42, 0.29, 0.98, 1.68, 2.42, 3.21,
-     4.29, 8.01, 13.97],
-]
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+CORNER_CHARGES = np.loadtxt(CASES / "zero_skew_charges.csv", delimiter=",").tolist()
 
 
 def search(monkeypatch, charges):

@@ -2,21 +2,17 @@
 # test_settle_zero.py  Settle zero-skew code from a few codes
 # ----------------------------------------------------------------------------
 
+import pathlib
+
 import numpy as np
 import pytest
 
-from benches import settle
+from benches import lock, settle
 from model import measure
 
 # zero-skew charge (fC) of codes 0 to 15 at tt, slow and fast
-CORNER_CHARGES = [
-    [-6.24, -5.46, -4.64, -3.84, -3.03, -2.23, -1.44, -0.66, 0.13, 0.96, 1.77, 2.62, 3.48,
-     5.48, 10.93, 14.87],
-    [-6.34, -5.41, -4.43, -3.48, -2.49, -1.58, -0.64, 0.26, 1.28, 2.11, 3.05, 3.97, 5.09,
-     6.09, 7.54, 9.45],
-    [-5.29, -4.58, -3.86, -3.16, -2.45, -1.77, -1.09, -0.42, 0.29, 0.98, 1.68, 2.42, 3.21,
-     4.29, 8.01, 13.97],
-]
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+CORNER_CHARGES = np.loadtxt(CASES / "zero_skew_charges.csv", delimiter=",").tolist()
 
 
 def search(charges, start=settle.ZERO_CODES):
@@ -25,7 +21,7 @@ def search(charges, start=settle.ZERO_CODES):
     while more:
         runs += more
         found.update({code: charges[code] * 1e-15 for code in more})
-        code, more = settle.zero_skew_code(found)
+        code, more = lock.nearest_zero(found)
     return code, runs
 
 
@@ -49,16 +45,6 @@ def test_no_sign_change_fails():
         search([0.1 * code + 0.5 for code in range(16)])
     with pytest.raises(ValueError, match="does not change sign"):
         search([0.1 * code - 5.0 for code in range(16)])
-
-
-def test_falling_charge_fails():
-    with pytest.raises(ValueError, match="does not rise"):
-        settle.zero_skew_code({6: -0.5, 7: -0.7, 8: 0.2})
-
-
-def test_gap_in_codes_fails():
-    with pytest.raises(ValueError, match="not adjacent"):
-        settle.zero_skew_code({6: -0.5, 8: 0.2})
 
 
 def test_missing_codes_run_as_one_adjacent_deck(monkeypatch):
