@@ -21,15 +21,15 @@ machine runs other jobs beside the sign-off.
 
 signoff starts the runs in the order of the rows, so the osc, trim and model runs go first and
 the lock and step benches, the longest, start after them. The fault runs start once every row
-is judged, and in the CI run of commit fcd5cf5 each fault ran its corners one after another, so
-the three model runs of lpf_c1_units came after the lock bench in sequence.
+is judged. Each fault runs as its own sign-off on one core (``-j 1``), so the model runs of
+lpf_c1_units come after the lock bench.
 
 2. Runs of each bench
 =====================
 
 signoff runs a bench once for each corner of its rows, once more for each of the 8 mismatch
 samples of a sampled row, once for each point of an ``at`` list, and once for each corner of a
-row that a fault reruns. The runs of the CI run of commit fcd5cf5 are listed in the following
+row that a fault reruns. The runs of the CI run of commit 2571054, the same as in that of fcd5cf5, are listed in the following
 table.
 
 .. list-table::
@@ -73,8 +73,8 @@ table.
 ==============
 
 The wall times below are each run's own ``wall_s`` figure in the clean-clone CI run of commit
-fcd5cf5 (2026-12-21, 8 cores, no other job beside it). Up to eight runs shared the cores until
-the lock and step benches ran alone. The times are listed in the following table.
+2571054 (2026-12-22, 8 cores, no other job beside it). Up to eight runs shared the cores until
+the lock bench ran alone in its last 35 minutes. The times are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -87,94 +87,90 @@ the lock and step benches ran alone. The times are listed in the following table
    * - lock
      - 100
      - 3000
-     - 5124
+     - 3307
      - yes
    * - step
      - 80
      - 2400
-     - 4530
+     - 2479
      - yes
    * - settle
      - 40
      - 1200
-     - 1180, 1141, 1333 (tt, slow, fast)
-     - at fast
+     - 869, 862, 1040 (tt, slow, fast)
+     - no
    * - cycles
      - 40
      - 1200
-     - 1018, 904, 1109
+     - 776, 698, 895
      - no
    * - model
      - 30
      - 900
-     - 852, 834, 1090
-     - at fast
+     - 446, 405, 674
+     - no
    * - osc
      - 20
      - 600
-     - 1040, 830, 1155
-     - yes
+     - 314, 274, 414
+     - no
    * - trim
      - 20
      - 600
-     - 386 to 711 (24 samples)
-     - at 3 samples
+     - 197 to 430 (24 samples)
+     - no
    * - divider
      - 20
      - 600
-     - 260 to 355
+     - 201 to 232 (6 crossing points)
      - no
    * - leak
      - 10
      - 300
-     - 221, 229, 331
-     - at fast
-   * - pfd
-     - 4
-     - 120
-     - 101 to 106
-     - no
-   * - bias
-     - 4
-     - 120
-     - 19 to 31
-     - no
-   * - sarb
-     - 2
-     - 60
-     - 27 to 32
-     - no
-   * - pump
-     - 4
-     - 120
-     - 7 to 15
+     - 130, 148, 217
      - no
    * - logic
      - 10
      - 300
-     - 70
+     - 106
+     - no
+   * - pfd
+     - 4
+     - 120
+     - 21, 22, 21
+     - no
+   * - bias
+     - 4
+     - 120
+     - 19 to 29
+     - no
+   * - sarb
+     - 2
+     - 60
+     - 17 to 28
+     - no
+   * - pump
+     - 4
+     - 120
+     - 6.5 to 10.7
      - no
 
-The trim samples took 386 to 711 s against 404 to 1054 s in the run of commit cd114f4, and
-every sample printed its figures. The pump-side decks now place their edge breakpoints every
-4 ps from 80 ps ahead of each REF edge (doc/convergence.rst), and the servo starts after six
-coarse warm-up cycles with a fitted slope (doc/trim.rst). The model bench runs only the bands
-that its search and time-domain model visit, the settle bench runs its zero-skew deck at the
-codes it needs, and the divider bench stops each run after its fourth FB period. The osc
-bench runs the window ends of every band on held bias currents, start-up on band 0 and inner
-points only where a figure needs them (doc/osc.rst).
+Against the CI run of commit fcd5cf5 the osc bench simulates only the points that its rows and
+the search need, on the bias cell's currents held from its operating point (doc/osc.rst). The
+trim bench simulates a band's inner tuning points only where the search ends, and starts its
+repeats at a code from the first run's node voltages (doc/trim.rst). The model bench runs its
+ISF kicks and pushing copies in one deck at the tank step, with coarser block steps whose
+figures were shown converged (doc/model.rst, doc/convergence.rst). Sections 5 and 6 give the
+divider, leak, PFD, lock and step changes.
 
-After that run the settle bench was made to stop its skew sweeps and its pump gain deck once
-the samples that its figures read are in, and the cycles bench to end its closed run at the
-tenth REF cycle. Neither change moves a figure, and the settle and closed runs that set most of
-the two benches' time are unchanged (doc/failures/settle-runtime.md,
-doc/failures/cycles-runtime.md).
+Every pump-side deck of the edge setting now has 1 Tohm from every node to ground, and a deck
+whose operating point fails source stepping fails its bench (doc/failures/trim-operating-point.md).
+In the run of commit fcd5cf5 seven trim decks had started from such a point without a message.
 
 4. Whole sign-off
 =================
 
-The run's rows were judged 117 minutes after it started, and its fault runs were still going
-at 138 minutes, when this page was written. Its course is listed in the following table.
+The CI job took 96.5 minutes and 421 CPU minutes. Its course is listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -182,27 +178,25 @@ at 138 minutes, when this page was written. Its course is listed in the followin
    * - Phase
      - From (min)
      - To (min)
-   * - make test
+   * - set-up and make test
      - 0
-     - 2
-   * - osc, trim and model runs
-     - 2
-     - 31
-   * - lock and step, with the other rows beside them until 73 minutes
-     - 31
-     - 117
-   * - fault runs (lpf_c1_units at slow 907 s, then tt, then fast)
-     - 117
-     - beyond 138
+     - 1.5
+   * - osc, trim and model runs, which signoff starts ahead of the lock bench
+     - 1.5
+     - 19
+   * - lock, with step and the other rows beside it until about 57 minutes
+     - 19
+     - 74
+   * - fault runs (lpf_c1_units runs the model bench at its three corners, 1333 s)
+     - 74
+     - 96.5
 
-The whole-loop transients of the lock (0.70 us) and step (0.50 us) benches run at the tank's
-step of 4.17 ps, about 180,000 time points at 17 to 23 ms each, and set the run's length with
-the 31 minutes before them. The fault lpf_c1_units then reruns the model bench at each corner
-in turn, about 45 minutes. Bringing the run under 60 minutes needs the lock and step transients
-at about half their cost, the runs ahead of them shorter, and a model bench that takes a few
-minutes a corner. A 2-core machine gives about 200 CPU minutes within the 120 minutes of a CI
-run, and the wall times of this run's row runs add up to about 620 minutes before the fault
-runs, three times that.
+The lock bench sets the run's length with the 17 minutes of signoff before it, and the fault
+lpf_c1_units adds 22 minutes after it. Its closed run needs at least 0.60 us (0.173 us to lock
+and 64 cycles held), so the lock bench can only come under half its minutes with a cheaper
+time point or fewer devices (doc/failures/loop-runtime.md). Bringing the job under 60 minutes
+needs that, and a model bench of a few minutes a corner. A 2-core machine allows about 200 CPU
+minutes within the 120 minutes of a CI run, about 220 CPU minutes less than this run used.
 
 5. Divider, leak and PFD benches
 ================================

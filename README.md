@@ -39,8 +39,8 @@ parameters from block runs at each corner (doc/model.rst).
 
 ## 2 Results
 
-The figures below come from the clean-clone CI run of commit fcd5cf5 (.ci/run with an empty
-HOME and the shared lock beside the clone, 8 cores, 2026-12-21), which ran every bench of
+The figures below come from the clean-clone CI run of commit 2571054 (.ci/run with an empty
+HOME and the shared lock beside the clone, 8 cores, 2026-12-22), which ran every bench of
 `make signoff`. Later commits change only documents. Every analog block is simulated as its
 schematic (sg13_lv devices, pnpMPA, rppd and cap_cmim, with junction areas and marked wire
 loads). No block is drawn yet, so no figure is extracted. The rows of the specification are
@@ -49,28 +49,28 @@ listed in the following table.
 | Row | Figure | Limit | tt | slow | fast | Kind | Status |
 |---|---|---|---|---|---|---|---|
 | range_low | osc.f_low_ghz | at most 4.70 GHz | 4.485 | 4.325 | 4.627 | schematic | met |
-| range_high | osc.f_high_ghz | at least 4.90 GHz | 5.125 | 4.978 | 5.247 | schematic | met |
-| band_overlap | osc.overlap_min_pct | at least 30 % | 49.4 | 47.3 | 54.0 | schematic | met |
-| output_swing | osc.out_swing_mvpp | at least 600 mV | 888 | 666 | 1042 | schematic | met |
-| spur_trim | trim.spur_trim_dbc, worst of 8 samples | at most -45 dBc | -104.1 | -105.4 | -102.2 | schematic | met, stretch -50 dBc met |
-| spur_fallback | trim.spur_fallback_dbc, worst of 8 | at most -35 dBc | -103.2 | -95.8 | -102.7 | schematic | met |
-| spe_trim | trim.spe_trim_ps, range of 8 | within 20 ps | -2.7 to 2.2 | -0.2 to 5.1 | -2.6 to 1.6 | schematic | met, stretch 10 ps met |
-| spe_fallback | trim.spe_fallback_ps, range of 8 | reported | -18.9 to 0.7 | -22.3 to -15.3 | -6.1 to -0.1 | schematic | reported |
-| jitter | model.jitter_ps | at most 1.5 ps | 0.539 | | | model | met |
+| range_high | osc.f_high_ghz | at least 4.90 GHz | 5.124 | 4.977 | 5.247 | schematic | met |
+| band_overlap | osc.overlap_min_pct | at least 30 % | 49.2 | 47.1 | 53.9 | schematic | met |
+| output_swing | osc.out_swing_mvpp | at least 600 mV | 888 | 669 | 1042 | schematic | met |
+| spur_trim | trim.spur_trim_dbc, worst of 8 samples | at most -45 dBc | -103.3 | -106.0 | -102.3 | schematic | met, stretch -50 dBc met |
+| spur_fallback | trim.spur_fallback_dbc, worst of 8 | at most -35 dBc | -101.2 | -95.9 | -101.8 | schematic | met |
+| spe_trim | trim.spe_trim_ps, range of 8 | within 20 ps | 0.4 to 2.4 | -0.2 to 5.2 | -0.3 to 2.3 | schematic | met, stretch 10 ps met |
+| spe_fallback | trim.spe_fallback_ps, range of 8 | reported | -8.0 to -1.2 | -22.3 to -15.3 | -6.1 to -0.0 | schematic | reported |
+| jitter | model.jitter_ps | at most 1.5 ps | 0.542 | | | model | met |
 | phase_margin | model.pm_deg | at least 50 deg | 66.7 | 69.9 | 65.1 | model | met |
 | bandwidth | model.bw_mhz | 1.2 to 3.0 MHz | 1.79 | 1.62 | 1.95 | model | met |
 | lock_time | model.lock_us | at most 30 us | 4.48 | 6.19 | 7.89 | model | met |
 | trim_time | model.trim_us | reported | 2.13 | 2.13 | 2.13 | model | reported |
 | loop_lock | lock.lock_us | at most 30 us | 0.173 | | | schematic | met |
 | power | lock.power_mw | at most 35 mW | 14.28 | | | schematic | met |
-| step_agreement | step.step_error_pct | at most 20 % | 5.06 | | | schematic | met |
+| step_agreement | step.step_error_pct | at most 20 % | 5.04 | | | schematic | met |
 | lock_corners | settle.lock_us | at most 30 us | 0.333 | 0.547 | no figure | schematic | fast listed, tt and slow held by their own row |
 | settle_model | settle.model_error_pct | at most 20 % | 4.33 | 9.42 | no figure | schematic | as lock_corners |
 | cycles_count, cycles_sign | cycles.* | 0 | 0, 0 | 0, 0 | 0, 0 | schematic | met |
 | logic_bench | logic.failures | 0 | 0 | | | RTL and model | met |
 | flow rows | flow.* | | | | | | not built (listed) |
 
-Every trim sample now prints its figures. The samples settle on codes 5 to 8 at tt, 1 to 4 at
+Every trim sample now prints its figures. The samples settle on codes 5 to 7 at tt, 1 to 4 at
 slow and 5 to 8 at fast, so at slow the DAC is one code from its end (trim-dac-centre). At
 fast the settle bench's trim walks from code 8 to 14 and back to 13 and is still stepping in
 the last 64 cycles, so lock_corners and settle_model stand in signoff/pending for fast.
@@ -91,14 +91,16 @@ the same run.
 | pump_vbp_settle | pump.vbp_settle_ns | at most 640 ns | 378 | 435 | 338 | 339 to 435 | met |
 | pump_mismatch | pump.mismatch_pct, 3 sigma of 8 at tt | within 3 % | -2.75 to 3.02 | | | | unmet (listed) |
 | divider_count_low_supply | divider.count_errors | 0 | | | | 0 at every corner | met |
-| reset_pulse, _met_corners | pfd.reset_pulse_ps, both pulses | 120 to 200 ps | 145.0 to 145.5 | 193.6 to 194.4 | 107.8 to 108.3 | | unmet at fast (listed), tt and slow held |
+| reset_pulse, _met_corners | pfd.reset_pulse_ps, both pulses | 120 to 200 ps | 145.0 to 145.5 | 193.6 to 194.3 | 107.7 to 108.3 | | unmet at fast (listed), tt and slow held |
 | arbiter_offset | sarb.offset_ps | within 3 ps | 0.05 | 0.52 | -0.05 | | met |
 | arbiter_random_offset | sarb.offset_ps, sigma of 8 at tt | at most 1 ps | 1.017 | | | | unmet (listed) |
 
-The oscillator locks in band 4 at 0.432 V at tt, band 5 at 0.760 V at slow and band 2 at 0.453 V
-at fast (osc bench), where it loads VCTRL with 1319, 771 and 1473 fF. The CI osc bench does not
+The oscillator locks in band 4 at 0.432 V at tt, band 5 at 0.758 V at slow and band 2 at 0.453 V
+at fast (osc bench), where it loads VCTRL with 1319, 772 and 1476 fF. The CI osc bench does not
 sweep every band over the window, so Kvco over the window comes from `make osc-curves`
-(budget-vco-kvco). The bias holds a Banba bandgap voltage over rppd, so every current follows
+(budget-vco-kvco). The osc bench reads the bias cell's output currents from its operating point at
+the corner and drives its tuning and start-up decks with exactly those currents (doc/osc.rst).
+The bias holds a Banba bandgap voltage over rppd, so every current follows
 the rppd sheet corners while I R holds. The whole-loop decks hold the bias cell's own operating
 point at the run's corner for their operating point (doc/failures/bias-hold-corner.md).
 
@@ -109,13 +111,15 @@ listed. The crossings page doc/crossings.rst is the whole make crossings run of 
 before the bandgap bias landed, and signoff/pending lists what it missed and what ran at the
 crossings on the landed cells.
 
-The rows of that run were judged 117 minutes after it started (SIGNOFF OPEN for the spec
-group), and its fault runs were still going at 138 minutes, when this page was written. Its
-critical path is the lock bench, which starts after the osc, trim and model runs (31 minutes in)
-and runs the whole loop in transistors for 85 minutes, followed by the fault runs, of which
-lpf_c1_units runs the model bench at each corner in turn (907 s at slow, where it printed a phase
-margin of 42.84 deg and failed phase_margin as planned). The whole run is therefore well over
-the 120 minutes of a CI run (ci-runtime). doc/ci.rst lists every bench's wall time.
+The CI run of commit 2571054 took 96.5 minutes and 421 CPU minutes. signoff judged the rows after 72 minutes and
+the fault runs after 23 more, and every fault was caught except pfd_reset_delay, whose row
+reset_pulse misses at fast without it (listed). The lock bench is the critical path: it starts
+17 minutes in, after the osc, trim and model runs, and takes 55 minutes. The run is within the
+120 minutes of a CI run but over the 60 aimed at (ci-runtime), and doc/ci.rst lists every
+bench's wall time. The run ended SIGNOFF FAIL only because the pending row of
+arbiter_random_offset had no space between its key and its reason, so signoff did not match it.
+The row is corrected in signoff/pending, and every other item that failed in the run stands
+there.
 
 ## 3 Use
 
