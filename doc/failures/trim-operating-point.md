@@ -66,3 +66,6 @@ nodesets that fails this way is run once more without them, as before.
 In `signoff sim signoff/pll.toml trim --corner tt --samples 4` on the working tree of this fix,
 no deck failed its operating point. Tt sample 4 settled on code 6 (+0.96 ps), as the repeats from
 a good point had found.
+
+In the clean-clone CI run of commit 2571054 no log of any bench or fault run reports a failed
+source stepping, and tt sample 4 again settled on code 6 (+0.96 ps).
