@@ -4,7 +4,7 @@
 # ----------------------------------------------------------------------------
 """Leakage into the loop filter at the lock voltage.
 
-The band search measures only the tuning points that decide it, and the
+The band search simulates only the tuning points that decide it, and the
 leakage run ends a few cycles after the last one averaged.
 
     python3 benches/leak.py --corner slow --dir build/leak/slow
@@ -37,70 +37,15 @@ CELLS = ["bias", "cp", "dac", "lpf", "vco", "coil", "cml_div2", "outbuf", "wcomp
 # Band search
 # ============================================================================
 
-def lock_point(frequency, voltages=VOLTAGES, target=loop.F_TARGET):
-    """Band and lock voltage of search.band_search, asking frequency(band, index)
-    only for the points that decide each step.
-
-    On a rising curve the rails depend on its ends alone and the lock voltage
-    on the two points around the target, so each band is bisected. Every
-    point measured must rise with VCTRL and lie above the band below."""
-    last = len(voltages) - 1
-    known = {}
-
-    def point(band, index):
-        if (band, index) not in known:
-            value = frequency(band, index)
-            for (other, at), seen in known.items():
-                if other == band and at != index:
-                    ordered = (at - index) * (seen - value) > 0
-                elif abs(other - band) == 1 and at == index:
-                    ordered = (other - band) * (seen - value) > 0
-                else:
-                    continue
-                if not ordered:
-                    raise ValueError(f"band {band} at {voltages[index]} V ({value / 1e9:.4f} GHz) "
-                                     f"is out of order with band {other} at {voltages[at]} V "
-                                     f"({seen / 1e9:.4f} GHz)")
-            known[band, index] = value
-        return known[band, index]
-
-    band, visited = search.START_BAND, [search.START_BAND]
-    for step in range(search.MAX_STEPS + 1):
-
-        # target bracketed between two points, or beyond an end
-        below, above = -1, last + 1
-        while above - below > 1:
-            middle = (below + above) // 2
-            if point(band, middle) <= target:
-                below = middle
-            else:
-                above = middle
-
-        # rails and comparator trips as in search.settle
-        lock, rail = None, None
-        if below == -1:
-            rail = "low"
-        elif below == last and point(band, last) < target:
-            rail = "high"
-        elif below == last:
-            lock = float(voltages[last])
-        else:
-            pair = [point(band, below), point(band, above)]
-            lock = float(np.interp(target, pair, voltages[below:above + 1]))
-        high = rail == "high" or (lock is not None and lock > search.WHI_TRIP_V)
-        low = rail == "low" or (lock is not None and lock < search.WLO_TRIP_V)
-        if not (high or low):
-            return band, lock, tuple(visited)
-
-        band, failed = search.next_band(band, high, low, step)
-        if failed:
-            break
-        visited.append(band)
-    raise loop.BenchError(f"band search failed, bands visited {tuple(visited)}")
-
-
 def find_lock_point(run_dir):
-    return lock_point(lambda band, index: loop.tuning_point(run_dir, band, VOLTAGES[index]))
+    """Band and lock voltage, each tuning point simulated only when the search
+    needs it (search.point_search)."""
+    result = search.point_search(
+        VOLTAGES, lambda band, index: loop.tuning_point(run_dir, band, VOLTAGES[index]),
+        target=loop.F_TARGET)
+    if result.search_failed:
+        raise loop.BenchError(f"band search failed, bands visited {result.visited}")
+    return result.band, result.lock_voltage, result.visited
 
 
 # ============================================================================

@@ -88,60 +88,17 @@ class Walk:
 # ---- oscillator side
 
 def lock_point(run_dir, voltages=LOCK_VOLTAGES):
-    """The band search of model/search.py on the loaded oscillator, with each
-    tuning point measured only when the search needs it.
-
-    A band that the search passes through is left on its end voltages alone,
-    because a rising curve whose lowest point lies above the target (or
-    whose highest lies below it) rails the loop whatever its inner points.
-    The band on which the search ends is measured at every voltage, so the
-    band, lock voltage and Kvco are those of loop.find_lock_point."""
-    voltages = np.asarray(voltages, dtype=float)
-    target = loop.F_TARGET
-    points = {}
-
-    def frequency(band, index):
-        if (band, index) not in points:
-            found = loop.tuning_point(run_dir, band, float(voltages[index]))
-            points[band, index] = found
-            # the same checks as the full curves of search.visited_curves
-            known = sorted(k for b, k in points if b == band)
-            curve = [points[band, k] for k in known]
-            if np.any(np.diff(curve) <= 0):
-                raise loop.BenchError(f"band {band} does not rise with VCTRL")
-            for other, sign in ((band - 1, 1), (band + 1, -1)):
-                if (other, index) in points and sign * (found - points[other, index]) <= 0:
-                    raise loop.BenchError(f"bands {min(band, other)} and {max(band, other)} "
-                                          f"are not in order at {voltages[index]:.2f} V")
-        return points[band, index]
-
-    band, visited, rising = search.START_BAND, [search.START_BAND], False
-    last = voltages.size - 1
-    for step in range(search.MAX_STEPS + 1):
-        # the end that railed the band before, first
-        ends = (last, 0) if rising else (0, last)
-        high = low = False
-        for index in ends:
-            if index == last and target > frequency(band, last):
-                high = True
-                break
-            if index == 0 and target < frequency(band, 0):
-                low = True
-                break
-        if not (high or low):
-            curve = np.array([frequency(band, k) for k in range(voltages.size)])
-            lock_voltage, _ = search.settle(voltages, curve, target)
-            high = lock_voltage > search.WHI_TRIP_V
-            low = lock_voltage < search.WLO_TRIP_V
-            if not (high or low):
-                kvco = search.local_kvco(voltages, curve, lock_voltage)
-                return search.SearchResult(band, lock_voltage, kvco, tuple(visited), False)
-        band, failed = search.next_band(band, high, low, step, search.MAX_STEPS)
-        if failed:
-            break
-        rising = high
-        visited.append(band)
-    raise loop.BenchError(f"band search failed, bands visited {tuple(visited)}")
+    """The band search on the loaded oscillator, each tuning point simulated
+    only when the search needs it (search.point_search)."""
+    try:
+        result = search.point_search(
+            voltages, lambda band, index: loop.tuning_point(run_dir, band, float(voltages[index])),
+            target=loop.F_TARGET)
+    except ValueError as err:
+        raise loop.BenchError(str(err)) from None
+    if result.search_failed:
+        raise loop.BenchError(f"band search failed, bands visited {result.visited}")
+    return result
 
 
 def oscillator_point(run_dir):

@@ -208,6 +208,60 @@ def band_search(voltages, frequencies, wlo_trip=WLO_TRIP_V, whi_trip=WHI_TRIP_V,
     return SearchResult(band, None, None, tuple(visited), True)
 
 
+def point_search(voltages, frequency, target=TARGET_HZ, start=START_BAND, max_steps=MAX_STEPS):
+    """band_search with frequency(band, index) asked only for the points that
+    decide each step, so that a bench simulates as few tuning points as it can.
+
+    A band that the search passes through is left on its end voltages alone,
+    because a rising curve whose lowest point lies above the target (or whose
+    highest lies below it) rails the loop whatever its inner points. The band
+    on which the search ends is measured at every voltage, so the result is
+    that of band_search on the full curves. A measured point that falls with
+    VCTRL, or that lies below the band beneath it, raises ValueError."""
+    voltages = np.asarray(voltages, dtype=float)
+    points = {}
+
+    def point(band, index):
+        if (band, index) not in points:
+            found = float(frequency(band, index))
+            points[band, index] = found
+            known = sorted(k for b, k in points if b == band)
+            if np.any(np.diff([points[band, k] for k in known]) <= 0):
+                raise ValueError(f"band {band} does not rise with VCTRL")
+            for other, sign in ((band - 1, 1), (band + 1, -1)):
+                if (other, index) in points and sign * (found - points[other, index]) <= 0:
+                    raise ValueError(f"bands {min(band, other)} and {max(band, other)} "
+                                     f"are not in order at {voltages[index]:.2f} V")
+        return points[band, index]
+
+    band, visited, rising = start, [start], False
+    last = voltages.size - 1
+    for step in range(max_steps + 1):
+        # the end that railed the band before, first
+        high = low = False
+        for index in ((last, 0) if rising else (0, last)):
+            if index == last and target > point(band, last):
+                high = True
+                break
+            if index == 0 and target < point(band, 0):
+                low = True
+                break
+        if not (high or low):
+            curve = np.array([point(band, k) for k in range(voltages.size)])
+            lock_voltage, _ = settle(voltages, curve, target)
+            high = lock_voltage > WHI_TRIP_V
+            low = lock_voltage < WLO_TRIP_V
+            if not (high or low):
+                kvco = local_kvco(voltages, curve, lock_voltage)
+                return SearchResult(band, lock_voltage, kvco, tuple(visited), False)
+        band, failed = next_band(band, high, low, step, max_steps)
+        if failed:
+            break
+        rising = high
+        visited.append(band)
+    return SearchResult(band, None, None, tuple(visited), True)
+
+
 def visited_curves(voltages, measure_band):
     """Voltages and a caching curve lookup that checks each curve it measures."""
     if voltages is None:

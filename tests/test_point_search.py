@@ -1,20 +1,20 @@
 # ----------------------------------------------------------------------------
-# test_leak_search.py  Band search of the leak bench on synthetic curves
+# test_point_search.py  Band search on demand, on synthetic curves
 # ----------------------------------------------------------------------------
 
 import numpy as np
 import pytest
 
-from benches import leak
 from model import search
 
-TARGET = leak.loop.F_TARGET
+TARGET = 4.8e9
+VOLTAGES = (0.25, 0.45, 0.65, 0.85)
 
 
 def curves(offset, seed=0):
     """Eight rising, ordered tuning curves, band 4 at 0.25 V `offset` from target."""
     rng = np.random.default_rng(seed)
-    voltages = np.array(leak.VOLTAGES)
+    voltages = np.array(VOLTAGES)
     bands = []
     for band in range(search.BANDS):
         start = TARGET + offset + (band - 4) * 150e6
@@ -33,34 +33,32 @@ def measured(table):
 
 
 @pytest.mark.parametrize("offset", np.linspace(-1.2e9, 0.6e9, 37))
-def test_same_lock_point_as_the_full_search(offset):
+def test_same_result_as_the_full_search(offset):
     table = curves(offset, seed=int(abs(offset) / 1e6))
-    full = search.band_search(list(leak.VOLTAGES), table, target=TARGET)
+    full = search.band_search(list(VOLTAGES), table, target=TARGET)
     frequency, asked = measured(table)
-    if full.search_failed:
-        with pytest.raises(leak.loop.BenchError):
-            leak.lock_point(frequency)
-        return
-    band, lock_voltage, visited = leak.lock_point(frequency)
-    assert (band, lock_voltage, visited) == (full.band, full.lock_voltage, full.visited)
-    assert len(asked) == len(set(asked)) <= 3 * len(visited)
+    found = search.point_search(VOLTAGES, frequency, target=TARGET)
+    assert found == full
+    assert len(asked) == len(set(asked))
+    if not full.search_failed:
+        assert len(asked) <= len(VOLTAGES) + 2 * (len(full.visited) - 1)
 
 
-def test_start_band_locking_takes_two_points():
+def test_start_band_locking_takes_its_own_points():
     table = curves(-100e6)
     frequency, asked = measured(table)
-    band, lock_voltage, _ = leak.lock_point(frequency)
-    assert band == search.START_BAND
-    assert 0.25 < lock_voltage < 0.45
-    assert sorted(asked) == [(4, 0), (4, 1)]
+    found = search.point_search(VOLTAGES, frequency, target=TARGET)
+    assert found.band == search.START_BAND
+    assert 0.25 < found.lock_voltage < 0.45
+    assert sorted(asked) == [(4, index) for index in range(len(VOLTAGES))]
 
 
 def test_falling_curve_raises():
     table = curves(-100e6)
-    table[4, 0] = table[4, 1] + 1e6
+    table[4, 2] = table[4, 1] - 1e6
     frequency, _ = measured(table)
     with pytest.raises(ValueError):
-        leak.lock_point(frequency)
+        search.point_search(VOLTAGES, frequency, target=TARGET)
 
 
 def test_crossed_bands_raise():
@@ -68,4 +66,4 @@ def test_crossed_bands_raise():
     table[3, 0] = table[4, 0] + 1e6
     frequency, _ = measured(table)
     with pytest.raises(ValueError):
-        leak.lock_point(frequency)
+        search.point_search(VOLTAGES, frequency, target=TARGET)
