@@ -223,11 +223,13 @@ points with an 8.33 ps maximum step against 9,608 with 4.17 ps.
 5.2 Leak
 --------
 
-The band search bisects the tuning curve of each band it visits. On a rising curve the ends
-decide the rails and the two points around the target decide the lock voltage, so the search
-measures only those points. It finds the same band and the same lock voltage, to the last bit,
-as search.band_search on the full curves (tests/test_leak_search.py). It ran 2 tuning decks at
-tt, 6 at slow and 6 at fast, where the full curves took 4, 8 and 12.
+The band search simulates each tuning point only when the search needs it
+(search.point_search, shared with the trim bench). A band that the search passes through is
+simulated at its end voltages alone, and the band on which it ends at every voltage, so the
+band and lock voltage are those of search.band_search on the full curves
+(tests/test_point_search.py). In ``signoff sim signoff/pll.toml leak --corner tt,slow,fast`` on
+commit 080a499 every printed figure equalled that of the CI run of commit 2571054, and the runs
+took 153, 150 and 210 s beside five trim runs.
 
 The leakage run ends 5 oscillator cycles after the 200th rising edge instead of 20 cycles. The
 time points before the end are unchanged, and every figure is identical. The window still

@@ -16,7 +16,8 @@ voltage, Kvco and the VCTRL load by the band search of model/search.py. The bias
 DAC, filter (with the VCTRL load), reference divider, arbiter and lock window then run at that
 lock voltage, with REF and FB reaching the PFD through two-inverter drivers.
 
-Each tuning point (0.25, 0.45, 0.65 and 0.85 V) is simulated only when the search needs it.
+Each tuning point (0.25, 0.45, 0.65 and 0.85 V) is simulated only when the search needs it
+(search.point_search in model/search.py, which the leak bench uses too).
 The search leaves a band when the target lies below the band's lowest point or above its
 highest, so a band that the search passes through is simulated at those end voltages alone,
 starting with the end through which it left the band before. The band on which the search

@@ -41,7 +41,10 @@ parameters from block runs at each corner (doc/model.rst).
 
 The figures below come from the clean-clone CI run of commit 2571054 (.ci/run with an empty
 HOME and the shared lock beside the clone, 8 cores, 2026-12-22), which ran every bench of
-`make signoff`. Later commits change only documents. Every analog block is simulated as its
+`make signoff`. The one later change to a bench, commit 080a499, gives the trim and leak
+benches one band search in model/search.py. On it the leak bench at every corner and the trim
+bench at fast samples 1 to 5 (`signoff sim`) printed the same figures as the CI run. Other
+later commits change only documents. Every analog block is simulated as its
 schematic (sg13_lv devices, pnpMPA, rppd and cap_cmim, with junction areas and marked wire
 loads). No block is drawn yet, so no figure is extracted. The rows of the specification are
 listed in the following table.
