@@ -230,6 +230,10 @@ band and lock voltage are those of search.band_search on the full curves
 (tests/test_point_search.py). In ``signoff sim signoff/pll.toml leak --corner tt,slow,fast`` on
 commit 080a499 every printed figure equalled that of the CI run of commit 2571054, and the runs
 took 153, 150 and 210 s beside five trim runs.
+In the clean-clone CI run of commit e2acf0f, still running when this page was written, the
+leak runs at tt and slow took 317 and 307 s, over the 300 s half of the bench's minutes,
+beside the lock, step, settle, cycles and divider runs. The search now simulates all four
+points of the band on which it ends, where the bisection before simulated two.
 
 The leakage run ends 5 oscillator cycles after the 200th rising edge instead of 20 cycles. The
 time points before the end are unchanged, and every figure is identical. The window still
