@@ -200,12 +200,12 @@ def step_text(value):
 
 
 def model_steps():
-    import model_bench
+    import model_blocks
     moved = [f"{name} from {step_text(old)} to {step_text(getattr(solver, name))}"
              for name, old in MODEL_STEPS_BEFORE.items()
              if not np.isclose(old, getattr(solver, name), rtol=1e-6, atol=0)]
-    if model_bench.KICK_GAP != MODEL_KICK_GAP_BEFORE:
-        moved.append(f"KICK_GAP from {MODEL_KICK_GAP_BEFORE} to {model_bench.KICK_GAP} "
+    if model_blocks.KICK_GAP != MODEL_KICK_GAP_BEFORE:
+        moved.append(f"KICK_GAP from {MODEL_KICK_GAP_BEFORE} to {model_blocks.KICK_GAP} "
                      "oscillator cycles")
     return moved
 

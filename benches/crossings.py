@@ -254,14 +254,14 @@ def model_environment(crossing, run_dir):
 def run_model(crossing, folder):
     """Figures of the model bench at one crossing."""
     try:
-        import model_bench
+        import model_blocks
     except ImportError as err:
         raise ngspice.SimulationError(f"model bench cannot be imported ({err})") from None
 
     run_dir = folder / crossing.name / MODEL
     run_dir.mkdir(parents=True, exist_ok=True)
     (run_dir / "header.spice").write_text(header(crossing))
-    (run_dir / "cells.spice").write_text(ngspice.cells_netlist(model_bench.CELLS))
+    (run_dir / "cells.spice").write_text(ngspice.cells_netlist(model_blocks.CELLS))
     command = [sys.executable, str(ROOT / "benches" / "model_bench.py"),
                "--corner", crossing.name, "--dir", str(run_dir)]
     try:

@@ -19,7 +19,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import loop          # noqa: E402
-import model_bench   # noqa: E402
+import model_blocks  # noqa: E402
 import ngspice       # noqa: E402
 from model import phase_domain, search  # noqa: E402
 
@@ -38,15 +38,15 @@ def point_loads(steps):
 
 
 def corner_rows(corner, folder):
-    run_dir = ngspice.prepare(folder / corner, corner, model_bench.CELLS)
-    pump = model_bench.pump_block(run_dir, 0.55, report=False)
+    run_dir = ngspice.prepare(folder / corner, corner, model_blocks.CELLS)
+    pump = model_blocks.pump_block(run_dir, 0.55, report=False)
     down_voltages, down = pump["down_curve"]
     filt = loop.fitted_filter(run_dir)
 
     rows = []
     for band in range(search.BANDS):
-        freqs, steps, _ = model_bench.stepped_tuning(run_dir, band, VOLTAGES, hold=HOLD,
-                                                     name=f"sweep{band}")
+        freqs, steps, _ = model_blocks.stepped_tuning(run_dir, band, VOLTAGES, hold=HOLD,
+                                                      name=f"sweep{band}")
         kvcos = np.gradient(freqs, VOLTAGES, edge_order=2)
         loads = point_loads(steps)
         for index, vctrl in enumerate(VOLTAGES):

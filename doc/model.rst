@@ -10,9 +10,10 @@ Phase-domain model
 =========
 
 The model takes every parameter from schematic blocks simulated at the corner in hand.
-benches/model_bench.py runs the blocks through the header and netlist that signoff writes, applies
-the band search of model/search.py to the measured tuning curves and comparator trips, and
-evaluates the loop at the lock point that the search picks. The open-loop gain is::
+benches/model_blocks.py runs the blocks through the header and netlist that signoff writes, applies
+the band search of model/search.py to the measured tuning curves and comparator trips, and returns
+the block figures at the lock point that the search picks as one record. benches/model_bench.py
+evaluates the loop from that record. The open-loop gain is::
 
     T(s) = Icp/2pi * Z21(s) * 2pi Kvco/s * 1/N * exp(-s T_ref/2)
 
@@ -30,9 +31,10 @@ is not resolved by the kicks. jitter_ps integrates the total from 10 kHz to 40 M
 from device noise, because ngspice has no periodic noise analysis, and the dividers and the output
 buffer are not in it.
 
-lock_us and trim_us come from model/time_domain.py, which steps the controller of
-model/sequencer.py through start-up, band search, acquisition and trim, one reference cycle at a
-time, with the measured curves, currents, reset pulse, window, trips, arbiter offset and leak.
+lock_us and trim_us come from model/closed_loop.py, which steps the controller of
+model/sequencer.py around the Plant of model/time_domain.py through start-up, band search,
+acquisition and trim, one reference cycle at a time, with the measured curves, currents, reset
+pulse, window, trips, arbiter offset and leak.
 
 2. Block Measurements
 =====================

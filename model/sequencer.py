@@ -1,8 +1,9 @@
 # ----------------------------------------------------------------------------
 # sequencer.py  Controller of rtl/pll_ctrl.sv, cycle by cycle
 # ----------------------------------------------------------------------------
+from dataclasses import dataclass
+
 from model import search
-from model.time_domain import Enables
 from model.trim_rule import MID_CODE, PROBE_LOG2, TrimRule
 
 OFF, BIAS, VCO, SEARCH, ACQUIRE, TRIM, HOLD, LOCKED = range(8)
@@ -16,6 +17,19 @@ LOSS_WINDOW     = 16
 LOSS_MISSES     = 8
 PERSIST_CYCLES  = 128
 LOL_COUNT_TOP   = 255
+
+
+@dataclass(frozen=True)
+class Enables:
+    """The controller's enables of the analog blocks, as the plant reads them."""
+    bias: bool = False
+    vco: bool = False
+    div: bool = False
+    pfd: bool = False
+    cp: bool = False
+    cmp: bool = False
+    buf: bool = False
+
 
 ENABLES = {
     OFF:  Enables(),

@@ -13,6 +13,7 @@ from model.phase_domain import F_REF, RATIO, Filter, state_matrix
 from model.trim_rule import MID_CODE
 
 T_REF = 1 / F_REF
+CLK75 = 2 * T_REF        # the controller's clock, one Plant.clock call
 REFOK_EDGES = 3          # FB edges with no REF edge that drop REFOK
 FLOOR_HZ = 1e6           # the oscillator never runs slower than this off its curve
 
@@ -70,18 +71,8 @@ class LoopParameters:
 
 
 @dataclass(frozen=True)
-class Enables:
-    bias: bool = False
-    vco: bool = False
-    div: bool = False
-    pfd: bool = False
-    cp: bool = False
-    cmp: bool = False
-    buf: bool = False
-
-
-@dataclass(frozen=True)
 class Outputs:
+    """The plant's outputs of one CLK75 cycle, as the controller reads them."""
     whi: bool
     wlo: bool
     inwin: bool
@@ -260,7 +251,8 @@ class Plant:
     # ---- one CLK75 cycle
 
     def clock(self, band, code, enables, reference=True):
-        """Two REF periods with the logic's BAND, DAC code and enables.
+        """Two REF periods with the logic's BAND, DAC code and enables (the
+        Enables of model/sequencer.py, or any record with its fields).
 
         ARB is the arbiter's decision on the first REF edge, the one inside
         CLK75's high phase: set when UP rose first (REF led FB)."""
@@ -278,46 +270,6 @@ class Plant:
         return Outputs(whi=bool(compare and self.vctrl > self.params.whi_trip),
                        wlo=bool(compare and self.vctrl < self.params.wlo_trip),
                        inwin=bool(self.inwin), refok=bool(self.refok), arb=bool(arb))
-
-
-# ----------------------------------------------------------------------------
-# Lock and trim times
-# ----------------------------------------------------------------------------
-
-CLK75 = 2 * T_REF
-TIME_LIMIT_CYCLES = 30000     # 400 us of CLK75
-
-
-def lock_and_trim_times(params, seed=1):
-    """Time from enable to LOCK, band search included, and from LOCK to the
-    trim's first settled or saturated state, both in microseconds, from the
-    controller of model/sequencer.py closed around Plant with blocks of 64.
-
-    Raises RuntimeError when the search fails or either event does not come
-    within TIME_LIMIT_CYCLES of CLK75."""
-    from model.sequencer import Controller
-
-    plant = Plant(params, seed)
-    controller = Controller()
-    outputs = Outputs(whi=False, wlo=False, inwin=False, refok=True, arb=False)
-    lock_cycle = trim_cycle = None
-    for cycle in range(TIME_LIMIT_CYCLES):
-        controller.step(outputs)
-        if controller.search_failed:
-            raise RuntimeError(f"band search failed on band {controller.band} "
-                               f"after visiting {controller.visited}")
-        if lock_cycle is None and controller.lock:
-            lock_cycle = cycle
-        if lock_cycle is not None and (controller.settled or controller.saturated):
-            trim_cycle = cycle
-            break
-        outputs = plant.clock(controller.band, controller.code, controller.enables)
-    if lock_cycle is None:
-        raise RuntimeError(f"no lock within {TIME_LIMIT_CYCLES} CLK75 cycles "
-                           f"(state {controller.state_name}, band {controller.band})")
-    if trim_cycle is None:
-        raise RuntimeError(f"trim not settled within {TIME_LIMIT_CYCLES} CLK75 cycles of enable")
-    return lock_cycle * CLK75 * 1e6, (trim_cycle - lock_cycle) * CLK75 * 1e6
 
 
 def preset(plant, band, vctrl, error, offset=0.0):

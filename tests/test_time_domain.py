@@ -7,10 +7,10 @@ import pathlib
 import numpy as np
 import pytest
 
-from model import phase_domain, search, sequencer, time_domain
+from model import closed_loop, phase_domain, search, sequencer, time_domain
 from model.phase_domain import Filter
-from model.sequencer import Controller
-from model.time_domain import Enables, LoopParameters, Plant
+from model.sequencer import Controller, Enables
+from model.time_domain import LoopParameters, Plant
 
 VOLTAGES        = np.linspace(0.25, 0.85, 7)
 KVCO            = 250e6
@@ -135,7 +135,7 @@ def test_trim_settles_next_to_its_zero(mismatch, codes):
 
 
 def test_lock_and_trim_times_count_the_search():
-    near, far = (time_domain.lock_and_trim_times(parameters(frequencies=curves(band, 0.55)))
+    near, far = (closed_loop.lock_and_trim_times(parameters(frequencies=curves(band, 0.55)))
                  for band in (4, 7))
     # three more search steps of 128 cycles each
     assert far[0] - near[0] == pytest.approx(3 * 128 * time_domain.CLK75 * 1e6, abs=1.0)
@@ -151,8 +151,8 @@ def test_curves_on_demand_give_the_same_times():
         asked.append(band)
         return frequencies[band]
 
-    lazy = time_domain.lock_and_trim_times(parameters(frequencies=measure_band))
-    assert lazy == time_domain.lock_and_trim_times(parameters(frequencies=frequencies))
+    lazy = closed_loop.lock_and_trim_times(parameters(frequencies=measure_band))
+    assert lazy == closed_loop.lock_and_trim_times(parameters(frequencies=frequencies))
     assert asked == [4, 5, 6]
 
 
@@ -160,12 +160,12 @@ def test_curve_on_demand_out_of_order_raises():
     frequencies = curves(6, 0.55)
     frequencies[5] = frequencies[4] - 1e6
     with pytest.raises(ValueError, match="not in order"):
-        time_domain.lock_and_trim_times(parameters(frequencies=lambda band: frequencies[band]))
+        closed_loop.lock_and_trim_times(parameters(frequencies=lambda band: frequencies[band]))
 
 
 def test_search_off_the_bands_raises():
     with pytest.raises(RuntimeError, match="search failed"):
-        time_domain.lock_and_trim_times(parameters(frequencies=curves(9, 0.55)))
+        closed_loop.lock_and_trim_times(parameters(frequencies=curves(9, 0.55)))
 
 
 def test_mismatch_beyond_the_dac_saturates():

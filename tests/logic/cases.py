@@ -12,7 +12,9 @@ from cocotb.triggers import FallingEdge, Timer
 
 from model import search
 from model.phase_domain import Filter
-from model.time_domain import T_REF, Enables, LoopParameters, Outputs, Plant, lock_and_trim_times
+from model.closed_loop import lock_and_trim_times
+from model.sequencer import Enables
+from model.time_domain import T_REF, LoopParameters, Outputs, Plant
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent.parent
 CASES = ROOT / "tests" / "cases"
