@@ -74,9 +74,12 @@ def describe(max_step=TANK_STEP):
 # The ISF run takes the tank step, because the kicked copy and the copies
 # that stand in for its twin share every step, so the interpolation error of
 # their crossings largely cancels (doc/convergence.rst).
+# The lockwin skew runs take WINDOW_STEP: INWIN is read against a 37.5 ps
+# skew grid, and 20 ps gave the same window as 10 ps at every corner
+# (doc/model.rst).
 BIAS_STEP       = 0.5e-9
 RAMP_STEP       = 2e-9
-WINDOW_STEP     = 10e-12
+WINDOW_STEP     = 20e-12
 LOSS_STEP       = 40e-12
 CYCLE_STEP      = 4e-12
 ARBITER_STEP    = 0.5e-12
