@@ -438,9 +438,8 @@ copies of the RTL with one change each. The findings are listed in the following
        sized for 1.2 GHz.
      - Row divider_count_low_supply (bench divider, the loaded tank and the whole chain on
        the bias cell at band 7 and 0.85 V and at band 0 and 0.25 V, at 1.14 V and -40 and
-       125 C at every corner). The divider deck divides at every crossing in the crossings
-       run of commit b393e7c (doc/failures/divider-crossings.md). doc/crossings.rst
-       predates the new divider and bias (crossings-rerun in signoff/pending).
+       125 C at every corner). The divider deck divides by 32 at every crossing in the
+       make crossings run of commit 193b294 (doc/crossings.rst).
    * - K2
      - The crossing decks fed the divider and the pump from an ideal 20 uA, so the table
        showed a failure that the chip does not have and hid one that it has.
@@ -448,9 +447,10 @@ copies of the RTL with one change each. The findings are listed in the following
      - Every crossing deck takes its currents from a bias cell instance at that crossing,
        and the oscillator deck and the model run at the crossings too.
      - make crossings (benches/crossings.py). tests/test_crossings.py refuses a deck with
-       an ideal 20 uA source and a deck whose bias cell is missing. The page
-       doc/crossings.rst comes from commit 425ecba, before the bandgap bias, and the whole
-       target has not run on the landed cells (crossings-rerun in signoff/pending).
+       an ideal 20 uA source and a deck whose bias cell is missing. doc/crossings.rst is
+       the run of commit 193b294, where the model gives 64.8 to 69.7 deg and 1.45 to 2.18
+       MHz at the four crossings. The blocks that miss there stand in signoff/pending
+       (crossing-vco, crossing-wcomp, crossing-cp, crossing-lockwin-window, crossing-pfd).
    * - K3
      - The beta multiplier's outputs follow 1/(mu Cox R^2), 12.1 to 30.2 uA over the
        crossings, so Icp spans about 81 to 212 uA and the loop 0.88 to 3.5 MHz.

@@ -110,9 +110,11 @@ point at the run's corner for their operating point (doc/failures/bias-hold-corn
 The PFD and the arbiter keep their earlier cells, and their block rows stand unmet in
 signoff/pending with their attempts in doc/failures. The pump side (switch drive, chopped
 arbiter, FB edge, DAC centre and in-loop gain) is the next piece of work, and its items are
-listed. The crossings page doc/crossings.rst is the whole make crossings run of commit 425ecba,
-before the bandgap bias landed, and signoff/pending lists what it missed and what ran at the
-crossings on the landed cells.
+listed. The crossings page doc/crossings.rst is the whole make crossings run of commit 193b294,
+every deck on the bias cell at its crossing. The bias starts and the divider chain divides by 32
+at every crossing, and the model gives 64.8 to 69.7 deg of phase margin and a unity-gain
+frequency of 1.45 to 2.18 MHz. The oscillator's Kvco, the window comparator's trips, the pump,
+the lock window and the PFD's reset pulse miss at some crossings, and signoff/pending lists them.
 
 The CI run of commit 2571054 took 96.5 minutes and 421 CPU minutes. signoff judged the rows after 72 minutes and
 the fault runs after 23 more, and every fault was caught except pfd_reset_delay, whose row
