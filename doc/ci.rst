@@ -29,8 +29,8 @@ lpf_c1_units come after the lock bench.
 
 signoff runs a bench once for each corner of its rows, once more for each of the 8 mismatch
 samples of a sampled row, once for each point of an ``at`` list, and once for each corner of a
-row that a fault reruns. The runs of the CI run of commit 2571054, the same as in that of fcd5cf5, are listed in the following
-table.
+row that a fault reruns. The runs of the CI run of commit 44be1e2, the same as in those of 2571054 and fcd5cf5, are listed
+in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -73,8 +73,9 @@ table.
 ==============
 
 The wall times below are each run's own ``wall_s`` figure in the clean-clone CI run of commit
-2571054 (2026-12-22, 8 cores, no other job beside it). Up to eight runs shared the cores until
-the lock bench ran alone in its last 35 minutes. The times are listed in the following table.
+44be1e2 (2026-12-22, 8 cores). Up to eight runs shared the cores until the lock bench ran with
+the step bench alone. In the last 12 minutes of the run, simulations outside it were allowed up
+to five cores. The times are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -87,73 +88,78 @@ the lock bench ran alone in its last 35 minutes. The times are listed in the fol
    * - lock
      - 100
      - 3000
-     - 3307
-     - yes
+     - 1330
+     - no
    * - step
      - 80
      - 2400
-     - 2479
-     - yes
+     - 1017
+     - no
    * - settle
      - 40
      - 1200
-     - 869, 862, 1040 (tt, slow, fast)
+     - 336, 345, 419 (tt, slow, fast)
      - no
    * - cycles
      - 40
      - 1200
-     - 776, 698, 895
+     - 301, 263, 389
      - no
    * - model
      - 30
      - 900
-     - 446, 405, 674
+     - 173, 167, 240
      - no
    * - osc
      - 20
      - 600
-     - 314, 274, 414
+     - 142, 122, 177
      - no
    * - trim
      - 20
      - 600
-     - 197 to 430 (24 samples)
+     - 86 to 172 (24 samples)
      - no
    * - divider
      - 20
      - 600
-     - 201 to 232 (6 crossing points)
+     - 91 to 112 (6 crossing points)
      - no
    * - leak
      - 10
      - 300
-     - 130, 148, 217
+     - 79, 72, 100
      - no
    * - logic
      - 10
      - 300
-     - 106
+     - 40
      - no
    * - pfd
      - 4
      - 120
-     - 21, 22, 21
+     - 11, 12, 10
      - no
    * - bias
      - 4
      - 120
-     - 19 to 29
+     - 9 to 11
      - no
    * - sarb
      - 2
      - 60
-     - 17 to 28
+     - 11 to 14
      - no
    * - pump
      - 4
      - 120
-     - 6.5 to 10.7
+     - 3.8 to 6.2
      - no
+
+The CI run of commit 2571054 printed the same figures and took 2.2 to 2.6 times as long for
+each bench (lock 3307 s, step 2479 s, model 446 s at tt) on the machine of that day, so the
+lock and step benches then stood over half their minutes. The margin of this run covers a
+machine about 2.2 times slower than this one.
 
 Against the CI run of commit fcd5cf5 the osc bench simulates only the points that its rows and
 the search need, on the bias cell's currents held from its operating point (doc/osc.rst). The
@@ -170,7 +176,8 @@ In the run of commit fcd5cf5 seven trim decks had started from such a point with
 4. Whole sign-off
 =================
 
-The CI job took 96.5 minutes and 421 CPU minutes. Its course is listed in the following table.
+The CI job of commit 44be1e2 took 39.7 minutes and 175.6 CPU minutes. Its course is listed in
+the following table.
 
 .. list-table::
    :header-rows: 1
@@ -180,23 +187,22 @@ The CI job took 96.5 minutes and 421 CPU minutes. Its course is listed in the fo
      - To (min)
    * - set-up and make test
      - 0
-     - 1.5
+     - 0.6
    * - osc, trim and model runs, which signoff starts ahead of the lock bench
-     - 1.5
-     - 19
-   * - lock, with step and the other rows beside it until about 57 minutes
-     - 19
-     - 74
-   * - fault runs (lpf_c1_units runs the model bench at its three corners, 1333 s)
-     - 74
-     - 96.5
+     - 0.6
+     - 7.4
+   * - lock, with step and the other rows beside it until about 24 minutes
+     - 7.4
+     - 29.6
+   * - fault runs (lpf_c1_units runs the model bench at its three corners, 587 s)
+     - 29.6
+     - 39.7
 
-The lock bench sets the run's length with the 17 minutes of signoff before it, and the fault
-lpf_c1_units adds 22 minutes after it. Its closed run needs at least 0.60 us (0.173 us to lock
-and 64 cycles held), so the lock bench can only come under half its minutes with a cheaper
-time point or fewer devices (doc/failures/loop-runtime.md). Bringing the job under 60 minutes
-needs that, and a model bench of a few minutes a corner. A 2-core machine allows about 200 CPU
-minutes within the 120 minutes of a CI run, about 220 CPU minutes less than this run used.
+The lock bench sets the run's length, and the fault lpf_c1_units adds 10 minutes after it. A
+2-core machine allows about 200 CPU minutes within the 120 minutes of a CI run, and this run
+used 175.6. On 2 cores the runs would take about 88 minutes if they shared the cores evenly,
+with the lock bench's 22 minutes inside that. The CI run of commit 2571054 took 96.5 minutes
+and 421 CPU minutes for the same runs on a slower machine.
 
 5. Divider, leak and PFD benches
 ================================
@@ -230,10 +236,10 @@ band and lock voltage are those of search.band_search on the full curves
 (tests/test_point_search.py). In ``signoff sim signoff/pll.toml leak --corner tt,slow,fast`` on
 commit 080a499 every printed figure equalled that of the CI run of commit 2571054, and the runs
 took 153, 150 and 210 s beside five trim runs.
-In the clean-clone CI run of commit e2acf0f, still running when this page was written, the
-leak runs at tt and slow took 317 and 307 s, over the 300 s half of the bench's minutes,
+In the clean-clone CI run of commit e2acf0f the leak runs at tt and slow took 317 and 307 s, over the 300 s half of the bench's minutes,
 beside the lock, step, settle, cycles and divider runs. The search now simulates all four
-points of the band on which it ends, where the bisection before simulated two.
+points of the band on which it ends, where the bisection before simulated two. In the CI run
+of commit 44be1e2 they took 79 and 72 s.
 
 The leakage run ends 5 oscillator cycles after the 200th rising edge instead of 20 cycles. The
 time points before the end are unchanged, and every figure is identical. The window still
@@ -503,7 +509,7 @@ The figures of the two runs of commit 0a55c46 are listed in the following table.
      - 5.06
      - 5.04
 
-Neither bench reaches half of its minutes on a busy machine. The lock rule needs at least 0.60
-us of closed run (0.173 us to lock and 64 cycles of 6.67 ns), which costs about 60 minutes at
-the 6 s a nanosecond of a busy machine and 36 minutes alone, whatever else is cut. The step
-bench's closed run and sweep cost about 44 minutes together under the same load.
+On the machine of the CI run of commit 2571054 neither bench reached half of its minutes. The
+lock rule needs at least 0.60 us of closed run (0.173 us to lock and 64 cycles of 6.67 ns). In
+the CI run of commit 44be1e2 the lock bench took 1330 s and the step bench 1017 s, within the
+halves of 3000 and 2400 s.

@@ -69,8 +69,8 @@ The findings are listed in the following table, most serious first.
      - High
      - Separate runs of at most 30 minutes: lock, step, settle and cycles.
      - Benches lock and step (tt), settle and cycles (every corner) print their wall
-       time. The lock run stays over 30 minutes on one thread (lock-runtime in
-       signoff/pending).
+       time. In the clean-clone CI run of commit 44be1e2 they took 22, 17, 7 and 6
+       minutes at most (doc/ci.rst).
    * - R6
      - Lock on transistors was checked at tt only.
      - High
@@ -243,8 +243,8 @@ The findings are listed in the following table.
        so a 0.65 us run holds 64 locked cycles after a lock as late as 0.22 us. The
        zero-skew deck runs codes 7 to 9 only. A leaner lockwin missed its window budget
        (doc/failures/lockwin-overlap-sample.md).
-     - Bench lock prints its wall time. The run is still over 30 minutes on one thread
-       (listed as lock-runtime).
+     - Bench lock prints its wall time, 1330 s in the clean-clone CI run of commit
+       44be1e2 (doc/ci.rst).
    * - L4
      - At slow the pump loses current at both ends of the window (UP 137 uA at 0.85 V,
        DN 136 uA at 0.25 V).

@@ -39,12 +39,9 @@ parameters from block runs at each corner (doc/model.rst).
 
 ## 2 Results
 
-The figures below come from the clean-clone CI run of commit 2571054 (.ci/run with an empty
+The figures below come from the clean-clone CI run of commit 44be1e2 (.ci/run with an empty
 HOME and the shared lock beside the clone, 8 cores, 2026-12-22), which ran every bench of
-`make signoff`. The one later change to a bench, commit 080a499, gives the trim and leak
-benches one band search in model/search.py. On it the leak bench at every corner and the trim
-bench at fast samples 1 to 5 (`signoff sim`) printed the same figures as the CI run. Other
-later commits change only documents. Every analog block is simulated as its
+`make signoff`. Later commits change only documents. Every analog block is simulated as its
 schematic (sg13_lv devices, pnpMPA, rppd and cap_cmim, with junction areas and marked wire
 loads). No block is drawn yet, so no figure is extracted. The rows of the specification are
 listed in the following table.
@@ -116,15 +113,12 @@ at every crossing, and the model gives 64.8 to 69.7 deg of phase margin and a un
 frequency of 1.45 to 2.18 MHz. The oscillator's Kvco, the window comparator's trips, the pump,
 the lock window and the PFD's reset pulse miss at some crossings, and signoff/pending lists them.
 
-The CI run of commit 2571054 took 96.5 minutes and 421 CPU minutes. signoff judged the rows after 72 minutes and
-the fault runs after 23 more, and every fault was caught except pfd_reset_delay, whose row
-reset_pulse misses at fast without it (listed). The lock bench is the critical path: it starts
-17 minutes in, after the osc, trim and model runs, and takes 55 minutes. The run is within the
-120 minutes of a CI run but over the 60 aimed at (ci-runtime), and doc/ci.rst lists every
-bench's wall time. The run ended SIGNOFF FAIL only because the pending row of
-arbiter_random_offset had no space between its key and its reason, so signoff did not match it.
-The row is corrected in signoff/pending, and every other item that failed in the run stands
-there.
+The CI run of commit 44be1e2 took 39.7 minutes and 175.6 CPU minutes, and ended SIGNOFF OPEN.
+signoff judged the rows after 29 minutes and the fault runs after 10 more, and every fault was
+caught except pfd_reset_delay, whose row reset_pulse misses at fast without it (listed). The
+lock bench, the longest run at 1330 s, started 7 minutes in. Every bench finished within half
+of its minutes, and doc/ci.rst lists the wall time of every run. The CI run of commit 2571054,
+whose benches printed the same figures, took 96.5 minutes on the slower machine of that day.
 
 ## 3 Use
 

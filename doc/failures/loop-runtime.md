@@ -17,10 +17,19 @@ step, so the run's length and the device count set its cost, and a run slows by 
 when every core is busy. The start below the lock voltage by the model's slow-mode offset cut the closed run to
 0.70 us, and the band search now measures only the bands it visits. A leaner lock window
 detector was tried and missed its window budget at slow. The bench still takes over 30 minutes
-and stays in signoff/pending as lock-runtime.
+and stayed in signoff/pending as lock-runtime.
 
 The zero-skew deck now runs codes 7 to 9 only, and the closed run lasts 0.65 us, which holds
 64 locked cycles after a lock as late as 0.22 us. The lock rule (20 ps of the final error for
 64 cycles) sets a floor of about 0.60 us of closed run for the 0.173 us lock of the CI run of
 commit fcd5cf5, so the bench cannot reach 50 minutes on a busy machine without fewer devices or
 a cheaper time point. The deck times before and after are listed in doc/ci.rst.
+
+Solver options were tried once more on 60 ns of the closed lock deck at tt (scratch runs on
+commit 2571054, one thread, KLU in each). A largest step of 1/50, 1/40, 1/32 or 1/25 of the
+oscillator cycle gave the same 15.6 thousand time points and 273 s, because the truncation
+error sets the step. xtrtol 10, 15 and 20 gave 14.5 thousand points and 236 to 244 s, and
+reltol 2e-3 gave 225 s, a cut of 18 % whose accuracy was not checked. The device load is about
+82 % of the time, and KLU only speeds the factor and solve, so none of them was kept. In the
+clean-clone CI run of commit 44be1e2, on a faster machine and with the deck unchanged, the bench
+took 1330 s, within the 3000 s half of its minutes.
