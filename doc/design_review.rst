@@ -475,15 +475,16 @@ copies of the RTL with one change each. The findings are listed in the following
      - High
      - FB from tspc_div4 through an output stage equal to REF's driver, in the trim bench
        too.
-     - Not built yet. The pump-side work builds it (review-fb-edge in signoff/pending).
+     - Not built yet. The attempts on the trim bench are in
+       doc/failures/trim-fb-edge.md (review-fb-edge in signoff/pending).
    * - K6
      - The pump switches on UPB and DN while the arbiter and lockwin load UP and DN, and the
        UP pair crosses break-before-make at slow.
      - High
      - Dedicated final drivers for each switch pair, buffered taps for the arbiter and
        lockwin, make-before-break on both pairs.
-     - Not built yet. The pump-side work builds it (review-switch-drive in
-       signoff/pending).
+     - Not built yet. Two attempts are in doc/failures/pfd-switch-drive.md
+       (review-switch-drive in signoff/pending).
    * - K7
      - Unused mismatch samples at slow give spe_trim up to +11.6 ps, and the sensing
        path's random zero has no budget.
