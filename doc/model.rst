@@ -82,9 +82,9 @@ against 22.5 s, with the same output to the last digit. The block decks take the
 benches/solver.py, and doc/convergence.rst compares the row figures with those on the earlier,
 finer steps. The lockwin skew runs moved after that comparison from 10 ps to 20 ps (WINDOW_STEP).
 On commit bb7bd52 with only that step changed, ``signoff sim signoff/pll.toml model --corner
-tt,slow,fast -j 2`` printed every figure of the three corners to the last digit on either step,
-and the ten skew runs of a corner took 18 to 20 s against 28 to 33 s. The bench took 174, 171 and
-248 s against 182, 181 and 261 s at tt, slow and fast, two corners at a time beside other runs.
+tt,slow,fast -j 2`` printed every figure of the three corners to the last digit on either step.
+The saving is a few seconds a corner. In the clean-clone CI run of commit 44be1e2, on the 20 ps
+step, the bench took 173, 167 and 240 s at tt, slow and fast.
 The oscillator decks run near the tank step whatever their maximum step, because trap's truncation
 control holds the step there. With twice the tank step as its maximum, the lock
 point deck at tt took 7650 time points against 7674 (a scratch run on commit 950c4bd, in which that

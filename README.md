@@ -118,7 +118,9 @@ signoff judged the rows after 29 minutes and the fault runs after 10 more, and e
 caught except pfd_reset_delay, whose row reset_pulse misses at fast without it (listed). The
 lock bench, the longest run at 1330 s, started 7 minutes in. Every bench finished within half
 of its minutes, and doc/ci.rst lists the wall time of every run. The CI run of commit 2571054,
-whose benches printed the same figures, took 96.5 minutes on the slower machine of that day.
+whose benches printed the same figures, took 96.5 minutes on the slower machine of that day. A
+clean-clone CI run of commit 7242459, which changes only documents, printed the same row figures
+and ended SIGNOFF OPEN after 44.6 minutes and 192.4 CPU minutes.
 
 ## 3 Use
 

@@ -25,11 +25,10 @@ The zero-skew deck now runs codes 7 to 9 only, and the closed run lasts 0.65 us,
 commit fcd5cf5, so the bench cannot reach 50 minutes on a busy machine without fewer devices or
 a cheaper time point. The deck times before and after are listed in doc/ci.rst.
 
-Solver options were tried once more on 60 ns of the closed lock deck at tt (scratch runs on
-commit 2571054, one thread, KLU in each). A largest step of 1/50, 1/40, 1/32 or 1/25 of the
-oscillator cycle gave the same 15.6 thousand time points and 273 s, because the truncation
-error sets the step. xtrtol 10, 15 and 20 gave 14.5 thousand points and 236 to 244 s, and
-reltol 2e-3 gave 225 s, a cut of 18 % whose accuracy was not checked. The device load is about
-82 % of the time, and KLU only speeds the factor and solve, so none of them was kept. In the
+Solver options were tried once more on 60 ns of the closed lock deck at tt, in scratch runs on
+commit 2571054 whose figures were not kept: a larger maximum step, xtrtol 10 to 20, reltol 2e-3
+and KLU. The maximum step left the time points unchanged, because the truncation error sets the
+step. The others cut the time by a fifth at most, reltol without a check of its accuracy, and
+the device load takes most of the time, so none of them was kept. In the
 clean-clone CI run of commit 44be1e2, on a faster machine and with the deck unchanged, the bench
 took 1330 s, within the 3000 s half of its minutes.
