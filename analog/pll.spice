@@ -11,8 +11,14 @@
 * bias
 xbias   VDD VSS EN_BIAS I_CP I_VCO I_DIV1 I_DIV2 I_DIV3 I_C2C I_BUF I_CMP bias
 
+* reference input
+* The PFD must see REF and FB with the same edge, because its zero moves with
+* the edge shape. REFI therefore leaves a stage equal to FB's driver, whatever
+* drives the REF port.
+xrefin  VDD VSS REF REFI refin
+
 * phase detector and pump
-xpfd    VDD VSS EN_PFD REF FB UP UPB DN DNB pfd
+xpfd    VDD VSS EN_PFD REFI FB UP UPB DN DNB pfd
 xcp     VDD VSS EN_CP I_CP UP UPB DN DNB PUP VBP VCP cp
 xdac    VDD VSS VBP D0 D1 D2 D3 PUP dac
 xlpf    VSS VCP VCTRL lpf
@@ -30,9 +36,9 @@ xc2c    VDD VSS I_C2C D3P D3N C2C cml2cmos
 xdiv4   VDD VSS EN_DIV C2C FB tspc_div4
 
 * trim sense and lock detection
-xrefdiv VDD VSS REF CLK75 refdiv
+xrefdiv VDD VSS REFI CLK75 refdiv
 xsarb   VDD VSS CLK75 UP DN ARB sarb
-xlock   VDD VSS REF FB UP DN INWIN REFOK lockwin
+xlock   VDD VSS REFI FB UP DN INWIN REFOK lockwin
 xwcomp  VDD VSS EN_CMP I_CMP VCTRL WHI WLO wcomp
 
 * block-to-block wires
@@ -52,7 +58,8 @@ CWd3p   D3P   VSS 5f  ; wire
 CWd3n   D3N   VSS 5f  ; wire
 CWc2c   C2C   VSS 5f  ; wire
 CWfb    FB    VSS 10f ; wire
-CWref   REF   VSS 10f ; wire
+CWref   REF   VSS 10f ; wire from the port
+CWrefi  REFI  VSS 10f ; wire, as FB's
 CWclk   CLK75 VSS 5f  ; wire
 CWvcp   VCP   VSS 5f  ; wire
 CWvctrl VCTRL VSS 5f  ; wire

@@ -26,7 +26,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "pll.limits.toml"
 BEHAVIOURAL = ROOT / "benches" / "fixtures" / "behavioural"
 
-CELLS = ["bias", "pfd", "cp", "dac", "lpf", "vco", "coil", "cml_div2", "cml_div2_dc",
+CELLS = ["bias", "refin", "pfd", "cp", "dac", "lpf", "vco", "coil", "cml_div2", "cml_div2_dc",
          "cml2cmos", "tspc_div4", "refdiv", "sarb", "lockwin", "wcomp", "outbuf"]
 
 
