@@ -3,9 +3,9 @@
 # cycles.py  Ten reference cycles on the whole transistor loop
 # ----------------------------------------------------------------------------
 """The loop starts in lock at the corner's band and lock voltage with REF
-leading FB by 30 ps. In each of ten REF cycles the divider must count exactly
-32 oscillator cycles between its FB edges, and the pump's net charge must
-correct the preset error.
+leading FB by 30 ps at the PFD's pins. In each of ten REF cycles the divider
+must count exactly 32 oscillator cycles between its FB edges, and the pump's
+net charge must correct the preset error.
 
 Prints count_errors and wrong_sign. Run by signoff (bench cycles) or alone:
     python3 benches/cycles.py --corner slow --dir build/cycles/slow
@@ -38,7 +38,7 @@ def closed_deck(band, vctrl, t_ref):
     enables = dict(loop.RUN_ENABLES, EN_PFD=t_ref - 2e-9)
     body = loop.loop_body(band, vctrl, enables, ref=(t_ref, CYCLES + 2), code=CODE)
     tstop = t_ref + CYCLES * loop.T_REF + END_MARGIN
-    vectors = ["v(REF)", "v(FB)", "v(xpll.TP)", "v(xpll.TN)", f"v({loop.C1_NODE})",
+    vectors = [f"v({loop.REF_PIN})", "v(FB)", "v(xpll.TP)", "v(xpll.TN)", f"v({loop.C1_NODE})",
                "v(xpll.VCP)", "v(VCTRL)"]
     return loop.deck(f"ten cycles band {band} at {vctrl:.4f} V", body, tstop, vectors,
                      "cycles.dat"), len(vectors)

@@ -53,7 +53,7 @@ FAILURE = re.compile(r"^\s*(Error|ERROR)\b|fatal|doAnalyses: |simulation\(s\) ab
                      r"could not find|unknown subckt", re.IGNORECASE)
 
 CELLS = ["bias", "vco", "coil", "outbuf", "cml_div2", "cml_div2_dc", "cml2cmos", "tspc_div4",
-         "pfd", "lockwin"]
+         "refin", "pfd", "lockwin"]
 
 
 class DividerError(RuntimeError):
@@ -104,8 +104,9 @@ def point_deck(band, vctrl, vdd, data_file="point.dat"):
     # FB loads, REF held low
     lines += [
         "Vref refs 0 0", "Rref refs ref 50", "Cwref ref 0 10f",
-        "Xpfd  vdda 0 vdda ref fb up upb dn dnb pfd",
-        "Xlock vdda 0 ref fb up dn inwin refok lockwin",
+        "Xrefin vdda 0 ref refi refin", "Cwrefi refi 0 10f",
+        "Xpfd  vdda 0 vdda refi fb up upb dn dnb pfd",
+        "Xlock vdda 0 refi fb up dn inwin refok lockwin",
         "Cwup up 0 10f", "Cwdn dn 0 10f", "Cwupb upb 0 5f", "Cwdnb dnb 0 5f",
     ]
 

@@ -8,7 +8,8 @@ on the loaded oscillator's own tuning curves. REF leads FB by 275 ps, and
 the filter starts below the lock voltage by the offset that the
 phase-domain model gives to cancel the loop's slow mode. The DAC starts two
 codes off the code where the pump's net charge at zero skew changes sign,
-found from the codes about 8 only.
+found from the codes about 8 only. REF and the phase errors are read at the
+PFD's REF pin (REFI, after refin).
 
 Prints lock_us, power_mw over the last 64 locked cycles, the DAC code
 sequence and the wall time. Run by signoff (bench lock) or alone:
@@ -60,17 +61,21 @@ ZERO_EXTEND = 2
 VARACTOR_STAND_IN = 250e-15
 
 
-def zero_skew_deck(vctrl, setting=solver.EDGE, codes=range(16)):
-    """PFD, pump, DAC and filter with REF and FB from one driver; the DAC walks
-    through `codes`, CODE_CYCLES REF cycles a code, after a lead-in at the
-    first code that lets the bias and VBP settle."""
+def zero_skew_deck(vctrl, setting=solver.EDGE, codes=range(16), fb_advance=0.0):
+    """PFD, pump, DAC and filter with REF through refin and FB through the
+    divider's last stage, FB's source `fb_advance` ahead of REF's so that
+    the pins meet (loop.pin_skew); the DAC walks through `codes`, CODE_CYCLES
+    REF cycles a code, after a lead-in at the first code that lets the bias
+    and VBP settle."""
     codes = list(codes)
     t_code = CODE_CYCLES * loop.T_REF
+    pulse = f"30p 30p {loop.T_REF / 2 - 30e-12:.6e} {loop.T_REF:.6e})"
     body = [f".include {loop.FIXTURES / 'driver.spice'}",
             "VDDA vdda 0 {vdd}", "VDDL vddl 0 {vdd}",
             "Ven ensrc 0 {vdd}", "Xden vddl 0 ensrc en driver",
-            f"Vclk clksrc 0 pulse(0 {{vdd}} 1n 30p 30p {loop.T_REF / 2 - 30e-12:.6e} {loop.T_REF:.6e})",
-            "Xdref vddl 0 clksrc ref driver", "Xdfb vddl 0 clksrc fb driver"]
+            f"Vclk clksrc 0 pulse(0 {{vdd}} 1n {pulse}",
+            f"Vfb fbsrc 0 pulse(0 {{vdd}} {1e-9 - fb_advance:.6e} {pulse}",
+            *loop.ref_input("clksrc", "ref", "refi"), *loop.fb_input("fbsrc", "fb")]
     for bit in range(4):
         points = []
         for index, code in enumerate(codes):
@@ -81,7 +86,7 @@ def zero_skew_deck(vctrl, setting=solver.EDGE, codes=range(16)):
         body += [f"Vd{bit} d{bit}src 0 pwl(0 {first} " + " ".join(points) + ")",
                  f"Xdd{bit} vddl 0 d{bit}src d{bit} driver"]
     body += ["Xbias vdda 0 en icp ivco idiv1 idiv2 idiv3 ic2c ibuf icmp bias",
-             "Xpfd vdda 0 en ref fb up upb dn dnb pfd",
+             "Xpfd vdda 0 en refi fb up upb dn dnb pfd",
              "Xcp  vdda 0 en icp up upb dn dnb pup vbp vcp cp",
              "Xdac vdda 0 vbp d0 d1 d2 d3 pup dac",
              "Xlpf 0 vcp vctrl lpf",
@@ -110,7 +115,8 @@ def zero_charges(run_dir, vctrl, filt, setting=solver.EDGE):
 def charges_at_codes(run_dir, vctrl, filt, codes, setting=solver.EDGE):
     """Net pump charge a cycle at zero skew for each of `codes`, by code."""
     codes = list(codes)
-    text, t_code = zero_skew_deck(vctrl, setting, codes)
+    advance = loop.pin_skew(run_dir, setting)
+    text, t_code = zero_skew_deck(vctrl, setting, codes, advance)
     ngspice.run(text, run_dir, "zero")
     times, (zero, vcp, vctl) = measure.read_wrdata(pathlib.Path(run_dir) / "zero.dat", 3)
     charge = filt.c1 * zero + filt.c2 * vcp + (filt.c3 + VARACTOR_STAND_IN) * vctl
@@ -212,8 +218,8 @@ def closed_deck(run_dir, band, vctrl, t_ref, preset, run_time):
     cycles = int(run_time / loop.T_REF) + 2
     logic = loop.trim_lines(run_dir, BLOCK_LENGTH, release=t_ref - 1e-9, preset=preset)
     body = loop.loop_body(band, vctrl, enables, ref=(t_ref, cycles), logic=logic)
-    vectors = ["v(REF)", "v(FB)", "v(VCTRL)", "i(VDDA)", "v(D0)", "v(D1)", "v(D2)", "v(D3)",
-               "v(ARB)", "v(INWIN)", "v(xpll.TP)", "v(xpll.TN)"]
+    vectors = [f"v({loop.REF_PIN})", "v(FB)", "v(VCTRL)", "i(VDDA)", "v(D0)", "v(D1)",
+               "v(D2)", "v(D3)", "v(ARB)", "v(INWIN)", "v(xpll.TP)", "v(xpll.TN)"]
     text = loop.deck(f"lock band {band} at {vctrl:.4f} V", body, t_ref + run_time, vectors,
                      "lock.dat")
     return text, len(vectors)

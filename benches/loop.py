@@ -246,15 +246,19 @@ def loop_body(band, vctrl, enables, ref=None, code=None, logic=()):
 
 REF_PROBE = 1e-9
 
+# The PFD, the reference divider and the lock window take REF from refin, so
+# the loop decks read REF edges there.
+REF_PIN = "xpll.REFI"
+
 
 def free_run(run_dir, band, vctrl, tstop=40e-9, code=8, logic=(), window=10e-9, name="free"):
     """The loop with the PFD held off: FB edges and the oscillator frequency
     over the last `window` of the run at the preset control voltage. REF runs
-    from REF_PROBE, so that its driver's delay can be read from the same run
-    (ref_driver_delay)."""
+    from REF_PROBE, so that the delay to the PFD's REF pin can be read from
+    the same run (ref_driver_delay)."""
     body = loop_body(band, vctrl, RUN_ENABLES, ref=(REF_PROBE, 0),
                      code=None if logic else code, logic=logic)
-    vectors = ["v(FB)", "v(xpll.TP)", "v(xpll.TN)", "v(REF)"]
+    vectors = ["v(FB)", "v(xpll.TP)", "v(xpll.TN)", f"v({REF_PIN})"]
     text = deck(f"free run band {band} at {vctrl:.4f} V", body, tstop, vectors, f"{name}.dat")
     ngspice.run(text, run_dir, name)
     time, (fb, tp, tn, _) = measure.read_wrdata(pathlib.Path(run_dir) / f"{name}.dat", 4)
@@ -290,7 +294,8 @@ def preset_lock(run_dir, band, vctrl, kvco, code=8, logic=(), tries=4, tolerance
 
 
 def ref_driver_delay(run_dir, name="free"):
-    """Delay from the REF source's mid-edge to the REF pin in a free run."""
+    """Delay from the REF source's mid-edge to the PFD's REF pin (REFI,
+    through the port driver and refin) in a free run."""
     time, (_, _, _, ref) = measure.read_wrdata(pathlib.Path(run_dir) / f"{name}.dat", 4)
     vdd, _ = ngspice.corner_vdd_temp()
     pins = measure.edges(time, ref, vdd / 2, "rise")
@@ -302,8 +307,8 @@ def ref_driver_delay(run_dir, name="free"):
 
 
 def first_ref_edge(fb_edges, phase_error, after=30e-9, delay=0.0):
-    """REF source edge that puts the REF pin `phase_error` ahead of the first
-    settled FB edge after `after`, given the REF driver's delay."""
+    """REF source edge that puts the PFD's REF pin `phase_error` ahead of the
+    first settled FB edge after `after`, given the delay to that pin."""
     settled = [edge for edge in fb_edges if edge > after]
     if not settled:
         raise BenchError("no FB edge after the oscillator settled")
@@ -427,6 +432,56 @@ def filter_impedance(run_dir, bias=0.55):
     return data[:, 0], data[:, 1] + 1j * data[:, 2], data[:, 4] + 1j * data[:, 5]
 
 
+# ---- REF and FB pins of a hand-wired PFD
+
+def ref_input(source, port, pin, suffix=""):
+    """REF as the chip takes it: a bench driver into the port, refin, and
+    the top level's wires on both sides of it."""
+    return [f"Xdref{suffix} vddl 0 {source} {port} driver",
+            f"Xrefin{suffix} vdda 0 {port} {pin} refin",
+            f"CWref{suffix} {port} 0 10f", f"CWrefi{suffix} {pin} 0 10f"]
+
+
+def fb_input(source, pin, suffix=""):
+    """FB through the last stage of tspc_div4 (fixture fb_driver)."""
+    return [f"Xdfb{suffix} vddl 0 {source} fbin{suffix} driver",
+            f"Xfbd{suffix} vdda 0 fbin{suffix} {pin} fb_driver",
+            f"CWfb{suffix} {pin} 0 10f"]
+
+
+PIN_CYCLES = 3
+PIN_SKEW_LIMIT = 30e-12
+
+
+def pin_skew_deck(setting):
+    tstop = 1e-9 + (PIN_CYCLES - 0.5) * T_REF
+    body = [f".include {FIXTURES / 'driver.spice'}",
+            "VDDA vdda 0 {vdd}", "VDDL vddl 0 {vdd}", "Ven en 0 {vdd}",
+            f"Vclk clksrc 0 pulse(0 {{vdd}} 1n 30p 30p {T_REF / 2 - 30e-12:.6e} {T_REF:.6e})",
+            *ref_input("clksrc", "ref", "refi"), *fb_input("clksrc", "fb"),
+            "Xpfd vdda 0 en refi fb up upb dn dnb pfd",
+            "Cwup up 0 10f", "Cwdn dn 0 10f", "Cwupb upb 0 5f", "Cwdnb dnb 0 5f"]
+    edges = 1e-9 + T_REF * np.arange(PIN_CYCLES)
+    return setting.deck("REF and FB pins from one source", body, tstop, ["v(refi)", "v(fb)"],
+                        "pins.dat", edges)
+
+
+def pin_skew(run_dir, setting):
+    """FB pin less REF pin (s) with both sources on the same edge, under
+    `setting`. A deck that starts its FB source this much earlier puts the
+    PFD's pins at zero skew."""
+    ngspice.run(pin_skew_deck(setting), run_dir, "pins")
+    times, (refi, fb) = measure.read_wrdata(pathlib.Path(run_dir) / "pins.dat", 2)
+    vdd, _ = ngspice.corner_vdd_temp()
+    skews = measure.phase_errors(measure.edges(times, refi, vdd / 2, "rise"),
+                                 measure.edges(times, fb, vdd / 2, "rise"), period=T_REF)
+    skew = float(np.mean(skews))
+    if not abs(skew) < PIN_SKEW_LIMIT:
+        raise BenchError(f"FB reaches the PFD {skew * 1e12:.1f} ps after REF from one source")
+    print(f"pin_skew_ps: {setting.name} {skew * 1e12:.3f}")
+    return skew
+
+
 # ---- pump charge against the skew at the lock voltage
 
 GAIN_SKEWS = (-100e-12, 0.0, 100e-12)
@@ -435,10 +490,13 @@ GAIN_CYCLES = 6
 GAIN_STAND_IN = 250e-15
 
 
-def pump_gain_deck(vctrl, code, skews=GAIN_SKEWS, step=solver.CHARGE_STEP, tstop=None):
-    """One copy of bias, PFD, pump, DAC and filter for each REF to FB skew
-    (FB later for a positive skew), each driven by its own pair of drivers.
-    The DAC holds `code` through 1 kohm. `tstop` shortens the run."""
+def pump_gain_deck(vctrl, code, skews=GAIN_SKEWS, step=solver.CHARGE_STEP, tstop=None,
+                   fb_advance=0.0):
+    """One copy of bias, PFD, pump, DAC and filter for each REF to FB skew at
+    the pins (FB later for a positive skew), REF through refin and FB through
+    the divider's last stage, each from its own source. FB's sources start
+    `fb_advance` early (pin_skew). The DAC holds `code` through 1 kohm.
+    `tstop` shortens the run."""
     tstop = tstop or GAIN_LEAD_IN + (GAIN_CYCLES + 1.5) * T_REF
     body = [f".include {FIXTURES / 'driver.spice'}",
             "VDDA vdda 0 {vdd}", "VDDL vddl 0 {vdd}",
@@ -450,12 +508,12 @@ def pump_gain_deck(vctrl, code, skews=GAIN_SKEWS, step=solver.CHARGE_STEP, tstop
     nodes = []
     for k, skew in enumerate(skews):
         body += [
-            f"Vfb{k} fbsrc{k} 0 pulse(0 {{vdd}} {1e-9 + skew:.6e} 30p 30p "
+            f"Vfb{k} fbsrc{k} 0 pulse(0 {{vdd}} {1e-9 + skew - fb_advance:.6e} 30p 30p "
             f"{T_REF / 2 - 30e-12:.6e} {T_REF:.6e})",
-            f"Xdref{k} vddl 0 refsrc ref{k} driver",
-            f"Xdfb{k}  vddl 0 fbsrc{k} fb{k} driver",
+            *ref_input("refsrc", f"ref{k}", f"refi{k}", str(k)),
+            *fb_input(f"fbsrc{k}", f"fb{k}", str(k)),
             f"Xbias{k} vdda 0 en icp{k} ivco{k} idiv1{k} idiv2{k} idiv3{k} ic2c{k} ibuf{k} icmp{k} bias",
-            f"Xpfd{k}  vdda 0 en ref{k} fb{k} up{k} upb{k} dn{k} dnb{k} pfd",
+            f"Xpfd{k}  vdda 0 en refi{k} fb{k} up{k} upb{k} dn{k} dnb{k} pfd",
             f"Xcp{k}   vdda 0 en icp{k} up{k} upb{k} dn{k} dnb{k} pup{k} vbp{k} vcp{k} cp",
             f"Xdac{k}  vdda 0 vbp{k} d0 d1 d2 d3 pup{k} dac",
             f"Xlpf{k}  0 vcp{k} vctrl{k} lpf",
@@ -469,7 +527,8 @@ def pump_gain_deck(vctrl, code, skews=GAIN_SKEWS, step=solver.CHARGE_STEP, tstop
 def pump_charges(run_dir, vctrl, filt, code=8, skews=GAIN_SKEWS, step=solver.CHARGE_STEP,
                  tstop=None):
     """Net pump charge a cycle (C, into the filter) at each REF to FB skew."""
-    ngspice.run(pump_gain_deck(vctrl, code, skews, step, tstop), run_dir, "gain")
+    advance = pin_skew(run_dir, solver.EdgeSetting("charge", spacing=0, coarse=step))
+    ngspice.run(pump_gain_deck(vctrl, code, skews, step, tstop, advance), run_dir, "gain")
     times, waves = measure.read_wrdata(pathlib.Path(run_dir) / "gain.dat", 3 * len(skews))
     start = GAIN_LEAD_IN + 1e-9 - 0.5 * T_REF
     stop = start + GAIN_CYCLES * T_REF

@@ -27,11 +27,11 @@ CYCLES = 80
 SETTLED = 6
 NEAR = 15e-12
 CLOCK_START = 2e-9
-REF_DELAY = 72e-12
+REF_PROBE = 2e-9
 FIXTURE_PHASE = 20e-9
 VCP_WIRE = 5e-15
-CELLS = ["bias", "pfd", "cp", "dac", "lpf", "vco", "coil", "cml_div2", "outbuf", "tspc_div4",
-         "refdiv", "sarb", "lockwin", "wcomp"]
+CELLS = ["bias", "refin", "pfd", "cp", "dac", "lpf", "vco", "coil", "cml_div2", "outbuf",
+         "tspc_div4", "refdiv", "sarb", "lockwin", "wcomp"]
 
 
 @dataclass
@@ -48,7 +48,8 @@ class Sweep:
 def feedback_lines(phase_time, drift, source):
     """FB at a period of T_REF + drift from the TSPC divider on a quarter-period
     clock ("divider"), from the settle bench's fitted divider ("fixture", its
-    phase crossing zero at phase_time) or from a plain bench driver ("driver")."""
+    phase crossing zero at phase_time, through the divider's last stage) or
+    from a plain bench driver ("driver")."""
     period = loop.T_REF + drift
     if source == "fixture":
         phase0 = -(phase_time / period) % 1.0
@@ -69,54 +70,56 @@ def feedback_lines(phase_time, drift, source):
 
 
 def offset_deck(vctrl, code, first_ref, cycles, load, step, name, fb_lines, without=()):
-    """REF from `first_ref` (None: held low) and FB from `fb_lines`. Cells
-    named in `without` are left out, to find which load moves a zero."""
+    """REF from `first_ref` and FB from `fb_lines`. With `first_ref` None, REF
+    runs from REF_PROBE with the PFD held off, for the timing of both pins.
+    Cells named in `without` are left out, to find which load moves a zero."""
     stop = 30e-9 if first_ref is None else first_ref + (cycles + 0.5) * loop.T_REF
     body = [f".include {loop.FIXTURES / 'driver.spice'}",
             "VDDA vdda 0 {vdd}", "VDDL vddl 0 {vdd}",
             "Ven ensrc 0 {vdd}", "Ren ensrc en 1k"] + list(fb_lines)
+    pulse = f"30p 30p {loop.T_REF / 2 - 30e-12:.6e} {loop.T_REF:.6e})"
     if first_ref is None:
-        body += ["Vref refsrc 0 0", "Venpfd enpfdsrc 0 0", "Renpfd enpfdsrc en_pfd 1k"]
+        body += [f"Vref refsrc 0 pulse(0 {{vdd}} {REF_PROBE - 15e-12:.6e} {pulse}",
+                 "Venpfd enpfdsrc 0 0", "Renpfd enpfdsrc en_pfd 1k"]
     else:
-        body.append(f"Vref refsrc 0 pulse(0 {{vdd}} {first_ref - 15e-12:.6e} 30p 30p "
-                    f"{loop.T_REF / 2 - 30e-12:.6e} {loop.T_REF:.6e})")
+        body.append(f"Vref refsrc 0 pulse(0 {{vdd}} {first_ref - 15e-12:.6e} {pulse}")
         # the PFD wakes just before the first REF edge, so no lone FB edge holds DN on
         enable = first_ref - 1e-9
         body += [f"Venpfd enpfdsrc 0 pwl(0 0 {enable:.6e} 0 {enable + 50e-12:.6e} {{vdd}})",
                  "Xdenpfd vddl 0 enpfdsrc en_pfd driver"]
-    body.append("Xdref vddl 0 refsrc REF driver")
+    body += ["Xdref vddl 0 refsrc REF driver", "Xrefin vdda 0 REF REFI refin"]
     for bit in range(4):
         level = "{vdd}" if code >> bit & 1 else "0"
         body += [f"Vd{bit} d{bit}src 0 {level}", f"Rd{bit} d{bit}src D{bit} 1k"]
     body += [
         "Xbias   vdda 0 en I_CP I_VCO I_DIV1 I_DIV2 I_DIV3 I_C2C I_BUF I_CMP bias",
-        "Xpfd    vdda 0 en_pfd REF FB UP UPB DN DNB pfd",
+        "Xpfd    vdda 0 en_pfd REFI FB UP UPB DN DNB pfd",
         "Xcp     vdda 0 en I_CP UP UPB DN DNB PUP VBP VCP cp",
         "Xdac    vdda 0 VBP D0 D1 D2 D3 PUP dac",
         "Xlpf    0 VCP VCTRL lpf",
-        "Xrefdiv vdda 0 REF CLK75 refdiv",
+        "Xrefdiv vdda 0 REFI CLK75 refdiv",
         "Xsarb   vdda 0 CLK75 UP DN ARB sarb",
-        "Xlock   vdda 0 REF FB UP DN INWIN REFOK lockwin",
+        "Xlock   vdda 0 REFI FB UP DN INWIN REFOK lockwin",
         "Xwcomp  vdda 0 en I_CMP VCTRL WHI WLO wcomp",
         "Rvco I_VCO vdda 30k", "Rdiv1 I_DIV1 vdda 30k", "Rdiv2 I_DIV2 vdda 30k",
         "Rdiv3 I_DIV3 vdda 30k", "Rc2c I_C2C vdda 30k", "Rbuf I_BUF vdda 30k",
         f"Cvar VCTRL 0 {load:.4e}",
         "CWup UP 0 10f", "CWdn DN 0 10f", "CWupb UPB 0 5f", "CWdnb DNB 0 5f",
-        "CWfb FB 0 10f", "CWref REF 0 10f", "CWclk CLK75 0 5f", "CWvcp VCP 0 5f",
-        "CWvctrl VCTRL 0 5f", "CWpup PUP 0 5f", "CWvbp VBP 0 5f",
+        "CWfb FB 0 10f", "CWref REF 0 10f", "CWrefi REFI 0 10f", "CWclk CLK75 0 5f",
+        "CWvcp VCP 0 5f", "CWvctrl VCTRL 0 5f", "CWpup PUP 0 5f", "CWvbp VBP 0 5f",
         f".ic v(VCTRL)={vctrl:.5f} v(VCP)={vctrl:.5f} v(xlpf.zero)={vctrl:.5f}"]
     body = [line for line in body if not (line.startswith("X") and line.split()[-1] in without)]
     if "bias" not in without:
         body += loop.bias_lines("xbias")
-    vectors = ["v(REF)", "v(FB)", "v(ARB)", "v(CLK75)", "v(xlpf.zero)", "v(VCP)", "v(VCTRL)"]
+    vectors = ["v(REFI)", "v(FB)", "v(ARB)", "v(CLK75)", "v(xlpf.zero)", "v(VCP)", "v(VCTRL)"]
     return loop.deck(f"in-loop skew sweep at code {code}", body, stop, vectors, f"{name}.dat",
                      step=step), len(vectors)
 
 
-def first_feedback_edge(run_dir, vctrl, code, load, step, drift=DRIFT, source="divider",
-                        without=()):
-    """FB edge that the sweep's first REF edge is placed against, from a run
-    with REF held."""
+def aligned_ref_edge(run_dir, vctrl, code, load, step, drift=DRIFT, source="divider",
+                     without=()):
+    """REF source edge whose REFI edge meets the FB edge that the sweep is
+    placed against, from a run with the PFD held off."""
     run_dir = pathlib.Path(run_dir)
     vdd, _ = ngspice.corner_vdd_temp()
     feedback = feedback_lines(FIXTURE_PHASE, drift, source)
@@ -125,26 +128,33 @@ def first_feedback_edge(run_dir, vctrl, code, load, step, drift=DRIFT, source="d
     times, waves = measure.read_wrdata(run_dir / "fb.dat", count)
     fb_edges = measure.edges(times, waves[1], vdd / 2, "rise")
     if len(fb_edges) < 2:
-        raise loop.BenchError("the divider gave fewer than two FB edges with REF held")
+        raise loop.BenchError("the divider gave fewer than two FB edges with the PFD held off")
     # Edges read from a coarse step carry up to a tenth of the step in error.
     free = fb_edges[-1] - fb_edges[-2] - (loop.T_REF + drift)
     if abs(free) > max(2e-12, step / 10):
         raise loop.BenchError(f"FB period differs from the divided clock by {free * 1e12:.1f} ps")
-    return fb_edges[-1] + 2 * (loop.T_REF + drift)
+    pins = measure.edges(times, waves[0], vdd / 2, "rise")
+    sources = REF_PROBE + loop.T_REF * np.round((pins - REF_PROBE) / loop.T_REF)
+    delay = float(np.median(pins - sources))
+    if not 0 < delay < 0.5e-9:
+        raise loop.BenchError(f"REF reaches the PFD {delay * 1e12:.0f} ps after its source")
+    print(f"ref_pin_delay_ps = {delay * 1e12:.1f}")
+    return fb_edges[-1] + 2 * (loop.T_REF + drift) - delay
 
 
 def sweep(run_dir, vctrl, code, load, step, first_skew=FIRST_SKEW, drift=DRIFT, cycles=CYCLES,
-          source="divider", without=(), first_fb=None):
+          source="divider", without=(), aligned=None):
     """Net pump charge and arbiter decision at every cycle while the skew at
-    the pins walks by `drift` a cycle from `first_skew`. The FB phase comes
-    from a run with REF held unless `first_fb` gives it. Neither the DAC code
-    nor VCTRL moves FB there, so one such run serves every code."""
+    the pins walks by `drift` a cycle from `first_skew`. The placement comes
+    from a run with the PFD held off unless `aligned` (aligned_ref_edge)
+    gives it. Neither the DAC code nor VCTRL moves the pins' timing there, so
+    one such run serves every code."""
     run_dir = pathlib.Path(run_dir)
     vdd, _ = ngspice.corner_vdd_temp()
     feedback = feedback_lines(FIXTURE_PHASE, drift, source)
-    if first_fb is None:
-        first_fb = first_feedback_edge(run_dir, vctrl, code, load, step, drift, source, without)
-    first_ref = first_fb - first_skew - REF_DELAY
+    if aligned is None:
+        aligned = aligned_ref_edge(run_dir, vctrl, code, load, step, drift, source, without)
+    first_ref = aligned - first_skew
 
     name = f"sweep_{source}"
     text, count = offset_deck(vctrl, code, first_ref, cycles, load, step, name, feedback,

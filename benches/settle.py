@@ -83,13 +83,13 @@ def fit_oscillator(run_dir, band, vctrl):
     return f0, slope
 
 
-def sweep_at(run_dir, vctrl, code, cvar, first_fb, cycles=SWEEP_CYCLES):
+def sweep_at(run_dir, vctrl, code, cvar, aligned, cycles=SWEEP_CYCLES):
     """Pump zero and arbiter zero at one code, this deck's parts and step,
     or None when a shortened sweep does not hold the fit window of its zero."""
     full = cycles >= SWEEP_CYCLES
     try:
         found = offset.sweep(run_dir, vctrl, code, cvar, solver.PUMP_STEP, SWEEP_FIRST_SKEW,
-                             SWEEP_DRIFT, cycles, source="fixture", first_fb=first_fb)
+                             SWEEP_DRIFT, cycles, source="fixture", aligned=aligned)
     except ValueError as err:
         if full:
             raise
@@ -105,10 +105,10 @@ def sweep_at(run_dir, vctrl, code, cvar, first_fb, cycles=SWEEP_CYCLES):
     return found
 
 
-def full_sweep_at(run_dir, vctrl, code, cvar, first_fb, cycles):
+def full_sweep_at(run_dir, vctrl, code, cvar, aligned, cycles):
     """sweep_at, run again at SWEEP_CYCLES when `cycles` fall short."""
-    return (sweep_at(run_dir, vctrl, code, cvar, first_fb, cycles)
-            or sweep_at(run_dir, vctrl, code, cvar, first_fb))
+    return (sweep_at(run_dir, vctrl, code, cvar, aligned, cycles)
+            or sweep_at(run_dir, vctrl, code, cvar, aligned))
 
 
 def sweep_holds(found):
@@ -167,21 +167,22 @@ def settle_body(t_ref, v_fit, v_start, f0, kvco, cvar, logic):
             f"Venpfd enpfdsrc 0 pwl(0 0 {t_ref - 2e-9:.6e} 0 {t_ref - 1.95e-9:.6e} {{vdd}})",
             "Xdenpfd vddl 0 enpfdsrc en_pfd driver",
             "Xbias   vdda 0 en I_CP I_VCO I_DIV1 I_DIV2 I_DIV3 I_C2C I_BUF I_CMP bias",
-            "Xpfd    vdda 0 en_pfd REF FB UP UPB DN DNB pfd",
+            "Xrefin  vdda 0 REF REFI refin",
+            "Xpfd    vdda 0 en_pfd REFI FB UP UPB DN DNB pfd",
             "Xcp     vdda 0 en I_CP UP UPB DN DNB PUP VBP VCP cp",
             "Xdac    vdda 0 VBP D0 D1 D2 D3 PUP dac",
             "Xlpf    0 VCP VCTRL lpf",
-            "Xrefdiv vdda 0 REF CLK75 refdiv",
+            "Xrefdiv vdda 0 REFI CLK75 refdiv",
             "Xsarb   vdda 0 CLK75 UP DN ARB sarb",
-            "Xlock   vdda 0 REF FB UP DN INWIN REFOK lockwin",
+            "Xlock   vdda 0 REFI FB UP DN INWIN REFOK lockwin",
             "Xwcomp  vdda 0 en I_CMP VCTRL WHI WLO wcomp",
             "Rvco I_VCO vdda 30k", "Rdiv1 I_DIV1 vdda 30k", "Rdiv2 I_DIV2 vdda 30k",
             "Rdiv3 I_DIV3 vdda 30k", "Rc2c I_C2C vdda 30k", "Rbuf I_BUF vdda 30k",
             f"Xosc vddl 0 VCTRL FB osc_divider f0={f0:.6e} v0={v_fit:.5f} kvco={kvco:.5e} "
             f"cvar={cvar:.4e} phase0={phase0:.6f}",
             "CWup UP 0 10f", "CWdn DN 0 10f", "CWupb UPB 0 5f", "CWdnb DNB 0 5f",
-            "CWfb FB 0 10f", "CWref REF 0 10f", "CWclk CLK75 0 5f", "CWvcp VCP 0 5f",
-            "CWvctrl VCTRL 0 5f", "CWpup PUP 0 5f", "CWvbp VBP 0 5f",
+            "CWfb FB 0 10f", "CWref REF 0 10f", "CWrefi REFI 0 10f", "CWclk CLK75 0 5f",
+            "CWvcp VCP 0 5f", "CWvctrl VCTRL 0 5f", "CWpup PUP 0 5f", "CWvbp VBP 0 5f",
             f".ic v(VCTRL)={v_start:.5f} v(VCP)={v_start:.5f} v(xlpf.zero)={v_start:.5f}",
             *loop.bias_lines("xbias")]
     return body + list(logic)
@@ -194,7 +195,7 @@ def main():
     parser.add_argument("--run-us", type=float, default=RUN_TIME * 1e6)
     args = parser.parse_args()
     started = time.time()
-    cells = ["bias", "pfd", "cp", "dac", "lpf", "vco", "coil", "cml_div2", "outbuf",
+    cells = ["bias", "refin", "pfd", "cp", "dac", "lpf", "vco", "coil", "cml_div2", "outbuf",
              "refdiv", "sarb", "lockwin", "wcomp"]
     run_dir = ngspice.prepare(args.dir, args.corner, cells)
     loop.hold_bias(run_dir)
@@ -227,13 +228,13 @@ def main():
     # code, and one code moves its static error by about a picosecond. The
     # preset is therefore taken from where the pump zero meets the arbiter zero
     # in sweeps at two codes, so that the walk fits in the run.
-    first_fb = offset.first_feedback_edge(run_dir, result.lock_voltage, settled, cvar,
-                                          solver.PUMP_STEP, SWEEP_DRIFT, "fixture")
+    aligned = offset.aligned_ref_edge(run_dir, result.lock_voltage, settled, cvar,
+                                      solver.PUMP_STEP, SWEEP_DRIFT, "fixture")
     short = SWEEP_CYCLES - SWEEP_SHORTER
-    first = sweep_at(run_dir, result.lock_voltage, settled, cvar, first_fb, short)
+    first = sweep_at(run_dir, result.lock_voltage, settled, cvar, aligned, short)
     if first is None:
         short = SWEEP_CYCLES
-        first = sweep_at(run_dir, result.lock_voltage, settled, cvar, first_fb)
+        first = sweep_at(run_dir, result.lock_voltage, settled, cvar, aligned)
     sweeps = {settled: first}
     gap = first.zero_skew - first.arb_zero
     other = settled + SWEEP_SPAN if gap > 0 else settled - SWEEP_SPAN
@@ -243,7 +244,7 @@ def main():
     reach = offset.NEAR + SWEEP_DRIFT + SWEEP_SLACK
     high = max(first.zero_skew, first.arb_zero) + reach
     high += SWEEP_MOVE if other < settled else 0.0
-    sweeps[other] = full_sweep_at(run_dir, result.lock_voltage, other, cvar, first_fb,
+    sweeps[other] = full_sweep_at(run_dir, result.lock_voltage, other, cvar, aligned,
                                   sweep_cycles(first, short, high))
     rest = meeting_code((settled, other), [sweeps[code].zero_skew - sweeps[code].arb_zero
                                            for code in (settled, other)])
@@ -275,7 +276,7 @@ def main():
                             cosim_delay=COSIM_DELAY,
                             enable_at=t_ref + TRIM_START - loop.T_REF / 2)
     body = settle_body(t_ref, result.lock_voltage, v_start, f0, kvco, cvar, logic)
-    vectors = ["v(REF)", "v(FB)", "v(VCTRL)", "v(D0)", "v(D1)", "v(D2)", "v(D3)", "v(INWIN)",
+    vectors = ["v(REFI)", "v(FB)", "v(VCTRL)", "v(D0)", "v(D1)", "v(D2)", "v(D3)", "v(INWIN)",
                "v(REFOK)", "v(WHI)", "v(WLO)", "v(lg_sat)"]
     text = loop.deck(f"settle band {result.band}", body, t_ref + run_time, vectors,
                      "settle.dat", step=solver.PUMP_STEP)
@@ -325,7 +326,7 @@ def main():
         found = sweeps.get(preset)
         if found is None:
             high = max(max(sweep.zero_skew, sweep.arb_zero) for sweep in sweeps.values())
-            found = full_sweep_at(run_dir, result.lock_voltage, preset, cvar, first_fb,
+            found = full_sweep_at(run_dir, result.lock_voltage, preset, cvar, aligned,
                                   sweep_cycles(first, short, high + reach + SWEEP_MOVE))
         print(f"sweep_gain_ua = {found.gain_near * 1e6:.1f}")
         print(f"zero_charge_skew_ps = {found.zero_skew * 1e12:.2f}")

@@ -72,7 +72,7 @@ def closed_deck(band, vctrl, t_ref, run_time):
     enables = dict(loop.RUN_ENABLES, EN_PFD=t_ref - 2e-9)
     cycles = int(run_time / loop.T_REF) + 2
     body = loop.loop_body(band, vctrl, enables, ref=(t_ref, cycles), code=CODE)
-    vectors = ["v(REF)", "v(FB)", "v(VCTRL)", "v(xpll.TP)", "v(xpll.TN)"]
+    vectors = [f"v({loop.REF_PIN})", "v(FB)", "v(VCTRL)", "v(xpll.TP)", "v(xpll.TN)"]
     text = loop.deck(f"step band {band} at {vctrl:.4f} V", body, t_ref + run_time, vectors,
                      "step.dat")
     return text, len(vectors)

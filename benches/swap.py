@@ -21,7 +21,7 @@ import loop     # noqa: E402
 import ngspice  # noqa: E402
 from model import measure  # noqa: E402
 
-ORDER = [[], ["bias"], ["pfd"], ["cp", "dac"], ["refdiv"], ["sarb"], ["lockwin"], ["wcomp"],
+ORDER = [[], ["bias"], ["refin", "pfd"], ["cp", "dac"], ["refdiv"], ["sarb"], ["lockwin"], ["wcomp"],
          ["tspc_div4"], ["cml2cmos"], ["cml_div2", "cml_div2_dc"], ["outbuf"], ["vco", "coil"]]
 PHASE_ERROR = 300e-12
 TREND_CYCLES = 8
@@ -49,7 +49,8 @@ def swap_run(step, run_dir, run_time):
 
     enables = dict(loop.RUN_ENABLES, EN_PFD=t_ref - 2e-9)
     body = loop.loop_body(band, vctrl, enables, ref=(t_ref, 0), code=8)
-    text = loop.deck(f"swap step {step}", body, t_ref + run_time, ["v(REF)", "v(FB)"], "swap.dat")
+    text = loop.deck(f"swap step {step}", body, t_ref + run_time,
+                     [f"v({loop.REF_PIN})", "v(FB)"], "swap.dat")
     ngspice.run(text, run_dir, "swap")
     times, (ref, fb) = measure.read_wrdata(run_dir / "swap.dat", 2)
     errors = measure.phase_errors(measure.edges(times, ref, vdd / 2, "rise"),

@@ -18,9 +18,10 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import lock     # noqa: E402
 import loop     # noqa: E402
 import ngspice  # noqa: E402
+import solver   # noqa: E402
 from model import measure  # noqa: E402
 
-CELLS = ["bias", "pfd", "cp", "dac", "lpf"]
+CELLS = ["bias", "refin", "pfd", "cp", "dac", "lpf"]
 VCTRL = (0.35, 0.48, 0.75)
 MIDDLE_CODE = 8
 
@@ -52,7 +53,8 @@ def main():
             run_dir = ngspice.prepare(pathlib.Path(args.dir) / args.corner / str(mv),
                                       args.corner, CELLS)
             filt = loop.fitted_filter(run_dir)
-            text, t_code = lock.zero_skew_deck(vctrl)
+            advance = loop.pin_skew(run_dir, solver.EDGE)
+            text, t_code = lock.zero_skew_deck(vctrl, fb_advance=advance)
             ngspice.run(text, run_dir, "zero")
             charges = code_charges(run_dir, t_code, filt)
         except (ngspice.SimulationError, loop.BenchError, ValueError) as err:

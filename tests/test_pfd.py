@@ -26,7 +26,7 @@ def edge_source(name, times, first_level=0.0):
 
 def synthetic_deck(ref, fb, up, dn, upb, dnb):
     lines = ["* synthetic PFD edges", f"VDDA vdda 0 {VDD}",
-             edge_source("ref", [ref]), edge_source("fb", [fb]),
+             edge_source("refi", [ref]), edge_source("fb", [fb]),
              edge_source("up", up), edge_source("dn", dn),
              edge_source("upb", upb, VDD), edge_source("dnb", dnb, VDD),
              ".control", "tran 1p 3n", *pfd.measure_lines(1, 0.5e-9), ".endc", ".end", ""]
@@ -50,6 +50,7 @@ def test_dn_later_on_both_edges(tmp_path):
     assert values["path_mismatch_ps"] == pytest.approx(-30, abs=0.5)
     assert values["upb_lead_ps"] == pytest.approx(10, abs=0.5)
     assert values["dnb_lead_ps"] == pytest.approx(-15, abs=0.5)
+    assert values["pin_skew_ps"] == pytest.approx(20, abs=0.5)
 
 
 def test_up_later_on_both_edges(tmp_path):
@@ -60,6 +61,7 @@ def test_up_later_on_both_edges(tmp_path):
     assert values["path_mismatch_ps"] == pytest.approx(220 - 180, abs=0.5)
     assert values["upb_lead_ps"] == pytest.approx(-12, abs=0.5)
     assert values["dnb_lead_ps"] == pytest.approx(20, abs=0.5)
+    assert values["pin_skew_ps"] == pytest.approx(-30, abs=0.5)
 
 
 def test_missing_edge_fails(tmp_path):
@@ -78,7 +80,7 @@ def cycle_text(*cycles):
 
 
 FULL = {"reset_pulse": 160.0, "path_mismatch": 1.5, "ref_to_up": 200.0,
-        "fb_to_dn": 198.5, "upb_lead": 4.0, "dnb_lead": -2.0}
+        "fb_to_dn": 198.5, "upb_lead": 4.0, "dnb_lead": -2.0, "pin_skew": 0.3}
 
 
 def test_cycles_keep_their_order():

@@ -100,11 +100,13 @@ CWFB fb  0 10f
 * ----------------------------------------------------------------------------
 * REF rests low, so DN latches high and REFOK falls. FB still sees the input
 * gates of both cells, which is all that this bench needs of them.
-VREF  refs  0  0
-RREF  refs  ref 50
-CWREF ref   0  10f
-XPFD  vdp 0 vdp ref fb up upb dn dnb pfd
-XLW   vdp 0 ref fb up dn inwin refok lockwin
+VREF   refs  0  0
+RREF   refs  ref 50
+CWREF  ref   0  10f
+XREFIN vdp 0 ref refi refin
+CWREFI refi  0  10f
+XPFD   vdp 0 vdp refi fb up upb dn dnb pfd
+XLW    vdp 0 refi fb up dn inwin refok lockwin
 CWUP  up  0 10f
 CWDN  dn  0 10f
 CWUPB upb 0 5f

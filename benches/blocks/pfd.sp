@@ -24,15 +24,25 @@ VEN  en   0 {vdd}
 VDRV vdrv 0 {vdd}
 
 * stimulus, FB later than REF by skew
-VREFS refs 0 pulse(0 {vdd} 1n       50p 50p {period/2-50p} {period})
-VFBS  fbs  0 pulse(0 {vdd} {1n+skew} 50p 50p {period/2-50p} {period})
-XDREF vdrv vss refs ref driver
-XDFB  vdrv vss fbs  fb  driver
+* REF passes refin as on the chip. FB passes a second refin, whose driver
+* equals tspc_div4's FB driver, with the REF port's wire at its input, so the
+* two paths are alike and the pins meet at zero skew. Both copies run from
+* the drivers' supply, so that i(vdd) stays the PFD's.
+VREFS  refs 0 pulse(0 {vdd} 1n       50p 50p {period/2-50p} {period})
+VFBS   fbs  0 pulse(0 {vdd} {1n+skew} 50p 50p {period/2-50p} {period})
+XDREF  vdrv vss refs ref  driver
+XREFIN vdrv vss ref  refi refin
+XDFB   vdrv vss fbs  fbd  driver
+XFBIN  vdrv vss fbd  fb   refin
 
 * device under test
-XPFD vdd vss en ref fb up upb dn dnb pfd
+XPFD vdd vss en refi fb up upb dn dnb pfd
 
 * loads
+CWREF  ref  0 10f
+CWREFI refi 0 10f
+CWFBD  fbd  0 10f
+CWFB   fb   0 10f
 CUP  up  0 20f
 CDN  dn  0 20f
 CUPB upb 0 8f
@@ -44,7 +54,7 @@ alterparam skew = 0
 reset
 tran $&edge_step 42n 0 $&edge_step
 let half = v(vdd)[1]/2
-meas tran ref_rise when v(ref)=$&half rise=4
+meas tran ref_rise when v(refi)=$&half rise=4
 meas tran fb_rise  when v(fb)=$&half  rise=4
 meas tran up_rise  when v(up)=$&half  rise=4
 meas tran dn_rise  when v(dn)=$&half  rise=4

@@ -21,7 +21,7 @@ import ngspice  # noqa: E402
 DECKS = {
     "bias":       ["bias"],
     "wcomp":      ["bias", "wcomp"],
-    "pfd":        ["pfd"],
+    "pfd":        ["refin", "pfd"],
     "refdiv":     ["refdiv"],
     "lockwin":    ["pfd", "lockwin"],
     "sarb":       ["sarb"],
@@ -29,7 +29,7 @@ DECKS = {
     "lpf":        ["lpf"],
     "vco":        ["bias", "vco", "coil", "outbuf", "cml_div2"],
     "divider":    ["bias", "vco", "coil", "outbuf", "cml_div2", "cml_div2_dc", "cml2cmos", "tspc_div4",
-                   "pfd", "lockwin"],
+                   "refin", "pfd", "lockwin"],
     "trim_cosim": [],
 }
 
