@@ -3,9 +3,11 @@
 # crossings.py  Block benches at the corner crossings
 # ----------------------------------------------------------------------------
 """Run the block decks once at each crossing of the corner ranges, judge each
-figure against its block budget and write the result table.
+figure against its block budget and write the result table. A run of some
+decks only adds a section of its own to the whole run's page.
 
     python3 benches/crossings.py --dir build/crossings --output doc/crossings.rst
+    python3 benches/crossings.py --decks pfd --dir build/crossings_pfd
 """
 import argparse
 import concurrent.futures
@@ -426,6 +428,74 @@ def report(crossings, decks, results, source, command, not_run=()):
     return "\n".join(lines).rstrip() + "\n", misses
 
 
+# ---- a run of some decks alone, added to the whole run's page
+
+OWN_RUN = ".. run of its own: "
+
+
+def own_run_section(number, crossings, decks, results, source, command, not_run=()):
+    """Section of a run of `decks` alone, and its misses."""
+    title = f"Run of the {', '.join(decks)} deck{'s' if len(decks) > 1 else ''} alone"
+    lines = [f"{OWN_RUN}{','.join(decks)}", ""]
+    lines += section(number, title)
+    lines += [f"The decks were run alone at the crossings by ``{command}``, on {source}. "
+              "The sections above stay those of the whole run.", ""]
+    if not_run:
+        lines += ["The run was stopped before the crossings "
+                  f"{', '.join(c.name for c in not_run)}.", ""]
+    rows, misses = [], []
+    for crossing in crossings:
+        for deck in decks:
+            outcome = results[(crossing.name, deck)]
+            if isinstance(outcome, Exception):
+                reason = failure(outcome)
+                rows.append([crossing.name, deck, "bench", "none", "runs", f"failed ({reason})"])
+                misses.append(f"{crossing.name}, {deck}: the bench failed ({reason})")
+                continue
+            for label, values, budget, inside, note in judge(deck, outcome[0]):
+                if budget == "reported" and values is not None:
+                    result = "reported"
+                else:
+                    result = "met" if inside else (note or "missed")
+                if result not in ("met", "reported"):
+                    misses.append(f"{crossing.name}, {deck}, {label}: {show(values)} "
+                                  f"against {budget}")
+                rows.append([crossing.name, deck, label, show(values), budget, result])
+    lines += table("The figures of this run are listed in the following table.",
+                   (12, 10, 36, 16, 12, 14),
+                   ["Crossing", "Block", "Figure", "Value", "Budget", "Result"], rows)
+    if misses:
+        lines += ["The figures outside their budget in this run are listed below.", ""]
+        lines += [f"- {miss}" for miss in misses]
+    else:
+        lines.append("Every figure of this run lies inside its budget.")
+    lines.append("")
+    walls = [[crossing.name] + ["failed" if isinstance(results[(crossing.name, deck)], Exception)
+                                else f"{results[(crossing.name, deck)][1]:.0f}" for deck in decks]
+             for crossing in crossings]
+    lines += table("The wall time in seconds of each run of this section is listed in the "
+                   "following table.", [12] + [10] * len(decks), ["Crossing"] + decks, walls)
+    return lines, misses
+
+
+def without_own_run(page, decks):
+    """The page less an earlier section of a run of `decks` alone, and the
+    number that the next section takes."""
+    if not page.strip():
+        raise ValueError("a run of some decks alone needs the whole run's page first")
+    kept, skipping = [], False
+    for line in page.rstrip().splitlines():
+        if line.startswith(OWN_RUN):
+            skipping = line == f"{OWN_RUN}{','.join(decks)}"
+        if not skipping:
+            kept.append(line)
+    numbers = [int(line.split(".")[0]) for line, under in zip(kept, kept[1:] + [""])
+               if line[:1].isdigit() and ". " in line and under and set(under) == {"="}]
+    if not numbers:
+        raise ValueError("the page has no numbered sections")
+    return "\n".join(kept).rstrip() + "\n", max(numbers) + 1
+
+
 def start_order(pair):
     crossing, deck = pair
     return (FIRST.index(deck) if deck in FIRST else len(FIRST), CROSSINGS.index(crossing))
@@ -438,7 +508,8 @@ def main():
     parser.add_argument("--only", default=",".join(c.name for c in CROSSINGS),
                         help="comma-separated crossing names")
     parser.add_argument("--decks", default=",".join(RUNS),
-                        help="comma-separated deck names, for a partial run while designing")
+                        help="comma-separated deck names; a run of some decks is added to "
+                             "the whole run's page as a section of its own")
     parser.add_argument("--jobs", type=int, default=1,
                         help="decks run at once, one ngspice thread each")
     args = parser.parse_args()
@@ -458,6 +529,7 @@ def main():
     if not decks or any(deck not in RUNS for deck in decks):
         print(f"error: decks must be among {', '.join(RUNS)}", file=sys.stderr)
         return 2
+    decks = sorted(set(decks), key=RUNS.index)
 
     source = commit()
     stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
@@ -466,6 +538,14 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     output = pathlib.Path(args.output)
     output.parent.mkdir(parents=True, exist_ok=True)
+
+    # A run of some decks only is added to the whole run's page as a section
+    # of its own, and the whole run's sections are left as they stand.
+    own = decks != RUNS
+    whole_page = output.read_text() if own and output.is_file() else ""
+    if own and not whole_page.strip():
+        print(f"error: {output} holds no whole run to add this run to", file=sys.stderr)
+        return 2
     results = {}
     done = []
 
@@ -480,8 +560,14 @@ def main():
         ordered = {(c.name, d): results[(c.name, d)] for c, d in pairs
                    if (c.name, d) in results}
         save_figures(folder / "figures.txt", ordered)
-        text, misses = report(done, decks, results, f"{stamp} at {source}", command,
-                              crossings[len(done):])
+        if own:
+            kept, number = without_own_run(whole_page, decks)
+            lines, misses = own_run_section(number, done, decks, results, f"{stamp} at {source}",
+                                            command, crossings[len(done):])
+            text = kept + "\n" + "\n".join(lines).rstrip() + "\n"
+        else:
+            text, misses = report(done, decks, results, f"{stamp} at {source}", command,
+                                  crossings[len(done):])
         output.write_text(text)
         (folder / "misses.txt").write_text("".join(f"{miss}\n" for miss in misses))
         return misses

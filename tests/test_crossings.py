@@ -311,3 +311,49 @@ def test_failed_model_is_a_miss():
     text, misses = crossings.report([crossing], crossings.RUNS, results, "test", "make crossings")
     assert any(miss.startswith(f"{crossing.name}, model: the bench failed (bias:")
                for miss in misses)
+
+
+# ---- a run of some decks alone beside the whole run
+
+def whole_page():
+    crossing = crossings.CROSSINGS[0]
+    results = {(crossing.name, deck): ({}, 12.0) for deck in crossings.ORDER}
+    text, _ = crossings.report([crossing], crossings.ORDER, results, "test", "make crossings")
+    return text
+
+
+def own_run(page, value, crossing=crossings.CROSSINGS[0]):
+    results = {(crossing.name, "pfd"): ({"t_d_ps": value, "path_mismatch_ps": 0.1}, 80.0)}
+    kept, number = crossings.without_own_run(page, ["pfd"])
+    lines, misses = crossings.own_run_section(number, [crossing], ["pfd"], results, "test",
+                                              "crossings --decks pfd")
+    return kept + "\n" + "\n".join(lines).rstrip() + "\n", misses
+
+
+def test_own_run_follows_the_whole_run():
+    page = whole_page()
+    text, misses = own_run(page, 150.0)
+    assert text.startswith(page.rstrip())
+    assert "5. Run of the pfd deck alone" in text and not misses
+
+
+def test_own_run_replaces_its_earlier_section():
+    first, _ = own_run(whole_page(), 150.0)
+    second, misses = own_run(first, 210.0)
+    assert second.count("Run of the pfd deck alone") == 1
+    assert "210" in second and "5. Run of the pfd deck alone" in second
+    assert misses == [f"{crossings.CROSSINGS[0].name}, pfd, reset pulse (ps): 210 "
+                      "against 120 to 200"]
+
+
+def test_own_run_keeps_another_decks_section():
+    first, _ = own_run(whole_page(), 150.0)
+    kept, number = crossings.without_own_run(first, ["refdiv"])
+    assert number == 6 and "Run of the pfd deck alone" in kept
+
+
+def test_own_run_needs_a_whole_page():
+    with pytest.raises(ValueError, match="whole run"):
+        crossings.without_own_run("", ["pfd"])
+    with pytest.raises(ValueError, match="numbered sections"):
+        crossings.without_own_run("no sections here\n", ["pfd"])
