@@ -201,7 +201,7 @@ def main():
 
     # The divider's FB phase comes from its state at the operating point.
     first_ref = placed_ref(run_dir)
-    for _ in range(PLACEMENTS):
+    for runs in range(1, PLACEMENTS + 1):
         cycles = checked_cycles(ngspice.run(deck(first_ref), run_dir, "pfd"))
         skews = [values["pin_skew_ps"] * 1e-12 for values in cycles]
         if max(abs(skew) for skew in skews) <= PIN_SKEW_LIMIT:
@@ -211,6 +211,7 @@ def main():
         raise ValueError(f"REF and FB still differ by {skews[-1] * 1e12:.2f} ps at the pins "
                          f"after {PLACEMENTS} runs")
     print(f"first_ref_ns = {first_ref * 1e9:.4f}")
+    print(f"measuring_runs = {runs}")
     for values in cycles:
         for figure, value in values.items():
             print(f"{figure} = {value:.2f}")
