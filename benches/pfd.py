@@ -31,7 +31,7 @@ MEASURED = (2, 3)
 VCP = 0.55
 CODE = 8
 FIGURES = ("reset_pulse_ps", "path_mismatch_ps", "ref_to_up_ps", "fb_to_dn_ps",
-           "upb_lead_ps", "dnb_lead_ps", "pin_skew_ps")
+           "upb_lead_ps", "dnb_lead_ps", "pin_skew_ps", "refi_edge_ps", "fb_edge_ps")
 
 # REF is placed on the FB edge of tspc_div4 from a short run of the pins and
 # their loads, and moved again by any skew that a measuring run leaves. The
@@ -54,11 +54,15 @@ SETTING = solver.EdgeSetting("pfd", spacing=4e-12, coarse=20e-12, start=-400e-12
 def measure_lines(cycle, start):
     """Control lines that print one cycle's figures, edges taken after start."""
     suffix = f"_{cycle}"
-    lines = ["let half = v(vdda)[0]/2"]
+    lines = ["let half = v(vdda)[0]/2", "let low = v(vdda)[0]/5", "let high = 4*v(vdda)[0]/5"]
     for signal, edge in (("refi", "rise"), ("fb", "rise"), ("up", "rise"), ("up", "fall"),
                          ("dn", "rise"), ("dn", "fall"), ("upb", "rise"), ("dnb", "rise")):
         lines.append(f"meas tran {signal}_{edge}{suffix} when v({signal})=$&half "
                      f"{edge}=1 td={start:.4e}")
+    for signal in ("refi", "fb"):
+        for level in ("low", "high"):
+            lines.append(f"meas tran {signal}_{level}{suffix} when v({signal})=$&{level} "
+                         f"rise=1 td={start:.4e}")
     return lines + [
         f"let reset_pulse = 1e12*(min(up_fall{suffix}, dn_fall{suffix})"
         f" - max(up_rise{suffix}, dn_rise{suffix}))",
@@ -68,8 +72,11 @@ def measure_lines(cycle, start):
         f"let upb_lead = 1e12*(up_fall{suffix} - upb_rise{suffix})",
         f"let dnb_lead = 1e12*(dn_fall{suffix} - dnb_rise{suffix})",
         f"let pin_skew = 1e12*(fb_rise{suffix} - refi_rise{suffix})",
+        f"let refi_edge = 1e12*(refi_high{suffix} - refi_low{suffix})",
+        f"let fb_edge = 1e12*(fb_high{suffix} - fb_low{suffix})",
         f"echo cycle {cycle}",
-        "print reset_pulse path_mismatch ref_to_up fb_to_dn upb_lead dnb_lead pin_skew"]
+        "print reset_pulse path_mismatch ref_to_up fb_to_dn upb_lead dnb_lead pin_skew",
+        "print refi_edge fb_edge"]
 
 
 def ref_edges(first_ref):

@@ -51,6 +51,8 @@ def test_dn_later_on_both_edges(tmp_path):
     assert values["upb_lead_ps"] == pytest.approx(10, abs=0.5)
     assert values["dnb_lead_ps"] == pytest.approx(-15, abs=0.5)
     assert values["pin_skew_ps"] == pytest.approx(20, abs=0.5)
+    assert values["refi_edge_ps"] == pytest.approx(0.6 * RAMP * 1e12, abs=0.5)
+    assert values["fb_edge_ps"] == pytest.approx(0.6 * RAMP * 1e12, abs=0.5)
 
 
 def test_up_later_on_both_edges(tmp_path):
@@ -80,7 +82,8 @@ def cycle_text(*cycles):
 
 
 FULL = {"reset_pulse": 160.0, "path_mismatch": 1.5, "ref_to_up": 200.0,
-        "fb_to_dn": 198.5, "upb_lead": 4.0, "dnb_lead": -2.0, "pin_skew": 0.3}
+        "fb_to_dn": 198.5, "upb_lead": 4.0, "dnb_lead": -2.0, "pin_skew": 0.3,
+        "refi_edge": 80.0, "fb_edge": 84.0}
 
 
 def test_cycles_keep_their_order():
