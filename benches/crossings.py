@@ -351,6 +351,25 @@ def section(number, title):
     return [text, "=" * len(text), ""]
 
 
+def deck_rows(crossing, deck, outcome):
+    """Table rows (block, figure, value, budget, result) of one deck's run
+    at one crossing, and its misses."""
+    if isinstance(outcome, Exception):
+        reason = failure(outcome)
+        return ([[deck, "bench", "none", "runs", f"failed ({reason})"]],
+                [f"{crossing.name}, {deck}: the bench failed ({reason})"])
+    rows, misses = [], []
+    for label, values, budget, inside, note in judge(deck, outcome[0]):
+        if budget == "reported" and values is not None:
+            result = "reported"
+        else:
+            result = "met" if inside else (note or "missed")
+        if result not in ("met", "reported"):
+            misses.append(f"{crossing.name}, {deck}, {label}: {show(values)} against {budget}")
+        rows.append([deck, label, show(values), budget, result])
+    return rows, misses
+
+
 def report(crossings, decks, results, source, command, not_run=()):
     """The reStructuredText result page and the list of misses."""
     title = "Block benches at the corner crossings"
@@ -383,22 +402,9 @@ def report(crossings, decks, results, source, command, not_run=()):
     for crossing in crossings:
         rows = []
         for deck in decks:
-            outcome = results[(crossing.name, deck)]
-            if isinstance(outcome, Exception):
-                reason = failure(outcome)
-                rows.append([deck, "bench", "none", "runs", f"failed ({reason})"])
-                misses.append(f"{crossing.name}, {deck}: the bench failed ({reason})")
-                continue
-            fig, _ = outcome
-            for label, values, budget, inside, note in judge(deck, fig):
-                if budget == "reported" and values is not None:
-                    result = "reported"
-                else:
-                    result = "met" if inside else (note or "missed")
-                if result not in ("met", "reported"):
-                    misses.append(f"{crossing.name}, {deck}, {label}: {show(values)} "
-                                  f"against {budget}")
-                rows.append([deck, label, show(values), budget, result])
+            found, missed = deck_rows(crossing, deck, results[(crossing.name, deck)])
+            rows += found
+            misses += missed
         lines += section(number, f"Results {crossing.about}")
         lines += table(f"The figures at {crossing.name} ({crossing.process}, {crossing.vdd:.2f} V, "
                        f"{crossing.temp:g} C, passives {crossing.passives}) are listed in the "
@@ -446,21 +452,9 @@ def own_run_section(number, crossings, decks, results, source, command, not_run=
     rows, misses = [], []
     for crossing in crossings:
         for deck in decks:
-            outcome = results[(crossing.name, deck)]
-            if isinstance(outcome, Exception):
-                reason = failure(outcome)
-                rows.append([crossing.name, deck, "bench", "none", "runs", f"failed ({reason})"])
-                misses.append(f"{crossing.name}, {deck}: the bench failed ({reason})")
-                continue
-            for label, values, budget, inside, note in judge(deck, outcome[0]):
-                if budget == "reported" and values is not None:
-                    result = "reported"
-                else:
-                    result = "met" if inside else (note or "missed")
-                if result not in ("met", "reported"):
-                    misses.append(f"{crossing.name}, {deck}, {label}: {show(values)} "
-                                  f"against {budget}")
-                rows.append([crossing.name, deck, label, show(values), budget, result])
+            found, missed = deck_rows(crossing, deck, results[(crossing.name, deck)])
+            rows += [[crossing.name] + row for row in found]
+            misses += missed
     lines += table("The figures of this run are listed in the following table.",
                    (12, 10, 36, 16, 12, 14),
                    ["Crossing", "Block", "Figure", "Value", "Budget", "Result"], rows)
