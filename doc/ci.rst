@@ -250,10 +250,12 @@ window (doc/failures/vco-leak-bias-recovery.md).
 -------
 
 The deck takes an edge setting like that of the pump-side decks (doc/convergence.rst). It
-places breakpoints every 4 ps from 80 ps ahead of each REF source edge to 1 ns after it, with
-a 20 ps maximum step elsewhere, in place of a 1 ps step throughout. The window holds the whole
-reset pulse, which ends 540 ps after the REF source edge at slow. The run takes about 4,280
-time points in place of 15,876.
+places breakpoints every 4 ps around each REF source edge, with a 20 ps maximum step
+elsewhere, in place of a 1 ps step throughout. The window holds the whole reset pulse, which
+ends 540 ps after the REF source edge at slow. Section 7 gives the window of the present deck,
+which takes FB from tspc_div4. The checks and times of sections 5.3 and 5.4 were made on the
+deck before that change, whose window opened 80 ps ahead of the REF source edge and which took
+about 4,280 time points in place of 15,876.
 
 The setting was checked against the 1 ps step and against a finer edge setting at slow. The
 1 ps row is the signoff sim run of commit 950c4bd, the bench row that of commit 3d4f9b9, and
@@ -513,3 +515,51 @@ On the machine of the CI run of commit 2571054 neither bench reached half of its
 lock rule needs at least 0.60 us of closed run (0.173 us to lock and 64 cycles of 6.67 ns). In
 the CI run of commit 44be1e2 the lock bench took 1330 s and the step bench 1017 s, within the
 halves of 3000 and 2400 s.
+
+7. REF input stage in the decks
+===============================
+
+From commit 95397a6 every deck that wires the PFD by hand passes REF through refin, as
+analog/pll.spice does, so the PFD, the reference divider and the lock window take REFI with
+the top level's 10 fF wire on each side of refin. FB reaches the PFD as listed in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - FB
+   * - pfd bench
+     - tspc_div4 on a quarter-period clock
+   * - offset sweep of the step bench
+     - tspc_div4 on a quarter-period clock
+   * - settle bench, and its offset sweeps
+     - fitted oscillator and divider, ending in fb_driver
+   * - zero-skew and pump-gain decks (lock, settle, zero-skew)
+     - bench driver into fb_driver
+   * - divider bench and block deck
+     - the divider chain, with REF held low through 50 ohm into refin
+   * - pfd block deck
+     - bench driver into a second refin, with the port's wire at its input
+   * - lock, cycles and step
+     - analog/pll.spice
+
+The fixture fb_driver (benches/fixtures/driver.spice) is tspc_div4's 2/1 um output driver
+behind a stand-in for its Q2 node. Where REF and FB leave one source, the FB source starts
+earlier by the skew that loop.pin_skew measures at the pins under the deck's own setting, and
+the run prints it (pin_skew_ps).
+
+The whole-loop decks read REF edges at REFI, and the delay that places the first REF edge
+(ref_driver_delay) runs to REFI, so the start errors of 275 ps (lock) and 30 ps (cycles) still
+stand at the PFD's pins. The delay grew from 73 ps to 175 ps at tt. The offset sweep places its
+first REF edge from the delay to REFI that its FB run measures, in place of a fixed 72 ps.
+
+The pfd bench places REF on an FB edge of the divider from a short run of the pins and every
+cell that loads them (place.sp), and repeats its measuring deck, at most three times, until the
+pins meet within 1 ps. Its window opens 400 ps ahead of each REF source edge, because the
+divider's clock edge comes 147 ps (tt) to 202 ps (slow) ahead of the REF source edge that it
+meets at the pins. A scratch run of the bench's deck with a 1 ps step throughout, on the same
+header and netlist at tt and slow, moved no figure by more than 0.06 ps. In
+``signoff sim signoff/pll.toml pfd --corner tt,slow,fast -j 1`` of commit cd40df0 one measuring
+run sufficed at each corner, and the runs took 27, 27 and 28 s against 11, 12 and 10 s in the
+CI run of commit 44be1e2, with the machine's load average near 9 on its 8 cores.
