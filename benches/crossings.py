@@ -444,7 +444,8 @@ def own_run_section(number, crossings, decks, results, source, command, not_run=
     title = f"Run of the {', '.join(decks)} deck{'s' if len(decks) > 1 else ''} alone"
     lines = [f"{OWN_RUN}{','.join(decks)}", ""]
     lines += section(number, title)
-    lines += [f"The decks were run alone at the crossings by ``{command}``, on {source}. "
+    subject = "The decks were" if len(decks) > 1 else "The deck was"
+    lines += [f"{subject} run alone at the crossings by ``{command}``, on {source}. "
               "The sections above stay those of the whole run.", ""]
     if not_run:
         lines += ["The run was stopped before the crossings "
