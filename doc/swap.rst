@@ -102,3 +102,9 @@ table. Step 12 is the whole transistor loop.
 Every step corrects. With the transistor divide-by-4 (step 8 on) the error overshoots to about
 -72 ps, against -18 to -42 ps in steps 0 to 7, so the final error at 400 ns is larger while the
 loop is still settling.
+
+The run above predates refin. Since commit 95397a6 the swap takes refin into transistors
+together with the PFD in step 2, and its behavioural fixture (a 60 ps buffer) stands in before
+that. The whole study has not been run again with refin. Steps 0 and 2 alone, run through
+swap.swap_run on commit 2d6f9ff with the fixture's input bridge at 1 ps, corrected from 302.4
+to -35.4 ps and from 301.4 to -2.2 ps.
