@@ -351,6 +351,12 @@ def section(number, title):
     return [text, "=" * len(text), ""]
 
 
+def miss_list(misses, intro, none):
+    if not misses:
+        return [none, ""]
+    return [intro, ""] + [f"- {miss}" for miss in misses] + [""]
+
+
 def deck_rows(crossing, deck, outcome):
     """Table rows (block, figure, value, budget, result) of one deck's run
     at one crossing, and its misses."""
@@ -413,12 +419,9 @@ def report(crossings, decks, results, source, command, not_run=()):
         number += 1
 
     lines += section(number, "Misses")
-    if misses:
-        lines += ["Every figure outside its budget and every bench that failed is listed below.", ""]
-        lines += [f"- {miss}" for miss in misses]
-    else:
-        lines.append("Every figure lies inside its budget at every crossing.")
-    lines.append("")
+    lines += miss_list(misses, "Every figure outside its budget and every bench that failed is "
+                               "listed below.",
+                       "Every figure lies inside its budget at every crossing.")
 
     rows = []
     for crossing in crossings:
@@ -459,12 +462,8 @@ def own_run_section(number, crossings, decks, results, source, command, not_run=
     lines += table("The figures of this run are listed in the following table.",
                    (12, 10, 36, 16, 12, 14),
                    ["Crossing", "Block", "Figure", "Value", "Budget", "Result"], rows)
-    if misses:
-        lines += ["The figures outside their budget in this run are listed below.", ""]
-        lines += [f"- {miss}" for miss in misses]
-    else:
-        lines.append("Every figure of this run lies inside its budget.")
-    lines.append("")
+    lines += miss_list(misses, "The figures outside their budget in this run are listed below.",
+                       "Every figure of this run lies inside its budget.")
     walls = [[crossing.name] + ["failed" if isinstance(results[(crossing.name, deck)], Exception)
                                 else f"{results[(crossing.name, deck)][1]:.0f}" for deck in decks]
              for crossing in crossings]
