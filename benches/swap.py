@@ -21,8 +21,9 @@ import loop     # noqa: E402
 import ngspice  # noqa: E402
 from model import measure  # noqa: E402
 
-ORDER = [[], ["bias"], ["refin", "pfd"], ["cp", "dac"], ["refdiv"], ["sarb"], ["lockwin"], ["wcomp"],
-         ["tspc_div4"], ["cml2cmos"], ["cml_div2", "cml_div2_dc"], ["outbuf"], ["vco", "coil"]]
+ORDER = [[], ["bias"], ["refin", "pfd"], ["cp", "dac"], ["refdiv"], ["sarb"], ["lockwin"],
+         ["wcomp"], ["tspc_div4"], ["cml2cmos"], ["cml_div2", "cml_div2_dc"], ["outbuf"],
+         ["vco", "coil"]]
 PHASE_ERROR = 300e-12
 TREND_CYCLES = 8
 
