@@ -50,9 +50,9 @@ noise-plot: setup
 	$(PYTHON) benches/model_bench.py --corner tt --dir $(BUILD)/model/tt
 	$(PYTHON) tools/plots.py --run $(BUILD)/model/tt --out doc/plots/phase_noise.png
 
-# ---- PFD reset pulse and arbiter offset at one corner
-.PHONY: pfd sarb
-pfd sarb: setup
+# ---- PFD reset pulse, arbiter offset and REFOK with FB leading at one corner
+.PHONY: pfd sarb lockwin
+pfd sarb lockwin: setup
 	signoff sim signoff/pll.toml $@ --corner $(CORNER)
 
 # ---- loaded oscillator at one corner, the kit's svaricap over temperature, tuning plot
