@@ -60,12 +60,15 @@ XCCNT count VSS cap_cmim w=7u l=17u m=1
 * REF is left unconnected because every REF edge reaches this cell as an UP pulse. UP is buffered
 * so the wide clear device loads the PFD by one small gate. DN gets the same gate, and both buffers
 * feed the reset overlap gate.
+* The clear inverter is skewed high because with FB leading UP is only the PFD reset pulse, which
+* peaks near 1 V at 125 C on ff devices and must still lift clear. Its NMOS is long as well as
+* narrow, because upb also drives the reset overlap gate and its load sets the window.
 XMUP  upb  UP   VDD  VDD sg13_lv_pmos w=1.5u  l=0.13u ng=1 m=1
 XMUN  upb  UP   VSS  VSS sg13_lv_nmos w=0.75u l=0.13u ng=1 m=1
 XMDP  dnb  DN   VDD  VDD sg13_lv_pmos w=1.5u  l=0.13u ng=1 m=1
 XMDN  dnb  DN   VSS  VSS sg13_lv_nmos w=0.75u l=0.13u ng=1 m=1
 XMVP  clear upb VDD  VDD sg13_lv_pmos w=4u   l=0.13u ng=1 m=1
-XMVN  clear upb VSS  VSS sg13_lv_nmos w=2u   l=0.13u ng=1 m=1
+XMVN  clear upb VSS  VSS sg13_lv_nmos w=0.5u l=0.52u ng=1 m=1   ; weak against XMVP, long to keep upb's load
 XMCLR count clear VSS VSS sg13_lv_nmos w=8u  l=0.13u ng=1 m=1
 
 * output
