@@ -95,7 +95,9 @@ The findings are listed in the following table, most serious first.
      - REFOK from FB edges clears LOCK asynchronously.
      - benches/blocks/lockwin.sp stops REF and runs REF 10 % off FB. The model bench
        fails at every corner unless REFOK falls within 25 ns of REF stopping and holds
-       with REF 10 % slow, and the logic bench runs the case reference_stopped.
+       with REF 10 % slow, and the logic bench runs the case reference_stopped. Rows
+       refok_fb_lead and refok_fb_lead_hot (bench lockwin) hold REFOK high with REF
+       running and FB leading by 150 to 300 ps in the top level's loads.
    * - R10
      - A bias that starts only from a VDD ramp stays off when EN rises at full supply.
      - High
