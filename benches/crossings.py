@@ -187,6 +187,8 @@ BUDGETS = {
         Check("phase margin (deg)", names("pm_deg"), 50, None),
         Check("unity-gain frequency (MHz)", names("bw_mhz"), 1.2, 3.0),
         Check("Icp (uA)", names("icp_ua")),
+        Check("in-loop gain at code 8 and at the settled code (uA)",
+              names("gain_code8_ua", "gain_trim_ua")),
         Check("Kvco at the lock point (MHz/V)", names("kvco_mhz_per_v")),
     ],
     "divider": [

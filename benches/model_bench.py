@@ -59,15 +59,30 @@ def corner_known(corner):
 # Loop model
 # ----------------------------------------------------------------------------
 
-def loop_figures(loaded, bare, icp, kvco):
-    bandwidth, margin = phase_domain.margins(loaded, icp, kvco)
-    closed = phase_domain.closed_loop_bandwidth(loaded, icp, kvco)
-    bare_bandwidth, bare_margin = phase_domain.margins(bare, icp, kvco)
-    REPORT.figure("pm_deg", margin, 2)
-    REPORT.figure("bw_mhz", bandwidth / 1e6)
-    REPORT.figure("bw3db_mhz", closed / 1e6)
-    REPORT.figure("pm_unloaded_deg", bare_margin, 2)
-    REPORT.figure("bw_unloaded_mhz", bare_bandwidth / 1e6)
+BANDWIDTH_LIMITS = (1.2e6, 3.0e6)
+
+
+def loop_figures(loaded, bare, gains, kvco):
+    """Unity-gain frequency and phase margin in each mode, then the worse of
+    the modes: the lower margin, and the bandwidth with less room to an end
+    of BANDWIDTH_LIMITS on a log scale (the one furthest past an end, when
+    any is)."""
+    low, high = BANDWIDTH_LIMITS
+    margins, bandwidths = [], []
+    for mode, icp in gains.items():
+        bandwidth, margin = phase_domain.margins(loaded, icp, kvco)
+        closed = phase_domain.closed_loop_bandwidth(loaded, icp, kvco)
+        bare_bandwidth, bare_margin = phase_domain.margins(bare, icp, kvco)
+        REPORT.figure(f"pm_{mode}_deg", margin, 2)
+        REPORT.figure(f"bw_{mode}_mhz", bandwidth / 1e6)
+        REPORT.figure(f"bw3db_{mode}_mhz", closed / 1e6)
+        REPORT.figure(f"pm_unloaded_{mode}_deg", bare_margin, 2)
+        REPORT.figure(f"bw_unloaded_{mode}_mhz", bare_bandwidth / 1e6)
+        margins.append(margin)
+        bandwidths.append(bandwidth)
+    room = [min(math.log(bandwidth / low), math.log(high / bandwidth)) for bandwidth in bandwidths]
+    REPORT.figure("pm_deg", min(margins), 2)
+    REPORT.figure("bw_mhz", bandwidths[int(np.argmin(room))] / 1e6)
 
 
 def phase_noise(run_dir, loaded, icp, kvco, reset_pulse, frequency, pump, vctrl_noise,
@@ -149,23 +164,32 @@ def lock_and_trim(figures):
 
 def loop_model(run_dir, measured):
     """Loop figures from the record of the blocks, model_blocks.BlockFigures."""
-    # Icp of every loop figure below: the pump's DC current at the lock voltage
-    icp = measured.pump_current
+    # Icp of every loop figure below: the pump's charge per unit skew near its
+    # zero in the loop's wiring, at code 8 (fallback) and at the settled code
+    # (trim). The DC current at the lock voltage is printed beside them.
+    gains = {"fallback": measured.gain_code8, "trim": measured.gain_trim}
+    REPORT.figure("gain_over_dc_code8", measured.gain_code8 / measured.pump_current)
 
     loaded = measured.loop_filter.loaded(measured.load)
     REPORT.figure("spur_zero_skew_code8_dbc",
                   phase_domain.spur_dbc(measured.cycle_times, measured.cycle_current, loaded,
                                         measured.kvco), 1)
-    loop_figures(loaded, measured.loop_filter, icp, measured.kvco)
-    phase_noise(run_dir, loaded, icp, measured.kvco, measured.reset_pulse, measured.frequency,
-                measured.pump_noise, measured.filter_noise, measured.isf_phases, measured.isf,
-                measured.oscillator_noise, measured.pushing)
+    loop_figures(loaded, measured.loop_filter, gains, measured.kvco)
+    # phase noise in the mode the loop runs in, trimmed
+    phase_noise(run_dir, loaded, gains["trim"], measured.kvco, measured.reset_pulse,
+                measured.frequency, measured.pump_noise, measured.filter_noise,
+                measured.isf_phases, measured.isf, measured.oscillator_noise, measured.pushing)
+    # The time-domain plant pumps Icp(1 + mismatch) against Icp and sets ARB
+    # when the error plus arbiter_offset is positive. With Icp the in-loop gain
+    # at code 8, its zero and its arbiter's turn are those measured in the
+    # loop's wiring.
     lock_and_trim(dict(
-        voltages=np.array(measured.voltages), frequencies=measured.curves, icp=icp,
-        dac_lsb=measured.dac_lsb, reset_pulse=measured.reset_pulse,
+        voltages=np.array(measured.voltages), frequencies=measured.curves,
+        icp=measured.gain_code8, dac_lsb=measured.dac_lsb, reset_pulse=measured.reset_pulse,
         filt=measured.loop_filter, load=measured.load, wlo_trip=measured.wlo_trip,
         whi_trip=measured.whi_trip, window=measured.window,
-        arbiter_offset=measured.arbiter_offset, mismatch=measured.mismatch,
+        arbiter_offset=-measured.arbiter_turn,
+        mismatch=-measured.zero_code8 / measured.reset_pulse,
         leak=measured.leak, supply=measured.supply))
 
 

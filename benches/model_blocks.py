@@ -21,9 +21,10 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-import loop     # noqa: E402
-import ngspice  # noqa: E402
-import solver   # noqa: E402
+import loop       # noqa: E402
+import ngspice    # noqa: E402
+import pump_gain  # noqa: E402
+import solver     # noqa: E402
 from model import blocks, measure, noise, search  # noqa: E402
 from model.phase_domain import Filter  # noqa: E402
 
@@ -62,8 +63,8 @@ KICK_START      = 4e-9
 PUSH_CURRENT    = 40e-6
 NOISE_POINTS    = 16
 
-CELLS = ["bias", "pfd", "cp", "dac", "lpf", "vco", "coil", "cml_div2", "sarb", "lockwin",
-         "wcomp", "outbuf"]
+CELLS = ["bias", "refin", "pfd", "cp", "dac", "lpf", "vco", "coil", "cml_div2", "cml2cmos",
+         "tspc_div4", "refdiv", "sarb", "lockwin", "wcomp", "outbuf"]
 
 
 class BlockFailure(RuntimeError):
@@ -319,6 +320,32 @@ def pump_cycle(run_dir, vctrl, vdd):
     charge = float(np.sum(0.5 * (cycle[1:] + cycle[:-1]) * np.diff(grid)))
     REPORT.figure("zero_skew_charge_fc", charge * 1e15)
     return reset_pulse, grid, cycle
+
+
+def in_loop_gains(run_dir, vctrl, vdd, lsb, reset_pulse):
+    """The pump's charge per unit skew near its zero at the lock voltage, in
+    the top level's wiring (benches/pump_gain.py), at code 8 and at the code
+    on which the trim rests."""
+    try:
+        loop.hold_bias(run_dir)
+        placing = pump_gain.probe(run_dir, vctrl, 8, vdd)
+        fallback, coarse_span, placing = pump_gain.fallback_gain(run_dir, vctrl, vdd, placing)
+        trimmed, turn = pump_gain.settled_gain(run_dir, vctrl, vdd, placing, fallback,
+                                               coarse_span, lsb, reset_pulse)
+    except (loop.BenchError, pump_gain.BenchError) as err:
+        raise BlockFailure(f"in-loop gain: {err}") from None
+    REPORT.figure("gain_code8_ua", fallback.gain * 1e6, 1)
+    REPORT.figure("zero_code8_ps", fallback.zero * 1e12, 2)
+    REPORT.figure("arbiter_turn_ps", turn * 1e12, 2)
+    REPORT.figure("trim_code", trimmed.code, 0)
+    REPORT.figure("gain_trim_ua", trimmed.gain * 1e6, 1)
+    REPORT.figure("zero_trim_ps", trimmed.zero * 1e12, 2)
+    for found in (fallback, trimmed) if trimmed.code != 8 else (fallback,):
+        REPORT.note(f"gain_code{found.code}_skews_ps: "
+                    + " ".join(f"{skew * 1e12:.2f}" for skew in found.skews))
+        REPORT.note(f"gain_code{found.code}_charge_fc: "
+                    + " ".join(f"{q * 1e15:.3f}" for q in found.charges))
+    return fallback, trimmed, turn
 
 
 # ----------------------------------------------------------------------------
@@ -585,6 +612,11 @@ class BlockFigures:
     load: float                     # oscillator's load on VCTRL (F)
     leak: float                     # current drawn from VCTRL at lock (A)
     pump_current: float             # DN current at the lock voltage (A)
+    gain_code8: float               # pump's charge per unit skew near its zero, code 8 (A)
+    gain_trim: float                # the same at the settled code (A)
+    trim_code: int                  # code on which the trim rests
+    zero_code8: float               # skew of zero charge at code 8 (s), REF leading
+    arbiter_turn: float             # skew at which ARB turns in the loop's wiring (s)
     dac_lsb: float                  # UP current a DAC code (A)
     mismatch: float                 # UP over DN at code 8, less one
     pump_noise: tuple               # frequencies (Hz) and pump current PSD (A^2/Hz)
@@ -626,6 +658,7 @@ def measure_blocks(run_dir, vdd):
     # pump, DAC, PFD and filter
     pump = pump_block(run_dir, vctrl)
     reset_pulse, cycle_times, cycle_current = pump_cycle(run_dir, vctrl, vdd)
+    fallback, trimmed, turn = in_loop_gains(run_dir, vctrl, vdd, pump["lsb"], reset_pulse)
     filt = loop.fitted_filter(run_dir)
     REPORT.note(f"filter_fit: R1 {filt.r1 / 1e3:.2f} kohm, C1 {filt.c1 * 1e12:.2f} pF, "
                 f"C2 {filt.c2 * 1e12:.3f} pF, R2 {filt.r2 / 1e3:.2f} kohm, "
@@ -645,6 +678,8 @@ def measure_blocks(run_dir, vdd):
         supply=vdd, window=window, wlo_trip=wlo_trip, whi_trip=whi_trip, arbiter_offset=offset,
         voltages=TUNING_VOLTAGES, curves=curves, band=result.band, lock_voltage=vctrl,
         kvco=kvco, frequency=frequency, load=load, leak=leak, pump_current=pump["icp"],
+        gain_code8=fallback.gain, gain_trim=trimmed.gain, trim_code=trimmed.code,
+        zero_code8=fallback.zero, arbiter_turn=turn,
         dac_lsb=pump["lsb"], mismatch=pump["mismatch"], pump_noise=pump["noise"],
         reset_pulse=reset_pulse, cycle_times=cycle_times, cycle_current=cycle_current,
         loop_filter=filt, isf_phases=phases, isf=sensitivity, pushing=pushing,

@@ -44,8 +44,9 @@ The findings are listed in the following table, most serious first.
        R2 5 kohm, C3 0.6 pF.
      - analog/lpf.spice holds the filter re-sized from the osc bench's measured load (R1
        10 kohm, C1 50 pF, C2 0.3 pF, R2 2.5 kohm, C3 0.3 pF). Rows bandwidth and
-       phase_margin come from the model bench at every corner, and make model-sweep runs
-       the model at every oscillator point of every corner (doc/model.rst).
+       phase_margin come from the model bench at every corner at the pump's in-loop gain,
+       and make model-sweep runs the model at every oscillator point of every corner at
+       the DC current (doc/model.rst).
    * - R3
      - The varactor loads VCTRL with more than the capacitance once budgeted for C3, so a
        model from the filter netlist alone reads too much margin.
@@ -103,10 +104,10 @@ The findings are listed in the following table, most serious first.
      - High
      - The bias bench steps EN at full VDD, drops it for 100 ns and raises it again.
      - Bench bias steps EN at full supply, drops it for 100 ns and raises it again, then
-       ramps VDD, at every corner (rows bias_current_low, bias_current_high and
-       bias_start), and the model bench repeats the steps. The fault bias_startup (the
-       bias without XMSU, a patch on a copy) fails row bias_current_low at tt and fast
-       in `signoff sim` on a patched copy.
+       applies a 1 us VDD ramp with EN tied high, at every corner (rows bias_current_low,
+       bias_current_high and bias_start), and the model bench repeats the steps. The
+       fault bias_startup (the bias without XMSU, a patch on a copy) fails row
+       bias_current_low at tt and fast in `signoff sim` on a patched copy.
    * - R11
      - A two-state logic bench cannot see an unknown output, and the rules had three
        copies.
@@ -470,7 +471,9 @@ copies of the RTL with one change each. The findings are listed in the following
        near the zero is about twice that.
      - High
      - The model takes Icp from the in-loop slope.
-     - Not built yet. The pump-side work builds it (model-pump-gain in signoff/pending).
+     - The model bench's Icp is the charge slope within 15 ps of the pump's zero in the top
+       level's wiring, at code 8 and the trim code. Bandwidth then misses at every corner
+       (listed, doc/failures/model-loop-bandwidth.md).
    * - K5
      - The trim bench takes FB from a bench driver, and the divider's edge moves both zeros
        by about -15 ps.
@@ -553,9 +556,9 @@ table.
      - Two stacked 15 % tolerances on Icp R1 and on the slope span 2.7 to 1.
      - High
      - One 15 % on the in-loop product, and R1 11 kohm.
-     - The DC product holds now (rows pump_icp_r1_up and pump_icp_r1_dn and their
-       _crossings rows). The move onto the slope and R1 11 kohm are not built yet
-       (model-pump-gain in signoff/pending).
+     - The DC product holds within 15 % of its tt value (rows pump_icp_r1_up and
+       pump_icp_r1_dn and their _crossings rows). The in-loop product does not: the slope
+       spans 164 to 307 uA over the corners and crossings (doc/failures/model-loop-bandwidth.md).
    * - W3
      - No LSB of 2.5 to 5 % met both the range rule and 20 ps.
      - Medium

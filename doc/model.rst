@@ -18,8 +18,22 @@ evaluates the loop from that record. The open-loop gain is::
     T(s) = Icp/2pi * Z21(s) * 2pi Kvco/s * 1/N * exp(-s T_ref/2)
 
 where Z21 comes from the lpf cell fitted by an AC run, with the oscillator's VCTRL load added to
-C3. bw_mhz is the unity-gain frequency of T and pm_deg the margin there. bw3db_mhz is the -3 dB
-frequency of T/(1+T) and is reported only.
+C3. Icp is the pump's gain in the loop, its net charge a reference cycle per unit skew at the PFD
+pins within 15 ps of the skew of zero charge (benches/pump_gain.py), not its DC current. It is
+taken at the lock voltage in two modes: at code 8 (fallback) and at the code on which the trim
+rests (trim), the code whose zero lies nearest the arbiter's turn read in the same deck. bw_mhz
+is the unity-gain frequency of T and pm_deg the margin there, each the worse of the two modes
+(bw_fallback_mhz, bw_trim_mhz, pm_fallback_deg and pm_trim_deg are printed beside them).
+bw3db_mhz is the -3 dB frequency of T/(1+T) in each mode and is reported only.
+
+The gain deck takes bias, refin, PFD, pump, DAC, cml2cmos, tspc_div4, refdiv, arbiter and lockwin
+with the instance lines and wires of analog/pll.spice. REF enters the port from the kit's
+sg13g2_buf_4 through 50 ohm with 100 ps edges, FB is tspc_div4's output on a 600 MHz CML clock, and
+a source holds VCP, so the charge of a cycle is the integral of its current. Each skew holds for
+two REF cycles, one CLK75 period, because the armed and the idle cycle differ by up to 0.8 fC, and
+ten cycles at the coarse step lead in. A coarse run over -75 to +75 ps finds the zero, and a fine
+run of 5 ps steps within 20 ps of it gives the gain. The trim code comes from at most three more
+fine runs, each centred where a line through the zeros already measured puts the next code.
 
 The output phase noise is the sum of four sources. The stated reference is shaped by N T/(1+T).
 The pump noise is read by .noise with UP and DN both on at code 8 and scaled by T_D/T_ref. The
@@ -31,10 +45,14 @@ is not resolved by the kicks. jitter_ps integrates the total from 10 kHz to 40 M
 from device noise, because ngspice has no periodic noise analysis, and the dividers and the output
 buffer are not in it.
 
+The phase noise is computed at the trim mode's gain, the mode in which the loop runs.
+
 lock_us and trim_us come from model/closed_loop.py, which steps the controller of
 model/sequencer.py around the Plant of model/time_domain.py through start-up, band search,
-acquisition and trim, one reference cycle at a time, with the measured curves, currents, reset
-pulse, window, trips, arbiter offset and leak.
+acquisition and trim, one reference cycle at a time, with the measured curves, reset pulse,
+window, trips and leak. Its Icp is the in-loop gain at code 8, its mismatch puts the plant's zero
+at code 8 where the gain deck reads it, and its arbiter turns where the gain deck's arbiter turns.
+The DAC step stays the DC step of the pump deck.
 
 2. Block Measurements
 =====================
@@ -45,8 +63,8 @@ the bench with a message and no figures.
 ============== ================================================= ================================
 Block          Run                                               Budget checked
 ============== ================================================= ================================
-bias           EN step at full VDD, EN low for 100 ns, VDD ramp  every output within 5 % by 640 ns,
-                                                                 20 uA +-20 %
+bias           EN step at full VDD, EN low for 100 ns, a 1 us    every output within 5 % by 640 ns,
+               VDD ramp                                          20 uA +-20 %
 lockwin        REF against FB skew on a 37.5 ps grid, each side  INWIN edge within 0.35 to 0.65 ns
 lockwin        REF stopped after its third edge                  REFOK low within 25 ns
 lockwin        REF 10 % slow for 30 cycles                       REFOK never low
@@ -56,6 +74,9 @@ vco, coil      visited bands at 0.25, 0.45, 0.65 and 0.85 V      curves rise, ba
 vco, coil      twin copies at the lock voltage +-25 mV           Kvco and load positive
 cp, dac        DC sweep of UP and DN, 16 codes, .noise           currents positive, DAC monotonic
 pfd, cp        one cycle at zero skew, code 8                    reset pulse found
+loop wiring    charge against skew at the lock voltage, code 8   one zero, gain 50 to 800 uA,
+               and the trim code                                 trim code within a code of the
+                                                                 arbiter's turn
 vco, coil      20 charge kicks of 10 fC, one every 7 cycles,     every kick resolved, both pushed
                beside copies with 40 uA out of and into CT       copies oscillate
 ============== ================================================= ================================

@@ -270,7 +270,8 @@ def test_oscillator_out_of_target_is_a_miss():
 # ---- model at the crossings
 
 def test_model_margin_and_bandwidth_judged():
-    good = {"pm_deg": 58.0, "bw_mhz": 2.1, "icp_ua": 150.0, "kvco_mhz_per_v": 250.0}
+    good = {"pm_deg": 58.0, "bw_mhz": 2.1, "icp_ua": 150.0, "kvco_mhz_per_v": 250.0,
+            "gain_code8_ua": 290.0, "gain_trim_ua": 280.0}
     assert all(inside for _, (_, inside, _) in rows("model", good).items())
     assert not rows("model", good | {"pm_deg": 48.0})["phase margin (deg)"][1]
     for bandwidth in (1.1, 3.1):

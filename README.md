@@ -23,7 +23,9 @@ REF ──┬──► pfd ──UP,DN──► cp ◄── dac ──VCP──
 Every analog block is a hand-written SPICE subcircuit in analog/ on sg13_lv devices, pnpMPA,
 rppd and cap_cmim. The bias cell holds a Banba bandgap voltage across rppd of the loop filter's
 R1 width, so every reference current is V/R: Icp R1 and the CML swings hold over the corners
-and crossings, while the currents themselves follow the rppd sheet corners (about 17 to 23 uA).
+and crossings, while the currents themselves follow the rppd sheet corners (about 17 to 23 uA). The bias starts when EN rises with the supply up, as the sequencer raises it. With EN held
+high, a slow supply ramp or a supply dip can leave it off, and it restarts only when CTRL.enable
+is cleared and set again.
 The first divider stage takes the tank through coupling capacitors with its clock common mode
 from a replica of its switches, and stages 2 and 3 (cml_div2_dc) are DC coupled. analog/pll.spice connects them with the block-to-block wire loads. The coil is a pi
 model and is never drawn. The varactor is an inversion-mode sg13_lv_nmos (rfmode=1, source and
@@ -52,10 +54,10 @@ listed in the following table.
 | range_high | osc.f_high_ghz | at least 4.90 GHz | 5.124 | 4.977 | 5.247 | schematic | met |
 | band_overlap | osc.overlap_min_pct | at least 30 % | 49.2 | 47.1 | 53.9 | schematic | met |
 | output_swing | osc.out_swing_mvpp | at least 600 mV | 888 | 669 | 1042 | schematic | met |
-| spur_trim | trim.spur_trim_dbc, worst of 8 samples | at most -45 dBc | -103.3 | -106.0 | -102.3 | schematic | met, stretch -50 dBc met |
-| spur_fallback | trim.spur_fallback_dbc, worst of 8 | at most -35 dBc | -101.2 | -95.9 | -101.8 | schematic | met |
-| spe_trim | trim.spe_trim_ps, range of 8 | within 20 ps | 0.4 to 2.4 | -0.2 to 5.2 | -0.3 to 2.3 | schematic | met, stretch 10 ps met |
-| spe_fallback | trim.spe_fallback_ps, range of 8 | reported | -8.0 to -1.2 | -22.3 to -15.3 | -6.1 to -0.0 | schematic | reported |
+| spur_trim | trim.spur_trim_dbc, worst of 8 samples | at most -45 dBc | -103.3 | -106.0 | -102.3 | schematic | met, stretch -50 dBc met; measured with REF and FB from one bench driver; they do not hold on the chip's REF input stage and divider edge |
+| spur_fallback | trim.spur_fallback_dbc, worst of 8 | at most -35 dBc | -101.2 | -95.9 | -101.8 | schematic | met; measured with REF and FB from one bench driver; they do not hold on the chip's REF input stage and divider edge |
+| spe_trim | trim.spe_trim_ps, range of 8 | within 20 ps | 0.4 to 2.4 | -0.2 to 5.2 | -0.3 to 2.3 | schematic | met, stretch 10 ps met; measured with REF and FB from one bench driver; they do not hold on the chip's REF input stage and divider edge |
+| spe_fallback | trim.spe_fallback_ps, range of 8 | reported | -8.0 to -1.2 | -22.3 to -15.3 | -6.1 to -0.0 | schematic | reported; measured with REF and FB from one bench driver; they do not hold on the chip's REF input stage and divider edge |
 | jitter | model.jitter_ps | at most 1.5 ps | 0.542 | | | model | met |
 | phase_margin | model.pm_deg | at least 50 deg | 66.7 | 69.9 | 65.1 | model | met |
 | bandwidth | model.bw_mhz | 1.2 to 3.0 MHz | 1.79 | 1.62 | 1.95 | model | met |
