@@ -204,6 +204,17 @@ used 175.6. On 2 cores the runs would take about 88 minutes if they shared the c
 with the lock bench's 22 minutes inside that. The CI run of commit 2571054 took 96.5 minutes
 and 421 CPU minutes for the same runs on a slower machine.
 
+The CI job of commit 4bbcc50 (2026-12-23, 8 cores), in which the model bench first took the
+pump's in-loop gain (benches/pump_gain.py) and ran at nine crossing points beside the three
+corners, took 67.5 minutes and 349.7 CPU minutes. signoff judged the rows after 41.2 minutes
+(2471 s) and the fault runs after 25.5 more (1531 s). The model runs took 517 to 719 s each
+against 167 to 240 s before, and the lpf_c1_units fault ran the bench at its three corners on
+one thread in 514, 433 and 560 s, so the fault runs now last about 25 minutes. The lock bench took
+1688 s, the step bench 1313 s, the settle bench up to 559 s and the cycles bench up to 493 s.
+Every run finished within half of its minutes; the model bench's limit rose from 30 to 40
+minutes with the gain runs. A 2-core machine would need about 175 minutes of wall time for
+these 350 CPU minutes, above the 120 minutes of a CI run.
+
 5. Divider, leak and PFD benches
 ================================
 

@@ -115,9 +115,8 @@ simulated time alone.
 3. Results
 ==========
 
-The figures below come from ``signoff sim signoff/pll.toml model --corner CORNER`` of commit
-5b4a2eb on the schematic. The runs went two at a time beside other simulations, with a load
-average of 10 to 12 on the 8 cores, so their wall times are those of a busy machine.
+The figures below come from the model bench in the clean-clone CI run of commit 4bbcc50
+(2026-12-23, 8 cores, up to eight runs sharing them).
 
 The loop figures at the three corners are listed in the following table.
 
@@ -128,21 +127,30 @@ band                     4         5         2
 lock_vctrl_v             0.4385    0.7692    0.4550    V
 kvco_mhz_per_v           263.8     241.2     270.1     MHz/V
 vctrl_load_ff            880       542       979       fF
-icp_ua                   141.72    123.91    168.61    uA
+icp_ua (DC)              141.72    123.91    168.61    uA
+gain_code8_ua            273.0     255.2     305.3     uA
+zero_code8_ps            -4.89     -16.19    -2.73     ps
+arbiter_turn_ps          1.29      3.99      2.61      ps
+trim_code                6         2         6
+gain_trim_ua             266.1     231.5     296.5     uA
 reset_pulse_ps           152.7     202.4     113.7     ps
-tail_pushing_mhz_per_ma  -5.98     5.62      -15.70    MHz/mA
-pm_deg                   66.73     69.94     65.12     deg
-pm_unloaded_deg          73.48     74.17     72.46     deg
-bw_mhz                   1.787     1.618     1.945     MHz
-bw3db_mhz                2.662     2.289     2.944     MHz
-jitter_ps                0.5424    0.5954    1.0337    ps
+pm_fallback_deg          60.92     64.12     60.70     deg
+pm_trim_deg              61.30     65.44     61.08     deg
+bw_fallback_mhz          3.276     3.198     3.362     MHz
+bw_trim_mhz              3.202     2.923     3.274     MHz
+bw3db_fallback_mhz       5.539     5.255     5.678     MHz
+jitter_ps                0.4014    0.4345    0.7911    ps
 lock_us                  4.480     6.187     7.893     us
-trim_us                  2.133     2.133     2.133     us
+trim_us                  3.413     7.253     3.413     us
 window_lead_ns           0.481     0.631     0.369     ns
-window_lag_ns            0.481     0.594     0.369     ns
-refok_fall_ns            20.44     20.79     20.26     ns
-wall_s                   585       666       752       s
+refok_fall_ns            20.47     20.90     20.27     ns
+wall_s                   551       554       654       s
 ======================== ========= ========= ========= =========
+
+bw_mhz and pm_deg are the fallback figures at every corner. The unity-gain frequency lies above
+3 MHz at every corner, and the crossings, the filters tried and the cause are in
+doc/failures/model-loop-bandwidth.md. Against the CI run of commit 44be1e2 (173, 167 and 240 s) the in-loop gain runs
+add 378 to 414 s to each run, so the bench's limit is 40 minutes.
 
 Note that the reset pulse at slow and at fast lies outside 120 to 200 ps, which the PFD's own row
 judges, and that Icp at fast is 12 % above 150 uA, outside the pump's budget of +-10 %. lock_us is
@@ -172,8 +180,8 @@ total          1091          754
 ============== ============= =============
 
 The tuning and lock point decks, whose steps are set by the tank, now take close to 40 % of the
-run. The run at fast took 12.5 minutes on a busy machine, within the 15 minutes that are half of
-the bench's limit.
+run. The run at fast took 12.5 minutes on a busy machine, within the 15 minutes that were half of
+the bench's limit then.
 
 4. Sweep of Lock Points
 =======================
@@ -181,7 +189,8 @@ the bench's limit.
 ``make model-sweep`` runs the model with the lock forced to every point of every band at 0.25 to
 0.85 V in steps of 0.1 V, at every corner. Each band is one stepped run that holds each voltage for
 10 ns. Kvco is the slope of the curve at the point, the load is the mean of the charge steps on
-either side, and Icp is the DN current at that voltage. The table of bandwidth and phase margin is
+either side, and Icp is the DN current at that voltage, the DC current and not the in-loop gain
+of section 1. The table of bandwidth and phase margin is
 written to build/model-sweep/results.txt and a summary is printed.
 
 The sweep at commit d266771 took 1429 s on one thread with the other cores busy and gave the
@@ -234,6 +243,11 @@ fast   45.01 pF         64.91        1.937        9.00 pF          34.22        
 
 The patched margin lies below the 50 degree limit at every corner, while the bandwidth stays
 inside 1.2 to 3.0 MHz, so only row phase_margin fails.
+
+In the clean-clone CI run of commit 4bbcc50, whose model bench takes the pump's in-loop gain,
+the fault run fit C1 to 10.01, 11.01 and 9.00 pF at tt, slow and fast, and pm_deg read 42.21,
+47.71 and 38.72 against 60.92, 64.12 and 60.70 without the patch, so row phase_margin fails at
+every corner (514, 433 and 560 s on one thread).
 
 The check was repeated on the bench's present steps with the patch applied to a copy of commit
 5b4a2eb (``signoff sim signoff/pll.toml model --corner fast``, 816 s on a busy machine). C1 fit to
