@@ -558,7 +558,8 @@ table.
      - One 15 % on the in-loop product, and R1 11 kohm.
      - The DC product holds within 15 % of its tt value (rows pump_icp_r1_up and
        pump_icp_r1_dn and their _crossings rows). The in-loop product does not: the slope
-       spans 164 to 307 uA over the corners and crossings (doc/failures/model-loop-bandwidth.md).
+       spans 164.6 to 305.5 uA over the corners and crossings (model bench, clean-clone CI run
+       of commit 4bbcc50; doc/failures/model-loop-bandwidth.md).
    * - W3
      - No LSB of 2.5 to 5 % met both the range rule and 20 ps.
      - Medium
