@@ -83,8 +83,8 @@ at code 8 for fallback and at the settled code for trim. That gain is 273, 255 a
 code 8 at tt, slow and fast, against DC currents of 142, 124 and 169 uA, so the unity-gain
 frequency lies above 3 MHz at every corner. At 1.14 V, -40 and 125 C it reads 3.20 to 3.93 MHz,
 and at 1.26 V and 125 C 3.22 MHz at tt, 3.04 at slow and 1.40 at fast, where ff locks at the
-window's low end. The margin is 57.8 deg or more everywhere. The gain and Kvco span about 2.7 to
-1 over these points, wider than the 2.5 to 1 of the limits, and the filters tried are in
+window's low end. The margin is 57.8 deg or more everywhere. The unity-gain frequency spans 2.8
+to 1 over these points, wider than the 2.5 to 1 of the limits, and the filters tried are in
 doc/failures/model-loop-bandwidth.md. Rows bandwidth, bandwidth_crossings and
 bandwidth_hot_high_supply stand in signoff/pending.
 

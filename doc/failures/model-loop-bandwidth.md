@@ -17,29 +17,34 @@ modes. Rows bandwidth_crossings and phase_margin_crossings (1.14 V, -40 and 125 
 bandwidth_hot_high_supply and phase_margin_hot_high_supply (1.26 V, 125 C) take the same bench at
 the crossings.
 
-On the 10 kohm, 50 pF filter the bench read the figures in the following table (scratch runs of
-`signoff sim signoff/pll.toml model` on the working tree, 2026-12-23, before the bench landed; four
-crossing points of that tree stopped on an earlier version of the settled-code search and gave no
-figure).
+On the 10 kohm, 50 pF filter the bench read the figures in the following table (model bench,
+clean-clone CI run of commit 4bbcc50).
 
 | Point               | Gain, code 8 (uA) | DC Icp (uA) | Trim code | bw fallback, trim (MHz) | pm (deg) |
 |---------------------|-------------------|-------------|-----------|-------------------------|----------|
-| tt                  | 272.4             | 141.7       | 6         | 3.270, 3.200            | 60.95    |
-| slow                | 254.3             | 123.9       | 2         | 3.188, 2.931            | 64.17    |
-| fast                | 304.8             | 168.6       | 6         | 3.356, 3.272            | 60.72    |
-| fast, 1.14 V, -40 C | 289.5             |             | 6         | 3.524, 3.442            | 59.81    |
-| slow, 1.14 V, -40 C | 307.3             |             | 3         | 3.440, 3.312            | 62.70    |
-| tt, 1.14 V, 125 C   | 272.8             |             | 4         | 3.519, 3.360            | 59.79    |
-| fast, 1.26 V, 125 C | 164.0             | 151.3       | 2         | 1.392, 1.797            | 63.64    |
+| tt                  | 273.0             | 141.7       | 6         | 3.276, 3.202            | 60.92    |
+| slow                | 255.2             | 123.9       | 2         | 3.198, 2.923            | 64.12    |
+| fast                | 305.3             | 168.6       | 6         | 3.362, 3.274            | 60.70    |
+| tt, 1.14 V, -40 C   | 290.2             | 137.9       | 6         | 3.702, 3.661            | 58.70    |
+| tt, 1.14 V, 125 C   | 273.6             | 138.8       | 4         | 3.528, 3.355            | 59.74    |
+| slow, 1.14 V, -40 C | 305.0             | 122.3       | 4         | 3.417, 3.422            | 62.79    |
+| fast, 1.14 V, -40 C | 290.1             | 159.4       | 6         | 3.530, 3.444            | 59.78    |
+| fast, 1.14 V, 125 C | 301.7             | 157.7       | 4         | 3.927, 3.717            | 57.82    |
+| tt, 1.26 V, 125 C   | 284.6             | 145.1       | 3         | 3.217, 2.963            | 61.48    |
+| slow, 1.26 V, 125 C | 253.4             | 127.3       | 4         | 3.040, 2.879            | 61.46    |
+| fast, 1.26 V, 125 C | 164.6             | 151.3       | 2         | 1.397, 1.798            | 63.66    |
+
+slow at 1.14 V and 125 C is the slow corner itself.
 
 ## 2 Cause
 
 The filter was sized for the DC current, while the loop's gain near lock is 1.8 to 2.1 times that
 at most points. The gain also depends on where the zero lies. On ff at 1.26 V and 125 C the band
 search locks at 0.257 V, where DN sags, so the zero at code 8 lies at -32.9 ps and the slope there
-is only DN's current (164 uA, with Kvco 190 MHz/V). Fast at 1.14 V and 125 C has 302 uA and
-317 MHz/V. The product of gain and Kvco thus spans about 2.7 to 1 over the points, wider than the
-2.5 to 1 of 1.2 to 3.0 MHz, so no value of R1 holds both ends.
+is only DN's current (164.6 uA, Kvco 189.8 MHz/V). Fast at 1.14 V and 125 C has 301.7 uA and
+317.3 MHz/V (same run). The product of gain and Kvco spans 3.1 to 1 over the points and the
+unity-gain frequency 2.8 to 1 (1.397 to 3.927 MHz), wider than the 2.5 to 1 of 1.2 to 3.0 MHz, so
+no value of R1 holds both ends.
 
 ## 3 Attempts
 
